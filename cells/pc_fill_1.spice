@@ -1,0 +1,3 @@
+* pc_fill_1
+.subckt pc_fill_1 VDD VSS
+.ends

@@ -1,0 +1,3 @@
+* pc_fill_2
+.subckt pc_fill_2 VDD VSS
+.ends
