@@ -1,27 +1,27 @@
 * pc_ninv_1
 .subckt pc_ninv_1 A CK CKB Y VDD VSS
 * local clock inverter
-XMPI CKBn CKB VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMPI CKBn CKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMNI CKBn CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * pull-up base drive and precharge
-XMP1 B1 CKBn VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMP1 B1 CKBn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMN1 B1 CKBn Y VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMNC VDD CKB Y VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 m=1
-XMPX X CKBn VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XMPU Y CKBn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMPX X CKBn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 
 * evaluation block
-XMNA X A n1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
-XMNK n1 CK VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMNA X A n1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMNK n1 CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * pull-down base drive and keeper
-XMPB B2 X VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMPB B2 X VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
 XMNB B2 X VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMPK X B2 VDD VDD sg13_lv_pmos w=0.3u l=1.0u ng=1 m=1
 
 * feedback and restore
 XMPF F Y VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMNF F Y VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
+XMNF F Y VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 XMPE Y F VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 XMNE Y F VSS VSS sg13_lv_nmos w=0.3u l=1.0u ng=1 m=1
 

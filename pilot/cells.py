@@ -1,5 +1,6 @@
 """Cell generators of the library, one function a cell."""
 
+from .dynamic import bicmos_cell
 from .frame import row_cell
 
 
@@ -14,3 +15,31 @@ GENERATORS = {
     "pc_fill_2": fill(2),
     "pc_fill_4": fill(4),
 }
+
+
+NINV_SIZES = {
+    "MPI": (0.30, 0.13), "MNI": (0.30, 0.13),
+    "MP1": (0.30, 0.13), "MN1": (0.30, 0.13), "MPU": (0.30, 0.13), "MPX": (0.30, 0.13),
+    "MNA": (0.30, 0.13), "MNK": (0.30, 0.13),
+    "MPB": (0.40, 0.13), "MNB": (0.30, 0.13), "MPK": (0.30, 1.00),
+    "MPF": (0.30, 0.13), "MNF": (1.20, 0.13), "MPE": (0.30, 0.13), "MNE": (0.30, 1.00),
+}
+
+
+def ninv(sizes=NINV_SIZES):
+    nmos = [
+        ["X", ("A", "MNA"), "~n1", ("CK", "MNK"), "VSS", ("CKB", "MNI"), "CKBn"],
+        ["B1", ("CKBn", "MN1"), "Y", ("F", "MNE"), "VSS", ("X", "MNB"), "B2"],
+        ["F", ("Y", "MNF"), "VSS"],
+    ]
+    pmos = [
+        ["CKBn", ("CKB", "MPI"), "VDD", ("CKBn", "MP1"), "B1"],
+        ["B2", ("X", "MPB"), "VDD", ("CKBn", "MPX"), "X", ("B2", "MPK"), "VDD",
+         ("CKBn", "MPU"), "Y", ("F", "MPE"), "VDD", ("Y", "MPF"), "F"],
+    ]
+    q1 = {"C": "VDD", "B": "B1", "E": "Y"}
+    q2 = {"C": "Y", "B": "B2", "E": "VSS"}
+    return bicmos_cell("pc_ninv_1", nmos, pmos, sizes, q1, q2, ["A", "CK", "CKB", "Y"]).cell
+
+
+GENERATORS["pc_ninv_1"] = ninv

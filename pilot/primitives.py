@@ -12,7 +12,8 @@ from .draw import Drawing
 SD_TO_GATE = tech.Cnt_f                                   # contact edge to gate edge
 SD_COLUMN = tech.Cnt_a
 SD_END = tech.Cnt_c + tech.Cnt_a + tech.Cnt_f             # Activ past the outer gate, 0.34
-GATE_CONTACT_OFFSET = tech.Cnt_e + tech.Cnt_a / 2 + 0.03  # Activ edge to gate contact centre
+GATE_CONTACT_OFFSET = 0.27                                # Activ edge to gate contact centre, past Cnt.e
+# and far enough that a gate via pad keeps M1.b to the next source/drain column
 GATE_PAD = tech.Cnt_a + 2 * tech.Cnt_d                    # GatPoly square under a gate contact
 CONTACT_PITCH = tech.Cnt_a + tech.Cnt_b
 VIA1_PITCH = tech.V1_a + tech.V1_b
@@ -154,8 +155,8 @@ def poly_contact(d, x, y):
 
 # npn13G2, the kit's predefined device inside TRANS, about the kit's own origin.
 # The layout rules (section 6.1) forbid any change inside TRANS, so these are the
-# kit's coordinates. Pin-purpose and TEXT shapes other than the device label are left
-# out, and the test reads the kit's device to compare every drawn layer.
+# kit's coordinates. The DRC deck finds the device by its pin shapes and TEXT labels,
+# so those are drawn too; a test reads the kit's device and compares every layer.
 NPN13G2_SHAPES = {
     "TRANS": [[(-2.45, -2.43), (2.45, -2.43), (2.45, 2.88), (-2.45, 2.88)]],
     "Activ": [[(-0.925, 0.98), (0.925, 0.98), (0.925, 1.28), (-0.925, 1.28)]],
@@ -174,8 +175,11 @@ NPN13G2_SHAPES = {
     "Via1": [[(x0, y0), (x0 + 0.19, y0), (x0 + 0.19, y0 + 0.19), (x0, y0 + 0.19)]
              for x0 in (-0.3, 0.11) for y0 in (-0.72, -0.31, 0.1, 0.51)],
     "Metal2": [[(-0.925, -0.785), (0.925, -0.785), (0.925, 0.77), (-0.925, 0.77)]],
+    "Metal1.pin": [[(-0.965, -1.26), (0.975, -1.26), (0.975, -1.02), (-0.965, -1.02)],
+                   [(-0.915, 1.01), (0.925, 1.01), (0.925, 1.25), (-0.915, 1.25)]],
+    "Metal2.pin": [[(-0.745, -0.78), (0.745, -0.78), (0.745, 0.77), (-0.745, 0.77)]],
 }
-NPN13G2_LABEL = ("npn13G2", 0.015, 2.31)
+NPN13G2_LABELS = [("npn13G2", 0.015, 2.31), ("E", 0.0, -0.005), ("B", 0.005, -1.14), ("C", 0.005, 1.13)]
 NPN13G2_TRANS = (-2.45, -2.43, 2.45, 2.88)
 # terminals about the device origin: base and collector Metal1 strips, emitter Metal2
 NPN13G2_BASE = (-0.975, -1.26, 0.975, -1.02)
@@ -188,8 +192,8 @@ def npn13g2_cell():
     for layer, polygons in NPN13G2_SHAPES.items():
         for points in polygons:
             d.polygon(layer, points)
-    text, x, y = NPN13G2_LABEL
-    d.label("TEXT", text, x, y)
+    for text, x, y in NPN13G2_LABELS:
+        d.label("TEXT", text, x, y)
     return d.cell
 
 

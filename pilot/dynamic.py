@@ -1,0 +1,208 @@
+"""BiCMOS dynamic cells: two npn13G2 beside an nMOS zone, pMOS above."""
+
+import math
+
+from . import cellroute, row, strips, tech
+from .frame import row_cell
+from .primitives import NPN13G2_TRANS, contact_row, npn13g2_cell
+from .strips import Terminal, via1
+
+SUPPLIES = ("VDD", "VSS")
+
+# npn13G2 placement: device origin above the rail, first TRANS just inside its ring
+NPN_Y = row.TRANS_BOTTOM - NPN13G2_TRANS[1]
+NPN_RING_PITCH = row.TRANS_WIDTH + 2 * row.NPN_RING_SPACING + row.RING_WIDTH
+Q1_X = row.SIDE_RING_LEFT + row.RING_WIDTH + row.NPN_RING_SPACING + row.TRANS_WIDTH / 2
+Q2_X = Q1_X + NPN_RING_PITCH
+NPN_ESCAPE = 1.44                          # base and collector escapes beside the emitter pad
+NPN_BASE_Y = -1.14
+NPN_COLLECTOR_Y = 1.13
+NPN_EMITTER_TOP = 0.77
+
+# clearances that set the zones
+NMOS_LEFT = Q2_X + row.TRANS_WIDTH / 2 + tech.npnG2_d
+PIN_TOP = row.PMOS_TOP
+EDGE_TO_ACTIV = row.SIDE_RING_LEFT + row.RING_WIDTH + row.PWELL_RING_PSD + tech.pSD_d
+PMOS_LEFT = row.SIDE_RING_LEFT + row.RING_WIDTH + tech.pSD_d1 + tech.pSD_c + 0.15
+Y_CLEAR = tech.M1_b + cellroute.TRACK_WIDTH / 2      # track centre to other Metal1
+X_CLEAR = tech.M1_b + cellroute.TRACK_END            # track end to other Metal1
+
+
+def _npn(d, device, x, nets, terminals):
+    """Place one npn13G2 and bring its base and collector out beside the emitter pad."""
+    d.place(device, x, NPN_Y)
+    y_base = tech.snap(NPN_Y + NPN_BASE_Y)
+    y_collector = tech.snap(NPN_Y + NPN_COLLECTOR_Y)
+    half = 0.12
+    d.rect("Metal1", x - NPN_ESCAPE - strips.VIA_M1_LONG / 2, y_base - half, x - 0.9, y_base + half)
+    via1(d, x - NPN_ESCAPE, y_base, m1_along="x")
+    d.rect("Metal1", x + 0.9, y_collector - half, x + NPN_ESCAPE + strips.VIA_M1_LONG / 2, y_collector + half)
+    via1(d, x + NPN_ESCAPE, y_collector, m1_along="x")
+    escapes = {"B": (x - NPN_ESCAPE, y_base), "C": (x + NPN_ESCAPE, y_collector),
+               "E": (x, tech.snap(NPN_Y + NPN_EMITTER_TOP - 0.1))}
+    for terminal, net in nets.items():
+        tx, ty = escapes[terminal]
+        if net == "VSS":
+            # only an emitter is tied low: Metal2 down to the rail
+            d.rect("Metal2", tx - tech.Mn_a / 2, 0, tx + tech.Mn_a / 2, ty)
+            via1(d, tx, 0.0, m1_along="x")
+        else:
+            terminals.append(Terminal(net, tx, ty, "below"))
+    return y_collector
+
+
+def _strap(d, x0, y0, x1, y1, contacts_to=None):
+    """Contacts every other site along a ring side, under Metal1."""
+    d.rect("Metal1", x0, y0, x1, y1)
+    if x1 - x0 > y1 - y0:
+        contact_row(d, (y0 + y1) / 2, x0, x1, pitch=2 * row.SITE_WIDTH)
+    else:
+        y = y0 + tech.Cnt_c + tech.Cnt_a / 2
+        last = y1 if contacts_to is None else contacts_to
+        while y + tech.Cnt_a / 2 + tech.Cnt_c <= last + 1e-9:
+            d.box("Cont", (x0 + x1) / 2, y, tech.Cnt_a, tech.Cnt_a)
+            y = tech.snap(y + 2 * row.SITE_WIDTH)
+
+
+def _rings(d, width):
+    """Substrate rings of both npn13G2 and the nMOS zone, well ring of the pMOS zone.
+
+    The lower side of the substrate rings is the VSS tie and the upper side of the
+    well ring is the VDD tie. Each ring is strapped on Metal1 to its rail.
+    """
+    ring = row.RING_WIDTH
+    grow = row.PWELL_RING_PSD
+    top0, top1 = row.PWELL_RING_BOTTOM, row.PWELL_RING_TOP
+    trans_half = row.TRANS_WIDTH / 2
+    space = row.NPN_RING_SPACING
+    sides = [
+        (Q1_X - trans_half - space - ring, Q1_X - trans_half - space),
+        (Q1_X + trans_half + space, Q2_X - trans_half - space),
+        (Q2_X + trans_half + space, Q2_X + trans_half + space + ring),
+        (width - row.SIDE_RING_LEFT - ring, width - row.SIDE_RING_LEFT),
+    ]
+    for x0, x1 in sides:
+        d.rect("Activ", x0, 0, x1, top1)
+        d.rect("pSD", x0 - grow, 0, x1 + grow, top1 + grow)
+    left, right = sides[0][0], sides[-1][1]
+    d.rect("Activ", left, top0, right, top1)
+    d.rect("pSD", left - grow, top0 - grow, right + grow, top1 + grow)
+    # pSD runs to both cell edges, so that it merges with an abutted ring
+    d.rect("pSD", 0, 0, left, top1 + grow)
+    d.rect("pSD", right, 0, width, top1 + grow)
+
+    # pSD reaches TRANS on every side, as in the kit's device, so that the tie's
+    # hole is TRANS and the device's nSD:block meets pSD only at TRANS
+    for x in (Q1_X, Q2_X):
+        d.rect("pSD", x - trans_half, 0, x + trans_half, row.TRANS_BOTTOM)
+        d.rect("pSD", x - trans_half, row.TRANS_TOP, x + trans_half, top0)
+        d.rect("pSD", x - trans_half - space, 0, x - trans_half, top1)
+        d.rect("pSD", x + trans_half, 0, x + trans_half + space, top1)
+
+    # straps to VSS: the upper side, and the outer sides down to the rail
+    _strap(d, left, top0, right, top1)
+    for x0, x1 in (sides[0], sides[-1]):
+        _strap(d, x0, row.TIE_HALF + tech.M1_b, x1, top1, contacts_to=top0 - tech.Cnt_b)
+        d.rect("Metal1", x0, 0, x1, top1)
+
+    # well ring, strapped to VDD along its lower side and both sides
+    bottom0, bottom1 = row.NWELL_RING_BOTTOM, row.NWELL_RING_TOP
+    x0, x1 = row.SIDE_RING_LEFT, width - row.SIDE_RING_LEFT
+    d.rect("Activ", x0, bottom0, x1, bottom1)
+    d.rect("Activ", x0, bottom0, x0 + ring, row.ROW_HEIGHT)
+    d.rect("Activ", x1 - ring, bottom0, x1, row.ROW_HEIGHT)
+    _strap(d, x0, bottom0, x1, bottom1)
+    for a, b in ((x0, x0 + ring), (x1 - ring, x1)):
+        _strap(d, a, bottom1 + tech.Cnt_b, b, row.ROW_HEIGHT - row.TIE_HALF - tech.Cnt_b)
+        d.rect("Metal1", a, bottom0, b, row.ROW_HEIGHT)
+    return [((top0 + top1) / 2, ring), ((bottom0 + bottom1) / 2, ring)]
+
+
+def bicmos_cell(name, nmos, pmos, sizes, q1, q2, pins):
+    """A dynamic cell.
+
+    nmos and pmos are lists of strips (see strips.py), sizes maps a device to
+    (w, l) in um, q1 and q2 map the npn13G2 terminals B, C, E to nets, and pins
+    lists the signal pins, which are brought out on Metal2 left of the pMOS zone.
+    """
+    for device, (w, l) in sizes.items():
+        if not (tech.on_grid(w) and tech.on_grid(l)):
+            raise ValueError(f"{name}: {device} w = {w}, l = {l} is off the {tech.GRID} um grid")
+
+    # nMOS zone, right of the second npn13G2
+    n_top = tech.snap(row.NMOS_BOTTOM + max(sizes[g[1]][0] for s in nmos for g in s[1::2]))
+    x = NMOS_LEFT
+    n_placements = []
+    for items in nmos:
+        n_placements.append((x, items))
+        x = tech.snap(x + strips.width_of(items, sizes, SUPPLIES) + strips.STRIP_GAP)
+    n_right = x - strips.STRIP_GAP
+    width = n_right + EDGE_TO_ACTIV
+    sites = math.ceil(width / row.SITE_WIDTH - 1e-9)
+    d = row_cell(name, sites)
+    width = d.width
+
+    device = npn13g2_cell()
+    terminals = []
+    y_collector = _npn(d, device, Q1_X, q1, terminals)
+    _npn(d, device, Q2_X, q2, terminals)
+    straps = _rings(d, width)
+
+    for x0, items in n_placements:
+        found, _ = strips.draw(d, "nmos", x0, n_top, items, sizes, SUPPLIES)
+        terminals += found
+
+    # pMOS zone from the left, as high as it goes so that the channel below is deep
+    p_bottom = tech.snap(row.PMOS_TOP - max(sizes[g[1]][0] for s in pmos for g in s[1::2]))
+    x = PMOS_LEFT
+    for items in pmos:
+        found, right = strips.draw(d, "pmos", x, p_bottom, items, sizes, SUPPLIES)
+        terminals += found
+        x = tech.snap(right + strips.STRIP_GAP)
+    p_right = x - strips.STRIP_GAP
+    if p_right > width - EDGE_TO_ACTIV + 1e-9:
+        raise ValueError(f"{name}: the pMOS strips reach past the cell edge")
+
+    # a Metal2 drop from the VDD rail where the npn13G2 collector needs it
+    if "VDD" in q1.values() or "VDD" in q2.values():
+        x = tech.snap(p_right + strips.M2_PITCH)
+        d.rect("Metal2", x - tech.Mn_a / 2, PIN_TOP, x + tech.Mn_a / 2, row.ROW_HEIGHT)
+        via1(d, x, row.ROW_HEIGHT, m1_along="x")
+        terminals.append(Terminal("VDD", x, PIN_TOP, "above"))
+        p_right = x
+
+    # pins on the Metal2 grid right of the pMOS zone, clear of every escape
+    taken = [t.x for t in terminals]
+    candidates = [row.pin_x(k) for k in range(int(width / row.TRACK_X))]
+    free = [x for x in candidates
+            if all(abs(x - other) >= strips.M2_PITCH for other in taken)
+            and p_right + strips.M2_PITCH <= x <= width - EDGE_TO_ACTIV]
+    if len(free) < len(pins):
+        raise ValueError(f"{name}: room for {len(free)} pins right of the pMOS zone, {len(pins)} needed")
+    pin_places = []
+    for net in pins:
+        xs = [t.x for t in terminals if t.net == net]
+        centre = sum(xs) / len(xs)
+        best = min(free, key=lambda x: abs(x - centre))
+        free.remove(best)
+        pin_places.append((net, best))
+
+    # tracks: low ones only right of the npn13G2 metal, high ones only right of the pMOS zone
+    n_pad_top = n_top + strips.GATE_CONTACT_OFFSET - strips.VIA_M1_SHORT / 2 + strips.GATE_M1_LENGTH
+    p_pad_bottom = p_bottom - strips.GATE_CONTACT_OFFSET + strips.VIA_M1_SHORT / 2 - strips.GATE_M1_LENGTH
+    npn_top = y_collector + strips.VIA_M1_LONG / 2
+    npn_right = Q2_X + NPN_ESCAPE + strips.VIA_M1_LONG / 2
+    side = row.SIDE_RING_LEFT + row.RING_WIDTH + X_CLEAR
+    tracks = []
+    y = tech.snap(n_pad_top + Y_CLEAR)
+    while y <= p_pad_bottom - Y_CLEAR + 1e-9:
+        blocked = [(centre, half) for centre, half in straps if abs(y - centre) < half / 2 + Y_CLEAR - 1e-6]
+        if blocked:
+            centre, half = blocked[0]
+            y = tech.snap(centre + half / 2 + Y_CLEAR)
+            continue
+        x_min = side if y >= npn_top + Y_CLEAR else npn_right + X_CLEAR
+        tracks.append((y, x_min, width - side))
+        y = tech.snap(y + cellroute.TRACK_PITCH)
+    cellroute.route(d, terminals, tracks, pins=pin_places, pin_top=PIN_TOP)
+    return d
