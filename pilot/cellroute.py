@@ -1,11 +1,12 @@
-"""Routing inside a cell: Metal2 escapes, one Metal1 track a net.
+"""Routing inside a cell: Metal2 escapes, Metal1 tracks.
 
-Terminals below the channel (nMOS, npn13G2) rise on Metal2 to their net's track,
-terminals above it (pMOS) descend to it, and pin stubs rise from the track to
-the top of the pin zone. Tracks are handed out by the left-edge rule with
-vertical constraints: where a rising and a descending escape of two nets lie
-closer than the Metal2 pitch, the rising net takes a track far enough below for
-the two Via1 pads to keep their Metal2 space.
+Terminals below the channel (nMOS, npn13G2) rise on Metal2 to a track, terminals
+above it (pMOS) descend to one, and pin stubs rise from a track to the top of the
+pin zone. Each net is cut at its terminals into pieces, and every piece gets a
+track of its own (a dogleg at each inner terminal). Tracks are handed out by the
+left-edge rule with vertical constraints: where a rising and a descending escape
+of two nets lie closer than the Metal2 pitch, the rising piece takes a track far
+enough below for the two Via1 pads to keep their Metal2 space.
 """
 
 from collections import defaultdict
@@ -24,83 +25,116 @@ class Unroutable(ValueError):
     pass
 
 
-def route(d, terminals, tracks, pins=(), pin_top=None, keep_out=()):
+def _pieces(net, members):
+    """Cut a net at its terminals: a list of (left x, right x, terminals).
+
+    Terminals of the net closer than the Metal2 pitch form one column at the x of
+    the first of them; the others reach its Via1 through a Metal2 bridge.
+    """
+    columns = defaultdict(list)
+    for terminal in sorted(members, key=lambda t: t.x):
+        anchor = next((x for x in columns if abs(terminal.x - x) < M2_PITCH - 1e-9), terminal.x)
+        columns[anchor].append(terminal)
+    xs = sorted(columns)
+    if len(xs) == 1:
+        return [(xs[0], xs[0], columns[xs[0]])]
+    return [(a, b, columns[a] + columns[b]) for a, b in zip(xs, xs[1:])]
+
+
+def route(d, terminals, tracks, pins=(), pin_top=None):
     """Route every net of terminals.
 
     tracks is a list of (y, x_min, x_max): the part of the channel that a track at y may use.
     pins is a list of (net, x): a stub from the net's track up to pin_top.
-    keep_out is a list of x where a Metal2 wire of another net runs through the channel.
-    Returns {net: track y}.
+    Returns {net: [track y of each piece]}.
     """
     nets = defaultdict(list)
     for terminal in terminals:
         nets[terminal.net].append(terminal)
     for net, x in pins:
         nets[net].append(Terminal(net, x, None, "pin"))
-    for net, members in nets.items():
+    pieces = []
+    for net, members in sorted(nets.items()):
         if len(members) < 2:
             raise Unroutable(f"{d.name}: net {net} has a single terminal at x = {members[0].x}")
-        for terminal in members:
-            for x in keep_out:
-                if abs(terminal.x - x) < M2_PITCH - 1e-9:
-                    raise Unroutable(f"{d.name}: {net} at x = {terminal.x} meets a through wire at x = {x}")
+        for left, right, ends in _pieces(net, members):
+            pieces.append((net, left, right, ends))
 
-    spans = {net: (min(t.x for t in m), max(t.x for t in m)) for net, m in nets.items()}
-
-    # vertical constraints: below[net] holds the nets that must sit two tracks lower
+    # vertical constraints between pieces of different nets
     below = defaultdict(set)
-    rising = [t for t in terminals if t.side == "below"]
-    falling = [t for t in terminals if t.side == "above"] + [t for m in nets.values() for t in m if t.side == "pin"]
-    for up in rising:
-        for down in falling:
-            if up.net != down.net and abs(up.x - down.x) < M2_PITCH - 1e-9:
-                below[down.net].add(up.net)
-
-    # nets that others must clear go first, then by left edge
+    for upper, (net_u, _, _, ends_u) in enumerate(pieces):
+        for lower, (net_l, _, _, ends_l) in enumerate(pieces):
+            if net_u == net_l:
+                continue
+            if any(down.side != "below" and up.side == "below" and abs(up.x - down.x) < M2_PITCH - 1e-9
+                   for down in ends_u for up in ends_l):
+                below[upper].add(lower)
     above = defaultdict(set)
     for upper, lowers in below.items():
         for lower in lowers:
             above[lower].add(upper)
 
-    def depth(net, seen=()):
-        if net in seen:
-            raise Unroutable(f"{d.name}: the vertical constraints of {net} form a cycle")
-        return max((1 + depth(upper, seen + (net,)) for upper in above[net]), default=0)
+    def depth(piece, seen=()):
+        if piece in seen:
+            raise Unroutable(f"{d.name}: the vertical constraints of {pieces[piece][0]} form a cycle")
+        return max((1 + depth(upper, seen + (piece,)) for upper in above[piece]), default=0)
 
-    order = sorted(nets, key=lambda n: (-depth(n), spans[n][0], spans[n][1], n))
+    for piece in range(len(pieces)):
+        depth(piece)
+    order = sorted(range(len(pieces)), key=lambda p: (pieces[p][1], pieces[p][2], pieces[p][0]))
     placed = {}
     for index, (y, x_min, x_max) in enumerate(tracks):
-        right_end = None
-        for net in order:
-            if net in placed:
+        last = None
+        for piece in order:
+            if piece in placed:
                 continue
-            left, right = spans[net]
+            net, left, right, _ = pieces[piece]
             if left - TRACK_END < x_min - 1e-9 or right + TRACK_END > x_max + 1e-9:
                 continue
-            if right_end is not None and left - right_end < TRACK_GAP - 1e-9:
+            if last is not None:
+                gap = 0.0 if last[0] == net else TRACK_GAP
+                if left - last[1] < gap - 1e-9:
+                    continue
+            if any(p not in placed or y - tracks[placed[p]][0] < STACK_GAP - 1e-9 for p in below[piece]):
                 continue
-            if any(p not in placed or y - tracks[placed[p]][0] < STACK_GAP - 1e-9 for p in below[net]):
-                continue
-            placed[net] = index
-            right_end = right
-    missing = sorted(set(nets) - set(placed))
+            placed[piece] = index
+            last = (net, right)
+    missing = sorted({pieces[p][0] for p in range(len(pieces)) if p not in placed})
     if missing:
         raise Unroutable(f"{d.name}: no track for {', '.join(missing)} among {len(tracks)} tracks")
 
-    result = {}
-    for net, index in placed.items():
+    # Metal1 pieces, then each terminal's Metal2 escape through all its tracks
+    reach = defaultdict(list)
+    result = defaultdict(list)
+    vias = set()
+    for piece, index in placed.items():
+        net, left, right, ends = pieces[piece]
         y = tracks[index][0]
-        result[net] = y
-        left, right = spans[net]
-        d.rect("Metal1", left - TRACK_END, y - TRACK_WIDTH / 2, right + TRACK_END, y + TRACK_WIDTH / 2)
-        for terminal in nets[net]:
-            via1(d, terminal.x, y, m1_along="x")
+        result[net].append(y)
+        single = abs(right - left) < 1e-9      # one column: Metal2 alone joins it
+        if not single:
+            d.rect("Metal1", left - TRACK_END, y - TRACK_WIDTH / 2, right + TRACK_END, y + TRACK_WIDTH / 2)
+        for terminal in ends:
+            if y in reach[id(terminal)]:
+                continue
+            reach[id(terminal)].append(y)
+            anchor = left if abs(terminal.x - left) < M2_PITCH - 1e-9 else right
+            if single:
+                d.box("Metal2", anchor, y, tech.Mn_a, VIA_M2_LONG)
+            elif (anchor, y) not in vias:
+                vias.add((anchor, y))
+                via1(d, anchor, y, m1_along="x")
+            if abs(terminal.x - anchor) > 1e-9:
+                d.rect("Metal2", min(anchor, terminal.x) - tech.Mn_a / 2, y - VIA_M2_LONG / 2,
+                       max(anchor, terminal.x) + tech.Mn_a / 2, y + VIA_M2_LONG / 2)
+    for members in nets.values():
+        for terminal in members:
+            ys = reach[id(terminal)]
+            x0, x1 = terminal.x - tech.Mn_a / 2, terminal.x + tech.Mn_a / 2
             if terminal.side == "pin":
-                top = pin_top
-                d.rect("Metal2", terminal.x - tech.Mn_a / 2, y, terminal.x + tech.Mn_a / 2, top)
-                d.rect("Metal2.pin", terminal.x - tech.Mn_a / 2, y, terminal.x + tech.Mn_a / 2, top)
-                d.label("Metal2.text", net, terminal.x, (y + top) / 2)
+                d.rect("Metal2", x0, min(ys), x1, pin_top)
+                d.rect("Metal2.pin", x0, max(ys), x1, pin_top)
+                d.label("Metal2.text", terminal.net, terminal.x, (max(ys) + pin_top) / 2)
             else:
-                d.rect("Metal2", terminal.x - tech.Mn_a / 2, min(y, terminal.y),
-                       terminal.x + tech.Mn_a / 2, max(y, terminal.y))
-    return result
+                d.rect("Metal2", x0, min(ys + [terminal.y]), x1, max(ys + [terminal.y]))
+    return dict(result)

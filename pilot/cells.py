@@ -43,3 +43,33 @@ def ninv(sizes=NINV_SIZES):
 
 
 GENERATORS["pc_ninv_1"] = ninv
+
+
+PINV_SIZES = {
+    "MPI1": (0.30, 0.13), "MNI1": (0.30, 0.13), "MPI2": (0.30, 0.13), "MNI2": (0.30, 0.13),
+    "MPK": (0.80, 0.13), "MPA": (0.30, 0.13), "MPY": (0.80, 0.13), "MN1": (0.30, 0.13),
+    "MP2": (0.30, 0.13), "MN2": (0.30, 0.13), "MPC": (0.30, 0.13),
+    "MPF": (0.30, 0.13), "MNF": (0.30, 0.13), "MPE": (0.30, 0.13), "MNE": (0.30, 1.00),
+}
+
+
+def pinv(sizes=PINV_SIZES):
+    nmos = [
+        ["CKn", ("CK", "MNI1"), "VSS", ("CKB", "MNI2"), "CKBn"],
+        ["B1", ("CKn", "MN1"), "Y", ("F", "MNE"), "VSS", ("CKBn", "MN2"), "B2"],
+        ["F", ("Y", "MNF"), "VSS"],
+    ]
+    # MPK and MPY as two fingers each
+    pmos = [
+        ["B1", ("A", "MPA"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPY"), "Y",
+         ("A", "MPY"), "n1"],
+        ["VSS", ("CKBn", "MPC"), "Y", ("F", "MPE"), "VDD", ("Y", "MPF"), "F"],
+        ["CKn", ("CK", "MPI1"), "VDD", ("CKB", "MPI2"), "CKBn"],
+        ["VDD", ("CKBn", "MP2"), "B2"],
+    ]
+    q1 = {"C": "VDD", "B": "B1", "E": "Y"}
+    q2 = {"C": "Y", "B": "B2", "E": "VSS"}
+    return bicmos_cell("pc_pinv_1", nmos, pmos, sizes, q1, q2, ["A", "CK", "CKB", "Y"]).cell
+
+
+GENERATORS["pc_pinv_1"] = pinv

@@ -1,5 +1,7 @@
 """BiCMOS dynamic cells: two npn13G2 beside an nMOS zone, pMOS above."""
 
+import collections
+import itertools
 import math
 
 from . import cellroute, row, strips, tech
@@ -7,7 +9,7 @@ from .frame import row_cell
 from .primitives import NPN13G2_TRANS, contact_row, npn13g2_cell
 from .strips import Terminal, via1
 
-SUPPLIES = ("VDD", "VSS")
+SUPPLIES = {"nmos": ("VSS",), "pmos": ("VDD",)}
 
 # npn13G2 placement: device origin above the rail, first TRANS just inside its ring
 NPN_Y = row.TRANS_BOTTOM - NPN13G2_TRANS[1]
@@ -19,6 +21,10 @@ NPN_BASE_Y = -1.14
 NPN_COLLECTOR_Y = 1.13
 NPN_EMITTER_TOP = 0.77
 
+# a Via1 on a rail sits this far inside the cell, clear of its mirror in a flipped row
+RAIL_VIA = 0.215
+SHIFTS = [round(0.1 * k, 1) for k in range(11)]
+
 # clearances that set the zones
 NMOS_LEFT = Q2_X + row.TRANS_WIDTH / 2 + tech.npnG2_d
 PIN_TOP = row.PMOS_TOP
@@ -26,6 +32,14 @@ EDGE_TO_ACTIV = row.SIDE_RING_LEFT + row.RING_WIDTH + row.PWELL_RING_PSD + tech.
 PMOS_LEFT = row.SIDE_RING_LEFT + row.RING_WIDTH + tech.pSD_d1 + tech.pSD_c + 0.15
 Y_CLEAR = tech.M1_b + cellroute.TRACK_WIDTH / 2      # track centre to other Metal1
 X_CLEAR = tech.M1_b + cellroute.TRACK_END            # track end to other Metal1
+
+
+def _rail_via(d, x, y):
+    """Via1 onto a rail, with both pads long along the rail so that it keeps Mn.b
+    and V1.b to its mirror image in the flipped row."""
+    d.box("Via1", x, y, tech.V1_a, tech.V1_a)
+    d.box("Metal1", x, y, strips.VIA_M1_LONG, strips.VIA_M1_SHORT)
+    d.box("Metal2", x, y, strips.VIA_M2_LONG, strips.VIA_M2_SHORT)
 
 
 def _npn(d, device, x, nets, terminals):
@@ -44,10 +58,9 @@ def _npn(d, device, x, nets, terminals):
         tx, ty = escapes[terminal]
         if net == "VSS":
             # only an emitter is tied low: Metal2 down to the rail
-            d.rect("Metal2", tx - tech.Mn_a / 2, 0, tx + tech.Mn_a / 2, ty)
-            via1(d, tx, 0.0, m1_along="x")
-        else:
-            terminals.append(Terminal(net, tx, ty, "below"))
+            d.rect("Metal2", tx - tech.Mn_a / 2, RAIL_VIA, tx + tech.Mn_a / 2, ty)
+            _rail_via(d, tx, RAIL_VIA)
+        terminals.append(Terminal(net, tx, ty, "below"))
     return y_collector
 
 
@@ -123,19 +136,41 @@ def bicmos_cell(name, nmos, pmos, sizes, q1, q2, pins):
 
     nmos and pmos are lists of strips (see strips.py), sizes maps a device to
     (w, l) in um, q1 and q2 map the npn13G2 terminals B, C, E to nets, and pins
-    lists the signal pins, which are brought out on Metal2 left of the pMOS zone.
+    lists the signal pins, which are brought out on Metal2 beside the pMOS zone.
+    A device named in several places of the strips is drawn as that many fingers
+    that share its width.
+    The pMOS strips are tried in every order and direction, the given one first,
+    from the left edge with the pins right of them, then from the right edge with
+    the pins left of them and moved left in steps, until the channel routes.
     """
+    fingers = collections.Counter(g[1] for items in nmos + pmos for g in items[1::2])
+    missing = set(fingers) - set(sizes)
+    if missing:
+        raise ValueError(f"{name}: no size for {', '.join(sorted(missing))}")
+    sizes = {device: (tech.snap(w / fingers[device]), l) for device, (w, l) in sizes.items() if device in fingers}
     for device, (w, l) in sizes.items():
         if not (tech.on_grid(w) and tech.on_grid(l)):
             raise ValueError(f"{name}: {device} w = {w}, l = {l} is off the {tech.GRID} um grid")
+    failures = []
+    for anchor, shift in [("left", 0.0)] + [("right", shift) for shift in SHIFTS]:
+        for order in itertools.permutations(range(len(pmos))):
+            for flips in itertools.product((False, True), repeat=len(pmos)):
+                arranged = [pmos[k][::-1] if flip else pmos[k] for k, flip in zip(order, flips)]
+                try:
+                    return _draw(name, nmos, arranged, sizes, q1, q2, pins, anchor, shift)
+                except cellroute.Unroutable as error:
+                    failures.append(str(error))
+    raise cellroute.Unroutable(f"{name}: no arrangement of the pMOS strips routes; first: {failures[0]}")
 
+
+def _draw(name, nmos, pmos, sizes, q1, q2, pins, anchor, shift):
     # nMOS zone, right of the second npn13G2
     n_top = tech.snap(row.NMOS_BOTTOM + max(sizes[g[1]][0] for s in nmos for g in s[1::2]))
     x = NMOS_LEFT
     n_placements = []
     for items in nmos:
         n_placements.append((x, items))
-        x = tech.snap(x + strips.width_of(items, sizes, SUPPLIES) + strips.STRIP_GAP)
+        x = tech.snap(x + strips.width_of(items, sizes, SUPPLIES["nmos"]) + strips.STRIP_GAP)
     n_right = x - strips.STRIP_GAP
     width = n_right + EDGE_TO_ACTIV
     sites = math.ceil(width / row.SITE_WIDTH - 1e-9)
@@ -149,43 +184,59 @@ def bicmos_cell(name, nmos, pmos, sizes, q1, q2, pins):
     straps = _rings(d, width)
 
     for x0, items in n_placements:
-        found, _ = strips.draw(d, "nmos", x0, n_top, items, sizes, SUPPLIES)
+        found, _ = strips.draw(d, "nmos", x0, n_top, items, sizes, SUPPLIES["nmos"])
         terminals += found
 
-    # pMOS zone from the left, as high as it goes so that the channel below is deep
+    # pMOS zone as high as it goes, from the left edge or against the right one
     p_bottom = tech.snap(row.PMOS_TOP - max(sizes[g[1]][0] for s in pmos for g in s[1::2]))
-    x = PMOS_LEFT
+    p_widths = [strips.width_of(items, sizes, SUPPLIES["pmos"]) for items in pmos]
+    p_span = sum(p_widths) + strips.STRIP_GAP * (len(pmos) - 1)
+    if anchor == "left":
+        x = PMOS_LEFT
+    else:
+        x = tech.snap(width - EDGE_TO_ACTIV - p_span - shift)
+    p_left, p_right = x, tech.snap(x + p_span)
+    p_activ_left, p_activ_right = p_left, p_right
+    if p_left < PMOS_LEFT - 1e-9 or p_right > width - EDGE_TO_ACTIV + 1e-9:
+        raise cellroute.Unroutable(f"{name}: the pMOS strips do not fit from the {anchor} edge")
     for items in pmos:
-        found, right = strips.draw(d, "pmos", x, p_bottom, items, sizes, SUPPLIES)
+        found, right = strips.draw(d, "pmos", x, p_bottom, items, sizes, SUPPLIES["pmos"])
         terminals += found
         x = tech.snap(right + strips.STRIP_GAP)
-    p_right = x - strips.STRIP_GAP
-    if p_right > width - EDGE_TO_ACTIV + 1e-9:
-        raise ValueError(f"{name}: the pMOS strips reach past the cell edge")
 
-    # a Metal2 drop from the VDD rail where the npn13G2 collector needs it
-    if "VDD" in q1.values() or "VDD" in q2.values():
-        x = tech.snap(p_right + strips.M2_PITCH)
-        d.rect("Metal2", x - tech.Mn_a / 2, PIN_TOP, x + tech.Mn_a / 2, row.ROW_HEIGHT)
-        via1(d, x, row.ROW_HEIGHT, m1_along="x")
+    # VSS enters the channel from Q2's emitter only where a pMOS needs it; VDD
+    # from a Metal2 drop off the rail, for Q1's collector
+    if not any(t.net == "VSS" and t.side == "above" for t in terminals):
+        terminals = [t for t in terminals if t.net != "VSS"]
+    if any(t.net == "VDD" for t in terminals):
+        x = tech.snap(p_right + strips.M2_PITCH if anchor == "left" else p_left - strips.M2_PITCH)
+        d.rect("Metal2", x - tech.Mn_a / 2, PIN_TOP, x + tech.Mn_a / 2, row.ROW_HEIGHT - RAIL_VIA)
+        _rail_via(d, x, row.ROW_HEIGHT - RAIL_VIA)
         terminals.append(Terminal("VDD", x, PIN_TOP, "above"))
-        p_right = x
+        p_left, p_right = min(p_left, x), max(p_right, x)
 
-    # pins on the Metal2 grid right of the pMOS zone, clear of every escape
-    taken = [t.x for t in terminals]
-    candidates = [row.pin_x(k) for k in range(int(width / row.TRACK_X))]
-    free = [x for x in candidates
-            if all(abs(x - other) >= strips.M2_PITCH for other in taken)
-            and p_right + strips.M2_PITCH <= x <= width - EDGE_TO_ACTIV]
-    if len(free) < len(pins):
-        raise ValueError(f"{name}: room for {len(free)} pins right of the pMOS zone, {len(pins)} needed")
+    # pins on the Metal2 grid beside the pMOS zone; one above a rising escape
+    # is allowed, and the router then keeps that escape's track below the pin's
+    low = row.SIDE_RING_LEFT + row.RING_WIDTH + X_CLEAR
+    high = width - low
+    if anchor == "left":
+        low = p_right + strips.M2_PITCH
+    else:
+        high = p_left - strips.M2_PITCH
+    candidates = [row.pin_x(k) for k in range(int(width / row.TRACK_X)) if low <= row.pin_x(k) <= high]
     pin_places = []
     for net in pins:
-        xs = [t.x for t in terminals if t.net == net]
-        centre = sum(xs) / len(xs)
-        best = min(free, key=lambda x: abs(x - centre))
-        free.remove(best)
-        pin_places.append((net, best))
+        own = [t.x for t in terminals if t.net == net]
+        centre = sum(own) / len(own)
+
+        def cost(x):
+            crowded = sum(1 for t in terminals if t.net != net and abs(t.x - x) < strips.M2_PITCH)
+            return (crowded, abs(x - centre))
+        taken = [x for _, x in pin_places]
+        free = [x for x in candidates if all(abs(x - other) >= strips.M2_PITCH for other in taken)]
+        if not free:
+            raise cellroute.Unroutable(f"{name}: no room for pin {net} beside the pMOS zone")
+        pin_places.append((net, min(free, key=cost)))
 
     # tracks: low ones only right of the npn13G2 metal, high ones only right of the pMOS zone
     n_pad_top = n_top + strips.GATE_CONTACT_OFFSET - strips.VIA_M1_SHORT / 2 + strips.GATE_M1_LENGTH
@@ -195,14 +246,21 @@ def bicmos_cell(name, nmos, pmos, sizes, q1, q2, pins):
     side = row.SIDE_RING_LEFT + row.RING_WIDTH + X_CLEAR
     tracks = []
     y = tech.snap(n_pad_top + Y_CLEAR)
-    while y <= p_pad_bottom - Y_CLEAR + 1e-9:
+    while y <= PIN_TOP - Y_CLEAR + 1e-9:
         blocked = [(centre, half) for centre, half in straps if abs(y - centre) < half / 2 + Y_CLEAR - 1e-6]
         if blocked:
             centre, half = blocked[0]
             y = tech.snap(centre + half / 2 + Y_CLEAR)
             continue
         x_min = side if y >= npn_top + Y_CLEAR else npn_right + X_CLEAR
-        tracks.append((y, x_min, width - side))
+        x_max = width - side
+        if y > p_pad_bottom - Y_CLEAR:
+            # beside the pMOS zone only
+            if anchor == "left":
+                x_min = max(x_min, p_activ_right + X_CLEAR)
+            else:
+                x_max = min(x_max, p_activ_left - X_CLEAR)
+        tracks.append((y, x_min, x_max))
         y = tech.snap(y + cellroute.TRACK_PITCH)
     cellroute.route(d, terminals, tracks, pins=pin_places, pin_top=PIN_TOP)
     return d
