@@ -147,10 +147,11 @@ def bicmos_cell(name, nmos, pmos, sizes, q1, q2, pins):
     missing = set(fingers) - set(sizes)
     if missing:
         raise ValueError(f"{name}: no size for {', '.join(sorted(missing))}")
-    sizes = {device: (tech.snap(w / fingers[device]), l) for device, (w, l) in sizes.items() if device in fingers}
     for device, (w, l) in sizes.items():
-        if not (tech.on_grid(w) and tech.on_grid(l)):
-            raise ValueError(f"{name}: {device} w = {w}, l = {l} is off the {tech.GRID} um grid")
+        if device in fingers and not (tech.on_grid(w / fingers[device]) and tech.on_grid(l)):
+            raise ValueError(f"{name}: {device} w = {w} um in {fingers[device]} fingers, l = {l} um "
+                             f"is off the {tech.GRID} um grid")
+    sizes = {device: (tech.snap(w / fingers[device]), l) for device, (w, l) in sizes.items() if device in fingers}
     failures = []
     for anchor, shift in [("left", 0.0)] + [("right", shift) for shift in SHIFTS]:
         for order in itertools.permutations(range(len(pmos))):

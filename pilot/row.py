@@ -6,7 +6,6 @@ SITE = "pc_site"
 SITE_WIDTH = 0.48      # Metal2 pitch
 ROW_HEIGHT = 11.34     # 27 Metal1 tracks of 0.42 um
 TRACK_X = 0.48         # Metal2 tracks at (k + 1/2) * 0.48
-TRACK_Y = 0.42         # Metal1 tracks at k * 0.42
 
 # rails on Metal1, centred on the cell edges
 RAIL_WIDTH = 0.44
@@ -14,7 +13,6 @@ RAIL_WIDTH = 0.44
 # ties under the rails along the whole cell width
 TIE_HALF = 0.30                                # tie Activ is +-0.30 about the rail centre
 VSS_TIE_PSD_HALF = TIE_HALF + tech.npnG2_c     # it is also the lower side of every npn13G2 ring
-TIE_CONTACT_PITCH = SITE_WIDTH
 
 # wells
 NWELL_EDGE = 7.14
@@ -39,8 +37,6 @@ PWELL_RING_PSD = tech.npnG2_c                                # pSD past every su
 
 # device zones (Activ of MOS devices)
 NMOS_BOTTOM = VSS_TIE_PSD_HALF + tech.pSD_j                  # NFET gates keep pSD.j to the tie's pSD
-NMOS_TOP = PWELL_RING_BOTTOM - PWELL_RING_PSD - tech.pSD_j
-PMOS_BOTTOM = NWELL_RING_TOP + tech.pSD_d1 + tech.pSD_i      # PFET pSD keeps pSD.d1 to the ring
 PMOS_TOP = ROW_HEIGHT - TIE_HALF - tech.pSD_d1 - tech.pSD_i
 
 
@@ -58,8 +54,3 @@ def sites_of(width_um):
 def pin_x(track):
     """x of Metal2 routing track k."""
     return round((track + 0.5) * TRACK_X, 6)
-
-
-def pin_y(track):
-    """y of Metal1 routing track k."""
-    return round(track * TRACK_Y, 6)

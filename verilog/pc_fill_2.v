@@ -1,0 +1,2 @@
+module pc_fill_2;
+endmodule

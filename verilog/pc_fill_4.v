@@ -1,0 +1,2 @@
+module pc_fill_4;
+endmodule

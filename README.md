@@ -1,0 +1,52 @@
+# pilot-carry
+
+pilot-carry is a cell library for IHP SG13G2. It brings the feedback-inverter
+BiCMOS dynamic gates of H.P. Chen and Y.P. Wu, "Low voltage BiCMOS dynamic logic
+gates" (Electronics Letters, 1994), to 1.2 V with the kit's sg13_lv devices and
+npn13G2, in a row template taller than the kit's. N-cells precharge high and
+evaluate through nMOS devices, P-cells predischarge low and evaluate through pMOS
+devices, and the two alternate in a carry chain on two-phase non-overlapping
+clocks. Layout is generated in Python with gdstk, and the cells are characterised
+with the project's own ngspice runs.
+
+Release 1 is being built. The cells drawn so far are pc_ninv_1, pc_pinv_1 and
+the fill cells pc_fill_1, pc_fill_2 and pc_fill_4. Everything of the plan that is
+not built or not met yet stands in [signoff/pending](signoff/pending).
+
+## Requirements
+
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- KLayout, Magic, Netgen, ngspice and Icarus Verilog on `PATH`.
+- `signoff`, the sign-off command of this machine. The project needs it and does
+  not carry it. Only a run whose last line is `SIGNOFF PASS` is signed off;
+  `SIGNOFF OPEN` means that everything that failed is on the pending list.
+- Python 3 with the packages in `requirements.txt`
+  (`python3 -m pip install -r requirements.txt`).
+
+## Use
+
+Build the library and sign it off:
+
+    make signoff
+
+Run the tests:
+
+    make test
+
+`make cells` writes the layouts to `build/gds`, `make lef` the abstract to
+`build/lef`, and `make views` copies the rebuilt LEF over the committed one.
+`make extract` writes the extracted netlists of the dynamic cells to
+`build/extracted`, and `make size` runs the sizing testbench of the inverters at
+the typical corner. `.ci/run` is what CI runs.
+
+## Layout of the repository
+
+| Folder | Content |
+| --- | --- |
+| `pilot` | Python package: kit layers and rules, row template, device primitives, cell generators, in-cell router, LEF writer |
+| `cells` | schematics, one SPICE file a cell |
+| `lef`, `verilog` | committed views |
+| `benches` | ngspice testbenches |
+| `signoff` | sign-off configuration, the locked specification and the pending list |
+| `tests` | pytest tests, with their inputs in `tests/cases` |
+| `doc` | reference manual in reStructuredText |
