@@ -1,0 +1,55 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from pilot import build, cells, row, tech
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def off_grid_sizes():
+    sizes = dict(cells.NINV_SIZES)
+    sizes["MNA"] = (0.3012, sizes["MNA"][1])
+    return sizes
+
+
+def test_unknown_cell(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "pilot.build", "--out", str(tmp_path), "unknown_cell"],
+                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode != 0
+    assert "unknown_cell" in result.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_off_grid_width_raises():
+    with pytest.raises(ValueError, match=r"MNA w = 0\.3012 .*grid"):
+        cells.ninv(off_grid_sizes())
+
+
+def test_off_grid_width_leaves_no_file(tmp_path, monkeypatch):
+    monkeypatch.setitem(cells.GENERATORS, "pc_ninv_1", lambda: cells.ninv(off_grid_sizes()))
+    with pytest.raises(ValueError, match="grid"):
+        build.write("pc_ninv_1", tmp_path)
+    with pytest.raises(SystemExit, match="pc_ninv_1: .*grid"):
+        build.main(["--out", str(tmp_path), "pc_ninv_1"])
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_every_cell_builds(built):
+    assert sorted(path.name for path in built.iterdir()) == sorted(f"{name}.gds" for name in cells.GENERATORS)
+
+
+@pytest.mark.parametrize("name", sorted(cells.GENERATORS))
+def test_boundary(built, name):
+    layout = db.Layout()
+    layout.read(str(built / f"{name}.gds"))
+    index = layout.find_layer(*tech.layer("prBoundary"))
+    assert index is not None, f"{name} has no prBoundary"
+    box = db.Region(layout.cell(name).begin_shapes_rec(index)).bbox().to_dtype(layout.dbu)
+    assert (box.left, box.bottom) == (0, 0)
+    sites = box.width() / row.SITE_WIDTH
+    assert sites == pytest.approx(round(sites), abs=1e-6) and round(sites) >= 1
+    assert box.height() == pytest.approx(11.34, abs=1e-6)

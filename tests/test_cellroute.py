@@ -1,0 +1,51 @@
+import pytest
+
+from pilot import tech
+from pilot.cellroute import Unroutable, route
+from pilot.draw import Drawing
+from pilot.strips import Terminal
+
+TRACKS = [(2.0, 0.0, 6.0), (2.42, 0.0, 6.0)]
+
+
+def below(net, x):
+    return Terminal(net, x, 1.0, "below")
+
+
+def above(net, x):
+    return Terminal(net, x, 4.0, "above")
+
+
+def count(d, name):
+    return sum(1 for p in d.cell.polygons if (p.layer, p.datatype) == tech.layer(name))
+
+
+def test_two_nets():
+    d = Drawing("two_nets")
+    tracks = route(d, [below("a", 1.0), below("a", 3.0), below("b", 2.0), above("b", 4.0)], TRACKS)
+    assert tracks == {"a": [2.0], "b": [2.42]}
+    assert count(d, "Via1") == 4
+
+
+def test_single_terminal():
+    with pytest.raises(Unroutable, match="net a has a single terminal"):
+        route(Drawing("single"), [below("a", 1.0), below("b", 2.0), below("b", 3.0)], TRACKS)
+
+
+def test_constraint_cycle():
+    terminals = [below("a", 1.0), above("a", 3.0), above("b", 1.0), below("b", 3.0)]
+    with pytest.raises(Unroutable, match="cycle"):
+        route(Drawing("cycle"), terminals, TRACKS)
+
+
+def test_too_few_tracks():
+    terminals = [below("a", 1.0), below("a", 3.0), below("b", 2.0), below("b", 4.0)]
+    with pytest.raises(Unroutable, match="no track for b"):
+        route(Drawing("crowded"), terminals, TRACKS[:1])
+
+
+def test_close_terminals_share_via():
+    d = Drawing("shared")
+    route(d, [below("a", 1.0), below("a", 1.2), below("a", 3.0)], TRACKS)
+    vias = sorted(p.bounding_box()[0][0] for p in d.cell.polygons if (p.layer, p.datatype) == tech.layer("Via1"))
+    assert vias == pytest.approx([0.905, 2.905])
