@@ -1,10 +1,11 @@
 Design review
 =============
 
-The plan was reviewed once before any design work, and a second time later by
-reading the plan and the specification. Each finding is listed here with the fix
-that the plan or the project took, and with the test or run that covers it. A run
-marked open belongs to a later step and has a row in ``signoff/pending``.
+A design review of the plan came before any design work, and a second list of
+cases came later from reading the plan and the specification. Each finding is
+listed here with the fix that the plan or the project took, and with the test or
+run that covers it. A run marked open belongs to a later step and has a row in
+``signoff/pending``.
 
 First review
 ------------

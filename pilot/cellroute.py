@@ -12,7 +12,8 @@ enough below for the two Via1 pads to keep their Metal2 space.
 from collections import defaultdict
 
 from . import tech
-from .strips import M2_PITCH, VIA_M1_LONG, VIA_M1_SHORT, VIA_M2_LONG, Terminal, via1
+from .primitives import VIA_M1_LONG, VIA_M1_SHORT, VIA_M2_LONG, via1
+from .strips import M2_PITCH, Terminal
 
 TRACK_PITCH = 0.42
 TRACK_WIDTH = VIA_M1_SHORT

@@ -6,8 +6,9 @@ import math
 
 from . import cellroute, row, strips, tech
 from .frame import row_cell
-from .primitives import NPN13G2_TRANS, contact_row, npn13g2_cell
-from .strips import Terminal, via1
+from .primitives import (GATE_CONTACT_OFFSET, NPN13G2_TRANS, VIA_M1_LONG, VIA_M1_SHORT, npn13g2_cell, strap,
+                         substrate_ring, via1, well_ring)
+from .strips import Terminal
 
 SUPPLIES = {"nmos": ("VSS",), "pmos": ("VDD",)}
 
@@ -37,9 +38,7 @@ X_CLEAR = tech.M1_b + cellroute.TRACK_END            # track end to other Metal1
 def _rail_via(d, x, y):
     """Via1 onto a rail, with both pads long along the rail so that it keeps Mn.b
     and V1.b to its mirror image in the flipped row."""
-    d.box("Via1", x, y, tech.V1_a, tech.V1_a)
-    d.box("Metal1", x, y, strips.VIA_M1_LONG, strips.VIA_M1_SHORT)
-    d.box("Metal2", x, y, strips.VIA_M2_LONG, strips.VIA_M2_SHORT)
+    via1(d, x, y, m1_along="x", m2_along="x")
 
 
 def _npn(d, device, x, nets, terminals):
@@ -48,9 +47,9 @@ def _npn(d, device, x, nets, terminals):
     y_base = tech.snap(NPN_Y + NPN_BASE_Y)
     y_collector = tech.snap(NPN_Y + NPN_COLLECTOR_Y)
     half = 0.12
-    d.rect("Metal1", x - NPN_ESCAPE - strips.VIA_M1_LONG / 2, y_base - half, x - 0.9, y_base + half)
+    d.rect("Metal1", x - NPN_ESCAPE - VIA_M1_LONG / 2, y_base - half, x - 0.9, y_base + half)
     via1(d, x - NPN_ESCAPE, y_base, m1_along="x")
-    d.rect("Metal1", x + 0.9, y_collector - half, x + NPN_ESCAPE + strips.VIA_M1_LONG / 2, y_collector + half)
+    d.rect("Metal1", x + 0.9, y_collector - half, x + NPN_ESCAPE + VIA_M1_LONG / 2, y_collector + half)
     via1(d, x + NPN_ESCAPE, y_collector, m1_along="x")
     escapes = {"B": (x - NPN_ESCAPE, y_base), "C": (x + NPN_ESCAPE, y_collector),
                "E": (x, tech.snap(NPN_Y + NPN_EMITTER_TOP - 0.1))}
@@ -64,19 +63,6 @@ def _npn(d, device, x, nets, terminals):
     return y_collector
 
 
-def _strap(d, x0, y0, x1, y1, contacts_to=None):
-    """Contacts every other site along a ring side, under Metal1."""
-    d.rect("Metal1", x0, y0, x1, y1)
-    if x1 - x0 > y1 - y0:
-        contact_row(d, (y0 + y1) / 2, x0, x1, pitch=2 * row.SITE_WIDTH)
-    else:
-        y = y0 + tech.Cnt_c + tech.Cnt_a / 2
-        last = y1 if contacts_to is None else contacts_to
-        while y + tech.Cnt_a / 2 + tech.Cnt_c <= last + 1e-9:
-            d.box("Cont", (x0 + x1) / 2, y, tech.Cnt_a, tech.Cnt_a)
-            y = tech.snap(y + 2 * row.SITE_WIDTH)
-
-
 def _rings(d, width):
     """Substrate rings of both npn13G2 and the nMOS zone, well ring of the pMOS zone.
 
@@ -84,51 +70,38 @@ def _rings(d, width):
     well ring is the VDD tie. Each ring is strapped on Metal1 to its rail.
     """
     ring = row.RING_WIDTH
-    grow = row.PWELL_RING_PSD
-    top0, top1 = row.PWELL_RING_BOTTOM, row.PWELL_RING_TOP
-    trans_half = row.TRANS_WIDTH / 2
-    space = row.NPN_RING_SPACING
-    sides = [
-        (Q1_X - trans_half - space - ring, Q1_X - trans_half - space),
-        (Q1_X + trans_half + space, Q2_X - trans_half - space),
-        (Q2_X + trans_half + space, Q2_X + trans_half + space + ring),
-        (width - row.SIDE_RING_LEFT - ring, width - row.SIDE_RING_LEFT),
-    ]
-    for x0, x1 in sides:
-        d.rect("Activ", x0, 0, x1, top1)
-        d.rect("pSD", x0 - grow, 0, x1 + grow, top1 + grow)
-    left, right = sides[0][0], sides[-1][1]
-    d.rect("Activ", left, top0, right, top1)
-    d.rect("pSD", left - grow, top0 - grow, right + grow, top1 + grow)
-    # pSD runs to both cell edges, so that it merges with an abutted ring
-    d.rect("pSD", 0, 0, left, top1 + grow)
-    d.rect("pSD", right, 0, width, top1 + grow)
-
-    # pSD reaches TRANS on every side, as in the kit's device, so that the tie's
-    # hole is TRANS and the device's nSD:block meets pSD only at TRANS
+    half = row.TRANS_WIDTH / 2
     for x in (Q1_X, Q2_X):
-        d.rect("pSD", x - trans_half, 0, x + trans_half, row.TRANS_BOTTOM)
-        d.rect("pSD", x - trans_half, row.TRANS_TOP, x + trans_half, top0)
-        d.rect("pSD", x - trans_half - space, 0, x - trans_half, top1)
-        d.rect("pSD", x + trans_half, 0, x + trans_half + space, top1)
+        substrate_ring(d, x - half, row.TRANS_BOTTOM, x + half, row.TRANS_TOP, row.NPN_RING_SPACING,
+                       sides=("left", "right", "top"), psd_to_inner=True)
+    zone_left = Q2_X + half + row.NPN_RING_SPACING + ring
+    zone_right = width - row.SIDE_RING_LEFT - ring
+    substrate_ring(d, zone_left, row.TIE_HALF, zone_right, row.PWELL_RING_BOTTOM, 0, sides=("right", "top"))
+
+    # pSD runs to both cell edges, so that it merges with an abutted ring
+    left = Q1_X - half - row.NPN_RING_SPACING - ring
+    right = width - row.SIDE_RING_LEFT
+    top = row.PWELL_RING_TOP + row.PWELL_RING_PSD
+    d.rect("pSD", 0, 0, left, top)
+    d.rect("pSD", right, 0, width, top)
 
     # straps to VSS: the upper side, and the outer sides down to the rail
-    _strap(d, left, top0, right, top1)
-    for x0, x1 in (sides[0], sides[-1]):
-        _strap(d, x0, row.TIE_HALF + tech.M1_b, x1, top1, contacts_to=top0 - tech.Cnt_b)
-        d.rect("Metal1", x0, 0, x1, top1)
+    strap(d, left, row.PWELL_RING_BOTTOM, right, row.PWELL_RING_TOP)
+    for x0 in (left, zone_right):
+        strap(d, x0, row.TIE_HALF + tech.M1_b, x0 + ring, row.PWELL_RING_TOP,
+              contacts_to=row.PWELL_RING_BOTTOM - tech.Cnt_b)
+        d.rect("Metal1", x0, 0, x0 + ring, row.PWELL_RING_TOP)
 
     # well ring, strapped to VDD along its lower side and both sides
-    bottom0, bottom1 = row.NWELL_RING_BOTTOM, row.NWELL_RING_TOP
     x0, x1 = row.SIDE_RING_LEFT, width - row.SIDE_RING_LEFT
-    d.rect("Activ", x0, bottom0, x1, bottom1)
-    d.rect("Activ", x0, bottom0, x0 + ring, row.ROW_HEIGHT)
-    d.rect("Activ", x1 - ring, bottom0, x1, row.ROW_HEIGHT)
-    _strap(d, x0, bottom0, x1, bottom1)
-    for a, b in ((x0, x0 + ring), (x1 - ring, x1)):
-        _strap(d, a, bottom1 + tech.Cnt_b, b, row.ROW_HEIGHT - row.TIE_HALF - tech.Cnt_b)
-        d.rect("Metal1", a, bottom0, b, row.ROW_HEIGHT)
-    return [((top0 + top1) / 2, ring), ((bottom0 + bottom1) / 2, ring)]
+    well_ring(d, x0 + ring, row.NWELL_RING_TOP, x1 - ring, row.ROW_HEIGHT - ring, 0,
+              sides=("left", "right", "bottom"))
+    strap(d, x0, row.NWELL_RING_BOTTOM, x1, row.NWELL_RING_TOP)
+    for a in (x0, x1 - ring):
+        strap(d, a, row.NWELL_RING_TOP + tech.Cnt_b, a + ring, row.ROW_HEIGHT - row.TIE_HALF - tech.Cnt_b)
+        d.rect("Metal1", a, row.NWELL_RING_BOTTOM, a + ring, row.ROW_HEIGHT)
+    return [((row.PWELL_RING_BOTTOM + row.PWELL_RING_TOP) / 2, ring),
+            ((row.NWELL_RING_BOTTOM + row.NWELL_RING_TOP) / 2, ring)]
 
 
 def bicmos_cell(name, nmos, pmos, sizes, q1, q2, pins):
@@ -240,10 +213,10 @@ def _draw(name, nmos, pmos, sizes, q1, q2, pins, anchor, shift):
         pin_places.append((net, min(free, key=cost)))
 
     # tracks: low ones only right of the npn13G2 metal, high ones only right of the pMOS zone
-    n_pad_top = n_top + strips.GATE_CONTACT_OFFSET - strips.VIA_M1_SHORT / 2 + strips.GATE_M1_LENGTH
-    p_pad_bottom = p_bottom - strips.GATE_CONTACT_OFFSET + strips.VIA_M1_SHORT / 2 - strips.GATE_M1_LENGTH
-    npn_top = y_collector + strips.VIA_M1_LONG / 2
-    npn_right = Q2_X + NPN_ESCAPE + strips.VIA_M1_LONG / 2
+    n_pad_top = n_top + GATE_CONTACT_OFFSET - VIA_M1_SHORT / 2 + strips.GATE_M1_LENGTH
+    p_pad_bottom = p_bottom - GATE_CONTACT_OFFSET + VIA_M1_SHORT / 2 - strips.GATE_M1_LENGTH
+    npn_top = y_collector + VIA_M1_LONG / 2
+    npn_right = Q2_X + NPN_ESCAPE + VIA_M1_LONG / 2
     side = row.SIDE_RING_LEFT + row.RING_WIDTH + X_CLEAR
     tracks = []
     y = tech.snap(n_pad_top + Y_CLEAR)

@@ -1,8 +1,8 @@
-"""Device primitives: npn13G2 and contacts. MOS strips are in strips.py."""
+"""Device primitives: npn13G2, guard rings, contacts and vias. MOS strips are in strips.py."""
 
 import math
 
-from . import tech
+from . import row, tech
 from .draw import Drawing
 
 # Activ edge to a gate contact's centre: past Cnt.e, and far enough that the gate's
@@ -10,6 +10,14 @@ from .draw import Drawing
 GATE_CONTACT_OFFSET = 0.27
 GATE_PAD = tech.Cnt_a + 2 * tech.Cnt_d                    # GatPoly square under a gate contact
 CONTACT_PITCH = tech.Cnt_a + tech.Cnt_b
+
+# Via1 pads: long along their wire, narrow across it
+VIA_M1_LONG = tech.V1_a + 2 * tech.V1_c1
+VIA_M1_SHORT = tech.V1_a + 2 * tech.V1_c
+VIA_M2_LONG = tech.V1_a + 2 * tech.Mn_c1
+VIA_M2_SHORT = tech.V1_a + 2 * tech.Mn_c
+
+RING_SIDES = ("left", "right", "bottom", "top")
 
 
 def contacts_in(length):
@@ -92,3 +100,69 @@ def npn13g2_cell():
     for text, x, y in NPN13G2_LABELS:
         d.label("TEXT", text, x, y)
     return d.cell
+
+
+def via1(d, x, y, m1_along="y", m2_along="y"):
+    """Via1 with a Metal1 and a Metal2 pad, each long along its own wire."""
+    d.box("Via1", x, y, tech.V1_a, tech.V1_a)
+    if m1_along == "y":
+        d.box("Metal1", x, y, VIA_M1_SHORT, VIA_M1_LONG)
+    else:
+        d.box("Metal1", x, y, VIA_M1_LONG, VIA_M1_SHORT)
+    if m2_along == "y":
+        d.box("Metal2", x, y, VIA_M2_SHORT, VIA_M2_LONG)
+    else:
+        d.box("Metal2", x, y, VIA_M2_LONG, VIA_M2_SHORT)
+
+
+def _ring_sides(x0, y0, x1, y1, width, sides):
+    boxes = {
+        "left": (x0 - width, y0 - width, x0, y1 + width),
+        "right": (x1, y0 - width, x1 + width, y1 + width),
+        "bottom": (x0 - width, y0 - width, x1 + width, y0),
+        "top": (x0 - width, y1, x1 + width, y1 + width),
+    }
+    unknown = set(sides) - set(boxes)
+    if unknown:
+        raise ValueError(f"unknown ring side {sorted(unknown)}")
+    return [boxes[side] for side in sides]
+
+
+def substrate_ring(d, x0, y0, x1, y1, spacing, sides=RING_SIDES, width=row.RING_WIDTH, psd_to_inner=False):
+    """Activ ring with pSD around the box x0, y0, x1, y1, at spacing from it.
+
+    pSD reaches npnG2.c past the ring's Activ. A side left out is one that another
+    tie forms, such as the VSS tie under a cell's lower side. With psd_to_inner,
+    pSD also fills the space between the ring and the box, as around TRANS in the
+    kit's npn13G2.
+    """
+    grow = tech.npnG2_c
+    for bx0, by0, bx1, by1 in _ring_sides(x0 - spacing, y0 - spacing, x1 + spacing, y1 + spacing, width, sides):
+        d.rect("Activ", bx0, by0, bx1, by1)
+        d.rect("pSD", bx0 - grow, by0 - grow, bx1 + grow, by1 + grow)
+    if psd_to_inner and spacing > 0:
+        for box in _ring_sides(x0, y0, x1, y1, spacing, RING_SIDES):
+            d.rect("pSD", *box)
+
+
+def well_ring(d, x0, y0, x1, y1, spacing, sides=RING_SIDES, width=row.RING_WIDTH):
+    """Activ ring around the box x0, y0, x1, y1 inside NWell, where it is N+ without a drawn layer."""
+    for box in _ring_sides(x0 - spacing, y0 - spacing, x1 + spacing, y1 + spacing, width, sides):
+        d.rect("Activ", *box)
+
+
+def strap(d, x0, y0, x1, y1, contacts_to=None):
+    """Metal1 along a ring side, with a contact every second site.
+
+    On a vertical side the contacts stop at contacts_to, short of a crossing side
+    that has its own row of contacts.
+    """
+    d.rect("Metal1", x0, y0, x1, y1)
+    if x1 - x0 > y1 - y0:
+        contact_row(d, (y0 + y1) / 2, x0, x1, pitch=2 * row.SITE_WIDTH)
+        return
+    y = y0 + tech.Cnt_c + tech.Cnt_a / 2
+    last = y1 if contacts_to is None else contacts_to
+    while y + tech.Cnt_a / 2 + tech.Cnt_c <= last + 1e-9:
+        d.box("Cont", (x0 + x1) / 2, y, tech.Cnt_a, tech.Cnt_a)
+        y = tech.snap(y + 2 * row.SITE_WIDTH)

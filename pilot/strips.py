@@ -10,7 +10,8 @@ channel between the nMOS and the pMOS rows.
 from dataclasses import dataclass
 
 from . import row, tech
-from .primitives import GATE_CONTACT_OFFSET, GATE_PAD, contact_column
+from .primitives import (GATE_CONTACT_OFFSET, GATE_PAD, VIA_M1_LONG, VIA_M1_SHORT, VIA_M2_LONG,
+                         contact_column, via1)
 
 M2_PITCH = tech.Mn_a + tech.Mn_b                 # two Metal2 escapes side by side
 COLUMN_TO_GATE = tech.Cnt_a / 2 + tech.Cnt_f      # plus half the gate length
@@ -19,11 +20,6 @@ PAD_TO_PAD = GATE_PAD + tech.Gat_b
 ACTIV_PAST_COLUMN = tech.Cnt_c + tech.Cnt_a / 2
 STRIP_GAP = tech.Act_b
 
-# Via1 pads: long along the Metal2 escape, narrow across it
-VIA_M1_LONG = tech.V1_a + 2 * tech.V1_c1
-VIA_M1_SHORT = tech.V1_a + 2 * tech.V1_c
-VIA_M2_LONG = tech.V1_a + 2 * tech.Mn_c1
-VIA_M2_SHORT = tech.V1_a + 2 * tech.Mn_c
 COLUMN_M1_LENGTH = 0.57                          # keeps M1.d on a narrow device
 GATE_M1_LENGTH = 0.32                            # the gate via pad grows away from Activ, for M1.d
 
@@ -34,16 +30,6 @@ class Terminal:
     x: float
     y: float
     side: str      # "below" (nMOS, npn13G2) or "above" (pMOS)
-
-
-def via1(d, x, y, m1_along="y"):
-    """Via1 whose Metal2 pad runs along y and whose Metal1 pad runs along m1_along."""
-    d.box("Via1", x, y, tech.V1_a, tech.V1_a)
-    if m1_along == "y":
-        d.box("Metal1", x, y, VIA_M1_SHORT, VIA_M1_LONG)
-    else:
-        d.box("Metal1", x, y, VIA_M1_LONG, VIA_M1_SHORT)
-    d.box("Metal2", x, y, VIA_M2_SHORT, VIA_M2_LONG)
 
 
 def _split(items):
