@@ -4,7 +4,7 @@ PYTHON ?= python3
 CELLS := pc_ninv_1 pc_pinv_1 pc_fill_1 pc_fill_2 pc_fill_4
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 
-.PHONY: all cells lef views extract size signoff test pending clean
+.PHONY: all cells lef views pictures extract size signoff test pending clean
 
 all: cells lef
 
@@ -17,6 +17,10 @@ lef: cells
 # copy the rebuilt views over the committed ones
 views: lef
 	cp build/lef/pilot_carry.lef lef/pilot_carry.lef
+
+# layout pictures for the manual, committed under doc/images
+pictures: cells
+	$(PYTHON) -m pilot.picture build/gds doc/images pc_ninv_1 pc_pinv_1
 
 extract: cells
 	signoff extract signoff/pilot.toml pc_ninv_1 pc_pinv_1

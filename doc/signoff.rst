@@ -1,0 +1,47 @@
+Sign-off
+========
+
+The library is judged by ``signoff run signoff/pilot.toml``, the sign-off command
+of the machine, which the project uses as it is. Only a run whose last line is
+``SIGNOFF PASS`` is signed off. ``SIGNOFF OPEN`` means that every check that
+failed has a row in ``signoff/pending``, which CI prints after every run. The
+pending list also holds every cell, block, fault and figure of the plan that is
+not built or not met yet; no release is cut while it holds a row.
+
+Configuration
+-------------
+
+``signoff/pilot.toml`` configures the library as kind cells on the kit
+ihp-sg13g2, and includes ``signoff/pilot.limits.toml``, an exact copy of the
+locked specification, whose corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C,
+worst-case resistors, capacitors and bipolars).
+
+Both dynamic cells carry ``precharge = "CKB"`` and ``legal = "!(CK & CKB)"``.
+Under these settings the logic check's own vectors never raise CK, so each dynamic
+cell lists its vectors: a precharge, both gaps, an evaluation that switches the
+output and one that holds it, and an input that returns while CK is still high,
+which the output must not follow. The logic check simulates the extracted
+netlists on these vectors at tt and ss and compares them with the Verilog models.
+It does not sample other sequences.
+
+Checks and their state
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - State
+   * - lock, drc, abutment, lvs, pex, lef, original, rebuilt
+     - pass for pc_ninv_1, pc_pinv_1 and the fill cells
+   * - logic
+     - passes on the listed vectors against the Verilog models
+   * - routed
+     - open: no placed and routed block yet
+   * - liberty, arcs
+     - open: no Liberty file yet
+   * - spec
+     - open: the swing and chain benches are not written yet
+
+A whole run took 19 s on 8 cores (``signoff run signoff/pilot.toml``, SIGNOFF
+OPEN).
