@@ -221,7 +221,10 @@ The devices are sized for four pc_ncarry_1 inputs and 20 fF of wire, taken as
 25 fF, at tt 1.2 V 25 C, on the schematics. ``make size`` runs
 ``benches/size_inverters.sp`` and prints the figures below; the ss figures are
 from copies of that bench at ``mos_ss`` and ``hbt_wcs``, 1.08 V. The full-swing
-study replaces this first cut with measured variants at every corner.
+study replaces this first cut with measured variants at every corner. No figure of
+this table has been compared with a hand calculation or a second simulation yet;
+the full-swing study brings that for the levels, the drift and the reverse VBE, and
+the characteriser for the delay.
 
 .. list-table::
    :header-rows: 1

@@ -17,10 +17,14 @@ NPN_Y = row.TRANS_BOTTOM - NPN13G2_TRANS[1]
 NPN_RING_PITCH = row.TRANS_WIDTH + 2 * row.NPN_RING_SPACING + row.RING_WIDTH
 Q1_X = row.SIDE_RING_LEFT + row.RING_WIDTH + row.NPN_RING_SPACING + row.TRANS_WIDTH / 2
 Q2_X = Q1_X + NPN_RING_PITCH
-NPN_ESCAPE = 1.44                          # base and collector escapes beside the emitter pad
+# base and collector strips of the kit's device (0.24 tall, ending at x = +-0.925 and
+# +-0.975), and the escapes that take them to Metal2 beside the emitter pad
+NPN_ESCAPE = 1.44
 NPN_BASE_Y = -1.14
 NPN_COLLECTOR_Y = 1.13
-NPN_EMITTER_TOP = 0.77
+NPN_STRIP_HALF = 0.12
+NPN_STRIP_OVERLAP = 0.9
+NPN_EMITTER_ESCAPE = 0.67                  # inside the emitter's Metal2 pad, which ends at 0.77
 
 # a Via1 on a rail sits this far inside the cell, clear of its mirror in a flipped row
 RAIL_VIA = 0.215
@@ -29,8 +33,8 @@ SHIFTS = [round(0.1 * k, 1) for k in range(11)]
 # clearances that set the zones
 NMOS_LEFT = Q2_X + row.TRANS_WIDTH / 2 + tech.npnG2_d
 PIN_TOP = row.PMOS_TOP
-EDGE_TO_ACTIV = row.SIDE_RING_LEFT + row.RING_WIDTH + row.PWELL_RING_PSD + tech.pSD_d
-PMOS_LEFT = row.SIDE_RING_LEFT + row.RING_WIDTH + tech.pSD_d1 + tech.pSD_c + 0.15
+EDGE_TO_ACTIV = row.SIDE_RING_LEFT + row.RING_WIDTH + row.NMOS_RING_SPACING
+PMOS_LEFT = row.SIDE_RING_LEFT + row.RING_WIDTH + row.WELL_RING_SPACING
 Y_CLEAR = tech.M1_b + cellroute.TRACK_WIDTH / 2      # track centre to other Metal1
 X_CLEAR = tech.M1_b + cellroute.TRACK_END            # track end to other Metal1
 
@@ -46,13 +50,14 @@ def _npn(d, device, x, nets, terminals):
     d.place(device, x, NPN_Y)
     y_base = tech.snap(NPN_Y + NPN_BASE_Y)
     y_collector = tech.snap(NPN_Y + NPN_COLLECTOR_Y)
-    half = 0.12
-    d.rect("Metal1", x - NPN_ESCAPE - VIA_M1_LONG / 2, y_base - half, x - 0.9, y_base + half)
+    half = NPN_STRIP_HALF
+    d.rect("Metal1", x - NPN_ESCAPE - VIA_M1_LONG / 2, y_base - half, x - NPN_STRIP_OVERLAP, y_base + half)
     via1(d, x - NPN_ESCAPE, y_base, m1_along="x")
-    d.rect("Metal1", x + 0.9, y_collector - half, x + NPN_ESCAPE + VIA_M1_LONG / 2, y_collector + half)
+    d.rect("Metal1", x + NPN_STRIP_OVERLAP, y_collector - half, x + NPN_ESCAPE + VIA_M1_LONG / 2,
+           y_collector + half)
     via1(d, x + NPN_ESCAPE, y_collector, m1_along="x")
     escapes = {"B": (x - NPN_ESCAPE, y_base), "C": (x + NPN_ESCAPE, y_collector),
-               "E": (x, tech.snap(NPN_Y + NPN_EMITTER_TOP - 0.1))}
+               "E": (x, tech.snap(NPN_Y + NPN_EMITTER_ESCAPE))}
     for terminal, net in nets.items():
         tx, ty = escapes[terminal]
         if net == "VSS":

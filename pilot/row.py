@@ -34,10 +34,13 @@ NWELL_RING_BOTTOM = NWELL_EDGE + tech.NW_e                   # lower side of the
 NWELL_RING_TOP = NWELL_RING_BOTTOM + RING_WIDTH
 SIDE_RING_LEFT = tech.NW_e                                   # side rings sit this far inside the cell
 PWELL_RING_PSD = tech.npnG2_c                                # pSD past every substrate ring Activ
+# least distance from a ring's inner Activ edge to the diffusion it guards
+NMOS_RING_SPACING = PWELL_RING_PSD + tech.pSD_d                # 0.38: ring pSD, then pSD.d to N+ Activ
+WELL_RING_SPACING = tech.pSD_d1 + tech.pSD_i                   # 0.33: pSD.d1 to the ring, pSD.i to the gate
 
 # device zones (Activ of MOS devices)
 NMOS_BOTTOM = VSS_TIE_PSD_HALF + tech.pSD_j                  # NFET gates keep pSD.j to the tie's pSD
-PMOS_TOP = ROW_HEIGHT - TIE_HALF - tech.pSD_d1 - tech.pSD_i
+PMOS_TOP = ROW_HEIGHT - TIE_HALF - WELL_RING_SPACING
 
 
 def width(sites):
