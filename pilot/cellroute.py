@@ -27,19 +27,23 @@ class Unroutable(ValueError):
 
 
 def _pieces(net, members):
-    """Cut a net at its terminals: a list of (left x, right x, terminals).
+    """Cut a net at its terminals: a list of (left x, right x, [(column x, terminal)]).
 
-    Terminals of the net closer than the Metal2 pitch form one column at the x of
-    the first of them; the others reach its Via1 through a Metal2 bridge.
+    Terminals of the net closer than the Metal2 pitch to one another form one
+    column at the x of the leftmost; the others reach its Via1 through a Metal2
+    bridge.
     """
-    columns = defaultdict(list)
+    columns = []
     for terminal in sorted(members, key=lambda t: t.x):
-        anchor = next((x for x in columns if abs(terminal.x - x) < M2_PITCH - 1e-9), terminal.x)
-        columns[anchor].append(terminal)
-    xs = sorted(columns)
+        if columns and terminal.x - columns[-1][-1].x < M2_PITCH - 1e-9:
+            columns[-1].append(terminal)
+        else:
+            columns.append([terminal])
+    ends = [[(column[0].x, t) for t in column] for column in columns]
+    xs = [column[0].x for column in columns]
     if len(xs) == 1:
-        return [(xs[0], xs[0], columns[xs[0]])]
-    return [(a, b, columns[a] + columns[b]) for a, b in zip(xs, xs[1:])]
+        return [(xs[0], xs[0], ends[0])]
+    return [(xs[k], xs[k + 1], ends[k] + ends[k + 1]) for k in range(len(xs) - 1)]
 
 
 def route(d, terminals, tracks, pins=(), pin_top=None):
@@ -68,20 +72,27 @@ def route(d, terminals, tracks, pins=(), pin_top=None):
             if net_u == net_l:
                 continue
             if any(down.side != "below" and up.side == "below" and abs(up.x - down.x) < M2_PITCH - 1e-9
-                   for down in ends_u for up in ends_l):
+                   for _, down in ends_u for _, up in ends_l):
                 below[upper].add(lower)
     above = defaultdict(set)
     for upper, lowers in below.items():
         for lower in lowers:
             above[lower].add(upper)
 
-    def depth(piece, seen=()):
-        if piece in seen:
+    # a cycle in the constraints cannot be routed without more doglegs
+    state = {}
+
+    def visit(piece):
+        if state.get(piece) == "open":
             raise Unroutable(f"{d.name}: the vertical constraints of {pieces[piece][0]} form a cycle")
-        return max((1 + depth(upper, seen + (piece,)) for upper in above[piece]), default=0)
+        if piece not in state:
+            state[piece] = "open"
+            for upper in above[piece]:
+                visit(upper)
+            state[piece] = "done"
 
     for piece in range(len(pieces)):
-        depth(piece)
+        visit(piece)
     order = sorted(range(len(pieces)), key=lambda p: (pieces[p][1], pieces[p][2], pieces[p][0]))
     placed = {}
     for index, (y, x_min, x_max) in enumerate(tracks):
@@ -115,11 +126,10 @@ def route(d, terminals, tracks, pins=(), pin_top=None):
         single = abs(right - left) < 1e-9      # one column: Metal2 alone joins it
         if not single:
             d.rect("Metal1", left - TRACK_END, y - TRACK_WIDTH / 2, right + TRACK_END, y + TRACK_WIDTH / 2)
-        for terminal in ends:
+        for anchor, terminal in ends:
             if y in reach[id(terminal)]:
                 continue
             reach[id(terminal)].append(y)
-            anchor = left if abs(terminal.x - left) < M2_PITCH - 1e-9 else right
             if single:
                 d.box("Metal2", anchor, y, tech.Mn_a, VIA_M2_LONG)
             elif (anchor, y) not in vias:

@@ -49,3 +49,10 @@ def test_close_terminals_share_via():
     route(d, [below("a", 1.0), below("a", 1.2), below("a", 3.0)], TRACKS)
     vias = sorted(p.bounding_box()[0][0] for p in d.cell.polygons if (p.layer, p.datatype) == tech.layer("Via1"))
     assert vias == pytest.approx([0.905, 2.905])
+
+
+def test_chained_terminals_share_via():
+    d = Drawing("chained")
+    route(d, [below("a", 1.0), above("a", 1.3), below("a", 1.6), below("a", 3.0)], TRACKS)
+    vias = sorted(p.bounding_box()[0][0] for p in d.cell.polygons if (p.layer, p.datatype) == tech.layer("Via1"))
+    assert vias == pytest.approx([0.905, 2.905])
