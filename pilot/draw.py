@@ -37,14 +37,6 @@ class Drawing:
         points = [(_grid(x, "x"), _grid(y, "y")) for x, y in points]
         self.cell.add(gdstk.Polygon(points, layer=number, datatype=datatype))
 
-    def wire(self, layer, points, width):
-        """Manhattan wire of the given width through the points, as rectangles."""
-        half = width / 2
-        for (xa, ya), (xb, yb) in zip(points, points[1:]):
-            if xa != xb and ya != yb:
-                raise ValueError(f"wire segment ({xa}, {ya}) ({xb}, {yb}) in {self.name} is not Manhattan")
-            self.rect(layer, min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
-
     def label(self, layer, text, x, y):
         number, datatype = tech.layer(layer)
         self.cell.add(gdstk.Label(text, (tech.snap(x), tech.snap(y)), layer=number, texttype=datatype))

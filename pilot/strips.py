@@ -57,8 +57,7 @@ def plan(items, sizes, supplies):
         right_w = sizes[gates[k + 1][1]][0] if k + 1 < len(gates) else w
         if left.startswith("~"):
             previous_l = sizes[gates[k - 1][1]][1]
-            gate_x = xs[-2] + max(PAD_TO_PAD, (GATE_PAD if previous_l < GATE_PAD else previous_l) / 2
-                                  + tech.Gat_b + max(GATE_PAD, l) / 2)
+            gate_x = xs[-2] + max(PAD_TO_PAD, max(GATE_PAD, previous_l) / 2 + tech.Gat_b + max(GATE_PAD, l) / 2)
         else:
             gap = COLUMN_TO_GATE + l / 2
             if left_w > w:
@@ -132,13 +131,13 @@ def draw(d, kind, x0, edge, items, sizes, supplies):
         widths = [sizes[gates[j][1]][0] for j in (k - 1, k) if 0 <= j < len(gates)]
         y0, y1 = span(min(widths))
         bottom, top = contact_column(d, x, y0, y1)
-        if net not in supplies:
-            bottom = min(bottom, top - COLUMN_M1_LENGTH)
-        d.rect("Metal1", x - tech.M1_a / 2, bottom, x + tech.M1_a / 2, top)
         if net in supplies:
             rail = 0.0 if net == "VSS" else row.ROW_HEIGHT
-            d.rect("Metal1", x - tech.M1_a / 2, min(bottom, rail), x + tech.M1_a / 2, max(top, rail))
+            bottom, top = min(bottom, rail), max(top, rail)
         else:
+            bottom = min(bottom, top - COLUMN_M1_LENGTH)
+        d.rect("Metal1", x - tech.M1_a / 2, bottom, x + tech.M1_a / 2, top)
+        if net not in supplies:
             y = tech.snap((y0 + y1) / 2)
             via1(d, x, y)
             terminals.append(Terminal(net, x, y, "below" if nmos else "above"))
