@@ -1,14 +1,31 @@
 # pilot-carry: one target a step, every output under build/
 
-PYTHON ?= python3
+# The pins in requirements.txt need Python 3.12 or newer; the Debian system
+# Python serves them, where the python3 first on PATH may not.
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+
 CELLS := pc_ninv_1 pc_pinv_1 pc_fill_1 pc_fill_2 pc_fill_4
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
+TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+BLOCK := inv4
 
-.PHONY: all cells lef views pictures extract size signoff test pending clean
+.PHONY: all venv cells lef views pictures extract size block signoff test pending clean
 
 all: cells lef
 
-cells:
+# the Python environment, made once and again only when requirements.txt changes
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	@$(SYSTEM_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 12))' || \
+	    { echo "make: $(SYSTEM_PYTHON) is older than Python 3.12; set SYSTEM_PYTHON to a newer one" >&2; exit 1; }
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+cells: venv
 	$(PYTHON) -m pilot.build --out build/gds $(CELLS)
 
 lef: cells
@@ -19,8 +36,9 @@ views: lef
 	cp build/lef/pilot_carry.lef lef/pilot_carry.lef
 
 # layout pictures for the manual, committed under doc/images
-pictures: cells
+pictures: cells block
 	$(PYTHON) -m pilot.picture build/gds doc/images pc_ninv_1 pc_pinv_1
+	$(PYTHON) -m pilot.picture build/block doc/images $(BLOCK)
 
 extract: cells
 	signoff extract signoff/pilot.toml pc_ninv_1 pc_pinv_1
@@ -33,10 +51,22 @@ size:
 	HOME=$(CURDIR)/build/size PDK=ihp-sg13g2 ngspice -b benches/size_inverters.sp > build/size/size_inverters.log
 	grep -E "^(n|p)_" build/size/size_inverters.log
 
-signoff: all
+# OpenROAD places and routes the block, KLayout streams it out with the cells' GDS
+block: lef
+	rm -rf build/block
+	mkdir -p build/block
+	DESIGN=$(BLOCK) VERILOG=block/$(BLOCK).v LEF=build/lef/pilot_carry.lef OUT=build/block \
+	    openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || \
+	    { tail -n 20 build/block/flow.log; exit 1; }
+	$(PYTHON) -m pilot.stream build/block/$(BLOCK).def build/gds build/block/$(BLOCK).gds \
+	    --lef $(TECH_LEF) --lef build/lef/pilot_carry.lef
+	$(PYTHON) -m pilot.blockreport build/block/$(BLOCK).def build/lef/pilot_carry.lef \
+	    build/block/flow.log build/block/$(BLOCK).drc.rpt --out build/block/$(BLOCK).rpt
+
+signoff: all block
 	signoff run signoff/pilot.toml
 
-test:
+test: venv
 	$(PYTHON) -m pytest -q tests
 
 pending:

@@ -37,7 +37,8 @@ Checks and their state
    * - logic
      - passes on the listed vectors against the Verilog models
    * - routed
-     - open: no placed and routed block yet
+     - passes on the block ``inv4`` (``[routed]`` names ``build/block/inv4.odb`` and
+       ``build/block/inv4.gds``)
    * - liberty, arcs
      - open: no Liberty file yet
    * - spec

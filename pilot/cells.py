@@ -16,6 +16,9 @@ GENERATORS = {
     "pc_fill_4": fill(4),
 }
 
+# cells with no device, which a placer may put in any gap
+SPACERS = ("pc_fill_1", "pc_fill_2", "pc_fill_4")
+
 
 NINV_SIZES = {
     "MPI": (0.30, 0.13), "MNI": (0.30, 0.13),

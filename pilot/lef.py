@@ -67,8 +67,9 @@ def abstract(gds_path, name):
 
 
 def macro(name, width, height, pins, obstructions):
+    kind = "CORE SPACER" if name in cells.SPACERS else "CORE"
     lines = [f"MACRO {name}",
-             "  CLASS CORE ;",
+             f"  CLASS {kind} ;",
              "  ORIGIN 0 0 ;",
              f"  FOREIGN {name} 0 0 ;",
              f"  SIZE {_um(width)} BY {_um(height)} ;",

@@ -47,6 +47,8 @@ def test_macros(text, built):
         assert size == (pytest.approx(width, abs=1e-6), pytest.approx(height, abs=1e-6)), name
         assert pins["VDD"] == "POWER" and pins["VSS"] == "GROUND", name
         assert "  SITE pc_site ;" in body, name
+        kind = "CORE SPACER" if name.startswith("pc_fill_") else "CORE"
+        assert f"  CLASS {kind} ;" in body, name
     signals = {pin for pin, use in found["pc_ninv_1"][1].items() if use == "SIGNAL"}
     assert signals == {"A", "CK", "CKB", "Y"}
 

@@ -1,0 +1,142 @@
+Test block
+==========
+
+The block ``inv4`` is the library's first placed and routed block. It proves the
+row template with a real placer and router: pin access from above, Metal1 rails
+joined by followpins, NWell and ties across flipped rows, and abutment of
+dynamic cells with each other and with the fill cells. Four dynamic inverters
+alternate N and P on one clock pair, and the fill cells come from filler
+placement, so every row cell of the library is used. Once the carry cells are
+drawn, the block ``chain4`` of the plan takes its place.
+
+.. image:: images/inv4.png
+   :alt: inv4 after routing
+
+.. list-table::
+   :header-rows: 1
+
+   * - Instance
+     - Cell
+     - A
+     - Y
+   * - stage0
+     - pc_ninv_1
+     - A
+     - y0
+   * - stage1
+     - pc_pinv_1
+     - y0
+     - y1
+   * - stage2
+     - pc_ninv_1
+     - y1
+     - y2
+   * - stage3
+     - pc_pinv_1
+     - y2
+     - Y
+
+CK and CKB go to every stage. The ports are A, CK, CKB and Y, and VDD and VSS
+are pins of the supply ring.
+
+Flow
+----
+
+``make block`` runs three steps, each writing under ``build/block``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Tool
+     - Output
+   * - place and route
+     - OpenROAD, ``block/flow.tcl``
+     - ``inv4.odb``, ``inv4.def``, the router's report ``inv4.drc.rpt``, ``flow.log``
+   * - stream-out
+     - KLayout, ``python3 -m pilot.stream``
+     - ``inv4.gds``
+   * - run report
+     - ``python3 -m pilot.blockreport``
+     - ``inv4.rpt``
+
+The script reads the kit's technology LEF from ``$PDK_ROOT`` and the library's
+LEF from ``build/lef``, and links the structural netlist without Liberty, since
+the library has none yet. The stream-out reads the routed DEF with the kit's
+layer map and takes every placed cell from its own GDS in ``build/gds``, never
+from its LEF abstract. It stops if a placed cell has no layout. The run report
+stops the make target unless the detailed router ends with no violation, and
+unless the router's report lists as many violations as its log counts.
+
+Floorplan and supply
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Value
+   * - core
+     - three rows of 120 sites (57.60 by 34.02 um), orientations N, FS, N from the bottom
+   * - margins
+     - 24 sites on the left and right, one row height below and above
+   * - tracks
+     - Metal2 to Metal5 at x = 0.24 + k 0.48 and y = k 0.42, so that Metal2 runs
+       through the pin columns of every cell
+   * - rails
+     - Metal1 followpins, 0.44 wide, on every row edge
+   * - grid
+     - Metal4 stripes 1.2 wide every 19.2 um, and a ring of Metal4 and Metal5,
+       1.2 wide with 0.6 between VDD and VSS, 1.2 outside the core
+   * - signal routing
+     - Metal2 to Metal4
+   * - placement
+     - ``global_placement -density 0.6``, ``detailed_placement``, then
+       ``filler_placement pc_fill_*``
+   * - detailed routing
+     - ``detailed_route -or_seed 1``
+
+Three rows are used so that one VDD rail and one VSS rail are each shared by a
+flipped pair. The rows are wider than the cells need because the legaliser does
+not shift a placed cell to open a gap: at 100 sites a row the fourth cell, 43
+sites wide, found no gap, and placement failed.
+
+The fill cells carry ``CLASS CORE SPACER`` in the LEF, as the kit's fill cells
+do, so that the utilisation and the placer count them as free space.
+
+Run report
+----------
+
+The figures below are those of ``build/block/inv4.rpt`` and of the routed check
+of ``signoff run signoff/pilot.toml``, from ``.ci/run`` on a clean clone of main
+on 2026-12-19, on a machine with 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - die
+     - 80.64 by 56.70 um
+   * - core
+     - 57.60 by 34.02 um
+   * - instances
+     - 55: pc_ninv_1 2, pc_pinv_1 2, pc_fill_4 45, pc_fill_2 4, pc_fill_1 2
+   * - cell area, without fill cells
+     - 925.34 um2
+   * - utilisation
+     - 47.2 %
+   * - violations after detailed routing
+     - 0
+   * - OpenROAD run time
+     - 12.0 s
+   * - signoff routed
+     - pass: every row cell used as now drawn, KLayout DRC with no violation,
+       LVS with 68 devices matching
+
+Placement puts stage1 and stage3 side by side in the top row, and stage0 and
+stage2 one above the other across the shared VDD rail, with stage2 below stage1
+and stage3 across the shared VSS rail.
+
+The routed check does not judge the block's timing, antennas or density, and
+no simulation of the block is run.

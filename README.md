@@ -15,17 +15,24 @@ not built or not met yet stands in [signoff/pending](signoff/pending).
 
 ## Requirements
 
+These come with the machine and are not installed by the project:
+
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
-- KLayout, Magic, Netgen, ngspice and Icarus Verilog on `PATH`.
+- OpenROAD, KLayout, Magic, Netgen, ngspice and Icarus Verilog on `PATH`.
 - `signoff`, the sign-off command of this machine. The project needs it and does
   not carry it. Only a run whose last line is `SIGNOFF PASS` is signed off;
   `SIGNOFF OPEN` means that everything that failed is on the pending list.
-- Python 3 with the packages in `requirements.txt`
-  (`python3 -m pip install -r requirements.txt`).
+- The system Python, `/usr/bin/python3`, at version 3.12 or newer, with its
+  `venv` module (Debian's `python3-venv`). The pinned packages in
+  `requirements.txt` need 3.12; another interpreter can be named with
+  `make SYSTEM_PYTHON=...`.
+
+The Python packages are installed by make, into `.venv`, on the first run of any
+target that needs them.
 
 ## Use
 
-Build the library and sign it off:
+Build the library and its test block, and sign them off:
 
     make signoff
 
@@ -35,17 +42,20 @@ Run the tests:
 
 `make cells` writes the layouts to `build/gds`, `make lef` the abstract to
 `build/lef`, and `make views` copies the rebuilt LEF over the committed one.
-`make extract` writes the extracted netlists of the dynamic cells to
-`build/extracted`, and `make size` runs the sizing testbench of the inverters at
-the typical corner. `.ci/run` is what CI runs.
+`make block` places and routes the block `block/inv4.v` with OpenROAD and streams
+it out to `build/block/inv4.gds`. `make extract` writes the extracted netlists of
+the dynamic cells to `build/extracted`, and `make size` runs the sizing testbench
+of the inverters at the typical corner. `.ci/run` is what CI runs, and it calls
+the same two targets.
 
 ## Layout of the repository
 
 | Folder | Content |
 | --- | --- |
-| `pilot` | Python package: kit layers and rules, row template, device primitives, cell generators, in-cell router, LEF writer |
+| `pilot` | Python package: kit layers and rules, row template, device primitives, cell generators, in-cell router, LEF writer, block stream-out and run report |
 | `cells` | schematics, one SPICE file a cell |
 | `lef`, `verilog` | committed views |
+| `block` | the test block: structural Verilog and the OpenROAD script |
 | `benches` | ngspice testbenches |
 | `signoff` | sign-off configuration, the locked specification and the pending list |
 | `tests` | pytest tests, with their inputs in `tests/cases` |
