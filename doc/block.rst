@@ -129,7 +129,7 @@ on 2026-12-19, on a machine with 8 cores.
    * - violations after detailed routing
      - 0
    * - OpenROAD run time
-     - 12.0 s
+     - 10.6 s, of 1 min 7 s for the whole of ``.ci/run``
    * - signoff routed
      - pass: every row cell used as now drawn, KLayout DRC with no violation,
        LVS with 68 devices matching

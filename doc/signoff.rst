@@ -44,5 +44,5 @@ Checks and their state
    * - spec
      - open: the swing and chain benches are not written yet
 
-A whole run took 19 s on 8 cores (``signoff run signoff/pilot.toml``, SIGNOFF
-OPEN).
+``.ci/run`` on a clean clone of main took 1 min 7 s on 8 cores on 2026-12-19 and
+ended SIGNOFF OPEN. Its longest check, routed, took 20 s.

@@ -1,14 +1,13 @@
 """Write the GDS of the library's cells: python3 -m pilot.build [--out DIR] [CELL ...]"""
 
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import gdstk
 
 from . import cells
+from .atomic import replacing
 
 
 def write(name, out):
@@ -20,16 +19,9 @@ def write(name, out):
     cell = generator()
     library = gdstk.Library(name="pilot_carry", unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
-    out.mkdir(parents=True, exist_ok=True)
     target = out / f"{name}.gds"
-    handle, partial = tempfile.mkstemp(prefix=f".{name}.", suffix=".gds", dir=out)
-    os.close(handle)
-    try:
+    with replacing(target) as partial:
         library.write_gds(partial)
-        os.replace(partial, target)
-    finally:
-        if os.path.exists(partial):
-            os.remove(partial)
     return target
 
 

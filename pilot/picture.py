@@ -1,13 +1,13 @@
 """Pictures of cell layouts for the manual: python3 -m pilot.picture GDS_DIR OUT_DIR CELL ..."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import klayout.lay as lay
 
 from . import tech
+from .atomic import replacing
 
 
 def picture(gds, png, width=1400, height=800):
@@ -32,9 +32,8 @@ def main(argv=None):
         if not gds.is_file():
             raise SystemExit(f"pilot.picture: there is no layout {gds}; run make cells first")
         png = args.out_dir / f"{name}.png"
-        partial = png.with_suffix(".part.png")
-        picture(gds, partial)
-        os.replace(partial, png)
+        with replacing(png) as partial:
+            picture(gds, partial)
         print(png)
     return 0
 

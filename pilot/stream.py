@@ -5,14 +5,13 @@ taken from the cell's own GDS in GDS_DIR, never from its LEF abstract.
 """
 
 import argparse
-import os
 import sys
-import tempfile
 from pathlib import Path
 
 import klayout.db as db
 
 from . import blockreport, tech
+from .atomic import replacing
 
 # DEF layer and purpose to GDS, as the kit maps them
 LAYER_MAP = "libs.tech/klayout/tech/sg13g2.map"
@@ -76,16 +75,8 @@ def merge(def_path, gds_dir, lef_paths, out):
         if cell is None or cell.is_empty():
             raise StreamError(f"{name} came out empty; its layout was not taken from {gds_dir}")
 
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    handle, partial = tempfile.mkstemp(prefix=f".{out.stem}.", suffix=".gds", dir=out.parent)
-    os.close(handle)
-    try:
+    with replacing(out) as partial:
         block.write(partial)
-        os.replace(partial, out)
-    finally:
-        if os.path.exists(partial):
-            os.remove(partial)
     return top.name, sorted(placed)
 
 
