@@ -108,8 +108,8 @@ Run report
 ----------
 
 The figures below are those of ``build/block/inv4.rpt`` and of the routed check
-of ``signoff run signoff/pilot.toml``, from ``.ci/run`` on a clean clone of main
-on 2026-12-19, on a machine with 8 cores.
+of ``signoff run signoff/pilot.toml``, from ``.ci/run`` on a clean clone of main at
+commit 89709cd, on 2026-12-19, on a machine with 8 cores.
 
 .. list-table::
    :header-rows: 1

@@ -44,5 +44,5 @@ Checks and their state
    * - spec
      - open: the swing and chain benches are not written yet
 
-``.ci/run`` on a clean clone of main took 1 min 7 s on 8 cores on 2026-12-19 and
-ended SIGNOFF OPEN. Its longest check, routed, took 20 s.
+``.ci/run`` on a clean clone of main at commit 89709cd took 1 min 7 s on 8 cores on
+2026-12-19 and ended SIGNOFF OPEN. Its longest check, routed, took 20 s.
