@@ -16,9 +16,6 @@ from .atomic import replacing
 # DEF layer and purpose to GDS, as the kit maps them
 LAYER_MAP = "libs.tech/klayout/tech/sg13g2.map"
 
-# KLayout names the cells it makes for DEF vias with this prefix
-VIA_PREFIX = "VIA_"
-
 
 class StreamError(ValueError):
     pass

@@ -5,6 +5,7 @@ import pytest
 from pilot import blockreport
 
 CASES = Path(__file__).resolve().parent / "cases" / "block"
+CLEAN = [CASES / name for name in ("small.def", "small.lef", "flow_clean.txt", "route_clean.drc.rpt")]
 
 
 def case(name):
@@ -98,16 +99,14 @@ def test_garbled_row():
 
 @pytest.mark.parametrize("name", ["small.def", "small.lef", "flow_clean.txt", "route_clean.drc.rpt"])
 def test_missing_input(tmp_path, name):
-    paths = [CASES / "small.def", CASES / "small.lef", CASES / "flow_clean.txt", CASES / "route_clean.drc.rpt"]
-    paths = [tmp_path / path.name if path.name == name else path for path in paths]
+    paths = [tmp_path / path.name if path.name == name else path for path in CLEAN]
     with pytest.raises(SystemExit, match=f"there is no .*{name}"):
         blockreport.main([str(path) for path in paths])
 
 
 def test_report_file(tmp_path):
     out = tmp_path / "small.rpt"
-    paths = [CASES / "small.def", CASES / "small.lef", CASES / "flow_clean.txt", CASES / "route_clean.drc.rpt"]
-    assert blockreport.main([str(path) for path in paths] + ["--out", str(out)]) == 0
+    assert blockreport.main([str(path) for path in CLEAN] + ["--out", str(out)]) == 0
     text = out.read_text()
     assert "utilisation 50.0 %" in text
     assert "violations  0 after detailed routing" in text
