@@ -1,0 +1,177 @@
+swing: levels, hold drift, reverse VBE and settled supply current of the dynamic cells
+
+* Figures, each printed once for every dynamic cell (specification rows
+* swing_high, swing_low, hold, npn_reverse_vbe and static_current):
+*   high_pct       high level of Y at the end of the phase that sets it, in % of VDD
+*   low_pct        low level of Y at the end of the phase that sets it, in % of VDD
+*   drift_pct      drift of a held level toward the other rail, from the start of the
+*                  clock edge that ends the phase setting it to the start of the next
+*                  phase, at a load of one pc_ninv_1 input, in % of VDD
+*   reverse_vbe_v  largest V(emitter) - V(base) of Q1 and Q2 of every copy of the cell
+*   static_ua      largest supply current of the cell over the last 0.5 ns of each clock
+*                  state held for 2.5 ns, for both output levels
+* The same figures are printed with a prefix n_ (pc_ninv_1) or p_ (pc_pinv_1) for the study,
+* with n_vce and p_vce, the largest collector-emitter voltage of Q1 and Q2 (rated range).
+*
+* Instances: XD* are the cells under test, XL* are loads. A cell under test is
+* probed by its inner nets b1 and b2, the bases of Q1 and Q2.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.include cells/pc_ninv_1.spice
+.include cells/pc_pinv_1.spice
+
+.param vdd=1.2
+.temp 25
+.options reltol=1e-4 method=gear trtol=1
+
+* Clocks of the levels and the hold, period 10 ns from 0.5 ns, three cycles.
+* In each cycle (start t0) CKB is high from t0 to t0 + 3.0 ns, CK from t0 + 3.2 ns to
+* t0 + 9.8 ns (50 % points), with 0.2 ns gaps and 100 ps edges (10 to 90 %).
+* Cycle 0 settles the cells, cycle 1 switches Y, cycle 2 precharges from the switched
+* level and holds the precharged one through an evaluation that does not switch.
+VDD vdd 0 {vdd}
+VCKB ckb 0 pulse(0 {vdd} 0.4375n 0.125n 0.125n 2.875n 10n)
+VCK ck 0 pulse(0 {vdd} 3.6375n 0.125n 0.125n 6.475n 10n)
+
+* data, set in the middle of each precharge
+* N-cell: A = 0, 1, 0; P-cell: A = 1, 0, 1
+VAN an 0 pwl(0 0 12n 0 12.1n {vdd} 22n {vdd} 22.1n 0)
+VAP ap 0 pwl(0 {vdd} 12n {vdd} 12.1n 0 22n 0 22.1n {vdd})
+
+* levels at the sizing load: four pc_ncarry_1 inputs and wire, taken as 25 fF
+XDN1 an ck ckb yn1 vdd 0 pc_ninv_1
+CN1 yn1 0 25f
+XDP1 ap ck ckb yp1 vdd 0 pc_pinv_1
+CP1 yp1 0 25f
+
+* levels and hold at the load of one pc_ninv_1 input
+XDN2 an ck ckb yn2 vdd 0 pc_ninv_1
+XLN2 yn2 ck ckb ln2 vdd 0 pc_ninv_1
+XDP2 ap ck ckb yp2 vdd 0 pc_pinv_1
+XLP2 yp2 ck ckb lp2 vdd 0 pc_ninv_1
+
+* Clocks of the static current, period 10 ns from 0.5 ns: CKB high, gap, CK high, gap,
+* 2.5 ns each between 50 % points. Each cell has its own supply.
+VCKBS ckbs 0 pulse(0 {vdd} 0.4375n 0.125n 0.125n 2.375n 10n)
+VCKS cks 0 pulse(0 {vdd} 5.4375n 0.125n 0.125n 2.375n 10n)
+VDDN3 vddn3 0 {vdd}
+XDN3 an cks ckbs yn3 vddn3 0 pc_ninv_1
+CN3 yn3 0 25f
+VDDP3 vddp3 0 {vdd}
+XDP3 ap cks ckbs yp3 vddp3 0 pc_pinv_1
+CP3 yp3 0 25f
+
+.tran 5p 30.5n 0 10p
+
+.control
+run
+meas tran vdd_v find v(vdd) at=1n
+
+* levels: the value where the clock edge that ends the phase starts
+* N-cell high after the precharges of cycles 1 and 2, low after the evaluation of cycle 1
+meas tran n1_h1 find v(yn1) at=13.4375n
+meas tran n1_h2 find v(yn1) at=23.4375n
+meas tran n1_l1 find v(yn1) at=20.2375n
+meas tran n2_h1 find v(yn2) at=13.4375n
+meas tran n2_h2 find v(yn2) at=23.4375n
+meas tran n2_l1 find v(yn2) at=20.2375n
+let n_high_pct = 100 * min(n1_h1, n1_h2) / vdd_v
+let n_low_pct = 100 * n1_l1 / vdd_v
+let n_high_pct2 = 100 * min(n2_h1, n2_h2) / vdd_v
+let n_low_pct2 = 100 * n2_l1 / vdd_v
+* P-cell low after the predischarges of cycles 1 and 2, high after the evaluation of cycle 1
+meas tran p1_l1 find v(yp1) at=13.4375n
+meas tran p1_l2 find v(yp1) at=23.4375n
+meas tran p1_h1 find v(yp1) at=20.2375n
+meas tran p2_l1 find v(yp2) at=13.4375n
+meas tran p2_l2 find v(yp2) at=23.4375n
+meas tran p2_h1 find v(yp2) at=20.2375n
+let p_low_pct = 100 * max(p1_l1, p1_l2) / vdd_v
+let p_high_pct = 100 * p1_h1 / vdd_v
+let p_low_pct2 = 100 * max(p2_l1, p2_l2) / vdd_v
+let p_high_pct2 = 100 * p2_h1 / vdd_v
+
+* hold, at the load of one pc_ninv_1 input
+* N-cell: low held through the gap after evaluation 1; high held from the end of
+* precharge 2 through evaluation 2 and both gaps
+meas tran ln find v(yn2) at=20.2375n
+meas tran ln_max max v(yn2) from=20.2375n to=20.4375n
+meas tran hn find v(yn2) at=23.4375n
+meas tran hn_min min v(yn2) from=23.4375n to=30.4375n
+let n_drift_pct = 100 * max(ln_max - ln, hn - hn_min) / vdd_v
+* P-cell: high held through the gap after evaluation 1; low held from the end of
+* predischarge 2 through evaluation 2 and both gaps
+meas tran hp find v(yp2) at=20.2375n
+meas tran hp_min min v(yp2) from=20.2375n to=20.4375n
+meas tran lp find v(yp2) at=23.4375n
+meas tran lp_max max v(yp2) from=23.4375n to=30.4375n
+let p_drift_pct = 100 * max(lp_max - lp, hp - hp_min) / vdd_v
+
+* reverse base-emitter voltage of Q1 (emitter Y) and Q2 (emitter VSS), every copy,
+* over the whole run
+let n_rev = max(max(vecmax(v(yn1) - v(xdn1.b1)), vecmax(-v(xdn1.b2))), max(vecmax(v(yn2) - v(xdn2.b1)), vecmax(-v(xdn2.b2))))
+let n_rev = max(n_rev, max(vecmax(v(yn3) - v(xdn3.b1)), vecmax(-v(xdn3.b2))))
+let p_rev = max(max(vecmax(v(yp1) - v(xdp1.b1)), vecmax(-v(xdp1.b2))), max(vecmax(v(yp2) - v(xdp2.b1)), vecmax(-v(xdp2.b2))))
+let p_rev = max(p_rev, max(vecmax(v(yp3) - v(xdp3.b1)), vecmax(-v(xdp3.b2))))
+
+* largest collector-emitter voltage of Q1 (collector VDD) and Q2 (collector Y), every copy
+let n_vce = max(max(vecmax(v(vdd) - v(yn1)), vecmax(v(yn1))), max(vecmax(v(vdd) - v(yn2)), vecmax(v(yn2))))
+let n_vce = max(n_vce, max(vecmax(v(vddn3) - v(yn3)), vecmax(v(yn3))))
+let p_vce = max(max(vecmax(v(vdd) - v(yp1)), vecmax(v(yp1))), max(vecmax(v(vdd) - v(yp2)), vecmax(v(yp2))))
+let p_vce = max(p_vce, max(vecmax(v(vddp3) - v(yp3)), vecmax(v(yp3))))
+
+* static current: the last 0.5 ns before each clock edge of cycles 1 and 2, drawn
+* from the cell's own supply (the source current is negative while it delivers)
+meas tran in1 avg i(vddn3) from=12.4375n to=12.9375n
+meas tran in2 avg i(vddn3) from=14.9375n to=15.4375n
+meas tran in3 avg i(vddn3) from=17.4375n to=17.9375n
+meas tran in4 avg i(vddn3) from=19.9375n to=20.4375n
+meas tran in5 avg i(vddn3) from=22.4375n to=22.9375n
+meas tran in6 avg i(vddn3) from=24.9375n to=25.4375n
+meas tran in7 avg i(vddn3) from=27.4375n to=27.9375n
+meas tran in8 avg i(vddn3) from=29.9375n to=30.4375n
+meas tran ip1 avg i(vddp3) from=12.4375n to=12.9375n
+meas tran ip2 avg i(vddp3) from=14.9375n to=15.4375n
+meas tran ip3 avg i(vddp3) from=17.4375n to=17.9375n
+meas tran ip4 avg i(vddp3) from=19.9375n to=20.4375n
+meas tran ip5 avg i(vddp3) from=22.4375n to=22.9375n
+meas tran ip6 avg i(vddp3) from=24.9375n to=25.4375n
+meas tran ip7 avg i(vddp3) from=27.4375n to=27.9375n
+meas tran ip8 avg i(vddp3) from=29.9375n to=30.4375n
+let n_static = -1e6 * min(min(min(in1, in2), min(in3, in4)), min(min(in5, in6), min(in7, in8)))
+let p_static = -1e6 * min(min(min(ip1, ip2), min(ip3, ip4)), min(min(ip5, ip6), min(ip7, ip8)))
+
+let high_pct = n_high_pct
+print high_pct
+let high_pct = n_high_pct2
+print high_pct
+let high_pct = p_high_pct
+print high_pct
+let high_pct = p_high_pct2
+print high_pct
+let low_pct = n_low_pct
+print low_pct
+let low_pct = n_low_pct2
+print low_pct
+let low_pct = p_low_pct
+print low_pct
+let low_pct = p_low_pct2
+print low_pct
+let drift_pct = n_drift_pct
+print drift_pct
+let drift_pct = p_drift_pct
+print drift_pct
+let reverse_vbe_v = n_rev
+print reverse_vbe_v
+let reverse_vbe_v = p_rev
+print reverse_vbe_v
+let static_ua = n_static
+print static_ua
+let static_ua = p_static
+print static_ua
+print n_high_pct n_high_pct2 n_low_pct n_low_pct2 n_drift_pct n_rev n_vce n_static
+print p_high_pct p_high_pct2 p_low_pct p_low_pct2 p_drift_pct p_rev p_vce p_static
+.endc
+
+.end
