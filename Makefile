@@ -11,7 +11,7 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := inv4
 
-.PHONY: all venv cells lef views pictures extract size block signoff test pending clean
+.PHONY: all venv cells lef views pictures extract size study block signoff test pending clean
 
 all: cells lef
 
@@ -50,6 +50,10 @@ size:
 	echo "set num_threads=1" >> build/size/.spiceinit
 	HOME=$(CURDIR)/build/size PDK=ihp-sg13g2 ngspice -b benches/size_inverters.sp > build/size/size_inverters.log
 	grep -E "^(n|p)_" build/size/size_inverters.log
+
+# the full-swing study on the schematics, tables written to doc/study_tables.rst
+study: venv
+	$(PYTHON) -m pilot.study all
 
 # OpenROAD places and routes the block, KLayout streams it out with the cells' GDS
 block: lef
