@@ -55,11 +55,14 @@ XLP2 yp2 ck ckb lp2 vdd 0 pc_ninv_1
 * 2.5 ns each between 50 % points. Each cell has its own supply.
 VCKBS ckbs 0 pulse(0 {vdd} 0.4375n 0.125n 0.125n 2.375n 10n)
 VCKS cks 0 pulse(0 {vdd} 5.4375n 0.125n 0.125n 2.375n 10n)
+* data change just after CKB rises, so that each window lies 1.8 ns or more past them
+VANS ans 0 pwl(0 0 10.6n 0 10.7n {vdd} 20.6n {vdd} 20.7n 0)
+VAPS aps 0 pwl(0 {vdd} 10.6n {vdd} 10.7n 0 20.6n 0 20.7n {vdd})
 VDDN3 vddn3 0 {vdd}
-XDN3 an cks ckbs yn3 vddn3 0 pc_ninv_1
+XDN3 ans cks ckbs yn3 vddn3 0 pc_ninv_1
 CN3 yn3 0 25f
 VDDP3 vddp3 0 {vdd}
-XDP3 ap cks ckbs yp3 vddp3 0 pc_pinv_1
+XDP3 aps cks ckbs yp3 vddp3 0 pc_pinv_1
 CP3 yp3 0 25f
 
 .tran 5p 30.5n 0 10p

@@ -22,27 +22,30 @@ SPACERS = ("pc_fill_1", "pc_fill_2", "pc_fill_4")
 
 NINV_SIZES = {
     "MPI": (0.30, 0.13), "MNI": (0.30, 0.13),
-    "MP1": (0.30, 0.13), "MN1": (0.30, 0.13), "MPU": (0.30, 0.13), "MPX": (0.30, 0.13),
-    "MNA": (0.30, 0.13), "MNK": (0.30, 0.13),
-    "MPB": (0.40, 0.13), "MNB": (0.30, 0.13), "MPK": (0.30, 1.00),
-    "MPF": (0.30, 0.13), "MNF": (1.20, 0.13), "MPE": (0.30, 0.13), "MNE": (0.30, 1.00),
+    "MP1": (0.30, 0.13), "MN1": (0.30, 0.13), "MPU": (0.60, 0.13), "MPX": (0.30, 0.13),
+    "MNA": (0.30, 0.13), "MNK": (0.30, 0.13), "MPK": (0.30, 1.00),
+    "MPG": (0.60, 0.13), "MPB": (0.60, 0.13), "MNB": (0.30, 0.13), "MNG": (0.30, 0.13),
+    "MPF": (0.60, 0.13), "MNF": (1.20, 0.13), "MPE": (0.30, 0.50), "MNE": (0.30, 2.00),
 }
+
+NINV_CLOCKS = ("CK", "CKB", "CKBn")
 
 
 def ninv(sizes=NINV_SIZES):
     nmos = [
         ["X", ("A", "MNA"), "~n1", ("CK", "MNK"), "VSS", ("CKB", "MNI"), "CKBn"],
-        ["B1", ("CKBn", "MN1"), "Y", ("F", "MNE"), "VSS", ("X", "MNB"), "B2"],
-        ["F", ("Y", "MNF"), "VSS"],
+        ["B1", ("CKBn", "MN1"), "Y", ("F", "MNE"), "VSS", ("X", "MNB"), "B2", ("F", "MNG"), "VSS",
+         ("Y", "MNF"), "F"],
     ]
     pmos = [
         ["CKBn", ("CKB", "MPI"), "VDD", ("CKBn", "MP1"), "B1"],
-        ["B2", ("X", "MPB"), "VDD", ("CKBn", "MPX"), "X", ("B2", "MPK"), "VDD",
-         ("CKBn", "MPU"), "Y", ("F", "MPE"), "VDD", ("Y", "MPF"), "F"],
+        ["B2", ("X", "MPB"), "~n2", ("F", "MPG"), "VDD", ("CKBn", "MPX"), "X", ("F", "MPK"), "VDD"],
+        ["Y", ("CKBn", "MPU"), "VDD", ("F", "MPE"), "Y"],
+        ["VDD", ("Y", "MPF"), "F"],
     ]
     q1 = {"C": "VDD", "B": "B1", "E": "Y"}
     q2 = {"C": "Y", "B": "B2", "E": "VSS"}
-    return bicmos_cell("pc_ninv_1", nmos, pmos, sizes, q1, q2, ["A", "CK", "CKB", "Y"]).cell
+    return bicmos_cell("pc_ninv_1", nmos, pmos, sizes, q1, q2, ["A", "CK", "CKB", "Y"], clocks=NINV_CLOCKS).cell
 
 
 GENERATORS["pc_ninv_1"] = ninv
@@ -50,29 +53,33 @@ GENERATORS["pc_ninv_1"] = ninv
 
 PINV_SIZES = {
     "MPI1": (0.30, 0.13), "MNI1": (0.30, 0.13), "MPI2": (0.30, 0.13), "MNI2": (0.30, 0.13),
-    "MPK": (0.80, 0.13), "MPA": (0.30, 0.13), "MPY": (0.80, 0.13), "MN1": (0.30, 0.13),
-    "MP2": (0.30, 0.13), "MN2": (0.30, 0.13), "MPC": (0.30, 0.13),
-    "MPF": (0.30, 0.13), "MNF": (0.30, 0.13), "MPE": (0.30, 0.13), "MNE": (0.30, 1.00),
+    "MPK": (2.40, 0.13), "MPA": (0.60, 0.13), "MPY": (1.80, 0.13), "MN1": (0.30, 0.13),
+    "MPG": (0.60, 0.13), "MP2": (0.60, 0.13), "MN2": (0.30, 0.13), "MNG": (0.30, 0.13),
+    "MNC": (0.30, 0.13),
+    "MPF": (0.60, 0.13), "MNF": (0.60, 0.13), "MPE": (0.30, 0.50), "MNE": (0.30, 2.00),
 }
+
+PINV_CLOCKS = ("CK", "CKB", "CKn", "CKBn")
 
 
 def pinv(sizes=PINV_SIZES):
     nmos = [
         ["CKn", ("CK", "MNI1"), "VSS", ("CKB", "MNI2"), "CKBn"],
-        ["B1", ("CKn", "MN1"), "Y", ("F", "MNE"), "VSS", ("CKBn", "MN2"), "B2"],
+        ["B1", ("CKn", "MN1"), "Y", ("CKB", "MNC"), "VSS", ("F", "MNE"), "Y"],
+        ["B2", ("CKBn", "MN2"), "VSS", ("F", "MNG"), "B2"],
         ["F", ("Y", "MNF"), "VSS"],
     ]
-    # MPK and MPY as two fingers each
+    # MPK as four fingers, MPY as three
     pmos = [
         ["B1", ("A", "MPA"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPY"), "Y",
-         ("A", "MPY"), "n1"],
-        ["VSS", ("CKBn", "MPC"), "Y", ("F", "MPE"), "VDD", ("Y", "MPF"), "F"],
+         ("A", "MPY"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPY"), "Y"],
+        ["Y", ("F", "MPE"), "VDD", ("Y", "MPF"), "F"],
         ["CKn", ("CK", "MPI1"), "VDD", ("CKB", "MPI2"), "CKBn"],
-        ["VDD", ("CKBn", "MP2"), "B2"],
+        ["B2", ("CKBn", "MP2"), "~n2", ("F", "MPG"), "VDD"],
     ]
     q1 = {"C": "VDD", "B": "B1", "E": "Y"}
     q2 = {"C": "Y", "B": "B2", "E": "VSS"}
-    return bicmos_cell("pc_pinv_1", nmos, pmos, sizes, q1, q2, ["A", "CK", "CKB", "Y"]).cell
+    return bicmos_cell("pc_pinv_1", nmos, pmos, sizes, q1, q2, ["A", "CK", "CKB", "Y"], clocks=PINV_CLOCKS).cell
 
 
 GENERATORS["pc_pinv_1"] = pinv

@@ -109,12 +109,13 @@ def _rings(d, width):
             ((row.NWELL_RING_BOTTOM + row.NWELL_RING_TOP) / 2, ring)]
 
 
-def bicmos_cell(name, nmos, pmos, sizes, q1, q2, pins):
+def bicmos_cell(name, nmos, pmos, sizes, q1, q2, pins, clocks=()):
     """A dynamic cell.
 
     nmos and pmos are lists of strips (see strips.py), sizes maps a device to
     (w, l) in um, q1 and q2 map the npn13G2 terminals B, C, E to nets, and pins
     lists the signal pins, which are brought out on Metal2 beside the pMOS zone.
+    A pin of a net in clocks keeps one free Metal2 track from the pin of any other net.
     A device named in several places of the strips is drawn as that many fingers
     that share its width.
     The pMOS strips are tried in every order and direction, the given one first,
@@ -136,13 +137,13 @@ def bicmos_cell(name, nmos, pmos, sizes, q1, q2, pins):
             for flips in itertools.product((False, True), repeat=len(pmos)):
                 arranged = [pmos[k][::-1] if flip else pmos[k] for k, flip in zip(order, flips)]
                 try:
-                    return _draw(name, nmos, arranged, sizes, q1, q2, pins, anchor, shift)
+                    return _draw(name, nmos, arranged, sizes, q1, q2, pins, clocks, anchor, shift)
                 except cellroute.Unroutable as error:
                     failures.append(str(error))
     raise cellroute.Unroutable(f"{name}: no arrangement of the pMOS strips routes; first: {failures[0]}")
 
 
-def _draw(name, nmos, pmos, sizes, q1, q2, pins, anchor, shift):
+def _draw(name, nmos, pmos, sizes, q1, q2, pins, clocks, anchor, shift):
     # nMOS zone, right of the second npn13G2
     n_top = tech.snap(row.NMOS_BOTTOM + max(sizes[g[1]][0] for s in nmos for g in s[1::2]))
     x = NMOS_LEFT
@@ -211,8 +212,11 @@ def _draw(name, nmos, pmos, sizes, q1, q2, pins, anchor, shift):
         def cost(x):
             crowded = sum(1 for t in terminals if t.net != net and abs(t.x - x) < strips.M2_PITCH)
             return (crowded, abs(x - centre))
-        taken = [x for _, x in pin_places]
-        free = [x for x in candidates if all(abs(x - other) >= strips.M2_PITCH for other in taken)]
+        def apart(x, other, other_x):
+            # a clock pin beside a data or output pin couples onto a dynamic node
+            pitches = 2 if (net in clocks) != (other in clocks) else 1
+            return abs(x - other_x) >= pitches * strips.M2_PITCH - 1e-9
+        free = [x for x in candidates if all(apart(x, other, other_x) for other, other_x in pin_places)]
         if not free:
             raise cellroute.Unroutable(f"{name}: no room for pin {net} beside the pMOS zone")
         pin_places.append((net, min(free, key=cost)))
