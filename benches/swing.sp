@@ -22,7 +22,6 @@ swing: levels, hold drift, reverse VBE and settled supply current of the dynamic
 .include cells/pc_pinv_1.spice
 
 .param vdd=1.2
-.temp 25
 .options reltol=1e-4 method=gear trtol=1
 
 * Clocks of the levels and the hold, period 10 ns from 0.5 ns, three cycles.
