@@ -144,18 +144,22 @@ def deck(bench, process, vdd, temp, n_file, n_cell, p_file, p_cell, root=ROOT):
                 raise StudyError(f"bench line {number}: a cell under test continues on the next line")
             names = [index for index, token in enumerate(tokens) if "=" not in token]
             cell = tokens[names[-1]].lower()
-            if len(names) < 3 or cell not in cells:
+            if len(names) < 7 or cell not in cells:
                 raise StudyError(f"bench line {number}: {tokens[0]} is not an instance of pc_ninv_1 or pc_pinv_1")
             tokens[names[-1]] = cells[cell]
             line = " ".join(tokens)
-            renamed.append(tokens[0].lower())
+            renamed.append((tokens[0].lower(), tokens[4].lower()))
         body.append(line)
     if not renamed:
         raise StudyError("the bench has no cell under test (instance XD*)")
 
-    # The operating point fails at some points when an npn13G2 base floats at t = 0
-    # (the model's thermal node turns NaN), so every base under test starts from 0 V.
-    header.append(".nodeset " + " ".join(f"v({name}.{base})=0" for name in renamed for base in ("b1", "b2")))
+    # The bench starts in the hold state, where the operating point of a cell with a
+    # floating npn13G2 base or an undecided feedback latch can fail (the model's thermal
+    # node turns NaN). Both bases and Y of every cell under test are therefore held at
+    # 0 V for the operating point only; cycle 0 of the bench settles the cells.
+    held = [f"v({name}.{base})=0" for name, _ in renamed for base in ("b1", "b2")]
+    held += [f"v({output})=0" for _, output in renamed]
+    header.append(".ic " + " ".join(held))
     return "\n".join([lines[0]] + header + body) + "\n"
 
 

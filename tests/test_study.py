@@ -162,7 +162,7 @@ def test_deck_header_replaces_models_supply_and_temperature():
     assert directives == [".lib cornerMOSlv.lib mos_ss", ".lib cornerHBT.lib hbt_wcs",
                           f".include {CASES / 'cells/pc_ninv_1.spice'}", f".include {CASES / 'cell_n.sp'}",
                           f".include {CASES / 'cell_p.sp'}", ".param vdd=1.08", ".temp -40", ".param load=10f"]
-    assert ".nodeset v(xdn1.b1)=0 v(xdn1.b2)=0 v(xdp1.b1)=0 v(xdp1.b2)=0" in lines
+    assert ".ic v(xdn1.b1)=0 v(xdn1.b2)=0 v(xdp1.b1)=0 v(xdp1.b2)=0 v(yn)=0 v(yp)=0" in lines
 
 
 def test_deck_includes_the_load_cell_once():
