@@ -255,14 +255,14 @@ def test_results_round_trip_and_tables(tmp_path):
         rows += study.rows_of(study.Run("sweep", "paper", "paper", "tt", vdd, 25), found, tmp_path)
     error = study.StudyError("run folder/log: timestep too small in log line 14")
     rows += study.rows_of(study.Run("sweep", "paper", "paper", "tt", 1.3, 25), error, tmp_path)
-    info = {"command": "python -m pilot.study sweep -j 8", "commit": "0000000", "dirty": True,
+    info = {"command": "python -m pilot.study sweep -j 8", "commit": "0000000", "dirty": ["benches/swing.sp"],
             "runs": 3, "jobs": 8, "seconds": 75.0, "date": "today"}
     study.write_results("sweep", rows, info, tmp_path)
     read, about = study.read_results("sweep", tmp_path)
     assert about == info
     assert [row["point"] is None for row in read] == [False, False, False, False, True, True]
     text = "\n".join(study.sweep_tables(read, about))
-    assert "at commit 0000000 with uncommitted changes in the tree" in text
+    assert "at commit 0000000 with uncommitted changes to ``benches/swing.sp``" in text
     assert "1 min 15 s" in text
     assert "     - err" in text
 
