@@ -23,6 +23,9 @@ swing: levels, hold drift, reverse VBE and settled supply current of the dynamic
 
 .param vdd=1.2
 .options reltol=1e-4 method=gear trtol=1
+* a path of 1 Tohm from every net to ground, so that a net left with gates alone
+* (a cut contact) still has an operating point
+.options rshunt=1e12 gmin=1e-11
 
 * Clocks of the levels and the hold, period 10 ns from 0.5 ns, three cycles.
 * In each cycle (start t0) CKB is high from t0 to t0 + 3.0 ns, CK from t0 + 3.2 ns to

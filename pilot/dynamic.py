@@ -58,6 +58,8 @@ def _npn(d, device, x, nets, terminals):
     via1(d, x + NPN_ESCAPE, y_collector, m1_along="x")
     escapes = {"B": (x - NPN_ESCAPE, y_base), "C": (x + NPN_ESCAPE, y_collector),
                "E": (x, tech.snap(NPN_Y + NPN_EMITTER_ESCAPE))}
+    # the base is labelled so that a bench can probe it on any extraction of the cell
+    d.label("Metal2.text", nets["B"], *escapes["B"])
     for terminal, net in nets.items():
         tx, ty = escapes[terminal]
         if net == "VSS":

@@ -49,6 +49,8 @@ def abstract(gds_path, name):
         index = layout.find_layer(*tech.layer(layer_name))
         metal = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
         text_index = layout.find_layer(*tech.layer(f"{layer_name}.text"))
+        pin_index = layout.find_layer(*tech.layer(f"{layer_name}.pin"))
+        pin_shapes = db.Region(cell.begin_shapes_rec(pin_index)) if pin_index is not None else db.Region()
         taken = db.Region()
         if text_index is not None:
             for shape in cell.shapes(text_index).each():
@@ -60,6 +62,9 @@ def abstract(gds_path, name):
                 under = metal.interacting(probe)
                 if under.is_empty():
                     raise ValueError(f"{name}: label {text.string} on {layer_name} is on no metal")
+                if pin_shapes.interacting(probe).is_empty():
+                    # a label of an inner net, for probes: its metal is an obstruction
+                    continue
                 pins.setdefault(text.string, []).append((layer_name, _rects(under, dbu)))
                 taken += under
         obstructions[layer_name] = _rects(metal - taken, dbu)

@@ -63,6 +63,18 @@ def test_label_on_no_metal(tmp_path):
         lef.library(tmp_path, ["pc_stray"])
 
 
+def test_inner_label_is_no_pin(tmp_path):
+    d = row_cell("pc_probe", 2)
+    d.rect("Metal2", 0.14, 4.0, 0.34, 6.0)
+    d.label("Metal2.text", "B1", 0.24, 5.0)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(d.cell)
+    library.write_gds(tmp_path / "pc_probe.gds")
+    text = lef.library(tmp_path, ["pc_probe"])
+    assert "PIN B1" not in text
+    assert "RECT 0.14 4 0.34 6" in text.split("OBS")[1]
+
+
 def test_missing_gds(tmp_path):
     with pytest.raises(ValueError, match="no layout .*pc_fill_1.gds"):
         lef.library(tmp_path, ["pc_fill_1"])
