@@ -29,6 +29,7 @@ NINV_SIZES = {
 }
 
 NINV_CLOCKS = ("CK", "CKB", "CKBn")
+NINV_PROBES = ("B1", "B2", "X", "F")
 
 
 def ninv(sizes=NINV_SIZES):
@@ -45,7 +46,8 @@ def ninv(sizes=NINV_SIZES):
     ]
     q1 = {"C": "VDD", "B": "B1", "E": "Y"}
     q2 = {"C": "Y", "B": "B2", "E": "VSS"}
-    return bicmos_cell("pc_ninv_1", nmos, pmos, sizes, q1, q2, ["A", "CK", "CKB", "Y"], clocks=NINV_CLOCKS).cell
+    return bicmos_cell("pc_ninv_1", nmos, pmos, sizes, q1, q2, ["A", "CK", "CKB", "Y"], clocks=NINV_CLOCKS,
+                       probes=NINV_PROBES).cell
 
 
 GENERATORS["pc_ninv_1"] = ninv
@@ -60,6 +62,7 @@ PINV_SIZES = {
 }
 
 PINV_CLOCKS = ("CK", "CKB", "CKn", "CKBn")
+PINV_PROBES = ("B1", "B2", "F")
 
 
 def pinv(sizes=PINV_SIZES):
@@ -79,7 +82,8 @@ def pinv(sizes=PINV_SIZES):
     ]
     q1 = {"C": "VDD", "B": "B1", "E": "Y"}
     q2 = {"C": "Y", "B": "B2", "E": "VSS"}
-    return bicmos_cell("pc_pinv_1", nmos, pmos, sizes, q1, q2, ["A", "CK", "CKB", "Y"], clocks=PINV_CLOCKS).cell
+    return bicmos_cell("pc_pinv_1", nmos, pmos, sizes, q1, q2, ["A", "CK", "CKB", "Y"], clocks=PINV_CLOCKS,
+                       probes=PINV_PROBES).cell
 
 
 GENERATORS["pc_pinv_1"] = pinv

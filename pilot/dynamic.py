@@ -58,8 +58,6 @@ def _npn(d, device, x, nets, terminals):
     via1(d, x + NPN_ESCAPE, y_collector, m1_along="x")
     escapes = {"B": (x - NPN_ESCAPE, y_base), "C": (x + NPN_ESCAPE, y_collector),
                "E": (x, tech.snap(NPN_Y + NPN_EMITTER_ESCAPE))}
-    # the base is labelled so that a bench can probe it on any extraction of the cell
-    d.label("Metal2.text", nets["B"], *escapes["B"])
     for terminal, net in nets.items():
         tx, ty = escapes[terminal]
         if net == "VSS":
@@ -111,13 +109,15 @@ def _rings(d, width):
             ((row.NWELL_RING_BOTTOM + row.NWELL_RING_TOP) / 2, ring)]
 
 
-def bicmos_cell(name, nmos, pmos, sizes, q1, q2, pins, clocks=()):
+def bicmos_cell(name, nmos, pmos, sizes, q1, q2, pins, clocks=(), probes=()):
     """A dynamic cell.
 
     nmos and pmos are lists of strips (see strips.py), sizes maps a device to
     (w, l) in um, q1 and q2 map the npn13G2 terminals B, C, E to nets, and pins
     lists the signal pins, which are brought out on Metal2 beside the pMOS zone.
     A pin of a net in clocks keeps one free Metal2 track from the pin of any other net.
+    Each net in probes is labelled on Metal2, with no pin, so that a bench can probe it
+    on any extraction of the cell.
     A device named in several places of the strips is drawn as that many fingers
     that share its width.
     The pMOS strips are tried in every order and direction, the given one first,
@@ -139,13 +139,13 @@ def bicmos_cell(name, nmos, pmos, sizes, q1, q2, pins, clocks=()):
             for flips in itertools.product((False, True), repeat=len(pmos)):
                 arranged = [pmos[k][::-1] if flip else pmos[k] for k, flip in zip(order, flips)]
                 try:
-                    return _draw(name, nmos, arranged, sizes, q1, q2, pins, clocks, anchor, shift)
+                    return _draw(name, nmos, arranged, sizes, q1, q2, pins, clocks, probes, anchor, shift)
                 except cellroute.Unroutable as error:
                     failures.append(str(error))
     raise cellroute.Unroutable(f"{name}: no arrangement of the pMOS strips routes; first: {failures[0]}")
 
 
-def _draw(name, nmos, pmos, sizes, q1, q2, pins, clocks, anchor, shift):
+def _draw(name, nmos, pmos, sizes, q1, q2, pins, clocks, probes, anchor, shift):
     # nMOS zone, right of the second npn13G2
     n_top = tech.snap(row.NMOS_BOTTOM + max(sizes[g[1]][0] for s in nmos for g in s[1::2]))
     x = NMOS_LEFT
@@ -248,4 +248,9 @@ def _draw(name, nmos, pmos, sizes, q1, q2, pins, clocks, anchor, shift):
         tracks.append((y, x_min, x_max))
         y = tech.snap(y + cellroute.TRACK_PITCH)
     cellroute.route(d, terminals, tracks, pins=pin_places, pin_top=PIN_TOP)
+    for net in probes:
+        own = [t for t in terminals if t.net == net]
+        if not own:
+            raise ValueError(f"{name}: no terminal of {net} to label")
+        d.label("Metal2.text", net, own[0].x, own[0].y)
     return d
