@@ -11,7 +11,7 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := inv4
 
-.PHONY: all venv cells lef views pictures extract size study block signoff test pending clean
+.PHONY: all venv cells lef views pictures extract size study loads block signoff test pending clean
 
 all: cells lef
 
@@ -54,6 +54,21 @@ size:
 # the full-swing study on the schematics, tables written to doc/study_tables.rst
 study: venv
 	$(PYTHON) -m pilot.study all
+
+# edges and restore of the extracted dynamic cells against load, beside the kit
+# cells extracted the same way, at tt
+loads: extract
+	mkdir -p build/loads/run
+	cp $(SPICEINIT) build/loads/run/.spiceinit
+	echo "set num_threads=1" >> build/loads/run/.spiceinit
+	signoff extract signoff/pilot.toml sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_inv_1 --to build/loads/kit
+	HOME=$(CURDIR)/build/loads/run PDK=ihp-sg13g2 ngspice -b benches/loads.sp > build/loads/run/loads.log 2>&1
+	grep -E "^(load|pullup|hand) " build/loads/run/loads.log > build/loads/run/loads.txt
+	awk '{ keys = "figure cell"; values = $$1 " " $$2; \
+	    for (i = 3; i <= NF; i++) { split($$i, pair, "="); keys = keys " " pair[1]; values = values " " pair[2] } \
+	    if (keys != last) print keys; last = keys; print values }' build/loads/run/loads.txt | column -t
+	@test $$(grep -c . build/loads/run/loads.txt) -eq 28 || { echo "make: loads printed too few lines" >&2; exit 1; }
+	@! grep -qE "failed|late" build/loads/run/loads.txt || { echo "make: loads has failed points" >&2; exit 1; }
 
 # OpenROAD places and routes the block, KLayout streams it out with the cells' GDS
 block: lef

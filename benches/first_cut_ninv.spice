@@ -1,0 +1,30 @@
+* first_cut_ninv: pc_ninv_1 as it stood at commit 4f23266 (cells/pc_ninv_1.spice), renamed
+.subckt first_cut_ninv A CK CKB Y VDD VSS
+* local clock inverter
+XMPI CKBn CKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMNI CKBn CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+
+* pull-up base drive and precharge
+XMP1 B1 CKBn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMN1 B1 CKBn Y VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMPU Y CKBn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMPX X CKBn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+
+* evaluation block
+XMNA X A n1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMNK n1 CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+
+* pull-down base drive and keeper
+XMPB B2 X VDD VDD sg13_lv_pmos w=0.4u l=0.13u ng=1 m=1
+XMNB B2 X VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMPK X B2 VDD VDD sg13_lv_pmos w=0.3u l=1.0u ng=1 m=1
+
+* feedback and restore
+XMPF F Y VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMNF F Y VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+XMPE Y F VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
+XMNE Y F VSS VSS sg13_lv_nmos w=0.3u l=1.0u ng=1 m=1
+
+XQ1 VDD B1 Y VSS npn13G2 Nx=1
+XQ2 Y B2 VSS VSS npn13G2 Nx=1
+.ends
