@@ -15,3 +15,4 @@ signed off.
    block
    signoff
    design_review
+   loads
