@@ -6,7 +6,7 @@ XMNI CKBn CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 
 * pull-up base drive and precharge
 XMP1 B1 CKBn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMN1 B1 CKBn Y VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMN1 B1 CKBn Y VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
 XMPU Y CKBn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMPX X CKBn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 

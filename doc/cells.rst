@@ -3,9 +3,11 @@ Cells
 
 The cells drawn so far are the two dynamic inverters and the fill cells. Both
 inverters share one circuit style: an npn13G2 emitter follower (Q1) pulls the
-output up, an npn13G2 (Q2) pulls it down, and a feedback inverter on Y drives a
-weak restore pair that holds the level. The remaining cells of release 1 are
-listed in ``signoff/pending``.
+output up, an npn13G2 (Q2) pulls it down, a clocked pMOS or nMOS carries each
+level to the rail where the npn13G2 stops short of it, and a feedback inverter on Y
+ends the base drive of Q2 once Y has fallen and drives a weak keeper on each level.
+The choice of each device is set out in :doc:`study`. The remaining cells of
+release 1 are listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -88,6 +90,13 @@ A block keeps these rules:
 pc_ninv_1
 ---------
 
+While CKB is high, MP1 drives the base of Q1, Q1 lifts Y to about VDD - VBE and MPU
+carries it to the rail, and MPX precharges the inner node X. While CK is high and A
+is 1, MNA and MNK pull X low, and MPB and MPG drive the base of Q2, which pulls Y
+low. Once Y has crossed the threshold of the feedback inverter, F rises, MPG ends the
+base drive and MNG empties B2, so no current flows once the output has switched. MN1
+ties the base of Q1 to Y whenever CKB is low, so Q1 is never reverse biased.
+
 .. list-table::
    :header-rows: 1
 
@@ -108,44 +117,50 @@ pc_ninv_1
      - base drive of Q1 during precharge
    * - MN1
      - sg13_lv_nmos
-     - 0.30 / 0.13
+     - 1.20 / 0.13
      - B1, CKBn, Y
-     - empties the base of Q1 into Y, so Q1 is never reverse biased
+     - empties the base of Q1 into Y outside precharge, fast enough that B1
+       follows a falling Y and Q1 stays off
    * - MPU
      - sg13_lv_pmos
-     - 0.30 / 0.13
+     - 0.60 / 0.13
      - Y, CKBn, VDD
      - carries Y to VDD during precharge, where Q1 stops at VDD - VBE
    * - MPX
      - sg13_lv_pmos
      - 0.30 / 0.13
      - X, CKBn, VDD
-     - precharges the internal node X
+     - precharges the inner node X
    * - MNA, MNK
      - sg13_lv_nmos
      - 0.30 / 0.13 each
      - X, A, n1 and n1, CK, VSS
      - evaluation block with its clocked foot
-   * - MPB, MNB
-     - sg13_lv_pmos, sg13_lv_nmos
-     - 0.40 / 0.13, 0.30 / 0.13
-     - B2, X, VDD / VSS
-     - base drive of Q2 with full gate drive
    * - MPK
      - sg13_lv_pmos
      - 0.30 / 1.00
-     - X, B2, VDD
-     - keeper on X
+     - X, F, VDD
+     - keeper on X while Y is high
+   * - MPB, MPG
+     - sg13_lv_pmos
+     - 0.60 / 0.13 each
+     - B2, X, n2 and n2, F, VDD
+     - base drive of Q2 while X is low and Y has not yet fallen
+   * - MNB, MNG
+     - sg13_lv_nmos
+     - 0.30 / 0.13 each
+     - B2, X, VSS and B2, F, VSS
+     - empty the base of Q2
    * - MPF, MNF
      - sg13_lv_pmos, sg13_lv_nmos
-     - 0.30 / 0.13, 1.20 / 0.13
+     - 0.60 / 0.13, 1.20 / 0.13
      - F, Y, VDD / VSS
      - feedback inverter, its threshold pulled low
    * - MPE, MNE
      - sg13_lv_pmos, sg13_lv_nmos
-     - 0.30 / 0.13, 0.30 / 1.00
+     - 0.30 / 0.50, 0.30 / 2.00
      - Y, F, VDD / VSS
-     - restore and keeper of the high and the low level
+     - weak keepers of the high and the low level
    * - Q1, Q2
      - npn13G2, Nx = 1
      -
@@ -154,6 +169,13 @@ pc_ninv_1
 
 pc_pinv_1
 ---------
+
+While CKB is high, MP2 and MPG drive the base of Q2, which pulls Y low, and MNC
+carries Y to the rail. Once Y has crossed the threshold of the feedback inverter, F
+rises, MPG ends the base drive and MNG empties B2. While CK is high and A is 0, MPA
+drives the base of Q1 and MPY pulls Y up beside it, since Q1 stops at about VDD - VBE.
+Once Y reaches VDD, the base and the emitter of Q1 sit at one voltage and its base
+current ends. MN1 ties the base of Q1 to Y whenever CK is low.
 
 .. list-table::
    :header-rows: 1
@@ -170,44 +192,49 @@ pc_pinv_1
      - local clock inverters
    * - MPK
      - sg13_lv_pmos
-     - 0.80 / 0.13, two fingers
+     - 2.40 / 0.13, four fingers
      - n1, CKn, VDD
      - clocked foot of the pMOS block
    * - MPA
      - sg13_lv_pmos
-     - 0.30 / 0.13
+     - 0.60 / 0.13
      - B1, A, n1
      - pMOS block, feeds the base of Q1
    * - MPY
      - sg13_lv_pmos
-     - 0.80 / 0.13, two fingers
+     - 1.80 / 0.13, three fingers
      - Y, A, n1
-     - carries Y past the feedback threshold while evaluating
+     - carries Y past VDD - VBE to the rail while evaluating
    * - MN1
      - sg13_lv_nmos
      - 0.30 / 0.13
      - B1, CKn, Y
      - empties the base of Q1 into Y outside evaluation
-   * - MP2, MN2
-     - sg13_lv_pmos, sg13_lv_nmos
-     - 0.30 / 0.13 each
-     - B2, CKBn, VDD / VSS
-     - base drive of Q2 during predischarge
-   * - MPC
+   * - MP2, MPG
      - sg13_lv_pmos
+     - 0.60 / 0.13 each
+     - B2, CKBn, n2 and n2, F, VDD
+     - base drive of Q2 while CKB is high and Y has not yet fallen
+   * - MN2, MNG
+     - sg13_lv_nmos
+     - 0.30 / 0.13 each
+     - B2, CKBn, VSS and B2, F, VSS
+     - empty the base of Q2
+   * - MNC
+     - sg13_lv_nmos
      - 0.30 / 0.13
-     - VSS, CKBn, Y
-     - low restore during predischarge
+     - Y, CKB, VSS
+     - low restore during predischarge, where Q2 stops at its threshold
    * - MPF, MNF
      - sg13_lv_pmos, sg13_lv_nmos
-     - 0.30 / 0.13 each
+     - 0.60 / 0.13 each
      - F, Y, VDD / VSS
      - feedback inverter
    * - MPE, MNE
      - sg13_lv_pmos, sg13_lv_nmos
-     - 0.30 / 0.13, 0.30 / 1.00
+     - 0.30 / 0.50, 0.30 / 2.00
      - Y, F, VDD / VSS
-     - restore and keeper
+     - weak keepers of the high and the low level
    * - Q1, Q2
      - npn13G2, Nx = 1
      -
@@ -218,41 +245,41 @@ Sizing
 ------
 
 The devices are sized for four pc_ncarry_1 inputs and 20 fF of wire, taken as
-25 fF, at tt 1.2 V 25 C, on the schematics. ``make size`` runs
-``benches/size_inverters.sp`` and prints the figures below; the ss figures are
-from copies of that bench at ``mos_ss`` and ``hbt_wcs``, 1.08 V. The full-swing
-study replaces this first cut with measured variants at every corner. No figure of
-this table has been compared with a hand calculation or a second simulation yet;
-the full-swing study brings that for the levels, the drift and the reverse VBE, and
-the characteriser for the delay.
+25 fF. The levels, the hold and the settled current are judged on the extracted
+netlists at both corners and three temperatures by the swing bench (see
+:doc:`study`). The table below is ``benches/size_inverters.sp`` at tt 1.2 V 25 C,
+on the schematics (``make size``) and on the netlists that ``signoff extract`` writes
+(the same deck with its two ``.include`` lines pointed at ``build/extracted``), run at
+commit e94e517.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure, tt 1.2 V 25 C, 25 fF
-     - pc_ninv_1
-     - pc_pinv_1
-   * - level after precharge or predischarge
-     - 1.205 V (100.4 %)
-     - -30 mV (-2.5 %)
-   * - level after the switching evaluation
-     - 9.1 mV (0.76 %)
-     - 1.205 V (100.4 %)
-   * - worst drift of a held level
-     - 0.084 %
-     - 0.23 %
+     - pc_ninv_1 schematic
+     - pc_ninv_1 extracted
+     - pc_pinv_1 schematic
+     - pc_pinv_1 extracted
    * - delay, CK 50 % to Y 50 %
-     - 237 ps
-     - 486 ps
+     - 234 ps
+     - 551 ps
+     - 214 ps
+     - 420 ps
    * - precharge to 95 % or predischarge to 5 %, from CKB 50 %
-     - 0.76 ns
-     - 0.20 ns
+     - 0.60 ns
+     - 0.93 ns
+     - 0.21 ns
+     - 0.47 ns
    * - largest reverse VBE of Q1 and Q2
-     - 0.031 V, 0.087 V
-     - 0.062 V, 0.034 V
-   * - delay at ss 1.08 V, -40 C and 125 C
-     - 417 ps, 375 ps
-     - 1063 ps, 720 ps
+     - 0.028 V, 0.031 V
+     - 0.093 V, 0.044 V
+     - 0.050 V, 0.048 V
+     - 0.178 V, 0.080 V
+
+The extracted cells are still 2.0 to 2.4 times slower than their schematics. Most of
+it is wiring inside the cell: every inner net carries 6 to 18 fF, against well under
+1 fF of gate on most of them. The floorplan that brings this down belongs to the
+layout of the dynamic cells, which comes after the study.
 
 Area
 ----
@@ -266,19 +293,20 @@ Area
      - Nearest kit cells
      - Their area (um2)
    * - pc_ninv_1
-     - 43
-     - 234.06
+     - 46
+     - 250.39
      - sg13g2_nand2_1 (with the clock), sg13g2_inv_1
      - 7.26, 5.44
    * - pc_pinv_1
-     - 42
-     - 228.61
+     - 48
+     - 261.27
      - sg13g2_nor2_1, sg13g2_inv_1
      - 7.26, 5.44
 
 The areas are the figures of ``signoff run signoff/pilot.toml``, and the kit's are
-from its LEF. The budget of the plan is 41 sites. Most of the width is the two
-npn13G2 with their rings: the nMOS zone starts 12.81 um from the left edge.
+from its LEF. The budget of the plan is 41 sites, which both cells exceed
+(``signoff/pending``). Most of the width is the two npn13G2 with their rings: the
+nMOS zone starts 12.81 um from the left edge.
 
 Layout
 ------
@@ -299,6 +327,10 @@ twice in the strips is drawn as two fingers. Every terminal that does not go to 
 rail leaves on Metal2, and Metal1 tracks in the channel join them. The generator
 tries the pMOS strips in every order and direction, first from the left edge and
 then against the right one, and keeps the first arrangement whose channel routes.
+The pin of a clock (CK, CKB) keeps one free Metal2 track from the pin of any other
+net, because the input pin of an N-cell carries the precharged output of the cell
+that drives it. The bases and the inner nets that the benches probe (B1, B2, X and
+F) carry a Metal2 label with no pin shape, which the LEF leaves out.
 
 Views
 -----

@@ -155,14 +155,17 @@ that it keeps V1.b and Mn.b to its mirror image in the flipped row.
      - Width (um)
      - Area (um2)
    * - pc_ninv_1
-     - 43
-     - 20.64
-     - 234.06
+     - 46
+     - 22.08
+     - 250.39
    * - pc_pinv_1
-     - 42
-     - 20.16
-     - 228.61
+     - 48
+     - 23.04
+     - 261.27
 
 Both are over the plan's budget of 41 sites (223 um2); the pending list carries
-this. The widths are those that ``make cells`` draws; the areas are the figures of
-``signoff run signoff/pilot.toml``.
+this. The full-swing study added four devices to pc_ninv_1 and five to pc_pinv_1,
+widened MN1 of the N-cell and the P-cell's pull-up, which took them from 43 and 42
+sites. The widths
+are those that ``make cells`` draws; the areas are the figures of
+``signoff run signoff/pilot.toml`` at commit e94e517.
