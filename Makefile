@@ -43,13 +43,16 @@ pictures: cells block
 extract: cells
 	signoff extract signoff/pilot.toml pc_ninv_1 pc_pinv_1
 
-# the sizing bench at tt, on the schematics
-size:
+# the sizing bench at tt, on the schematics and on the extracted cells
+size: extract
 	mkdir -p build/size
 	cp $(SPICEINIT) build/size/.spiceinit
 	echo "set num_threads=1" >> build/size/.spiceinit
+	sed 's#^\.include cells/#.include build/extracted/#' benches/size_inverters.sp > build/size/size_extracted.sp
 	HOME=$(CURDIR)/build/size PDK=ihp-sg13g2 ngspice -b benches/size_inverters.sp > build/size/size_inverters.log
-	grep -E "^(n|p)_" build/size/size_inverters.log
+	HOME=$(CURDIR)/build/size PDK=ihp-sg13g2 ngspice -b build/size/size_extracted.sp > build/size/size_extracted.log
+	@echo "schematics"; grep -E "^(n|p)_" build/size/size_inverters.log
+	@echo "extracted"; grep -E "^(n|p)_" build/size/size_extracted.log
 
 # the full-swing study on the schematics, tables written to doc/study_tables.rst
 study: venv

@@ -247,10 +247,9 @@ Sizing
 The devices are sized for four pc_ncarry_1 inputs and 20 fF of wire, taken as
 25 fF. The levels, the hold and the settled current are judged on the extracted
 netlists at both corners and three temperatures by the swing bench (see
-:doc:`study`). The table below is ``benches/size_inverters.sp`` at tt 1.2 V 25 C,
-on the schematics (``make size``) and on the netlists that ``signoff extract`` writes
-(the same deck with its two ``.include`` lines pointed at ``build/extracted``), run at
-commit e94e517.
+:doc:`study`). The table below is ``make size`` at commit fc2aca0:
+``benches/size_inverters.sp`` at tt 1.2 V 25 C on the schematics, and the same deck
+on the netlists that ``signoff extract`` writes.
 
 .. list-table::
    :header-rows: 1
@@ -262,17 +261,17 @@ commit e94e517.
      - pc_pinv_1 extracted
    * - delay, CK 50 % to Y 50 %
      - 234 ps
-     - 551 ps
+     - 553 ps
      - 214 ps
      - 420 ps
    * - precharge to 95 % or predischarge to 5 %, from CKB 50 %
-     - 0.60 ns
-     - 0.93 ns
+     - 0.64 ns
+     - 0.96 ns
      - 0.21 ns
      - 0.47 ns
    * - largest reverse VBE of Q1 and Q2
-     - 0.028 V, 0.031 V
-     - 0.093 V, 0.044 V
+     - 0.043 V, 0.031 V
+     - 0.091 V, 0.044 V
      - 0.050 V, 0.048 V
      - 0.178 V, 0.080 V
 
