@@ -22,10 +22,12 @@ swing: levels, hold drift, reverse VBE and settled supply current of the dynamic
 .include cells/pc_ninv_1.spice
 .include cells/pc_pinv_1.spice
 
+* signoff sets the temperature; a run by hand adds a .temp line
 .param vdd=1.2
 .options reltol=1e-4 method=gear trtol=1
 * a path of 1 Tohm from every net to ground, so that a net left with gates alone
-* (a cut contact) still has an operating point
+* (a cut contact) still has an operating point; with the default gmin the npn13G2
+* stalled on such a netlist at ss -40 C, and 1e-11 runs it
 .options rshunt=1e12 gmin=1e-11
 
 * Clocks of the levels and the hold, period 10 ns from 0.5 ns, three cycles.
@@ -72,6 +74,12 @@ CP3 yp3 0 25f
 
 .control
 run
+
+* ngspice goes on to the measures after a transient that stops early
+if time[length(time) - 1] < 30.49n
+  echo "swing failed: the transient stopped early"
+  quit 1
+end
 meas tran vdd_v find v(vdd) at=1n
 
 * levels: the value where the clock edge that ends the phase starts
