@@ -15,4 +15,5 @@ signed off.
    block
    signoff
    design_review
+   study
    loads

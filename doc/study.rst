@@ -1,0 +1,392 @@
+Full-swing study
+================
+
+At 1.2 V the base-emitter voltage of an npn13G2 takes most of the supply. An
+emitter follower then stops well short of VDD, and a pull-down whose base is fed
+from Y stops well above VSS. The study asks whether the full swing of the paper's
+feedback-inverter gates, and the base drive of their npn13G2, survive at this
+supply. It builds the N-cell and the P-cell of H.P. Chen and Y.P. Wu, "Low voltage
+BiCMOS dynamic logic gates" (Electronics Letters, 1994, Figs. 1 and 2) as
+schematics re-sized for 1.2 V, applies each candidate change of the plan to them
+alone, and measures every variant with the swing bench at both corners and three
+temperatures and over a supply sweep. The library's own cells are measured beside
+them.
+
+The paper's circuits
+--------------------
+
+In the paper a cell precharges while CK is low and evaluates while CK is high. Here
+the cells run on the project's two-phase clocks: they precharge (N-cell) or
+predischarge (P-cell) while CKB is high, evaluate while CK is high and hold while
+both are low. A local inverter makes CKBn or CKn where a pMOS needs it. A clocked
+device in series with each logic block keeps the block off outside CK high, where
+the paper relies on its inputs being at their precharged level.
+
+Every nMOS is 0.30 / 0.13 um and every pMOS 0.60 / 0.13 um, twice as wide for its
+lower mobility, except the high restore MPE (0.30 / 0.13 um), which must give way
+to Q2 when Y falls. No device is sized for a result. Both npn13G2 have Nx = 1. The
+subcircuits are ``benches/study/paper_ninv.sp`` and ``benches/study/paper_pinv.sp``.
+
+N-cell
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - MPI, MNI
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.60 / 0.13, 0.30 / 0.13
+     - CKBn, CKB, VDD / VSS
+     - local clock inverter
+   * - MP1
+     - sg13_lv_pmos
+     - 0.60 / 0.13
+     - B1, CKBn, VDD
+     - drives the base of Q1 while CKB is high
+   * - MN1
+     - sg13_lv_nmos
+     - 0.30 / 0.13
+     - B1, CKBn, VSS
+     - empties the base of Q1 while CKB is low
+   * - MNA
+     - sg13_lv_nmos
+     - 0.30 / 0.13
+     - Y, A, n1
+     - nMOS block, from Y
+   * - MNK
+     - sg13_lv_nmos
+     - 0.30 / 0.13
+     - n1, CK, B2
+     - clocked device of the block, into the base of Q2
+   * - MPF, MNF
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.60 / 0.13, 0.30 / 0.13
+     - F, Y, VDD / VSS
+     - feedback inverter
+   * - MPE
+     - sg13_lv_pmos
+     - 0.30 / 0.13
+     - Y, F, VDD
+     - completes the high level
+   * - MNE
+     - sg13_lv_nmos
+     - 0.30 / 0.13
+     - Y, F, VSS
+     - completes the low level
+   * - Q1, Q2
+     - npn13G2, Nx = 1
+     -
+     - Q1: VDD, B1, Y; Q2: Y, B2, VSS (collector, base, emitter)
+     - output pull-up and pull-down
+
+The base of Q2 has no device of its own. It is emptied through the block into Y
+while CK is high and floats outside it.
+
+P-cell
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - MPI, MNI
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.60 / 0.13, 0.30 / 0.13
+     - CKn, CK, VDD / VSS
+     - local clock inverter
+   * - MPK
+     - sg13_lv_pmos
+     - 0.60 / 0.13
+     - n1, CKn, VDD
+     - clocked device of the block
+   * - MPA
+     - sg13_lv_pmos
+     - 0.60 / 0.13
+     - B1, A, n1
+     - pMOS block, into the base of Q1
+   * - MN1
+     - sg13_lv_nmos
+     - 0.30 / 0.13
+     - B1, CKB, VSS
+     - empties the base of Q1 while CKB is high
+   * - MN2
+     - sg13_lv_nmos
+     - 0.30 / 0.13
+     - Y, CKB, B2
+     - feeds the base of Q2 from Y while CKB is high
+   * - MPF, MNF
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.60 / 0.13, 0.30 / 0.13
+     - F, Y, VDD / VSS
+     - feedback inverter
+   * - MPE
+     - sg13_lv_pmos
+     - 0.30 / 0.13
+     - Y, F, VDD
+     - completes the high level
+   * - MNE
+     - sg13_lv_nmos
+     - 0.30 / 0.13
+     - B2, F, VSS
+     - empties the base of Q2 once Y is low
+   * - Q1, Q2
+     - npn13G2, Nx = 1
+     -
+     - as in the N-cell
+     - output pull-up and pull-down
+
+Variants
+--------
+
+Each variant applies one candidate change to the paper's circuit and keeps every
+other device. Its files are ``benches/study/NAME_ninv.sp`` and
+``benches/study/NAME_pinv.sp``, and ``pilot/study.py`` lists them in one table. The
+variant ``library`` runs the library's ``cells/pc_ninv_1.spice`` and
+``cells/pc_pinv_1.spice`` as they stand when the study runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 30 30
+
+   * - Variant
+     - Change
+     - N-cell
+     - P-cell
+   * - paper
+     - none
+     - as above
+     - as above
+   * - base_into_y
+     - MN1 empties the base of Q1 into Y instead of VSS
+     - MN1: B1, CKBn, Y
+     - MN1: B1, CKB, Y
+   * - x_drive
+     - the nMOS block discharges a precharged node X, and a pMOS from VDD gated by X
+       feeds the base of Q2
+     - MPX (X, CKBn, VDD) precharges X; MNA (X, A, n1) and MNK (n1, CK, VSS)
+       discharge it; MPB (B2, X, VDD) drives the base of Q2 and MNB (B2, X, VSS)
+       empties it while X is high
+     - does not apply
+   * - level_devices
+     - a device with full gate drive carries each level of Y past the feedback
+       threshold
+     - MPU (Y, CKBn, VDD) while CKB is high; MNY (Y, A, n2) and MNZ (n2, CK, VSS)
+       while CK is high
+     - MPY (Y, A, n1) from the clocked device of the block while CK is high; MNC
+       (Y, CKB, VSS) while CKB is high
+   * - level_high
+     - the high half of level_devices alone
+     - MPU only
+     - MPY only
+   * - low_restore
+     - an nMOS gated by the feedback inverter completes the low level
+     - does not apply
+     - MNR (Y, F, VSS)
+   * - keeper
+     - a weak nMOS gated by the feedback inverter holds the low level
+     - does not apply
+     - MNH (Y, F, VSS), 0.30 / 1.00 um
+   * - base_drive_end
+     - once Y has crossed the feedback threshold, the base drive of each npn13G2
+       ends and a device empties the base
+     - a second inverter MPG, MNG makes G from F; MPD (B1, G, n3) in series with
+       MP1 and MND (B1, G, VSS); MNS (Y, G, n2) in series with the block and MNQ
+       (B2, F, VSS)
+     - MPG, MNG as in the N-cell; MPD (B1, G, n2) in series with the block and MND
+       (B1, G, VSS); MNS (n3, G, B2) in series with MN2, whose base MNE already
+       empties
+
+Added devices take the sizes of their kind above. Three changes do not apply to
+every cell:
+
+- x_drive does not apply to the P-cell, because its block feeds the base of Q1
+  from VDD through pMOS devices whose sources sit at the rail, so it already has
+  full gate drive.
+- low_restore does not apply to the N-cell, which already has a low restore (MNE)
+  beside its high restore (MPE). The change mirrors MPE into the P-cell.
+- keeper does not apply to the N-cell, where MPE and MNE, gated by the feedback
+  inverter, already hold both levels of Y.
+
+level_high is the high half of the level-device change, applied alone. It is
+added because the paper's cells rarely reach the level that their evaluation
+starts from, and the evaluation path can be seen only after a full precharge
+(N-cell) or a full evaluation (P-cell). base_drive_end empties each base to VSS,
+as the paper's MN1 does, and not into Y, which is the base_into_y change.
+
+Bench and figures
+-----------------
+
+Every run is ``benches/swing.sp``, which drives two copies of each cell under test
+at two loads (25 fF, and one pc_ninv_1 input) and a third copy on its own supply
+with every clock state held for 2.5 ns. The bench prints one line for each figure
+of each cell kind (``n_high_pct = 9.95e+01`` and so on). The study judges each cell
+by the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 54 30
+
+   * - Figure
+     - How it is measured
+     - Row and limit
+   * - high (%)
+     - the high level of Y in % of VDD where the clock edge that ends the phase
+       setting it starts, at the lower of two precharges (N-cell) or after the
+       evaluation that raises Y (P-cell), the worse of the two loads
+     - swing_high, at least 95
+   * - low (%)
+     - the low level of Y in the same way, after the evaluation that lowers Y
+       (N-cell) or at the higher of two predischarges (P-cell), the worse of the two
+       loads
+     - swing_low, at most 5
+   * - drift (%)
+     - the drift of a held level toward the other rail at the load of one
+       pc_ninv_1 input, from the start of the edge that ends the phase setting it
+       to the start of the next phase, in % of VDD
+     - hold, at most 10
+   * - reverse VBE (V)
+     - the largest emitter-to-base voltage of Q1 and Q2 over the whole run, every
+       copy
+     - npn_reverse_vbe, at most 0.8; rated to 1.0
+   * - VCE (V)
+     - the largest collector-emitter voltage of Q1 (VDD - Y) and Q2 (Y), every copy
+     - rated to 1.4
+   * - static (uA)
+     - the largest supply current of the third copy averaged over the last 0.5 ns
+       of each clock state, for both output levels
+     - static_current, at most 1
+
+A sweep point works when the swing_high, swing_low and hold rows are met at that
+VDD, a figure exactly at its limit counting as met. The lowest working VDD of a
+variant is the lowest sweep point that works. The tables add "not all above" where
+a point above it fails. Points outside the rated range are marked: V for VDD above
+1.32 V (sg13_lv devices), R for a reverse VBE above 1.0 V (BVEBO) and C for a
+collector-emitter voltage above 1.4 V (open-base BVCEO). In the table of every
+sweep point, ok marks a point that works, ``--`` one that does not and ``err`` one
+whose run failed, and V in a column heading marks a supply above 1.32 V. C is marked whether or
+not the base is held, because the bench does not see the base impedance. Since
+the VCE of Q1 is VDD - Y, every cell is marked C once VDD is above 1.4 V.
+
+Runs
+~~~~
+
+``make study`` runs ``python -m pilot.study all``. The parts ``corners`` and
+``sweep`` can also be run alone, ``tables`` writes the tables again from the last
+results, and ``-j`` sets the number of parallel runs (default: the number of
+cores). The study writes each deck, its ``.spiceinit`` and
+its log to a folder of its own under ``build/study/corners`` or
+``build/study/sweep``, the results to ``build/study/corners.csv`` and
+``build/study/sweep.csv``, and the tables below to ``doc/study_tables.rst``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Processes
+     - VDD (V)
+     - Temperatures (C)
+   * - corners
+     - tt (``mos_tt``, ``hbt_typ``), ss (``mos_ss``, ``hbt_wcs``)
+     - 1.20 at tt, 1.08 at ss
+     - -40, 25, 125
+   * - sweep
+     - tt, ss
+     - 0.90 to 1.50 in 50 mV steps
+     - -40, 25, 125
+
+Each deck is the bench with its ``.lib``, ``.include``, ``.param vdd`` and
+``.temp`` lines replaced by the run's own, and with the cells under test (the
+instances named XD) renamed to the variant's subcircuits. The loads (XL) stay the
+library's pc_ninv_1. An N-cell variant and a P-cell variant share a run. The bench
+starts in the hold state, where the operating point of a cell with a floating
+npn13G2 base failed with "timestep too small", so both bases and Y of every cell
+under test are held at 0 V for the operating point only (``.ic``). The first clock
+cycle of the bench settles the cells before any figure is taken. Every run uses one
+ngspice thread, a fixed random seed and the bench's options
+(``reltol=1e-4 method=gear trtol=1``). A run that exits with an error, prints an
+ngspice error or "timestep too small", or lacks or garbles a figure is reported as
+``err``, never works, and makes the command fail once the tables are written.
+
+Results
+-------
+
+The tables are generated and name the run that made them.
+
+.. include:: study_tables.rst
+
+Mechanisms
+----------
+
+The numbers below are from the corner and sweep tables above. The paper's N-cell
+never completes its precharge inside the rated range, so each mechanism of its
+evaluation and hold is read from a variant that does: level_high and
+level_devices (full precharge by MPU), or the paper's cell at 1.40 V and 125 C,
+the one point where its precharge completes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 44 38
+
+   * - Mechanism
+     - Measured
+     - Verdict
+   * - inverted window
+     - paper N-cell high level 34.2 % (0.41 V) at tt 1.20 V 25 C, 22.0 % at ss
+       1.08 V -40 C, at most 43.2 % at the six corner points; 95 % is first
+       reached at 1.40 V and 125 C (99.7 % tt, 99.8 % ss). The paper P-cell reaches
+       its high at the corners only at 125 C.
+     - confirmed. The feedback inverter never switches, and MNE holds Y against
+       Q1 for the whole precharge, which draws 43 to 89 uA. low_restore and keeper
+       move the same fight into the P-cell: high 22.0 to 43.2 % and 23.5 to 47.3 %.
+   * - starved source follower
+     - level_high N-cell low level after evaluation 96.2 % at tt 1.20 V 25 C,
+       100 % at -40 C and at ss -40 C and 25 C, 94.1 % at ss 1.08 V 125 C, 0.0 % at
+       tt 125 C only. In the sweep it evaluates at 125 C from 1.20 V (tt) and
+       1.30 V (ss), at 25 C only at 1.50 V, and never at -40 C.
+     - confirmed, and worse than in the design review, which found the ss corner
+       (125 C) working: here MPE holds Y high against Q2.
+   * - reverse bias of Q1
+     - reverse VBE 1.11 to 1.23 V in level_devices (N-cell) at the corners, up to
+       1.21 V in the paper P-cell (tt 1.20 V 25 C), and 1.42 V in the paper N-cell
+       at 1.40 V 125 C (tt). With base_into_y: at most 0.06 V (N-cell) and 0.03 V
+       (P-cell) at every corner point, 0.07 V at 1.40 V 125 C.
+     - confirmed, past the 1.0 V of BVEBO at every supply from 1.00 V. Emptying
+       B1 into Y removes it.
+   * - CK-edge step
+     - drift of the held high 13.4 to 14.0 % in level_devices and 13.7 to 14.6 %
+       in level_high at the corners, at the load of one pc_ninv_1 input; 15.4 %
+       (tt) and 16.6 % (ss) in the paper N-cell at 1.40 V 125 C, against 3.3 % and
+       2.2 % in base_into_y at the same points.
+     - confirmed, past the 10 % of the hold row at every point. The drift starts
+       at the edge that ends the precharge, where MN1 pulls B1 from VDD to VSS, and
+       moving the source of MN1 to Y removes most of it.
+   * - P-cell low level
+     - paper P-cell low level 94.5 % at tt 1.20 V 25 C and 92.4 % at ss 1.08 V
+       125 C; level_high P-cell, whose evaluation always reaches the high, 88.9 to
+       100 % at five corner points and 0.1 % at tt 125 C.
+     - confirmed: MPE holds Y at VDD while MN2 feeds Q2 from Y. A level device with
+       full gate drive settles it: level_devices meets every row at every corner
+       point and works from 0.90 V at every temperature on both processes.
+
+x_drive reaches a low level of 0.7 to 0.9 % at every point, but only from the
+partial high that its precharge leaves, so the bench does not show its base drive
+against a full high. Its Q2, driven from VDD with full gate drive, stops 16 sweep
+runs with "timestep too small", from 0.95 V at -40 C. These runs are shared with
+low_restore, whose ``err`` points come from the N-cell of the same run.
+
+The library's cells, as they stood at the run, meet every row at every corner
+point and work from 0.90 V at every temperature on both processes.
+
+Shipped circuits
+----------------
+
+The choice of the shipped circuits follows from the tables above.
