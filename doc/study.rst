@@ -270,11 +270,12 @@ VDD, a figure exactly at its limit counting as met. The lowest working VDD of a
 variant is the lowest sweep point that works. The tables add "not all above" where
 a point above it fails. Points outside the rated range are marked: V for VDD above
 1.32 V (sg13_lv devices), R for a reverse VBE above 1.0 V (BVEBO) and C for a
-collector-emitter voltage above 1.4 V (open-base BVCEO). In the table of every
-sweep point, ok marks a point that works, ``--`` one that does not and ``err`` one
-whose run failed, and V in a column heading marks a supply above 1.32 V. C is marked whether or
-not the base is held, because the bench does not see the base impedance. Since
-the VCE of Q1 is VDD - Y, every cell is marked C once VDD is above 1.4 V.
+collector-emitter voltage above 1.4 V (open-base BVCEO). C is marked whether or
+not the base is held, because the bench does not see the base impedance, and it
+appears near 1.40 V in most variants, because the VCE of Q1 is VDD - Y once Y is
+low. In the table of every sweep point, ok marks a point that works, ``--`` one
+that does not and ``err`` one whose run failed, and V in a column heading marks a
+supply above 1.32 V.
 
 Runs
 ~~~~
@@ -282,10 +283,10 @@ Runs
 ``make study`` runs ``python -m pilot.study all``. The parts ``corners`` and
 ``sweep`` can also be run alone, ``tables`` writes the tables again from the last
 results, and ``-j`` sets the number of parallel runs (default: the number of
-cores). The study writes each deck, its ``.spiceinit`` and
-its log to a folder of its own under ``build/study/corners`` or
-``build/study/sweep``, the results to ``build/study/corners.csv`` and
-``build/study/sweep.csv``, and the tables below to ``doc/study_tables.rst``.
+cores). The study writes each deck, its ``.spiceinit`` and its log to a folder of
+its own under ``build/study/corners`` or ``build/study/sweep``, the results to
+``build/study/corners.csv`` and ``build/study/sweep.csv``, and the tables below to
+``doc/study_tables.rst``.
 
 .. list-table::
    :header-rows: 1
@@ -311,15 +312,17 @@ starts in the hold state, where the operating point of a cell with a floating
 npn13G2 base failed with "timestep too small", so both bases and Y of every cell
 under test are held at 0 V for the operating point only (``.ic``). The first clock
 cycle of the bench settles the cells before any figure is taken. Every run uses one
-ngspice thread, a fixed random seed and the bench's options
-(``reltol=1e-4 method=gear trtol=1``). A run that exits with an error, prints an
+ngspice thread, a fixed random seed and the bench's options (at the run
+``reltol=1e-4 method=gear trtol=1`` and ``rshunt=1e12 gmin=1e-11``). A run that exits with an error, prints an
 ngspice error or "timestep too small", or lacks or garbles a figure is reported as
 ``err``, never works, and makes the command fail once the tables are written.
 
 Results
 -------
 
-The tables are generated and name the run that made them.
+The tables are generated and name the runs that made them. The corners ran at
+commit 2ebb253 with the swing bench exactly as it was committed at 96597da, the
+commit of the sweep, so both parts used one bench and the same library cells.
 
 .. include:: study_tables.rst
 
@@ -330,7 +333,7 @@ The numbers below are from the corner and sweep tables above. The paper's N-cell
 never completes its precharge inside the rated range, so each mechanism of its
 evaluation and hold is read from a variant that does: level_high and
 level_devices (full precharge by MPU), or the paper's cell at 1.40 V and 125 C,
-the one point where its precharge completes.
+the lowest supply where its precharge completes.
 
 .. list-table::
    :header-rows: 1
