@@ -11,7 +11,7 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := inv4
 
-.PHONY: all venv cells lef views pictures extract size study loads block signoff test pending clean
+.PHONY: all venv cells lef views pictures extract size study loads rails hold-step block signoff test pending clean
 
 all: cells lef
 
@@ -72,6 +72,21 @@ loads: extract
 	    if (keys != last) print keys; last = keys; print values }' build/loads/run/loads.txt | column -t
 	@test $$(grep -c . build/loads/run/loads.txt) -eq 28 || { echo "make: loads printed too few lines" >&2; exit 1; }
 	@! grep -qE "failed|late" build/loads/run/loads.txt || { echo "make: loads has failed points" >&2; exit 1; }
+
+# excursions past the rails, and the held output's step at the CK edge, extracted cells
+rails: extract
+	mkdir -p build/rails
+	cp $(SPICEINIT) build/rails/.spiceinit
+	echo "set num_threads=1" >> build/rails/.spiceinit
+	HOME=$(CURDIR)/build/rails PDK=ihp-sg13g2 ngspice -b benches/rails.sp > build/rails/rails.log
+	grep -E "^rail " build/rails/rails.log
+
+hold-step: extract
+	mkdir -p build/hold_step
+	cp $(SPICEINIT) build/hold_step/.spiceinit
+	echo "set num_threads=1" >> build/hold_step/.spiceinit
+	HOME=$(CURDIR)/build/hold_step PDK=ihp-sg13g2 ngspice -b benches/hold_step.sp > build/hold_step/hold_step.log
+	grep -E "^(c_node_ff|ck_fall_step_mv) " build/hold_step/hold_step.log
 
 # OpenROAD places and routes the block, KLayout streams it out with the cells' GDS
 block: lef

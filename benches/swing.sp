@@ -11,8 +11,7 @@ swing: levels, hold drift, reverse VBE and settled supply current of the dynamic
 *   static_ua      largest supply current of the cell over the last 0.5 ns of each clock
 *                  state held for 2.5 ns, for both output levels
 * The same figures are printed with a prefix n_ (pc_ninv_1) or p_ (pc_pinv_1) for the study,
-* with n_vce and p_vce, the largest collector-emitter voltage of Q1 and Q2 (rated range),
-* and n_rail and p_rail, the largest excursion of Y, B1, B2, X and F past either rail.
+* with n_vce and p_vce, the largest collector-emitter voltage of Q1 and Q2 (rated range).
 *
 * Instances: XD* are the cells under test, XL* are loads. A cell under test is
 * probed by its inner nets b1 and b2, the bases of Q1 and Q2.
@@ -135,29 +134,6 @@ let n_vce = max(n_vce, max(vecmax(v(vddn3) - v(yn3)), vecmax(v(yn3))))
 let p_vce = max(max(vecmax(v(vdd) - v(yp1)), vecmax(v(yp1))), max(vecmax(v(vdd) - v(yp2)), vecmax(v(yp2))))
 let p_vce = max(p_vce, max(vecmax(v(vddp3) - v(yp3)), vecmax(v(yp3))))
 
-* largest excursion of Y, the bases and the inner nets past either rail, cells under test
-* at VDD: the forward bias that a drain or base junction on such a net sees
-let n_rail = 0
-let n_rail = max(n_rail, max(vecmax(v(yn1) - v(vdd)), vecmax(-v(yn1))))
-let n_rail = max(n_rail, max(vecmax(v(yn2) - v(vdd)), vecmax(-v(yn2))))
-let n_rail = max(n_rail, max(vecmax(v(xdn1.b1) - v(vdd)), vecmax(-v(xdn1.b1))))
-let n_rail = max(n_rail, max(vecmax(v(xdn2.b1) - v(vdd)), vecmax(-v(xdn2.b1))))
-let n_rail = max(n_rail, max(vecmax(v(xdn1.b2) - v(vdd)), vecmax(-v(xdn1.b2))))
-let n_rail = max(n_rail, max(vecmax(v(xdn2.b2) - v(vdd)), vecmax(-v(xdn2.b2))))
-let n_rail = max(n_rail, max(vecmax(v(xdn1.x) - v(vdd)), vecmax(-v(xdn1.x))))
-let n_rail = max(n_rail, max(vecmax(v(xdn2.x) - v(vdd)), vecmax(-v(xdn2.x))))
-let n_rail = max(n_rail, max(vecmax(v(xdn1.f) - v(vdd)), vecmax(-v(xdn1.f))))
-let n_rail = max(n_rail, max(vecmax(v(xdn2.f) - v(vdd)), vecmax(-v(xdn2.f))))
-let p_rail = 0
-let p_rail = max(p_rail, max(vecmax(v(yp1) - v(vdd)), vecmax(-v(yp1))))
-let p_rail = max(p_rail, max(vecmax(v(yp2) - v(vdd)), vecmax(-v(yp2))))
-let p_rail = max(p_rail, max(vecmax(v(xdp1.b1) - v(vdd)), vecmax(-v(xdp1.b1))))
-let p_rail = max(p_rail, max(vecmax(v(xdp2.b1) - v(vdd)), vecmax(-v(xdp2.b1))))
-let p_rail = max(p_rail, max(vecmax(v(xdp1.b2) - v(vdd)), vecmax(-v(xdp1.b2))))
-let p_rail = max(p_rail, max(vecmax(v(xdp2.b2) - v(vdd)), vecmax(-v(xdp2.b2))))
-let p_rail = max(p_rail, max(vecmax(v(xdp1.f) - v(vdd)), vecmax(-v(xdp1.f))))
-let p_rail = max(p_rail, max(vecmax(v(xdp2.f) - v(vdd)), vecmax(-v(xdp2.f))))
-
 * static current: the last 0.5 ns before each clock edge of cycles 1 and 2, drawn
 * from the cell's own supply (the source current is negative while it delivers)
 meas tran in1 avg i(vddn3) from=12.4375n to=12.9375n
@@ -207,8 +183,8 @@ let static_ua = n_static
 print static_ua
 let static_ua = p_static
 print static_ua
-print n_high_pct n_high_pct2 n_low_pct n_low_pct2 n_drift_pct n_rev n_vce n_rail n_static
-print p_high_pct p_high_pct2 p_low_pct p_low_pct2 p_drift_pct p_rev p_vce p_rail p_static
+print n_high_pct n_high_pct2 n_low_pct n_low_pct2 n_drift_pct n_rev n_vce n_static
+print p_high_pct p_high_pct2 p_low_pct p_low_pct2 p_drift_pct p_rev p_vce p_static
 .endc
 
 .end

@@ -16,7 +16,6 @@ import sys
 import time
 from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
-from itertools import zip_longest
 from pathlib import Path
 
 from .atomic import replacing
@@ -32,6 +31,8 @@ Variant = namedtuple("Variant", "name n_file n_cell p_file p_cell change")
 VARIANTS = tuple(Variant(*row) for row in (
     ("library", "cells/pc_ninv_1.spice", "pc_ninv_1", "cells/pc_pinv_1.spice", "pc_pinv_1",
      "the library's cells as they stand when the study runs"),
+    ("first_cut", "benches/first_cut_ninv.spice", "first_cut_ninv", "benches/first_cut_pinv.spice", "first_cut_pinv",
+     "the library's first cut (commit 4f23266), whose base drive of Q2 lasts until the next phase"),
     ("paper", "benches/study/paper_ninv.sp", "study_paper_ninv", "benches/study/paper_pinv.sp", "study_paper_pinv",
      "none, the paper's circuits"),
     ("base_into_y", "benches/study/base_into_y_ninv.sp", "study_base_into_y_ninv",
@@ -252,11 +253,17 @@ Run = namedtuple("Run", "part n p process vdd temp")
 
 
 def pairs(variants=VARIANTS):
-    """(N variant, P variant) of every run: a variant's own pair, then one-kind variants together."""
-    both = [(row.name, row.name) for row in variants if row.n_file and row.p_file]
-    n_only = [row.name for row in variants if row.n_file and not row.p_file]
-    p_only = [row.name for row in variants if row.p_file and not row.n_file]
-    return both + [(n or FILLER, p or FILLER) for n, p in zip_longest(n_only, p_only)]
+    """(N variant, P variant) of every run: a variant's own pair, or a one-kind variant
+    beside the filler, so that a failed run of one variant costs no other its point."""
+    runs = []
+    for row in variants:
+        if row.n_file and row.p_file:
+            runs.append((row.name, row.name))
+        elif row.n_file:
+            runs.append((row.name, FILLER))
+        else:
+            runs.append((FILLER, row.name))
+    return runs
 
 
 def plan(part):

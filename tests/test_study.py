@@ -301,3 +301,12 @@ def test_tables_name_each_run_once():
 def test_rounded_negative_zero_drops_its_sign():
     assert study.number(-0.0004, 1) == "0.0"
     assert study.number(-0.06, 1) == "-0.1"
+
+
+# runs
+
+def test_one_kind_variants_run_beside_the_filler():
+    rows = (study.Variant("both", "n.sp", "n", "p.sp", "p", ""),
+            study.Variant("n_only", "n.sp", "n", None, None, ""),
+            study.Variant("p_only", None, None, "p.sp", "p", ""))
+    assert study.pairs(rows) == [("both", "both"), ("n_only", study.FILLER), (study.FILLER, "p_only")]
