@@ -32,23 +32,23 @@ has its clock) with A at VDD, sg13g2_nor2_1 on input A with B at VSS.
      - 100 fF
      - 300 fF
    * - pc_ninv_1 evaluation, CK to Y 50 % (falling)
-     - 554
-     - 562
-     - 571
-     - 587
-     - 629
+     - 556
+     - 563
+     - 573
+     - 588
+     - 630
    * - pc_ninv_1, CK to Y 5 %
-     - 597
-     - 607
-     - 622
-     - 649
-     - 744
+     - 598
+     - 608
+     - 624
+     - 654
+     - 750
    * - pc_ninv_1 restore, CKB to Y 95 %
-     - 720
-     - 925
-     - 1262
-     - 1877
-     - 3838
+     - 756
+     - 962
+     - 1299
+     - 1924
+     - 3891
    * - sg13g2_nand2_1 fall
      - 90
      - 152
@@ -104,7 +104,7 @@ has its clock) with A at VDD, sg13g2_nor2_1 on input A with B at VSS.
      - 317
      - 868
 
-Run: ``make loads`` at commit c622d3d (ngspice-45, one thread, 30 s with the cell
+Run: ``make loads`` at commit 873873a (ngspice-45, one thread, 30 s with the cell
 build and both extractions). Kit delays are from input 50 % to Y 50 % with a 100 ps
 input edge. The same bench with ``.tran 2p {tend} 0 2p`` moves no delay by more than
 0.4 %.
@@ -112,15 +112,15 @@ input edge. The same bench with ``.tran 2p {tend} 0 2p`` moves no delay by more 
 The N-cell's evaluation through Q2 grows by 0.26 ps/fF, against 4.1 ps/fF for the
 fall of sg13g2_nand2_1. Its intercept of about 550 ps lies inside the cell, in the
 chain from CK through X and B2 to Q2, so the kit cell is faster up to about 130 fF,
-and the N-cell is twice as fast at 300 fF (629 ps against 1269 ps). The plan's
+and the N-cell is twice as fast at 300 fF (630 ps against 1269 ps). The plan's
 targets for this edge (142 ps at 25 fF, 186 ps at 300 fF) are not met. The P-cell's
 predischarge, carried by Q2 with MNC, behaves the same way: 453 ps to 610 ps over
 the range, faster than the nor2 fall from about 250 fF.
 
 The rising edges show where the npn13G2 does not pay. At 300 fF Q1 reaches a peak of
-553 uA in the N-cell's precharge, but its current has fallen to a tenth of that when
+517 uA in the N-cell's precharge, but its current has fallen to a tenth of that when
 Y is at 0.43 V, and MPU (0.6 um) carries Y the rest of the way. The N-cell's restore
-grows by 10.8 ps/fF and takes 3.8 ns at 300 fF, 4.4 times the nand2 rise. In the
+grows by 10.8 ps/fF and takes 3.9 ns at 300 fF, 4.5 times the nand2 rise. In the
 P-cell's evaluation Q1 peaks at 102 uA and stops at 0.30 V, below the 50 % point, so
 that edge is a pMOS edge. It is faster than the nor2 rise above about 115 fF only
 because its pMOS path is wider (2.4 um and 1.8 um in series, against two devices of
@@ -175,11 +175,11 @@ made from the layout generator of that commit.
      - 123
    * - pc_ninv_1, schematic
      - 0.57
-     - 0.11
-     - 0.46
-     - 5.9
-     - CK + 261 ps
-     - 132
+     - 0.08
+     - 0.49
+     - 9.8
+     - CK + 268 ps
+     - 102
    * - first cut, extracted
      - 5.74
      - 0.54
@@ -188,14 +188,14 @@ made from the layout generator of that commit.
      - CK + 510 ps
      - 43
    * - pc_ninv_1, extracted
-     - 3.08
+     - 0.70
      - 0.01
-     - 3.07
-     - 124
-     - CK + 601 ps
-     - 39
+     - 0.69
+     - 18
+     - CK + 593 ps
+     - 92
 
-Runs, at commit c622d3d:
+Runs, at commit 873873a:
 
 .. code-block:: sh
 
@@ -228,22 +228,22 @@ Runs, at commit c622d3d:
 
 A cycle that leaves Y high (A = 0) passes at most 0.009 fC in every row.
 
-On the extracted netlists the crowbar flows at the evaluation edge, for about 40 ps
-as Y reaches the bottom of its fall. MN1 empties B1 into Y, so B1 follows Y only as
-fast as MN1 can discharge it, and when Q2 pulls Y down quickly B1 lags far enough
-behind to turn Q1 on. The first cut's 198 uA and 5.74 fC agree with the figures of
-issue 11 (about 190 uA, 5.6 fC to 6.1 fC). The shipped cell removes the part at the
-CKB edge, where the first cut still drove B2 when Q1 turned on (0.54 fC down to 0.01
-fC extracted), but it does not remove the part at the CK edge, which falls from 198
-uA and 5.19 fC to 124 uA and 3.07 fC. That costs 3.7 fJ from VDD in each switching
-cycle, a tenth of the 36 fJ that charging 25 fF to VDD draws from the supply. On the
-schematics, whose B1 carries no wiring, the evaluation part is 0.46 fC in both
-cells.
+On the extracted netlists the crowbar flows at the evaluation edge, as Y reaches the
+bottom of its fall. MN1 empties B1 into Y, so B1 follows Y only as fast as MN1 can
+discharge it, and when Q2 pulls Y down quickly B1 lags far enough behind to turn Q1
+on. The first cut's 198 uA and 5.74 fC agree with the figures measured on the landed
+inverters (about 190 uA, 5.6 fC to 6.1 fC). Ending the base drive of Q2 once Y has
+fallen removes the part at the CKB edge, where the first cut still drove B2 when Q1
+turned on (0.54 fC down to 0.01 fC extracted). With MN1 of the first cut's width
+(0.3 um) the part at the CK edge still came to 124 uA and 3.07 fC. MN1 is therefore
+1.2 um wide in the shipped cell, which brings it to 18 uA and 0.69 fC, 0.8 fJ from
+VDD in each switching cycle against the 36 fJ that charging 25 fF to VDD draws. On
+the schematics, whose B1 carries no wiring, the evaluation part is 0.46 fC in the
+first cut and 0.49 fC in the shipped cell.
 
 The bench itself runs at the project's 10 ps largest step, where it takes 11 s.
-There the shipped cell's charges stay within 4 % of the table (0.566 fC on the
-schematic, 2.96 fC extracted, with a 116 uA peak), but the first cut's crowbar at
-the CKB edge is not settled: its schematic reads 1.76 fC with a 75.5 uA peak, and
-its extracted netlist stops at 20.24 ns with "timestep too small" on Q2 (case 5 of
-issue 11), which the bench reports as a failed run. The table therefore gives the 1
-ps runs.
+There the shipped cell's charges stay within 5 % of the table (0.571 fC on the
+schematic, 0.665 fC extracted, with a 15.6 uA peak), but the first cut's crowbar at
+the CKB edge is not settled: its schematic reads 1.67 fC with a 74.5 uA peak, and
+its extracted netlist stops with "timestep too small" on Q2, which the bench reports
+as a failed run. The table therefore gives the 1 ps runs.
