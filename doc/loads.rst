@@ -235,12 +235,11 @@ on. The first cut's 198 uA and 5.74 fC agree with the figures measured on the la
 inverters (about 190 uA, 5.6 fC to 6.1 fC). Ending the base drive of Q2 once Y has
 fallen removes the part at the CKB edge, where the first cut still drove B2 when Q1
 turned on (0.54 fC down to 0.01 fC extracted). With MN1 of the first cut's width
-(0.3 um, the same runs at commit c622d3d) the part at the CK edge still came to
-124 uA and 3.07 fC. MN1 is therefore
-1.2 um wide in the shipped cell, which brings it to 18 uA and 0.69 fC, 0.8 fJ from
-VDD in each switching cycle against the 36 fJ that charging 25 fF to VDD draws. On
-the schematics, whose B1 carries no wiring, the evaluation part is 0.46 fC in the
-first cut and 0.49 fC in the shipped cell.
+(0.3 um, the same runs at commit c622d3d) the part at the CK edge still came to 124
+uA and 3.07 fC. MN1 is therefore 1.2 um wide in the shipped cell, which brings it to
+18 uA and 0.69 fC, 0.8 fJ from VDD in each switching cycle against the 36 fJ that
+charging 25 fF to VDD draws. On the schematics, whose B1 carries no wiring, the
+evaluation part is 0.46 fC in the first cut and 0.49 fC in the shipped cell.
 
 The bench itself runs at the project's 10 ps largest step, where it takes 11 s.
 There the shipped cell's charges stay within 5 % of the table (0.571 fC on the
