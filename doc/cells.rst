@@ -5,7 +5,8 @@ The cells drawn so far are the two dynamic inverters and the fill cells. Both
 inverters share one circuit style: an npn13G2 emitter follower (Q1) pulls the
 output up, an npn13G2 (Q2) pulls it down, a clocked pMOS or nMOS carries each
 level to the rail where the npn13G2 stops short of it, and a feedback inverter on Y
-ends the base drive of Q2 once Y has fallen and drives a weak keeper on each level.
+ends or empties the base drive of Q2 once Y has fallen and drives a weak keeper on
+each level.
 The choice of each device is set out in :doc:`study`. The remaining cells of
 release 1 are listed in ``signoff/pending``.
 
@@ -170,12 +171,14 @@ ties the base of Q1 to Y whenever CKB is low, so Q1 is never reverse biased.
 pc_pinv_1
 ---------
 
-While CKB is high, MP2 and MPG drive the base of Q2, which pulls Y low, and MNC
-carries Y to the rail. Once Y has crossed the threshold of the feedback inverter, F
-rises, MPG ends the base drive and MNG empties B2. While CK is high and A is 0, MPA
-drives the base of Q1 and MPY pulls Y up beside it, since Q1 stops at about VDD - VBE.
-Once Y reaches VDD, the base and the emitter of Q1 sit at one voltage and its base
-current ends. MN1 ties the base of Q1 to Y whenever CK is low.
+While CKB is high, MN2 feeds the base of Q2 from Y, Q2 pulls Y down until its base
+follows Y below VBE, and MNC carries Y to the rail. MN1 empties the base of Q1 into
+Y at the same time, so Q1 is never reverse biased. The base drive of Q2 comes from Y
+itself and ends with it, so no current flows once Y is low. While CK is high and A
+is 0, MPA drives the base of Q1 and MPY pulls Y up beside it, since Q1 stops at about
+VDD - VBE. Once Y reaches VDD, the base and the emitter of Q1 sit at one voltage and
+its base current ends. The feedback inverter drives MNE, which empties the base of
+Q2 once Y is low, and the weak keepers MPE and MNH.
 
 .. list-table::
    :header-rows: 1
@@ -185,11 +188,11 @@ current ends. MN1 ties the base of Q1 to Y whenever CK is low.
      - W / L (um)
      - Drain, gate, source
      - Role
-   * - MPI1, MNI1, MPI2, MNI2
+   * - MPI, MNI
      - sg13_lv_pmos, sg13_lv_nmos
      - 0.30 / 0.13 each
-     - CKn from CK, CKBn from CKB
-     - local clock inverters
+     - CKn, CK, VDD / VSS
+     - local clock inverter
    * - MPK
      - sg13_lv_pmos
      - 2.40 / 0.13, four fingers
@@ -207,30 +210,30 @@ current ends. MN1 ties the base of Q1 to Y whenever CK is low.
      - carries Y past VDD - VBE to the rail while evaluating
    * - MN1
      - sg13_lv_nmos
-     - 0.30 / 0.13
-     - B1, CKn, Y
-     - empties the base of Q1 into Y outside evaluation
-   * - MP2, MPG
-     - sg13_lv_pmos
-     - 0.60 / 0.13 each
-     - B2, CKBn, n2 and n2, F, VDD
-     - base drive of Q2 while CKB is high and Y has not yet fallen
-   * - MN2, MNG
+     - 0.60 / 0.13
+     - B1, CKB, Y
+     - empties the base of Q1 into Y during predischarge
+   * - MN2
      - sg13_lv_nmos
-     - 0.30 / 0.13 each
-     - B2, CKBn, VSS and B2, F, VSS
-     - empty the base of Q2
+     - 0.60 / 0.13
+     - Y, CKB, B2
+     - feeds the base of Q2 from Y during predischarge
    * - MNC
      - sg13_lv_nmos
-     - 0.30 / 0.13
+     - 0.60 / 0.13
      - Y, CKB, VSS
-     - low restore during predischarge, where Q2 stops at its threshold
+     - carries Y to VSS during predischarge, where Q2 stops at VBE
    * - MPF, MNF
      - sg13_lv_pmos, sg13_lv_nmos
      - 0.60 / 0.13 each
      - F, Y, VDD / VSS
      - feedback inverter
-   * - MPE, MNE
+   * - MNE
+     - sg13_lv_nmos
+     - 0.30 / 0.13
+     - B2, F, VSS
+     - empties the base of Q2 once Y is low
+   * - MPE, MNH
      - sg13_lv_pmos, sg13_lv_nmos
      - 0.30 / 0.50, 0.30 / 2.00
      - Y, F, VDD / VSS
@@ -262,20 +265,20 @@ on the netlists that ``signoff extract`` writes.
    * - delay, CK 50 % to Y 50 %
      - 234 ps
      - 553 ps
-     - 214 ps
-     - 420 ps
+     - 215 ps
+     - 381 ps
    * - precharge to 95 % or predischarge to 5 %, from CKB 50 %
      - 0.64 ns
      - 0.96 ns
-     - 0.21 ns
-     - 0.47 ns
+     - 0.35 ns
+     - 0.54 ns
    * - largest reverse VBE of Q1 and Q2
-     - 0.043 V, 0.031 V
+     - 0.103 V, 0.031 V
      - 0.091 V, 0.044 V
-     - 0.050 V, 0.048 V
-     - 0.178 V, 0.080 V
+     - 0.073 V, 0.017 V
+     - 0.250 V, 0.032 V
 
-The extracted cells are still 2.0 to 2.4 times slower than their schematics. Most of
+The extracted cells are still 1.8 to 2.4 times slower than their schematics. Most of
 it is wiring inside the cell: every inner net carries 6 to 18 fF, against well under
 1 fF of gate on most of them. The floorplan that brings this down belongs to the
 layout of the dynamic cells, which comes after the study.
@@ -297,8 +300,8 @@ Area
      - sg13g2_nand2_1 (with the clock), sg13g2_inv_1
      - 7.26, 5.44
    * - pc_pinv_1
-     - 48
-     - 261.27
+     - 46
+     - 250.39
      - sg13g2_nor2_1, sg13g2_inv_1
      - 7.26, 5.44
 

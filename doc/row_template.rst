@@ -159,13 +159,13 @@ that it keeps V1.b and Mn.b to its mirror image in the flipped row.
      - 22.08
      - 250.39
    * - pc_pinv_1
-     - 48
-     - 23.04
-     - 261.27
+     - 46
+     - 22.08
+     - 250.39
 
 Both are over the plan's budget of 41 sites (223 um2); the pending list carries
-this. The full-swing study added four devices to pc_ninv_1 and five to pc_pinv_1,
-widened MN1 of the N-cell and the P-cell's pull-up, which took them from 43 and 42
-sites. The widths
+this. The full-swing study added two devices to pc_ninv_1 and widened its MN1 and MPU,
+and it took two devices out of pc_pinv_1 but widened its pull-up, which brought them
+from 43 and 42 sites to 46 each. The widths
 are those that ``make cells`` draws; the areas are the figures of
 ``signoff run signoff/pilot.toml`` at commit e94e517.

@@ -54,31 +54,29 @@ GENERATORS["pc_ninv_1"] = ninv
 
 
 PINV_SIZES = {
-    "MPI1": (0.30, 0.13), "MNI1": (0.30, 0.13), "MPI2": (0.30, 0.13), "MNI2": (0.30, 0.13),
-    "MPK": (2.40, 0.13), "MPA": (0.60, 0.13), "MPY": (1.80, 0.13), "MN1": (0.30, 0.13),
-    "MPG": (0.60, 0.13), "MP2": (0.60, 0.13), "MN2": (0.30, 0.13), "MNG": (0.30, 0.13),
-    "MNC": (0.30, 0.13),
-    "MPF": (0.60, 0.13), "MNF": (0.60, 0.13), "MPE": (0.30, 0.50), "MNE": (0.30, 2.00),
+    "MPI": (0.30, 0.13), "MNI": (0.30, 0.13),
+    "MPK": (2.40, 0.13), "MPA": (0.60, 0.13), "MPY": (1.80, 0.13),
+    "MN1": (0.60, 0.13), "MN2": (0.60, 0.13), "MNC": (0.60, 0.13),
+    "MPF": (0.60, 0.13), "MNF": (0.60, 0.13), "MNE": (0.30, 0.13),
+    "MPE": (0.30, 0.50), "MNH": (0.30, 2.00),
 }
 
-PINV_CLOCKS = ("CK", "CKB", "CKn", "CKBn")
+PINV_CLOCKS = ("CK", "CKB", "CKn")
 PINV_PROBES = ("B1", "B2", "F")
 
 
 def pinv(sizes=PINV_SIZES):
     nmos = [
-        ["CKn", ("CK", "MNI1"), "VSS", ("CKB", "MNI2"), "CKBn"],
-        ["B1", ("CKn", "MN1"), "Y", ("CKB", "MNC"), "VSS", ("F", "MNE"), "Y"],
-        ["B2", ("CKBn", "MN2"), "VSS", ("F", "MNG"), "B2"],
-        ["F", ("Y", "MNF"), "VSS"],
+        ["CKn", ("CK", "MNI"), "VSS", ("CKB", "MNC"), "Y", ("CKB", "MN1"), "B1"],
+        ["B2", ("CKB", "MN2"), "Y", ("F", "MNH"), "VSS"],
+        ["F", ("Y", "MNF"), "VSS", ("F", "MNE"), "B2"],
     ]
     # MPK as four fingers, MPY as three
     pmos = [
         ["B1", ("A", "MPA"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPY"), "Y",
          ("A", "MPY"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPY"), "Y"],
         ["Y", ("F", "MPE"), "VDD", ("Y", "MPF"), "F"],
-        ["CKn", ("CK", "MPI1"), "VDD", ("CKB", "MPI2"), "CKBn"],
-        ["B2", ("CKBn", "MP2"), "~n2", ("F", "MPG"), "VDD"],
+        ["CKn", ("CK", "MPI"), "VDD"],
     ]
     q1 = {"C": "VDD", "B": "B1", "E": "Y"}
     q2 = {"C": "Y", "B": "B2", "E": "VSS"}
