@@ -250,7 +250,7 @@ Sizing
 The devices are sized for four pc_ncarry_1 inputs and 20 fF of wire, taken as
 25 fF. The levels, the hold and the settled current are judged on the extracted
 netlists at both corners and three temperatures by the swing bench (see
-:doc:`study`). The table below is ``make size`` at commit 25a2bf2:
+:doc:`study`). The table below is ``make size`` at commit 0323086:
 ``benches/size_inverters.sp`` at tt 1.2 V 25 C on the schematics, and the same deck
 on the netlists that ``signoff extract`` writes.
 
