@@ -8,7 +8,7 @@ loads: evaluation edge, full level and restore of the extracted pc_ninv_1 and pc
 *   fall_ps     input 50 % to Y 50 %, Y falling (kit cells)
 *   rise_ps     input 50 % to Y 50 %, Y rising (kit cells)
 * start_pct is the level of Y just before CK rises, in % of VDD. A figure reads "failed"
-* when Y never crosses or did not start within 5 % of its rail, and "late" when it
+* when Y never crosses or started more than 5 % of VDD short of its rail, and "late" when it
 * crosses only after the clock phase that should have set it. Lines "pullup" and "hand"
 * hold the level where Q1 stops and the hand estimate, both at 300 fF.
 
@@ -154,7 +154,12 @@ foreach k 1 2
     meas tran fin trig v(ck) val=$&half rise=1 targ v($node$ld) val=$&full $dir=1 td=$&tev
     meas tran res trig v(ckb) val=$&half rise=2 targ v($node$ld) val=$&rest $back=1 td=$&tre
     let start = floor(1e3*start/vsupply + 0.5)/10
-    if abs(start - 100*rail/vsupply) > 5
+    * a start past its rail is a finished restore; only one short of it fails
+    let short = start
+    if rail > 0
+      let short = 100 - start
+    end
+    if short > 5
       let eval = -1
       let fin = -1
     end

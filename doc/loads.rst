@@ -36,13 +36,13 @@ has its clock) with A at VDD, sg13g2_nor2_1 on input A with B at VSS.
      - 563
      - 573
      - 588
-     - 630
+     - 631
    * - pc_ninv_1, CK to Y 5 %
      - 598
-     - 608
+     - 609
      - 624
      - 654
-     - 750
+     - 751
    * - pc_ninv_1 restore, CKB to Y 95 %
      - 756
      - 962
@@ -62,23 +62,23 @@ has its clock) with A at VDD, sg13g2_nor2_1 on input A with B at VSS.
      - 323
      - 870
    * - pc_pinv_1 evaluation, CK to Y 50 % (rising)
-     - 367
-     - 421
-     - 506
-     - 672
-     - 1254
+     - 327
+     - 382
+     - 470
+     - 637
+     - 1234
    * - pc_pinv_1, CK to Y 95 %
-     - 672
-     - 785
-     - 979
-     - 1377
-     - 2909
+     - 602
+     - 717
+     - 914
+     - 1314
+     - 2859
    * - pc_pinv_1 restore, CKB to Y 5 %
-     - 453
-     - 468
-     - 486
-     - 516
-     - 610
+     - 450
+     - 547
+     - 705
+     - 1012
+     - 2210
    * - sg13g2_nor2_1 rise
      - 109
      - 195
@@ -114,15 +114,16 @@ fall of sg13g2_nand2_1. Its intercept of about 550 ps lies inside the cell, in t
 chain from CK through X and B2 to Q2, so the kit cell is faster up to about 130 fF,
 and the N-cell is twice as fast at 300 fF (630 ps against 1269 ps). The plan's
 targets for this edge (142 ps at 25 fF, 186 ps at 300 fF) are not met. The P-cell's
-predischarge, carried by Q2 with MNC, behaves the same way: 453 ps to 610 ps over
-the range, faster than the nor2 fall from about 250 fF.
+predischarge does not behave this way. Its Q2 takes its base from Y and stops near
+VBE, and MNC carries the rest, so the restore grows from 450 ps at 10 fF to 2210 ps
+at 300 fF, slower than the nor2 fall at every load.
 
 The rising edges show where the npn13G2 does not pay. At 300 fF Q1 reaches a peak of
 517 uA in the N-cell's precharge, but its current has fallen to a tenth of that when
 Y is at 0.43 V, and MPU (0.6 um) carries Y the rest of the way. The N-cell's restore
 grows by 10.8 ps/fF and takes 3.9 ns at 300 fF, 4.5 times the nand2 rise. In the
-P-cell's evaluation Q1 peaks at 102 uA and stops at 0.30 V, below the 50 % point, so
-that edge is a pMOS edge. It is faster than the nor2 rise above about 115 fF only
+P-cell's evaluation Q1 peaks at 80 uA and stops at 0.31 V, below the 50 % point, so
+that edge is a pMOS edge. It is faster than the nor2 rise above about 105 fF only
 because its pMOS path is wider (2.4 um and 1.8 um in series, against two devices of
 1.12 um).
 
@@ -132,9 +133,9 @@ Hand estimate
 The P-cell's evaluation at 300 fF is checked against C dV / I. A DC sweep in the
 same run of MPK and MPY in series, at their schematic sizes with both gates at VSS,
 gives a mean current of 191.8 uA while Y moves from 0 V to 0.6 V, so 300 fF x 0.6 V
-/ 191.8 uA = 939 ps. The local clock inverter turns MPK on 137 ps after CK crosses
-50 %, which brings the estimate to 1076 ps against the 1254 ps simulated, 14 %
-short. The estimate leaves out the capacitance of Y inside the cell, and MNE, which
+/ 191.8 uA = 939 ps. The local clock inverter turns MPK on 107 ps after CK crosses
+50 %, which brings the estimate to 1046 ps against the 1234 ps simulated, 15 %
+short. The estimate leaves out the capacitance of Y inside the cell, and MNH, which
 works against the edge until F falls. It is close enough to catch a factor of 2 in
 the simulated delay.
 
