@@ -104,7 +104,7 @@ has its clock) with A at VDD, sg13g2_nor2_1 on input A with B at VSS.
      - 317
      - 868
 
-Run: ``make loads`` at commit 873873a (ngspice-45, one thread, 30 s with the cell
+Run: ``make loads`` at commit ae65bb3 (ngspice-45, one thread, 30 s with the cell
 build and both extractions). Kit delays are from input 50 % to Y 50 % with a 100 ps
 input edge. The same bench with ``.tran 2p {tend} 0 2p`` moves no delay by more than
 0.4 %.
