@@ -78,14 +78,16 @@ rails: extract
 	mkdir -p build/rails
 	cp $(SPICEINIT) build/rails/.spiceinit
 	echo "set num_threads=1" >> build/rails/.spiceinit
-	HOME=$(CURDIR)/build/rails PDK=ihp-sg13g2 ngspice -b benches/rails.sp > build/rails/rails.log
+	HOME=$(CURDIR)/build/rails PDK=ihp-sg13g2 ngspice -b benches/rails.sp > build/rails/rails.log 2>&1
+	! grep -i -E "error|not available" build/rails/rails.log
 	grep -E "^rail " build/rails/rails.log
 
 hold-step: extract
 	mkdir -p build/hold_step
 	cp $(SPICEINIT) build/hold_step/.spiceinit
 	echo "set num_threads=1" >> build/hold_step/.spiceinit
-	HOME=$(CURDIR)/build/hold_step PDK=ihp-sg13g2 ngspice -b benches/hold_step.sp > build/hold_step/hold_step.log
+	HOME=$(CURDIR)/build/hold_step PDK=ihp-sg13g2 ngspice -b benches/hold_step.sp > build/hold_step/hold_step.log 2>&1
+	! grep -i -E "error|not available" build/hold_step/hold_step.log
 	grep -E "^(c_node_ff|ck_fall_step_mv) " build/hold_step/hold_step.log
 
 # OpenROAD places and routes the block, KLayout streams it out with the cells' GDS

@@ -44,7 +44,7 @@ foreach net yn1 yn2 xdn1.b1 xdn2.b1 xdn1.b2 xdn2.b2 xdn1.x xdn2.x xdn1.f xdn2.f 
   let under_mv = -1000 * vecmin(v($net))
   echo "rail pc_ninv_1 $net over_mv=$&over_mv under_mv=$&under_mv"
 end
-foreach net yp1 yp2 xdp1.b1 xdp2.b1 xdp1.b2 xdp2.b2 xdp1.f xdp2.f xdp1.ckn xdp2.ckn xdp1.ckbn xdp2.ckbn xdp1.n1 xdp2.n1 xdp1.n2 xdp2.n2
+foreach net yp1 yp2 xdp1.b1 xdp2.b1 xdp1.b2 xdp2.b2 xdp1.f xdp2.f xdp1.ckn xdp2.ckn xdp1.n1 xdp2.n1
   let over_mv = 1000 * vecmax(v($net) - v(vdd))
   let under_mv = -1000 * vecmin(v($net))
   echo "rail pc_pinv_1 $net over_mv=$&over_mv under_mv=$&under_mv"
