@@ -392,4 +392,203 @@ point and work from 0.90 V at every temperature on both processes.
 Shipped circuits
 ----------------
 
-The choice of the shipped circuits follows from the tables above.
+The shipped cells keep the paper's structure and add the changes that the tables
+show to be needed, no more. base_into_y and level_devices are needed in both cells.
+The N-cell also needs x_drive, because its evaluation through the source follower
+reaches the low level only at 125 C, and with x_drive a way to end the base drive of
+Q2. The device tables are in :doc:`cells`. The tables below give the reason for
+every device that the paper's circuits do not have, with the figure that calls for
+it.
+
+.. list-table:: pc_ninv_1
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Devices
+     - Change
+     - Reason
+   * - MN1 from B1 into Y
+     - base_into_y
+     - The paper's MN1 holds B1 at VSS while Y is high: @@REV_PAPER@@ of reverse VBE,
+       past the 1.0 V of BVEBO. Into Y it is at most @@REV_BIY@@.
+   * - MPU
+     - level_devices
+     - Q1 alone leaves Y at @@HIGH_PAPER@@ after precharge at the corners, below the
+       feedback threshold, so the window is inverted. With MPU the high level is
+       at least @@HIGH_LH@@.
+   * - MPX, MPB, MNB, with MNA and MNK on X
+     - x_drive
+     - Fed from Y, the base of Q2 is a source follower starved by VBE: after a full
+       precharge (level_high) the low level is @@LOW_LH@@ at tt 1.20 V 25 C.
+   * - MPG, MNG
+     - base_drive_end
+     - With x_drive alone MPB drives B2 for the rest of the evaluation once X is low.
+       The first cut did so and drew @@STATIC_FC@@ at the corners. MPG and MNG make B2
+       the NOR of X and F, so the drive ends once Y has crossed the feedback
+       threshold.
+   * - MPK
+     - keeper
+     - Holds X high while Y is high, so that a cell whose clocks stop low keeps its
+       output: a drooping X would turn MPB on. Its gate is F, never a base, because
+       a keeper gated by B2 turns on against MNA and MNK once the base is emptied.
+
+The sizes follow the extracted cell. MNE is 0.30 / 2.00 um and MPE 0.30 / 0.50 um, so
+that neither holds against MPU or Q2: on the first cut's extracted netlist MPU could
+not lift Y past MNE at ss 1.08 V -40 C (44.6 % of VDD after 3 ns), and with MNE at
+2 um alone it reached 86.4 %. MN1 is 1.2 um wide, so that B1 follows a falling Y and
+Q1 stays off (see :doc:`loads`).
+
+.. list-table:: pc_pinv_1
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Devices
+     - Change
+     - Reason
+   * - MN1 from B1 into Y
+     - base_into_y
+     - As in the N-cell: @@REV_PPAPER@@ of reverse VBE in the paper's P-cell, at most
+       @@REV_PBIY@@ into Y.
+   * - MPY, MNC
+     - level_devices
+     - The paper's P-cell reaches its high level only at 125 C, and its low level is
+       @@LOW_PPAPER@@ where it does. level_devices meets every row at every corner
+       point and works from 0.90 V at every temperature.
+   * - MNH
+     - keeper
+     - A weak keeper of the low level. Without it nothing holds Y low while CK is
+       high and A is 1, or while both clocks stop low, so leakage through MPY would
+       decide the level of a stopped cell.
+
+The P-cell takes the base of Q2 from Y, as the paper does, and so needs no device to
+end it: Q2 stops once Y falls below VBE, and MNC carries Y the rest of the way. An
+earlier P-cell of this issue drove B2 from VDD through MP2 and MPG with its own CKBn
+inverter, 17 MOS devices against 13 and 48 sites against 46. It met every row too,
+and restored faster at large loads (610 ps at 300 fF against 2210 ps, ``make loads``
+at commit 873873a and at commit 351bf73), but it evaluated more slowly (421 ps against
+382 ps at 25 fF) and drifted more (6.28 % of VDD at tt -40 C, against 1.98 %, in
+``signoff run signoff/pilot.toml --only spec`` at commits 96597da and 351bf73).
+
+The variant ``library`` in the tables above is these cells, on their schematics.
+
+Extracted cells
+---------------
+
+``signoff run signoff/pilot.toml`` runs the swing bench on the netlists that
+``signoff extract`` writes, at both corners and three temperatures. The first cut is
+the layout generator and the schematics of commit 4f23266, run with the swing bench,
+the limits and the bench entry of commit 873873a (a worktree of 4f23266 with those
+three files copied in, ``make cells`` and ``signoff run signoff/pilot.toml --only
+spec``). The shipped cells are ``signoff run signoff/pilot.toml --only spec`` at
+commit 351bf73.
+
+.. list-table:: Extracted cells, worst of both loads, % of VDD, V and uA
+   :header-rows: 1
+
+   * - Cell
+     - Point
+     - High
+     - Low
+     - Drift
+     - Reverse VBE
+     - Static
+   * - first cut pc_ninv_1
+     - ss 1.08 V -40 C
+     - 44.6
+     - 0.82
+     - 56.5
+     - 0.075
+     - 31.6
+   * - first cut pc_ninv_1
+     - ss 1.08 V 25 C
+     - 71.5
+     - 0.79
+     - 6.27
+     - 0.101
+     - 30.5
+   * - first cut pc_ninv_1
+     - ss 1.08 V 125 C
+     - 99.7
+     - 0.73
+     - 6.60
+     - 0.104
+     - 30.2
+   * - first cut pc_pinv_1
+     - ss 1.08 V -40 C, 25 C, 125 C
+     - 100
+     - 0.70 to 0.77
+     - 4.70 to 4.99
+     - 0.184 to 0.208
+     - 25.0 to 38.6
+   * - first cut, both
+     - tt 1.20 V, -40 C, 25 C, 125 C
+     - stopped
+     - stopped
+     - stopped
+     - stopped
+     - stopped
+   * - pc_ninv_1
+     - six points
+     - 99.996 to 100
+     - -0.092 to 0.002
+     - 5.31 to 5.61
+     - 0.086 to 0.106
+     - 0.036 to 0.44
+   * - pc_pinv_1
+     - six points
+     - 100
+     - 0.012 to 0.039
+     - 1.37 to 1.98
+     - 0.215 to 0.259
+     - 0.072 to 0.12
+
+The first cut fails swing_high at ss 1.08 V -40 C and 25 C and static_current at
+every point, and ngspice stops with "timestep too small" on an npn13G2 in all three
+tt runs, even with the options of the swing bench. The shipped cells meet every row
+at every point. The low level reads a few hundredths of a percent below zero, which
+is why the bench entry lists low_pct under ``as_printed``.
+
+Cold precharge
+~~~~~~~~~~~~~~
+
+The first cut's extracted pc_ninv_1 fails its precharge at ss 1.08 V -40 C, where
+its schematic passes. The same run with the 3.09 fF between B1 and F deleted from the
+netlist reads 45.6 %, so that capacitance is not the cause. With the length of MNE
+set to 2 um it reads 86.4 %: MPU fights MNE while F is still high, and in the cold
+the threshold of the feedback inverter is high and Q1 lifts Y by little. The shipped
+cell has the weaker MNE and a wider MPU, and its layout no longer runs F beside B1
+(0.003 fF).
+
+Hand checks
+-----------
+
+**Reverse VBE.** In level_high the paper's MN1 holds B1 at VSS while MPU holds Y at
+VDD, so the reverse bias of Q1 is VDD itself: 1.20 V at tt 1.20 V 25 C. The corner
+run reads @@REV_LH@@.
+
+**Drift.** At the falling CK edge the held high of pc_ninv_1 loses the charge that
+the clock takes through its coupling, and nothing else moves in 100 ps. In the
+netlist that ``signoff extract`` writes, CK couples 0.488 fF onto Y of the cell and
+0.992 fF onto A of the pc_ninv_1 that loads it, 1.480 fF in all.
+``benches/hold_step.sp`` (``make hold-step`` at commit 34c0d70) measures the
+capacitance of the held node at tt 1.20 V -40 C as 22.9 fF, from its step when it
+loses 1 fC. The estimate is 1.20 V x 1.480 fF / 22.9 fF = 77.6 mV (6.5 % of VDD),
+against the 63.7 mV (5.31 %) that the same bench and the swing bench measure, 22 %
+above it. The estimate leaves out MPE, which returns charge during the edge.
+
+Levels past the rails
+---------------------
+
+``benches/rails.sp`` (``make rails`` at commit 34c0d70) prints the largest
+excursion of every net of both extracted cells past either rail at tt 1.20 V
+-40 C, where the cells ran furthest past them. The largest is B1 of pc_ninv_1,
+382 mV above VDD at the start of precharge and more than 0.2 V above it for 183 ps.
+CKB couples 2.56 fF onto B1 in this layout, and the excursion forward biases the
+base-collector junction of Q1 and the drain of MP1. Every other net stays within
+0.28 V of its rails: B1 of pc_pinv_1 goes 277 mV below VSS, n1 of pc_ninv_1 209 mV
+below VSS, n1 of pc_pinv_1 190 mV above VDD, X 143 mV below VSS, and Y 102 mV above
+VDD and 83 mV below VSS. A junction forward biased by under 0.4 V for under 0.2 ns
+passes far less charge than the tens of femtocoulombs that the cells switch, so none
+of these matters to the levels, which the swing rows judge on the same netlists. The
+coupling of CKB onto B1 is far past the clock budget of the dynamic-cell layout,
+which is pending.
