@@ -16,6 +16,11 @@ ihp-sg13g2, and includes ``signoff/pilot.limits.toml``, an exact copy of the
 locked specification, whose corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C,
 worst-case resistors, capacitors and bipolars).
 
+The swing bench is the ``[[bench]]`` named swing of the locked specification. Its
+low level of Y settles a few hundredths of a percent of VDD below zero after the
+clock edges, so the entry lists ``low_pct`` under ``as_printed``, which lets a
+negative low level stand as printed.
+
 Both dynamic cells carry ``precharge = "CKB"`` and ``legal = "!(CK & CKB)"``.
 Under these settings the logic check's own vectors never raise CK, so each dynamic
 cell lists its vectors: a precharge, both gaps, an evaluation that switches the
@@ -42,7 +47,14 @@ Checks and their state
    * - liberty, arcs
      - open: no Liberty file yet
    * - spec
-     - open: the swing and chain benches are not written yet
+     - swing_high, swing_low, hold, npn_reverse_vbe and static_current pass on the
+       extracted cells at tt and ss, each at -40 C, 25 C and 125 C
+       (``benches/swing.sp``); chain_errors and chain_period are open, with no chain
+       bench yet
+   * - faults
+     - the feedback inverter of pc_ninv_1 and of pc_pinv_1, each cut from its output
+       by a patch under ``tests/faults``, is caught by the static_current and the
+       hold rows
 
 ``.ci/run`` on a clean clone of main at commit 89709cd took 1 min 7 s on 8 cores on
 2026-12-19 and ended SIGNOFF OPEN. Its longest check, routed, took 20 s.

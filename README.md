@@ -45,18 +45,22 @@ Run the tests:
 `make block` places and routes the block `block/inv4.v` with OpenROAD and streams
 it out to `build/block/inv4.gds`. `make extract` writes the extracted netlists of
 the dynamic cells to `build/extracted`, and `make size` runs the sizing testbench
-of the inverters at the typical corner. `.ci/run` is what CI runs, and it calls
-the same two targets.
+of the inverters at the typical corner, on the schematics and on the extracted
+netlists. `make study` runs the full-swing study of the paper's circuits and the
+library's cells (about half an hour on 8 cores) and writes its tables to
+`doc/study_tables.rst`. `make loads`, `make rails` and `make hold-step` run the
+study's other testbenches on the extracted cells. `.ci/run` is what CI runs, and
+it calls `make test` and `make signoff`.
 
 ## Layout of the repository
 
 | Folder | Content |
 | --- | --- |
-| `pilot` | Python package: kit layers and rules, row template, device primitives, cell generators, in-cell router, LEF writer, block stream-out and run report |
+| `pilot` | Python package: kit layers and rules, row template, device primitives, cell generators, in-cell router, LEF writer, block stream-out and run report, study runner |
 | `cells` | schematics, one SPICE file a cell |
 | `lef`, `verilog` | committed views |
 | `block` | the test block: structural Verilog and the OpenROAD script |
-| `benches` | ngspice testbenches |
+| `benches` | ngspice testbenches; `benches/study` holds the paper's circuits and their variants |
 | `signoff` | sign-off configuration, the locked specification and the pending list |
-| `tests` | pytest tests, with their inputs in `tests/cases` |
+| `tests` | pytest tests, with their inputs in `tests/cases` and the planted faults in `tests/faults` |
 | `doc` | reference manual in reStructuredText |
