@@ -14,15 +14,15 @@ read_verilog $::env(VERILOG)
 link_design $design
 
 # floorplan
-# Three rows, so that one VDD and one VSS rail are each shared by a flipped pair.
-# The rows are wide for the cells because the legaliser does not shift a placed
-# cell to open a gap, and 100 sites left no gap for the fourth 43-site cell.
+# One row for each cell. The legaliser does not shift a placed cell to open a gap,
+# and a 46-site cell placed mid-row in a 120-site row leaves no gap for another, so
+# with three rows the fourth cell found no place.
 set site_width 0.48
 set row_height 11.34
 set margin_x [expr {24 * $site_width}]
 set margin_y $row_height
 set core_width [expr {120 * $site_width}]
-set core_height [expr {3 * $row_height}]
+set core_height [expr {4 * $row_height}]
 initialize_floorplan -site pc_site \
     -die_area [list 0 0 [expr {2 * $margin_x + $core_width}] [expr {2 * $margin_y + $core_height}]] \
     -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
