@@ -77,7 +77,8 @@ Floorplan and supply
    * - Item
      - Value
    * - core
-     - three rows of 120 sites (57.60 by 34.02 um), orientations N, FS, N from the bottom
+     - four rows of 120 sites (57.60 by 45.36 um), orientations N, FS, N, FS from the
+       bottom
    * - margins
      - 24 sites on the left and right, one row height below and above
    * - tracks
@@ -96,10 +97,11 @@ Floorplan and supply
    * - detailed routing
      - ``detailed_route -or_seed 1``
 
-Three rows are used so that one VDD rail and one VSS rail are each shared by a
-flipped pair. The rows are wider than the cells need because the legaliser does
-not shift a placed cell to open a gap: at 100 sites a row the fourth cell, 43
-sites wide, found no gap, and placement failed.
+The block has one row for each cell, and flipped rows share their rails. The
+legaliser does not shift a placed cell to open a gap. A 46-site cell that global
+placement leaves in the middle of a 120-site row leaves 37 sites on either side, too
+few for another, and with three rows the fourth cell found no place. Earlier, with
+cells of 43 sites, 100 sites a row had failed the same way.
 
 The fill cells carry ``CLASS CORE SPACER`` in the LEF, as the kit's fill cells
 do, so that the utilisation and the placer count them as free space.
