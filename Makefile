@@ -43,14 +43,21 @@ pictures: cells block
 extract: cells
 	signoff extract signoff/pilot.toml pc_ninv_1 pc_pinv_1
 
+# an ngspice run folder: the kit's .spiceinit with one thread, HOME for ngspice
+define run_folder
+	mkdir -p $(1)
+	cp $(SPICEINIT) $(1)/.spiceinit
+	echo "set num_threads=1" >> $(1)/.spiceinit
+endef
+NGSPICE = HOME=$(CURDIR)/$(1) PDK=ihp-sg13g2 ngspice -b
+
 # the sizing bench at tt, on the schematics and on the extracted cells
 size: extract
-	mkdir -p build/size
-	cp $(SPICEINIT) build/size/.spiceinit
-	echo "set num_threads=1" >> build/size/.spiceinit
+	$(call run_folder,build/size)
 	sed 's#^\.include cells/#.include build/extracted/#' benches/size_inverters.sp > build/size/size_extracted.sp
-	HOME=$(CURDIR)/build/size PDK=ihp-sg13g2 ngspice -b benches/size_inverters.sp > build/size/size_inverters.log
-	HOME=$(CURDIR)/build/size PDK=ihp-sg13g2 ngspice -b build/size/size_extracted.sp > build/size/size_extracted.log
+	$(call NGSPICE,build/size) benches/size_inverters.sp > build/size/size_inverters.log 2>&1
+	$(call NGSPICE,build/size) build/size/size_extracted.sp > build/size/size_extracted.log 2>&1
+	! grep -i -E "error|not available" build/size/size_inverters.log build/size/size_extracted.log
 	@echo "schematics"; grep -E "^(n|p)_" build/size/size_inverters.log
 	@echo "extracted"; grep -E "^(n|p)_" build/size/size_extracted.log
 
@@ -61,11 +68,9 @@ study: venv
 # edges and restore of the extracted dynamic cells against load, beside the kit
 # cells extracted the same way, at tt
 loads: extract
-	mkdir -p build/loads/run
-	cp $(SPICEINIT) build/loads/run/.spiceinit
-	echo "set num_threads=1" >> build/loads/run/.spiceinit
+	$(call run_folder,build/loads/run)
 	signoff extract signoff/pilot.toml sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_inv_1 --to build/loads/kit
-	HOME=$(CURDIR)/build/loads/run PDK=ihp-sg13g2 ngspice -b benches/loads.sp > build/loads/run/loads.log 2>&1
+	$(call NGSPICE,build/loads/run) benches/loads.sp > build/loads/run/loads.log 2>&1
 	grep -E "^(load|pullup|hand) " build/loads/run/loads.log > build/loads/run/loads.txt
 	awk '{ keys = "figure cell"; values = $$1 " " $$2; \
 	    for (i = 3; i <= NF; i++) { split($$i, pair, "="); keys = keys " " pair[1]; values = values " " pair[2] } \
@@ -75,18 +80,14 @@ loads: extract
 
 # excursions past the rails, and the held output's step at the CK edge, extracted cells
 rails: extract
-	mkdir -p build/rails
-	cp $(SPICEINIT) build/rails/.spiceinit
-	echo "set num_threads=1" >> build/rails/.spiceinit
-	HOME=$(CURDIR)/build/rails PDK=ihp-sg13g2 ngspice -b benches/rails.sp > build/rails/rails.log 2>&1
+	$(call run_folder,build/rails)
+	$(call NGSPICE,build/rails) benches/rails.sp > build/rails/rails.log 2>&1
 	! grep -i -E "error|not available" build/rails/rails.log
 	grep -E "^rail " build/rails/rails.log
 
 hold-step: extract
-	mkdir -p build/hold_step
-	cp $(SPICEINIT) build/hold_step/.spiceinit
-	echo "set num_threads=1" >> build/hold_step/.spiceinit
-	HOME=$(CURDIR)/build/hold_step PDK=ihp-sg13g2 ngspice -b benches/hold_step.sp > build/hold_step/hold_step.log 2>&1
+	$(call run_folder,build/hold_step)
+	$(call NGSPICE,build/hold_step) benches/hold_step.sp > build/hold_step/hold_step.log 2>&1
 	! grep -i -E "error|not available" build/hold_step/hold_step.log
 	grep -E "^(c_node_ff|ck_fall_step_mv) " build/hold_step/hold_step.log
 
