@@ -151,7 +151,10 @@ Each variant applies one candidate change to the paper's circuit and keeps every
 other device. Its files are ``benches/study/NAME_ninv.sp`` and
 ``benches/study/NAME_pinv.sp``, and ``pilot/study.py`` lists them in one table. The
 variant ``library`` runs the library's ``cells/pc_ninv_1.spice`` and
-``cells/pc_pinv_1.spice`` as they stand when the study runs.
+``cells/pc_pinv_1.spice`` as they stand when the study runs, and ``first_cut`` the
+library's first cells (``benches/first_cut_ninv.spice`` and
+``benches/first_cut_pinv.spice``, the schematics of commit 4f23266), whose base drive
+of Q2 lasts until the next phase.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +310,9 @@ its own under ``build/study/corners`` or ``build/study/sweep``, the results to
 Each deck is the bench with its ``.lib``, ``.include``, ``.param vdd`` and
 ``.temp`` lines replaced by the run's own, and with the cells under test (the
 instances named XD) renamed to the variant's subcircuits. The loads (XL) stay the
-library's pc_ninv_1. An N-cell variant and a P-cell variant share a run. The bench
+library's pc_ninv_1. A variant with both kinds of cell runs both in one run, and a
+variant of one kind runs beside the paper's cell of the other kind, so that a failed
+run costs no other variant its point. The bench
 starts in the hold state, where the operating point of a cell with a floating
 npn13G2 base failed with "timestep too small", so both bases and Y of every cell
 under test are held at 0 V for the operating point only (``.ic``). The first clock
@@ -320,9 +325,11 @@ ngspice error or "timestep too small", or lacks or garbles a figure is reported 
 Results
 -------
 
-The tables are generated and name the runs that made them. The corners ran at
-commit 2ebb253 with the swing bench exactly as it was committed at 96597da, the
-commit of the sweep, so both parts used one bench and the same library cells.
+The tables are generated and name the runs that made them: both parts are one
+``make study`` at commit 351bf73. 57 of its 840 runs failed, every one with "timestep
+too small" on an npn13G2 and reported as ``err``: 20 sweep points of first_cut (both
+cells of each run) and one corner and 16 sweep points of x_drive. The command
+therefore ended with an error once the tables were written.
 
 .. include:: study_tables.rst
 
@@ -333,7 +340,7 @@ The numbers below are from the corner and sweep tables above. The paper's N-cell
 never completes its precharge inside the rated range, so each mechanism of its
 evaluation and hold is read from a variant that does: level_high and
 level_devices (full precharge by MPU), or the paper's cell at 1.40 V and 125 C,
-the lowest supply where its precharge completes.
+where its precharge completes.
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +352,7 @@ the lowest supply where its precharge completes.
    * - inverted window
      - paper N-cell high level 34.2 % (0.41 V) at tt 1.20 V 25 C, 22.0 % at ss
        1.08 V -40 C, at most 43.2 % at the six corner points; 95 % is first
-       reached at 1.40 V and 125 C (99.7 % tt, 99.8 % ss). The paper P-cell reaches
+       reached at 1.35 V and 125 C (99.8 % tt, 97.4 % ss). The paper P-cell reaches
        its high at the corners only at 125 C.
      - confirmed. The feedback inverter never switches, and MNE holds Y against
        Q1 for the whole precharge, which draws 43 to 89 uA. low_restore and keeper
@@ -380,14 +387,17 @@ the lowest supply where its precharge completes.
        full gate drive settles it: level_devices meets every row at every corner
        point and works from 0.90 V at every temperature on both processes.
 
-x_drive reaches a low level of 0.7 to 0.9 % at every point, but only from the
-partial high that its precharge leaves, so the bench does not show its base drive
-against a full high. Its Q2, driven from VDD with full gate drive, stops 16 sweep
-runs with "timestep too small", from 0.95 V at -40 C. These runs are shared with
-low_restore, whose ``err`` points come from the N-cell of the same run.
+x_drive reaches a low level of 0.75 to 0.83 % at the five corner points that ran,
+but only from the partial high that its precharge leaves, so the bench does not show
+its base drive against a full high. Its Q2, driven from VDD with full gate drive,
+stops 16 sweep runs and one corner run with "timestep too small", from 0.95 V at -40
+C.
 
 The library's cells, as they stood at the run, meet every row at every corner
-point and work from 0.90 V at every temperature on both processes.
+point and work from 0.90 V at every temperature on both processes. The first cut
+meets the levels and the hold but draws 16 to 52 uA of static current at every
+corner point, and its own stalls leave some sweep points above its lowest working
+VDD without a figure.
 
 Shipped circuits
 ----------------
@@ -409,21 +419,22 @@ it.
      - Reason
    * - MN1 from B1 into Y
      - base_into_y
-     - The paper's MN1 holds B1 at VSS while Y is high: @@REV_PAPER@@ of reverse VBE,
-       past the 1.0 V of BVEBO. Into Y it is at most @@REV_BIY@@.
+     - The paper's MN1 holds B1 at VSS while Y is high: 1.11 to 1.23 V of reverse VBE
+       in level_devices, whose Y reaches VDD, past the 1.0 V of BVEBO. Into Y it is
+       at most 0.065 V.
    * - MPU
      - level_devices
-     - Q1 alone leaves Y at @@HIGH_PAPER@@ after precharge at the corners, below the
+     - Q1 alone leaves Y at 22.0 to 43.2 % of VDD after precharge at the corners, below the
        feedback threshold, so the window is inverted. With MPU the high level is
-       at least @@HIGH_LH@@.
+       at least 99.0 %.
    * - MPX, MPB, MNB, with MNA and MNK on X
      - x_drive
      - Fed from Y, the base of Q2 is a source follower starved by VBE: after a full
-       precharge (level_high) the low level is @@LOW_LH@@ at tt 1.20 V 25 C.
+       precharge (level_high) the low level is 96.2 % of VDD at tt 1.20 V 25 C.
    * - MPG, MNG
      - base_drive_end
      - With x_drive alone MPB drives B2 for the rest of the evaluation once X is low.
-       The first cut did so and drew @@STATIC_FC@@ at the corners. MPG and MNG make B2
+       The first cut did so and drew 26 to 52 uA at the corners. MPG and MNG make B2
        the NOR of X and F, so the drive ends once Y has crossed the feedback
        threshold.
    * - MPK
@@ -447,12 +458,12 @@ Q1 stays off (see :doc:`loads`).
      - Reason
    * - MN1 from B1 into Y
      - base_into_y
-     - As in the N-cell: @@REV_PPAPER@@ of reverse VBE in the paper's P-cell, at most
-       @@REV_PBIY@@ into Y.
+     - As in the N-cell: up to 1.21 V of reverse VBE in the paper's P-cell, at most
+       0.034 V into Y.
    * - MPY, MNC
      - level_devices
      - The paper's P-cell reaches its high level only at 125 C, and its low level is
-       @@LOW_PPAPER@@ where it does. level_devices meets every row at every corner
+       92.4 % at ss 1.08 V 125 C where it does. level_devices meets every row at every corner
        point and works from 0.90 V at every temperature.
    * - MNH
      - keeper
@@ -564,7 +575,7 @@ Hand checks
 
 **Reverse VBE.** In level_high the paper's MN1 holds B1 at VSS while MPU holds Y at
 VDD, so the reverse bias of Q1 is VDD itself: 1.20 V at tt 1.20 V 25 C. The corner
-run reads @@REV_LH@@.
+run reads 1.225 V, 2 % above.
 
 **Drift.** At the falling CK edge the held high of pc_ninv_1 loses the charge that
 the clock takes through its coupling, and nothing else moves in 100 ps. In the
