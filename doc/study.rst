@@ -426,7 +426,7 @@ it.
      - level_devices
      - Q1 alone leaves Y at 22.0 to 43.2 % of VDD after precharge at the corners, below the
        feedback threshold, so the window is inverted. With MPU the high level is
-       at least 99.0 %.
+       at least 98.9 %.
    * - MPX, MPB, MNB, with MNA and MNK on X
      - x_drive
      - Fed from Y, the base of Q2 is a source follower starved by VBE: after a full
