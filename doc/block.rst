@@ -111,7 +111,7 @@ Run report
 
 The figures below are those of ``build/block/inv4.rpt`` and of the routed check
 of ``signoff run signoff/pilot.toml``, from ``.ci/run`` on a clean clone of main at
-commit 89709cd, on 2026-12-19, on a machine with 8 cores.
+commit d961ffb, on 2026-12-19, on a machine with 8 cores.
 
 .. list-table::
    :header-rows: 1
@@ -119,26 +119,26 @@ commit 89709cd, on 2026-12-19, on a machine with 8 cores.
    * - Figure
      - Value
    * - die
-     - 80.64 by 56.70 um
+     - 80.64 by 68.04 um
    * - core
-     - 57.60 by 34.02 um
+     - 57.60 by 45.36 um
    * - instances
-     - 55: pc_ninv_1 2, pc_pinv_1 2, pc_fill_4 45, pc_fill_2 4, pc_fill_1 2
+     - 82: pc_ninv_1 2, pc_pinv_1 2, pc_fill_4 72, pc_fill_2 2, pc_fill_1 4
    * - cell area, without fill cells
-     - 925.34 um2
+     - 1001.55 um2
    * - utilisation
-     - 47.2 %
+     - 38.3 %
    * - violations after detailed routing
      - 0
    * - OpenROAD run time
-     - 10.6 s, of 1 min 7 s for the whole of ``.ci/run``
+     - 37.6 s, of 2 min 51 s for the whole of ``.ci/run``
    * - signoff routed
      - pass: every row cell used as now drawn, KLayout DRC with no violation,
        LVS with 68 devices matching
 
-Placement puts stage1 and stage3 side by side in the top row, and stage0 and
-stage2 one above the other across the shared VDD rail, with stage2 below stage1
-and stage3 across the shared VSS rail.
+Placement puts each stage in a row of its own, near the middle of the core: stage1
+in the bottom row, then stage0, stage2 and stage3. stage1 and stage0 share a VDD
+rail, stage0 and stage2 a VSS rail, and stage2 and stage3 a VDD rail.
 
 The routed check does not judge the block's timing, antennas or density, and
 no simulation of the block is run.

@@ -56,5 +56,6 @@ Checks and their state
        by a patch under ``tests/faults``, is caught by the static_current and the
        hold rows
 
-``.ci/run`` on a clean clone of main at commit 89709cd took 1 min 7 s on 8 cores on
-2026-12-19 and ended SIGNOFF OPEN. Its longest check, routed, took 20 s.
+``.ci/run`` on a clean clone of main at commit d961ffb took 2 min 51 s on 8 cores on
+2026-12-19 and ended SIGNOFF OPEN with 11 checks passed. Its longest check, faults,
+took 73 s, and spec 36 s.
