@@ -17,9 +17,9 @@ locked specification, whose corners are tt (1.20 V, 25 C) and ss (1.08 V, 125 C,
 worst-case resistors, capacitors and bipolars).
 
 The swing bench is the ``[[bench]]`` named swing of the locked specification. Its
-low level of Y settles a few hundredths of a percent of VDD below zero after the
-clock edges, so the entry lists ``low_pct`` under ``as_printed``, which lets a
-negative low level stand as printed.
+low level of Y settles up to a millivolt below zero after the clock edges, so the
+entry lists ``low_pct`` under ``as_printed``, which lets a negative low level stand
+as printed.
 
 Both dynamic cells carry ``precharge = "CKB"`` and ``legal = "!(CK & CKB)"``.
 Under these settings the logic check's own vectors never raise CK, so each dynamic

@@ -556,7 +556,7 @@ commit 351bf73.
 The first cut fails swing_high at ss 1.08 V -40 C and 25 C and static_current at
 every point, and ngspice stops with "timestep too small" on an npn13G2 in all three
 tt runs, even with the options of the swing bench. The shipped cells meet every row
-at every point. The low level reads a few hundredths of a percent below zero, which
+at every point. The low level reads up to 0.09 % of VDD below zero, which
 is why the bench entry lists low_pct under ``as_printed``.
 
 Cold precharge
