@@ -240,7 +240,10 @@ turned on (0.54 fC down to 0.01 fC extracted). With MN1 of the first cut's width
 uA and 3.07 fC. MN1 is therefore 1.2 um wide in the shipped cell, which brings it to
 18 uA and 0.69 fC, 0.8 fJ from VDD in each switching cycle against the 36 fJ that
 charging 25 fF to VDD draws. On the schematics, whose B1 carries no wiring, the
-evaluation part is 0.46 fC in the first cut and 0.49 fC in the shipped cell.
+evaluation part is 0.46 fC in the first cut and 0.49 fC in the shipped cell. As a
+hand check of the integral, a triangle with the first cut's extracted peak (198 uA)
+and a base of 43 ps / 0.9 (its width at a tenth of the peak) holds 4.7 fC, 9 % under
+the 5.19 fC of the evaluation part.
 
 The bench itself runs at the project's 10 ps largest step, where it takes 11 s.
 There the shipped cell's charges stay within 5 % of the table (0.571 fC on the

@@ -590,16 +590,21 @@ above it. The estimate leaves out MPE, which returns charge during the edge.
 Levels past the rails
 ---------------------
 
-``benches/rails.sp`` (``make rails`` at commit 34c0d70) prints the largest
-excursion of every net of both extracted cells past either rail at tt 1.20 V
--40 C, where the cells ran furthest past them. The largest is B1 of pc_ninv_1,
-382 mV above VDD at the start of precharge and more than 0.2 V above it for 183 ps.
-CKB couples 2.56 fF onto B1 in this layout, and the excursion forward biases the
-base-collector junction of Q1 and the drain of MP1. Every other net stays within
-0.28 V of its rails: B1 of pc_pinv_1 goes 277 mV below VSS, n1 of pc_ninv_1 209 mV
-below VSS, n1 of pc_pinv_1 190 mV above VDD, X 143 mV below VSS, and Y 102 mV above
-VDD and 83 mV below VSS. A junction forward biased by under 0.4 V for under 0.2 ns
-passes far less charge than the tens of femtocoulombs that the cells switch, so none
-of these matters to the levels, which the swing rows judge on the same netlists. The
-coupling of CKB onto B1 is far past the clock budget of the dynamic-cell layout,
-which is pending.
+``benches/rails.sp`` (``make rails`` at commit 34c0d70) prints the largest excursion
+of every net of both extracted cells past either rail at tt 1.20 V -40 C, where the
+cells ran furthest past them. The largest is B1 of pc_ninv_1, 382 mV above VDD at
+the start of precharge and more than 0.2 V above it for 183 ps. While Y is high MN1
+cannot hold B1 at Y, because an nMOS does not pass a high level, so B1 floats. The
+clock edges at the end of each precharge, CKB falling and then CKBn rising, leave it
+about 145 mV above VDD, and the rising CKB at the start of the next lifts it by
+another 237 mV, through the 2.56 fF that CKB couples onto B1 in this layout. As a
+hand check of that step, B1 carries 8.15 fF of wiring and about 3 fF of Q1's base
+and of the drains of MP1 and MN1, so 1.20 V x 2.56 fF / 11.2 fF = 274 mV, 16 % above
+the simulated step. The excursion forward biases the base-collector junction of Q1
+and the drain of MP1. Every other net stays within 0.28 V of its rails: B1 of
+pc_pinv_1 goes 277 mV below VSS, n1 of pc_ninv_1 209 mV below VSS, n1 of pc_pinv_1
+190 mV above VDD, X 143 mV below VSS, and Y 102 mV above VDD and 83 mV below VSS. A
+junction forward biased by under 0.4 V for under 0.2 ns passes far less charge than
+the tens of femtocoulombs that the cells switch, so none of these matters to the
+levels, which the swing rows judge on the same netlists. The coupling of the clocks
+onto B1 is far past the clock budget of the dynamic-cell layout, which is pending.
