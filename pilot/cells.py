@@ -20,6 +20,12 @@ GENERATORS = {
 SPACERS = ("pc_fill_1", "pc_fill_2", "pc_fill_4")
 
 
+# the npn13G2 of every inverter: Q1 pulls Y up from its base B1, Q2 pulls it down
+Q1 = {"C": "VDD", "B": "B1", "E": "Y"}
+Q2 = {"C": "Y", "B": "B2", "E": "VSS"}
+INVERTER_PINS = ["A", "CK", "CKB", "Y"]
+
+
 NINV_SIZES = {
     "MPI": (0.30, 0.13), "MNI": (0.30, 0.13),
     "MP1": (0.30, 0.13), "MN1": (1.20, 0.13), "MPU": (0.60, 0.13), "MPX": (0.30, 0.13),
@@ -44,9 +50,7 @@ def ninv(sizes=NINV_SIZES):
         ["Y", ("CKBn", "MPU"), "VDD", ("F", "MPE"), "Y"],
         ["VDD", ("Y", "MPF"), "F"],
     ]
-    q1 = {"C": "VDD", "B": "B1", "E": "Y"}
-    q2 = {"C": "Y", "B": "B2", "E": "VSS"}
-    return bicmos_cell("pc_ninv_1", nmos, pmos, sizes, q1, q2, ["A", "CK", "CKB", "Y"], clocks=NINV_CLOCKS,
+    return bicmos_cell("pc_ninv_1", nmos, pmos, sizes, Q1, Q2, INVERTER_PINS, clocks=NINV_CLOCKS,
                        probes=NINV_PROBES).cell
 
 
@@ -78,9 +82,7 @@ def pinv(sizes=PINV_SIZES):
         ["Y", ("F", "MPE"), "VDD", ("Y", "MPF"), "F"],
         ["CKn", ("CK", "MPI"), "VDD"],
     ]
-    q1 = {"C": "VDD", "B": "B1", "E": "Y"}
-    q2 = {"C": "Y", "B": "B2", "E": "VSS"}
-    return bicmos_cell("pc_pinv_1", nmos, pmos, sizes, q1, q2, ["A", "CK", "CKB", "Y"], clocks=PINV_CLOCKS,
+    return bicmos_cell("pc_pinv_1", nmos, pmos, sizes, Q1, Q2, INVERTER_PINS, clocks=PINV_CLOCKS,
                        probes=PINV_PROBES).cell
 
 
