@@ -11,7 +11,7 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := inv4
 
-.PHONY: all venv cells lef views pictures extract size study loads rails hold-step block signoff test pending clean
+.PHONY: all venv cells lef lib verilog views pictures extract size study loads rails hold-step liberty-check block signoff test pending clean
 
 all: cells lef
 
@@ -31,9 +31,22 @@ cells: venv
 lef: cells
 	$(PYTHON) -m pilot.lef build/gds build/lef/pilot_carry.lef
 
+# Liberty at every corner of the locked limits, from the extracted netlists, and the
+# Verilog models from the typical one
+LIBS := pilot_carry_tt_1p20V_25C pilot_carry_ss_1p08V_125C
+
+lib: extract lef
+	$(PYTHON) -m pilot.characterise --netlists build/extracted --lef build/lef/pilot_carry.lef \
+	    --out build/lib --runs build/char
+
+verilog: lib
+	$(PYTHON) -m pilot.verilog build/lib/pilot_carry_tt_1p20V_25C.lib build/verilog
+
 # copy the rebuilt views over the committed ones
-views: lef
+views: lef lib verilog
 	cp build/lef/pilot_carry.lef lef/pilot_carry.lef
+	cp $(foreach name,$(LIBS),build/lib/$(name).lib) lib/
+	cp $(foreach cell,$(CELLS),build/verilog/$(cell).v) verilog/
 
 # layout pictures for the manual, committed under doc/images
 pictures: cells block
@@ -91,11 +104,19 @@ hold-step: extract
 	! grep -i -E "error|not available" build/hold_step/hold_step.log
 	grep -E "^(c_node_ff|ck_fall_step_mv) " build/hold_step/hold_step.log
 
+# a second simulation of the Liberty figures that signoff does not simulate
+liberty-check: extract
+	$(call run_folder,build/liberty_check)
+	$(call NGSPICE,build/liberty_check) benches/liberty_check.sp > build/liberty_check/liberty_check.log 2>&1
+	! grep -i -E "error|not available|failed" build/liberty_check/liberty_check.log
+	grep -E "^[a-z_]+_(ps|pct|fj) = " build/liberty_check/liberty_check.log
+
 # OpenROAD places and routes the block, KLayout streams it out with the cells' GDS
 block: lef
 	rm -rf build/block
 	mkdir -p build/block
-	DESIGN=$(BLOCK) VERILOG=block/$(BLOCK).v LEF=build/lef/pilot_carry.lef OUT=build/block \
+	DESIGN=$(BLOCK) VERILOG=block/$(BLOCK).v LEF=build/lef/pilot_carry.lef \
+	    LIB=lib/pilot_carry_tt_1p20V_25C.lib OUT=build/block \
 	    openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || \
 	    { tail -n 20 build/block/flow.log; exit 1; }
 	$(PYTHON) -m pilot.stream build/block/$(BLOCK).def build/gds build/block/$(BLOCK).gds \
@@ -103,7 +124,7 @@ block: lef
 	$(PYTHON) -m pilot.blockreport build/block/$(BLOCK).def build/lef/pilot_carry.lef \
 	    build/block/flow.log build/block/$(BLOCK).drc.rpt --out build/block/$(BLOCK).rpt
 
-signoff: all block
+signoff: all block lib verilog
 	signoff run signoff/pilot.toml
 
 test: venv

@@ -1,6 +1,6 @@
 # place and route a block of pilot-carry row cells
-#   DESIGN=inv4 VERILOG=block/inv4.v LEF=build/lef/pilot_carry.lef OUT=build/block \
-#   openroad -exit -no_init block/flow.tcl
+#   DESIGN=inv4 VERILOG=block/inv4.v LEF=build/lef/pilot_carry.lef \
+#   LIB=lib/pilot_carry_tt_1p20V_25C.lib OUT=build/block openroad -exit -no_init block/flow.tcl
 
 set design $::env(DESIGN)
 set out $::env(OUT)
@@ -10,6 +10,7 @@ file mkdir $out
 
 read_lef $tech_lef
 read_lef $::env(LEF)
+read_liberty $::env(LIB)
 read_verilog $::env(VERILOG)
 link_design $design
 

@@ -61,8 +61,9 @@ Flow
      - ``inv4.rpt``
 
 The script reads the kit's technology LEF from ``$PDK_ROOT`` and the library's
-LEF from ``build/lef``, and links the structural netlist without Liberty, since
-the library has none yet. The stream-out reads the routed DEF with the kit's
+LEF from ``build/lef`` and the typical Liberty file from ``lib/``, and links the
+structural netlist. Placement and routing are not timing-driven; the Liberty file is
+read so that the block is linked as a timing tool would link it. The stream-out reads the routed DEF with the kit's
 layer map and takes every placed cell from its own GDS in ``build/gds``, never
 from its LEF abstract. It stops if a placed cell has no layout. The run report
 stops the make target unless the detailed router ends with no violation, and

@@ -93,8 +93,8 @@ First review
      - Every dynamic cell precharges only while CKB is high and holds in both gaps.
        The Verilog models are latches with preset or clear, and the signoff
        configuration gives precharge and legal.
-     - logic check of both dynamic cells on their extracted netlists (run, passes);
-       Liberty latches (open).
+     - logic check of both dynamic cells on their extracted netlists against the
+       Verilog models and the Liberty latches of both corners (run, passes).
    * - 9
      - The 11.34 um row fits only if the npn13G2 ring's lower side is the VSS tie.
      - A separate ring puts TRANS 0.30 short of npnG2.d.
@@ -138,11 +138,11 @@ run on the schematics at tt 1.2 V 25 C with a 25 fF load, except where stated.
        after A returns to 0 while CK is still high; pc_pinv_1 rises to 1.20 V and
        stays. The case holds.
      - The Verilog models move only one way while CK is high, and the logic vectors
-       of both cells include an input that returns during evaluation. The Liberty
-       form of the rule (inputs settle before CK rises) belongs to the
-       characteriser.
-     - Verilog fixed; ``tests/test_verilog.py`` plants a transparent model and
-       catches it. Liberty open.
+       of both cells include an input that returns during evaluation. In Liberty the
+       latch's enable is the evaluation itself (``CK & A`` for an N-cell), so the
+       function keeps the evaluated level too (:doc:`liberty`).
+     - Verilog and Liberty fixed; ``tests/test_verilog.py`` plants a transparent
+       model and catches it, and the logic check passes on both Liberty files.
    * - 2
      - The slow Liberty file is not at the slowest condition.
      - The sizing bench at ss 1.08 V: pc_ninv_1 417 ps at -40 C and 375 ps at

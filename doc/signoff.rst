@@ -37,15 +37,21 @@ Checks and their state
 
    * - Check
      - State
-   * - lock, drc, abutment, lvs, pex, lef, original, rebuilt
+   * - lock, drc, abutment, lvs, pex, lef, original
      - pass for pc_ninv_1, pc_pinv_1 and the fill cells
+   * - rebuilt
+     - the committed LEF, both Liberty files and the five Verilog models equal the
+       rebuilt ones
    * - logic
-     - passes on the listed vectors against the Verilog models
+     - passes on the listed vectors against the Verilog models and the Liberty
+       functions of both corners
    * - routed
      - passes on the block ``inv4`` (``[routed]`` names ``build/block/inv4.odb`` and
        ``build/block/inv4.gds``)
    * - liberty, arcs
-     - open: no Liberty file yet
+     - pass for both Liberty files (``lib/``), written by ``make lib`` from the
+       extracted netlists; what arcs does not simulate, and what stands in, is under
+       Timing exceptions in :doc:`liberty`
    * - spec
      - swing_high, swing_low, hold, npn_reverse_vbe and static_current pass on the
        extracted cells at tt and ss, each at -40 C, 25 C and 125 C

@@ -85,8 +85,8 @@ def test_fill_model(cell, tmp_path):
 def test_transparent_model_fails(tmp_path):
     text = (MODELS / "pc_ninv_1.v").read_text()
     planted, count = re.subn(
-        r"else if \(CK && A\)\s*Y = 1'b0;",
-        "else if (CK)\n      Y = !A;",
+        r"else if \(CK & A\)\s*Y = ~A;",
+        "else if (CK)\n      Y = ~A;",
         text,
     )
     assert count == 1, "evaluation branch of pc_ninv_1 not found"

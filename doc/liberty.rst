@@ -1,0 +1,282 @@
+Characterisation
+================
+
+``make lib`` characterises the dynamic cells on the netlists that ``signoff
+extract`` writes and writes one Liberty file for each corner of the locked limits:
+``lib/pilot_carry_tt_1p20V_25C.lib`` (tt, 1.20 V, 25 C) and
+``lib/pilot_carry_ss_1p08V_125C.lib`` (ss, 1.08 V, 125 C, worst-case resistors,
+capacitors and bipolars). ``make verilog`` writes the Verilog models from the
+typical file. Both are committed, say in their first line which generator wrote
+them, and are compared with the rebuilt ones by the ``[[rebuilt]]`` entries of the
+sign-off configuration. ``make views`` copies the rebuilt files over the committed
+ones.
+
+The characteriser is ``pilot/characterise.py``. Each ngspice run has its own folder
+under ``build/char/CORNER/CELL``, with the kit's ``.spiceinit`` and one thread, and
+as many runs go at once as the machine has cores. The device models and corner
+sections are those that signoff uses for the corner (``mos_``, ``res_``, ``cap_``,
+``hbt_`` and ``dio_`` of the kit's corner files). Every run uses
+``method=gear reltol=1e-4 trtol=1`` and a largest step of 20 ps. A run that
+ngspice ends with an error, a measure that fails or reads as no number, a missing
+netlist and an output that does not reach its level each stop the characterisation
+with the run's folder in the message.
+
+``make lib`` at the landing commit of this page took 305 s on the 8 cores of the
+project's machine, 2,249 ngspice runs.
+
+The latch model
+---------------
+
+Every dynamic cell holds its output while both clocks are low, so Liberty gives it
+as a latch (Cells). The latch's enable is not CK alone: an N-cell's output only
+falls while CK is high, and does not rise again when A returns, so the enable is the
+evaluation itself.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - enable
+     - data_in
+     - restore
+     - function of Y
+   * - pc_ninv_1
+     - ``CK & A``
+     - ``!A``
+     - ``preset : "CKB"``
+     - ``IQ``
+   * - pc_pinv_1
+     - ``CK & !A``
+     - ``!A``
+     - ``clear : "CKB"``
+     - ``IQ``
+
+A latch with enable ``CK`` and data ``!A`` fails the logic check on the step of the
+vectors where A returns while CK is high (the transistors keep the evaluated level,
+the latch follows A); with the enables above, logic passes on both Liberty files and
+both Verilog models.
+
+Arcs and tables
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - Liberty
+     - Output edge (N, P)
+     - Run
+   * - CK to Y
+     - ``rising_edge``, ``non_unate``
+     - fall, rise
+     - precharge with A at its evaluating level, CKB falls, CK rises 3 ns later
+   * - A to Y
+     - ``combinational``, ``negative_unate``
+     - fall, rise
+     - precharge with A at the other level, CK rises, A moves 3 ns later
+   * - CKB to Y, ``when "A"`` and ``when "!A"``
+     - ``preset`` (``positive_unate``) or ``clear`` (``negative_unate``)
+     - rise, fall
+     - an evaluation, A held or returned while CK is high, CK falls, CKB rises 3 ns
+       later
+   * - setup and hold of A to the falling CK
+     - ``setup_falling``, ``hold_falling``; ``rise_constraint`` (N), ``fall_constraint``
+       (P)
+     - 
+     - see Constraints
+   * - CK and CKB pulse widths
+     - ``min_pulse_width``, ``rise_constraint``
+     - 
+     - see Constraints
+
+Delay and transition tables are indexed by input slew and load:
+
+- input slew, 20 to 80 % of a straight ramp: 0.02, 0.05, 0.1, 0.2, 0.4, 0.8 and 1.6 ns;
+- load: 1, 5, 12, 25, 50, 100, 200 and 300 fF.
+
+The small steps sit where the delay bends, below the cells' own output slews and at
+loads of one to a few inputs. ``max_capacitance`` is the last load and
+``max_transition`` the last slew. Delays run from 50 % to 50 % and slews from 20 to
+80 % (the kit's thresholds). An arc's run starts from a settled state: the measured
+edge comes 3 ns after the last clock edge, as in the runs that signoff's arcs check
+makes.
+
+The restore by CKB depends on the level at which A is held through it, by up to 14 %
+in pc_pinv_1 (tt, 50 ps, 12 fF: 147.0 ps with A low, 128.3 ps with A high), so each
+cell has one CKB arc for each level of A, with ``when`` and ``sdf_cond``, rather than
+one table of the slower state.
+
+Constraints
+-----------
+
+Each constraint is found by a search between a failing and a passing bound, to 5 ps.
+The passing bound is also the reference: A 6 ns before CK falls for a setup, an 8 ns
+(CK) or 12 ns (CKB) pulse for a width.
+
+- Setup of A to the falling CK, at 300 fF: A may arrive this long before CK falls and
+  still bring Y within 10 % of VDD of its evaluated level, no later than 1.1 times
+  the time the reference takes from A's 50 % point.
+- Hold of A to the falling CK, at 1 fF: A may arrive this long after CK falls (a
+  negative hold: before it) and leave the held level within 10 % of VDD of its rail.
+  Only a move toward the other rail counts; A's edge couples Y of pc_pinv_1 up to
+  0.14 V below VSS, which is no loss of the level.
+- Width of CK high, at 300 fF: the shortest pulse after which Y reaches its evaluated
+  level by 1.1 times the reference's time from CK's 50 % point.
+- Width of CKB high, at 300 fF, from the evaluated level: the same for the restore.
+
+Setups and widths are taken at the largest load and holds at the smallest, so that
+each holds at every load of the tables. The arrival limit matters most for the
+widths: a CKB pulse 30 % shorter than the table's still ends at the right level,
+because the keeper finishes the restore, but 5.6 ns later. Tables run over
+constrained and related slews of 0.02, 0.15 and 0.6 ns.
+
+Capacitance, energy and leakage
+-------------------------------
+
+- Pin capacitance is charge over swing: the charge that the input's source gives over
+  its ramp and 0.5 ns, divided by VDD, for every edge of the pin that the runs make at
+  a slew of 0.1 ns. ``rise_capacitance`` and ``fall_capacitance`` are the means of
+  each edge, with their ranges; ``capacitance`` is the mean of the two.
+- Internal energy of an output arc is the energy that VDD gives from the start of the
+  input ramp until the output has settled (3 ns and 40 ns per pF of load), less the
+  supply's current at the end of that window times its length, less the load's C VDD²
+  where the edge charges it from VDD.
+- Internal energy of an input edge that leaves Y where it is (``internal_power`` of
+  the pin, with its state in ``when``) is counted over the ramp and 1 ns, less the
+  current of the 0.3 ns before the edge, which follows 3 ns without an edge. Such an
+  edge mostly moves charge through the wiring capacitance, so a rising edge can give
+  energy back to the supply.
+- Leakage is the power that all sources give after the state has been held for
+  100 ms, when no floating node moves any more. The states are those that legal
+  sequences reach: precharge with either A, evaluation with either A, a hold after
+  precharge with either A and a hold after an evaluation. ``cell_leakage_power`` is
+  their mean.
+
+Verilog models
+--------------
+
+``python3 -m pilot.verilog LIB OUTDIR`` writes one module a cell from a Liberty file.
+A dynamic cell becomes the latch of its Liberty group, and its ``specify`` block
+holds the tables read at an input slew of 75 ps (the clock edge of the plan, 100 ps
+from 10 to 90 %) and a load of 25 fF, by bilinear interpolation. A point outside a
+table's grid stops the generator; no table is extrapolated. An arc with one output
+edge gives that edge's delay for both of the path's delays. The fill cells become
+empty modules.
+
+Timing exceptions
+-----------------
+
+signoff's arcs check simulates the CK and CKB arcs at a grid point and at the bends of
+each table, the pin capacitances, three leakage states and the pin energies that its
+sequences reach. Its run of this landing notes what it did not simulate:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Not simulated by signoff
+     - Why, as signoff notes it
+     - What stands in
+   * - setup, hold and the widths of CK and CKB, both cells
+     - "constraints were not simulated, which takes a Liberty function that is read
+       here, and no vectors": the cells carry their own logic vectors
+     - ``make liberty-check`` (below), at one grid point of pc_ninv_1 at tt
+   * - A to Y of both cells
+     - no allowed input sequence shows them
+     - ``make liberty-check``: the delay and the energy of pc_ninv_1's arc at one point
+   * - CKB to Y with A high (pc_ninv_1) and with A low (pc_pinv_1)
+     - no allowed input sequence shows them (the pc_pinv_1 arc is the "1 more" of the
+       note; the items that passed name every other arc)
+     - the same runs as the other level of A, which signoff matches
+   * - energy of Y's arcs, both cells; pin energy of A (both) and of CKB (pc_ninv_1)
+     - no allowed input sequence shows them
+     - ``make liberty-check``: the energy of pc_ninv_1's A arc
+   * - leakage of pc_ninv_1 in the states that a DC operating point loses
+     - the operating point does not keep the held state
+     - none: the 100 ms hold is the project's own definition (Capacitance, energy and
+       leakage); in the states that signoff compares, the two agree
+
+Two further limits of the tables:
+
+- The arcs start from a settled cell. At the plan's 0.2 ns gap, CK rises while the
+  cell still settles from the precharge, and CK to Y is slower: pc_ninv_1 590 ps
+  against 568 ps (tt, 100 ps, 100 fF), 948 ps against 890 ps (ss, 20 ps, 100 fF),
+  pc_pinv_1 364 ps against 355 ps (tt, 20 ps, 25 fF). These come from the
+  characteriser's CK arc run with its wait set to 0.2 ns and to 14 ns, a run outside
+  the repository. A chain that uses the plan's gaps needs up to 7 % on CK to Y,
+  within the 20 % that the plan adds to CK high.
+- Inputs are monotonic while CK is high (Clocking). The tables hold no arc for an
+  input that returns during evaluation; the cell keeps its evaluated level, as the
+  latch's enable says.
+
+Checks
+------
+
+The second simulation is ``benches/liberty_check.sp`` (``make liberty-check``), a deck
+written apart from the characteriser, on the extracted pc_ninv_1 at tt, with the
+figures of ``lib/pilot_carry_tt_1p20V_25C.lib`` at the landing commit copied into it.
+Its run at the landing commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Liberty
+     - At the figure
+     - 30 % short of it
+   * - A to Y delay, 100 ps, 25 fF
+     - 553.1 ps
+     - 553.1 ps
+     - 
+   * - A to Y internal energy, 100 ps, 25 fF
+     - 84.3 fJ
+     - 84.4 fJ
+     - 
+   * - setup, slews 150 ps, 300 fF
+     - 445.8 ps
+     - Y ends at 0.1 % of VDD, there 798.7 ps after A against 802.1 ps allowed
+     - Y stays at 100.0 %
+   * - hold, slews 150 ps, 1 fF
+     - -363.3 ps
+     - Y's lowest is 94.4 %
+     - Y falls to -1.6 %
+   * - CK width, slew 150 ps, 300 fF
+     - 433.6 ps
+     - Y ends at 0.1 %, there 787.5 ps after CK against 789.2 ps allowed
+     - Y stays at 100.0 %
+   * - CKB width, slew 150 ps, 300 fF
+     - 2988.3 ps
+     - Y reaches 90 % 3602.7 ps after CKB against 3612.3 ps allowed
+     - Y reaches 90 % only after 9195.5 ps
+
+Hand calculations:
+
+- Pin capacitance of A of pc_ninv_1. The C lines of the extracted netlist that touch
+  A sum to 2.42 fF (0.99 fF to CK and 0.93 fF to X the largest); the gate of MNA,
+  0.30 um by 0.13 um at the kit's nMOS oxide of 2.24 nm (15.4 fF/um2), adds at most
+  0.60 fF. The estimate, 3.02 fF, lies 7 % above the tt table's 2.82 fF, which
+  signoff's charge over swing (2.62 to 2.68 fF) also accepts.
+- CK to Y of pc_pinv_1 at 300 fF. The hand estimate of Edges against load (Hand
+  estimate), C dV / I through MPK and MPY plus the local clock inverter, is 1046 ps;
+  the tt table gives 1239 ps at a slew of 75 ps, 16 % more. The estimate leaves out
+  the capacitance of Y inside the cell and MNH, which works against the edge.
+
+The sizing table of Cells (Sizing) is a second simulation of the CK to Y delays at
+25 fF: 553 ps (pc_ninv_1) and 381 ps (pc_pinv_1) extracted, against 533 ps and 379 ps
+in the tt tables at 75 ps. The sizing bench leaves about 0.3 ns between the ramps of
+CKB and CK, which accounts for most of pc_ninv_1's 4 % (Timing exceptions).
+
+Tests
+-----
+
+``tests/test_characterise.py`` and ``tests/test_liberty.py``, with inputs in
+``tests/cases/characterise``: a table point just past the slew or load grid on any
+side fails and one on its edge is read; a garbled or missing measure, a deck that
+ngspice refuses, a measure past the end of its run, a missing netlist, a netlist
+without the cell, and a missing or garbled limits or Liberty file each fail with the
+file or run in the message; outputs just past their settling, logic and half-rail
+limits fail and just short of them pass, for arcs, passive edges, leakage states and
+every kind of constraint; a late arrival fails a setup; the capacitance range takes
+the least and greatest of unequal charges in both orders; the constraint search finds
+a threshold on either side of zero and fails on bounds that do not behave; the
+Verilog generator reads a small library at its point, writes its conditions, refuses
+a pin that the cell lacks and a point past the grid, and its output compiles.

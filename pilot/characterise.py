@@ -1,0 +1,985 @@
+"""Characterisation of the dynamic cells on the netlists that `signoff extract` writes.
+
+    python -m pilot.characterise [--netlists build/extracted] [--lef build/lef/pilot_carry.lef]
+                                 [--out build/lib] [--runs build/char] [--jobs N]
+
+Writes one Liberty file a corner of the locked limits (signoff/pilot.limits.toml), and beside
+it a JSON file of every figure. Each ngspice run has its own folder under --runs, with the
+kit's .spiceinit and one thread; as many runs go at once as --jobs (default: the cores).
+
+A dynamic cell is a latch in Liberty: it evaluates while CK is high, precharges (N-cell) or
+predischarges (P-cell) while CKB is high, and holds while both are low. Times are in ns, loads
+in pF, energies in pJ and leakage in pW; slews are 20 to 80 % times of a straight ramp, and
+delays run from 50 % to 50 %.
+"""
+
+import argparse
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import liberty
+from .cells import INVERTER_PINS
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "pilot.limits.toml"
+MODELS = Path("ihp-sg13g2") / "libs.tech" / "ngspice" / "models"
+
+# index grids: input slews (20 to 80 %, ns) and output loads (pF); the small steps sit where
+# the delay bends, below the cells' own output slews and loads of a few inputs
+SLEWS = (0.02, 0.05, 0.1, 0.2, 0.4, 0.8, 1.6)
+LOADS = (0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2, 0.3)
+CONSTRAINT_SLEWS = (0.02, 0.15, 0.6)
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+CLOCK_RAMP = 0.125          # the plan's clock edge, 100 ps from 10 to 90 %, as a whole ramp
+GAP = 0.2                   # between one clock's ramp and the other's, where no edge is measured
+WAIT = 3.0                  # before a measured edge, after the last clock ramp: a settled start
+SETTLED = 0.05              # a measured output starts and ends within 5 % of VDD of its rails
+LOGIC = 0.10                # a constraint is met when the output ends within 10 % of its rail
+RESOLUTION = 0.005          # of each constraint's search, ns
+MAX_STEP = "20p"
+OPTIONS = ".options method=gear reltol=1e-4 trtol=1"
+CAP_TAIL = 0.5              # ns after an input ramp over which its charge is counted
+LIBRARY_PREFIX = "pilot_carry"
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+def seconds(ns):
+    """A time in ns as ngspice reads it, in seconds and with no scale suffix."""
+    return f"{ns * 1e-9:.12g}"
+
+
+# corners
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+    @property
+    def library(self):
+        volts = f"{self.vdd:.2f}".replace(".", "p")
+        temp = f"m{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
+        return f"{LIBRARY_PREFIX}_{self.name}_{volts}V_{temp}C"
+
+    def header(self, pdk_root):
+        models = Path(pdk_root) / MODELS
+        return "\n".join([
+            f".lib {models}/cornerMOSlv.lib mos_{self.process}",
+            f".lib {models}/cornerMOShv.lib mos_{self.process}",
+            f".lib {models}/cornerRES.lib res_{self.res}",
+            f".lib {models}/cornerCAP.lib cap_{self.cap}",
+            f".lib {models}/cornerHBT.lib hbt_{self.hbt}",
+            f".lib {models}/cornerDIO.lib dio_{self.process}",
+            f".temp {self.temp:g}",
+        ])
+
+
+def corners(limits=LIMITS):
+    """The corners of the locked limits, which signoff judges the Liberty files at."""
+    path = Path(limits)
+    if not path.is_file():
+        raise CharacteriseError(f"there is no limits file {path}")
+    try:
+        table = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    found = []
+    for row in table.get("corner", []):
+        try:
+            found.append(Corner(row["name"], row["process"], float(row["vdd"]), float(row["temp"]),
+                                row.get("res", "typ"), row.get("cap", "typ"), row.get("hbt", "typ")))
+        except KeyError as missing:
+            raise CharacteriseError(f"{path}: a corner has no {missing}") from None
+    if not found:
+        raise CharacteriseError(f"{path} names no corner")
+    return found
+
+
+# cells
+
+@dataclass(frozen=True)
+class Dynamic:
+    """One dynamic inverter: an N-cell pulls Y low while CK is high and A is high, a P-cell
+    pulls it high while CK is high and A is low."""
+    name: str
+    kind: str
+
+    @property
+    def active(self):
+        return 1 if self.kind == "N" else 0       # the level of A that evaluates
+
+    @property
+    def restored(self):
+        return 1 if self.kind == "N" else 0       # the level of Y while CKB is high
+
+    @property
+    def evaluates(self):
+        return "fall" if self.kind == "N" else "rise"
+
+    @property
+    def restores(self):
+        return "rise" if self.kind == "N" else "fall"
+
+    @property
+    def data_edge(self):
+        return "rise" if self.kind == "N" else "fall"   # the edge of A that evaluates
+
+
+CELLS = (Dynamic("pc_ninv_1", "N"), Dynamic("pc_pinv_1", "P"))
+FILLS = ("pc_fill_1", "pc_fill_2", "pc_fill_4")
+
+
+def other(edge):
+    return "fall" if edge == "rise" else "rise"
+
+
+def settle(load):
+    """Time given to an output to reach its rail at a load, ns."""
+    return 3.0 + 40.0 * load
+
+
+def ramp(slew):
+    """The whole of a straight ramp whose 20 to 80 % time is the slew."""
+    return slew / (SLEW_HIGH - SLEW_LOW)
+
+
+class Wave:
+    """A PWL source of ramps between rails, each placed by its 50 % time."""
+
+    def __init__(self, level):
+        self.points = [(0.0, level)]
+        self.level = level
+
+    def edge(self, middle, level, whole):
+        start = middle - whole / 2
+        if start <= self.points[-1][0]:
+            raise CharacteriseError(f"a ramp at {start:.4f} ns starts before the wave's last point")
+        self.points += [(start, self.level), (start + whole, level)]
+        self.level = level
+        return start
+
+    def pwl(self, vdd):
+        pairs = " ".join(f"{seconds(when)} {level * vdd:.6g}" for when, level in self.points)
+        return f"pwl({pairs})"
+
+
+# decks and runs
+
+@dataclass
+class Run:
+    """One transient: waves on A, CK and CKB, a load on Y, and .meas lines."""
+    name: str
+    cell: Dynamic
+    corner: Corner
+    waves: dict
+    load: float
+    stop: float
+    measures: list
+    extra: dict = field(default_factory=dict)
+
+
+def subckt_ports(netlist, cell):
+    if not netlist.is_file():
+        raise CharacteriseError(f"there is no extracted netlist {netlist}; run make extract")
+    for line in netlist.read_text().splitlines():
+        words = line.split()
+        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == cell:
+            return words[2:]
+    raise CharacteriseError(f"{netlist} defines no subcircuit {cell}")
+
+
+def deck(run, netlist, pdk_root, analysis=None):
+    corner, vdd = run.corner, run.corner.vdd
+    ports = subckt_ports(netlist, run.cell.name)
+    nodes = {"VDD": "vdd", "VSS": "0", **{pin: pin.lower() for pin in INVERTER_PINS}}
+    missing = [port for port in ports if port not in nodes]
+    if missing:
+        raise CharacteriseError(f"{netlist}: unknown ports {' '.join(missing)} of {run.cell.name}")
+    lines = [f"* {run.cell.name} {run.name} at {corner.name}, generated by pilot.characterise",
+             corner.header(pdk_root),
+             f".include {netlist}",
+             f"xdut {' '.join(nodes[port] for port in ports)} {run.cell.name}",
+             f"vvdd vdd 0 {vdd:g}"]
+    for pin in ("A", "CK", "CKB"):
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {run.waves[pin].pwl(vdd)}")
+    lines += [f"cload y 0 {run.load:g}p", OPTIONS]
+    step = run.extra.get("step", MAX_STEP)
+    lines += analysis or [f".tran 1p {seconds(run.stop * 1.0001 + 0.05)} 0 {step}"] + run.measures
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def spiceinit(pdk_root):
+    path = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not path.is_file():
+        raise CharacteriseError(f"there is no {path}")
+    return path.read_text().rstrip("\n") + "\nset num_threads=1\n"
+
+
+MEASURE = re.compile(r"^\s*([a-z][a-z0-9_()]*)\s*=\s*(\S+)", re.I)
+TROUBLE = re.compile(r"timestep too small|singular matrix|error|aborted|failed", re.I)
+
+
+def measured(log, names):
+    """The value of each named .meas, from an ngspice log; a failed or garbled line raises."""
+    values = {}
+    for line in log.splitlines():
+        match = MEASURE.match(line)
+        if match and match.group(1).lower() in names:
+            name, text = match.group(1).lower(), match.group(2)
+            try:
+                value = float(text)
+            except ValueError:
+                raise CharacteriseError(f"measure {name} reads {text!r}, not a number") from None
+            if not math.isfinite(value):
+                raise CharacteriseError(f"measure {name} reads {text!r}")
+            values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise CharacteriseError(f"no value for measure {', '.join(missing)}")
+    return values
+
+
+def simulate(text, names, folder, init):
+    """Runs one deck in its own folder; the measures by name, or raises naming the folder."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(init)
+    (folder / "deck.sp").write_text(text)
+    env = dict(os.environ, HOME=str(folder), PDK="ihp-sg13g2")
+    try:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, text=True,
+                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+    except FileNotFoundError:
+        raise CharacteriseError("ngspice is not on PATH") from None
+    (folder / "log").write_text(done.stdout)
+    trouble = [line.strip() for line in done.stdout.splitlines()
+               if TROUBLE.search(line) and not line.lower().startswith("warning")]
+    if done.returncode:
+        first = f": {trouble[0]}" if trouble else ""
+        raise CharacteriseError(f"{folder}/log: ngspice exited with {done.returncode}{first}")
+    if trouble:
+        raise CharacteriseError(f"{folder}/log: {trouble[0]}")
+    try:
+        return measured(done.stdout, names)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{folder}/log: {error}") from None
+
+
+class Context:
+    """Where runs go and what they need: netlists, kit, run folders."""
+
+    def __init__(self, netlists, runs, pdk_root):
+        self.netlists = Path(netlists)
+        self.runs = Path(runs)
+        self.pdk_root = pdk_root
+        self.init = spiceinit(pdk_root)
+
+    def netlist(self, cell):
+        path = self.netlists / f"{cell.name}.spice"
+        subckt_ports(path, cell.name)
+        return path.resolve()
+
+    def folder(self, run):
+        return self.runs / run.corner.name / run.cell.name / run.name
+
+    def run(self, run):
+        names = [line.split()[2].lower() for line in run.measures if line.startswith(".meas")]
+        text = deck(run, self.netlist(run.cell), self.pdk_root)
+        return simulate(text, names, self.folder(run), self.init)
+
+
+# measure lines
+
+def meas_delay(name, pin, edge, out_edge, vdd, after):
+    return (f".meas tran {name} trig v({pin}) val={vdd / 2:.6g} {edge}=1 td={seconds(after)} "
+            f"targ v(y) val={vdd / 2:.6g} {out_edge}=1 td={seconds(after)}")
+
+
+def meas_slew(name, out_edge, vdd, after):
+    first, second = (SLEW_LOW, SLEW_HIGH) if out_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
+    return (f".meas tran {name} trig v(y) val={first * vdd:.6g} {out_edge}=1 td={seconds(after)} "
+            f"targ v(y) val={second * vdd:.6g} {out_edge}=1 td={seconds(after)}")
+
+
+def meas_at(name, node, when):
+    return f".meas tran {name} find v({node}) at={seconds(when)}"
+
+
+def meas_integral(name, source, start, stop):
+    return f".meas tran {name} integ i({source}) from={seconds(start)} to={seconds(stop)}"
+
+
+def meas_average(name, source, start, stop):
+    return f".meas tran {name} avg i({source}) from={seconds(start)} to={seconds(stop)}"
+
+
+def meas_extreme(name, kind, start, stop):
+    return f".meas tran {name} {kind} v(y) from={seconds(start)} to={seconds(stop)}"
+
+
+# arcs: one run a grid point, each giving a delay, a slew, an energy and an input charge
+
+def precharged(cell, a_level, wait=WAIT):
+    """Waves that start with CKB high and A at a level, CKB falling at 1 ns; the time after
+    which the next ramp may start."""
+    waves = {"A": Wave(a_level), "CK": Wave(0), "CKB": Wave(1)}
+    waves["CKB"].edge(1.0, 0, CLOCK_RAMP)
+    return waves, 1.0 + CLOCK_RAMP / 2 + wait
+
+
+def arc_run(cell, corner, arc, slew, load, side=None):
+    """The runs of one table point. arc: 'CK' (evaluation by the clock), 'A' (evaluation by
+    the data while CK is high) or 'CKB' (restore, from the evaluated level, A at side)."""
+    vdd, whole, window = corner.vdd, ramp(slew), settle(load)
+    if arc == "CK":
+        waves, free = precharged(cell, cell.active)
+        start = waves["CK"].edge(free + whole / 2, 1, whole)
+        pin, edge, out_edge = "ck", "rise", cell.evaluates
+    elif arc == "A":
+        waves, free = precharged(cell, 1 - cell.active, GAP)
+        waves["CK"].edge(free + CLOCK_RAMP / 2, 1, CLOCK_RAMP)
+        start = waves["A"].edge(free + CLOCK_RAMP + WAIT + whole / 2, cell.active, whole)
+        pin, edge, out_edge = "a", cell.data_edge, cell.evaluates
+    elif arc == "CKB":
+        waves, free = precharged(cell, cell.active, GAP)
+        rise = free + CLOCK_RAMP / 2
+        waves["CK"].edge(rise, 1, CLOCK_RAMP)
+        if side != cell.active:
+            waves["A"].edge(rise + 0.75 * window, side, CLOCK_RAMP)
+        fall = rise + window
+        waves["CK"].edge(fall, 0, CLOCK_RAMP)
+        start = waves["CKB"].edge(fall + CLOCK_RAMP / 2 + WAIT + whole / 2, 1, whole)
+        pin, edge, out_edge = "ckb", "rise", cell.restores
+    else:
+        raise CharacteriseError(f"no arc {arc}")
+    stop = start + window
+    name = f"{arc.lower()}_{slew:g}_{load:g}" + ("" if side is None else f"_a{side}")
+    measures = [
+        meas_delay("delay", pin, edge, out_edge, vdd, start),
+        meas_slew("slew", out_edge, vdd, start),
+        meas_at("y_start", "y", start),
+        meas_at("y_stop", "y", stop),
+        meas_integral("q_vdd", "vvdd", start, stop),
+        meas_average("i_tail", "vvdd", stop - 0.5, stop),
+        meas_integral("q_pin", f"v{pin}", start, start + whole + CAP_TAIL),
+    ]
+    return Run(name, cell, corner, waves, load, stop, measures, {"out_edge": out_edge, "start": start})
+
+
+def arc_figures(run, values):
+    """Delay, slew, internal energy and input charge of one arc run; an output that did not
+    start and end at its rails raises."""
+    vdd = run.corner.vdd
+    out_edge = run.extra["out_edge"]
+    start_level, stop_level = (0.0, vdd) if out_edge == "rise" else (vdd, 0.0)
+    for key, level in (("y_start", start_level), ("y_stop", stop_level)):
+        if abs(values[key] - level) > SETTLED * vdd:
+            raise CharacteriseError(f"{run.name} at {run.corner.name}: {key} is {values[key]:.3f} V, "
+                                    f"more than {SETTLED:.0%} of VDD from {level:g} V")
+    window = run.stop - run.extra["start"]
+    leakage = -vdd * values["i_tail"] * window * 1e-9
+    energy = -vdd * values["q_vdd"] - leakage
+    if out_edge == "rise":
+        energy -= run.load * 1e-12 * vdd * vdd
+    return {"delay": values["delay"] * 1e9, "slew": values["slew"] * 1e9,
+            "energy": energy * 1e12, "charge": -values["q_pin"]}
+
+
+# passive edges: an input moves and Y does not
+
+PASSIVE_WAIT = WAIT         # ns before each passive edge, so that its baseline is steady
+PASSIVE_WINDOW = 1.0        # ns after each passive ramp over which its energy is counted
+PASSIVE = (("A", "precharge"), ("A", "hold"), ("CK", "inactive"), ("CKB", "inactive"))
+
+
+def passive_when(cell, pin, state):
+    """The Liberty condition of a passive run's state."""
+    inactive = "!A" if cell.kind == "N" else "A"
+    return {("A", "precharge"): "!CK & CKB", ("A", "hold"): "!CK & !CKB",
+            ("CK", "inactive"): f"{inactive} & !CKB", ("CKB", "inactive"): f"{inactive} & !CK"}[(pin, state)]
+
+
+def passive_run(cell, corner, pin, state, slew):
+    """Both edges of one input at one slew that leave Y where it is: A while CKB is high
+    (precharge) or while both clocks are low (hold), CK and CKB with A inactive. Each
+    edge follows 3 ns of steady state; its energy window is the ramp and 1 ns."""
+    whole = ramp(slew)
+    inactive = 1 - cell.active
+    if (pin, state) == ("A", "precharge"):
+        waves = {"A": Wave(0), "CK": Wave(0), "CKB": Wave(1)}
+        first = waves["A"].edge(1.0 + whole / 2, 1, whole)
+        second = waves["A"].edge(first + whole + PASSIVE_WAIT + whole / 2, 0, whole)
+        starts = {"rise": first, "fall": second}
+    elif (pin, state) == ("A", "hold"):
+        waves, free = precharged(cell, 0, PASSIVE_WAIT)
+        first = waves["A"].edge(free + whole / 2, 1, whole)
+        second = waves["A"].edge(first + whole + PASSIVE_WAIT + whole / 2, 0, whole)
+        starts = {"rise": first, "fall": second}
+    elif (pin, state) == ("CK", "inactive"):
+        waves, free = precharged(cell, inactive, PASSIVE_WAIT)
+        first = waves["CK"].edge(free + whole / 2, 1, whole)
+        second = waves["CK"].edge(first + whole + PASSIVE_WAIT + whole / 2, 0, whole)
+        starts = {"rise": first, "fall": second}
+    elif (pin, state) == ("CKB", "inactive"):
+        waves = {"A": Wave(inactive), "CK": Wave(0), "CKB": Wave(1)}
+        first = waves["CKB"].edge(1.0 + whole / 2, 0, whole)
+        rise = first + whole + PASSIVE_WAIT + CLOCK_RAMP / 2
+        waves["CK"].edge(rise, 1, CLOCK_RAMP)
+        waves["CK"].edge(rise + PASSIVE_WAIT, 0, CLOCK_RAMP)
+        second = waves["CKB"].edge(rise + PASSIVE_WAIT + CLOCK_RAMP / 2 + PASSIVE_WAIT + whole / 2, 1, whole)
+        starts = {"fall": first, "rise": second}
+    else:
+        raise CharacteriseError(f"no passive run of {pin} in {state}")
+    stop = max(starts.values()) + whole + PASSIVE_WINDOW
+    measures = []
+    for edge, start in starts.items():
+        measures += [
+            meas_integral(f"q_vdd_{edge}", "vvdd", start, start + whole + PASSIVE_WINDOW),
+            meas_average(f"i_base_{edge}", "vvdd", start - 0.3, start),
+            meas_integral(f"q_pin_{edge}", f"v{pin.lower()}", start, start + whole + CAP_TAIL),
+            meas_extreme(f"y_min_{edge}", "min", start, start + whole + PASSIVE_WINDOW),
+            meas_extreme(f"y_max_{edge}", "max", start, start + whole + PASSIVE_WINDOW),
+        ]
+    return Run(f"passive_{pin.lower()}_{state}_{slew:g}", cell, corner, waves, LOADS[1], stop, measures,
+               {"starts": starts, "whole": whole})
+
+
+def passive_figures(run, values):
+    vdd = run.corner.vdd
+    level = run.cell.restored * vdd
+    figures = {}
+    for edge in run.extra["starts"]:
+        for key in (f"y_min_{edge}", f"y_max_{edge}"):
+            if abs(values[key] - level) >= vdd / 2:
+                raise CharacteriseError(f"{run.name} at {run.corner.name}: Y moved to {values[key]:.3f} V "
+                                        f"on a {edge} that should leave it at {level:g} V")
+        window = run.extra["whole"] + PASSIVE_WINDOW
+        energy = -vdd * values[f"q_vdd_{edge}"] + vdd * values[f"i_base_{edge}"] * window * 1e-9
+        sign = -1 if edge == "rise" else 1
+        figures[edge] = {"energy": energy * 1e12, "charge": sign * values[f"q_pin_{edge}"]}
+    return figures
+
+
+# capacitance: charge over swing, averaged over the edges that were run at the nominal slew
+
+def capacitance(charges, vdd):
+    """rise, fall and all: the mean charge over swing in pF, from lists of charges in C."""
+    result = {}
+    for edge in ("rise", "fall"):
+        values = charges.get(edge, [])
+        if not values:
+            raise CharacteriseError(f"no {edge} edge to take a capacitance from")
+        caps = [charge / vdd * 1e12 for charge in values]
+        result[edge] = (sum(caps) / len(caps), min(caps), max(caps))
+    result["all"] = (result["rise"][0] + result["fall"][0]) / 2
+    return result
+
+
+# leakage: the supply power of a state, held until its floating nodes have settled
+
+LEAK_HOLD = 100e6           # ns that a state is held: 100 ms, by when no floating node moves
+LEAK_STEP = "1m"
+
+
+@dataclass(frozen=True)
+class State:
+    a: int
+    ck: int
+    ckb: int
+    y: int
+
+    def when(self):
+        terms = [(self.a, "A"), (self.ck, "CK"), (self.ckb, "CKB"), (self.y, "Y")]
+        return " & ".join(name if level else f"!{name}" for level, name in terms)
+
+
+def leakage_states(cell):
+    """The states that legal sequences reach: precharge with either A, evaluation with either
+    A, a hold after precharge with either A, and a hold after an evaluation."""
+    act, rest = cell.active, cell.restored
+    return (State(0, 0, 1, rest), State(1, 0, 1, rest),
+            State(act, 1, 0, 1 - rest), State(1 - act, 1, 0, rest),
+            State(0, 0, 0, rest), State(1, 0, 0, rest), State(act, 0, 0, 1 - rest))
+
+
+def state_waves(cell, state):
+    """Waves that reach a state within 6 ns and hold it."""
+    evaluated = state.y != cell.restored
+    start_a = cell.active if evaluated else state.a
+    if state.ckb:
+        return {"A": Wave(state.a), "CK": Wave(0), "CKB": Wave(1)}
+    waves, free = precharged(cell, start_a, GAP)
+    if state.ck or evaluated:
+        waves["CK"].edge(free + CLOCK_RAMP / 2, 1, CLOCK_RAMP)
+        if not state.ck:
+            waves["CK"].edge(free + 2.5, 0, CLOCK_RAMP)
+    if waves["A"].level != state.a:
+        waves["A"].edge(free + 1.5, state.a, CLOCK_RAMP)
+    return waves
+
+
+def leakage_run(cell, corner, state):
+    stop = LEAK_HOLD
+    measures = [f".meas tran i_{source} find i({source}) at={seconds(stop)}"
+                for source in ("vvdd", "va", "vck", "vckb")]
+    measures.append(meas_at("y_end", "y", stop))
+    name = f"leak_{state.a}{state.ck}{state.ckb}{state.y}"
+    return Run(name, cell, corner, state_waves(cell, state), LOADS[1], stop, measures,
+               {"state": state, "step": LEAK_STEP})
+
+
+def leakage_figure(run, values):
+    """Leakage power in pW: the power that all sources give at the end of the hold."""
+    corner, state = run.corner, run.extra["state"]
+    if abs(values["y_end"] - state.y * corner.vdd) > LOGIC * corner.vdd:
+        raise CharacteriseError(f"{run.name} at {corner.name}: Y ends at {values['y_end']:.3f} V, "
+                                f"not in the state {state.when()}")
+    levels = {"vvdd": corner.vdd, "va": state.a * corner.vdd, "vck": state.ck * corner.vdd,
+              "vckb": state.ckb * corner.vdd}
+    return -sum(level * values[f"i_{source}"] for source, level in levels.items()) * 1e12
+
+
+# constraints: a search between a failing and a passing value
+
+def search(passes, failing, passing, resolution=RESOLUTION):
+    """The least passing value between a failing and a passing bound, for a monotonic test;
+    both bounds are tried first, and a bound that does not behave raises."""
+    if passes(failing):
+        raise CharacteriseError(f"the constraint already holds at {failing:g} ns, its failing bound")
+    if not passes(passing):
+        raise CharacteriseError(f"the constraint does not hold at {passing:g} ns, its passing bound")
+    count = math.ceil(math.log2(abs(passing - failing) / resolution))
+    for _ in range(count):
+        middle = (failing + passing) / 2
+        if passes(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing
+
+
+def constraint_run(cell, corner, kind, value, data_slew, clock_slew, due=None):
+    """One trial of a constraint. kind: 'setup' or 'hold' of A to the falling CK, 'ck' or
+    'ckb' for the width of a clock pulse. Returns the run and the test of its measures.
+
+    A setup or a width works when Y ends within 10 % of VDD of its new level and, given
+    due (ns after the 50 % point of the edge that starts the change: A for a setup, the
+    clock for a width), is there by then; without due, the run measures when Y gets
+    there (t_cross), for the reference run at the passing bound. A hold works when the
+    held level never moves more than 10 % of VDD toward the other rail."""
+    vdd = corner.vdd
+    whole_data, whole_clock = ramp(data_slew), ramp(clock_slew)
+    if kind in ("setup", "hold"):
+        load = LOADS[-1] if kind == "setup" else LOADS[0]
+        window = settle(load)
+        waves, free = precharged(cell, 1 - cell.active)
+        rise = free + whole_clock / 2
+        waves["CK"].edge(rise, 1, whole_clock)
+        fall = rise + whole_clock + window
+        edge_at = fall - value if kind == "setup" else fall + value
+        waves["A"].edge(edge_at, cell.active, whole_data)
+        waves["CK"].edge(fall, 0, whole_clock)
+        stop = max(fall, edge_at) + window
+        start, target, y_edge = edge_at, 1 - cell.restored, cell.evaluates
+    elif kind == "ck":
+        load = LOADS[-1]
+        window = settle(load)
+        waves, free = precharged(cell, cell.active)
+        rise = free + whole_clock / 2
+        waves["CK"].edge(rise, 1, whole_clock)
+        waves["CK"].edge(rise + max(value, whole_clock + 0.001), 0, whole_clock)
+        stop = rise + value + window
+        start, target, y_edge = rise, 1 - cell.restored, cell.evaluates
+    elif kind == "ckb":
+        load = LOADS[-1]
+        window = settle(load)
+        waves, free = precharged(cell, cell.active)
+        waves["CK"].edge(free + CLOCK_RAMP / 2, 1, CLOCK_RAMP)
+        fall = free + CLOCK_RAMP + window
+        waves["CK"].edge(fall, 0, CLOCK_RAMP)
+        rise = fall + CLOCK_RAMP / 2 + WAIT + whole_clock / 2
+        waves["CKB"].edge(rise, 1, whole_clock)
+        waves["CKB"].edge(rise + max(value, whole_clock + 0.001), 0, whole_clock)
+        stop = rise + value + window
+        start, target, y_edge = rise, cell.restored, cell.restores
+    else:
+        raise CharacteriseError(f"no constraint {kind}")
+    name = f"{kind}_{data_slew:g}_{clock_slew:g}_{value:+.4f}"
+    if kind == "hold":
+        # the held level must not move toward the other rail; a step past its own rail
+        # (coupling from A) is no loss of the level
+        held = cell.restored * vdd
+        toward = "y_low" if cell.restored else "y_high"
+        measures = [meas_extreme(toward, "min" if cell.restored else "max", rise, stop)]
+
+        def test(values):
+            return abs(values[toward] - held) <= LOGIC * vdd
+        return Run(name, cell, corner, waves, load, stop, measures, {"start": start}), test
+    level = target * vdd
+    crossing = (1 - LOGIC if target else LOGIC) * vdd
+    measures = [meas_at("y_end", "y", stop)]
+    if due is None:
+        measures.append(f".meas tran t_cross when v(y)={crossing:.6g} {y_edge}=1 "
+                        f"td={seconds(start - whole_data - whole_clock)}")
+    else:
+        measures.append(meas_at("y_due", "y", start + due))
+
+    def test(values):
+        keys = ("y_end",) if due is None else ("y_end", "y_due")
+        return all(abs(values[key] - level) <= LOGIC * vdd for key in keys)
+    return Run(name, cell, corner, waves, load, stop, measures, {"start": start}), test
+
+
+BOUNDS = {"setup": (-1.0, 6.0), "hold": (-1.0, 3.0), "ck": (0.0, 8.0), "ckb": (0.0, 12.0)}
+PUSHOUT = 1.1               # a setup or width may delay Y's arrival by 10 % of the reference
+
+
+def constraint(context, cell, corner, kind, data_slew, clock_slew):
+    """A setup or hold of A to the falling CK, or the width of a clock pulse, in ns. The
+    passing bound is the reference: a setup or width must bring Y within 10 % of VDD of its
+    level no later than 1.1 times the reference takes. A pulse that works as short as its
+    two ramps allow is given as that width."""
+    failing, passing = BOUNDS[kind]
+    try:
+        due = None
+        if kind != "hold":
+            run, test = constraint_run(cell, corner, kind, passing, data_slew, clock_slew)
+            values = context.run(run)
+            if not test(values):
+                raise CharacteriseError(f"the constraint does not hold at {passing:g} ns, its passing bound")
+            due = PUSHOUT * (values["t_cross"] * 1e9 - run.extra["start"])
+
+        def passes(value):
+            run, test = constraint_run(cell, corner, kind, value, data_slew, clock_slew, due)
+            return test(context.run(run))
+        if kind in ("ck", "ckb"):
+            shortest = ramp(clock_slew) + 0.001
+            if passes(failing):
+                return shortest
+            return max(search(passes, failing, passing), shortest)
+        return search(passes, failing, passing)
+    except CharacteriseError as error:
+        raise CharacteriseError(f"{cell.name} at {corner.name}, {kind} at slews {data_slew:g} and "
+                                f"{clock_slew:g} ns: {error}") from None
+
+
+# the whole characterisation of one cell at one corner
+
+def submit(context, cell, corner, pool):
+    """Puts every run of one cell at one corner into the pool; collect() gathers them."""
+    jobs = {}
+    for slew in SLEWS:
+        for load in LOADS:
+            jobs[("CK", slew, load)] = arc_run(cell, corner, "CK", slew, load)
+            jobs[("A", slew, load)] = arc_run(cell, corner, "A", slew, load)
+            for side in (0, 1):
+                jobs[("CKB", slew, load, side)] = arc_run(cell, corner, "CKB", slew, load, side)
+        for pin, state in PASSIVE:
+            jobs[("passive", pin, state, slew)] = passive_run(cell, corner, pin, state, slew)
+    futures = {key: pool.submit(context.run, run) for key, run in jobs.items()}
+    states = leakage_states(cell)
+    leak_runs = {state: leakage_run(cell, corner, state) for state in states}
+    leak_futures = {state: pool.submit(context.run, run) for state, run in leak_runs.items()}
+    constraint_futures = {}
+    for data_slew in CONSTRAINT_SLEWS:
+        for clock_slew in CONSTRAINT_SLEWS:
+            for kind in ("setup", "hold"):
+                constraint_futures[(kind, data_slew, clock_slew)] = pool.submit(
+                    constraint, context, cell, corner, kind, data_slew, clock_slew)
+    for clock_slew in CONSTRAINT_SLEWS:
+        for kind in ("ck", "ckb"):
+            constraint_futures[(kind, clock_slew)] = pool.submit(
+                constraint, context, cell, corner, kind, 0.0, clock_slew)
+    return {"jobs": jobs, "futures": futures, "states": leak_runs, "leakage": leak_futures,
+            "constraints": constraint_futures}
+
+
+def collect(cell, corner, submitted):
+    """Every figure of one cell at one corner, as a dictionary the Liberty writer reads."""
+    jobs, futures = submitted["jobs"], submitted["futures"]
+    states, leak_futures = submitted["states"], submitted["leakage"]
+    constraint_futures = submitted["constraints"]
+    arcs = {}
+    for arc in ("CK", "A", ("CKB", 0), ("CKB", 1)):
+        key = arc if isinstance(arc, tuple) else (arc,)
+        arcs[arc] = {(slew, load): arc_figures(jobs[(key[0], slew, load, *key[1:])],
+                                               futures[(key[0], slew, load, *key[1:])].result())
+                     for slew in SLEWS for load in LOADS}
+
+    passive = {}
+    charges = {pin: {"rise": [], "fall": []} for pin in ("A", "CK", "CKB")}
+    nominal = SLEWS[2]
+    for pin, state in PASSIVE:
+        passive[(pin, state)] = {}
+        for slew in SLEWS:
+            figures = passive_figures(jobs[("passive", pin, state, slew)],
+                                      futures[("passive", pin, state, slew)].result())
+            passive[(pin, state)][slew] = figures
+            if slew == nominal:
+                for edge in ("rise", "fall"):
+                    charges[pin][edge].append(figures[edge]["charge"])
+    for arc, pin, edge in (("CK", "CK", "rise"), ("A", "A", cell.data_edge), (("CKB", 0), "CKB", "rise"),
+                           (("CKB", 1), "CKB", "rise")):
+        point = arcs[arc][(nominal, LOADS[1])]
+        charges[pin][edge].append(point["charge"] * (1 if edge == "rise" else -1))
+    capacitances = {pin: capacitance(charges[pin], corner.vdd) for pin in charges}
+
+    leakage = {state.when(): leakage_figure(states[state], leak_futures[state].result())
+               for state in states}
+    constraints = {key: future.result() for key, future in constraint_futures.items()}
+    return {"arcs": arcs, "passive": passive, "capacitance": capacitances,
+            "leakage": leakage, "constraints": constraints}
+
+
+# Liberty
+
+def areas(lef):
+    path = Path(lef)
+    if not path.is_file():
+        raise CharacteriseError(f"there is no LEF {path}; run make lef")
+    found, macro = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["MACRO"]:
+            macro = words[1]
+        elif words[:1] == ["SIZE"] and macro:
+            found[macro] = float(words[1]) * float(words[3])
+    return found
+
+
+def write_library(corner, results, area, path):
+    w = liberty.Writer()
+    w.lines.append(f"/* Generated by pilot.characterise from the netlists that signoff extract "
+                   f"writes; do not edit. */")
+    w.open("library", corner.library)
+    for name, value in (
+            ("delay_model", "table_lookup"), ("time_unit", '"1ns"'), ("voltage_unit", '"1V"'),
+            ("current_unit", '"1uA"'), ("leakage_power_unit", '"1pW"'),
+            ("pulling_resistance_unit", '"1kohm"')):
+        w.attribute(name, value)
+    w.line("capacitive_load_unit (1, pf);")
+    for name, value in (
+            ("input_threshold_pct_rise", 50), ("input_threshold_pct_fall", 50),
+            ("output_threshold_pct_rise", 50), ("output_threshold_pct_fall", 50),
+            ("slew_lower_threshold_pct_rise", 20), ("slew_lower_threshold_pct_fall", 20),
+            ("slew_upper_threshold_pct_rise", 80), ("slew_upper_threshold_pct_fall", 80),
+            ("slew_derate_from_library", 1), ("nom_process", 1),
+            ("nom_temperature", liberty.number(corner.temp)), ("nom_voltage", liberty.number(corner.vdd)),
+            ("default_max_transition", liberty.number(SLEWS[-1])), ("default_cell_leakage_power", 0)):
+        w.attribute(name, value)
+    w.open("operating_conditions", corner.library)
+    w.attribute("process", 1)
+    w.attribute("temperature", liberty.number(corner.temp))
+    w.attribute("voltage", liberty.number(corner.vdd))
+    w.close()
+    w.attribute("default_operating_conditions", corner.library)
+    templates = (
+        ("lu_table_template", "delay_template", ("input_net_transition", "total_output_net_capacitance")),
+        ("power_lut_template", "energy_template", ("input_transition_time", "total_output_net_capacitance")),
+        ("power_lut_template", "passive_energy_template", ("input_transition_time",)),
+        ("lu_table_template", "constraint_template", ("constrained_pin_transition", "related_pin_transition")),
+        ("lu_table_template", "width_template", ("constrained_pin_transition",)),
+    )
+    indexes = {"delay_template": (SLEWS, LOADS), "energy_template": (SLEWS, LOADS),
+               "passive_energy_template": (SLEWS,), "constraint_template": (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS),
+               "width_template": (CONSTRAINT_SLEWS,)}
+    for kind, name, variables in templates:
+        w.open(kind, name)
+        for position, variable in enumerate(variables, start=1):
+            w.attribute(f"variable_{position}", variable)
+        for position, index in enumerate(indexes[name], start=1):
+            w.line(f"index_{position} ({liberty.quoted(index)});")
+        w.close()
+    for cell in CELLS:
+        write_dynamic(w, cell, corner, results[cell.name], area[cell.name])
+    for name in FILLS:
+        w.open("cell", name)
+        w.attribute("area", liberty.number(area[name]))
+        w.attribute("cell_leakage_power", 0)
+        w.attribute("dont_touch", "true")
+        w.attribute("dont_use", "true")
+        w.attribute("is_filler_cell", "true")
+        w.close()
+    w.close()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(w.text())
+
+
+SDF_CONDITIONS = {"A": "A == 1'b1", "!A": "A == 1'b0"}
+
+
+def grid(points, key):
+    return [[points[(slew, load)][key] for load in LOADS] for slew in SLEWS]
+
+
+def write_dynamic(w, cell, corner, result, area):
+    leakage = result["leakage"]
+    w.open("cell", cell.name)
+    w.attribute("area", liberty.number(area))
+    w.attribute("cell_leakage_power", liberty.number(sum(leakage.values()) / len(leakage)))
+    for when, value in leakage.items():
+        w.open("leakage_power")
+        w.attribute("when", f'"{when}"')
+        w.attribute("value", liberty.number(value))
+        w.close()
+    caps = result["capacitance"]
+    constraints = result["constraints"]
+    data = cell.data_edge
+    for pin in ("A", "CK", "CKB"):
+        w.open("pin", pin)
+        w.attribute("direction", "input")
+        if pin == "CK":
+            w.attribute("clock", "true")
+        w.attribute("capacitance", liberty.number(caps[pin]["all"]))
+        for edge in ("rise", "fall"):
+            mean, low, high = caps[pin][edge]
+            w.attribute(f"{edge}_capacitance", liberty.number(mean))
+            w.line(f"{edge}_capacitance_range ({liberty.number(low)}, {liberty.number(high)});")
+        w.attribute("max_transition", liberty.number(SLEWS[-1]))
+        if pin == "A":
+            for kind in ("setup", "hold"):
+                w.open("timing")
+                w.attribute("related_pin", '"CK"')
+                w.attribute("timing_type", f"{kind}_falling")
+                values = [[constraints[(kind, data_slew, clock_slew)] for clock_slew in CONSTRAINT_SLEWS]
+                          for data_slew in CONSTRAINT_SLEWS]
+                w.table(f"{data}_constraint", "constraint_template", (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS),
+                        values)
+                w.close()
+        else:
+            w.open("timing")
+            w.attribute("related_pin", f'"{pin}"')
+            w.attribute("timing_type", "min_pulse_width")
+            w.table("rise_constraint", "width_template", (CONSTRAINT_SLEWS,),
+                    [constraints[(pin.lower(), slew)] for slew in CONSTRAINT_SLEWS])
+            w.close()
+        for (passive_pin, state), figures in result["passive"].items():
+            if passive_pin != pin:
+                continue
+            w.open("internal_power")
+            w.attribute("when", f'"{passive_when(cell, pin, state)}"')
+            for edge in ("rise", "fall"):
+                w.table(f"{edge}_power", "passive_energy_template", (SLEWS,),
+                        [figures[slew][edge]["energy"] for slew in SLEWS])
+            w.close()
+        w.close()
+
+    arcs = result["arcs"]
+    w.open("pin", "Y")
+    w.attribute("direction", "output")
+    w.attribute("function", '"IQ"')
+    w.attribute("max_capacitance", liberty.number(LOADS[-1]))
+    restore_type = "preset" if cell.kind == "N" else "clear"
+    restore_sense = "positive_unate" if cell.kind == "N" else "negative_unate"
+    # the restore by CKB depends on A, which the cell holds through it: one arc for each level
+    output_arcs = (
+        ("A", "A", None, "negative_unate", "combinational", cell.evaluates),
+        ("CK", "CK", None, "non_unate", "rising_edge", cell.evaluates),
+        (("CKB", 0), "CKB", "!A", restore_sense, restore_type, cell.restores),
+        (("CKB", 1), "CKB", "A", restore_sense, restore_type, cell.restores))
+    for arc, related, when, sense, kind, edge in output_arcs:
+        w.open("timing")
+        w.attribute("related_pin", f'"{related}"')
+        if when:
+            w.attribute("when", f'"{when}"')
+            w.attribute("sdf_cond", f'"{SDF_CONDITIONS[when]}"')
+        w.attribute("timing_sense", sense)
+        w.attribute("timing_type", kind)
+        w.table(f"cell_{edge}", "delay_template", (SLEWS, LOADS), grid(arcs[arc], "delay"))
+        w.table(f"{edge}_transition", "delay_template", (SLEWS, LOADS), grid(arcs[arc], "slew"))
+        w.close()
+    for arc, related, when, sense, kind, edge in output_arcs:
+        w.open("internal_power")
+        w.attribute("related_pin", f'"{related}"')
+        if when:
+            w.attribute("when", f'"{when}"')
+        w.table(f"{edge}_power", "energy_template", (SLEWS, LOADS), grid(arcs[arc], "energy"))
+        w.close()
+    w.close()
+    w.open("latch", "IQ, IQN")
+    enable = "CK & A" if cell.kind == "N" else "CK & !A"
+    w.attribute("enable", f'"{enable}"')
+    w.attribute("data_in", '"!A"')
+    w.attribute(restore_type, '"CKB"')
+    w.close()
+    w.close()
+
+
+# command line
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m pilot.characterise", description=__doc__.split("\n")[0])
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--lef", default="build/lef/pilot_carry.lef")
+    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--runs", default="build/char")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--corner", action="append", help="only these corners (default: all)")
+    args = parser.parse_args(argv)
+    began = time.monotonic()
+    try:
+        pdk_root = os.environ.get("PDK_ROOT")
+        if not pdk_root:
+            raise CharacteriseError("PDK_ROOT is not set")
+        if shutil.which("ngspice") is None:
+            raise CharacteriseError("ngspice is not on PATH")
+        context = Context(args.netlists, args.runs, pdk_root)
+        area = areas(args.lef)
+        missing = [name for name in [cell.name for cell in CELLS] + list(FILLS) if name not in area]
+        if missing:
+            raise CharacteriseError(f"{args.lef} has no macro {' '.join(missing)}")
+        for cell in CELLS:
+            context.netlist(cell)
+        chosen = [corner for corner in corners() if not args.corner or corner.name in args.corner]
+        pool = ThreadPoolExecutor(max_workers=max(1, args.jobs))
+        try:
+            submitted = {(corner.name, cell.name): submit(context, cell, corner, pool)
+                         for corner in chosen for cell in CELLS}
+            for corner in chosen:
+                results = {cell.name: collect(cell, corner, submitted[(corner.name, cell.name)])
+                           for cell in CELLS}
+                out = Path(args.out)
+                write_library(corner, results, area, out / f"{corner.library}.lib")
+                (out / f"{corner.library}.json").write_text(json.dumps(
+                    jsonable(results), indent=1, sort_keys=True) + "\n")
+                print(f"characterise: {corner.library}.lib written")
+        finally:
+            pool.shutdown(wait=True, cancel_futures=True)
+    except CharacteriseError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 1
+    print(f"characterise: {time.monotonic() - began:.0f} s on {args.jobs} jobs")
+    return 0
+
+
+def jsonable(value):
+    if isinstance(value, dict):
+        return {"/".join(str(part) for part in key) if isinstance(key, tuple) else str(key): jsonable(item)
+                for key, item in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [jsonable(item) for item in value]
+    return value
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -41,7 +41,11 @@ Run the tests:
     make test
 
 `make cells` writes the layouts to `build/gds`, `make lef` the abstract to
-`build/lef`, and `make views` copies the rebuilt LEF over the committed one.
+`build/lef`, `make lib` the Liberty files of both corners to `build/lib` (about five
+minutes on 8 cores), `make verilog` the Verilog models to `build/verilog`, and
+`make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
+`make liberty-check` simulates once more, in a deck of its own, the Liberty figures
+that sign-off does not simulate.
 `make block` places and routes the block `block/inv4.v` with OpenROAD and streams
 it out to `build/block/inv4.gds`. `make extract` writes the extracted netlists of
 the dynamic cells to `build/extracted`, and `make size` runs the sizing testbench
@@ -56,9 +60,9 @@ it calls `make test` and `make signoff`.
 
 | Folder | Content |
 | --- | --- |
-| `pilot` | Python package: kit layers and rules, row template, device primitives, cell generators, in-cell router, LEF writer, block stream-out and run report, study runner |
+| `pilot` | Python package: kit layers and rules, row template, device primitives, cell generators, in-cell router, LEF writer, characteriser, Liberty reader and Verilog writer, block stream-out and run report, study runner |
 | `cells` | schematics, one SPICE file a cell |
-| `lef`, `verilog` | committed views |
+| `lef`, `lib`, `verilog` | committed views: LEF, Liberty at tt and ss, Verilog models |
 | `block` | the test block: structural Verilog and the OpenROAD script |
 | `benches` | ngspice testbenches; `benches/study` holds the paper's circuits and their variants |
 | `signoff` | sign-off configuration, the locked specification and the pending list |
