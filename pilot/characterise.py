@@ -147,10 +147,6 @@ CELLS = (Dynamic("pc_ninv_1", "N"), Dynamic("pc_pinv_1", "P"))
 FILLS = ("pc_fill_1", "pc_fill_2", "pc_fill_4")
 
 
-def other(edge):
-    return "fall" if edge == "rise" else "rise"
-
-
 def settle(load):
     """Time given to an output to reach its rail at a load, ns."""
     return 3.0 + 40.0 * load
@@ -348,7 +344,7 @@ def precharged(cell, a_level, wait=WAIT):
 
 
 def arc_run(cell, corner, arc, slew, load, side=None):
-    """The runs of one table point. arc: 'CK' (evaluation by the clock), 'A' (evaluation by
+    """The run of one table point. arc: 'CK' (evaluation by the clock), 'A' (evaluation by
     the data while CK is high) or 'CKB' (restore, from the evaluated level, A at side)."""
     vdd, whole, window = corner.vdd, ramp(slew), settle(load)
     if arc == "CK":

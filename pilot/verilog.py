@@ -18,7 +18,6 @@ from .liberty import LibertyError
 
 SLEW = 0.075
 LOAD = 0.025
-PIN = re.compile(r"^[A-Za-z][A-Za-z0-9_]*$")
 
 
 def expression(text, pins):
