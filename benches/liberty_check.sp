@@ -2,7 +2,8 @@ liberty_check: a second simulation of the Liberty figures that signoff does not 
 
 * signoff's arcs check simulates no setup, hold or pulse width of the dynamic cells, and
 * no A to Y arc. This deck, written apart from pilot.characterise, places the figures of
-* lib/pilot_carry_tt_1p20V_25C.lib at one grid point each and 30 % short of them.
+* lib/pilot_carry_tt_1p20V_25C.lib (as of commit d18c55a) at one grid point each and 30 %
+* short of them.
 *
 *   a_delay_ps    A 50 % to Y 50 % with A rising while CK is high, A slew 100 ps (20 to
 *                 80 %), 25 fF; the table gives 553.1 ps

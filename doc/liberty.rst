@@ -21,8 +21,9 @@ ngspice ends with an error, a measure that fails or reads as no number, a missin
 netlist and an output that does not reach its level each stop the characterisation
 with the run's folder in the message.
 
-``make lib`` at the landing commit of this page took 305 s on the 8 cores of the
-project's machine, 2,249 ngspice runs.
+``make lib`` on the files of commit d18c55a took 305 s on the 8 cores of the
+project's machine, 2,249 ngspice runs, and 300 s in the clean-clone CI run of that
+commit.
 
 The latch model
 ---------------
@@ -168,7 +169,8 @@ Timing exceptions
 
 signoff's arcs check simulates the CK and CKB arcs at a grid point and at the bends of
 each table, the pin capacitances, three leakage states and the pin energies that its
-sequences reach. Its run of this landing notes what it did not simulate:
+sequences reach. Its run on the files of commit d18c55a notes what it did not
+simulate:
 
 .. list-table::
    :header-rows: 1
@@ -213,8 +215,8 @@ Checks
 
 The second simulation is ``benches/liberty_check.sp`` (``make liberty-check``), a deck
 written apart from the characteriser, on the extracted pc_ninv_1 at tt, with the
-figures of ``lib/pilot_carry_tt_1p20V_25C.lib`` at the landing commit copied into it.
-Its run at the landing commit:
+figures of ``lib/pilot_carry_tt_1p20V_25C.lib`` of commit d18c55a copied into it.
+Its run on the files of that commit:
 
 .. list-table::
    :header-rows: 1

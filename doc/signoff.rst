@@ -62,6 +62,7 @@ Checks and their state
        by a patch under ``tests/faults``, is caught by the static_current and the
        hold rows
 
-``.ci/run`` on a clean clone of main at commit d961ffb took 2 min 51 s on 8 cores on
-2026-12-19 and ended SIGNOFF OPEN with 11 checks passed. Its longest check, faults,
-took 73 s, and spec 36 s.
+``.ci/run`` on a clean clone of main at commit d18c55a took 8 min 27 s on 8 cores on
+2026-12-20 and ended SIGNOFF OPEN with 13 checks passed and spec open (the chain
+rows). Its longest step, ``make lib``, took 300 s; of the checks, faults took 81 s,
+arcs 52 s and spec 34 s.
