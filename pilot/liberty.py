@@ -95,16 +95,21 @@ class Group:
 TOKEN = re.compile(r'\s*(?:(?P<string>"[^"]*")|(?P<word>[A-Za-z0-9_.+\-!&|*\[\]]+)|(?P<punct>[{}():;,]))')
 
 
+def blank(match):
+    """A comment or a line continuation as spaces, keeping its line ends so that line
+    numbers stay those of the file."""
+    return re.sub(r"[^\n]", " ", match.group(0))
+
+
 def tokens(text):
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S).replace("\\\n", " ")
+    text = re.sub(r"/\*.*?\*/|\\(?=\n)", blank, text, flags=re.S)
     position = 0
-    line = 1
     while True:
         match = TOKEN.match(text, position)
         if not match:
             rest = text[position:]
             if rest.strip():
-                line += text[:position].count("\n")
+                line = text.count("\n", 0, position + len(rest) - len(rest.lstrip())) + 1
                 raise LibertyError(f"line {line}: cannot read {rest.strip()[:30]!r}")
             return
         position = match.end()

@@ -38,6 +38,11 @@ def test_garbled_library_fails_with_its_line():
         liberty.read(CASES / "garbled.lib")
 
 
+def test_line_of_an_error_after_comments_and_continuations():
+    with pytest.raises(LibertyError, match="garbled_late.lib: line 16: area has no value"):
+        liberty.read(CASES / "garbled_late.lib")
+
+
 def test_missing_library_fails(tmp_path):
     with pytest.raises(LibertyError, match="there is no Liberty file"):
         liberty.read(tmp_path / "none.lib")
