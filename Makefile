@@ -11,7 +11,7 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := inv4
 
-.PHONY: all venv cells lef lib verilog views pictures extract size study loads rails hold-step liberty-check block signoff test pending clean
+.PHONY: all venv cells rings lef lib verilog views pictures extract size study loads rails hold-step liberty-check block signoff test pending clean
 
 all: cells lef
 
@@ -27,6 +27,10 @@ $(VENV)/installed: requirements.txt
 
 cells: venv
 	$(PYTHON) -m pilot.build --out build/gds $(CELLS)
+
+# every npn13G2 and every precharged diffusion in a closed guard ring, no closer than stated
+rings: cells
+	$(PYTHON) -m pilot.rings build/gds $(CELLS)
 
 lef: cells
 	$(PYTHON) -m pilot.lef build/gds build/lef/pilot_carry.lef
@@ -124,7 +128,7 @@ block: lef
 	$(PYTHON) -m pilot.blockreport build/block/$(BLOCK).def build/lef/pilot_carry.lef \
 	    build/block/flow.log build/block/$(BLOCK).drc.rpt --out build/block/$(BLOCK).rpt
 
-signoff: all block lib verilog
+signoff: all rings block lib verilog
 	signoff run signoff/pilot.toml
 
 test: venv

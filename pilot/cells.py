@@ -1,7 +1,16 @@
 """Cell generators of the library, one function a cell."""
 
+from dataclasses import dataclass
+
 from .dynamic import bicmos_cell
 from .frame import row_cell
+
+
+@dataclass(frozen=True)
+class Guarded:
+    """What a cell keeps in guard rings: its npn13G2 count and its precharged nets."""
+    npn: int = 0
+    precharged: tuple = ()
 
 
 def fill(sites):
@@ -18,6 +27,8 @@ GENERATORS = {
 
 # cells with no device, which a placer may put in any gap
 SPACERS = ("pc_fill_1", "pc_fill_2", "pc_fill_4")
+
+GUARDED = {name: Guarded() for name in SPACERS}
 
 
 # the npn13G2 of every inverter: Q1 pulls Y up from its base B1, Q2 pulls it down
@@ -36,6 +47,7 @@ NINV_SIZES = {
 
 NINV_CLOCKS = ("CK", "CKB", "CKBn")
 NINV_PROBES = ("B1", "B2", "X", "F")
+NINV_PRECHARGED = ("X", "Y")
 
 
 def ninv(sizes=NINV_SIZES):
@@ -55,6 +67,7 @@ def ninv(sizes=NINV_SIZES):
 
 
 GENERATORS["pc_ninv_1"] = ninv
+GUARDED["pc_ninv_1"] = Guarded(npn=2, precharged=NINV_PRECHARGED)
 
 
 PINV_SIZES = {
@@ -67,6 +80,7 @@ PINV_SIZES = {
 
 PINV_CLOCKS = ("CK", "CKB", "CKn")
 PINV_PROBES = ("B1", "B2", "F")
+PINV_PRECHARGED = ("Y",)
 
 
 def pinv(sizes=PINV_SIZES):
@@ -87,3 +101,4 @@ def pinv(sizes=PINV_SIZES):
 
 
 GENERATORS["pc_pinv_1"] = pinv
+GUARDED["pc_pinv_1"] = Guarded(npn=2, precharged=PINV_PRECHARGED)

@@ -25,7 +25,9 @@ def row_cell(name, sites):
 
     # ties, contacted once a site
     d.rect("Activ", 0, -row.TIE_HALF, width, row.TIE_HALF)
-    d.rect("pSD", -tech.pSD_c1, -row.VSS_TIE_PSD_HALF, width + tech.pSD_c1, row.VSS_TIE_PSD_HALF)
+    # the VSS tie is joined to every substrate ring, so its pSD keeps npnG2.c past
+    # the cell sides too, where a row ends
+    d.rect("pSD", -tech.npnG2_c, -row.VSS_TIE_PSD_HALF, width + tech.npnG2_c, row.VSS_TIE_PSD_HALF)
     d.rect("Activ", 0, height - row.TIE_HALF, width, height + row.TIE_HALF)
     for site in range(sites):
         x = row.pin_x(site)
