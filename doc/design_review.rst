@@ -100,7 +100,9 @@ First review
      - A separate ring puts TRANS 0.30 short of npnG2.d.
      - medium
      - The tie is the lower side of every npn13G2 ring, at a spacing of 0.32.
-     - DRC of every cell and abutment in every flip (run, passes).
+     - DRC of every cell and abutment in every flip (run, passes); the ring
+       measurement, ``make rings``, on every built cell (run, passes), with the
+       fault ring_too_close (caught).
    * - 10
      - The energy and delay comparisons were not like for like.
      - pc_ninv_1 at 20 um is 31 to 42 times the kit cells' area.

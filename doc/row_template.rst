@@ -51,9 +51,9 @@ Ties and wells
      - Reason
    * - VSS tie
      - Activ from y = -0.30 to 0.30 along the whole width, pSD from -0.50 to 0.50 and
-       0.03 past both cell sides, one contact a site
+       0.20 past both cell sides, one contact a site
      - the tie is also the lower side of every substrate ring, so pSD encloses it by
-       0.20 (npnG2.c) and reaches 0.03 past the sides (pSD.c1 for a lone cell)
+       0.20 (npnG2.c) on every side, the cell sides too, where a row ends
    * - VDD tie
      - Activ from y = 11.04 to 11.64 along the whole width, one contact a site
      - upper side of the well ring
@@ -89,7 +89,7 @@ npn13G2 zone
    * - ring
      - Activ 0.30 wide, 0.32 from TRANS on every side; the lower side is the VSS tie,
        the upper side (y = 6.25 to 6.55) runs along the whole nMOS zone too
-     - 0.32 is set by the tie, whose upper edge is at 0.30; the plan allows 0.20 to 0.40
+     - see Guard rings
    * - pSD of the ring
      - from 0.20 outside the ring Activ to the edge of TRANS
      - as in the kit's own npn13G2: the DRC deck recognises the device by the hole of
@@ -109,32 +109,218 @@ Guard rings
 -----------
 
 Each npn13G2, every nMOS and every pMOS of a dynamic cell sits inside a closed
-ring, so every precharged node (Y, and X of the N-cell) is ringed wherever it has
-diffusion. One spacing is stated for each ring kind. It is the least distance from
-the ring's inner Activ edge to the diffusion it guards, and the generators keep
-every ring at or beyond it.
+ring, so every precharged node (Y, and X of pc_ninv_1) is ringed wherever it has
+diffusion. The substrate rings are pSD Activ tied to VSS: the rings of both
+npn13G2 and of the nMOS zone form one Activ polygon with the VSS tie. The well ring
+is Activ in NWell without pSD, tied to VDD, and forms one polygon with the VDD tie.
+One spacing is stated for each ring kind. It is the least distance from the ring's
+inner Activ edge to what it guards (TRANS of an npn13G2, the Activ of a MOS
+device), and the generators take it from ``pilot/row.py``.
 
 .. list-table::
    :header-rows: 1
 
    * - Ring
      - Spacing
-     - Where it is set
+     - Set by
    * - npn13G2 substrate ring
      - 0.32 to TRANS
-     - the VSS tie, as above
+     - the lower side: TRANS sits no higher than npnG2.d allows below the NWell edge
+       (bottom at 0.62), and the tie's upper half, 0.30 wide like every ring side, is
+       the ring's lower side; the other sides are drawn at the same spacing
    * - substrate ring around the nMOS zone
      - 0.38 to N+ Activ
-     - the right side: ring pSD 0.20 past its Activ (npnG2.c, the ring is joined to the
-       npn13G2 rings) and pSD.d (0.18) to N+ Activ
+     - the right side: the ring is joined to the npn13G2 rings, so its pSD reaches
+       0.20 past its Activ (npnG2.c), and N+ Activ keeps pSD.d (0.18) from that pSD
    * - well ring around the pMOS zone
      - 0.33 to P+ Activ
-     - the upper side, the VDD tie: pSD.d1 (0.03) and pSD.i (0.30)
+     - the upper side, the VDD tie: along the gate a pMOS's pSD encloses its gate by
+       pSD.i (0.30) and keeps pSD.d1 (0.03) from the N+ tie
 
 The substrate rings are strapped to VSS on Metal1 along their upper side and their
 two outer sides, and the well ring to VDD along its lower side and both sides, with
 a contact every second site. Without the straps the lower side of the well ring
 lies more than 6 um from a contact (LU.d), and the DRC deck reports it.
+
+Choice of spacings
+~~~~~~~~~~~~~~~~~~
+
+A ring collects the carriers that a diffusion injects when its node swings past a
+rail, and it does so better the closer it sits. The kit's models cannot weigh this:
+neither the npn13G2 nor the MOS models have a term for the distance to a tie, and
+the extraction has no substrate resistance. The spacings are therefore weighed by
+the layout rules and by width. The nMOS and well spacings are the least that the
+rules allow for the rings as they are joined. The npn13G2 spacing is the one that
+the lower side gives in this row, and the trial build below shows what 0.20 takes.
+The width of a dynamic cell is set by its nMOS zone: the npn13G2 spacing enters it
+three times (the left side of Q1 and both sides of the side that Q1 and Q2 share),
+the nMOS spacing once. Unrounded, pc_ninv_1 is 21.605 wide and pc_pinv_1 21.820,
+against 21.60 for 45 sites.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ring
+     - Spacing
+     - Rules
+     - pc_ninv_1, pc_pinv_1 (sites)
+     - From
+   * - npn13G2
+     - 0.20
+     - the spacing of the kit's own npn13G2 PCell; the deck checks npnG2.c only on
+       Activ within 0.20 of TRANS, so here it then checks the whole joined tie;
+       npnG2.e is met exactly (0.27 to the strap contacts)
+     - 45, 45
+     - trial build
+   * - npn13G2
+     - 0.32 (stated)
+     - the most that the lower side allows
+     - 46, 46
+     - ``make cells``
+   * - npn13G2
+     - 0.40
+     - TRANS would lie 1.13 below the NWell edge, 0.08 short of npnG2.d, so the row
+       would grow by 0.08
+     - 46, 46
+     - calculation
+   * - nMOS
+     - 0.21
+     - Act.b, and pSD.c1 with pSD.d, for a ring that is not part of an npn13G2 tie
+     - 45, 46
+     - calculation
+   * - nMOS
+     - 0.38 (stated)
+     - npnG2.c and pSD.d
+     - 46, 46
+     - ``make cells``
+   * - well
+     - 0.21
+     - across the gate only (pSD.c with pSD.d1); along the gate it is 0.12 short of
+       pSD.i with pSD.d1
+     - 46, 46
+     - calculation
+   * - well
+     - 0.33 (stated)
+     - pSD.i and pSD.d1
+     - 46, 46
+     - ``make cells``
+
+The well ring spacing sets the top of the pMOS zone and with it the height of the
+routing channel, not the width: each 0.42 more costs the channel one Metal1 track.
+
+The trial build drew both dynamic cells with the generators of commit 0178f59,
+``NPN_RING_SPACING`` set to 0.20 and TRANS moved down to 0.50, and ran
+``signoff run signoff/pilot.toml --only drc,abutment,lvs,lef,original`` on them.
+Both cells came out 45 sites wide (244.94 um2) and passed lvs. At 0.20 the deck
+checks npnG2.c on the whole joined tie, and it failed at both cell sides of every
+cell, where the VSS tie's pSD then reached only 0.03 past the side. With that pSD reaching 0.20 past the sides, drc passed on every cell but
+pc_ninv_1, which kept one M2.b in its channel: two Metal2 escapes 0.14 apart at x
+= 15.74 and 16.08 near y = 4.66, a case that the in-cell router does not yet
+avoid. The VSS tie's pSD now reaches 0.20 past the sides in every cell (Ties and
+wells). The spacing of 0.20, and the site that it wins in each dynamic cell, is
+left to the floorplan of the dynamic cells, which redraws their channels; the
+pending list carries the width.
+
+The spacing of 0.21 around the nMOS zone would win a site in pc_ninv_1 as well. It
+is not taken, because the ring is part of the npn13G2 substrate tie, whose pSD must
+enclose its Activ by 0.20 (npnG2.c), although the deck checks that rule only on a
+tie within 0.20 of TRANS.
+
+Ring measurement
+~~~~~~~~~~~~~~~~
+
+``make rings`` runs ``python3 -m pilot.rings build/gds CELL ...`` on every built
+cell, and ``make signoff``, which CI calls, runs it before sign-off. It reads each
+cell's GDS with KLayout. Every npn13G2 is found by its TRANS, and the count must be the one
+that ``pilot/cells.py`` states for the cell (``GUARDED``, beside the generators,
+with the precharged nets). The diffusion of a precharged net is its Activ outside
+GatPoly and outside TRANS, traced from the net's label through Cont, Metal1, Via1
+and Metal2. The ring of a shape is the innermost hole of a merged Activ polygon that
+contains it. It is a substrate ring if that polygon is pSD outside NWell and a well
+ring if it lies in NWell without pSD. An npn13G2 and N+ diffusion need a substrate
+ring, P+ diffusion in NWell a well ring. The spacing is the least Euclidean distance
+between the shape's outline and the hole's.
+
+The measurement fails on a missing or unreadable GDS, a GDS without the cell, a
+count of TRANS other than the stated one, a precharged net with no label or no
+diffusion, a shape in no closed ring (it says whether an Activ polygon spans the
+shape with a gap), a ring of the wrong kind, and a spacing more than half a
+database unit below the stated one. It prints a table for each cell and the least
+spacing of each kind.
+
+It does not check that a ring carries contacts (the ties and straps are under the
+deck's LU rules), the diffusion of nets that are not precharged, or a piece of a
+precharged net's diffusion that is cut from its label, which lvs reports as an
+open.
+
+The realised spacings below are from ``make rings`` at commit 8eca815. Where
+a net has several diffusions, the least is given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Shape
+     - Ring
+     - Least spacing
+     - Stated
+   * - pc_ninv_1
+     - Q1, Q2 (TRANS)
+     - substrate
+     - 0.320, 0.320
+     - 0.32
+   * - pc_ninv_1
+     - X, N+ (MNA)
+     - substrate
+     - 0.590
+     - 0.38
+   * - pc_ninv_1
+     - X, P+ (MPX, MPK)
+     - well
+     - 0.630
+     - 0.33
+   * - pc_ninv_1
+     - Y, N+ (MN1, MNE)
+     - substrate
+     - 0.500
+     - 0.38
+   * - pc_ninv_1
+     - Y, P+ (MPU, MPE)
+     - well
+     - 0.330
+     - 0.33
+   * - pc_pinv_1
+     - Q1, Q2 (TRANS)
+     - substrate
+     - 0.320, 0.320
+     - 0.32
+   * - pc_pinv_1
+     - Y, N+ (MNC, MN1, MN2, MNH)
+     - substrate
+     - 0.500
+     - 0.38
+   * - pc_pinv_1
+     - Y, P+ (MPY, MPE)
+     - well
+     - 0.330
+     - 0.33
+
+The fill cells hold nothing to guard. At its closest, every precharged diffusion
+lies 0.50 above the VSS tie or 0.33 below the VDD tie. The right side of the nMOS
+zone faces F in pc_ninv_1 and B2 in pc_pinv_1, and the rounding of the width to
+whole sites leaves it 0.855 and 0.640 from them.
+
+As a hand reading of the drawn coordinates, TRANS of Q1 in pc_ninv_1 spans x =
+0.86 to 5.76 (its origin at 3.31, less and plus half of 4.90) and y = 0.62 to 5.93.
+The inner edges of its ring are at x = 0.54 (0.24 + 0.30) on the left, y = 0.30
+(the top of the VSS tie) below, y = 6.25 above and x = 6.08 on the right, so the
+least spacing is 0.32, which the measurement gives (0.320). A test repeats the
+reading on a fresh build.
+
+The fault ``ring_too_close`` (``tests/faults/ring_too_close.patch``) draws the ring
+of Q2 in pc_ninv_1 one grid step (5 nm) inside its stated spacing. ``make rings``
+then fails with 0.315 against 0.320, and the faults check of ``make signoff`` at
+commit 8eca815 reports the fault caught.
 
 Dynamic cells
 -------------

@@ -60,7 +60,12 @@ Checks and their state
    * - faults
      - the feedback inverter of pc_ninv_1 and of pc_pinv_1, each cut from its output
        by a patch under ``tests/faults``, is caught by the static_current and the
-       hold rows
+       hold rows; the substrate ring of Q2 in pc_ninv_1, drawn one grid step inside
+       its stated spacing (``ring_too_close``), is caught by ``make rings``
+
+``make signoff`` runs the ring measurement, ``make rings`` (:doc:`row_template`,
+Guard rings), on every built cell before it calls signoff, and stops if a ring is
+missing, open, of the wrong kind or closer than stated.
 
 ``.ci/run`` on a clean clone of main at commit d18c55a took 8 min 27 s on 8 cores on
 2026-12-20 and ended SIGNOFF OPEN with 13 checks passed and spec open (the chain

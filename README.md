@@ -40,8 +40,9 @@ Run the tests:
 
     make test
 
-`make cells` writes the layouts to `build/gds`, `make lef` the abstract to
-`build/lef`, `make lib` the Liberty files of both corners to `build/lib` (about five
+`make cells` writes the layouts to `build/gds`, and `make rings` measures the guard
+ring of every npn13G2 and every precharged diffusion in them. `make lef` writes the
+abstract to `build/lef`, `make lib` the Liberty files of both corners to `build/lib` (about five
 minutes on 8 cores), `make verilog` the Verilog models to `build/verilog`, and
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
 `make liberty-check` simulates once more, in a deck of its own, the Liberty figures
