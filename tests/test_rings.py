@@ -88,6 +88,13 @@ def test_least_of_two_rings_in_either_order(tmp_path, name):
     assert "least npn13G2 ring spacing 0.350 um" in rings.table(report)
 
 
+@pytest.mark.parametrize("name", ["npn_nested_inner_first", "npn_nested_outer_first"])
+def test_innermost_of_two_rings_in_either_order(tmp_path, name):
+    report, _ = measure(name, tmp_path)
+    assert [item.spacing for item in report.items] == pytest.approx([0.35], abs=1e-9)
+    assert not report.failures
+
+
 def test_open_ring_fails(tmp_path):
     report, _ = measure("npn_open_ring", tmp_path)
     assert [item.fault for item in report.items] == ["no closed substrate ring: the Activ around it is open"]

@@ -1,0 +1,11 @@
+# the rings of npn_nested_inner_first, the outer one listed first
+stated = 0.32
+npn = 1
+boxes = [
+    ["TRANS", 2.00, 2.00, 6.90, 7.31],
+    ["pSD", 0.35, 0.35, 8.55, 8.96],
+]
+rings = [
+    { layer = "Activ", inner = [0.85, 0.85, 8.05, 8.46], width = 0.30 },
+    { layer = "Activ", inner = [1.65, 1.65, 7.25, 7.66], width = 0.30 },
+]
