@@ -11,7 +11,9 @@ SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := inv4
 
-.PHONY: all venv cells rings lef lib verilog views pictures extract size study loads rails hold-step liberty-check block signoff test pending clean
+DYNAMIC := pc_ninv_1 pc_pinv_1
+
+.PHONY: all venv cells rings coupling lef lib verilog views pictures extract size study loads rails hold-step liberty-check block signoff test pending clean
 
 all: cells lef
 
@@ -58,7 +60,11 @@ pictures: cells block
 	$(PYTHON) -m pilot.picture build/block doc/images $(BLOCK)
 
 extract: cells
-	signoff extract signoff/pilot.toml pc_ninv_1 pc_pinv_1
+	signoff extract signoff/pilot.toml $(DYNAMIC)
+
+# the clock budget of every precharged node and npn13G2 base, on the extracted cells
+coupling: extract
+	$(PYTHON) -m pilot.coupling --netlists build/extracted --schematics cells $(DYNAMIC)
 
 # an ngspice run folder: the kit's .spiceinit with one thread, HOME for ngspice
 define run_folder
@@ -128,7 +134,7 @@ block: lef
 	$(PYTHON) -m pilot.blockreport build/block/$(BLOCK).def build/lef/pilot_carry.lef \
 	    build/block/flow.log build/block/$(BLOCK).drc.rpt --out build/block/$(BLOCK).rpt
 
-signoff: all rings block lib verilog
+signoff: all rings coupling block lib verilog
 	signoff run signoff/pilot.toml
 
 test: venv

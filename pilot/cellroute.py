@@ -7,6 +7,11 @@ track of its own (a dogleg at each inner terminal). Tracks are handed out by the
 left-edge rule with vertical constraints: where a rising and a descending escape
 of two nets lie closer than the Metal2 pitch, the rising piece takes a track far
 enough below for the two Via1 pads to keep their Metal2 space.
+
+Pieces whose terminals all lie above the channel take tracks from the top down,
+the others from the bottom up, so that escapes stay short. A clock piece and a
+guarded piece (a precharged node or an npn13G2 base) never share a track or sit
+on neighbouring tracks where their spans come within SEPARATION of each other.
 """
 
 from collections import defaultdict
@@ -20,6 +25,7 @@ TRACK_WIDTH = VIA_M1_SHORT
 TRACK_END = VIA_M1_LONG / 2
 TRACK_GAP = 2 * TRACK_END + tech.M1_b       # between two nets on one track
 STACK_GAP = VIA_M2_LONG + tech.Mn_b          # between a rising and a falling escape
+SEPARATION = 2 * M2_PITCH                   # clock to guarded piece, along neighbouring tracks
 
 
 class Unroutable(ValueError):
@@ -46,13 +52,25 @@ def _pieces(net, members):
     return [(xs[k], xs[k + 1], ends[k] + ends[k + 1]) for k in range(len(xs) - 1)]
 
 
-def route(d, terminals, tracks, pins=(), pin_top=None):
+def _apart(kinds, net_a, span_a, net_b, span_b):
+    """False for a clock and a guarded piece whose spans come within SEPARATION."""
+    if {kinds.get(net_a), kinds.get(net_b)} != {"clock", "guarded"}:
+        return True
+    return span_a[0] - span_b[1] >= SEPARATION - 1e-9 or span_b[0] - span_a[1] >= SEPARATION - 1e-9
+
+
+def route(d, terminals, tracks, pins=(), pin_top=None, clocks=(), guarded=()):
     """Route every net of terminals.
 
-    tracks is a list of (y, x_min, x_max): the part of the channel that a track at y may use.
-    pins is a list of (net, x): a stub from the net's track up to pin_top.
+    tracks is a list of (y, x_min, x_max), from the bottom up: the part of the channel
+    that a track at y may use. pins is a list of (net, x): a stub from the net's track
+    up to pin_top. clocks and guarded name the nets kept apart in the channel.
     Returns {net: [track y of each piece]}.
     """
+    kinds = {net: "clock" for net in clocks}
+    kinds.update({net: "guarded" for net in guarded})
+    if set(clocks) & set(guarded):
+        raise ValueError(f"{d.name}: {', '.join(sorted(set(clocks) & set(guarded)))} both clock and guarded")
     nets = defaultdict(list)
     for terminal in terminals:
         nets[terminal.net].append(terminal)
@@ -94,23 +112,40 @@ def route(d, terminals, tracks, pins=(), pin_top=None):
     for piece in range(len(pieces)):
         visit(piece)
     order = sorted(range(len(pieces)), key=lambda p: (pieces[p][1], pieces[p][2], pieces[p][0]))
+    upper = {p for p in range(len(pieces)) if all(t.side != "below" for _, t in pieces[p][3])}
     placed = {}
-    for index, (y, x_min, x_max) in enumerate(tracks):
-        last = None
-        for piece in order:
-            if piece in placed:
-                continue
-            net, left, right, _ = pieces[piece]
-            if left - TRACK_END < x_min - 1e-9 or right + TRACK_END > x_max + 1e-9:
-                continue
-            if last is not None:
-                gap = 0.0 if last[0] == net else TRACK_GAP
-                if left - last[1] < gap - 1e-9:
-                    continue
-            if any(p not in placed or y - tracks[placed[p]][0] < STACK_GAP - 1e-9 for p in below[piece]):
-                continue
-            placed[piece] = index
-            last = (net, right)
+    neighbour = 1.5 * TRACK_PITCH
+
+    def fits(piece, index):
+        net, left, right, _ = pieces[piece]
+        y, x_min, x_max = tracks[index]
+        if left - TRACK_END < x_min - 1e-9 or right + TRACK_END > x_max + 1e-9:
+            return False
+        for p, other in placed.items():
+            gap = 0.0 if pieces[p][0] == net else TRACK_GAP
+            if other == index and left - pieces[p][2] < gap - 1e-9 and pieces[p][1] - right < gap - 1e-9:
+                return False
+        for p in below[piece]:
+            if p in placed and y - tracks[placed[p]][0] < STACK_GAP - 1e-9:
+                return False
+            if p not in placed and piece not in upper:
+                return False
+        for p in above[piece]:
+            if p in placed and tracks[placed[p]][0] - y < STACK_GAP - 1e-9:
+                return False
+        for p, other in placed.items():
+            if abs(tracks[other][0] - y) < neighbour and not _apart(
+                    kinds, net, (left, right), pieces[p][0], (pieces[p][1], pieces[p][2])):
+                return False
+        return True
+
+    # pieces above the channel from the top track down, then the rest from the bottom up
+    for indices, group in ((reversed(range(len(tracks))), upper),
+                           (range(len(tracks)), set(range(len(pieces))) - upper)):
+        for index in indices:
+            for piece in order:
+                if piece not in placed and piece in group and fits(piece, index):
+                    placed[piece] = index
     missing = sorted({pieces[p][0] for p in range(len(pieces)) if p not in placed})
     if missing:
         raise Unroutable(f"{d.name}: no track for {', '.join(missing)} among {len(tracks)} tracks")

@@ -13,6 +13,15 @@ class Guarded:
     precharged: tuple = ()
 
 
+@dataclass(frozen=True)
+class ClockBudget:
+    """The nets of a dynamic cell under its clock budget: the clock nets (pins and local
+    copies), and the precharged nodes and npn13G2 bases that they may couple onto."""
+    clocks: tuple
+    precharged: tuple
+    bases: tuple
+
+
 def fill(sites):
     def generate():
         return row_cell(f"pc_fill_{sites}", sites).cell
@@ -48,26 +57,30 @@ NINV_SIZES = {
 NINV_CLOCKS = ("CK", "CKB", "CKBn")
 NINV_PROBES = ("B1", "B2", "X", "F")
 NINV_PRECHARGED = ("X", "Y")
+NINV_BASES = ("B1", "B2")
+# Q1 beside the nMOS zone, its base escape facing MN1
+NINV_NPNS = ((Q2, "left"), (Q1, "right"))
 
 
 def ninv(sizes=NINV_SIZES):
     nmos = [
-        ["X", ("A", "MNA"), "~n1", ("CK", "MNK"), "VSS", ("CKB", "MNI"), "CKBn"],
         ["B1", ("CKBn", "MN1"), "Y", ("F", "MNE"), "VSS", ("X", "MNB"), "B2", ("F", "MNG"), "VSS",
          ("Y", "MNF"), "F"],
+        ["X", ("A", "MNA"), "~n1", ("CK", "MNK"), "VSS", ("CKB", "MNI"), "CKBn"],
     ]
     pmos = [
-        ["CKBn", ("CKB", "MPI"), "VDD", ("CKBn", "MP1"), "B1"],
-        ["B2", ("X", "MPB"), "~n2", ("F", "MPG"), "VDD", ("CKBn", "MPX"), "X", ("F", "MPK"), "VDD"],
-        ["Y", ("CKBn", "MPU"), "VDD", ("F", "MPE"), "Y"],
+        ["VDD", ("F", "MPK"), "X", ("CKBn", "MPX"), "VDD", ("F", "MPG"), "~n2", ("X", "MPB"), "B2"],
+        ["B1", ("CKBn", "MP1"), "VDD", ("CKB", "MPI"), "CKBn"],
         ["VDD", ("Y", "MPF"), "F"],
+        ["Y", ("F", "MPE"), "VDD", ("CKBn", "MPU"), "Y"],
     ]
-    return bicmos_cell("pc_ninv_1", nmos, pmos, sizes, Q1, Q2, INVERTER_PINS, clocks=NINV_CLOCKS,
-                       probes=NINV_PROBES).cell
+    return bicmos_cell("pc_ninv_1", nmos, pmos, sizes, NINV_NPNS, INVERTER_PINS, clocks=NINV_CLOCKS,
+                       guarded=NINV_PRECHARGED + NINV_BASES, probes=NINV_PROBES, anchor="right").cell
 
 
 GENERATORS["pc_ninv_1"] = ninv
 GUARDED["pc_ninv_1"] = Guarded(npn=2, precharged=NINV_PRECHARGED)
+CLOCK_BUDGET = {"pc_ninv_1": ClockBudget(NINV_CLOCKS, NINV_PRECHARGED, NINV_BASES)}
 
 
 PINV_SIZES = {
@@ -81,6 +94,8 @@ PINV_SIZES = {
 PINV_CLOCKS = ("CK", "CKB", "CKn")
 PINV_PROBES = ("B1", "B2", "F")
 PINV_PRECHARGED = ("Y",)
+PINV_BASES = ("B1", "B2")
+PINV_NPNS = ((Q1, "left"), (Q2, "left"))
 
 
 def pinv(sizes=PINV_SIZES):
@@ -91,14 +106,15 @@ def pinv(sizes=PINV_SIZES):
     ]
     # MPK as four fingers, MPY as three
     pmos = [
-        ["B1", ("A", "MPA"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPY"), "Y",
-         ("A", "MPY"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPY"), "Y"],
         ["Y", ("F", "MPE"), "VDD", ("Y", "MPF"), "F"],
-        ["CKn", ("CK", "MPI"), "VDD"],
+        ["Y", ("A", "MPY"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPY"), "Y",
+         ("A", "MPY"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPA"), "B1"],
+        ["VDD", ("CK", "MPI"), "CKn"],
     ]
-    return bicmos_cell("pc_pinv_1", nmos, pmos, sizes, Q1, Q2, INVERTER_PINS, clocks=PINV_CLOCKS,
-                       probes=PINV_PROBES).cell
+    return bicmos_cell("pc_pinv_1", nmos, pmos, sizes, PINV_NPNS, INVERTER_PINS, clocks=PINV_CLOCKS,
+                       guarded=PINV_PRECHARGED + PINV_BASES, probes=PINV_PROBES).cell
 
 
 GENERATORS["pc_pinv_1"] = pinv
 GUARDED["pc_pinv_1"] = Guarded(npn=2, precharged=PINV_PRECHARGED)
+CLOCK_BUDGET["pc_pinv_1"] = ClockBudget(PINV_CLOCKS, PINV_PRECHARGED, PINV_BASES)

@@ -12,11 +12,11 @@ from .strips import Terminal
 
 SUPPLIES = {"nmos": ("VSS",), "pmos": ("VDD",)}
 
-# npn13G2 placement: device origin above the rail, first TRANS just inside its ring
+# npn13G2 placement: device origin above the rail, left TRANS just inside its ring
 NPN_Y = row.TRANS_BOTTOM - NPN13G2_TRANS[1]
 NPN_RING_PITCH = row.TRANS_WIDTH + 2 * row.NPN_RING_SPACING + row.RING_WIDTH
-Q1_X = row.SIDE_RING_LEFT + row.RING_WIDTH + row.NPN_RING_SPACING + row.TRANS_WIDTH / 2
-Q2_X = Q1_X + NPN_RING_PITCH
+LEFT_NPN_X = row.SIDE_RING_LEFT + row.RING_WIDTH + row.NPN_RING_SPACING + row.TRANS_WIDTH / 2
+RIGHT_NPN_X = LEFT_NPN_X + NPN_RING_PITCH
 # base and collector strips of the kit's device (0.24 tall, ending at x = +-0.925 and
 # +-0.975), and the escapes that take them to Metal2 beside the emitter pad
 NPN_ESCAPE = 1.44
@@ -31,7 +31,7 @@ RAIL_VIA = 0.215
 SHIFTS = [round(0.1 * k, 1) for k in range(11)]
 
 # clearances that set the zones
-NMOS_LEFT = Q2_X + row.TRANS_WIDTH / 2 + tech.npnG2_d
+NMOS_LEFT = RIGHT_NPN_X + row.TRANS_WIDTH / 2 + tech.npnG2_d
 PIN_TOP = row.PMOS_TOP
 EDGE_TO_ACTIV = row.SIDE_RING_LEFT + row.RING_WIDTH + row.NMOS_RING_SPACING
 PMOS_LEFT = row.SIDE_RING_LEFT + row.RING_WIDTH + row.WELL_RING_SPACING
@@ -45,19 +45,23 @@ def _rail_via(d, x, y):
     via1(d, x, y, m1_along="x", m2_along="x")
 
 
-def _npn(d, device, x, nets, terminals):
-    """Place one npn13G2 and bring its base and collector out beside the emitter pad."""
+def _npn(d, device, x, nets, terminals, base_side="left"):
+    """Place one npn13G2 and bring its base out on base_side of the emitter pad, its
+    collector on the other side."""
     d.place(device, x, NPN_Y)
     y_base = tech.snap(NPN_Y + NPN_BASE_Y)
     y_collector = tech.snap(NPN_Y + NPN_COLLECTOR_Y)
     half = NPN_STRIP_HALF
-    d.rect("Metal1", x - NPN_ESCAPE - VIA_M1_LONG / 2, y_base - half, x - NPN_STRIP_OVERLAP, y_base + half)
-    via1(d, x - NPN_ESCAPE, y_base, m1_along="x")
-    d.rect("Metal1", x + NPN_STRIP_OVERLAP, y_collector - half, x + NPN_ESCAPE + VIA_M1_LONG / 2,
-           y_collector + half)
-    via1(d, x + NPN_ESCAPE, y_collector, m1_along="x")
-    escapes = {"B": (x - NPN_ESCAPE, y_base), "C": (x + NPN_ESCAPE, y_collector),
+    sign = -1 if base_side == "left" else 1
+    escapes = {"B": (tech.snap(x + sign * NPN_ESCAPE), y_base),
+               "C": (tech.snap(x - sign * NPN_ESCAPE), y_collector),
                "E": (x, tech.snap(NPN_Y + NPN_EMITTER_ESCAPE))}
+    for terminal in "BC":
+        tx, ty = escapes[terminal]
+        near = x + (NPN_STRIP_OVERLAP if tx > x else -NPN_STRIP_OVERLAP)
+        far = tx + (VIA_M1_LONG / 2 if tx > x else -VIA_M1_LONG / 2)
+        d.rect("Metal1", min(near, far), ty - half, max(near, far), ty + half)
+        via1(d, tx, ty, m1_along="x")
     for terminal, net in nets.items():
         tx, ty = escapes[terminal]
         if net == "VSS":
@@ -65,7 +69,6 @@ def _npn(d, device, x, nets, terminals):
             d.rect("Metal2", tx - tech.Mn_a / 2, RAIL_VIA, tx + tech.Mn_a / 2, ty)
             _rail_via(d, tx, RAIL_VIA)
         terminals.append(Terminal(net, tx, ty, "below"))
-    return y_collector
 
 
 def _rings(d, width):
@@ -76,15 +79,15 @@ def _rings(d, width):
     """
     ring = row.RING_WIDTH
     half = row.TRANS_WIDTH / 2
-    for x in (Q1_X, Q2_X):
+    for x in (LEFT_NPN_X, RIGHT_NPN_X):
         substrate_ring(d, x - half, row.TRANS_BOTTOM, x + half, row.TRANS_TOP, row.NPN_RING_SPACING,
                        sides=("left", "right", "top"), psd_to_inner=True)
-    zone_left = Q2_X + half + row.NPN_RING_SPACING + ring
+    zone_left = RIGHT_NPN_X + half + row.NPN_RING_SPACING + ring
     zone_right = width - row.SIDE_RING_LEFT - ring
     substrate_ring(d, zone_left, row.TIE_HALF, zone_right, row.PWELL_RING_BOTTOM, 0, sides=("right", "top"))
 
     # pSD runs to both cell edges, so that it merges with an abutted ring
-    left = Q1_X - half - row.NPN_RING_SPACING - ring
+    left = LEFT_NPN_X - half - row.NPN_RING_SPACING - ring
     right = width - row.SIDE_RING_LEFT
     top = row.PWELL_RING_TOP + row.PWELL_RING_PSD
     d.rect("pSD", 0, 0, left, top)
@@ -109,20 +112,23 @@ def _rings(d, width):
             ((row.NWELL_RING_BOTTOM + row.NWELL_RING_TOP) / 2, ring)]
 
 
-def bicmos_cell(name, nmos, pmos, sizes, q1, q2, pins, clocks=(), probes=()):
+def bicmos_cell(name, nmos, pmos, sizes, npns, pins, clocks=(), guarded=(), probes=(), anchor="left"):
     """A dynamic cell.
 
     nmos and pmos are lists of strips (see strips.py), sizes maps a device to
-    (w, l) in um, q1 and q2 map the npn13G2 terminals B, C, E to nets, and pins
+    (w, l) in um, npns gives the two npn13G2 from the left, each as a map of its
+    terminals B, C, E to nets and the side ("left" or "right") of its base escape, and pins
     lists the signal pins, which are brought out on Metal2 beside the pMOS zone.
-    A pin of a net in clocks keeps one free Metal2 track from the pin of any other net.
+    A pin of a net in clocks keeps one free Metal2 track from the pin of any other net,
+    and the channel keeps clock nets apart from the guarded ones.
     Each net in probes is labelled on Metal2, with no pin, so that a bench can probe it
     on any extraction of the cell.
     A device named in several places of the strips is drawn as that many fingers
     that share its width.
     The pMOS strips are tried in every order and direction, the given one first,
-    from the left edge with the pins right of them, then from the right edge with
-    the pins left of them and moved left in steps, until the channel routes.
+    from the left edge with the pins right of them and from the right edge with
+    the pins left of them and moved left in steps, the given anchor first, until
+    the channel routes.
     """
     fingers = collections.Counter(g[1] for items in nmos + pmos for g in items[1::2])
     missing = set(fingers) - set(sizes)
@@ -134,18 +140,22 @@ def bicmos_cell(name, nmos, pmos, sizes, q1, q2, pins, clocks=(), probes=()):
                              f"is off the {tech.GRID} um grid")
     sizes = {device: (tech.snap(w / fingers[device]), l) for device, (w, l) in sizes.items() if device in fingers}
     failures = []
-    for anchor, shift in [("left", 0.0)] + [("right", shift) for shift in SHIFTS]:
+    attempts = [("left", 0.0)] + [("right", shift) for shift in SHIFTS]
+    attempts.sort(key=lambda attempt: attempt[0] != anchor)
+    for anchor, shift in attempts:
         for order in itertools.permutations(range(len(pmos))):
             for flips in itertools.product((False, True), repeat=len(pmos)):
                 arranged = [pmos[k][::-1] if flip else pmos[k] for k, flip in zip(order, flips)]
                 try:
-                    return _draw(name, nmos, arranged, sizes, q1, q2, pins, clocks, probes, anchor, shift)
+                    return _draw(name, nmos, arranged, sizes, npns, pins, clocks, guarded, probes, anchor, shift)
                 except cellroute.Unroutable as error:
                     failures.append(str(error))
     raise cellroute.Unroutable(f"{name}: no arrangement of the pMOS strips routes; first: {failures[0]}")
 
 
-def _draw(name, nmos, pmos, sizes, q1, q2, pins, clocks, probes, anchor, shift):
+def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, shift):
+    kinds = {net: "clock" for net in clocks}
+    kinds.update({net: "guarded" for net in guarded})
     # nMOS zone, right of the second npn13G2
     n_top = tech.snap(row.NMOS_BOTTOM + max(sizes[g[1]][0] for s in nmos for g in s[1::2]))
     x = NMOS_LEFT
@@ -161,8 +171,9 @@ def _draw(name, nmos, pmos, sizes, q1, q2, pins, clocks, probes, anchor, shift):
 
     device = npn13g2_cell()
     terminals = []
-    y_collector = _npn(d, device, Q1_X, q1, terminals)
-    _npn(d, device, Q2_X, q2, terminals)
+    for x, (nets, base_side) in zip((LEFT_NPN_X, RIGHT_NPN_X), npns):
+        _npn(d, device, x, nets, terminals, base_side)
+    y_collector = tech.snap(NPN_Y + NPN_COLLECTOR_Y)
     straps = _rings(d, width)
 
     for x0, items in n_placements:
@@ -171,7 +182,7 @@ def _draw(name, nmos, pmos, sizes, q1, q2, pins, clocks, probes, anchor, shift):
 
     # pMOS zone as high as it goes, from the left edge or against the right one
     p_bottom = tech.snap(row.PMOS_TOP - max(sizes[g[1]][0] for s in pmos for g in s[1::2]))
-    p_widths = [strips.width_of(items, sizes, SUPPLIES["pmos"]) for items in pmos]
+    p_widths = [strips.width_of(items, sizes, SUPPLIES["pmos"], kinds) for items in pmos]
     p_span = sum(p_widths) + strips.STRIP_GAP * (len(pmos) - 1)
     if anchor == "left":
         x = PMOS_LEFT
@@ -182,7 +193,7 @@ def _draw(name, nmos, pmos, sizes, q1, q2, pins, clocks, probes, anchor, shift):
     if p_left < PMOS_LEFT - 1e-9 or p_right > width - EDGE_TO_ACTIV + 1e-9:
         raise cellroute.Unroutable(f"{name}: the pMOS strips do not fit from the {anchor} edge")
     for items in pmos:
-        found, right = strips.draw(d, "pmos", x, p_bottom, items, sizes, SUPPLIES["pmos"])
+        found, right = strips.draw(d, "pmos", x, p_bottom, items, sizes, SUPPLIES["pmos"], kinds)
         terminals += found
         x = tech.snap(right + strips.STRIP_GAP)
 
@@ -217,8 +228,13 @@ def _draw(name, nmos, pmos, sizes, q1, q2, pins, clocks, probes, anchor, shift):
         def apart(x, other, other_x):
             # a clock pin beside a data or output pin couples onto a dynamic node
             pitches = 2 if (net in clocks) != (other in clocks) else 1
+            if strips.opposed(kinds, net, other):
+                pitches = 3
             return abs(x - other_x) >= pitches * strips.M2_PITCH - 1e-9
-        free = [x for x in candidates if all(apart(x, other, other_x) for other, other_x in pin_places)]
+        # a stub beside an escape of its own net, closer than the Metal2 pitch, leaves a notch
+        free = [x for x in candidates
+                if all(apart(x, other, other_x) for other, other_x in pin_places)
+                and all(abs(x - t) < 1e-9 or abs(x - t) >= strips.M2_PITCH - 1e-9 for t in own)]
         if not free:
             raise cellroute.Unroutable(f"{name}: no room for pin {net} beside the pMOS zone")
         pin_places.append((net, min(free, key=cost)))
@@ -227,7 +243,7 @@ def _draw(name, nmos, pmos, sizes, q1, q2, pins, clocks, probes, anchor, shift):
     n_pad_top = n_top + GATE_CONTACT_OFFSET - VIA_M1_SHORT / 2 + strips.GATE_M1_LENGTH
     p_pad_bottom = p_bottom - GATE_CONTACT_OFFSET + VIA_M1_SHORT / 2 - strips.GATE_M1_LENGTH
     npn_top = y_collector + VIA_M1_LONG / 2
-    npn_right = Q2_X + NPN_ESCAPE + VIA_M1_LONG / 2
+    npn_right = RIGHT_NPN_X + NPN_ESCAPE + VIA_M1_LONG / 2
     side = row.SIDE_RING_LEFT + row.RING_WIDTH + X_CLEAR
     tracks = []
     y = tech.snap(n_pad_top + Y_CLEAR)
@@ -247,7 +263,7 @@ def _draw(name, nmos, pmos, sizes, q1, q2, pins, clocks, probes, anchor, shift):
                 x_max = min(x_max, p_activ_left - X_CLEAR)
         tracks.append((y, x_min, x_max))
         y = tech.snap(y + cellroute.TRACK_PITCH)
-    cellroute.route(d, terminals, tracks, pins=pin_places, pin_top=PIN_TOP)
+    cellroute.route(d, terminals, tracks, pins=pin_places, pin_top=PIN_TOP, clocks=clocks, guarded=guarded)
     for net in probes:
         own = [t for t in terminals if t.net == net]
         if not own:

@@ -4,7 +4,8 @@ A strip is a list that alternates source/drain nets and gates, such as
 ["X", ("A", "MNA"), "~n1", ("CK", "MNK"), "VSS"]. A net written with a leading ~
 is a series node without contacts. Supply columns run on Metal1 to their rail.
 Every other column and every gate escapes on Metal2 through a Via1, towards the
-channel between the nMOS and the pMOS rows.
+channel between the nMOS and the pMOS rows. A clock gate and a guarded column (a
+precharged node or an npn13G2 base) keep a free Metal2 track between their escapes.
 """
 
 from dataclasses import dataclass
@@ -44,8 +45,17 @@ def _escapes(net, supplies):
     return not net.startswith("~") and net not in supplies
 
 
-def plan(items, sizes, supplies):
-    """x offsets of the columns and gates of a strip, from its first column."""
+def opposed(kinds, net, other):
+    """True for a clock net and a guarded net, which are kept apart."""
+    return {kinds.get(net), kinds.get(other)} == {"clock", "guarded"}
+
+
+def plan(items, sizes, supplies, kinds=None):
+    """x offsets of the columns and gates of a strip, from its first column.
+
+    kinds maps a net to "clock" or "guarded".
+    """
+    kinds = kinds or {}
     columns, gates = _split(items)
     if columns[0].startswith("~") or columns[-1].startswith("~"):
         raise ValueError(f"strip {items} cannot end in a series node")
@@ -63,7 +73,7 @@ def plan(items, sizes, supplies):
             if left_w > w:
                 gap = max(gap, STEP_TO_GATE + l / 2)
             if _escapes(left, supplies):
-                gap = max(gap, M2_PITCH)
+                gap = max(gap, 2 * M2_PITCH if opposed(kinds, left, gate) else M2_PITCH)
             gate_x = xs[-1] + gap
         xs.append(tech.snap(gate_x))
         if right.startswith("~"):
@@ -73,7 +83,7 @@ def plan(items, sizes, supplies):
         if right_w > w:
             gap = max(gap, STEP_TO_GATE + l / 2)
         if _escapes(right, supplies):
-            gap = max(gap, M2_PITCH)
+            gap = max(gap, 2 * M2_PITCH if opposed(kinds, right, gate) else M2_PITCH)
         xs.append(tech.snap(gate_x + gap))
     for k in range(0, len(xs), 2):
         if xs[k] is None:
@@ -81,12 +91,12 @@ def plan(items, sizes, supplies):
     return xs
 
 
-def width_of(items, sizes, supplies):
-    xs = plan(items, sizes, supplies)
+def width_of(items, sizes, supplies, kinds=None):
+    xs = plan(items, sizes, supplies, kinds)
     return xs[-1] + 2 * ACTIV_PAST_COLUMN
 
 
-def draw(d, kind, x0, edge, items, sizes, supplies):
+def draw(d, kind, x0, edge, items, sizes, supplies, kinds=None):
     """Draw a strip whose Activ starts at x0.
 
     edge is the y where every device's Activ is aligned: the top for nMOS (gate
@@ -94,7 +104,7 @@ def draw(d, kind, x0, edge, items, sizes, supplies):
     terminals and the right edge of the Activ.
     """
     columns, gates = _split(items)
-    xs = [tech.snap(x0 + ACTIV_PAST_COLUMN + x) for x in plan(items, sizes, supplies)]
+    xs = [tech.snap(x0 + ACTIV_PAST_COLUMN + x) for x in plan(items, sizes, supplies, kinds)]
     nmos = kind == "nmos"
     terminals = []
 

@@ -56,3 +56,39 @@ def test_chained_terminals_share_via():
     route(d, [below("a", 1.0), above("a", 1.3), below("a", 1.6), below("a", 3.0)], TRACKS)
     vias = sorted(p.bounding_box()[0][0] for p in d.cell.polygons if (p.layer, p.datatype) == tech.layer("Via1"))
     assert vias == pytest.approx([0.905, 2.905])
+
+
+THREE = [(2.0, 0.0, 8.0), (2.42, 0.0, 8.0), (2.84, 0.0, 8.0)]
+
+
+def test_pieces_above_take_the_top_track():
+    tracks = route(Drawing("top"), [above("a", 1.0), above("a", 3.0), below("b", 1.0), below("b", 3.0)], THREE)
+    assert tracks == {"a": [2.84], "b": [2.0]}
+
+
+def test_clock_and_guarded_pieces_skip_a_track():
+    terminals = [below("ck", 1.0), below("ck", 3.0), below("y", 1.5), below("y", 3.5)]
+    tracks = route(Drawing("apart"), terminals, THREE, clocks=("ck",), guarded=("y",))
+    assert tracks == {"ck": [2.0], "y": [2.84]}
+
+
+def test_without_kinds_they_take_neighbouring_tracks():
+    terminals = [below("ck", 1.0), below("ck", 3.0), below("y", 1.5), below("y", 3.5)]
+    assert route(Drawing("near"), terminals, THREE) == {"ck": [2.0], "y": [2.42]}
+
+
+def test_clock_and_guarded_pieces_far_apart_share_a_track():
+    terminals = [below("ck", 1.0), below("ck", 2.0), below("y", 3.0), below("y", 4.0)]
+    tracks = route(Drawing("far"), terminals, THREE, clocks=("ck",), guarded=("y",))
+    assert tracks == {"ck": [2.0], "y": [2.0]}
+
+
+def test_clock_and_guarded_pieces_too_close_on_one_track():
+    terminals = [below("ck", 1.0), below("ck", 2.0), below("y", 2.8), below("y", 4.0)]
+    tracks = route(Drawing("close"), terminals, THREE, clocks=("ck",), guarded=("y",))
+    assert tracks == {"ck": [2.0], "y": [2.84]}
+
+
+def test_net_both_clock_and_guarded():
+    with pytest.raises(ValueError, match="both clock and guarded"):
+        route(Drawing("both"), [below("a", 1.0), below("a", 3.0)], THREE, clocks=("a",), guarded=("a",))

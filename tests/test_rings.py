@@ -196,10 +196,10 @@ def test_built_cells_pass(built):
     assert result.stdout.count("nothing to guard") == len(cells.SPACERS)
 
 
-def test_q1_of_pc_ninv_1_against_its_drawn_coordinates(built):
-    # TRANS of Q1 from x = 0.86 to 5.76 and y = 0.62 to 5.93; the ring's inner edge at
-    # x = 0.54 on the left, y = 0.30 below (the VSS tie) and y = 6.25 above
+def test_left_npn13g2_of_pc_ninv_1_against_its_drawn_coordinates(built):
+    # TRANS of the left npn13G2 (Q2) from x = 0.86 to 5.76 and y = 0.62 to 5.93; the
+    # ring's inner edge at x = 0.54 on the left, y = 0.30 below (the VSS tie) and y = 6.25 above
     report = rings.measure(built / "pc_ninv_1.gds", "pc_ninv_1", cells.GUARDED["pc_ninv_1"])
-    q1 = report.items[0]
-    assert (q1.what, q1.box) == ("npn13G2", (0.86, 0.62, 5.76, 5.93))
-    assert q1.spacing == pytest.approx(min(0.86 - 0.54, 0.62 - 0.30, 6.25 - 5.93), abs=1e-9)
+    left = report.items[0]
+    assert (left.what, left.box) == ("npn13G2", (0.86, 0.62, 5.76, 5.93))
+    assert left.spacing == pytest.approx(min(0.86 - 0.54, 0.62 - 0.30, 6.25 - 5.93), abs=1e-9)

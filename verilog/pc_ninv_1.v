@@ -17,12 +17,12 @@ module pc_ninv_1 (A, CK, CKB, Y);
       Y = ~A;
 
   specify
-    (A => Y) = (0.5431, 0.5431);
-    (posedge CK => (Y : A)) = (0.5329, 0.5329);
-    if (~A) (posedge CKB => (Y : 1'b1)) = (0.4771, 0.4771);
-    if (A) (posedge CKB => (Y : 1'b1)) = (0.4766, 0.4766);
-    $setuphold (negedge CK, posedge A, 0.3926, -0.3092, notifier);
-    $width (posedge CK, 0.3818, 0, notifier);
-    $width (posedge CKB, 2.9866, 0, notifier);
+    (A => Y) = (0.5523, 0.5523);
+    (posedge CK => (Y : A)) = (0.5455, 0.5455);
+    if (~A) (posedge CKB => (Y : 1'b1)) = (0.4531, 0.4531);
+    if (A) (posedge CKB => (Y : 1'b1)) = (0.4529, 0.4529);
+    $setuphold (negedge CK, posedge A, 0.4492, -0.3101, notifier);
+    $width (posedge CK, 0.4426, 0, notifier);
+    $width (posedge CKB, 2.8560, 0, notifier);
   endspecify
 endmodule

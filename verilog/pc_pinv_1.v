@@ -17,12 +17,12 @@ module pc_pinv_1 (A, CK, CKB, Y);
       Y = ~A;
 
   specify
-    (A => Y) = (0.2257, 0.2257);
-    (posedge CK => (Y : A)) = (0.3794, 0.3794);
-    if (~A) (posedge CKB => (Y : 1'b0)) = (0.1992, 0.1992);
-    if (A) (posedge CKB => (Y : 1'b0)) = (0.1777, 0.1777);
-    $setuphold (negedge CK, negedge A, 2.0459, 0.1581, notifier);
-    $width (posedge CK, 2.1970, 0, notifier);
-    $width (posedge CKB, 1.9694, 0, notifier);
+    (A => Y) = (0.2017, 0.2017);
+    (posedge CK => (Y : A)) = (0.3335, 0.3335);
+    if (~A) (posedge CKB => (Y : 1'b0)) = (0.1873, 0.1873);
+    if (A) (posedge CKB => (Y : 1'b0)) = (0.1626, 0.1626);
+    $setuphold (negedge CK, negedge A, 2.1021, 0.1406, notifier);
+    $width (posedge CK, 2.2360, 0, notifier);
+    $width (posedge CKB, 2.0280, 0, notifier);
   endspecify
 endmodule

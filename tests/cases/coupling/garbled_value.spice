@@ -1,0 +1,5 @@
+* case
+.subckt case CK X VSS
+C0 X CK 0.5f
+C1 X VSS 1.2q
+.ends case
