@@ -280,8 +280,51 @@ on the netlists that ``signoff extract`` writes.
 
 The extracted cells are still 1.8 to 2.4 times slower than their schematics. Most of
 it is wiring inside the cell: every inner net carries 6 to 18 fF, against well under
-1 fF of gate on most of them. The floorplan that brings this down belongs to the
-layout of the dynamic cells, which comes after the study.
+1 fF of gate on most of them.
+
+Extracted against schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's target is an extracted delay within 1.3 times the schematic's. The ratio
+is that of the two runs of ``make size``, CK 50 % to Y 50 % at tt 1.2 V 25 C with
+25 fF, on the schematic and on the netlist that ``signoff extract`` writes.
+
+.. list-table:: Delay CK to Y, tt 1.2 V 25 C, 25 fF
+   :header-rows: 1
+
+   * - Cell
+     - Layout
+     - Schematic
+     - Extracted
+     - Ratio
+   * - pc_ninv_1
+     - first layout (0323086)
+     - 234 ps
+     - 553 ps
+     - 2.36
+   * - pc_ninv_1
+     - clocks kept apart (4e37fd3)
+     - 234 ps
+     - 552 ps
+     - 2.36
+   * - pc_pinv_1
+     - first layout (0323086)
+     - 215 ps
+     - 381 ps
+     - 1.77
+   * - pc_pinv_1
+     - clocks kept apart (4e37fd3)
+     - 215 ps
+     - 333 ps
+     - 1.55
+
+Neither cell meets 1.3, and both stand in the pending list. The redraw moved the
+clock nets off the guarded nets but kept the floorplan of zones and one channel,
+in which nearly every net joins a pMOS terminal near the top of the cell to an
+nMOS or npn13G2 terminal near the bottom, so most nets still carry 5 to 15 fF of
+wiring (Layout, Clock budget). The precharge of pc_ninv_1 to 95 % takes 0.98 ns and
+the predischarge of pc_pinv_1 to 5 % 0.60 ns in the same run (0.96 and 0.54 ns
+before).
 
 Area
 ----
@@ -326,13 +369,112 @@ their right, and the pMOS devices in the NWell above, inside the well ring (see
 :doc:`row_template`). MOS devices are drawn as strips that share diffusion, with
 straight GatPoly and a gate contact on the side facing the channel; a device named
 twice in the strips is drawn as two fingers. Every terminal that does not go to a
-rail leaves on Metal2, and Metal1 tracks in the channel join them. The generator
-tries the pMOS strips in every order and direction, first from the left edge and
-then against the right one, and keeps the first arrangement whose channel routes.
-The pin of a clock (CK, CKB) keeps one free Metal2 track from the pin of any other
-net, because the input pin of an N-cell carries the precharged output of the cell
-that drives it. The bases and the inner nets that the benches probe (B1, B2, X and
-F) carry a Metal2 label with no pin shape, which the LEF leaves out.
+rail leaves on Metal2, and Metal1 tracks in the channel join them. The bases and the
+inner nets that the benches probe (B1, B2, X and F) carry a Metal2 label with no pin
+shape, which the LEF leaves out.
+
+Each cell states next to its generator which of its nets are clocks (CK, CKB and
+the local copy, CKBn or CKn), which are precharged (X and Y of pc_ninv_1, Y of
+pc_pinv_1) and which are npn13G2 bases (B1, B2). The precharged nodes and the bases
+are the guarded nets, and the generator keeps the clocks away from them:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Where
+     - Rule
+   * - channel
+     - a clock piece and a guarded piece never share a Metal1 track or take
+       neighbouring tracks where their spans come within 0.96 um (two Metal2
+       pitches) of each other
+   * - channel
+     - a piece whose terminals all lie above the channel takes the highest free
+       track and every other piece the lowest, so that escapes stay short
+   * - pMOS strips
+     - a clock gate and a guarded source/drain column keep a free Metal2 track
+       between their escapes
+   * - pins
+     - a clock pin keeps two free Metal2 tracks from a guarded pin, one from any
+       other pin; a pin stub lies on an escape of its own net or a Metal2 pitch
+       from it, so that the two leave no notch
+   * - npn13G2
+     - the base escape may face either side; in pc_ninv_1 Q1 sits beside the nMOS
+       zone with its base facing MN1, which drives it
+
+The pMOS strips are tried in every order and direction, from the given anchor edge
+first, and the first arrangement whose channel routes is kept. The order written
+in ``pilot/cells.py`` is the one of least clock share among the arrangements that
+route, each built, extracted and measured with ``make coupling``; pc_ninv_1 starts
+from the right edge. The nMOS strips keep the given order, with B1's column first in
+pc_ninv_1. The strip rule is not applied to the nMOS zone, whose width sets the cell
+width.
+
+Clock budget
+~~~~~~~~~~~~
+
+``make coupling`` (``pilot/coupling.py``) reads the netlist that ``signoff extract``
+writes for every dynamic cell. For every net it prints the wiring capacitance (the
+sum of the C lines at the net, supplies included), the gate capacitance that it
+drives and its largest aggressor. The gate capacitance is the oxide capacitance of
+every MOS gate on the net in the schematic, W (L + 2 lov) eps_ox / t_ox, with
+t_ox and lov of the kit's sg13_lv models. For every precharged node and base it
+sums the coupling to the clock nets and divides it by wiring plus gate capacitance.
+Diffusion and npn13G2 junction capacitance are left out, so the share is an upper
+bound. A share over 5 % fails unless ``signoff/pending`` lists it as
+``coupling:CELL:NET``; a listed row under which nothing fails fails too. ``make
+signoff`` runs it before it calls signoff, so CI runs it on every landing.
+
+.. list-table:: Clock share of the guarded nets, % of wiring plus gate capacitance
+   :header-rows: 1
+
+   * - Cell
+     - Net
+     - Before (ee1567b)
+     - Redrawn (4e37fd3)
+     - Largest clock now
+   * - pc_ninv_1
+     - X
+     - 21.26
+     - 2.71
+     - CKBn 0.185 fF
+   * - pc_ninv_1
+     - Y
+     - 14.37
+     - 9.58
+     - CKBn 1.494 fF
+   * - pc_ninv_1
+     - B1
+     - 52.96
+     - 20.86
+     - CKBn 0.904 fF
+   * - pc_ninv_1
+     - B2
+     - 1.36
+     - 0.68
+     - CKBn 0.034 fF
+   * - pc_pinv_1
+     - Y
+     - 15.03
+     - 7.54
+     - CKB 1.100 fF
+   * - pc_pinv_1
+     - B1
+     - 33.94
+     - 7.56
+     - CKB 0.219 fF
+   * - pc_pinv_1
+     - B2
+     - 23.97
+     - 5.70
+     - CKB 0.337 fF
+
+Five of the seven nodes are still over 5 % and stand in the pending list with
+their numbers. What remains is the device itself: a clock-gated device drives each
+of them (MN1 and MP1 drive B1 of pc_ninv_1 from CKBn, MPU and MN1 touch its Y, MNC,
+MN1 and MN2 of pc_pinv_1 are gated by CKB), and in a strip the gate escape rises
+beside the column of its drain. In the nMOS zone they are one Metal2 pitch apart.
+The couplings between other nets, such as F onto B1 of pc_pinv_1 (2.33 fF), are
+judged by their effect in the swing, hold and static_current rows (:doc:`study`).
 
 Views
 -----

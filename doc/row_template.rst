@@ -253,8 +253,9 @@ deck's LU rules), the diffusion of nets that are not precharged, or a piece of a
 precharged net's diffusion that is cut from its label, which lvs reports as an
 open.
 
-The realised spacings below are from ``make rings`` at commit 8eca815. Where
-a net has several diffusions, the least is given.
+The realised spacings below are from ``make rings`` at commit 4e37fd3, after the
+redraw that keeps the clocks apart from the guarded nets. Where a net has several
+diffusions, the least is given.
 
 .. list-table::
    :header-rows: 1
@@ -272,7 +273,7 @@ a net has several diffusions, the least is given.
    * - pc_ninv_1
      - X, N+ (MNA)
      - substrate
-     - 0.590
+     - 1.400
      - 0.38
    * - pc_ninv_1
      - X, P+ (MPX, MPK)
@@ -307,10 +308,11 @@ a net has several diffusions, the least is given.
 
 The fill cells hold nothing to guard. At its closest, every precharged diffusion
 lies 0.50 above the VSS tie or 0.33 below the VDD tie. The right side of the nMOS
-zone faces F in pc_ninv_1 and B2 in pc_pinv_1, and the rounding of the width to
+zone faces CKBn in pc_ninv_1 and B2 in pc_pinv_1, and the rounding of the width to
 whole sites leaves it 0.855 and 0.640 from them.
 
-As a hand reading of the drawn coordinates, TRANS of Q1 in pc_ninv_1 spans x =
+As a hand reading of the drawn coordinates, TRANS of the left npn13G2 in pc_ninv_1
+(Q2 since the redraw) spans x =
 0.86 to 5.76 (its origin at 3.31, less and plus half of 4.90) and y = 0.62 to 5.93.
 The inner edges of its ring are at x = 0.54 (0.24 + 0.30) on the left, y = 0.30
 (the top of the VSS tie) below, y = 6.25 above and x = 6.08 on the right, so the
@@ -318,18 +320,21 @@ least spacing is 0.32, which the measurement gives (0.320). A test repeats the
 reading on a fresh build.
 
 The fault ``ring_too_close`` (``tests/faults/ring_too_close.patch``) draws the ring
-of Q2 in pc_ninv_1 one grid step (5 nm) inside its stated spacing. ``make rings``
-then fails with 0.315 against 0.320, and the faults check of ``make signoff`` at
-commit 8eca815 reports the fault caught.
+of the right npn13G2 in pc_ninv_1 (Q1 since the redraw) one grid step (5 nm) inside
+its stated spacing. ``make rings`` then fails with 0.315 against 0.320, and the
+faults check of ``make signoff`` at commit 8eca815 reports the fault caught.
 
 Dynamic cells
 -------------
 
-The two npn13G2 sit at the left, Q1 (the pull-up) first. The nMOS zone lies to
-their right, starting 1.21 from the second TRANS (npnG2.d), and the pMOS zone runs
-above, as high as the VDD tie allows. The space between the two zones, and above
-the npn13G2 from y = 4.61, is a routing channel: every source, drain and gate that
-does not go to a rail escapes on Metal2, and Metal1 tracks 0.42 apart join them.
+The two npn13G2 sit at the left. In pc_pinv_1 Q1 (the pull-up) comes first; in
+pc_ninv_1 Q2 comes first and Q1 sits beside the nMOS zone, with its base escape
+facing MN1. The nMOS zone lies to their right, starting 1.21 from the second TRANS
+(npnG2.d), and the pMOS zone runs above, as high as the VDD tie allows. The space
+between the two zones, and above the npn13G2 from y = 4.61, is a routing channel:
+every source, drain and gate that does not go to a rail escapes on Metal2, and
+Metal1 tracks 0.42 apart join them. The rules that keep the clock nets off the
+precharged nodes and the bases are in :doc:`cells` (Layout).
 A Via1 on a rail sits 0.215 inside the cell, with its pads long along the rail, so
 that it keeps V1.b and Mn.b to its mirror image in the flipped row.
 
@@ -349,9 +354,34 @@ that it keeps V1.b and Mn.b to its mirror image in the flipped row.
      - 22.08
      - 250.39
 
-Both are over the plan's budget of 41 sites (223 um2); the pending list carries
-this. The full-swing study added two devices to pc_ninv_1 and widened its MN1 and MPU,
+The plan's budget for an inverter is 41 sites (19.68 um, 223 um2). Both cells
+are five sites over it, and the pending list carries this.
+
+.. list-table:: Width against the budget
+   :header-rows: 1
+
+   * - Cell
+     - Budget (sites)
+     - Drawn (sites)
+     - Unrounded (um)
+     - Over by (um)
+   * - pc_ninv_1
+     - 41
+     - 46
+     - 21.605
+     - 1.925
+   * - pc_pinv_1
+     - 41
+     - 46
+     - 21.820
+     - 2.140
+
+The full-swing study added two devices to pc_ninv_1 and widened its MN1 and MPU,
 and it took two devices out of pc_pinv_1 but widened its pull-up, which brought them
-from 43 and 42 sites to 46 each. The widths
-are those that ``make cells`` draws; the areas are the figures of
-``signoff run signoff/pilot.toml`` at commit e94e517.
+from 43 and 42 sites to 46 each. The redraw that keeps the clocks apart from the
+guarded nets left the nMOS zone as it was, so the widths did not change. Of the
+width, 12.81 um is the npn13G2 zone up to the nMOS zone (two rings and npnG2.d);
+the nMOS zone of pc_ninv_1 is about 7.8 um long in one row of strips, and would
+have to be 5.9 um for 41 sites. The widths are those that ``make cells`` draws,
+the unrounded widths are the right end of the nMOS zone plus its ring, and the areas
+are the figures of ``signoff run signoff/pilot.toml`` at commit e94e517.

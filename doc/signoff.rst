@@ -58,14 +58,20 @@ Checks and their state
        (``benches/swing.sp``); chain_errors and chain_period are open, with no chain
        bench yet
    * - faults
-     - the feedback inverter of pc_ninv_1 and of pc_pinv_1, each cut from its output
-       by a patch under ``tests/faults``, is caught by the static_current and the
-       hold rows; the substrate ring of Q2 in pc_ninv_1, drawn one grid step inside
+     - the feedback inverter of pc_pinv_1, cut from its output by a patch under
+       ``tests/faults``, is caught by the static_current and the hold rows; the
+       same cut in pc_ninv_1 is open since commit 4e37fd3, because ngspice stops on
+       the faulted copy at tt -40 C and 25 C, so both rows have no value there,
+       while at the other four points the copy draws 38 to 55 uA; the substrate ring of Q1 in pc_ninv_1, drawn one grid step inside
        its stated spacing (``ring_too_close``), is caught by ``make rings``
 
 ``make signoff`` runs the ring measurement, ``make rings`` (:doc:`row_template`,
 Guard rings), on every built cell before it calls signoff, and stops if a ring is
-missing, open, of the wrong kind or closer than stated.
+missing, open, of the wrong kind or closer than stated. It then runs the clock
+budget, ``make coupling`` (:doc:`cells`, Clock budget), on the extracted dynamic
+cells, and stops if the clock nets couple more than 5 % onto a precharged node or
+a base that the pending list does not carry, or if a coupling row of the pending
+list has nothing failing under it.
 
 ``.ci/run`` on a clean clone of main at commit d18c55a took 8 min 27 s on 8 cores on
 2026-12-20 and ended SIGNOFF OPEN with 13 checks passed and spec open (the chain

@@ -490,8 +490,10 @@ Extracted cells
 the layout generator and the schematics of commit 4f23266, run with the swing bench,
 the limits and the bench entry of commit 873873a (a worktree of 4f23266 with those
 three files copied in, ``make cells`` and ``signoff run signoff/pilot.toml --only
-spec``). The shipped cells are ``signoff run signoff/pilot.toml --only spec`` at
-commit 351bf73.
+spec``). The shipped cells before the redraw that keeps the clocks apart from the
+precharged nodes and the bases are ``signoff run signoff/pilot.toml --only spec``
+in a worktree of commit ee1567b, and after it the spec check of ``signoff run
+signoff/pilot.toml`` at commit 4e37fd3.
 
 .. list-table:: Extracted cells, worst of both loads, % of VDD, V and uA
    :header-rows: 1
@@ -538,26 +540,49 @@ commit 351bf73.
      - stopped
      - stopped
      - stopped
-   * - pc_ninv_1
+   * - pc_ninv_1, ee1567b
      - six points
      - 99.996 to 100
-     - -0.092 to 0.002
+     - -0.092 to -0.001
      - 5.31 to 5.61
      - 0.086 to 0.106
-     - 0.036 to 0.44
-   * - pc_pinv_1
+     - 0.036 to 0.437
+   * - pc_ninv_1, 4e37fd3
+     - six points
+     - 99.996 to 100
+     - -0.246 to -0.003
+     - 3.62 to 4.88
+     - 0.043 to 0.070
+     - 0.008 to 0.456
+   * - pc_pinv_1, ee1567b
      - six points
      - 100
-     - 0.012 to 0.039
+     - 0.013 to 0.039
      - 1.37 to 1.98
      - 0.215 to 0.259
-     - 0.072 to 0.12
+     - 0.072 to 0.119
+   * - pc_pinv_1, 4e37fd3
+     - six points
+     - 100
+     - 0.012 to 0.036
+     - 1.28 to 1.84
+     - 0.067 to 0.075
+     - 0.068 to 0.113
 
 The first cut fails swing_high at ss 1.08 V -40 C and 25 C and static_current at
 every point, and ngspice stops with "timestep too small" on an npn13G2 in all three
 tt runs, even with the options of the swing bench. The shipped cells meet every row
-at every point. The low level reads up to 0.09 % of VDD below zero, which
-is why the bench entry lists low_pct under ``as_printed``.
+at every point, before and after the redraw. The low level reads up to 0.25 % of
+VDD below zero (2.7 mV at ss 125 C), which is why the bench entry lists low_pct
+under ``as_printed``.
+
+The redraw lowered the drift of both cells at every point and the reverse VBE of
+both, that of pc_pinv_1 from 0.26 to 0.08 V. The settled current of pc_ninv_1 rose
+at the three ss points, from 0.370, 0.418 and 0.437 uA to 0.383, 0.448 and
+0.456 uA at -40, 25 and 125 C, and fell at the three tt points; this is the one
+figure that is worse than before, and it stands in the pending list. Its low level
+also reads further below zero at ss 125 C (-0.246 % against -0.092 %), which the
+low row does not count against it.
 
 Cold precharge
 ~~~~~~~~~~~~~~

@@ -51,7 +51,8 @@ that sign-off does not simulate.
 it out to `build/block/inv4.gds`. `make extract` writes the extracted netlists of
 the dynamic cells to `build/extracted`, and `make size` runs the sizing testbench
 of the inverters at the typical corner, on the schematics and on the extracted
-netlists. `make study` runs the full-swing study of the paper's circuits and the
+netlists. `make coupling` measures how much the clock nets couple onto every
+precharged node and npn13G2 base of the extracted cells. `make study` runs the full-swing study of the paper's circuits and the
 library's cells (about half an hour on 8 cores) and writes its tables to
 `doc/study_tables.rst`. `make loads`, `make rails` and `make hold-step` run the
 study's other testbenches on the extracted cells. `.ci/run` is what CI runs, and
