@@ -18,7 +18,7 @@ from collections import defaultdict
 
 from . import tech
 from .primitives import VIA_M1_LONG, VIA_M1_SHORT, VIA_M2_LONG, via1
-from .strips import M2_PITCH, Terminal
+from .strips import M2_PITCH, Terminal, opposed
 
 TRACK_PITCH = 0.42
 TRACK_WIDTH = VIA_M1_SHORT
@@ -54,23 +54,21 @@ def _pieces(net, members):
 
 def _apart(kinds, net_a, span_a, net_b, span_b):
     """False for a clock and a guarded piece whose spans come within SEPARATION."""
-    if {kinds.get(net_a), kinds.get(net_b)} != {"clock", "guarded"}:
+    if not opposed(kinds, net_a, net_b):
         return True
     return span_a[0] - span_b[1] >= SEPARATION - 1e-9 or span_b[0] - span_a[1] >= SEPARATION - 1e-9
 
 
-def route(d, terminals, tracks, pins=(), pin_top=None, clocks=(), guarded=()):
+def route(d, terminals, tracks, pins=(), pin_top=None, kinds=None):
     """Route every net of terminals.
 
     tracks is a list of (y, x_min, x_max), from the bottom up: the part of the channel
     that a track at y may use. pins is a list of (net, x): a stub from the net's track
-    up to pin_top. clocks and guarded name the nets kept apart in the channel.
+    up to pin_top. kinds maps a net to "clock" or "guarded" (strips.kinds_of); the
+    two kinds are kept apart in the channel.
     Returns {net: [track y of each piece]}.
     """
-    kinds = {net: "clock" for net in clocks}
-    kinds.update({net: "guarded" for net in guarded})
-    if set(clocks) & set(guarded):
-        raise ValueError(f"{d.name}: {', '.join(sorted(set(clocks) & set(guarded)))} both clock and guarded")
+    kinds = kinds or {}
     nets = defaultdict(list)
     for terminal in terminals:
         nets[terminal.net].append(terminal)
@@ -122,8 +120,12 @@ def route(d, terminals, tracks, pins=(), pin_top=None, clocks=(), guarded=()):
         if left - TRACK_END < x_min - 1e-9 or right + TRACK_END > x_max + 1e-9:
             return False
         for p, other in placed.items():
-            gap = 0.0 if pieces[p][0] == net else TRACK_GAP
-            if other == index and left - pieces[p][2] < gap - 1e-9 and pieces[p][1] - right < gap - 1e-9:
+            other_net, other_left, other_right, _ = pieces[p]
+            gap = 0.0 if other_net == net else TRACK_GAP
+            if other == index and left - other_right < gap - 1e-9 and other_left - right < gap - 1e-9:
+                return False
+            if abs(tracks[other][0] - y) < neighbour and not _apart(
+                    kinds, net, (left, right), other_net, (other_left, other_right)):
                 return False
         for p in below[piece]:
             if p in placed and y - tracks[placed[p]][0] < STACK_GAP - 1e-9:
@@ -132,10 +134,6 @@ def route(d, terminals, tracks, pins=(), pin_top=None, clocks=(), guarded=()):
                 return False
         for p in above[piece]:
             if p in placed and tracks[placed[p]][0] - y < STACK_GAP - 1e-9:
-                return False
-        for p, other in placed.items():
-            if abs(tracks[other][0] - y) < neighbour and not _apart(
-                    kinds, net, (left, right), pieces[p][0], (pieces[p][1], pieces[p][2])):
                 return False
         return True
 

@@ -154,8 +154,7 @@ def bicmos_cell(name, nmos, pmos, sizes, npns, pins, clocks=(), guarded=(), prob
 
 
 def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, shift):
-    kinds = {net: "clock" for net in clocks}
-    kinds.update({net: "guarded" for net in guarded})
+    kinds = strips.kinds_of(clocks, guarded)
     # nMOS zone, right of the second npn13G2
     n_top = tech.snap(row.NMOS_BOTTOM + max(sizes[g[1]][0] for s in nmos for g in s[1::2]))
     x = NMOS_LEFT
@@ -263,7 +262,7 @@ def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, 
                 x_max = min(x_max, p_activ_left - X_CLEAR)
         tracks.append((y, x_min, x_max))
         y = tech.snap(y + cellroute.TRACK_PITCH)
-    cellroute.route(d, terminals, tracks, pins=pin_places, pin_top=PIN_TOP, clocks=clocks, guarded=guarded)
+    cellroute.route(d, terminals, tracks, pins=pin_places, pin_top=PIN_TOP, kinds=kinds)
     for net in probes:
         own = [t for t in terminals if t.net == net]
         if not own:

@@ -45,6 +45,14 @@ def _escapes(net, supplies):
     return not net.startswith("~") and net not in supplies
 
 
+def kinds_of(clocks, guarded):
+    """{net: "clock" or "guarded"} of a cell's clock nets and guarded nets."""
+    both = set(clocks) & set(guarded)
+    if both:
+        raise ValueError(f"{', '.join(sorted(both))} both clock and guarded")
+    return {**{net: "clock" for net in clocks}, **{net: "guarded" for net in guarded}}
+
+
 def opposed(kinds, net, other):
     """True for a clock net and a guarded net, which are kept apart."""
     return {kinds.get(net), kinds.get(other)} == {"clock", "guarded"}

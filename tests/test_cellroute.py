@@ -3,7 +3,7 @@ import pytest
 from pilot import tech
 from pilot.cellroute import Unroutable, route
 from pilot.draw import Drawing
-from pilot.strips import Terminal
+from pilot.strips import Terminal, kinds_of
 
 TRACKS = [(2.0, 0.0, 6.0), (2.42, 0.0, 6.0)]
 
@@ -59,6 +59,7 @@ def test_chained_terminals_share_via():
 
 
 THREE = [(2.0, 0.0, 8.0), (2.42, 0.0, 8.0), (2.84, 0.0, 8.0)]
+OVERLAPPING = [below("ck", 1.0), below("ck", 3.0), below("y", 1.5), below("y", 3.5)]
 
 
 def test_pieces_above_take_the_top_track():
@@ -67,28 +68,26 @@ def test_pieces_above_take_the_top_track():
 
 
 def test_clock_and_guarded_pieces_skip_a_track():
-    terminals = [below("ck", 1.0), below("ck", 3.0), below("y", 1.5), below("y", 3.5)]
-    tracks = route(Drawing("apart"), terminals, THREE, clocks=("ck",), guarded=("y",))
+    tracks = route(Drawing("apart"), OVERLAPPING, THREE, kinds=kinds_of(("ck",), ("y",)))
     assert tracks == {"ck": [2.0], "y": [2.84]}
 
 
 def test_without_kinds_they_take_neighbouring_tracks():
-    terminals = [below("ck", 1.0), below("ck", 3.0), below("y", 1.5), below("y", 3.5)]
-    assert route(Drawing("near"), terminals, THREE) == {"ck": [2.0], "y": [2.42]}
+    assert route(Drawing("near"), OVERLAPPING, THREE) == {"ck": [2.0], "y": [2.42]}
 
 
 def test_clock_and_guarded_pieces_far_apart_share_a_track():
     terminals = [below("ck", 1.0), below("ck", 2.0), below("y", 3.0), below("y", 4.0)]
-    tracks = route(Drawing("far"), terminals, THREE, clocks=("ck",), guarded=("y",))
+    tracks = route(Drawing("far"), terminals, THREE, kinds=kinds_of(("ck",), ("y",)))
     assert tracks == {"ck": [2.0], "y": [2.0]}
 
 
 def test_clock_and_guarded_pieces_too_close_on_one_track():
     terminals = [below("ck", 1.0), below("ck", 2.0), below("y", 2.8), below("y", 4.0)]
-    tracks = route(Drawing("close"), terminals, THREE, clocks=("ck",), guarded=("y",))
+    tracks = route(Drawing("close"), terminals, THREE, kinds=kinds_of(("ck",), ("y",)))
     assert tracks == {"ck": [2.0], "y": [2.84]}
 
 
 def test_net_both_clock_and_guarded():
-    with pytest.raises(ValueError, match="both clock and guarded"):
-        route(Drawing("both"), [below("a", 1.0), below("a", 3.0)], THREE, clocks=("a",), guarded=("a",))
+    with pytest.raises(ValueError, match="a both clock and guarded"):
+        kinds_of(("a", "ck"), ("a", "y"))
