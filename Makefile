@@ -114,12 +114,14 @@ hold-step: extract
 	! grep -i -E "error|not available" build/hold_step/hold_step.log
 	grep -E "^(c_node_ff|ck_fall_step_mv) " build/hold_step/hold_step.log
 
-# a second simulation of the Liberty figures that signoff does not simulate
+# a second simulation of the Liberty figures that signoff does not simulate, each judged
+# against the committed typical file with its tolerance
 liberty-check: extract
 	$(call run_folder,build/liberty_check)
-	$(call NGSPICE,build/liberty_check) benches/liberty_check.sp > build/liberty_check/liberty_check.log 2>&1
-	! grep -i -E "error|not available|failed" build/liberty_check/liberty_check.log
-	grep -E "^[a-z_]+_(ps|pct|fj) = " build/liberty_check/liberty_check.log
+	$(PYTHON) -m pilot.liberty_check place lib/pilot_carry_tt_1p20V_25C.lib build/liberty_check/figures.inc
+	$(call NGSPICE,build/liberty_check) benches/liberty_check.sp > build/liberty_check/liberty_check.log 2>&1 || \
+	    { tail -n 20 build/liberty_check/liberty_check.log; echo "make: ngspice failed on benches/liberty_check.sp" >&2; exit 1; }
+	$(PYTHON) -m pilot.liberty_check judge lib/pilot_carry_tt_1p20V_25C.lib build/liberty_check/liberty_check.log
 
 # OpenROAD places and routes the block, KLayout streams it out with the cells' GDS
 block: lef
@@ -134,7 +136,7 @@ block: lef
 	$(PYTHON) -m pilot.blockreport build/block/$(BLOCK).def build/lef/pilot_carry.lef \
 	    build/block/flow.log build/block/$(BLOCK).drc.rpt --out build/block/$(BLOCK).rpt
 
-signoff: all rings coupling block lib verilog
+signoff: all rings coupling block lib verilog liberty-check
 	signoff run signoff/pilot.toml
 
 test: venv

@@ -2,31 +2,28 @@ liberty_check: a second simulation of the Liberty figures that signoff does not 
 
 * signoff's arcs check simulates no setup, hold or pulse width of the dynamic cells, and
 * no A to Y arc. This deck, written apart from pilot.characterise, places the figures of
-* lib/pilot_carry_tt_1p20V_25C.lib (as of commit d18c55a) at one grid point each and 30 %
-* short of them.
+* lib/pilot_carry_tt_1p20V_25C.lib at one grid point each. pilot.liberty_check reads them
+* from the Liberty file into build/liberty_check/figures.inc (times in ns, loads in pF)
+* and judges the figures that the deck prints:
 *
-*   a_delay_ps    A 50 % to Y 50 % with A rising while CK is high, A slew 100 ps (20 to
-*                 80 %), 25 fF; the table gives 553.1 ps
-*   a_energy_fj   the energy that this copy's own supply gives from the start of A's ramp
-*                 for 4 ns, less its current at the end times 4 ns; the table gives 84.3 fJ
-*   setup_y_pct   Y at the end, in % of VDD, with A rising the setup (445.8 ps) before CK
-*                 falls, both slews 150 ps, 300 fF: at most 10 to work
-*   setup_short_y_pct  the same with A 30 % late: above 10 if the setup is needed
-*   hold_y_pct    the lowest Y, in % of VDD, with A rising the hold (-363.3 ps) after CK
-*                 falls, both slews 150 ps, 1 fF: at least 90 to work
-*   hold_short_y_pct   the same with A 30 % of the hold early: below 90 if the hold is needed
-*   ck_width_y_pct, ck_short_y_pct    Y after a CK pulse of 433.6 ps (slew 150 ps, 300 fF)
-*                 and of 70 % of it: at most 10, and above 10
-*   ckb_width_y_pct, ckb_short_y_pct  Y after a CKB pulse of 2988.3 ps from the evaluated
-*                 level (slew 150 ps, 300 fF) and of 70 % of it: at least 90, and below 90
-*   *_arrival_ps  for the setup and both widths, and for the CKB width 30 % short: when Y
-*                 comes within 10 % of VDD of its new level, from the 50 % point of A (setup)
-*                 or of the clock (widths); *_due_ps
-*                 is 1.1 times the arrival of a reference copy with A 6 ns early or an 8 ns
-*                 pulse. The characteriser requires the arrival by then as well.
+*   a_delay_ps    A 50 % to Y 50 % with A rising while CK is high, at the grid point
+*                 a_slew (20 to 80 %), a_load
+*   a_energy_fj   the energy that this copy's own supply gives from the start of A's
+*                 ramp for 3 ns and 40 ns per pF of load, less its current at the end
+*                 times that window
+*   *_pass_*, *_fail_*  copies with the setup, hold or width placed past the Liberty
+*                 figure by the tolerance on its passing and on its failing side, at the
+*                 constraint slew c_slew: Y at the end of the copy (end) and at its due
+*                 time (due), in % of VDD; the lowest Y of the hold copies (low)
+*   *_due_ps      1.1 times the time that a reference copy (A 6 ns early, an 8 ns CK or a
+*                 12 ns CKB pulse) takes from the 50 % point of A (setup) or of the clock
+*                 (widths) until Y is within 10 % of VDD of its new level
+*   placed_*      the figures as the deck placed them, so that the judge can tell a stale
+*                 include
 *
-* Every copy precharges until 1 ns and waits 3 ns before its measured edges, as the
-* characteriser's runs do; ramps are straight, their whole length the slew / 0.6.
+* Setups and widths are taken at c_load, holds at hold_load. Every copy precharges until
+* 1 ns and waits 3 ns before its measured edges, as the characteriser's runs do; ramps
+* are straight, their whole length the slew / 0.6.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -35,17 +32,18 @@ liberty_check: a second simulation of the Liberty figures that signoff does not 
 .lib cornerHBT.lib hbt_typ
 .lib cornerDIO.lib dio_tt
 .include build/extracted/pc_ninv_1.spice
+.include build/liberty_check/figures.inc
 
 .param vdd=1.2
 .temp 25
 .options method=gear reltol=1e-4 trtol=1
 
-* figures of the Liberty file, ns
-.param a_slew=0.1 setup=0.4458 hold=-0.3633 ck_width=0.4336 ckb_width=2.9883
-* ramps: the clock edge (100 ps from 10 to 90 %), 100 ps and 150 ps slews
-.param rc=0.125 ra='a_slew/0.6' rs='0.15/0.6'
-* CKB falls at 1 ns; CK rises at tr and, in the constraint copies, falls at tf
-.param tr=4.2 tf='tr + rs + 15'
+* ramps: the clock edge (100 ps from 10 to 90 %), A's slew and the constraint slew
+.param rc=0.125 ra='a_slew/0.6' rs='c_slew/0.6'
+* settling windows of the A arc and of the constraint copies
+.param a_win='3 + 40*a_load' c_win='3 + 40*c_load'
+* CKB falls at 1 ns; CK rises at tr and, in the setup and hold copies, falls at tf
+.param tr=4.2 tf='tr + rs + c_win'
 
 VDD vdd 0 {vdd}
 VCKB ckb 0 pwl(0 {vdd} {(1 - rc/2)*1n} {vdd} {(1 + rc/2)*1n} 0)
@@ -55,122 +53,186 @@ VCKN ckn 0 pwl(0 0 {(tr - rc/2)*1n} 0 {(tr + rc/2)*1n} {vdd})
 VA1 a1 0 pwl(0 0 {(tr + 3 - ra/2)*1n} 0 {(tr + 3 + ra/2)*1n} {vdd})
 VDD1 vdd1 0 {vdd}
 XD1 a1 ckn ckb y1 vdd1 0 pc_ninv_1
-C1 y1 0 25f
+C1 y1 0 {a_load*1p}
 
-* setup and hold: CK high from tr to tf, both slews 150 ps
+* setup and hold: CK high from tr to tf
 VCKC ckc 0 pwl(0 0 {(tr - rs/2)*1n} 0 {(tr + rs/2)*1n} {vdd} {(tf - rs/2)*1n} {vdd} {(tf + rs/2)*1n} 0)
-VA2 a2 0 pwl(0 0 {(tf - setup - rs/2)*1n} 0 {(tf - setup + rs/2)*1n} {vdd})
-VA3 a3 0 pwl(0 0 {(tf - 0.7*setup - rs/2)*1n} 0 {(tf - 0.7*setup + rs/2)*1n} {vdd})
-VA4 a4 0 pwl(0 0 {(tf + hold - rs/2)*1n} 0 {(tf + hold + rs/2)*1n} {vdd})
-VA5 a5 0 pwl(0 0 {(tf + hold - 0.3*abs(hold) - rs/2)*1n} 0 {(tf + hold - 0.3*abs(hold) + rs/2)*1n} {vdd})
 VA0 a0 0 pwl(0 0 {(tf - 6 - rs/2)*1n} 0 {(tf - 6 + rs/2)*1n} {vdd})
+VA2 a2 0 pwl(0 0 {(tf - setup_pass - rs/2)*1n} 0 {(tf - setup_pass + rs/2)*1n} {vdd})
+VA3 a3 0 pwl(0 0 {(tf - setup_fail - rs/2)*1n} 0 {(tf - setup_fail + rs/2)*1n} {vdd})
+VA4 a4 0 pwl(0 0 {(tf + hold_pass - rs/2)*1n} 0 {(tf + hold_pass + rs/2)*1n} {vdd})
+VA5 a5 0 pwl(0 0 {(tf + hold_fail - rs/2)*1n} 0 {(tf + hold_fail + rs/2)*1n} {vdd})
 XD0 a0 ckc ckb y0 vdd 0 pc_ninv_1
-C0 y0 0 300f
 XD2 a2 ckc ckb y2 vdd 0 pc_ninv_1
 XD3 a3 ckc ckb y3 vdd 0 pc_ninv_1
 XD4 a4 ckc ckb y4 vdd 0 pc_ninv_1
 XD5 a5 ckc ckb y5 vdd 0 pc_ninv_1
-C2 y2 0 300f
-C3 y3 0 300f
-C4 y4 0 1f
-C5 y5 0 1f
+C0 y0 0 {c_load*1p}
+C2 y2 0 {c_load*1p}
+C3 y3 0 {c_load*1p}
+C4 y4 0 {hold_load*1p}
+C5 y5 0 {hold_load*1p}
 
 * CK pulse widths, A high from the start
 VAH ah 0 {vdd}
-VCK6 ck6 0 pwl(0 0 {(tr - rs/2)*1n} 0 {(tr + rs/2)*1n} {vdd} {(tr + ck_width - rs/2)*1n} {vdd} {(tr + ck_width + rs/2)*1n} 0)
-VCK7 ck7 0 pwl(0 0 {(tr - rs/2)*1n} 0 {(tr + rs/2)*1n} {vdd} {(tr + 0.7*ck_width - rs/2)*1n} {vdd} {(tr + 0.7*ck_width + rs/2)*1n} 0)
 VCK10 ck10 0 pwl(0 0 {(tr - rs/2)*1n} 0 {(tr + rs/2)*1n} {vdd} {(tr + 8 - rs/2)*1n} {vdd} {(tr + 8 + rs/2)*1n} 0)
+VCK6 ck6 0 pwl(0 0 {(tr - rs/2)*1n} 0 {(tr + rs/2)*1n} {vdd} {(tr + ck_pass - rs/2)*1n} {vdd} {(tr + ck_pass + rs/2)*1n} 0)
+VCK7 ck7 0 pwl(0 0 {(tr - rs/2)*1n} 0 {(tr + rs/2)*1n} {vdd} {(tr + ck_fail - rs/2)*1n} {vdd} {(tr + ck_fail + rs/2)*1n} 0)
 XD10 ah ck10 ckb y10 vdd 0 pc_ninv_1
-C10 y10 0 300f
 XD6 ah ck6 ckb y6 vdd 0 pc_ninv_1
 XD7 ah ck7 ckb y7 vdd 0 pc_ninv_1
-C6 y6 0 300f
-C7 y7 0 300f
+C10 y10 0 {c_load*1p}
+C6 y6 0 {c_load*1p}
+C7 y7 0 {c_load*1p}
 
-* CKB pulse widths after an evaluation: CK high from tr to tr + 15, CKB high 3 ns later
-.param tb='tr + 15 + rc + 3'
-.csparam supply=vdd ra=ra tr=tr tf=tf setup=setup ck_width=ck_width ckb_width=ckb_width tb=tb
-VCKE cke 0 pwl(0 0 {(tr - rc/2)*1n} 0 {(tr + rc/2)*1n} {vdd} {(tr + 15 - rc/2)*1n} {vdd} {(tr + 15 + rc/2)*1n} 0)
-VCKB8 ckb8 0 pwl(0 {vdd} {(1 - rc/2)*1n} {vdd} {(1 + rc/2)*1n} 0 {(tb - rs/2)*1n} 0 {(tb + rs/2)*1n} {vdd} {(tb + ckb_width - rs/2)*1n} {vdd} {(tb + ckb_width + rs/2)*1n} 0)
-VCKB9 ckb9 0 pwl(0 {vdd} {(1 - rc/2)*1n} {vdd} {(1 + rc/2)*1n} 0 {(tb - rs/2)*1n} 0 {(tb + rs/2)*1n} {vdd} {(tb + 0.7*ckb_width - rs/2)*1n} {vdd} {(tb + 0.7*ckb_width + rs/2)*1n} 0)
-VCKB11 ckb11 0 pwl(0 {vdd} {(1 - rc/2)*1n} {vdd} {(1 + rc/2)*1n} 0 {(tb - rs/2)*1n} 0 {(tb + rs/2)*1n} {vdd} {(tb + 8 - rs/2)*1n} {vdd} {(tb + 8 + rs/2)*1n} 0)
+* CKB pulse widths after an evaluation: CK high from tr for c_win, CKB high 3 ns later
+.param tb='tr + c_win + rc + 3'
+VCKE cke 0 pwl(0 0 {(tr - rc/2)*1n} 0 {(tr + rc/2)*1n} {vdd} {(tr + c_win - rc/2)*1n} {vdd} {(tr + c_win + rc/2)*1n} 0)
+VCKB11 ckb11 0 pwl(0 {vdd} {(1 - rc/2)*1n} {vdd} {(1 + rc/2)*1n} 0 {(tb - rs/2)*1n} 0 {(tb + rs/2)*1n} {vdd} {(tb + 12 - rs/2)*1n} {vdd} {(tb + 12 + rs/2)*1n} 0)
+VCKB8 ckb8 0 pwl(0 {vdd} {(1 - rc/2)*1n} {vdd} {(1 + rc/2)*1n} 0 {(tb - rs/2)*1n} 0 {(tb + rs/2)*1n} {vdd} {(tb + ckb_pass - rs/2)*1n} {vdd} {(tb + ckb_pass + rs/2)*1n} 0)
+VCKB9 ckb9 0 pwl(0 {vdd} {(1 - rc/2)*1n} {vdd} {(1 + rc/2)*1n} 0 {(tb - rs/2)*1n} 0 {(tb + rs/2)*1n} {vdd} {(tb + ckb_fail - rs/2)*1n} {vdd} {(tb + ckb_fail + rs/2)*1n} 0)
 XD11 ah cke ckb11 y11 vdd 0 pc_ninv_1
-C11 y11 0 300f
 XD8 ah cke ckb8 y8 vdd 0 pc_ninv_1
 XD9 ah cke ckb9 y9 vdd 0 pc_ninv_1
-C8 y8 0 300f
-C9 y9 0 300f
+C11 y11 0 {c_load*1p}
+C8 y8 0 {c_load*1p}
+C9 y9 0 {c_load*1p}
 
-.tran 1p 55n 0 20p
+.param t_stop='tb + 12 + c_win'
+.csparam supply=vdd ra=ra tr=tr tf=tf tb=tb t_stop=t_stop a_win=a_win c_win=c_win
+.csparam a_slew=a_slew a_load=a_load c_slew=c_slew c_load=c_load hold_load=hold_load
+.csparam setup_pass=setup_pass setup_fail=setup_fail hold_pass=hold_pass hold_fail=hold_fail
+.csparam ck_pass=ck_pass ck_fail=ck_fail ckb_pass=ckb_pass ckb_fail=ckb_fail
+.tran 1p {t_stop*1n} 0 20p
 
 .control
 run
+
+* ngspice goes on to the measures after a transient that stops early
+if time[length(time) - 1] < (t_stop - 0.01) * 1n
+  echo "liberty_check failed: the transient stopped early"
+  quit 1
+end
+
+* placed figures
+let placed_a_slew_ps = a_slew * 1000
+let placed_a_load_ff = a_load * 1000
+let placed_c_slew_ps = c_slew * 1000
+let placed_c_load_ff = c_load * 1000
+let placed_hold_load_ff = hold_load * 1000
+let placed_setup_pass_ps = setup_pass * 1000
+let placed_setup_fail_ps = setup_fail * 1000
+let placed_hold_pass_ps = hold_pass * 1000
+let placed_hold_fail_ps = hold_fail * 1000
+let placed_ck_pass_ps = ck_pass * 1000
+let placed_ck_fail_ps = ck_fail * 1000
+let placed_ckb_pass_ps = ckb_pass * 1000
+let placed_ckb_fail_ps = ckb_fail * 1000
+echo "placed_a_slew_ps = $&placed_a_slew_ps"
+echo "placed_a_load_ff = $&placed_a_load_ff"
+echo "placed_c_slew_ps = $&placed_c_slew_ps"
+echo "placed_c_load_ff = $&placed_c_load_ff"
+echo "placed_hold_load_ff = $&placed_hold_load_ff"
+echo "placed_setup_pass_ps = $&placed_setup_pass_ps"
+echo "placed_setup_fail_ps = $&placed_setup_fail_ps"
+echo "placed_hold_pass_ps = $&placed_hold_pass_ps"
+echo "placed_hold_fail_ps = $&placed_hold_fail_ps"
+echo "placed_ck_pass_ps = $&placed_ck_pass_ps"
+echo "placed_ck_fail_ps = $&placed_ck_fail_ps"
+echo "placed_ckb_pass_ps = $&placed_ckb_pass_ps"
+echo "placed_ckb_fail_ps = $&placed_ckb_fail_ps"
+
+* the A arc
 let half = supply / 2
 meas tran t_a find time when v(a1)=half rise=1
 meas tran t_y find time when v(y1)=half fall=1
 let a_delay_ps = (t_y - t_a) * 1e12
 echo "a_delay_ps = $&a_delay_ps"
 let t_a1 = (tr + 3 - ra/2) * 1n
-let t_a1_end = t_a1 + 4n
+let t_a1_end = t_a1 + a_win * 1n
 let t_a1_tail = t_a1_end - 0.5n
 meas tran q_a1 integ i(vdd1) from=$&t_a1 to=$&t_a1_end
 meas tran i_a1 avg i(vdd1) from=$&t_a1_tail to=$&t_a1_end
-let a_energy_fj = -supply * (q_a1 - i_a1 * 4n) * 1e15
+let a_energy_fj = -supply * (q_a1 - i_a1 * a_win * 1n) * 1e15
 echo "a_energy_fj = $&a_energy_fj"
-let t_end = (tf + 15) * 1n
-meas tran y2_end find v(y2) at=$&t_end
-meas tran y3_end find v(y3) at=$&t_end
-let setup_y_pct = y2_end / supply * 100
-let setup_short_y_pct = y3_end / supply * 100
-echo "setup_y_pct = $&setup_y_pct"
-echo "setup_short_y_pct = $&setup_short_y_pct"
-let t_from = tr * 1n
-meas tran y4_low min v(y4) from=$&t_from to=$&t_end
-meas tran y5_low min v(y5) from=$&t_from to=$&t_end
-let hold_y_pct = y4_low / supply * 100
-let hold_short_y_pct = y5_low / supply * 100
-echo "hold_y_pct = $&hold_y_pct"
-echo "hold_short_y_pct = $&hold_short_y_pct"
-let t_ck = (tr + ck_width + 15) * 1n
-meas tran y6_end find v(y6) at=$&t_ck
-meas tran y7_end find v(y7) at=$&t_ck
-let ck_width_y_pct = y6_end / supply * 100
-let ck_short_y_pct = y7_end / supply * 100
-echo "ck_width_y_pct = $&ck_width_y_pct"
-echo "ck_short_y_pct = $&ck_short_y_pct"
-let t_ckb = (tb + ckb_width + 15) * 1n
-meas tran y8_end find v(y8) at=$&t_ckb
-meas tran y9_end find v(y9) at=$&t_ckb
-let ckb_width_y_pct = y8_end / supply * 100
-let ckb_short_y_pct = y9_end / supply * 100
-echo "ckb_width_y_pct = $&ckb_width_y_pct"
-echo "ckb_short_y_pct = $&ckb_short_y_pct"
+
+* due times from the reference copies
 let low = 0.1 * supply
 let high = 0.9 * supply
 let t_a0 = (tf - 6) * 1n
-let t_a2 = (tf - setup) * 1n
 meas tran s0 when v(y0)=low fall=1
-meas tran s2 when v(y2)=low fall=1
-let setup_due_ps = 1.1 * (s0 - t_a0) * 1e12
-let setup_arrival_ps = (s2 - t_a2) * 1e12
-echo "setup_due_ps = $&setup_due_ps"
-echo "setup_arrival_ps = $&setup_arrival_ps"
+let setup_due = 1.1 * (s0 - t_a0)
+let t_from = tr * 1n
 meas tran c10 when v(y10)=low fall=1
-meas tran c6 when v(y6)=low fall=1
-let ck_due_ps = 1.1 * (c10 - t_from) * 1e12
-let ck_width_arrival_ps = (c6 - t_from) * 1e12
-echo "ck_due_ps = $&ck_due_ps"
-echo "ck_width_arrival_ps = $&ck_width_arrival_ps"
+let ck_due = 1.1 * (c10 - t_from)
 let t_b = tb * 1n
 meas tran b11 when v(y11)=high rise=1 td=$&t_b
-meas tran b8 when v(y8)=high rise=1 td=$&t_b
-meas tran b9 when v(y9)=high rise=1 td=$&t_b
-let ckb_due_ps = 1.1 * (b11 - t_b) * 1e12
-let ckb_width_arrival_ps = (b8 - t_b) * 1e12
-let ckb_short_arrival_ps = (b9 - t_b) * 1e12
+let ckb_due = 1.1 * (b11 - t_b)
+let setup_due_ps = setup_due * 1e12
+let ck_due_ps = ck_due * 1e12
+let ckb_due_ps = ckb_due * 1e12
+echo "setup_due_ps = $&setup_due_ps"
+echo "ck_due_ps = $&ck_due_ps"
 echo "ckb_due_ps = $&ckb_due_ps"
-echo "ckb_width_arrival_ps = $&ckb_width_arrival_ps"
-echo "ckb_short_arrival_ps = $&ckb_short_arrival_ps"
+
+* setup: Y at the end and at the due time after A
+let t_end = (tf + c_win) * 1n
+let t_due2 = (tf - setup_pass) * 1n + setup_due
+let t_due3 = (tf - setup_fail) * 1n + setup_due
+meas tran y2_end find v(y2) at=$&t_end
+meas tran y2_due find v(y2) at=$&t_due2
+meas tran y3_end find v(y3) at=$&t_end
+meas tran y3_due find v(y3) at=$&t_due3
+let setup_pass_end_pct = y2_end / supply * 100
+let setup_pass_due_pct = y2_due / supply * 100
+let setup_fail_end_pct = y3_end / supply * 100
+let setup_fail_due_pct = y3_due / supply * 100
+echo "setup_pass_end_pct = $&setup_pass_end_pct"
+echo "setup_pass_due_pct = $&setup_pass_due_pct"
+echo "setup_fail_end_pct = $&setup_fail_end_pct"
+echo "setup_fail_due_pct = $&setup_fail_due_pct"
+
+* hold: the lowest Y from CK's rise to the end
+meas tran y4_low min v(y4) from=$&t_from to=$&t_end
+meas tran y5_low min v(y5) from=$&t_from to=$&t_end
+let hold_pass_low_pct = y4_low / supply * 100
+let hold_fail_low_pct = y5_low / supply * 100
+echo "hold_pass_low_pct = $&hold_pass_low_pct"
+echo "hold_fail_low_pct = $&hold_fail_low_pct"
+
+* CK width: Y at the end of each copy and at the due time after CK
+let t_end6 = (tr + ck_pass + c_win) * 1n
+let t_end7 = (tr + ck_fail + c_win) * 1n
+let t_due = t_from + ck_due
+meas tran y6_end find v(y6) at=$&t_end6
+meas tran y6_due find v(y6) at=$&t_due
+meas tran y7_end find v(y7) at=$&t_end7
+meas tran y7_due find v(y7) at=$&t_due
+let ck_pass_end_pct = y6_end / supply * 100
+let ck_pass_due_pct = y6_due / supply * 100
+let ck_fail_end_pct = y7_end / supply * 100
+let ck_fail_due_pct = y7_due / supply * 100
+echo "ck_pass_end_pct = $&ck_pass_end_pct"
+echo "ck_pass_due_pct = $&ck_pass_due_pct"
+echo "ck_fail_end_pct = $&ck_fail_end_pct"
+echo "ck_fail_due_pct = $&ck_fail_due_pct"
+
+* CKB width: the same for the restore
+let t_end8 = (tb + ckb_pass + c_win) * 1n
+let t_end9 = (tb + ckb_fail + c_win) * 1n
+let t_due = t_b + ckb_due
+meas tran y8_end find v(y8) at=$&t_end8
+meas tran y8_due find v(y8) at=$&t_due
+meas tran y9_end find v(y9) at=$&t_end9
+meas tran y9_due find v(y9) at=$&t_due
+let ckb_pass_end_pct = y8_end / supply * 100
+let ckb_pass_due_pct = y8_due / supply * 100
+let ckb_fail_end_pct = y9_end / supply * 100
+let ckb_fail_due_pct = y9_due / supply * 100
+echo "ckb_pass_end_pct = $&ckb_pass_end_pct"
+echo "ckb_pass_due_pct = $&ckb_pass_due_pct"
+echo "ckb_fail_end_pct = $&ckb_fail_end_pct"
+echo "ckb_fail_due_pct = $&ckb_fail_due_pct"
 .endc
 
 .end

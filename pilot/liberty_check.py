@@ -1,0 +1,366 @@
+"""Second simulation of pc_ninv_1's Liberty figures: python3 -m pilot.liberty_check place|judge LIB FILE
+
+place writes the figures of the Liberty file into the include that benches/liberty_check.sp
+reads; judge compares what the deck printed in its ngspice log with the same figures.
+"""
+
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import liberty
+from .atomic import replacing
+from .liberty import LibertyError
+
+CELL = "pc_ninv_1"
+VDD = 1.2
+TEMPERATURE = 25.0
+UNITS = {"time_unit": "1ns", "voltage_unit": "1V"}
+
+# wanted grid points; the deck uses the nearest point of each table's index
+A_SLEW = 0.1
+A_LOAD = 0.025
+CONSTRAINT_SLEW = 0.15
+
+# Tolerances. The two simulations agree within 0.05 % on the A arc and within 1 % on
+# every constraint, which the characteriser's search steps of up to 5 ps set
+# (Characterisation, Checks). Each tolerance lies ten times or more above that and far
+# inside a factor of 2; a constraint's is never less than three search steps.
+DELAY_TOLERANCE = 0.05
+ENERGY_TOLERANCE = 0.05
+CONSTRAINT_TOLERANCE = 0.10
+CONSTRAINT_FLOOR = 0.015
+
+# a copy works when Y ends, and is at its due time, within 10 % of VDD of its level
+LOGIC_PCT = 10.0
+
+# the characteriser's search bounds, ns: the deck's reference copies sit at the passing
+# ones, and no copy may lie outside them
+BOUNDS = {"setup": (-1.0, 6.0), "hold": (-1.0, 3.0), "ck": (0.0, 8.0), "ckb": (0.0, 12.0)}
+
+
+class CheckError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Figures:
+    """Liberty figures of the cell at the deck's grid points: ns, pF and pJ."""
+    a_slew: float
+    a_load: float
+    delay: float
+    energy: float
+    c_slew: float
+    c_load: float
+    hold_load: float
+    setup: float
+    hold: float
+    ck: float
+    ckb: float
+
+
+# reading the Liberty file
+
+def find(parent, kind, name, where):
+    found = [group for group in parent.all(kind) if group.argument == name]
+    if len(found) != 1:
+        what = "no" if not found else f"{len(found)}"
+        raise CheckError(f"{where} holds {what} {kind} ({name})")
+    return found[0]
+
+
+def matching(pin, kind, where, **attributes):
+    found = [group for group in pin.all(kind)
+             if all(group.attributes.get(key) == value for key, value in attributes.items())]
+    if len(found) != 1:
+        described = ", ".join(f"{key} {value}" for key, value in attributes.items())
+        what = "no" if not found else f"{len(found)}"
+        raise CheckError(f"{where} holds {what} {kind} group with {described}")
+    return found[0]
+
+
+def table(group, kind, where):
+    tables = group.all(kind)
+    if len(tables) != 1:
+        raise CheckError(f"{where} holds {'no' if not tables else len(tables)} {kind} table")
+    try:
+        return liberty.Table.of(tables[0])
+    except KeyError as missing:
+        raise CheckError(f"{where}, {kind}: no {missing.args[0]}") from None
+    except LibertyError as error:
+        raise CheckError(f"{where}, {kind}: {error}") from None
+
+
+def nearest(index, wanted):
+    return min(index, key=lambda value: abs(value - wanted))
+
+
+def value(grid, where, first, second=None):
+    """The table's value at a grid point, which must be one of its indexes."""
+    if first not in grid.index_1 or (second is not None and second not in grid.index_2):
+        raise CheckError(f"{where}: ({first:g}, {second}) is no grid point of the table")
+    row = grid.values[grid.index_1.index(first)]
+    found = row[0] if second is None else row[grid.index_2.index(second)]
+    if not math.isfinite(found):
+        raise CheckError(f"{where}: the value at ({first:g}, {second}) is {found}")
+    return found
+
+
+def number(group, name, where):
+    text = group.attributes.get(name)
+    if text is None:
+        raise CheckError(f"{where} has no {name}")
+    try:
+        found = float(text)
+    except ValueError:
+        raise CheckError(f"{where}: {name} is {text!r}, not a number") from None
+    if not math.isfinite(found):
+        raise CheckError(f"{where}: {name} is {text!r}")
+    return found
+
+
+def read_figures(path):
+    path = Path(path)
+    try:
+        library = liberty.read(path)
+    except LibertyError as error:
+        raise CheckError(str(error)) from None
+
+    for name, unit in UNITS.items():
+        if library.attributes.get(name) != unit:
+            raise CheckError(f"{path}: {name} is {library.attributes.get(name)!r}, not {unit!r}")
+    if library.complex.get("capacitive_load_unit") != ["1", "pf"]:
+        raise CheckError(f"{path}: capacitive_load_unit is not (1, pf)")
+    for name, wanted in (("nom_voltage", VDD), ("nom_temperature", TEMPERATURE)):
+        if number(library, name, str(path)) != wanted:
+            raise CheckError(f"{path}: {name} is not {wanted:g}, where the deck runs")
+
+    cell = find(library, "cell", CELL, str(path))
+    where = f"{path}, cell {CELL}"
+    pins = {name: find(cell, "pin", name, where) for name in ("A", "CK", "CKB", "Y")}
+    at = {name: f"{where}, pin {name}" for name in pins}
+
+    arc = matching(pins["Y"], "timing", at["Y"], related_pin="A", timing_type="combinational")
+    if arc.attributes.get("timing_sense") != "negative_unate":
+        raise CheckError(f"{at['Y']}: the arc from A is {arc.attributes.get('timing_sense')}, "
+                         "where the deck's rising A makes Y fall")
+    delays = table(arc, "cell_fall", f"{at['Y']}, arc from A")
+    a_slew, a_load = nearest(delays.index_1, A_SLEW), nearest(delays.index_2, A_LOAD)
+    delay = value(delays, f"{at['Y']}, cell_fall from A", a_slew, a_load)
+    power = matching(pins["Y"], "internal_power", at["Y"], related_pin="A")
+    energy = value(table(power, "fall_power", f"{at['Y']}, internal_power of A"),
+                   f"{at['Y']}, fall_power of A", a_slew, a_load)
+
+    constraints = {}
+    for kind, pin, related, timing_type in (("setup", "A", "CK", "setup_falling"),
+                                            ("hold", "A", "CK", "hold_falling"),
+                                            ("ck", "CK", "CK", "min_pulse_width"),
+                                            ("ckb", "CKB", "CKB", "min_pulse_width")):
+        group = matching(pins[pin], "timing", at[pin], related_pin=related, timing_type=timing_type)
+        grid = table(group, "rise_constraint", f"{at[pin]}, {timing_type}")
+        c_slew = nearest(grid.index_1, CONSTRAINT_SLEW)
+        second = c_slew if grid.index_2 != (None,) else None
+        constraints[kind] = (c_slew, value(grid, f"{at[pin]}, {timing_type}", c_slew, second))
+    slews = {slew for slew, _ in constraints.values()}
+    if len(slews) != 1:
+        raise CheckError(f"{where}: the constraint tables have no common slew near {CONSTRAINT_SLEW:g} ns")
+
+    return Figures(a_slew=a_slew, a_load=a_load, delay=delay, energy=energy, c_slew=slews.pop(),
+                   c_load=number(pins["Y"], "max_capacitance", at["Y"]), hold_load=delays.index_2[0],
+                   **{kind: figure for kind, (_, figure) in constraints.items()})
+
+
+# the deck's copies
+
+@dataclass(frozen=True)
+class Copies:
+    """A constraint moved by its margin toward its passing side (a longer setup or width,
+    a later hold) and toward its failing side, ns."""
+    margin: float
+    passing: float
+    failing: float
+
+
+CONSTRAINTS = ("setup", "hold", "ck", "ckb")
+
+
+def copies(figures):
+    placed = {}
+    ramp = figures.c_slew / 0.6
+    for kind in CONSTRAINTS:
+        figure = getattr(figures, kind)
+        margin = max(CONSTRAINT_TOLERANCE * abs(figure), CONSTRAINT_FLOOR)
+        passing, failing = figure + margin, figure - margin
+        low, high = BOUNDS[kind]
+        if not low < failing < passing < high:
+            raise CheckError(f"{kind} {figure * 1000:.1f} ps: its copies at {failing * 1000:.1f} and "
+                             f"{passing * 1000:.1f} ps leave {low:g} to {high:g} ns")
+        if kind in ("ck", "ckb") and failing <= ramp:
+            raise CheckError(f"{kind} width {figure * 1000:.1f} ps: its failing copy is no longer "
+                             f"than its ramps ({ramp * 1000:.1f} ps)")
+        placed[kind] = Copies(margin, passing, failing)
+    return placed
+
+
+def include(figures, source):
+    placed = copies(figures)
+    lines = [f"* written by pilot.liberty_check from {source}, cell {CELL}; do not edit",
+             f".param a_slew={figures.a_slew:.6g} a_load={figures.a_load:.6g}",
+             f".param c_slew={figures.c_slew:.6g} c_load={figures.c_load:.6g} hold_load={figures.hold_load:.6g}"]
+    for kind, copy in placed.items():
+        lines.append(f".param {kind}_pass={copy.passing:.6g} {kind}_fail={copy.failing:.6g}")
+    return "\n".join(lines) + "\n"
+
+
+# reading the log
+
+PRINTED = re.compile(r"^([a-z][a-z0-9_]*) = (.*)$")
+TROUBLE = re.compile(r"error|failed|not available|timestep too small|aborted|interrupted|stopped early", re.I)
+
+PLACED = ("a_slew_ps", "a_load_ff", "c_slew_ps", "c_load_ff", "hold_load_ff",
+          "setup_pass_ps", "setup_fail_ps", "hold_pass_ps", "hold_fail_ps",
+          "ck_pass_ps", "ck_fail_ps", "ckb_pass_ps", "ckb_fail_ps")
+MEASURED = ("a_delay_ps", "a_energy_fj", "setup_due_ps", "ck_due_ps", "ckb_due_ps",
+            "setup_pass_end_pct", "setup_pass_due_pct", "setup_fail_end_pct", "setup_fail_due_pct",
+            "hold_pass_low_pct", "hold_fail_low_pct",
+            "ck_pass_end_pct", "ck_pass_due_pct", "ck_fail_end_pct", "ck_fail_due_pct",
+            "ckb_pass_end_pct", "ckb_pass_due_pct", "ckb_fail_end_pct", "ckb_fail_due_pct")
+NAMES = tuple(f"placed_{name}" for name in PLACED) + MEASURED
+
+
+def printed(path):
+    """{name: value} of every figure that the deck prints; an ngspice error, a garbled,
+    repeated or missing figure raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"there is no ngspice log {path}")
+    lines = path.read_text().splitlines()
+    for number_, line in enumerate(lines, start=1):
+        if TROUBLE.search(line):
+            raise CheckError(f"{path} line {number_}: {line.strip()}")
+
+    found = {}
+    for number_, line in enumerate(lines, start=1):
+        words = line.split()
+        if not words or words[0] not in NAMES:
+            continue
+        match = PRINTED.match(line.strip())
+        try:
+            figure = float(match.group(2)) if match else None
+        except ValueError:
+            figure = None
+        if figure is None or not math.isfinite(figure):
+            raise CheckError(f"{path} line {number_}: garbled figure: {line.strip()}")
+        if words[0] in found:
+            raise CheckError(f"{path} line {number_}: {words[0]} is printed twice")
+        found[words[0]] = figure
+    missing = [name for name in NAMES if name not in found]
+    if missing:
+        raise CheckError(f"{path} lacks {', '.join(missing)}")
+    return found
+
+
+# judging
+
+def close(placed, wanted):
+    return abs(placed - wanted) <= 1e-4 * max(abs(wanted), 1.0)
+
+
+def stale(figures, values):
+    """Messages for every placed figure that the Liberty file and the tolerance do not give."""
+    wanted = {"a_slew_ps": figures.a_slew * 1000, "a_load_ff": figures.a_load * 1000,
+              "c_slew_ps": figures.c_slew * 1000, "c_load_ff": figures.c_load * 1000,
+              "hold_load_ff": figures.hold_load * 1000}
+    for kind, copy in copies(figures).items():
+        wanted[f"{kind}_pass_ps"], wanted[f"{kind}_fail_ps"] = copy.passing * 1000, copy.failing * 1000
+    return [f"the deck placed {name} at {values['placed_' + name]:g}, the Liberty file gives {wanted[name]:g}; "
+            "the include is stale" for name in PLACED if not close(values["placed_" + name], wanted[name])]
+
+
+def works(kind, side, values):
+    """Whether one constraint copy works, with the reason as text."""
+    if kind == "hold":
+        low = values[f"hold_{side}_low_pct"]
+        return abs(low - 100.0) <= LOGIC_PCT, f"Y's lowest is {low:.1f} %"
+    level = 100.0 if kind == "ckb" else 0.0
+    end, due = values[f"{kind}_{side}_end_pct"], values[f"{kind}_{side}_due_pct"]
+    good = abs(end - level) <= LOGIC_PCT and abs(due - level) <= LOGIC_PCT
+    return good, f"Y is at {due:.1f} % at its due time and {end:.1f} % at the end"
+
+
+NAMES_OF = {"setup": "setup of A to the falling CK", "hold": "hold of A to the falling CK",
+            "ck": "CK pulse width", "ckb": "CKB pulse width"}
+
+
+def judge(figures, values):
+    """(rows of the report, failure messages)."""
+    rows, failures = [], stale(figures, values)
+
+    for name, unit, liberty_value, deck_value, tolerance in (
+            ("A to Y delay", "ps", figures.delay * 1000, values["a_delay_ps"], DELAY_TOLERANCE),
+            ("A to Y internal energy", "fJ", figures.energy * 1000, values["a_energy_fj"], ENERGY_TOLERANCE)):
+        # the deck's figure within the tolerance of the Liberty figure, either way
+        error = (deck_value - liberty_value) / abs(liberty_value) if liberty_value else math.inf
+        good = abs(error) <= tolerance
+        rows.append((name, f"{liberty_value:.1f} {unit}", f"{deck_value:.1f} {unit}, {error:+.2%}",
+                     f"{tolerance:.0%}", "ok" if good else "FAILED"))
+        if not good:
+            failures.append(f"{name}: the deck gives {deck_value:.1f} {unit}, the Liberty file "
+                            f"{liberty_value:.1f} {unit}, {error:+.2%} against a tolerance of {tolerance:.0%}")
+
+    for kind, copy in copies(figures).items():
+        figure, passing, failing = (time * 1000 for time in (getattr(figures, kind), copy.passing, copy.failing))
+        tolerance = f"{CONSTRAINT_TOLERANCE:.0%}, {copy.margin * 1000:.1f} ps"
+        # the copy on the passing side must work and the one on the failing side must not,
+        # so the deck's own constraint lies within the margin of the Liberty figure
+        passes, passing_text = works(kind, "pass", values)
+        still, failing_text = works(kind, "fail", values)
+        rows.append((NAMES_OF[kind], f"{figure:.1f} ps",
+                     f"works at {passing:.1f} ps: {'yes' if passes else 'NO'}, "
+                     f"at {failing:.1f} ps: {'YES' if still else 'no'}",
+                     tolerance, "ok" if passes and not still else "FAILED"))
+        if not passes:
+            failures.append(f"{NAMES_OF[kind]}: the Liberty file gives {figure:.1f} ps, and the deck's copy at "
+                            f"{passing:.1f} ps, past it by the tolerance ({tolerance}) on the passing side, "
+                            f"does not work: {passing_text}")
+        if still:
+            failures.append(f"{NAMES_OF[kind]}: the Liberty file gives {figure:.1f} ps, and the deck's copy at "
+                            f"{failing:.1f} ps, short of it by the tolerance ({tolerance}) on the failing side, "
+                            f"still works: {failing_text}")
+    return rows, failures
+
+
+def report(rows):
+    header = ("figure", "Liberty", "deck", "tolerance", "result")
+    widths = [max(len(row[column]) for row in (header, *rows)) for column in range(len(header))]
+    return "\n".join("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
+                     for row in (header, *rows))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m pilot.liberty_check")
+    parser.add_argument("step", choices=("place", "judge"))
+    parser.add_argument("library", help="the Liberty file")
+    parser.add_argument("file", help="place: the include to write; judge: the deck's ngspice log")
+    args = parser.parse_args(argv)
+    try:
+        figures = read_figures(args.library)
+        if args.step == "place":
+            text = include(figures, args.library)
+            with replacing(args.file) as partial:
+                Path(partial).write_text(text)
+            return 0
+        rows, failures = judge(figures, printed(args.file))
+    except CheckError as error:
+        raise SystemExit(f"liberty_check: {error}")
+    print(report(rows))
+    if failures:
+        raise SystemExit("liberty_check: figures beyond their tolerance:\n" + "\n".join(failures))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -46,7 +46,8 @@ abstract to `build/lef`, `make lib` the Liberty files of both corners to `build/
 minutes on 8 cores), `make verilog` the Verilog models to `build/verilog`, and
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
 `make liberty-check` simulates once more, in a deck of its own, the Liberty figures
-that sign-off does not simulate.
+that sign-off does not simulate, and fails on any that lies beyond its tolerance;
+`make signoff` runs it.
 `make block` places and routes the block `block/inv4.v` with OpenROAD and streams
 it out to `build/block/inv4.gds`. `make extract` writes the extracted netlists of
 the dynamic cells to `build/extracted`, and `make size` runs the sizing testbench
@@ -62,7 +63,7 @@ it calls `make test` and `make signoff`.
 
 | Folder | Content |
 | --- | --- |
-| `pilot` | Python package: kit layers and rules, row template, device primitives, cell generators, in-cell router, LEF writer, characteriser, Liberty reader and Verilog writer, block stream-out and run report, study runner |
+| `pilot` | Python package: kit layers and rules, row template, device primitives, cell generators, in-cell router, LEF writer, characteriser, Liberty reader and check, Verilog writer, block stream-out and run report, study runner |
 | `cells` | schematics, one SPICE file a cell |
 | `lef`, `lib`, `verilog` | committed views: LEF, Liberty at tt and ss, Verilog models |
 | `block` | the test block: structural Verilog and the OpenROAD script |
