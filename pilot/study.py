@@ -79,6 +79,11 @@ VCE_RATED = 1.4
 FIGURES = ("high_pct", "high_pct2", "low_pct", "low_pct2", "drift_pct", "rev", "vce", "static")
 KINDS = ("n", "p")
 FIGURE_LINE = re.compile(r"^\s*([np])_([a-z0-9_]+)\s*=(.*)$")
+# ngspice stops a run after this many time points, about ten times what a run takes
+# (3,200 to 4,300 in seven runs across variants and corners), so that a run crawling at
+# tiny steps fails there
+STEP_LIMIT = 40000
+LIMIT_REACHED = re.compile(r"condition met: stop\s+after", re.I)
 FAILURES = (
     (re.compile(r"timestep too small", re.I), "timestep too small"),
     (re.compile(r"simulation\(s\) aborted", re.I), "simulation aborted"),
@@ -134,7 +139,12 @@ def deck(bench, process, vdd, temp, n_file, n_cell, p_file, p_cell, root=ROOT):
 
     body = []
     renamed = []
+    controls = 0
     for number, line in enumerate(lines[1:], start=2):
+        if re.match(r"^\s*\.control\b", line, re.I):
+            controls += 1
+            body += [line, f"stop after {STEP_LIMIT}"]
+            continue
         if DROPPED.match(line):
             if re.match(r"^\s*\.param", line, re.I) and len(re.findall(r"=", line)) != 1:
                 raise StudyError(f"bench line {number} sets more than vdd: {line.strip()}")
@@ -153,6 +163,8 @@ def deck(bench, process, vdd, temp, n_file, n_cell, p_file, p_cell, root=ROOT):
         body.append(line)
     if not renamed:
         raise StudyError("the bench has no cell under test (instance XD*)")
+    if controls != 1:
+        raise StudyError(f"the bench has {controls} .control blocks, not one, to set the step limit in")
 
     # The bench starts in the hold state, where the operating point of a cell with a
     # floating npn13G2 base or an undecided feedback latch can fail (the model's thermal
@@ -297,7 +309,7 @@ def spiceinit():
     return path.read_text().rstrip("\n") + "\nset num_threads=1\nset rndseed=1\n"
 
 
-def simulate(run, bench, init, out=OUT, timeout=1800):
+def simulate(run, bench, init, out=OUT):
     """Figures of both cells of one run, or raises with the run's folder in the message."""
     where = folder(run, out)
     n, p = variant(run.n), variant(run.p)
@@ -308,12 +320,11 @@ def simulate(run, bench, init, out=OUT, timeout=1800):
     (where / ".spiceinit").write_text(init)
     (where / "deck.sp").write_text(text)
     env = dict(os.environ, HOME=str(where), PDK="ihp-sg13g2")
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=where, env=env, timeout=timeout,
-                              stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except subprocess.TimeoutExpired:
-        raise StudyError(f"{shown(where)}: ngspice ran past {timeout} s") from None
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=where, env=env,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     (where / "log").write_text(done.stdout)
+    if LIMIT_REACHED.search(done.stdout):
+        raise StudyError(f"{shown(where / 'log')}: ngspice stopped the run at its limit of {STEP_LIMIT} time points")
     if done.returncode:
         raise StudyError(f"{shown(where)}: ngspice exited with {done.returncode}")
     try:

@@ -197,6 +197,19 @@ def test_deck_without_cells_under_test_fails():
         build(bench)
 
 
+def test_deck_sets_the_step_limit():
+    lines = build().splitlines()
+    start = lines.index(".control")
+    assert lines[start + 1:start + 3] == [f"stop after {study.STEP_LIMIT}", "run"]
+
+
+@pytest.mark.parametrize("control, count", [("", 0), (".control\nrun\n.endc\n.control\n", 2)])
+def test_deck_needs_one_control_block(control, count):
+    bench = case("bench.sp").replace(".control\nrun\n.endc\n", control)
+    with pytest.raises(study.StudyError, match=f"has {count} .control blocks, not one"):
+        build(bench)
+
+
 def test_deck_of_the_swing_bench():
     library = study.variant("library")
     paper = study.variant("paper")
@@ -244,6 +257,18 @@ def test_log_of_a_run_is_judged(monkeypatch, tmp_path):
     with pytest.raises(study.StudyError, match="log: timestep too small"):
         study.simulate(run, study.BENCH.read_text(), "", tmp_path)
     assert (study.folder(run, tmp_path) / "deck.sp").is_file()
+
+
+def test_run_at_the_step_limit_fails(monkeypatch, tmp_path):
+    def fake(*args, **kwargs):
+        assert "timeout" not in kwargs
+        return subprocess.CompletedProcess(args, 1, stdout=case("limit.txt"))
+    monkeypatch.setattr(study.subprocess, "run", fake)
+    monkeypatch.setattr(study, "STEP_LIMIT", 1000)
+    run = study.Run("corners", "library", "library", "tt", 1.2, 25)
+    with pytest.raises(study.StudyError, match="log: ngspice stopped the run at its limit of 1000 time points"):
+        study.simulate(run, study.BENCH.read_text(), "", tmp_path)
+    assert "stop after 1000" in (study.folder(run, tmp_path) / "deck.sp").read_text().splitlines()
 
 
 # results

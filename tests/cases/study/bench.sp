@@ -14,4 +14,8 @@ XLN1 yn ck ckb ln vdd 0 pc_ninv_1
 XDP1 a ck ckb yp vdd 0 pc_pinv_1
 XLP1 yp ck ckb lp vdd 0 pc_ninv_1
 CN yn 0 {load}
+
+.control
+run
+.endc
 .end
