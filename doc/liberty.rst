@@ -127,8 +127,9 @@ The passing bound is also the reference: A 6 ns before CK falls for a setup, an 
 
 Setups and widths are taken at the largest load and holds at the smallest, so that
 each holds at every load of the tables. The arrival limit matters most for the
-widths: a CKB pulse 30 % shorter than the table's still ends at the right level,
-because the keeper finishes the restore, but 5.6 ns later. Tables run over
+widths: a CKB pulse 10 % shorter than the table's still ends at 98.5 % of VDD,
+because the keeper finishes the restore, but stands at 86.9 % when it is due
+(Checks). Tables run over
 constrained and related slews of 0.02, 0.15 and 0.6 ns.
 
 Capacitance, energy and leakage
@@ -214,41 +215,104 @@ Checks
 ------
 
 The second simulation is ``benches/liberty_check.sp`` (``make liberty-check``), a deck
-written apart from the characteriser, on the extracted pc_ninv_1 at tt, with the
-figures of ``lib/pilot_carry_tt_1p20V_25C.lib`` of commit d18c55a copied into it.
-Its run on the files of that commit:
+written apart from the characteriser, on the extracted pc_ninv_1 at tt.
+``python -m pilot.liberty_check place`` reads its figures from the committed
+``lib/pilot_carry_tt_1p20V_25C.lib`` into an include that the deck reads, and
+``python -m pilot.liberty_check judge`` compares what the deck prints with the same
+file. ``make signoff`` runs the check, so CI repeats it on every landing and on every
+rebuilt Liberty file.
+
+Each figure is placed at one grid point of its table: the A to Y arc at the slew and
+load nearest 100 ps and 25 fF, the constraints at the slew nearest 150 ps for both
+pins, setups and widths at the largest load (``max_capacitance``) and holds at the
+smallest. The deck simulates the delay and the internal energy of the A to Y arc
+directly. A constraint is placed twice, moved by its tolerance toward its passing
+side (a longer setup or pulse, a later hold) and toward its failing side. The first
+copy must work and the second must not, by the tests of Constraints: Y within 10 % of
+VDD of its level at the end and, for setups and widths, by 1.1 times the time of a
+reference copy. The deck's own constraint then lies within the tolerance of the
+Liberty figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Tolerance
+     - Agreement at commit 70703b1
+   * - A to Y delay
+     - 5 %
+     - 0.03 %
+   * - A to Y internal energy
+     - 5 %
+     - 0.05 %
+   * - setup, hold, CK and CKB widths
+     - 10 % of the figure, at least 15 ps
+     - 5 ps
+
+The agreement of the constraints comes from ``make liberty-check`` at commit 70703b1
+with the tolerance set to zero and the least margin to 5 ps and to 2.5 ps. At 5 ps
+every copy behaves as the Liberty file says; at 2.5 ps the copy on the failing side
+of every constraint still works. The Liberty figure is the passing bound of a search
+with steps of 2.9 to 3.9 ps, so it lies up to one step above the characteriser's own
+threshold, and the deck's threshold lies 2.5 to 5 ps below the figure. On the present
+figures each tolerance lies at least seven times above this agreement, so that a
+rebuilt file does not fail on the small differences between the two decks, and far
+inside a factor of 2: a constraint halved or doubled moves by 50 % or 100 % and a
+hold with its sign swapped by 200 %. The least margin, three times the agreement,
+applies to constraints below 150 ps. A swapped edge or sense fails as well. The check
+reads the A to Y arc only as the ``cell_fall`` and ``fall_power`` tables of an arc
+from A and refuses it unless it is ``negative_unate``, the setup and hold only as the
+``rise_constraint`` of ``setup_falling`` and ``hold_falling``, and the widths only as
+the ``rise_constraint`` of ``min_pulse_width``, so that any other edge leaves the
+figure missing.
+
+The check fails, naming the figure, both values and the tolerance, on a figure beyond
+its tolerance in either direction. It also fails on a missing or unreadable Liberty
+file, cell, pin, table or value, on units other than ns, V and pF or a nominal point
+other than 1.2 V and 25 C, on a copy outside the characteriser's search bounds or a
+failing width copy no longer than its ramps, on a figure missing, garbled or printed
+twice in the log, on a placed figure that the Liberty file does not give (a stale
+include), and on any ngspice error, failed measure or transient that stops early.
+
+``make liberty-check`` at commit 70703b1, on the Liberty file of that commit:
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Liberty
-     - At the figure
-     - 30 % short of it
+     - Deck
+     - Tolerance
    * - A to Y delay, 100 ps, 25 fF
-     - 553.1 ps
-     - 553.1 ps
-     - 
+     - 562.3 ps
+     - 562.2 ps (-0.02 %)
+     - 5 %
    * - A to Y internal energy, 100 ps, 25 fF
-     - 84.3 fJ
-     - 84.4 fJ
-     - 
+     - 84.1 fJ
+     - 84.2 fJ (+0.03 %)
+     - 5 %
    * - setup, slews 150 ps, 300 fF
-     - 445.8 ps
-     - Y ends at 0.1 % of VDD, there 798.7 ps after A against 802.1 ps allowed
-     - Y stays at 100.0 %
+     - 500.5 ps
+     - at 550.5 ps Y is at 3.6 % of VDD when due (828.0 ps after A) and 0.1 % at
+       the end; at 450.4 ps at 34.5 % and 5.0 %
+     - 50.0 ps
    * - hold, slews 150 ps, 1 fF
      - -363.3 ps
-     - Y's lowest is 94.4 %
-     - Y falls to -1.6 %
+     - at -327.0 ps Y's lowest is 96.5 %; at -399.6 ps it is 54.1 %
+     - 36.3 ps
    * - CK width, slew 150 ps, 300 fF
-     - 433.6 ps
-     - Y ends at 0.1 %, there 787.5 ps after CK against 789.2 ps allowed
-     - Y stays at 100.0 %
+     - 492.2 ps
+     - at 541.4 ps Y is at 3.7 % when due (819.7 ps after CK) and 0.1 % at the end;
+       at 443.0 ps at 34.4 % and 4.9 %
+     - 49.2 ps
    * - CKB width, slew 150 ps, 300 fF
-     - 2988.3 ps
-     - Y reaches 90 % 3602.7 ps after CKB against 3612.3 ps allowed
-     - Y reaches 90 % only after 9195.5 ps
+     - 2859.4 ps
+     - at 3145.3 ps Y is at 92.5 % when due (3465.8 ps after CKB) and 99.3 % at the
+       end; at 2573.4 ps at 86.9 % and 98.5 %
+     - 285.9 ps
+
+Every figure lies within its tolerance. The run, with ``make extract`` before it,
+took 77 s.
 
 Hand calculations:
 
@@ -282,3 +346,14 @@ the least and greatest of unequal charges in both orders; the constraint search 
 a threshold on either side of zero and fails on bounds that do not behave; the
 Verilog generator reads a small library at its point, writes its conditions, refuses
 a pin that the cell lacks and a point past the grid, and its output compiles.
+
+``tests/test_liberty_check.py``, with inputs in ``tests/cases/liberty_check`` and
+without ngspice: a Liberty delay or energy just past its tolerance above and below
+the deck's fails and one just inside passes, and so does the deck's figure against
+the Liberty one; a constraint copy just past its level fails on either side and one
+just inside passes; the copies lie the tolerance either side, with the least margin
+below 150 ps; a Liberty file without the hold, without the file, cell, pin, table or
+value, with a swapped sense, edge or unit, and a garbled one each fail; a garbled,
+missing, repeated or not-a-number figure, a missing log, an ngspice error, a failed
+measure, a stopped transient and a stale include each fail; the deck reads every
+parameter that the include sets and prints every figure that the judge reads.

@@ -318,9 +318,14 @@ npn13G2 base failed with "timestep too small", so both bases and Y of every cell
 under test are held at 0 V for the operating point only (``.ic``). The first clock
 cycle of the bench settles the cells before any figure is taken. Every run uses one
 ngspice thread, a fixed random seed and the bench's options (at the run
-``reltol=1e-4 method=gear trtol=1`` and ``rshunt=1e12 gmin=1e-11``). A run that exits with an error, prints an
-ngspice error or "timestep too small", or lacks or garbles a figure is reported as
-``err``, never works, and makes the command fail once the tables are written.
+``reltol=1e-4 method=gear trtol=1`` and ``rshunt=1e12 gmin=1e-11``). No run is
+limited by its time: ngspice stops a run after 40,000 time points (``stop after`` at
+the top of the deck's control block), about ten times what a run takes. Seven decks
+from the deck builder of commit 2f8eedf, across the variants, processes, supplies and
+temperatures and run alone, took 3,238 to 4,306 time points. A run that exits with an
+error, prints an ngspice error or "timestep too small", reaches the limit of time
+points, or lacks or garbles a figure is reported as ``err``, never works, and makes
+the command fail once the tables are written.
 
 Results
 -------

@@ -25,10 +25,10 @@ A_SLEW = 0.1
 A_LOAD = 0.025
 CONSTRAINT_SLEW = 0.15
 
-# Tolerances. The two simulations agree within 0.05 % on the A arc and within 1 % on
-# every constraint, which the characteriser's search steps of up to 5 ps set
-# (Characterisation, Checks). Each tolerance lies ten times or more above that and far
-# inside a factor of 2; a constraint's is never less than three search steps.
+# Tolerances. The two simulations agree within 0.05 % on the A arc and within 5 ps, about
+# one step of the characteriser's search, on every constraint (Characterisation, Checks).
+# On the present figures each tolerance lies seven times or more above that and far
+# inside a factor of 2; a constraint's margin is never less than three times 5 ps.
 DELAY_TOLERANCE = 0.05
 ENERGY_TOLERANCE = 0.05
 CONSTRAINT_TOLERANCE = 0.10
