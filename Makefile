@@ -13,7 +13,7 @@ BLOCK := inv4
 
 DYNAMIC := pc_ninv_1 pc_pinv_1
 
-.PHONY: all venv cells rings coupling lef lib verilog views pictures extract size study loads rails hold-step liberty-check block signoff test pending clean
+.PHONY: all venv cells rings coupling lef lib verilog views pictures extract size study loads targets rails hold-step liberty-check block signoff test pending clean
 
 all: cells lef
 
@@ -101,6 +101,16 @@ loads: extract
 	@test $$(grep -c . build/loads/run/loads.txt) -eq 28 || { echo "make: loads printed too few lines" >&2; exit 1; }
 	@! grep -qE "failed|late" build/loads/run/loads.txt || { echo "make: loads has failed points" >&2; exit 1; }
 
+# the plan's sizing targets on the extracted inverters at tt, beside the kit cells, and the
+# energy against a hand calculation; apart from make loads, which studies ten loads and judges none
+targets: extract
+	$(call run_folder,build/targets/run)
+	signoff extract signoff/pilot.toml sg13g2_nand2_1 sg13g2_nor2_1 --to build/targets/kit --out build/targets/extract
+	$(call NGSPICE,build/targets/run) benches/targets.sp > build/targets/run/targets.log 2>&1 || \
+	    { tail -n 20 build/targets/run/targets.log; exit 1; }
+	$(PYTHON) -m pilot.targets build/targets/run/targets.log
+	$(PYTHON) -m pilot.energy --netlists build/extracted --log build/targets/run/targets.log $(DYNAMIC)
+
 # excursions past the rails, and the held output's step at the CK edge, extracted cells
 rails: extract
 	$(call run_folder,build/rails)
@@ -136,7 +146,7 @@ block: lef
 	$(PYTHON) -m pilot.blockreport build/block/$(BLOCK).def build/lef/pilot_carry.lef \
 	    build/block/flow.log build/block/$(BLOCK).drc.rpt --out build/block/$(BLOCK).rpt
 
-signoff: all rings coupling block lib verilog liberty-check
+signoff: all rings coupling targets block lib verilog liberty-check
 	signoff run signoff/pilot.toml
 
 test: venv

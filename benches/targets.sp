@@ -1,0 +1,257 @@
+targets: the sizing figures of the extracted pc_ninv_1 and pc_pinv_1 at tt, beside sg13g2_nand2_1 and sg13g2_nor2_1
+
+* Lines read by pilot.targets, times in ps, energies in fJ, capacitances in fF:
+*   figure delay CELL EDGE load_ff=L start_pct=S ps=D
+*       clock 50 % to Y 50 % in the measured cycle, S the level of Y 0.1 ns before that
+*       clock edge in % of VDD. EDGE is evaluation, precharge or predischarge for the dynamic
+*       cells, fall or rise for the kit cells.
+*   figure energy CELL load_ff=25 supply_fj=E clock_fj=K fj=T
+*       E is the charge that the copy's own supply gives over one cycle of both phases,
+*       from the gap before CK rises to the same point one period later, times VDD. K is
+*       the charge that each of its clock sources gives from the start of its rising edge
+*       to the start of its falling edge, summed, times VDD. T = E + K.
+*   figure capacitance CELL pin=A ff=C
+*       the charge that A's own source gives over its edge and the 0.5 ns after it, over
+*       VDD, mean of both edges: the dynamic cells while CKB is high, the nand2 with B high.
+* A figure reads "failed" when its measure fails or when Y started more than 2 % of VDD
+* short of its rail, and "late" when Y crosses only after the phase that should set it.
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.include build/extracted/pc_ninv_1.spice
+.include build/extracted/pc_pinv_1.spice
+.include build/targets/kit/sg13g2_nand2_1.spice
+.include build/targets/kit/sg13g2_nor2_1.spice
+
+.param vdd=1.2
+.temp 25
+.options reltol=1e-4 method=gear trtol=1
+
+* 8 ns phases between 50 % points, 100 ps edges (10 to 90 %), 0.2 ns gaps. The phases are
+* long so that a 300 fF load settles before the next edge: after 5 ns the nor2 rise was
+* still 2.9 % of VDD short. CKB is high from t1, t3 and t5, CK from t2 and t4, and the
+* measured cycle runs from the middle of the gap before t4 to the middle of the gap after
+* the third precharge.
+.param phase=8n gap=0.2n edge=0.125n period='2*(phase + gap)'
+.param t1=0.5n t2='t1 + phase + gap' t3='t2 + phase + gap' t4='t3 + phase + gap' t5='t4 + phase + gap'
+.param tend='t5 + phase + gap'
+* A of the capacitance copies moves in the second precharge
+.param ta1='t3 + 1.5n' ta2='t3 + 3.5n' tail=0.5n
+.csparam vsupply=vdd phase=phase gap=gap edge=edge period=period t3=t3 t4=t4 t5=t5 tend=tend
+.csparam ta1=ta1 ta2=ta2 tail=tail
+
+* every copy has its own supply, clocks and A, so that each charge is its own
+.param ck_td='t2 - edge/2' ckb_td='t1 - edge/2' width='phase - edge'
+
+* pc_ninv_1 with A = 1 and pc_pinv_1 with A = 0 switch Y in every evaluation
+Vdd_n25 vdd_n25 0 {vdd}
+Vck_n25 ck_n25 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+Vckb_n25 ckb_n25 0 pulse(0 {vdd} {ckb_td} {edge} {edge} {width} {period})
+Va_n25 a_n25 0 {vdd}
+XN25 a_n25 ck_n25 ckb_n25 y_n25 vdd_n25 0 pc_ninv_1
+CN25 y_n25 0 25f
+
+Vdd_n300 vdd_n300 0 {vdd}
+Vck_n300 ck_n300 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+Vckb_n300 ckb_n300 0 pulse(0 {vdd} {ckb_td} {edge} {edge} {width} {period})
+Va_n300 a_n300 0 {vdd}
+XN300 a_n300 ck_n300 ckb_n300 y_n300 vdd_n300 0 pc_ninv_1
+CN300 y_n300 0 300f
+
+Vdd_p25 vdd_p25 0 {vdd}
+Vck_p25 ck_p25 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+Vckb_p25 ckb_p25 0 pulse(0 {vdd} {ckb_td} {edge} {edge} {width} {period})
+Va_p25 a_p25 0 0
+XP25 a_p25 ck_p25 ckb_p25 y_p25 vdd_p25 0 pc_pinv_1
+CP25 y_p25 0 25f
+
+Vdd_p300 vdd_p300 0 {vdd}
+Vck_p300 ck_p300 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+Vckb_p300 ckb_p300 0 pulse(0 {vdd} {ckb_td} {edge} {edge} {width} {period})
+Va_p300 a_p300 0 0
+XP300 a_p300 ck_p300 ckb_p300 y_p300 vdd_p300 0 pc_pinv_1
+CP300 y_p300 0 300f
+
+* kit cells switched by their own CK: sg13g2_nand2_1 on B (the foot nMOS, where the
+* N-cell has its clock) with A at VDD, sg13g2_nor2_1 on A (the pMOS next to VDD) with B
+* at VSS
+Vdd_a25 vdd_a25 0 {vdd}
+Vck_a25 ck_a25 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+XA25 y_a25 vdd_a25 ck_a25 vdd_a25 0 sg13g2_nand2_1
+CA25 y_a25 0 25f
+
+Vdd_a300 vdd_a300 0 {vdd}
+Vck_a300 ck_a300 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+XA300 y_a300 vdd_a300 ck_a300 vdd_a300 0 sg13g2_nand2_1
+CA300 y_a300 0 300f
+
+Vdd_o25 vdd_o25 0 {vdd}
+Vck_o25 ck_o25 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+XO25 y_o25 ck_o25 0 vdd_o25 0 sg13g2_nor2_1
+CO25 y_o25 0 25f
+
+Vdd_o300 vdd_o300 0 {vdd}
+Vck_o300 ck_o300 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+XO300 y_o300 ck_o300 0 vdd_o300 0 sg13g2_nor2_1
+CO300 y_o300 0 300f
+
+* input capacitance of A: the dynamic cells with A moving to its active level and back
+* while CKB is high, the nand2 with B high, so that Y follows A
+Vdd_nc vdd_nc 0 {vdd}
+Vck_nc ck_nc 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+Vckb_nc ckb_nc 0 pulse(0 {vdd} {ckb_td} {edge} {edge} {width} {period})
+Va_nc a_nc 0 pwl(0 0 {ta1 - edge/2} 0 {ta1 + edge/2} {vdd} {ta2 - edge/2} {vdd} {ta2 + edge/2} 0)
+XNC a_nc ck_nc ckb_nc y_nc vdd_nc 0 pc_ninv_1
+CNC y_nc 0 25f
+
+Vdd_pc vdd_pc 0 {vdd}
+Vck_pc ck_pc 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+Vckb_pc ckb_pc 0 pulse(0 {vdd} {ckb_td} {edge} {edge} {width} {period})
+Va_pc a_pc 0 pwl(0 {vdd} {ta1 - edge/2} {vdd} {ta1 + edge/2} 0 {ta2 - edge/2} 0 {ta2 + edge/2} {vdd})
+XPC a_pc ck_pc ckb_pc y_pc vdd_pc 0 pc_pinv_1
+CPC y_pc 0 25f
+
+Vdd_ac vdd_ac 0 {vdd}
+Va_ac a_ac 0 pwl(0 0 {ta1 - edge/2} 0 {ta1 + edge/2} {vdd} {ta2 - edge/2} {vdd} {ta2 + edge/2} 0)
+XAC y_ac a_ac vdd_ac vdd_ac 0 sg13g2_nand2_1
+CAC y_ac 0 25f
+
+.tran 5p {tend} 0 10p
+
+.control
+run
+
+* A netlist that ngspice cannot read, or a transient that stops early, still reaches
+* this point, so the run must have a transient that reaches its end.
+strcmp notran $curplot tran1
+if $notran <> 0
+  echo "targets failed: no transient"
+  quit 1
+end
+if time[length(time) - 1] < tend - 1p
+  echo "targets failed: the transient stopped early"
+  quit 1
+end
+let half = vsupply/2
+let ckrise = t4
+let ckfall = t4 + phase
+let ckbrise = t5
+let ckbfall = t5 + phase
+let before = 0.1n
+let from = t4 - gap/2
+let to = from + period
+
+* delays: each from a rising CK, a rising CKB or a falling CK (trigger 1, 2 or 3)
+set copies = ( n25 n300 n25 n300 p25 p300 p25 p300 a25 a300 a25 a300 o25 o300 o25 o300 )
+set cells = ( pc_ninv_1 pc_ninv_1 pc_ninv_1 pc_ninv_1 pc_pinv_1 pc_pinv_1 pc_pinv_1 pc_pinv_1 )
+set cells = ( $cells sg13g2_nand2_1 sg13g2_nand2_1 sg13g2_nand2_1 sg13g2_nand2_1 )
+set cells = ( $cells sg13g2_nor2_1 sg13g2_nor2_1 sg13g2_nor2_1 sg13g2_nor2_1 )
+set edges = ( evaluation evaluation precharge precharge evaluation evaluation predischarge predischarge )
+set edges = ( $edges fall fall rise rise fall fall rise rise )
+set falling = ( 1 1 0 0 0 0 1 1 1 1 0 0 1 1 0 0 )
+set triggers = ( 1 1 2 2 1 1 2 2 1 1 3 3 1 1 3 3 )
+set loads = ( 25 300 25 300 25 300 25 300 25 300 25 300 25 300 25 300 )
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
+  set copy = $copies[$k]
+  set trignode = ck_$copy
+  set trigdir = rise
+  let at = ckrise
+  if $triggers[$k] = 2
+    set trignode = ckb_$copy
+    let at = ckbrise
+  end
+  if $triggers[$k] = 3
+    set trigdir = fall
+    let at = ckfall
+  end
+  set dir = rise
+  if $falling[$k] = 1
+    set dir = fall
+  end
+  let td = at - before
+  let start = -1
+  let delay = -1
+  meas tran start find v(y_$copy) at=$&td
+  meas tran delay trig v($trignode) val=$&half $trigdir=1 td=$&td targ v(y_$copy) val=$&half $dir=1 td=$&td
+  let start = floor(1e3*start/vsupply + 0.5)/10
+  let short = start
+  if $falling[$k] = 1
+    let short = 100 - start
+  end
+  set s_delay = failed
+  if short <= 2
+    if delay > phase
+      set s_delay = late
+    else
+      if delay > 0
+        let delay = floor(1e13*delay + 0.5)/10
+        set s_delay = "$&delay"
+      end
+    end
+  end
+  echo "figure delay $cells[$k] $edges[$k] load_ff=$loads[$k] start_pct=$&start ps=$s_delay"
+end
+
+* energy of one cycle at 25 fF
+set copies = ( n25 p25 a25 o25 )
+set cells = ( pc_ninv_1 pc_pinv_1 sg13g2_nand2_1 sg13g2_nor2_1 )
+set clocked = ( 2 2 1 1 )
+foreach k 1 2 3 4
+  set copy = $copies[$k]
+  let ck_from = ckrise - edge/2
+  let ck_to = ckfall - edge/2
+  let ckb_from = ckbrise - edge/2
+  let ckb_to = ckbfall - edge/2
+  let q_supply = 1
+  let q_ck = 1
+  let q_ckb = 0
+  meas tran q_supply integ i(vdd_$copy) from=$&from to=$&to
+  meas tran q_ck integ i(vck_$copy) from=$&ck_from to=$&ck_to
+  if $clocked[$k] = 2
+    let q_ckb = 1
+    meas tran q_ckb integ i(vckb_$copy) from=$&ckb_from to=$&ckb_to
+  end
+  set s_supply = failed
+  set s_clock = failed
+  set s_total = failed
+  if q_supply < 0
+    if q_ck < 0
+      if q_ckb <= 0
+        let supply = -1e15*vsupply*q_supply
+        let clock = -1e15*vsupply*(q_ck + q_ckb)
+        let total = floor(10*(supply + clock) + 0.5)/10
+        let supply = floor(10*supply + 0.5)/10
+        let clock = floor(10*clock + 0.5)/10
+        set s_supply = "$&supply"
+        set s_clock = "$&clock"
+        set s_total = "$&total"
+      end
+    end
+  end
+  echo "figure energy $cells[$k] load_ff=25 supply_fj=$s_supply clock_fj=$s_clock fj=$s_total"
+end
+
+* input capacitance of A
+set copies = ( nc pc ac )
+set cells = ( pc_ninv_1 pc_pinv_1 sg13g2_nand2_1 )
+foreach k 1 2 3
+  set copy = $copies[$k]
+  let first_from = ta1 - edge/2
+  let first_to = ta1 + edge/2 + tail
+  let second_from = ta2 - edge/2
+  let second_to = ta2 + edge/2 + tail
+  let q_first = 0
+  let q_second = 0
+  meas tran q_first integ i(va_$copy) from=$&first_from to=$&first_to
+  meas tran q_second integ i(va_$copy) from=$&second_from to=$&second_to
+  set s_cap = failed
+  if q_first * q_second < 0
+    let cap = 1e15*(abs(q_first) + abs(q_second))/(2*vsupply)
+    let cap = floor(100*cap + 0.5)/100
+    set s_cap = "$&cap"
+  end
+  echo "figure capacitance $cells[$k] pin=A ff=$s_cap"
+end
+.endc
+
+.end
