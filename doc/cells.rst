@@ -326,6 +326,198 @@ wiring (Layout, Clock budget). The precharge of pc_ninv_1 to 95 % takes 0.98 ns 
 the predischarge of pc_pinv_1 to 5 % 0.60 ns in the same run (0.96 and 0.54 ns
 before).
 
+Sizing targets
+--------------
+
+The plan sets targets for both edges of each inverter, for the energy of a switching
+cycle and for the input capacitance of A, on the extracted netlists at tt, 1.2 V and
+25 C. ``make targets`` measures all of them in one ngspice run of
+``benches/targets.sp``, with sg13g2_nand2_1 and sg13g2_nor2_1 in the same run, and
+``pilot/targets.py`` prints each figure beside its target and beside the kit cell. The
+kit cells are extracted by ``signoff extract`` as in ``make loads``. ``make signoff``
+calls the target, so CI measures the figures on every landing. A figure past its
+target is printed as missed and does not fail the build. The plan requires it to stand
+in ``signoff/pending`` with its value. A figure that cannot be measured fails the
+target: a failed measure, an edge that crosses only after its own phase, a missing,
+repeated or unreadable line, or an ngspice error.
+
+Every copy of a cell in the deck has its own supply, clock and A sources, so that each
+charge is its own. The clocks have 100 ps edges (10 to 90 %) and 0.2 ns gaps, and
+their phases last 8 ns, so that Y settles at its rail before the next edge at 300 fF.
+A delay runs from the 50 % point of the clock to the 50 % point of Y in the second
+evaluation and the third precharge, after the cell has switched once. A delay whose Y
+starts more than 2 % of VDD short of its rail is not measured. pc_ninv_1 has A at VDD
+and pc_pinv_1 has A at VSS, so that Y switches in every evaluation. The kit cells are
+switched by their own CK: sg13g2_nand2_1 on B with A at VDD, sg13g2_nor2_1 on A with B
+at VSS.
+
+The energy of a switching cycle is the charge that the cell's supply gives over one
+period of both phases, from the gap before CK rises to the same point of the next
+period, times VDD, plus the clock energy. The clock energy is the charge that each clock
+source gives from the start of its rising edge to the start of its falling edge, times
+VDD. The net charge of a clock pin over a whole cycle is close to zero and is not used.
+A kit cell is charged the same way, with its CK source as the clock.
+
+The input capacitance of A is the charge that A's source gives over its 100 ps edge and
+the following 0.5 ns, divided by VDD, as the mean of the rising and the falling edge.
+The inverters take both edges while CKB is high, which is one of the states that the
+characteriser averages for the Liberty figure. sg13g2_nand2_1 takes them with B at
+VDD, so that Y follows A. The target is twice the figure of sg13g2_nand2_1 from the
+same run.
+
+.. list-table:: Sizing targets, tt 1.2 V 25 C, extracted netlists
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - Measured
+     - Kit cell
+   * - pc_ninv_1 evaluation, Y falls, 25 fF
+     - 200 ps
+     - 553.7 ps
+     - sg13g2_nand2_1 fall, 150.8 ps
+   * - pc_ninv_1 evaluation, Y falls, 300 fF
+     - 260 ps
+     - 616.0 ps
+     - sg13g2_nand2_1 fall, 1267.8 ps
+   * - pc_ninv_1 precharge, Y rises, 25 fF
+     - 300 ps
+     - 453.9 ps
+     - sg13g2_nand2_1 rise, 115.8 ps
+   * - pc_ninv_1 precharge, Y rises, 300 fF
+     - 900 ps
+     - 1144.6 ps
+     - sg13g2_nand2_1 rise, 873.1 ps
+   * - pc_pinv_1 evaluation, Y rises, 25 fF
+     - 250 ps
+     - 335.7 ps
+     - sg13g2_nor2_1 rise, 195.5 ps
+   * - pc_pinv_1 evaluation, Y rises, 300 fF
+     - 900 ps
+     - 1169.2 ps
+     - sg13g2_nor2_1 rise, 1772.6 ps
+   * - pc_pinv_1 predischarge, Y falls, 25 fF
+     - 200 ps
+     - 198.2 ps
+     - sg13g2_nor2_1 fall, 100.2 ps
+   * - pc_pinv_1 predischarge, Y falls, 300 fF
+     - 700 ps
+     - 1011.4 ps
+     - sg13g2_nor2_1 fall, 701.1 ps
+   * - pc_ninv_1 energy of a switching cycle, 25 fF
+     - 160 fJ
+     - 236.2 fJ (supply 208.1, clocks 28.0)
+     - sg13g2_nand2_1, 46.4 fJ (supply 42.0, clock 4.5)
+   * - pc_pinv_1 energy of a switching cycle, 25 fF
+     - 160 fJ
+     - 191.8 fJ (supply 173.8, clocks 17.9)
+     - sg13g2_nor2_1, 46.2 fJ (supply 41.8, clock 4.4)
+   * - pc_ninv_1 input capacitance of A
+     - 6.60 fF
+     - 6.12 fF
+     - sg13g2_nand2_1, 3.30 fF
+   * - pc_pinv_1 input capacitance of A
+     - 6.60 fF
+     - 4.90 fF
+     - sg13g2_nand2_1, 3.30 fF
+
+Run: ``make targets`` at commit bcb084a (ngspice-45, one thread, 24 s for the bench).
+The same deck with ``.tran 2p {tend} 0 4p`` moves no figure by more than 0.3 %. With
+``.tran 1p {tend} 0 2p`` ngspice stops with "timestep too small" at the first edge of A
+of the pc_pinv_1 capacitance copy, and the deck reports the run as failed.
+
+Three figures meet their targets: the predischarge of pc_pinv_1 at 25 fF, by 1.8 ps,
+and the input capacitance of A of both cells. The other nine are missed. The
+capacitance target rests on the bench's own figure for sg13g2_nand2_1, 3.30 fF, which
+includes the wiring of its extracted netlist. The kit's Liberty file gives 2.89 fF for
+its pin A at tt. Against twice that, 5.77 fF, pc_ninv_1 would miss. The committed
+Liberty files give 6.32 fF for pc_ninv_1 and 5.90 fF for pc_pinv_1, because the
+characteriser also averages the hold state and the arc in which Y follows A.
+
+Energy by hand
+~~~~~~~~~~~~~~
+
+``pilot/energy.py`` calculates the charge of one switching cycle from the extracted
+netlist, and ``make targets`` compares it with the bench's energy at 25 fF. Every net
+of the cell except VDD, VSS and A is taken to move once each way by VDD, except the
+base of an npn13G2 whose emitter is VSS, which rises to VBE. VBE is NF VT ln(IC / IS)
+at 0.5 mA, 0.820 V for Nx = 1. The inner node of a series pair, which stops a
+threshold short of a rail, is taken at the full swing. Each capacitance is counted at
+every switched net that it touches, at that net's swing. The parts are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Capacitance
+   * - load
+     - 25 fF on Y
+   * - wiring
+     - the C lines of the extracted netlist at the net, supplies included
+   * - MOS gates
+     - W (L + 2 LOV) eps_ox / TOXO of every gate on the net, as in the clock budget
+   * - MOS diffusions
+     - the junction charge of every drain and source between the reverse biases at both
+       ends of the swing, from AD, PD and W with the sg13_lv bottom, STI-edge and
+       gate-edge parameters at tt (CJOR, VBIR and P of each). The STI edge is PD less
+       W, as PSP counts it with SWJUNCAP = 3.
+   * - npn13G2 junctions
+     - CJE and CBEO between base and emitter, CJC, CJEP and CBCO between base and
+       collector, CJCP between collector and substrate, at zero bias, counted at the
+       emitter and collector
+   * - npn13G2 bases
+     - the same junctions counted at the base, and for a pull-down npn13G2 the base
+       current and stored charge of its collector charge: Q IBEI / IS plus TF x 0.5 mA
+
+.. list-table:: Charge of one switching cycle at 25 fF in fC, tt 1.2 V 25 C
+   :header-rows: 1
+
+   * - Part
+     - pc_ninv_1
+     - pc_pinv_1
+   * - load
+     - 30.00
+     - 30.00
+   * - wiring
+     - 75.44
+     - 65.11
+   * - MOS gates
+     - 46.63
+     - 37.90
+   * - MOS diffusions
+     - 5.06
+     - 5.60
+   * - npn13G2 junctions
+     - 6.90
+     - 6.90
+   * - npn13G2 bases
+     - 8.92
+     - 8.93
+   * - total
+     - 172.95
+     - 154.45
+   * - times VDD
+     - 207.5 fJ
+     - 185.3 fJ
+   * - bench
+     - 236.2 fJ
+     - 191.8 fJ
+   * - hand over bench
+     - 0.879
+     - 0.966
+
+Run: ``make targets`` at commit bcb084a.
+
+The hand figure lies 12 % under the bench for pc_ninv_1 and 3 % under for pc_pinv_1,
+within the 25 % required, and ``make targets`` fails if either cell moves
+past it. The hand calculation leaves out every current that flows through two devices
+at once, such as that of the feedback inverter while Y moves, of a keeper that an edge
+overrides and of the base drive of Q2 until F turns MPG off, so it is expected to fall
+short of the bench. It counts a capacitance between two switched nets once at each
+net, which is exact when the two move at different times, too high when they move
+together and too low when they move in opposite directions. MOS gates are taken at
+their full oxide capacitance whether the channel is on or off.
+
 Area
 ----
 
