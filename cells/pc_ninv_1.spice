@@ -2,22 +2,22 @@
 .subckt pc_ninv_1 A CK CKB Y VDD VSS
 * local clock inverter
 XMPI CKBn CKB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMNI CKBn CKB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMNI CKBn CKB VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
 
 * pull-up base drive and precharge
-XMP1 B1 CKBn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
-XMN1 B1 CKBn Y VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
-XMPU Y CKBn VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMP1 B1 CKBn VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 m=1
+XMN1 B1 CKBn Y VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMPU Y CKBn VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XMPX X CKBn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 
 * evaluation block and keeper
-XMNA X A n1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMNK n1 CK VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMNA X A n1 VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
+XMNK n1 CK VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
 XMPK X F VDD VDD sg13_lv_pmos w=0.3u l=1.0u ng=1 m=1
 
 * pull-down base drive, ended by the feedback inverter
-XMPG n2 F VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
-XMPB B2 X n2 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMPG n2 F VDD VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
+XMPB B2 X n2 VDD sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
 XMNB B2 X VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMNG B2 F VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 

@@ -58,12 +58,10 @@ Checks and their state
        (``benches/swing.sp``); chain_errors and chain_period are open, with no chain
        bench yet
    * - faults
-     - the feedback inverter of pc_pinv_1, cut from its output by a patch under
-       ``tests/faults``, is caught by the static_current and the hold rows; the
-       same cut in pc_ninv_1 is open since commit 4e37fd3, because ngspice stops on
-       the faulted copy at tt -40 C and 25 C, so both rows have no value there,
-       while at the other four points the copy draws 38 to 55 uA; the substrate ring of Q1 in pc_ninv_1, drawn one grid step inside
-       its stated spacing (``ring_too_close``), is caught by ``make rings``
+     - the feedback inverter of each dynamic cell, cut from its output by a patch
+       under ``tests/faults``, is caught by the static_current and the hold rows;
+       the substrate ring of Q1 in pc_ninv_1, drawn one grid step inside its
+       stated spacing (``ring_too_close``), is caught by ``make rings``
 
 ``make signoff`` runs the ring measurement, ``make rings`` (:doc:`row_template`,
 Guard rings), on every built cell before it calls signoff, and stops if a ring is

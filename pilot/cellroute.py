@@ -14,6 +14,7 @@ guarded piece (a precharged node or an npn13G2 base) never share a track or sit
 on neighbouring tracks where their spans come within SEPARATION of each other.
 """
 
+import itertools
 from collections import defaultdict
 
 from . import tech
@@ -181,4 +182,16 @@ def route(d, terminals, tracks, pins=(), pin_top=None, kinds=None):
                 d.label("Metal2.text", terminal.net, terminal.x, (max(ys) + pin_top) / 2)
             else:
                 d.rect("Metal2", x0, min(ys + [terminal.y]), x1, max(ys + [terminal.y]))
+
+    # two escapes of one net closer than the Metal2 pitch would leave a notch where
+    # they run side by side: fill the gap between them there
+    for members in nets.values():
+        spans = []
+        for terminal in members:
+            ys = reach[id(terminal)] + ([terminal.y] if terminal.side != "pin" else [pin_top])
+            spans.append((terminal.x, min(ys), max(ys)))
+        for (xa, bottom_a, top_a), (xb, bottom_b, top_b) in itertools.combinations(sorted(spans), 2):
+            bottom, top = max(bottom_a, bottom_b), min(top_a, top_b)
+            if tech.Mn_a < xb - xa < M2_PITCH - 1e-9 and top > bottom:
+                d.rect("Metal2", xa, bottom, xb, top)
     return dict(result)

@@ -47,10 +47,10 @@ INVERTER_PINS = ["A", "CK", "CKB", "Y"]
 
 
 NINV_SIZES = {
-    "MPI": (0.30, 0.13), "MNI": (0.30, 0.13),
-    "MP1": (0.30, 0.13), "MN1": (1.20, 0.13), "MPU": (0.60, 0.13), "MPX": (0.30, 0.13),
-    "MNA": (0.30, 0.13), "MNK": (0.30, 0.13), "MPK": (0.30, 1.00),
-    "MPG": (0.60, 0.13), "MPB": (0.60, 0.13), "MNB": (0.30, 0.13), "MNG": (0.30, 0.13),
+    "MPI": (0.30, 0.13), "MNI": (0.90, 0.13),
+    "MP1": (0.90, 0.13), "MN1": (0.60, 0.13), "MPU": (1.20, 0.13), "MPX": (0.30, 0.13),
+    "MNA": (1.80, 0.13), "MNK": (1.80, 0.13), "MPK": (0.30, 1.00),
+    "MPG": (1.80, 0.13), "MPB": (1.80, 0.13), "MNB": (0.30, 0.13), "MNG": (0.30, 0.13),
     "MPF": (0.60, 0.13), "MNF": (1.20, 0.13), "MPE": (0.30, 0.50), "MNE": (0.30, 2.00),
 }
 
@@ -58,19 +58,18 @@ NINV_CLOCKS = ("CK", "CKB", "CKBn")
 NINV_PROBES = ("B1", "B2", "X", "F")
 NINV_PRECHARGED = ("X", "Y")
 NINV_BASES = ("B1", "B2")
-# Q1 beside the nMOS zone, its base escape facing MN1
-NINV_NPNS = ((Q2, "left"), (Q1, "right"))
+NINV_NPNS = (Q1, Q2)
 
 
 def ninv(sizes=NINV_SIZES):
     nmos = [
-        ["B1", ("CKBn", "MN1"), "Y", ("F", "MNE"), "VSS", ("X", "MNB"), "B2", ("F", "MNG"), "VSS",
-         ("Y", "MNF"), "F"],
         ["X", ("A", "MNA"), "~n1", ("CK", "MNK"), "VSS", ("CKB", "MNI"), "CKBn"],
+        ["F", ("Y", "MNF"), "VSS", ("F", "MNE"), "Y", ("CKBn", "MN1"), "B1"],
+        ["VSS", ("F", "MNG"), "B2", ("X", "MNB"), "VSS"],
     ]
     pmos = [
-        ["VDD", ("F", "MPK"), "X", ("CKBn", "MPX"), "VDD", ("F", "MPG"), "~n2", ("X", "MPB"), "B2"],
         ["B1", ("CKBn", "MP1"), "VDD", ("CKB", "MPI"), "CKBn"],
+        ["VDD", ("F", "MPK"), "X", ("CKBn", "MPX"), "VDD", ("F", "MPG"), "~n2", ("X", "MPB"), "B2"],
         ["VDD", ("Y", "MPF"), "F"],
         ["Y", ("F", "MPE"), "VDD", ("CKBn", "MPU"), "Y"],
     ]
@@ -84,9 +83,9 @@ CLOCK_BUDGET = {"pc_ninv_1": ClockBudget(NINV_CLOCKS, NINV_PRECHARGED, NINV_BASE
 
 
 PINV_SIZES = {
-    "MPI": (0.30, 0.13), "MNI": (0.30, 0.13),
-    "MPK": (2.40, 0.13), "MPA": (0.60, 0.13), "MPY": (1.80, 0.13),
-    "MN1": (0.60, 0.13), "MN2": (0.60, 0.13), "MNC": (0.60, 0.13),
+    "MPI": (0.30, 0.13), "MNI": (1.20, 0.13),
+    "MPK": (3.60, 0.13), "MPA": (0.60, 0.13), "MPY": (1.80, 0.13),
+    "MN1": (0.60, 0.13), "MN2": (0.60, 0.13), "MNC": (0.90, 0.13),
     "MPF": (0.60, 0.13), "MNF": (0.60, 0.13), "MNE": (0.30, 0.13),
     "MPE": (0.30, 0.50), "MNH": (0.30, 2.00),
 }
@@ -95,20 +94,20 @@ PINV_CLOCKS = ("CK", "CKB", "CKn")
 PINV_PROBES = ("B1", "B2", "F")
 PINV_PRECHARGED = ("Y",)
 PINV_BASES = ("B1", "B2")
-PINV_NPNS = ((Q1, "left"), (Q2, "left"))
+PINV_NPNS = (Q1, Q2)
 
 
 def pinv(sizes=PINV_SIZES):
     nmos = [
-        ["CKn", ("CK", "MNI"), "VSS", ("CKB", "MNC"), "Y", ("CKB", "MN1"), "B1"],
-        ["B2", ("CKB", "MN2"), "Y", ("F", "MNH"), "VSS"],
-        ["F", ("Y", "MNF"), "VSS", ("F", "MNE"), "B2"],
+        ["VSS", ("F", "MNE"), "B2", ("CKB", "MN2"), "Y"],
+        ["F", ("Y", "MNF"), "VSS", ("F", "MNH"), "Y"],
+        ["B1", ("CKB", "MN1"), "Y", ("CKB", "MNC"), "VSS", ("CK", "MNI"), "CKn"],
     ]
     # MPK as four fingers, MPY as three
     pmos = [
-        ["Y", ("F", "MPE"), "VDD", ("Y", "MPF"), "F"],
-        ["Y", ("A", "MPY"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPY"), "Y",
-         ("A", "MPY"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPA"), "B1"],
+        ["F", ("Y", "MPF"), "VDD", ("F", "MPE"), "Y"],
+        ["B1", ("A", "MPA"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPY"), "Y",
+         ("A", "MPY"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPY"), "Y"],
         ["VDD", ("CK", "MPI"), "CKn"],
     ]
     return bicmos_cell("pc_pinv_1", nmos, pmos, sizes, PINV_NPNS, INVERTER_PINS, clocks=PINV_CLOCKS,

@@ -1,4 +1,4 @@
-"""BiCMOS dynamic cells: two npn13G2 beside an nMOS zone, pMOS above."""
+"""BiCMOS dynamic cells: an nMOS zone between two npn13G2, pMOS above."""
 
 import collections
 import itertools
@@ -6,17 +6,17 @@ import math
 
 from . import cellroute, row, strips, tech
 from .frame import row_cell
-from .primitives import (GATE_CONTACT_OFFSET, NPN13G2_TRANS, VIA_M1_LONG, VIA_M1_SHORT, npn13g2_cell, strap,
-                         substrate_ring, via1, well_ring)
+from .primitives import (GATE_CONTACT_OFFSET, NPN13G2_TRANS, VIA_M1_LONG, VIA_M1_SHORT, VIA_M2_LONG, npn13g2_cell,
+                         strap, substrate_ring, via1, well_ring)
 from .strips import Terminal
 
 SUPPLIES = {"nmos": ("VSS",), "pmos": ("VDD",)}
 
-# npn13G2 placement: device origin above the rail, left TRANS just inside its ring
+# npn13G2 placement: device origin above the rail, each TRANS just inside its ring,
+# one npn13G2 against each cell side
 NPN_Y = row.TRANS_BOTTOM - NPN13G2_TRANS[1]
-NPN_RING_PITCH = row.TRANS_WIDTH + 2 * row.NPN_RING_SPACING + row.RING_WIDTH
-LEFT_NPN_X = row.SIDE_RING_LEFT + row.RING_WIDTH + row.NPN_RING_SPACING + row.TRANS_WIDTH / 2
-RIGHT_NPN_X = LEFT_NPN_X + NPN_RING_PITCH
+NPN_MARGIN = row.SIDE_RING_LEFT + row.RING_WIDTH + row.NPN_RING_SPACING + row.TRANS_WIDTH / 2
+LEFT_NPN_X = NPN_MARGIN
 # base and collector strips of the kit's device (0.24 tall, ending at x = +-0.925 and
 # +-0.975), and the escapes that take them to Metal2 beside the emitter pad
 NPN_ESCAPE = 1.44
@@ -31,11 +31,14 @@ RAIL_VIA = 0.215
 SHIFTS = [round(0.1 * k, 1) for k in range(11)]
 
 # clearances that set the zones
-NMOS_LEFT = RIGHT_NPN_X + row.TRANS_WIDTH / 2 + tech.npnG2_d
+NPN_TO_NMOS = row.TRANS_WIDTH / 2 + tech.npnG2_d
+NMOS_LEFT = LEFT_NPN_X + NPN_TO_NMOS
 PIN_TOP = row.PMOS_TOP
 EDGE_TO_ACTIV = row.SIDE_RING_LEFT + row.RING_WIDTH + row.NMOS_RING_SPACING
 PMOS_LEFT = row.SIDE_RING_LEFT + row.RING_WIDTH + row.WELL_RING_SPACING
 Y_CLEAR = tech.M1_b + cellroute.TRACK_WIDTH / 2      # track centre to other Metal1
+# a base escape's Via1 to the Via1 of its track: V1.b, and Mn.d of the Metal2 between
+SHORTEST_ESCAPE = max(tech.V1_a + tech.V1_b, tech.Mn_d / tech.Mn_a - VIA_M2_LONG)
 X_CLEAR = tech.M1_b + cellroute.TRACK_END            # track end to other Metal1
 
 
@@ -45,7 +48,7 @@ def _rail_via(d, x, y):
     via1(d, x, y, m1_along="x", m2_along="x")
 
 
-def _npn(d, device, x, nets, terminals, base_side="left"):
+def _npn(d, device, x, nets, terminals, base_side):
     """Place one npn13G2 and bring its base out on base_side of the emitter pad, its
     collector on the other side."""
     d.place(device, x, NPN_Y)
@@ -71,31 +74,34 @@ def _npn(d, device, x, nets, terminals, base_side="left"):
         terminals.append(Terminal(net, tx, ty, "below"))
 
 
-def _rings(d, width):
-    """Substrate rings of both npn13G2 and the nMOS zone, well ring of the pMOS zone.
+def _rings(d, width, npn_xs):
+    """Substrate rings of both npn13G2 and of the nMOS zone between them, well ring
+    of the pMOS zone.
 
     The lower side of the substrate rings is the VSS tie and the upper side of the
-    well ring is the VDD tie. Each ring is strapped on Metal1 to its rail.
+    well ring is the VDD tie. The nMOS zone has only its upper side of its own.
+    Each ring is strapped on Metal1 to its rail.
     """
     ring = row.RING_WIDTH
     half = row.TRANS_WIDTH / 2
-    for x in (LEFT_NPN_X, RIGHT_NPN_X):
+    for x in npn_xs:
         substrate_ring(d, x - half, row.TRANS_BOTTOM, x + half, row.TRANS_TOP, row.NPN_RING_SPACING,
                        sides=("left", "right", "top"), psd_to_inner=True)
-    zone_left = RIGHT_NPN_X + half + row.NPN_RING_SPACING + ring
-    zone_right = width - row.SIDE_RING_LEFT - ring
-    substrate_ring(d, zone_left, row.TIE_HALF, zone_right, row.PWELL_RING_BOTTOM, 0, sides=("right", "top"))
+    left_x, right_x = npn_xs
+    zone_left = left_x + half + row.NPN_RING_SPACING + ring
+    zone_right = right_x - half - row.NPN_RING_SPACING - ring
+    substrate_ring(d, zone_left, row.TIE_HALF, zone_right, row.PWELL_RING_BOTTOM, 0, sides=("top",))
 
     # pSD runs to both cell edges, so that it merges with an abutted ring
-    left = LEFT_NPN_X - half - row.NPN_RING_SPACING - ring
-    right = width - row.SIDE_RING_LEFT
+    left = left_x - half - row.NPN_RING_SPACING - ring
+    right = right_x + half + row.NPN_RING_SPACING + ring
     top = row.PWELL_RING_TOP + row.PWELL_RING_PSD
     d.rect("pSD", 0, 0, left, top)
     d.rect("pSD", right, 0, width, top)
 
     # straps to VSS: the upper side, and the outer sides down to the rail
     strap(d, left, row.PWELL_RING_BOTTOM, right, row.PWELL_RING_TOP)
-    for x0 in (left, zone_right):
+    for x0 in (left, right - ring):
         strap(d, x0, row.TIE_HALF + tech.M1_b, x0 + ring, row.PWELL_RING_TOP,
               contacts_to=row.PWELL_RING_BOTTOM - tech.Cnt_b)
         d.rect("Metal1", x0, 0, x0 + ring, row.PWELL_RING_TOP)
@@ -116,8 +122,8 @@ def bicmos_cell(name, nmos, pmos, sizes, npns, pins, clocks=(), guarded=(), prob
     """A dynamic cell.
 
     nmos and pmos are lists of strips (see strips.py), sizes maps a device to
-    (w, l) in um, npns gives the two npn13G2 from the left, each as a map of its
-    terminals B, C, E to nets and the side ("left" or "right") of its base escape, and pins
+    (w, l) in um, npns gives the two npn13G2, left and right of the nMOS zone, each
+    as a map of its terminals B, C, E to nets, and pins
     lists the signal pins, which are brought out on Metal2 beside the pMOS zone.
     A pin of a net in clocks keeps one free Metal2 track from the pin of any other net,
     and the channel keeps clock nets apart from the guarded ones.
@@ -155,7 +161,7 @@ def bicmos_cell(name, nmos, pmos, sizes, npns, pins, clocks=(), guarded=(), prob
 
 def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, shift):
     kinds = strips.kinds_of(clocks, guarded)
-    # nMOS zone, right of the second npn13G2
+    # nMOS zone between the npn13G2, each base escape facing it
     n_top = tech.snap(row.NMOS_BOTTOM + max(sizes[g[1]][0] for s in nmos for g in s[1::2]))
     x = NMOS_LEFT
     n_placements = []
@@ -163,17 +169,18 @@ def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, 
         n_placements.append((x, items))
         x = tech.snap(x + strips.width_of(items, sizes, SUPPLIES["nmos"]) + strips.STRIP_GAP)
     n_right = x - strips.STRIP_GAP
-    width = n_right + EDGE_TO_ACTIV
+    width = n_right + NPN_TO_NMOS + NPN_MARGIN
     sites = math.ceil(width / row.SITE_WIDTH - 1e-9)
     d = row_cell(name, sites)
     width = d.width
 
     device = npn13g2_cell()
     terminals = []
-    for x, (nets, base_side) in zip((LEFT_NPN_X, RIGHT_NPN_X), npns):
+    npn_xs = (LEFT_NPN_X, tech.snap(width - NPN_MARGIN))
+    for x, nets, base_side in zip(npn_xs, npns, ("right", "left")):
         _npn(d, device, x, nets, terminals, base_side)
     y_collector = tech.snap(NPN_Y + NPN_COLLECTOR_Y)
-    straps = _rings(d, width)
+    straps = _rings(d, width, npn_xs)
 
     for x0, items in n_placements:
         found, _ = strips.draw(d, "nmos", x0, n_top, items, sizes, SUPPLIES["nmos"])
@@ -238,22 +245,26 @@ def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, 
             raise cellroute.Unroutable(f"{name}: no room for pin {net} beside the pMOS zone")
         pin_places.append((net, min(free, key=cost)))
 
-    # tracks: low ones only right of the npn13G2 metal, high ones only right of the pMOS zone
+    # tracks: low ones between the base escapes, high ones only beside the pMOS zone
     n_pad_top = n_top + GATE_CONTACT_OFFSET - VIA_M1_SHORT / 2 + strips.GATE_M1_LENGTH
     p_pad_bottom = p_bottom - GATE_CONTACT_OFFSET + VIA_M1_SHORT / 2 - strips.GATE_M1_LENGTH
     npn_top = y_collector + VIA_M1_LONG / 2
-    npn_right = RIGHT_NPN_X + NPN_ESCAPE + VIA_M1_LONG / 2
+    base_top = tech.snap(NPN_Y + NPN_BASE_Y) + NPN_STRIP_HALF
+    low_left = npn_xs[0] + NPN_ESCAPE - cellroute.TRACK_END
+    low_right = npn_xs[1] - NPN_ESCAPE + cellroute.TRACK_END
     side = row.SIDE_RING_LEFT + row.RING_WIDTH + X_CLEAR
     tracks = []
-    y = tech.snap(n_pad_top + Y_CLEAR)
+    y = tech.snap(max(max(n_pad_top, base_top) + Y_CLEAR, tech.snap(NPN_Y + NPN_BASE_Y) + SHORTEST_ESCAPE))
     while y <= PIN_TOP - Y_CLEAR + 1e-9:
         blocked = [(centre, half) for centre, half in straps if abs(y - centre) < half / 2 + Y_CLEAR - 1e-6]
         if blocked:
             centre, half = blocked[0]
             y = tech.snap(centre + half / 2 + Y_CLEAR)
             continue
-        x_min = side if y >= npn_top + Y_CLEAR else npn_right + X_CLEAR
-        x_max = width - side
+        if y >= npn_top + Y_CLEAR:
+            x_min, x_max = side, width - side
+        else:
+            x_min, x_max = low_left, low_right
         if y > p_pad_bottom - Y_CLEAR:
             # beside the pMOS zone only
             if anchor == "left":

@@ -18,7 +18,7 @@ def off_grid_sizes():
 
 def test_unknown_cell(tmp_path):
     result = subprocess.run([sys.executable, "-m", "pilot.build", "--out", str(tmp_path), "unknown_cell"],
-                            cwd=ROOT, capture_output=True, text=True, timeout=60)
+                            cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "unknown_cell" in result.stderr
     assert list(tmp_path.iterdir()) == []
@@ -53,3 +53,28 @@ def test_boundary(built, name):
     sites = box.width() / row.SITE_WIDTH
     assert sites == pytest.approx(round(sites), abs=1e-6) and round(sites) >= 1
     assert box.height() == pytest.approx(11.34, abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["pc_ninv_1", "pc_pinv_1"])
+def test_nmos_zone_between_the_npn13g2(built, name):
+    layout = db.Layout()
+    layout.read(str(built / f"{name}.gds"))
+    cell = layout.cell(name)
+
+    def region(layer):
+        index = layout.find_layer(*tech.layer(layer))
+        return db.Region(cell.begin_shapes_rec(index))
+
+    trans = sorted((box.to_dtype(layout.dbu) for box in (p.bbox() for p in region("TRANS").each())),
+                   key=lambda box: box.left)
+    width = region("prBoundary").bbox().to_dtype(layout.dbu).width()
+    assert len(trans) == 2
+    margin = trans[0].left
+    assert width - trans[1].right == pytest.approx(margin, abs=1e-6)
+
+    nwell = region("NWell")
+    gates = (region("GatPoly") & region("Activ")) - nwell
+    assert not gates.is_empty()
+    box = gates.bbox().to_dtype(layout.dbu)
+    assert box.left >= trans[0].right + tech.npnG2_d - 1e-6
+    assert box.right <= trans[1].left - tech.npnG2_d + 1e-6

@@ -58,6 +58,14 @@ def test_chained_terminals_share_via():
     assert vias == pytest.approx([0.905, 2.905])
 
 
+def test_close_escapes_of_one_net_leave_no_notch():
+    d = Drawing("notch")
+    route(d, [below("a", 1.0), below("a", 1.3), below("a", 3.0)], TRACKS)
+    m2 = [p.bounding_box() for p in d.cell.polygons if (p.layer, p.datatype) == tech.layer("Metal2")]
+    gap = [box for box in m2 if box[0][0] == pytest.approx(1.0) and box[1][0] == pytest.approx(1.3)]
+    assert gap, "no Metal2 between the escapes at x = 1.0 and 1.3"
+
+
 THREE = [(2.0, 0.0, 8.0), (2.42, 0.0, 8.0), (2.84, 0.0, 8.0)]
 OVERLAPPING = [below("ck", 1.0), below("ck", 3.0), below("y", 1.5), below("y", 3.5)]
 
