@@ -13,7 +13,7 @@ BLOCK := inv4
 
 DYNAMIC := pc_ninv_1 pc_pinv_1
 
-.PHONY: all venv cells rings coupling lef lib verilog views pictures extract size study loads rails hold-step liberty-check block signoff test pending clean
+.PHONY: all venv cells rings coupling lef lib verilog views pictures extract size sweep study loads rails hold-step liberty-check block signoff test pending clean
 
 all: cells lef
 
@@ -83,6 +83,11 @@ size: extract
 	! grep -i -E "error|not available" build/size/size_inverters.log build/size/size_extracted.log
 	@echo "schematics"; grep -E "^(n|p)_" build/size/size_inverters.log
 	@echo "extracted"; grep -E "^(n|p)_" build/size/size_extracted.log
+
+# the sizing sweep: every candidate of pilot/sweep.py drawn, extracted and simulated at tt,
+# the chosen pair and the present one through the swing bench; writes doc/sweep_table.rst
+sweep: venv
+	$(PYTHON) -m pilot.sweep --out build/sweep --table doc/sweep_table.rst --jobs 3
 
 # the full-swing study on the schematics, tables written to doc/study_tables.rst
 study: venv
