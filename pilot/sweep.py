@@ -232,8 +232,8 @@ CANDIDATES = (
       **{**EVALUATION_P, "MNI": (0.9, N)}, MNC=(0.9, N)),
 )
 
-# least energy among the candidates that meet the four edge targets of their cell, and for
-# pc_pinv_1 the least input capacitance of those
+# pc_ninv_1: the least energy of the candidates that meet the four edge targets; pc_pinv_1: the
+# least input capacitance of those, since every fF of it is four on the pc_ninv_1 that drives it
 CHOSEN = {"pc_ninv_1": "n15", "pc_pinv_1": "p14"}
 PRESENT_NAMES = {"pc_ninv_1": "n0", "pc_pinv_1": "p0"}
 
@@ -662,7 +662,7 @@ def list_table(header, body):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row_cells in [header] + body:
         lines.append(f"   * - {row_cells[0]}")
-        lines += [f"     - {item}" for item in row_cells[1:]]
+        lines += [f"     - {item}".rstrip() for item in row_cells[1:]]
     return lines
 
 
