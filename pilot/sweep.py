@@ -414,6 +414,10 @@ def edges_deck(cell, netlist, loads, corner, pdk_root, timing=TIMING):
             f".meas tran q_ckb integ i(vckb_small) from={s(restore - timing.edge / 2)} "
             f"to={s(restore + timing.phase - timing.edge / 2)}",
         ]
+        # reverse bias of Q1 (emitter Y) and Q2 (emitter VSS), from the probed bases
+        for device, voltage in (("q1", "v(y_small)-v(x_small.b1)"), ("q2", "-v(x_small.b2)")):
+            measures += [f".meas tran {device}_reverse max par('{voltage}')",
+                         f".meas tran {device}_reverse_at max_at par('{voltage}')"]
     lines += [f".tran 5p {s(end + 0.05)} 0 10p", *measures, ".end"]
     names = [line.split()[2] for line in measures]
     return "\n".join(lines) + "\n", names
@@ -440,7 +444,20 @@ def edge_figures(cell, values, loads, corner, timing=TIMING):
     if "small" in loads:
         figures["energy"] = -vdd * (values["q_vdd"] + values["q_ck"] + values["q_ckb"]) * 1e15
         figures["clock_energy"] = -vdd * (values["q_ck"] + values["q_ckb"]) * 1e15
+        for device in ("q1", "q2"):
+            figures[f"{device}_reverse"] = values[f"{device}_reverse"]
+            figures[f"{device}_reverse_at"] = clock_offset(values[f"{device}_reverse_at"] * 1e9, timing)
     return figures
+
+
+def clock_offset(when, timing=TIMING):
+    """A time in ns as the clock edge before it and the ps after that edge's 50 % point."""
+    edges = [(at, "CK") for at in timing.evaluations] + [(at, "CKB") for at in timing.restores]
+    before = [(at, name) for at, name in edges if at <= when]
+    if not before:
+        return f"{when * 1e3:.0f} ps"
+    at, name = max(before)
+    return f"{name} + {(when - at) * 1e3:.0f} ps"
 
 
 # input capacitance of A, as the characteriser takes it for the Liberty file
@@ -722,9 +739,34 @@ def table(results, paired, present, chosen, info, command):
     body = [[cell, CHOSEN[cell], number(figures["load_ff"], 1), number(figures["eval_sizing"]),
              number(figures["restore_sizing"])] for cell, figures in paired.items()]
     lines += list_table(header, body) + [""]
+    lines += [".. rubric:: Largest reverse VBE on the 25 fF copy, tt 1.2 V 25 C", ""]
+    header = ["Cell", "Candidate", "Q1 (V)", "Q1 at", "Q2 (V)", "Q2 at"]
+    body = [[cell, name, f"{results[name]['q1_reverse']:.3f}", results[name]["q1_reverse_at"],
+             f"{results[name]['q2_reverse']:.3f}", results[name]["q2_reverse_at"]]
+            for cell in GENERATORS for name in (PRESENT_NAMES[cell], CHOSEN[cell])]
+    lines += list_table(header, body) + [""]
     lines += [".. rubric:: Swing rows, present pair / chosen pair, worst copy of each cell", ""]
     lines += swing_table(present, chosen)
     return "\n".join(lines) + "\n"
+
+
+def swing_pair(names, out, jobs):
+    found = {candidate.name: candidate for candidate in CANDIDATES}
+    pair = {found[name].cell: name for name in names if name in found}
+    if sorted(pair) != sorted(GENERATORS):
+        print(f"sweep: --swing takes one candidate of each cell, not {' '.join(names)}", file=sys.stderr)
+        return 1
+    try:
+        figures = swing(Path(out) / f"swing_{'_'.join(names)}", pair, out, jobs)
+    except (SweepError, OSError) as error:
+        print(f"sweep: {error}", file=sys.stderr)
+        return 1
+    for row_name in SWING_ROWS:
+        for cell in GENERATORS:
+            values = " ".join(f"{corner}_{temp}={figures[(corner, temp)][row_name][cell]:.4g}"
+                              for corner, temp in SWING_POINTS)
+            print(f"swing {row_name} {pair[cell]} {values}")
+    return 0
 
 
 def main(argv=None):
@@ -733,12 +775,16 @@ def main(argv=None):
     parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("--jobs", type=int, default=MOST_JOBS)
     parser.add_argument("--only", nargs="*", help="these candidates alone, with no swing and no table")
+    parser.add_argument("--swing", nargs=2, metavar="NAME",
+                        help="the swing bench alone, on a pair of candidates that an earlier run drew")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MOST_JOBS:
         parser.error(f"--jobs must lie between 1 and {MOST_JOBS}")
     unknown = sorted(set(args.only or ()) - {candidate.name for candidate in CANDIDATES})
     if unknown:
         parser.error(f"no candidate {', '.join(unknown)}")
+    if args.swing:
+        return swing_pair(args.swing, args.out, args.jobs)
     began = time.monotonic()
     try:
         pdk_root = os.environ.get("PDK_ROOT")

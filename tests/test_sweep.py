@@ -118,7 +118,8 @@ def values(**changed):
     for key in LOADS:
         found |= {f"eval_{key}": 200e-12, f"restore_{key}": 300e-12, f"evaluated1_{key}": 0.0,
                   f"evaluated2_{key}": 0.0, f"restored1_{key}": 1.2, f"restored2_{key}": 1.2}
-    found |= {"q_vdd": -150e-15, "q_ck": -10e-15, "q_ckb": -20e-15}
+    found |= {"q_vdd": -150e-15, "q_ck": -10e-15, "q_ckb": -20e-15, "q1_reverse": 0.1, "q1_reverse_at": 16.164e-9,
+              "q2_reverse": 0.05, "q2_reverse_at": 0.3e-9}
     return found | changed
 
 
@@ -128,6 +129,13 @@ def test_edges_and_energy():
     assert figures["restore_large"] == pytest.approx(300)
     assert figures["energy"] == pytest.approx(1.2 * 180)
     assert figures["clock_energy"] == pytest.approx(1.2 * 30)
+    assert figures["q1_reverse_at"] == "CK + 64 ps"
+    assert figures["q2_reverse_at"] == "300 ps"
+
+
+def test_clock_offset_takes_the_latest_edge_before():
+    assert sweep.clock_offset(0.5 + 10.4 + 0.25) == "CKB + 250 ps"
+    assert sweep.clock_offset(5.7 + 0.01) == "CK + 10 ps"
 
 
 def test_level_just_inside_its_rail_passes():
@@ -222,3 +230,18 @@ def test_swing_log_faults_fail(tmp_path, old, new, message):
 def test_missing_swing_log_fails(tmp_path):
     with pytest.raises(sweep.SweepError, match="there is no"):
         sweep.swing_figures(tmp_path / "run.log")
+
+
+def test_swing_pair_of_one_cell_fails(tmp_path, capsys):
+    assert sweep.main(["--swing", "n0", "n1", "--out", str(tmp_path)]) == 1
+    assert "one candidate of each cell" in capsys.readouterr().err
+
+
+def test_more_jobs_than_allowed_fail():
+    with pytest.raises(SystemExit):
+        sweep.main(["--jobs", "4"])
+
+
+def test_unknown_candidate_fails():
+    with pytest.raises(SystemExit):
+        sweep.main(["--only", "n99"])
