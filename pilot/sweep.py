@@ -452,7 +452,10 @@ def edge_figures(cell, values, loads, corner, timing=TIMING):
 
 def clock_offset(when, timing=TIMING):
     """A time in ns as the clock edge before it and the ps after that edge's 50 % point."""
-    edges = [(at, "CK") for at in timing.evaluations] + [(at, "CKB") for at in timing.restores]
+    edges = []
+    for name, rises in (("CK", timing.evaluations), ("CKB", timing.restores)):
+        for at in rises:
+            edges += [(at, f"{name} rise"), (at + timing.phase, f"{name} fall")]
     before = [(at, name) for at, name in edges if at <= when]
     if not before:
         return f"{when * 1e3:.0f} ps"

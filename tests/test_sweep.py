@@ -129,13 +129,15 @@ def test_edges_and_energy():
     assert figures["restore_large"] == pytest.approx(300)
     assert figures["energy"] == pytest.approx(1.2 * 180)
     assert figures["clock_energy"] == pytest.approx(1.2 * 30)
-    assert figures["q1_reverse_at"] == "CK + 64 ps"
+    assert figures["q1_reverse_at"] == "CK rise + 64 ps"
     assert figures["q2_reverse_at"] == "300 ps"
 
 
 def test_clock_offset_takes_the_latest_edge_before():
-    assert sweep.clock_offset(0.5 + 10.4 + 0.25) == "CKB + 250 ps"
-    assert sweep.clock_offset(5.7 + 0.01) == "CK + 10 ps"
+    assert sweep.clock_offset(0.5 + 10.4 + 0.25) == "CKB rise + 250 ps"
+    assert sweep.clock_offset(5.7 + 0.01) == "CK rise + 10 ps"
+    assert sweep.clock_offset(0.5 + 10.4 + 5.138) == "CKB fall + 138 ps"
+    assert sweep.clock_offset(5.7 + 5.0) == "CK fall + 0 ps"
 
 
 def test_level_just_inside_its_rail_passes():
