@@ -421,8 +421,8 @@ settled current of pc_ninv_1 falls from 0.45 uA to 0.06 uA at ss and rises from
 2.36 % in pc_pinv_1 (ss 125 C, from 4.88 % and 1.84 %), and the settled current
 of pc_pinv_1 to 0.18 uA (from 0.11 uA). The largest reverse VBE rises to 0.240 V
 in pc_ninv_1 (ss -40 C, from 0.070 V) and 0.152 V in pc_pinv_1 (tt -40 C, from
-0.075 V), against the limit of 0.8 V. The low levels move by less than 0.04 % of
-VDD. In pc_ninv_1 the reverse bias is that of Q2. When CK rises, X falls faster
+0.075 V), against the limit of 0.8 V. The low levels rise by at most 0.1 % of VDD
+and stay under 0.04 %. In pc_ninv_1 the reverse bias is that of Q2. When CK rises, X falls faster
 through the wider MNA and MNK and pulls B2 below VSS through the gate-drain
 capacitance of the wider MPB before MPB turns on (CK rise + 62 ps in the table of
 reverse VBE above). In pc_pinv_1 it is Q1, whose emitter Y rises through the wider
