@@ -401,15 +401,16 @@ drive of Q2, moves no edge by more than 3 ps between 0.3 um and 0.6 um, because
 MNC carries most of the predischarge, and it stays at 0.6 um. Halving MPA, the base
 drive of Q1, slows the evaluation at 300 fF by 77 ps and saves no energy.
 
-No candidate meets the energy target of 160 fJ. The least is 232 fJ for
-pc_ninv_1 (n10) and 175 fJ for pc_pinv_1 (p8), both with edges far from their
-targets, and the chosen points take 274 fJ and 203 fJ. The wiring is a large
-share of it. In the extracted present cells, the nets that switch in every cycle
-carry 49 fF of wiring in pc_ninv_1 (Y, F, B2, CKBn, X and B1) and 50 fF in
-pc_pinv_1 (Y, F, B2, CKn, B1 and n1), the sums of their C lines. At C VDD squared
-that is up to 71 fJ and 72 fJ a cycle, twice the 36 fJ of the 25 fF load, and the
-new floorplan must cut it. The rest of the energy (the devices' own capacitance,
-the base charge of the npn13G2 and the clock pins) was not split further. The input capacitance of A meets its target of 5.8 fF at n15 (4.9 fF). At
+No candidate meets the energy target of 160 fJ. The least is 232 fJ for pc_ninv_1
+(n10) and 175 fJ for pc_pinv_1 (p8), both with edges far from their targets, and
+the chosen points take 274 fJ and 203 fJ. The wiring is a large share of it. In
+the extracted present cells (n0 and p0 of the run above), the nets that switch in
+every cycle carry 49 fF of wiring in pc_ninv_1 (Y, F, B2, CKBn, X and B1) and 50
+fF in pc_pinv_1 (Y, F, B2, CKn, B1 and n1), the sums of their C lines. At C VDD
+squared that is up to 71 fJ and 72 fJ a cycle, twice the 36 fJ of the 25 fF load,
+and the new floorplan must cut it. The rest of the energy (the devices' own
+capacitance, the base charge of the npn13G2 and the clock pins) was not split
+further. The input capacitance of A meets its target of 5.8 fF at n15 (4.9 fF). At
 p14 it does not (7.3 fF), nor at any candidate of pc_pinv_1 but p4 (5.7 fF). Both
 cells are over the 41-site budget at every candidate.
 

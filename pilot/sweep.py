@@ -1,14 +1,7 @@
-"""Sizing sweep of the dynamic inverters on their extracted netlists.
+"""Sizing sweep of the dynamic inverters: each candidate drawn, extracted and simulated.
 
     python -m pilot.sweep [--out build/sweep] [--table doc/sweep_table.rst] [--jobs 3]
-                          [--only NAME ...]
-
-Every candidate is drawn by its cell's generator with its sizes, written with a schematic of
-the same sizes into a folder of its own under --out, extracted there by `signoff extract`
-(one at a time) and simulated at tt 1.2 V 25 C: both edges at 25 fF, at the sizing load and at
-300 fF, the energy of a switching cycle at 25 fF, and the input capacitance of A as the
-characteriser takes it. The chosen pair and the present one then run the swing bench at both
-corners and three temperatures. --table is written from the results of every candidate.
+                          [--only NAME ...] [--swing NAME NAME]
 """
 
 import argparse
@@ -55,7 +48,7 @@ class SweepError(Exception):
 @dataclass(frozen=True)
 class Candidate:
     """Sizes changed from the present ones, and the devices drawn in more fingers than now.
-    A finger count of a series pair (MPG and MPB of pc_ninv_1) is a count of whole stacks."""
+    The count of a series pair of pc_ninv_1 (MPG and MPB, MNA and MNK) is one of whole stacks."""
     cell: str
     name: str
     about: str
@@ -317,9 +310,10 @@ def draw(candidate, folder):
 
 
 def extract(folder, cell):
+    netlist = Path(folder) / "extracted" / f"{cell}.spice"
+    netlist.unlink(missing_ok=True)
     done = subprocess.run(["signoff", "extract", "signoff/pilot.toml", cell, "--to", "extracted"],
                           cwd=folder, text=True, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
-    netlist = Path(folder) / "extracted" / f"{cell}.spice"
     if done.returncode or not netlist.is_file():
         lines = done.stdout.strip().splitlines() or ["no output"]
         raise SweepError(f"signoff extract of {cell} in {folder} failed: {lines[-1]}")
@@ -655,19 +649,19 @@ def provenance():
     return {"commit": commit, "dirty": dirty}
 
 
+SERIES = {"pc_ninv_1": ("MNA", "MNK", "MPB", "MPG"), "pc_pinv_1": ()}
+
+
 def size_text(candidate):
     if not candidate.changes:
         return "present sizes"
     groups = {}
-    for device, size in candidate.changes.items():
-        groups.setdefault(size, []).append(device)
+    for device, (w, l) in candidate.changes.items():
+        groups.setdefault((w, l, candidate.fingers.get(device)), []).append(device)
     parts = []
-    for (w, l), devices in groups.items():
-        count = candidate.fingers.get(devices[0])
-        drawn = ""
-        if count:
-            drawn = f" ({count} stacks)" if candidate.cell == "pc_ninv_1" and devices[0] in ("MPB", "MNA") \
-                else f" ({count} fingers)"
+    for (w, l, count), devices in groups.items():
+        unit = "stacks" if devices[0] in SERIES[candidate.cell] else "fingers"
+        drawn = f" ({count} {unit})" if count else ""
         parts.append(f"{', '.join(devices)} {w:g}{drawn}" + ("" if l == N else f" / {l:g}"))
     return "; ".join(parts)
 
