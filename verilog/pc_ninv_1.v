@@ -17,12 +17,12 @@ module pc_ninv_1 (A, CK, CKB, Y);
       Y = ~A;
 
   specify
-    (A => Y) = (0.5523, 0.5523);
-    (posedge CK => (Y : A)) = (0.5455, 0.5455);
-    if (~A) (posedge CKB => (Y : 1'b1)) = (0.4531, 0.4531);
-    if (A) (posedge CKB => (Y : 1'b1)) = (0.4529, 0.4529);
-    $setuphold (negedge CK, posedge A, 0.4492, -0.3101, notifier);
-    $width (posedge CK, 0.4426, 0, notifier);
-    $width (posedge CKB, 2.8560, 0, notifier);
+    (A => Y) = (0.1536, 0.1536);
+    (posedge CK => (Y : A)) = (0.1536, 0.1536);
+    if (~A) (posedge CKB => (Y : 1'b1)) = (0.1956, 0.1956);
+    if (A) (posedge CKB => (Y : 1'b1)) = (0.1961, 0.1961);
+    $setuphold (negedge CK, posedge A, 0.0948, -0.0707, notifier);
+    $width (posedge CK, 0.1400, 0, notifier);
+    $width (posedge CKB, 1.4217, 0, notifier);
   endspecify
 endmodule

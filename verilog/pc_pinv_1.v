@@ -17,12 +17,12 @@ module pc_pinv_1 (A, CK, CKB, Y);
       Y = ~A;
 
   specify
-    (A => Y) = (0.2017, 0.2017);
-    (posedge CK => (Y : A)) = (0.3335, 0.3335);
-    if (~A) (posedge CKB => (Y : 1'b0)) = (0.1873, 0.1873);
-    if (A) (posedge CKB => (Y : 1'b0)) = (0.1626, 0.1626);
-    $setuphold (negedge CK, negedge A, 2.1021, 0.1406, notifier);
-    $width (posedge CK, 2.2360, 0, notifier);
-    $width (posedge CKB, 2.0280, 0, notifier);
+    (A => Y) = (0.1726, 0.1726);
+    (posedge CK => (Y : A)) = (0.2230, 0.2230);
+    if (~A) (posedge CKB => (Y : 1'b0)) = (0.1360, 0.1360);
+    if (A) (posedge CKB => (Y : 1'b0)) = (0.1225, 0.1225);
+    $setuphold (negedge CK, negedge A, 1.6489, 0.2073, notifier);
+    $width (posedge CK, 1.6970, 0, notifier);
+    $width (posedge CKB, 1.3261, 0, notifier);
   endspecify
 endmodule
