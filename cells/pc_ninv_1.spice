@@ -11,8 +11,8 @@ XMPU Y CKBn VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
 XMPX X CKBn VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 m=1
 
 * evaluation block and keeper
-XMNA X A n1 VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
-XMNK n1 CK VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=1 m=1
+XMNA X A n1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMNK n1 CK VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1
 XMPK X F VDD VDD sg13_lv_pmos w=0.3u l=1.0u ng=1 m=1
 
 * pull-down base drive, ended by the feedback inverter
