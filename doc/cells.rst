@@ -108,23 +108,23 @@ ties the base of Q1 to Y whenever CKB is low, so Q1 is never reverse biased.
      - Role
    * - MPI, MNI
      - sg13_lv_pmos, sg13_lv_nmos
-     - 0.30 / 0.13 each
+     - 0.30 / 0.13, 0.90 / 0.13
      - CKBn, CKB, VDD / VSS
-     - local clock inverter
+     - local clock inverter; MNI starts the precharge
    * - MP1
      - sg13_lv_pmos
-     - 0.30 / 0.13
+     - 0.90 / 0.13
      - B1, CKBn, VDD
      - base drive of Q1 during precharge
    * - MN1
      - sg13_lv_nmos
-     - 1.20 / 0.13
+     - 0.60 / 0.13
      - B1, CKBn, Y
      - empties the base of Q1 into Y outside precharge, fast enough that B1
        follows a falling Y and Q1 stays off
    * - MPU
      - sg13_lv_pmos
-     - 0.60 / 0.13
+     - 1.20 / 0.13
      - Y, CKBn, VDD
      - carries Y to VDD during precharge, where Q1 stops at VDD - VBE
    * - MPX
@@ -134,7 +134,7 @@ ties the base of Q1 to Y whenever CKB is low, so Q1 is never reverse biased.
      - precharges the inner node X
    * - MNA, MNK
      - sg13_lv_nmos
-     - 0.30 / 0.13 each
+     - 1.80 / 0.13 each
      - X, A, n1 and n1, CK, VSS
      - evaluation block with its clocked foot
    * - MPK
@@ -144,7 +144,7 @@ ties the base of Q1 to Y whenever CKB is low, so Q1 is never reverse biased.
      - keeper on X while Y is high
    * - MPB, MPG
      - sg13_lv_pmos
-     - 0.60 / 0.13 each
+     - 1.80 / 0.13 each
      - B2, X, n2 and n2, F, VDD
      - base drive of Q2 while X is low and Y has not yet fallen
    * - MNB, MNG
@@ -190,12 +190,12 @@ Q2 once Y is low, and the weak keepers MPE and MNH.
      - Role
    * - MPI, MNI
      - sg13_lv_pmos, sg13_lv_nmos
-     - 0.30 / 0.13 each
+     - 0.30 / 0.13, 1.20 / 0.13
      - CKn, CK, VDD / VSS
-     - local clock inverter
+     - local clock inverter; MNI starts the evaluation
    * - MPK
      - sg13_lv_pmos
-     - 2.40 / 0.13, four fingers
+     - 3.60 / 0.13, four fingers
      - n1, CKn, VDD
      - clocked foot of the pMOS block
    * - MPA
@@ -220,7 +220,7 @@ Q2 once Y is low, and the weak keepers MPE and MNH.
      - feeds the base of Q2 from Y during predischarge
    * - MNC
      - sg13_lv_nmos
-     - 0.60 / 0.13
+     - 0.90 / 0.13
      - Y, CKB, VSS
      - carries Y to VSS during predischarge, where Q2 stops at VBE
    * - MPF, MNF
@@ -247,12 +247,16 @@ Q2 once Y is low, and the weak keepers MPE and MNH.
 Sizing
 ------
 
-The devices are sized for four pc_ncarry_1 inputs and 20 fF of wire, taken as
-25 fF. The levels, the hold and the settled current are judged on the extracted
+The switching paths are sized for the targets of the plan on the extracted cells
+(Sizing sweep and Sizing targets, below): the evaluation block and the base drive of
+Q2 in pc_ninv_1, the pMOS block in pc_pinv_1, the clocked restores of both, and the
+nMOS of each local clock inverter, which turns the clocked devices on. The devices
+that hold the levels and end the base drive keep the sizes that the full-swing study
+gave them. The levels, the hold and the settled current are judged on the extracted
 netlists at both corners and three temperatures by the swing bench (see
-:doc:`study`). The table below is ``make size`` at commit 0323086:
-``benches/size_inverters.sp`` at tt 1.2 V 25 C on the schematics, and the same deck
-on the netlists that ``signoff extract`` writes.
+:doc:`study`). The table below is ``make size`` at commit 3c7307e:
+``benches/size_inverters.sp`` at tt 1.2 V 25 C with 25 fF on the schematics, and the
+same deck on the netlists that ``signoff extract`` writes.
 
 .. list-table::
    :header-rows: 1
@@ -263,24 +267,20 @@ on the netlists that ``signoff extract`` writes.
      - pc_pinv_1 schematic
      - pc_pinv_1 extracted
    * - delay, CK 50 % to Y 50 %
-     - 234 ps
-     - 553 ps
-     - 215 ps
-     - 381 ps
+     - 113 ps
+     - 154 ps
+     - 165 ps
+     - 228 ps
    * - precharge to 95 % or predischarge to 5 %, from CKB 50 %
-     - 0.64 ns
-     - 0.96 ns
-     - 0.35 ns
-     - 0.54 ns
+     - 0.34 ns
+     - 0.46 ns
+     - 0.25 ns
+     - 0.36 ns
    * - largest reverse VBE of Q1 and Q2
-     - 0.103 V, 0.031 V
-     - 0.091 V, 0.044 V
+     - 0.083 V, 0.077 V
+     - 0.048 V, 0.101 V
      - 0.073 V, 0.017 V
-     - 0.250 V, 0.032 V
-
-The extracted cells are still 1.8 to 2.4 times slower than their schematics. Most of
-it is wiring inside the cell: every inner net carries 6 to 18 fF, against well under
-1 fF of gate on most of them.
+     - 0.071 V, 0.029 V
 
 Extracted against schematic
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -293,7 +293,7 @@ is that of the two runs of ``make size``, CK 50 % to Y 50 % at tt 1.2 V 25 C wit
    :header-rows: 1
 
    * - Cell
-     - Layout
+     - Layout and sizes
      - Schematic
      - Extracted
      - Ratio
@@ -307,6 +307,11 @@ is that of the two runs of ``make size``, CK 50 % to Y 50 % at tt 1.2 V 25 C wit
      - 234 ps
      - 552 ps
      - 2.36
+   * - pc_ninv_1
+     - nMOS zone between the npn13G2, re-sized (3c7307e)
+     - 113 ps
+     - 154 ps
+     - 1.36
    * - pc_pinv_1
      - first layout (0323086)
      - 215 ps
@@ -317,14 +322,20 @@ is that of the two runs of ``make size``, CK 50 % to Y 50 % at tt 1.2 V 25 C wit
      - 215 ps
      - 333 ps
      - 1.55
+   * - pc_pinv_1
+     - nMOS zone between the npn13G2, re-sized (3c7307e)
+     - 165 ps
+     - 228 ps
+     - 1.38
 
-Neither cell meets 1.3, and both stand in the pending list. The redraw moved the
-clock nets off the guarded nets but kept the floorplan of zones and one channel,
-in which nearly every net joins a pMOS terminal near the top of the cell to an
-nMOS or npn13G2 terminal near the bottom, so most nets still carry 5 to 15 fF of
-wiring (Layout, Clock budget). The precharge of pc_ninv_1 to 95 % takes 0.98 ns and
-the predischarge of pc_pinv_1 to 5 % 0.60 ns in the same run (0.96 and 0.54 ns
-before).
+Neither cell meets 1.3 yet, and both stand in the pending list with their ratios.
+The floorplan with the nMOS zone between the two npn13G2 shortened the nets that set
+the evaluation of pc_ninv_1 (B2 from 7.9 to 3.3 fF of wiring and X from 6.1 to
+3.9 fF, before re-sizing), which took its extracted delay from 552 to 383 ps at the
+old sizes. The re-sized devices then carry more of each node's capacitance
+themselves, so the wiring weighs less in the ratio. What remains is mostly Y and F,
+which run the width of the cell: Y joins both npn13G2, the restores and the feedback
+inverter, and F drives the keepers, whose long gates sit in the nMOS and pMOS strips.
 
 Sizing sweep
 ------------
@@ -536,69 +547,85 @@ same run.
 
    * - Figure
      - Target
-     - Measured
+     - Before re-sizing (bcb084a)
+     - Re-sized (3c7307e)
      - Kit cell
    * - pc_ninv_1 evaluation, Y falls, 25 fF
      - 200 ps
      - 553.7 ps
+     - 154.6 ps
      - sg13g2_nand2_1 fall, 150.8 ps
    * - pc_ninv_1 evaluation, Y falls, 300 fF
      - 260 ps
      - 616.0 ps
+     - 194.1 ps
      - sg13g2_nand2_1 fall, 1267.8 ps
    * - pc_ninv_1 precharge, Y rises, 25 fF
      - 300 ps
      - 453.9 ps
+     - 196.5 ps
      - sg13g2_nand2_1 rise, 115.8 ps
    * - pc_ninv_1 precharge, Y rises, 300 fF
      - 900 ps
      - 1144.6 ps
+     - 525.8 ps
      - sg13g2_nand2_1 rise, 873.1 ps
    * - pc_pinv_1 evaluation, Y rises, 25 fF
      - 250 ps
      - 335.7 ps
+     - 230.5 ps
      - sg13g2_nor2_1 rise, 195.5 ps
    * - pc_pinv_1 evaluation, Y rises, 300 fF
      - 900 ps
      - 1169.2 ps
+     - 856.1 ps
      - sg13g2_nor2_1 rise, 1772.6 ps
    * - pc_pinv_1 predischarge, Y falls, 25 fF
      - 200 ps
      - 198.2 ps
+     - 141.1 ps
      - sg13g2_nor2_1 fall, 100.2 ps
    * - pc_pinv_1 predischarge, Y falls, 300 fF
      - 700 ps
      - 1011.4 ps
+     - 656.3 ps
      - sg13g2_nor2_1 fall, 701.1 ps
    * - pc_ninv_1 energy of a switching cycle, 25 fF
      - 160 fJ
      - 236.2 fJ (supply 208.1, clocks 28.0)
+     - 223.0 fJ (supply 202.2, clocks 20.8)
      - sg13g2_nand2_1, 46.4 fJ (supply 42.0, clock 4.5)
    * - pc_pinv_1 energy of a switching cycle, 25 fF
      - 160 fJ
      - 191.8 fJ (supply 173.8, clocks 17.9)
+     - 194.1 fJ (supply 163.5, clocks 30.6)
      - sg13g2_nor2_1, 46.2 fJ (supply 41.8, clock 4.4)
    * - pc_ninv_1 input capacitance of A
      - 6.60 fF
      - 6.12 fF
+     - 4.17 fF
      - sg13g2_nand2_1, 3.30 fF
    * - pc_pinv_1 input capacitance of A
      - 6.60 fF
      - 4.90 fF
+     - 4.69 fF
      - sg13g2_nand2_1, 3.30 fF
 
-Run: ``make targets`` at commit bcb084a (ngspice-45, one thread, 24 s for the bench).
-The same deck with ``.tran 2p {tend} 0 4p`` moves no figure by more than 0.3 %. With
-``.tran 1p {tend} 0 2p`` ngspice stops with "timestep too small" at the first edge of A
-of the pc_pinv_1 capacitance copy, and the deck reports the run as failed.
+Runs: ``make targets`` at commits bcb084a and 3c7307e (ngspice-45, one thread, 24 s for
+the bench). The kit cells read the same in both. The same deck with ``.tran 2p {tend}
+0 4p`` moves no figure by more than 0.3 % (at bcb084a). With ``.tran 1p {tend} 0 2p``
+ngspice stops with "timestep too small" at the first edge of A of the pc_pinv_1
+capacitance copy, and the deck reports the run as failed.
 
-Three figures meet their targets: the predischarge of pc_pinv_1 at 25 fF, by 1.8 ps,
-and the input capacitance of A of both cells. The other nine are missed. The
+The re-sized cells meet every edge target and the input capacitance of both cells.
+The energy of a switching cycle misses its target in both, by 63 fJ in pc_ninv_1 and
+34 fJ in pc_pinv_1, and stands in the pending list. Of the charge of pc_ninv_1, 62 fC
+is wiring and 66 fC the MOS gates, against 30 fC for the load (Energy by hand). The
 capacitance target rests on the bench's own figure for sg13g2_nand2_1, 3.30 fF, which
 includes the wiring of its extracted netlist. The kit's Liberty file gives 2.89 fF for
-its pin A at tt. Against twice that, 5.77 fF, pc_ninv_1 would miss. The committed
-Liberty files give 6.32 fF for pc_ninv_1 and 5.90 fF for pc_pinv_1, because the
-characteriser also averages the hold state and the arc in which Y follows A.
+its pin A at tt, and against twice that, 5.77 fF, both cells also pass. The Liberty
+files give a higher figure than the bench (Views), because the characteriser also
+averages the hold state and the arc in which Y follows A.
 
 Energy by hand
 ~~~~~~~~~~~~~~
@@ -639,50 +666,73 @@ every switched net that it touches, at that net's swing. The parts are:
    :header-rows: 1
 
    * - Part
-     - pc_ninv_1
-     - pc_pinv_1
+     - pc_ninv_1 before re-sizing
+     - pc_ninv_1 re-sized
+     - pc_pinv_1 before re-sizing
+     - pc_pinv_1 re-sized
    * - load
+     - 30.00
+     - 30.00
      - 30.00
      - 30.00
    * - wiring
      - 75.44
+     - 61.69
      - 65.11
+     - 70.07
    * - MOS gates
      - 46.63
+     - 65.53
      - 37.90
+     - 46.65
    * - MOS diffusions
      - 5.06
+     - 7.96
      - 5.60
+     - 6.86
    * - npn13G2 junctions
+     - 6.90
+     - 6.90
      - 6.90
      - 6.90
    * - npn13G2 bases
      - 8.92
+     - 8.92
+     - 8.93
      - 8.93
    * - total
      - 172.95
+     - 181.00
      - 154.45
+     - 169.42
    * - times VDD
      - 207.5 fJ
+     - 217.2 fJ
      - 185.3 fJ
+     - 203.3 fJ
    * - bench
      - 236.2 fJ
+     - 223.0 fJ
      - 191.8 fJ
+     - 194.1 fJ
    * - hand over bench
      - 0.879
+     - 0.974
      - 0.966
+     - 1.047
 
-Run: ``make targets`` at commit bcb084a.
+Runs: ``make targets`` at commits bcb084a (before re-sizing) and 3c7307e (re-sized).
 
-The hand figure lies 12 % under the bench for pc_ninv_1 and 3 % under for pc_pinv_1,
-within the 25 % required, and ``make targets`` fails if either cell moves
-past it. The hand calculation leaves out every current that flows through two devices
-at once, such as that of the feedback inverter while Y moves, of a keeper that an edge
-overrides and of the base drive of Q2 until F turns MPG off, so it is expected to fall
-short of the bench. It counts a capacitance between two switched nets once at each
-net, which is exact when the two move at different times, too high when they move
-together and too low when they move in opposite directions. MOS gates are taken at
-their full oxide capacitance whether the channel is on or off.
+The hand figure lies within 3 % of the bench for pc_ninv_1 and 5 % above it for
+pc_pinv_1 after re-sizing (12 % and 3 % under before), within the 25 % required, and
+``make targets`` fails if either cell moves past it. The hand calculation leaves out
+every current that flows through two devices at once, such as that of the feedback
+inverter while Y moves, of a keeper that an edge overrides and of the base drive of Q2
+until F turns MPG off, which makes it fall short of the bench. It counts a capacitance
+between two switched nets once at each net, which is exact when the two move at
+different times, too high when they move together and too low when they move in
+opposite directions. MOS gates are taken at their full oxide capacitance whether the
+channel is on or off.
 
 Area
 ----
