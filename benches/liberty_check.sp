@@ -12,18 +12,20 @@ liberty_check: a second simulation of the Liberty figures that signoff does not 
 *                 ramp for 3 ns and 40 ns per pF of load, less its current at the end
 *                 times that window
 *   *_pass_*, *_fail_*  copies with the setup, hold or width placed past the Liberty
-*                 figure by the tolerance on its passing and on its failing side, at the
-*                 constraint slew c_slew: Y at the end of the copy (end) and at its due
-*                 time (due), in % of VDD; the lowest Y of the hold copies (low)
+*                 figure by the tolerance on its passing and on its failing side: Y at
+*                 the end of the copy (end) and at its due time (due), in % of VDD; the
+*                 lowest Y of the hold copies (low)
 *   *_due_ps      1.1 times the time that a reference copy (A 6 ns early, an 8 ns CK or a
 *                 12 ns CKB pulse) takes from the 50 % point of A (setup) or of the clock
 *                 (widths) until Y is within 10 % of VDD of its new level
 *   placed_*      the figures as the deck placed them, so that the judge can tell a stale
 *                 include
 *
-* Setups and widths are taken at c_load, holds at hold_load. Every copy precharges until
-* 1 ns and waits 3 ns before its measured edges, as the characteriser's runs do; ramps
-* are straight, their whole length the slew / 0.6.
+* Setups and holds are taken at the constraint slew c_slew, the CK and CKB widths at
+* their own slews ck_slew and ckb_slew (both clock edges of the pulse and of its
+* reference). Setups and widths are taken at c_load, holds at hold_load. Every copy
+* precharges until 1 ns and waits 3 ns before its measured edges, as the characteriser's
+* runs do; ramps are straight, their whole length the slew / 0.6.
 
 .lib cornerMOSlv.lib mos_tt
 .lib cornerMOShv.lib mos_tt
@@ -36,10 +38,13 @@ liberty_check: a second simulation of the Liberty figures that signoff does not 
 
 .param vdd=1.2
 .temp 25
-.options method=gear reltol=1e-4 trtol=1
+* at the default abstol of 1 pA the npn13G2 stalls ngspice where a late input
+* half-evaluates the cell
+.options method=gear reltol=1e-4 trtol=1 abstol=1e-10
 
-* ramps: the clock edge (100 ps from 10 to 90 %), A's slew and the constraint slew
-.param rc=0.125 ra='a_slew/0.6' rs='c_slew/0.6'
+* ramps: the clock edge (100 ps from 10 to 90 %), A's slew, the constraint slew and the
+* slews of the two widths
+.param rc=0.125 ra='a_slew/0.6' rs='c_slew/0.6' rk='ck_slew/0.6' rb='ckb_slew/0.6'
 * settling windows of the A arc and of the constraint copies
 .param a_win='3 + 40*a_load' c_win='3 + 40*c_load'
 * CKB falls at 1 ns; CK rises at tr and, in the setup and hold copies, falls at tf
@@ -73,11 +78,12 @@ C3 y3 0 {c_load*1p}
 C4 y4 0 {hold_load*1p}
 C5 y5 0 {hold_load*1p}
 
-* CK pulse widths, A high from the start
+* CK pulse widths, A high from the start; CK rises at tk, 3 ns after CKB's ramp
 VAH ah 0 {vdd}
-VCK10 ck10 0 pwl(0 0 {(tr - rs/2)*1n} 0 {(tr + rs/2)*1n} {vdd} {(tr + 8 - rs/2)*1n} {vdd} {(tr + 8 + rs/2)*1n} 0)
-VCK6 ck6 0 pwl(0 0 {(tr - rs/2)*1n} 0 {(tr + rs/2)*1n} {vdd} {(tr + ck_pass - rs/2)*1n} {vdd} {(tr + ck_pass + rs/2)*1n} 0)
-VCK7 ck7 0 pwl(0 0 {(tr - rs/2)*1n} 0 {(tr + rs/2)*1n} {vdd} {(tr + ck_fail - rs/2)*1n} {vdd} {(tr + ck_fail + rs/2)*1n} 0)
+.param tk='1 + rc/2 + 3 + rk/2'
+VCK10 ck10 0 pwl(0 0 {(tk - rk/2)*1n} 0 {(tk + rk/2)*1n} {vdd} {(tk + 8 - rk/2)*1n} {vdd} {(tk + 8 + rk/2)*1n} 0)
+VCK6 ck6 0 pwl(0 0 {(tk - rk/2)*1n} 0 {(tk + rk/2)*1n} {vdd} {(tk + ck_pass - rk/2)*1n} {vdd} {(tk + ck_pass + rk/2)*1n} 0)
+VCK7 ck7 0 pwl(0 0 {(tk - rk/2)*1n} 0 {(tk + rk/2)*1n} {vdd} {(tk + ck_fail - rk/2)*1n} {vdd} {(tk + ck_fail + rk/2)*1n} 0)
 XD10 ah ck10 ckb y10 vdd 0 pc_ninv_1
 XD6 ah ck6 ckb y6 vdd 0 pc_ninv_1
 XD7 ah ck7 ckb y7 vdd 0 pc_ninv_1
@@ -85,12 +91,13 @@ C10 y10 0 {c_load*1p}
 C6 y6 0 {c_load*1p}
 C7 y7 0 {c_load*1p}
 
-* CKB pulse widths after an evaluation: CK high from tr for c_win, CKB high 3 ns later
-.param tb='tr + c_win + rc + 3'
+* CKB pulse widths after an evaluation: CK high from tr for c_win, CKB's ramp 3 ns after
+* CK's
+.param tb='tr + c_win + rc/2 + 3 + rb/2'
 VCKE cke 0 pwl(0 0 {(tr - rc/2)*1n} 0 {(tr + rc/2)*1n} {vdd} {(tr + c_win - rc/2)*1n} {vdd} {(tr + c_win + rc/2)*1n} 0)
-VCKB11 ckb11 0 pwl(0 {vdd} {(1 - rc/2)*1n} {vdd} {(1 + rc/2)*1n} 0 {(tb - rs/2)*1n} 0 {(tb + rs/2)*1n} {vdd} {(tb + 12 - rs/2)*1n} {vdd} {(tb + 12 + rs/2)*1n} 0)
-VCKB8 ckb8 0 pwl(0 {vdd} {(1 - rc/2)*1n} {vdd} {(1 + rc/2)*1n} 0 {(tb - rs/2)*1n} 0 {(tb + rs/2)*1n} {vdd} {(tb + ckb_pass - rs/2)*1n} {vdd} {(tb + ckb_pass + rs/2)*1n} 0)
-VCKB9 ckb9 0 pwl(0 {vdd} {(1 - rc/2)*1n} {vdd} {(1 + rc/2)*1n} 0 {(tb - rs/2)*1n} 0 {(tb + rs/2)*1n} {vdd} {(tb + ckb_fail - rs/2)*1n} {vdd} {(tb + ckb_fail + rs/2)*1n} 0)
+VCKB11 ckb11 0 pwl(0 {vdd} {(1 - rc/2)*1n} {vdd} {(1 + rc/2)*1n} 0 {(tb - rb/2)*1n} 0 {(tb + rb/2)*1n} {vdd} {(tb + 12 - rb/2)*1n} {vdd} {(tb + 12 + rb/2)*1n} 0)
+VCKB8 ckb8 0 pwl(0 {vdd} {(1 - rc/2)*1n} {vdd} {(1 + rc/2)*1n} 0 {(tb - rb/2)*1n} 0 {(tb + rb/2)*1n} {vdd} {(tb + ckb_pass - rb/2)*1n} {vdd} {(tb + ckb_pass + rb/2)*1n} 0)
+VCKB9 ckb9 0 pwl(0 {vdd} {(1 - rc/2)*1n} {vdd} {(1 + rc/2)*1n} 0 {(tb - rb/2)*1n} 0 {(tb + rb/2)*1n} {vdd} {(tb + ckb_fail - rb/2)*1n} {vdd} {(tb + ckb_fail + rb/2)*1n} 0)
 XD11 ah cke ckb11 y11 vdd 0 pc_ninv_1
 XD8 ah cke ckb8 y8 vdd 0 pc_ninv_1
 XD9 ah cke ckb9 y9 vdd 0 pc_ninv_1
@@ -99,8 +106,9 @@ C8 y8 0 {c_load*1p}
 C9 y9 0 {c_load*1p}
 
 .param t_stop='tb + 12 + c_win'
-.csparam supply=vdd ra=ra tr=tr tf=tf tb=tb t_stop=t_stop a_win=a_win c_win=c_win
+.csparam supply=vdd ra=ra tr=tr tf=tf tk=tk tb=tb t_stop=t_stop a_win=a_win c_win=c_win
 .csparam a_slew=a_slew a_load=a_load c_slew=c_slew c_load=c_load hold_load=hold_load
+.csparam ck_slew=ck_slew ckb_slew=ckb_slew
 .csparam setup_pass=setup_pass setup_fail=setup_fail hold_pass=hold_pass hold_fail=hold_fail
 .csparam ck_pass=ck_pass ck_fail=ck_fail ckb_pass=ckb_pass ckb_fail=ckb_fail
 .tran 1p {t_stop*1n} 0 20p
@@ -120,6 +128,8 @@ let placed_a_load_ff = a_load * 1000
 let placed_c_slew_ps = c_slew * 1000
 let placed_c_load_ff = c_load * 1000
 let placed_hold_load_ff = hold_load * 1000
+let placed_ck_slew_ps = ck_slew * 1000
+let placed_ckb_slew_ps = ckb_slew * 1000
 let placed_setup_pass_ps = setup_pass * 1000
 let placed_setup_fail_ps = setup_fail * 1000
 let placed_hold_pass_ps = hold_pass * 1000
@@ -133,6 +143,8 @@ echo "placed_a_load_ff = $&placed_a_load_ff"
 echo "placed_c_slew_ps = $&placed_c_slew_ps"
 echo "placed_c_load_ff = $&placed_c_load_ff"
 echo "placed_hold_load_ff = $&placed_hold_load_ff"
+echo "placed_ck_slew_ps = $&placed_ck_slew_ps"
+echo "placed_ckb_slew_ps = $&placed_ckb_slew_ps"
 echo "placed_setup_pass_ps = $&placed_setup_pass_ps"
 echo "placed_setup_fail_ps = $&placed_setup_fail_ps"
 echo "placed_hold_pass_ps = $&placed_hold_pass_ps"
@@ -162,9 +174,9 @@ let high = 0.9 * supply
 let t_a0 = (tf - 6) * 1n
 meas tran s0 when v(y0)=low fall=1
 let setup_due = 1.1 * (s0 - t_a0)
-let t_from = tr * 1n
+let t_k = tk * 1n
 meas tran c10 when v(y10)=low fall=1
-let ck_due = 1.1 * (c10 - t_from)
+let ck_due = 1.1 * (c10 - t_k)
 let t_b = tb * 1n
 meas tran b11 when v(y11)=high rise=1 td=$&t_b
 let ckb_due = 1.1 * (b11 - t_b)
@@ -193,6 +205,7 @@ echo "setup_fail_end_pct = $&setup_fail_end_pct"
 echo "setup_fail_due_pct = $&setup_fail_due_pct"
 
 * hold: the lowest Y from CK's rise to the end
+let t_from = tr * 1n
 meas tran y4_low min v(y4) from=$&t_from to=$&t_end
 meas tran y5_low min v(y5) from=$&t_from to=$&t_end
 let hold_pass_low_pct = y4_low / supply * 100
@@ -201,9 +214,9 @@ echo "hold_pass_low_pct = $&hold_pass_low_pct"
 echo "hold_fail_low_pct = $&hold_fail_low_pct"
 
 * CK width: Y at the end of each copy and at the due time after CK
-let t_end6 = (tr + ck_pass + c_win) * 1n
-let t_end7 = (tr + ck_fail + c_win) * 1n
-let t_due = t_from + ck_due
+let t_end6 = (tk + ck_pass + c_win) * 1n
+let t_end7 = (tk + ck_fail + c_win) * 1n
+let t_due = t_k + ck_due
 meas tran y6_end find v(y6) at=$&t_end6
 meas tran y6_due find v(y6) at=$&t_due
 meas tran y7_end find v(y7) at=$&t_end7

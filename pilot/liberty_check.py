@@ -25,10 +25,10 @@ A_SLEW = 0.1
 A_LOAD = 0.025
 CONSTRAINT_SLEW = 0.15
 
-# Tolerances. The two simulations agree within 0.05 % on the A arc and within 5 ps, about
+# Tolerances. The two simulations agree within 0.1 % on the A arc and within 5 ps, about
 # one step of the characteriser's search, on every constraint (Characterisation, Checks).
-# On the present figures each tolerance lies seven times or more above that and far
-# inside a factor of 2; a constraint's margin is never less than three times 5 ps.
+# A constraint's margin is never less than three times 5 ps, and every tolerance lies far
+# inside a factor of 2.
 DELAY_TOLERANCE = 0.05
 ENERGY_TOLERANCE = 0.05
 CONSTRAINT_TOLERANCE = 0.10
@@ -60,6 +60,11 @@ class Figures:
     hold: float
     ck: float
     ckb: float
+    ck_slew: float
+    ckb_slew: float
+
+    def slew(self, kind):
+        return getattr(self, f"{kind}_slew") if kind in ("ck", "ckb") else self.c_slew
 
 
 # reading the Liberty file
@@ -122,6 +127,32 @@ def number(group, name, where):
     return found
 
 
+def ramp(slew):
+    """The whole of a straight ramp whose 20 to 80 % time is the slew."""
+    return slew / 0.6
+
+
+def margin(figure):
+    return max(CONSTRAINT_TOLERANCE * abs(figure), CONSTRAINT_FLOOR)
+
+
+# A width at the characteriser's floor, its ramps and 1 ps, leaves no failing copy that
+# is a pulse at all, so each width is taken at its own slew.
+def width_point(grid, kind, where):
+    """(slew, width) at the grid slew nearest CONSTRAINT_SLEW whose failing copy, the width
+    less its margin, is longer than its ramps; ties go to the shorter slew."""
+    tried = []
+    for slew in sorted(grid.index_1, key=lambda slew: (abs(slew - CONSTRAINT_SLEW), slew)):
+        second = slew if grid.index_2 != (None,) else None
+        width = value(grid, where, slew, second)
+        if width - margin(width) > ramp(slew):
+            return slew, width
+        tried.append(f"{width * 1000:.1f} ps at {slew * 1000:g} ps, ramps {ramp(slew) * 1000:.1f} ps, "
+                     f"margin {margin(width) * 1000:.1f} ps")
+    raise CheckError(f"{where}: at no slew of the table does the {kind} width exceed its ramps by more "
+                     f"than its margin ({'; '.join(tried)}), so no failing copy can test it")
+
+
 def read_figures(path):
     path = Path(path)
     try:
@@ -160,16 +191,21 @@ def read_figures(path):
                                             ("ck", "CK", "CK", "min_pulse_width"),
                                             ("ckb", "CKB", "CKB", "min_pulse_width")):
         group = matching(pins[pin], "timing", at[pin], related_pin=related, timing_type=timing_type)
-        grid = table(group, "rise_constraint", f"{at[pin]}, {timing_type}")
+        label = f"{at[pin]}, {timing_type}"
+        grid = table(group, "rise_constraint", label)
+        if kind in ("ck", "ckb"):
+            constraints[kind] = width_point(grid, kind, label)
+            continue
         c_slew = nearest(grid.index_1, CONSTRAINT_SLEW)
         second = c_slew if grid.index_2 != (None,) else None
-        constraints[kind] = (c_slew, value(grid, f"{at[pin]}, {timing_type}", c_slew, second))
-    slews = {slew for slew, _ in constraints.values()}
+        constraints[kind] = (c_slew, value(grid, label, c_slew, second))
+    slews = {constraints[kind][0] for kind in ("setup", "hold")}
     if len(slews) != 1:
-        raise CheckError(f"{where}: the constraint tables have no common slew near {CONSTRAINT_SLEW:g} ns")
+        raise CheckError(f"{where}: the setup and hold tables have no common slew near {CONSTRAINT_SLEW:g} ns")
 
     return Figures(a_slew=a_slew, a_load=a_load, delay=delay, energy=energy, c_slew=slews.pop(),
                    c_load=number(pins["Y"], "max_capacitance", at["Y"]), hold_load=delays.index_2[0],
+                   ck_slew=constraints["ck"][0], ckb_slew=constraints["ckb"][0],
                    **{kind: figure for kind, (_, figure) in constraints.items()})
 
 
@@ -189,19 +225,19 @@ CONSTRAINTS = ("setup", "hold", "ck", "ckb")
 
 def copies(figures):
     placed = {}
-    ramp = figures.c_slew / 0.6
     for kind in CONSTRAINTS:
         figure = getattr(figures, kind)
-        margin = max(CONSTRAINT_TOLERANCE * abs(figure), CONSTRAINT_FLOOR)
-        passing, failing = figure + margin, figure - margin
+        moved = margin(figure)
+        passing, failing = figure + moved, figure - moved
         low, high = BOUNDS[kind]
         if not low < failing < passing < high:
             raise CheckError(f"{kind} {figure * 1000:.1f} ps: its copies at {failing * 1000:.1f} and "
                              f"{passing * 1000:.1f} ps leave {low:g} to {high:g} ns")
-        if kind in ("ck", "ckb") and failing <= ramp:
+        ramps = ramp(figures.slew(kind))
+        if kind in ("ck", "ckb") and failing <= ramps:
             raise CheckError(f"{kind} width {figure * 1000:.1f} ps: its failing copy is no longer "
-                             f"than its ramps ({ramp * 1000:.1f} ps)")
-        placed[kind] = Copies(margin, passing, failing)
+                             f"than its ramps ({ramps * 1000:.1f} ps)")
+        placed[kind] = Copies(moved, passing, failing)
     return placed
 
 
@@ -209,7 +245,8 @@ def include(figures, source):
     placed = copies(figures)
     lines = [f"* written by pilot.liberty_check from {source}, cell {CELL}; do not edit",
              f".param a_slew={figures.a_slew:.6g} a_load={figures.a_load:.6g}",
-             f".param c_slew={figures.c_slew:.6g} c_load={figures.c_load:.6g} hold_load={figures.hold_load:.6g}"]
+             f".param c_slew={figures.c_slew:.6g} c_load={figures.c_load:.6g} hold_load={figures.hold_load:.6g}",
+             f".param ck_slew={figures.ck_slew:.6g} ckb_slew={figures.ckb_slew:.6g}"]
     for kind, copy in placed.items():
         lines.append(f".param {kind}_pass={copy.passing:.6g} {kind}_fail={copy.failing:.6g}")
     return "\n".join(lines) + "\n"
@@ -220,7 +257,7 @@ def include(figures, source):
 PRINTED = re.compile(r"^([a-z][a-z0-9_]*) = (.*)$")
 TROUBLE = re.compile(r"error|failed|not available|timestep too small|aborted|interrupted|stopped early", re.I)
 
-PLACED = ("a_slew_ps", "a_load_ff", "c_slew_ps", "c_load_ff", "hold_load_ff",
+PLACED = ("a_slew_ps", "a_load_ff", "c_slew_ps", "c_load_ff", "hold_load_ff", "ck_slew_ps", "ckb_slew_ps",
           "setup_pass_ps", "setup_fail_ps", "hold_pass_ps", "hold_fail_ps",
           "ck_pass_ps", "ck_fail_ps", "ckb_pass_ps", "ckb_fail_ps")
 MEASURED = ("a_delay_ps", "a_energy_fj", "setup_due_ps", "ck_due_ps", "ckb_due_ps",
@@ -273,7 +310,8 @@ def stale(figures, values):
     """Messages for every placed figure that the Liberty file and the tolerance do not give."""
     wanted = {"a_slew_ps": figures.a_slew * 1000, "a_load_ff": figures.a_load * 1000,
               "c_slew_ps": figures.c_slew * 1000, "c_load_ff": figures.c_load * 1000,
-              "hold_load_ff": figures.hold_load * 1000}
+              "hold_load_ff": figures.hold_load * 1000, "ck_slew_ps": figures.ck_slew * 1000,
+              "ckb_slew_ps": figures.ckb_slew * 1000}
     for kind, copy in copies(figures).items():
         wanted[f"{kind}_pass_ps"], wanted[f"{kind}_fail_ps"] = copy.passing * 1000, copy.failing * 1000
     return [f"the deck placed {name} at {values['placed_' + name]:g}, the Liberty file gives {wanted[name]:g}; "
@@ -313,21 +351,22 @@ def judge(figures, values):
 
     for kind, copy in copies(figures).items():
         figure, passing, failing = (time * 1000 for time in (getattr(figures, kind), copy.passing, copy.failing))
+        name = f"{NAMES_OF[kind]}, slew {figures.slew(kind) * 1000:g} ps"
         tolerance = f"{CONSTRAINT_TOLERANCE:.0%}, {copy.margin * 1000:.1f} ps"
         # the copy on the passing side must work and the one on the failing side must not,
         # so the deck's own constraint lies within the margin of the Liberty figure
         passes, passing_text = works(kind, "pass", values)
         still, failing_text = works(kind, "fail", values)
-        rows.append((NAMES_OF[kind], f"{figure:.1f} ps",
+        rows.append((name, f"{figure:.1f} ps",
                      f"works at {passing:.1f} ps: {'yes' if passes else 'NO'}, "
                      f"at {failing:.1f} ps: {'YES' if still else 'no'}",
                      tolerance, "ok" if passes and not still else "FAILED"))
         if not passes:
-            failures.append(f"{NAMES_OF[kind]}: the Liberty file gives {figure:.1f} ps, and the deck's copy at "
+            failures.append(f"{name}: the Liberty file gives {figure:.1f} ps, and the deck's copy at "
                             f"{passing:.1f} ps, past it by the tolerance ({tolerance}) on the passing side, "
                             f"does not work: {passing_text}")
         if still:
-            failures.append(f"{NAMES_OF[kind]}: the Liberty file gives {figure:.1f} ps, and the deck's copy at "
+            failures.append(f"{name}: the Liberty file gives {figure:.1f} ps, and the deck's copy at "
                             f"{failing:.1f} ps, short of it by the tolerance ({tolerance}) on the failing side, "
                             f"still works: {failing_text}")
     return rows, failures

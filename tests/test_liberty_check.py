@@ -1,9 +1,10 @@
+import dataclasses
 import re
 from pathlib import Path
 
 import pytest
 
-from pilot import liberty_check
+from pilot import liberty, liberty_check
 from pilot.liberty_check import CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,6 +49,7 @@ def test_figures_of_the_small_library():
     assert found.delay == pytest.approx(0.562313)
     assert found.energy == pytest.approx(0.0841403)
     assert (found.setup, found.hold, found.ck, found.ckb) == pytest.approx((0.500488, -0.363281, 0.492188, 2.85938))
+    assert (found.ck_slew, found.ckb_slew) == (0.15, 0.15)
 
 
 def test_main_passes_and_fails(tmp_path, capsys):
@@ -66,6 +68,7 @@ def test_place_writes_the_include(tmp_path):
     assert lines[0].startswith("* written by pilot.liberty_check")
     assert ".param setup_pass=0.550537 setup_fail=0.450439" in lines
     assert ".param hold_pass=-0.326953 hold_fail=-0.399609" in lines
+    assert ".param ck_slew=0.15 ckb_slew=0.15" in lines
 
 
 def test_deck_reads_every_parameter_and_prints_every_figure():
@@ -73,7 +76,7 @@ def test_deck_reads_every_parameter_and_prints_every_figure():
     text = liberty_check.include(figures(), "small.lib")
     written = set(re.findall(r"(\w+)=", text))
     used = {name for name in re.findall(r"[a-z_]+", deck) if name.endswith(("_pass", "_fail"))
-            or name in ("a_slew", "a_load", "c_slew", "c_load", "hold_load")}
+            or name in ("a_slew", "a_load", "c_slew", "c_load", "hold_load", "ck_slew", "ckb_slew")}
     assert used == written
     echoed = re.findall(r'^echo "(\w+) = \$&\1"$', deck, re.M)
     assert sorted(echoed) == sorted(liberty_check.NAMES)
@@ -118,11 +121,11 @@ def test_deck_figure_against_tolerance(name, factor, passes):
     ("setup_fail_due_pct", 9.99, "copy at 450.4 ps, short of it by the tolerance .* still works"),
     ("hold_pass_low_pct", 89.99, "hold of A .* copy at -327.0 ps.* does not work: Y's lowest is 90.0 %"),
     ("hold_fail_low_pct", 90.01, "hold of A .* copy at -399.6 ps.* still works"),
-    ("ck_pass_due_pct", 10.01, "CK pulse width: .* does not work"),
-    ("ck_fail_due_pct", 10.0, "CK pulse width: .* still works"),
-    ("ckb_pass_due_pct", 89.99, "CKB pulse width: .* does not work"),
-    ("ckb_pass_end_pct", 89.99, "CKB pulse width: .* does not work"),
-    ("ckb_fail_due_pct", 90.01, "CKB pulse width: .* still works"),
+    ("ck_pass_due_pct", 10.01, "CK pulse width, slew 150 ps: .* does not work"),
+    ("ck_fail_due_pct", 10.0, "CK pulse width, slew 150 ps: .* still works"),
+    ("ckb_pass_due_pct", 89.99, "CKB pulse width, slew 150 ps: .* does not work"),
+    ("ckb_pass_end_pct", 89.99, "CKB pulse width, slew 150 ps: .* does not work"),
+    ("ckb_fail_due_pct", 90.01, "CKB pulse width, slew 150 ps: .* still works"),
 ])
 def test_constraint_copy_just_past_its_level_fails(name, value, message):
     found = failures(**{name: value})
@@ -157,10 +160,78 @@ def test_copy_past_the_reference_fails(tmp_path):
         liberty_check.copies(liberty_check.read_figures(path))
 
 
-def test_width_as_short_as_its_ramps_fails(tmp_path):
-    path = edited(tmp_path, '"0.40625, 0.492188, 1.001"', '"0.40625, 0.251, 1.001"')
-    with pytest.raises(CheckError, match="ck width 251.0 ps: its failing copy is no longer than its ramps"):
-        liberty_check.copies(liberty_check.read_figures(path))
+# widths: each at the grid slew nearest the constraint slew where its failing copy is a pulse
+
+def test_width_at_its_ramps_is_checked_at_the_other_slew():
+    found = liberty_check.read_figures(CASES / "ck_at_ramps.lib")
+    assert (found.c_slew, found.ck_slew, found.ckb_slew) == (0.15, 0.02, 0.15)
+    assert (found.setup, found.ck) == pytest.approx((0.500488, 0.0585938))
+    ck = liberty_check.copies(found)["ck"]
+    assert (ck.margin, ck.passing, ck.failing) == pytest.approx((0.015, 0.0735938, 0.0435938))
+    assert ".param ck_slew=0.02 ckb_slew=0.15" in liberty_check.include(found, "ck_at_ramps.lib")
+    rows = liberty_check.judge(found, values(placed_ck_slew_ps=20.0, placed_ck_pass_ps=73.5938,
+                                             placed_ck_fail_ps=43.5938))[0]
+    assert rows[4][:2] == ("CK pulse width, slew 20 ps", "58.6 ps")
+
+
+def test_widths_at_their_ramps_at_every_slew_fail():
+    message = (r"pin CK, min_pulse_width: at no slew of the table does the ck width exceed its ramps by more "
+               r"than its margin \(251.0 ps at 150 ps, ramps 250.0 ps, margin 25.1 ps; 34.3 ps at 20 ps, "
+               r"ramps 33.3 ps, margin 15.0 ps; 1001.0 ps at 600 ps, ramps 1000.0 ps, margin 100.1 ps\), "
+               r"so no failing copy can test it")
+    with pytest.raises(CheckError, match=message):
+        liberty_check.read_figures(CASES / "ck_at_ramps_everywhere.lib")
+
+
+def test_ckb_width_at_its_ramps_at_every_slew_fails(tmp_path):
+    path = edited(tmp_path, '"2.85352, 2.85938, 2.91797"', '"0.0343333, 0.251, 1.001"')
+    with pytest.raises(CheckError, match="pin CKB, min_pulse_width: at no slew of the table does the ckb width exceed"):
+        liberty_check.read_figures(path)
+
+
+@pytest.mark.parametrize("width, slew", [(0.2779, 0.15), (0.2777, 0.02)])
+def test_width_just_past_its_ramps_by_its_margin(tmp_path, width, slew):
+    path = edited(tmp_path, '"0.40625, 0.492188, 1.001"', f'"0.40625, {width}, 1.001"')
+    found = liberty_check.read_figures(path)
+    assert (found.ck_slew, found.ck) == (slew, 0.40625 if slew == 0.02 else width)
+
+
+def grid(index, widths):
+    return liberty.Table(tuple(index), (None,), tuple((width,) for width in widths))
+
+
+@pytest.mark.parametrize("index, widths, wanted", [
+    ((0.02, 0.15, 0.6), (0.4, 0.251, 1.5), (0.02, 0.4)),
+    ((0.6, 0.15, 0.02), (1.5, 0.251, 0.4), (0.02, 0.4)),
+    ((0.02, 0.15, 0.6), (0.0343333, 0.251, 1.5), (0.6, 1.5)),
+    ((0.6, 0.15, 0.02), (1.5, 0.251, 0.0343333), (0.6, 1.5)),
+])
+def test_nearest_width_slew_in_either_order(index, widths, wanted):
+    assert liberty_check.width_point(grid(index, widths), "ck", "table") == pytest.approx(wanted)
+
+
+@pytest.mark.parametrize("index, widths", [((0.25, 0.75), (0.6, 1.8)), ((0.75, 0.25), (1.8, 0.6))])
+def test_width_slews_equally_near_take_the_shorter(monkeypatch, index, widths):
+    monkeypatch.setattr(liberty_check, "CONSTRAINT_SLEW", 0.5)
+    assert liberty_check.width_point(grid(index, widths), "ck", "table") == (0.25, 0.6)
+
+
+def test_width_placed_at_its_ramps_fails():
+    placed = dataclasses.replace(figures(), ck=0.251)
+    with pytest.raises(CheckError, match=r"ck width 251.0 ps: its failing copy is no longer than its ramps \(250.0 ps\)"):
+        liberty_check.copies(placed)
+
+
+def test_stale_width_slew_fails():
+    found = failures(placed_ck_slew_ps=20.0)
+    assert found == ["the deck placed ck_slew_ps at 20, the Liberty file gives 150; the include is stale"]
+    found = failures(placed_ckb_slew_ps=150.1)
+    assert found == ["the deck placed ckb_slew_ps at 150.1, the Liberty file gives 150; the include is stale"]
+
+
+def test_include_of_the_old_width_slew_is_stale():
+    found = liberty_check.judge(liberty_check.read_figures(CASES / "ck_at_ramps.lib"), values())[1]
+    assert "the deck placed ck_slew_ps at 150, the Liberty file gives 20; the include is stale" in found
 
 
 def test_stale_include_fails():
@@ -217,7 +288,7 @@ def test_grid_point_missing_from_the_energy_table(tmp_path):
 # a missing, garbled or failed log
 
 def test_garbled_line_fails():
-    with pytest.raises(CheckError, match="garbled.txt line 54: garbled figure: a_energy_fj = 84.16x43"):
+    with pytest.raises(CheckError, match="garbled.txt line 56: garbled figure: a_energy_fj = 84.16x43"):
         liberty_check.printed(CASES / "garbled.txt")
 
 
