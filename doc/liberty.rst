@@ -16,10 +16,10 @@ under ``build/char/CORNER/CELL``, with the kit's ``.spiceinit`` and one thread, 
 as many runs go at once as the machine has cores. The device models and corner
 sections are those that signoff uses for the corner (``mos_``, ``res_``, ``cap_``,
 ``hbt_`` and ``dio_`` of the kit's corner files). Every run uses
-``method=gear reltol=1e-4 trtol=1`` and a largest step of 20 ps. A run that
-ngspice ends with an error, a measure that fails or reads as no number, a missing
-netlist and an output that does not reach its level each stop the characterisation
-with the run's folder in the message.
+``method=gear reltol=1e-4 trtol=1 abstol=1e-10`` and a largest step of 20 ps. A
+run that ngspice ends with an error, a measure that fails or reads as no number, a
+missing netlist and an output that does not reach its level each stop the
+characterisation with the run's folder in the message.
 
 ``make lib`` on the files of commit d18c55a took 305 s on the 8 cores of the
 project's machine, 2,249 ngspice runs, and 300 s in the clean-clone CI run of that
@@ -125,12 +125,13 @@ The passing bound is also the reference: A 6 ns before CK falls for a setup, an 
   level by 1.1 times the reference's time from CK's 50 % point.
 - Width of CKB high, at 300 fF, from the evaluated level: the same for the restore.
 
-Setups and widths are taken at the largest load and holds at the smallest, so that
-each holds at every load of the tables. The arrival limit matters most for the
-widths: a CKB pulse 10 % shorter than the table's still ends at 98.5 % of VDD,
-because the keeper finishes the restore, but stands at 86.9 % when it is due
-(Checks). Tables run over
-constrained and related slews of 0.02, 0.15 and 0.6 ns.
+A width that already works at the failing bound is given as the shortest pulse that
+its two ramps allow, the whole ramp (slew / 0.6) and 1 ps. Setups and widths are
+taken at the largest load and holds at the smallest, so that each holds at every load
+of the tables. The arrival limit matters most for the widths: a CKB pulse 10 %
+shorter than the table's still ends at 98.6 % of VDD, because the keeper finishes the
+restore, but stands at 87.1 % when it is due (Checks). Tables run over constrained
+and related slews of 0.02, 0.15 and 0.6 ns.
 
 Capacitance, energy and leakage
 -------------------------------
@@ -220,18 +221,34 @@ written apart from the characteriser, on the extracted pc_ninv_1 at tt.
 ``lib/pilot_carry_tt_1p20V_25C.lib`` into an include that the deck reads, and
 ``python -m pilot.liberty_check judge`` compares what the deck prints with the same
 file. ``make signoff`` runs the check, so CI repeats it on every landing and on every
-rebuilt Liberty file.
+rebuilt Liberty file. The deck uses the characteriser's options, ``abstol=1e-10``
+included, because at the default of 1 pA the npn13G2 stalls ngspice where a late
+input half-evaluates the cell.
 
 Each figure is placed at one grid point of its table: the A to Y arc at the slew and
-load nearest 100 ps and 25 fF, the constraints at the slew nearest 150 ps for both
-pins, setups and widths at the largest load (``max_capacitance``) and holds at the
-smallest. The deck simulates the delay and the internal energy of the A to Y arc
-directly. A constraint is placed twice, moved by its tolerance toward its passing
-side (a longer setup or pulse, a later hold) and toward its failing side. The first
-copy must work and the second must not, by the tests of Constraints: Y within 10 % of
-VDD of its level at the end and, for setups and widths, by 1.1 times the time of a
-reference copy. The deck's own constraint then lies within the tolerance of the
-Liberty figure.
+load nearest 100 ps and 25 fF, the setup and hold at the slew nearest 150 ps for both
+pins, and each width at a slew of its own (below). Setups and widths are taken at the
+largest load (``max_capacitance``) and holds at the smallest. The deck simulates the
+delay and the internal energy of the A to Y arc directly. A constraint is placed
+twice, moved by its tolerance toward its passing side (a longer setup or pulse, a
+later hold) and toward its failing side. The first copy must work and the second must
+not, by the tests of Constraints: Y within 10 % of VDD of its level at the end and,
+for setups and widths, by 1.1 times the time of a reference copy. The deck's own
+constraint then lies within the tolerance of the Liberty figure.
+
+A width can only be tested where its failing copy is a real pulse, longer than its
+two ramps. A width at the characteriser's floor (Constraints) has no such copy: the
+copy is shorter than the floor, which is only 1 ps longer than the ramps. The
+re-sized pc_ninv_1 evaluates on the shortest full CK pulse at slews of 150 ps and
+600 ps, where its CK widths are the floors of 251 ps and 1001 ps. Each width is
+therefore taken at its own slew, the grid slew nearest 150 ps at which the width,
+less its margin, is longer than its ramps; of two slews equally near, the shorter is
+taken. Both clock edges of the width's copies and of their reference run at that
+slew, and the deck prints it with the other placed figures, so that a stale include
+still fails. When no slew of a width's table qualifies, the check fails and gives the
+width, its ramps and its margin at every slew.
+On the Liberty file of commit 3c7307e the CK width is taken at 20 ps, where it is
+58.6 ps, a result of the search, and the CKB width at 150 ps.
 
 .. list-table::
    :header-rows: 1
@@ -239,42 +256,50 @@ Liberty figure.
    * - Figure
      - Tolerance
      - Agreement at commit 70703b1
+     - Agreement at commit f96404e
    * - A to Y delay
      - 5 %
      - 0.03 %
+     - 0.06 %
    * - A to Y internal energy
      - 5 %
      - 0.05 %
+     - 0.03 %
    * - setup, hold, CK and CKB widths
      - 10 % of the figure, at least 15 ps
      - 5 ps
+     - 2.5 ps
 
-The agreement of the constraints comes from ``make liberty-check`` at commit 70703b1
-with the tolerance set to zero and the least margin to 5 ps and to 2.5 ps. At 5 ps
-every copy behaves as the Liberty file says; at 2.5 ps the copy on the failing side
-of every constraint still works. The Liberty figure is the passing bound of a search
-with steps of 2.9 to 3.9 ps, so it lies up to one step above the characteriser's own
-threshold, and the deck's threshold lies 2.5 to 5 ps below the figure. On the present
-figures each tolerance lies at least seven times above this agreement, so that a
-rebuilt file does not fail on the small differences between the two decks, and far
-inside a factor of 2: a constraint halved or doubled moves by 50 % or 100 % and a
-hold with its sign swapped by 200 %. The least margin, three times the agreement,
-applies to constraints below 150 ps. A swapped edge or sense fails as well. The check
-reads the A to Y arc only as the ``cell_fall`` and ``fall_power`` tables of an arc
-from A and refuses it unless it is ``negative_unate``, the setup and hold only as the
-``rise_constraint`` of ``setup_falling`` and ``hold_falling``, and the widths only as
-the ``rise_constraint`` of ``min_pulse_width``, so that any other edge leaves the
-figure missing.
+The agreement of the constraints comes from runs with the tolerance set to zero and
+the least margin to 5 ps and to 2.5 ps. At commit 70703b1 these were runs of
+``make liberty-check``: at 5 ps every copy behaved as the Liberty file says, and at
+2.5 ps the copy on the failing side of every constraint still worked. At commit
+f96404e, on the re-sized cells, they were runs of the deck outside make, with includes
+that ``pilot.liberty_check`` wrote with those settings: at both margins every copy
+behaved as the Liberty file says, the CK width at 20 ps included. The Liberty figure
+is the passing bound of a search with steps of 2.9 to 3.9 ps, so it lies up to one
+step above the characteriser's own threshold. The deck's threshold lay 2.5 to 5 ps
+below the figure at commit 70703b1 and within 2.5 ps of it at commit f96404e. Every
+tolerance lies far inside a factor of 2: a constraint halved or doubled moves by 50 %
+or 100 % and a hold with its sign swapped by 200 %. The least margin of 15 ps, three
+times the larger agreement, applies to constraints below 150 ps, which at commit
+3c7307e are the setup, the hold and the CK width. A swapped edge or sense fails as
+well. The check reads the A to Y arc only as the ``cell_fall`` and ``fall_power``
+tables of an arc from A and refuses it unless it is ``negative_unate``, the setup and
+hold only as the ``rise_constraint`` of ``setup_falling`` and ``hold_falling``, and
+the widths only as the ``rise_constraint`` of ``min_pulse_width``, so that any other
+edge leaves the figure missing.
 
 The check fails, naming the figure, both values and the tolerance, on a figure beyond
 its tolerance in either direction. It also fails on a missing or unreadable Liberty
 file, cell, pin, table or value, on units other than ns, V and pF or a nominal point
-other than 1.2 V and 25 C, on a copy outside the characteriser's search bounds or a
-failing width copy no longer than its ramps, on a figure missing, garbled or printed
-twice in the log, on a placed figure that the Liberty file does not give (a stale
-include), and on any ngspice error, failed measure or transient that stops early.
+other than 1.2 V and 25 C, on a copy outside the characteriser's search bounds, on a
+width whose failing copy is no longer than its ramps at every slew of its table, on a
+figure missing, garbled or printed twice in the log, on a placed figure that the
+Liberty file does not give (a stale include, the width slews included), and on any
+ngspice error, failed measure or transient that stops early.
 
-``make liberty-check`` at commit 70703b1, on the Liberty file of that commit:
+``make liberty-check`` at commit f96404e, on the Liberty file of commit 3c7307e:
 
 .. list-table::
    :header-rows: 1
@@ -284,35 +309,35 @@ include), and on any ngspice error, failed measure or transient that stops early
      - Deck
      - Tolerance
    * - A to Y delay, 100 ps, 25 fF
-     - 562.3 ps
-     - 562.2 ps (-0.02 %)
+     - 162.1 ps
+     - 162.1 ps (-0.01 %)
      - 5 %
    * - A to Y internal energy, 100 ps, 25 fF
-     - 84.1 fJ
-     - 84.2 fJ (+0.03 %)
+     - 78.5 fJ
+     - 78.5 fJ (+0.01 %)
      - 5 %
    * - setup, slews 150 ps, 300 fF
-     - 500.5 ps
-     - at 550.5 ps Y is at 3.6 % of VDD when due (828.0 ps after A) and 0.1 % at
-       the end; at 450.4 ps at 34.5 % and 5.0 %
-     - 50.0 ps
+     - 141.6 ps
+     - at 156.6 ps Y is at 6.8 % of VDD when due (309.9 ps after A) and 0.04 % at
+       the end; at 126.6 ps at 33.7 % and 0.07 %
+     - 15.0 ps
    * - hold, slews 150 ps, 1 fF
-     - -363.3 ps
-     - at -327.0 ps Y's lowest is 96.5 %; at -399.6 ps it is 54.1 %
-     - 36.3 ps
-   * - CK width, slew 150 ps, 300 fF
-     - 492.2 ps
-     - at 541.4 ps Y is at 3.7 % when due (819.7 ps after CK) and 0.1 % at the end;
-       at 443.0 ps at 34.4 % and 4.9 %
-     - 49.2 ps
+     - -109.4 ps
+     - at -94.4 ps Y's lowest is 100.0 %; at -124.4 ps it is -1.4 %
+     - 15.0 ps
+   * - CK width, slew 20 ps, 300 fF
+     - 58.6 ps
+     - at 73.6 ps Y is at 6.1 % when due (265.3 ps after CK) and 0.05 % at the end;
+       at 43.6 ps at 93.0 % and 93.6 %
+     - 15.0 ps
    * - CKB width, slew 150 ps, 300 fF
-     - 2859.4 ps
-     - at 3145.3 ps Y is at 92.5 % when due (3465.8 ps after CKB) and 99.3 % at the
-       end; at 2573.4 ps at 86.9 % and 98.5 %
-     - 285.9 ps
+     - 1426.8 ps
+     - at 1569.4 ps Y is at 92.2 % when due (1797.1 ps after CKB) and 99.3 % at the
+       end; at 1284.1 ps at 87.1 % and 98.6 %
+     - 142.7 ps
 
-Every figure lies within its tolerance. The run, with ``make extract`` before it,
-took 77 s.
+Every figure lies within its tolerance. The CK copy of 43.6 ps does not evaluate the
+cell at all. The run, with ``make extract`` before it, took 26 s.
 
 Hand calculations:
 
@@ -356,4 +381,10 @@ below 150 ps; a Liberty file without the hold, without the file, cell, pin, tabl
 value, with a swapped sense, edge or unit, and a garbled one each fail; a garbled,
 missing, repeated or not-a-number figure, a missing log, an ngspice error, a failed
 measure, a stopped transient and a stale include each fail; the deck reads every
-parameter that the include sets and prints every figure that the judge reads.
+parameter that the include sets and prints every figure that the judge reads. A CK
+width at its ramps at 150 ps is taken at 20 ps, and a width just past its ramps by its
+margin at 150 ps is taken there while one just short of it is taken at 20 ps; the
+nearest slew that qualifies is found in either order of the index, and of two equally
+near the shorter is taken; a CK or CKB width table at its ramps at every slew fails,
+and so does a width placed at its ramps directly; a stale CK or CKB width slew fails,
+and so does an include of the old slew.
