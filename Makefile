@@ -84,8 +84,9 @@ size: extract
 	@echo "schematics"; grep -E "^(n|p)_" build/size/size_inverters.log
 	@echo "extracted"; grep -E "^(n|p)_" build/size/size_extracted.log
 
-# the sizing sweep: every candidate of pilot/sweep.py drawn, extracted and simulated at tt,
-# the chosen pair and the present one through the swing bench; writes doc/sweep_table.rst
+# the sizing sweep: every candidate of pilot/sweep.py drawn by the cell generators, extracted and
+# simulated at tt, the chosen pair and the pair before re-sizing through the swing bench; writes
+# doc/sweep_table.rst
 sweep: venv
 	$(PYTHON) -m pilot.sweep --out build/sweep --table doc/sweep_table.rst --jobs 3
 

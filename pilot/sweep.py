@@ -1,7 +1,6 @@
-"""Sizing sweep of the dynamic inverters: each candidate drawn, extracted and simulated.
+"""Sizing sweep of the dynamic inverters: each candidate drawn by its cell's generator, extracted and simulated.
 
-    python -m pilot.sweep [--out build/sweep] [--table doc/sweep_table.rst] [--jobs 3]
-                          [--only NAME ...] [--swing NAME NAME]
+    python -m pilot.sweep [--out build/sweep] [--table doc/sweep_table.rst] [--jobs 3] [--only NAME ...]
 """
 
 import argparse
@@ -13,16 +12,15 @@ import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import gdstk
 
-from . import cells, characterise, liberty, row, tech
+from . import cellroute, cells, characterise, liberty, row, tech
 from .atomic import replacing
 from .characterise import CharacteriseError
-from .dynamic import bicmos_cell
 
 ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "build" / "sweep"
@@ -32,7 +30,7 @@ COPIED = ("signoff/pilot.toml", "signoff/pilot.limits.toml", "benches/swing.sp")
 MOST_JOBS = 3
 
 GENERATORS = {"pc_ninv_1": cells.ninv, "pc_pinv_1": cells.pinv}
-PRESENT = {"pc_ninv_1": cells.NINV_SIZES, "pc_pinv_1": cells.PINV_SIZES}
+CHOSEN_SIZES = {"pc_ninv_1": cells.NINV_SIZES, "pc_pinv_1": cells.PINV_SIZES}
 OTHER = {"pc_ninv_1": "pc_pinv_1", "pc_pinv_1": "pc_ninv_1"}
 KIND = {cell.name: cell for cell in characterise.CELLS}
 
@@ -47,188 +45,77 @@ class SweepError(Exception):
 
 @dataclass(frozen=True)
 class Candidate:
-    """Sizes changed from the present ones, and the devices drawn in more fingers than now.
-    The count of a series pair of pc_ninv_1 (MPG and MPB, MNA and MNK) is one of whole stacks."""
+    """Sizes changed from the chosen ones in pilot/cells.py, drawn as the cell's generator draws them."""
     cell: str
     name: str
-    about: str
     changes: dict = field(default_factory=dict)
-    fingers: dict = field(default_factory=dict)
+    label: str = ""
 
     @property
     def sizes(self):
-        present = PRESENT[self.cell]
-        unknown = sorted(set(self.changes) - set(present))
+        chosen = CHOSEN_SIZES[self.cell]
+        unknown = sorted(set(self.changes) - set(chosen))
         if unknown:
             raise SweepError(f"{self.name}: {self.cell} has no device {', '.join(unknown)}")
-        return {**present, **self.changes}
-
-
-def n(name, about, fingers=None, **changes):
-    return Candidate("pc_ninv_1", name, about, changes, fingers or {})
-
-
-def p(name, about, fingers=None, **changes):
-    return Candidate("pc_pinv_1", name, about, changes, fingers or {})
-
-
-# strips of the present floorplan with more fingers; a pMOS finger stays at most 0.6 um
-# wide, since a deeper pMOS zone leaves the channel too few tracks to route
-
-NINV_FINGERS = {"MNA": 1, "MNK": 1, "MPB": 1, "MPG": 1, "MPU": 1}
-PINV_FINGERS = {"MPK": 4, "MPY": 3, "MNC": 1}
-
-
-def ninv_strips(fingers):
-    count = {**NINV_FINGERS, **fingers}
-    if count["MPB"] != count["MPG"] or count["MNA"] != count["MNK"]:
-        raise SweepError("MPB with MPG, and MNA with MNK, are drawn as whole stacks, so their finger "
-                         "counts must agree")
-    if count["MNA"] not in (1, 2):
-        raise SweepError("MNA and MNK are drawn as one stack or two")
-    block = ["X", ("A", "MNA"), "~n1", ("CK", "MNK"), "VSS", ("CKB", "MNI"), "CKBn"]
-    if count["MNA"] == 2:
-        block = ["CKBn", ("CKB", "MNI"), "VSS", ("CK", "MNK"), "~n1", ("A", "MNA"), "X", ("A", "MNA"), "~n1",
-                 ("CK", "MNK"), "VSS"]
-    nmos = [
-        ["B1", ("CKBn", "MN1"), "Y", ("F", "MNE"), "VSS", ("X", "MNB"), "B2", ("F", "MNG"), "VSS",
-         ("Y", "MNF"), "F"],
-        block,
-    ]
-    drive = ["VDD", ("F", "MPK"), "X", ("CKBn", "MPX"), "VDD"]
-    for stack in range(count["MPB"]):
-        drive += ([("F", "MPG"), "~n2", ("X", "MPB"), "B2"] if stack % 2 == 0
-                  else [("X", "MPB"), "~n2", ("F", "MPG"), "VDD"])
-    restore = ["Y", ("F", "MPE"), "VDD"]
-    for finger in range(count["MPU"]):
-        restore += [("CKBn", "MPU"), "Y" if finger % 2 == 0 else "VDD"]
-    pmos = [drive, ["B1", ("CKBn", "MP1"), "VDD", ("CKB", "MPI"), "CKBn"], ["VDD", ("Y", "MPF"), "F"], restore]
-    return nmos, pmos
-
-
-def pinv_block(clocked, pulls):
-    """The pMOS block as one strip: MPK fingers between n1 and VDD, MPY fingers between Y and
-    n1, MPA from n1 into B1 at the end."""
-    if clocked % 2:
-        raise SweepError("MPK is drawn in pairs of fingers about a VDD column")
-    columns = ["Y", "n1"] if pulls % 2 else ["n1"]
-    supplies, outputs, turn = clocked // 2, pulls // 2, "VDD"
-    while supplies or outputs:
-        if turn == "VDD" and supplies:
-            columns += ["VDD", "n1"]
-            supplies -= 1
-        elif turn == "Y" and outputs:
-            columns += ["Y", "n1"]
-            outputs -= 1
-        turn = "Y" if turn == "VDD" else "VDD"
-    columns.append("B1")
-    gates = {frozenset(("Y", "n1")): ("A", "MPY"), frozenset(("n1", "VDD")): ("CKn", "MPK"),
-             frozenset(("n1", "B1")): ("A", "MPA")}
-    items = [columns[0]]
-    for left, right in zip(columns, columns[1:]):
-        items += [gates[frozenset((left, right))], right]
-    return items
-
-
-def pinv_strips(fingers):
-    count = {**PINV_FINGERS, **fingers}
-    if count["MNC"] not in (1, 2):
-        raise SweepError("MNC is drawn in one or two fingers")
-    nmos = [
-        ["CKn", ("CK", "MNI"), "VSS", ("CKB", "MNC"), "Y", ("CKB", "MN1"), "B1"],
-        ["B2", ("CKB", "MN2"), "Y", ("F", "MNH"), "VSS"] + ([("CKB", "MNC"), "Y"] if count["MNC"] == 2 else []),
-        ["F", ("Y", "MNF"), "VSS", ("F", "MNE"), "B2"],
-    ]
-    pmos = [
-        ["Y", ("F", "MPE"), "VDD", ("Y", "MPF"), "F"],
-        pinv_block(count["MPK"], count["MPY"]),
-        ["VDD", ("CK", "MPI"), "CKn"],
-    ]
-    return nmos, pmos
-
-
-def generate(candidate):
-    """The candidate's layout: the cell's own generator where no finger count changes."""
-    sizes = candidate.sizes
-    if not candidate.fingers:
-        return GENERATORS[candidate.cell](sizes)
-    if candidate.cell == "pc_ninv_1":
-        nmos, pmos = ninv_strips(candidate.fingers)
-        return bicmos_cell("pc_ninv_1", nmos, pmos, sizes, cells.NINV_NPNS, cells.INVERTER_PINS,
-                           clocks=cells.NINV_CLOCKS, guarded=cells.NINV_PRECHARGED + cells.NINV_BASES,
-                           probes=cells.NINV_PROBES, anchor="right").cell
-    nmos, pmos = pinv_strips(candidate.fingers)
-    return bicmos_cell("pc_pinv_1", nmos, pmos, sizes, cells.PINV_NPNS, cells.INVERTER_PINS,
-                       clocks=cells.PINV_CLOCKS, guarded=cells.PINV_PRECHARGED + cells.PINV_BASES,
-                       probes=cells.PINV_PROBES).cell
-
-
-def stacks(candidate):
-    """Series nodes drawn as several stacks, each a node of its own in the layout."""
-    if candidate.cell != "pc_ninv_1":
-        return {}
-    return {node: candidate.fingers[device] for node, device in (("n1", "MNA"), ("n2", "MPB"))
-            if candidate.fingers.get(device, 1) > 1}
+        return {**chosen, **self.changes}
 
 
 N = 0.13
-EVALUATION_N = {"MNA": (1.2, N), "MNK": (1.2, N), "MPB": (2.4, N), "MPG": (2.4, N)}
-PRECHARGE_N = {"MPU": (1.2, N), "MNI": (0.6, N), "MN1": (0.6, N)}
-EVALUATION_P = {"MNI": (0.6, N), "MPK": (3.6, N), "MPY": (2.4, N)}
+
+# the sizes of commit 2f8eedf, before the re-sizing
+BEFORE = {
+    "pc_ninv_1": {
+        "MPI": (0.30, N), "MNI": (0.30, N),
+        "MP1": (0.30, N), "MN1": (1.20, N), "MPU": (0.60, N), "MPX": (0.30, N),
+        "MNA": (0.30, N), "MNK": (0.30, N), "MPK": (0.30, 1.00),
+        "MPG": (0.60, N), "MPB": (0.60, N), "MNB": (0.30, N), "MNG": (0.30, N),
+        "MPF": (0.60, N), "MNF": (1.20, N), "MPE": (0.30, 0.50), "MNE": (0.30, 2.00),
+    },
+    "pc_pinv_1": {
+        "MPI": (0.30, N), "MNI": (0.30, N),
+        "MPK": (2.40, N), "MPA": (0.60, N), "MPY": (1.80, N),
+        "MN1": (0.60, N), "MN2": (0.60, N), "MNC": (0.60, N),
+        "MPF": (0.60, N), "MNF": (0.60, N), "MNE": (0.30, N),
+        "MPE": (0.30, 0.50), "MNH": (0.30, 2.00),
+    },
+}
+
+
+def n(name, **widths):
+    return Candidate("pc_ninv_1", name, {device: (w, N) for device, w in widths.items()})
+
+
+def p(name, **widths):
+    return Candidate("pc_pinv_1", name, {device: (w, N) for device, w in widths.items()})
+
 
 CANDIDATES = (
-    # pc_ninv_1: evaluation, then precharge, then both
-    n("n0", "present sizes"),
-    n("n1", "block and foot doubled", MNA=(0.6, N), MNK=(0.6, N)),
-    n("n2", "block and foot at 1.2 um", MNA=(1.2, N), MNK=(1.2, N)),
-    n("n3", "Q2 base drive doubled, two stacks", {"MPB": 2, "MPG": 2}, MPB=(1.2, N), MPG=(1.2, N)),
-    n("n4", "Q2 base drive at 2.4 um, four stacks", {"MPB": 4, "MPG": 4}, MPB=(2.4, N), MPG=(2.4, N)),
-    n("n5", "n2 and n4", {"MPB": 4, "MPG": 4}, **EVALUATION_N),
-    n("n6", "n5 with MNB doubled", {"MPB": 4, "MPG": 4}, **EVALUATION_N, MNB=(0.6, N)),
-    n("n7", "MPU doubled, two fingers", {"MPU": 2}, MPU=(1.2, N)),
-    n("n8", "Q1 base drive doubled", MP1=(0.6, N)),
-    n("n9", "clock inverter nMOS doubled", MNI=(0.6, N)),
-    n("n10", "MN1 halved", MN1=(0.6, N)),
-    n("n11", "n7, n9 and n10", {"MPU": 2}, **PRECHARGE_N),
-    n("n12", "n5 and n11", {"MPB": 4, "MPG": 4, "MPU": 2}, **EVALUATION_N, **PRECHARGE_N),
-    n("n13", "n12 with the Q2 base drive at 1.8 um, three stacks", {"MPB": 3, "MPG": 3, "MPU": 2},
-      **{**EVALUATION_N, "MPB": (1.8, N), "MPG": (1.8, N)}, **PRECHARGE_N),
-    n("n14", "n12 with MN1 kept at 1.2 um", {"MPB": 4, "MPG": 4, "MPU": 2},
-      **EVALUATION_N, **{**PRECHARGE_N, "MN1": (1.2, N)}),
-    n("n15", "n12 with the block and foot at 2.4 um, two stacks", {"MNA": 2, "MNK": 2, "MPB": 4, "MPG": 4, "MPU": 2},
-      **{**EVALUATION_N, "MNA": (2.4, N), "MNK": (2.4, N)}, **PRECHARGE_N),
-    n("n16", "n15 with MN1 kept at 1.2 um", {"MNA": 2, "MNK": 2, "MPB": 4, "MPG": 4, "MPU": 2},
-      **{**EVALUATION_N, "MNA": (2.4, N), "MNK": (2.4, N)}, **{**PRECHARGE_N, "MN1": (1.2, N)}),
-    n("n17", "n15 with the Q1 base drive doubled", {"MNA": 2, "MNK": 2, "MPB": 4, "MPG": 4, "MPU": 2},
-      **{**EVALUATION_N, "MNA": (2.4, N), "MNK": (2.4, N)}, **PRECHARGE_N, MP1=(0.6, N)),
+    Candidate("pc_ninv_1", "n0", label="chosen"),
+    Candidate("pc_ninv_1", "nb", BEFORE["pc_ninv_1"], "before"),
+    n("n1", MNA=1.2, MNK=1.2),
+    n("n2", MNA=2.4, MNK=2.4),
+    n("n3", MPB=1.2, MPG=1.2),
+    n("n4", MPB=2.4, MPG=2.4),
+    n("n5", MPU=0.6),
+    n("n6", MP1=0.3),
+    n("n7", MP1=0.6),
+    n("n8", MNI=0.6),
+    n("n9", MNI=1.2),
+    n("n10", MN1=1.2),
 
-    # pc_pinv_1: evaluation, then predischarge, then both
-    p("p0", "present sizes"),
-    p("p1", "clock inverter nMOS doubled", MNI=(0.6, N)),
-    p("p2", "MPK at 3.6 um, six fingers", {"MPK": 6}, MPK=(3.6, N)),
-    p("p3", "MPY at 2.4 um, four fingers", {"MPY": 4}, MPY=(2.4, N)),
-    p("p4", "Q1 base drive halved", MPA=(0.3, N)),
-    p("p5", "p1, p2 and p3", {"MPK": 6, "MPY": 4}, **EVALUATION_P),
-    p("p6", "p5 with MPK at 4.8 um and MPY at 3.6 um", {"MPK": 8, "MPY": 6},
-      **{**EVALUATION_P, "MPK": (4.8, N), "MPY": (3.6, N)}),
-    p("p7", "Q2 base drive halved", MN2=(0.3, N)),
-    p("p8", "MNC at 0.9 um", MNC=(0.9, N)),
-    p("p9", "MNC doubled, two fingers", {"MNC": 2}, MNC=(1.2, N)),
-    p("p10", "p5 and p8", {"MPK": 6, "MPY": 4}, **EVALUATION_P, MNC=(0.9, N)),
-    p("p11", "p10 with both base drives halved", {"MPK": 6, "MPY": 4}, **EVALUATION_P, MNC=(0.9, N),
-      MPA=(0.3, N), MN2=(0.3, N)),
-    p("p12", "p6 and p8", {"MPK": 8, "MPY": 6}, **{**EVALUATION_P, "MPK": (4.8, N), "MPY": (3.6, N)},
-      MNC=(0.9, N)),
-    p("p13", "p6 and p9", {"MPK": 8, "MPY": 6, "MNC": 2}, **{**EVALUATION_P, "MPK": (4.8, N), "MPY": (3.6, N)},
-      MNC=(1.2, N)),
-    p("p14", "p10 with the clock inverter nMOS at 0.9 um", {"MPK": 6, "MPY": 4},
-      **{**EVALUATION_P, "MNI": (0.9, N)}, MNC=(0.9, N)),
+    Candidate("pc_pinv_1", "p0", label="chosen"),
+    Candidate("pc_pinv_1", "pb", BEFORE["pc_pinv_1"], "before"),
+    p("p1", MNI=0.9),
+    p("p2", MPK=2.4),
+    p("p3", MPY=2.4),
+    p("p4", MPA=1.2),
+    p("p5", MNC=0.6),
+    p("p6", MNC=1.2),
+    p("p7", MN2=0.9),
 )
 
-# pc_ninv_1: the least energy of the candidates that meet the four edge targets; pc_pinv_1: the
-# least input capacitance of those, since every fF of it is four on the pc_ninv_1 that drives it
-CHOSEN = {"pc_ninv_1": "n15", "pc_pinv_1": "p14"}
-PRESENT_NAMES = {"pc_ninv_1": "n0", "pc_pinv_1": "p0"}
+CHOSEN = {"pc_ninv_1": "n0", "pc_pinv_1": "p0"}
+BEFORE_NAMES = {"pc_ninv_1": "nb", "pc_pinv_1": "pb"}
 
 
 # layout and schematic of a candidate
@@ -236,42 +123,28 @@ PRESENT_NAMES = {"pc_ninv_1": "n0", "pc_pinv_1": "p0"}
 DEVICE = re.compile(r"^X(M\w+) (\S+) (\S+) (\S+) (\S+) (sg13_lv_[np]mos) w=(\S+?)u l=(\S+?)u(\s.*)$")
 
 
-def schematic(text, sizes, split=None):
-    """A schematic with the sizes of every MOS device replaced. split maps a series node to a
-    count of stacks: every device on that node becomes that many devices, each with its share
-    of the width and a node of its own. A device of the sizes that the schematic lacks, or a
-    MOS device of the schematic that the sizes lack, raises."""
-    split = split or {}
+def schematic(text, sizes):
+    """A schematic with the sizes of every MOS device replaced. A device of the sizes that the
+    schematic lacks, or a MOS device of the schematic that the sizes lack, raises."""
     seen, lines = set(), []
     for line in text.splitlines():
         match = DEVICE.match(line)
         if line.startswith("XM") and ("sg13_lv_nmos" in line or "sg13_lv_pmos" in line) and not match:
             raise SweepError(f"cannot read the schematic line {line!r}")
-        if match:
-            device, *nets, model = match.groups()[:6]
-            rest = match.group(9)
-            if device not in sizes:
-                raise SweepError(f"no size for {device}")
-            if device in seen:
-                raise SweepError(f"{device} appears twice in the schematic")
-            seen.add(device)
-            w, l = sizes[device]
-            node = next((net for net in nets if net in split), None)
-            if node is None:
-                # unchanged figures keep their spelling, so that the present sizes give the file back
-                width = match.group(7) if float(match.group(7)) == w else f"{w:g}"
-                length = match.group(8) if float(match.group(8)) == l else f"{l:g}"
-                lines.append(f"X{device} {' '.join(nets)} {model} w={width}u l={length}u{rest}")
-                continue
-            count = split[node]
-            share = tech.snap(w / count)
-            if abs(share * count - w) > 1e-9:
-                raise SweepError(f"{device} w = {w:g} um does not split into {count} stacks on the grid")
-            for stack in range(1, count + 1):
-                renamed = [f"{net}_{stack}" if net == node else net for net in nets]
-                lines.append(f"X{device}_{stack} {' '.join(renamed)} {model} w={share:g}u l={l:g}u{rest}")
+        if not match:
+            lines.append(line)
             continue
-        lines.append(line)
+        device, *nets, model = match.groups()[:6]
+        if device not in sizes:
+            raise SweepError(f"no size for {device}")
+        if device in seen:
+            raise SweepError(f"{device} appears twice in the schematic")
+        seen.add(device)
+        w, l = sizes[device]
+        # unchanged figures keep their spelling, so that the chosen sizes give the file back
+        width = match.group(7) if float(match.group(7)) == w else f"{w:g}"
+        length = match.group(8) if float(match.group(8)) == l else f"{l:g}"
+        lines.append(f"X{device} {' '.join(nets)} {model} w={width}u l={length}u{match.group(9)}")
     missing = sorted(set(sizes) - seen)
     if missing:
         raise SweepError(f"the schematic has no {', '.join(missing)}")
@@ -289,19 +162,19 @@ def sites_of(cell):
 
 
 def draw(candidate, folder):
-    """Write the candidate's GDS and its schematic into folder; its width in sites."""
+    """Write the candidate's GDS and its schematic into folder, the other cell's schematic at its
+    chosen sizes beside them; the candidate's width in sites."""
     folder = Path(folder)
     sizes = candidate.sizes
+    cell = GENERATORS[candidate.cell](sizes)
     for path in COPIED:
         (folder / path).parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(ROOT / path, folder / path)
+    (folder / "cells").mkdir(exist_ok=True)
     for name in GENERATORS:
         text = (ROOT / "cells" / f"{name}.spice").read_text()
-        written = (schematic(text, sizes, stacks(candidate)) if name == candidate.cell
-                   else schematic(text, PRESENT[name]))
-        (folder / "cells").mkdir(exist_ok=True)
+        written = schematic(text, sizes if name == candidate.cell else CHOSEN_SIZES[name])
         (folder / "cells" / f"{name}.spice").write_text(written)
-    cell = generate(candidate)
     library = gdstk.Library(name="pilot_carry", unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
     with replacing(folder / "build" / "gds" / f"{candidate.cell}.gds") as partial:
@@ -505,12 +378,12 @@ def tt_corner():
 
 
 class Simulator:
-    def __init__(self, out, jobs, pdk_root):
-        self.out = Path(out)
+    def __init__(self, jobs, pdk_root):
         self.pdk_root = pdk_root
         self.init = characterise.spiceinit(pdk_root)
         self.corner = tt_corner()
         self.pool = ThreadPoolExecutor(max_workers=jobs)
+        self.submitted = 0
 
     def edges(self, cell, netlist, loads, folder):
         text, names = edges_deck(cell, netlist, loads, self.corner, self.pdk_root)
@@ -525,6 +398,7 @@ class Simulator:
 
     def submit(self, candidate, netlist, loads):
         folder = netlist.parent.parent
+        self.submitted += 1
         return {"edges": self.pool.submit(self.edges, candidate.cell, netlist, loads, folder / "edges"),
                 "a_ff": self.pool.submit(self.capacitance, candidate.cell, netlist.parent, folder / "char")}
 
@@ -595,45 +469,47 @@ def swing_figures(log):
     return figures
 
 
-def run(candidates, out, jobs, simulator):
-    """Draw, extract and simulate every candidate; the figures of each by name."""
+def run(candidates, out, simulator):
+    """Draw, extract and simulate every candidate; the figures of each by name, or the reason
+    that it has none."""
     loads = {cell: {"small": LOADS["small"], "sizing": sizing_load(cell, committed_capacitance(OTHER[cell])),
                     "large": LOADS["large"]} for cell in GENERATORS}
-    pending, results = {}, {}
-    with ProcessPoolExecutor(max_workers=jobs) as drawers:
-        drawn = {candidate.name: drawers.submit(draw, candidate, Path(out) / candidate.name)
-                 for candidate in candidates}
-        for candidate in candidates:
-            try:
-                sites = drawn[candidate.name].result()
-            except (ValueError, SweepError) as error:
-                raise SweepError(f"{candidate.name}: {error}") from None
-            netlist = extract(Path(out) / candidate.name, candidate.cell)
-            pending[candidate.name] = (sites, simulator.submit(candidate, netlist, loads[candidate.cell]))
-            print(f"sweep: {candidate.name} drawn, {sites} sites, and extracted", flush=True)
+    pending, results = [], {}
     for candidate in candidates:
-        sites, futures = pending[candidate.name]
+        folder = Path(out) / candidate.name
+        results[candidate.name] = {"cell": candidate.cell}
+        try:
+            sites = draw(candidate, folder)
+        except cellroute.Unroutable as error:
+            results[candidate.name]["failed"] = f"does not route: {error}"
+            continue
+        try:
+            netlist = extract(folder, candidate.cell)
+        except SweepError as error:
+            results[candidate.name]["failed"] = str(error)
+            continue
+        pending.append((candidate, sites, simulator.submit(candidate, netlist, loads[candidate.cell])))
+        print(f"sweep: {candidate.name} drawn, {sites} sites, and extracted", flush=True)
+    for candidate, sites, futures in pending:
         try:
             figures = {key: future.result() for key, future in futures.items()}
         except (CharacteriseError, SweepError) as error:
-            raise SweepError(f"{candidate.name}: {error}") from None
-        results[candidate.name] = {"cell": candidate.cell, "about": candidate.about, "sites": sites, **figures["edges"],
-                                   "a_ff": figures["a_ff"], "sizing_ff": loads[candidate.cell]["sizing"]}
+            results[candidate.name]["failed"] = f"stopped: {error}"
+            continue
+        results[candidate.name] |= {"sites": sites, **figures["edges"], "a_ff": figures["a_ff"],
+                                    "sizing_ff": loads[candidate.cell]["sizing"]}
     return results
 
 
 def chosen_pair(results, out, simulator):
     """Each chosen cell at the sizing load that the other chosen cell's extracted input makes."""
-    figures = {}
     futures = {}
     for cell, name in CHOSEN.items():
         load = sizing_load(cell, results[CHOSEN[OTHER[cell]]]["a_ff"])
         netlist = Path(out) / name / "extracted" / f"{cell}.spice"
         futures[cell] = (load, simulator.pool.submit(simulator.edges, cell, netlist, {"sizing": load},
                                                       Path(out) / name / "paired"))
-    for cell, (load, future) in futures.items():
-        figures[cell] = {"load_ff": load, **future.result()}
-    return figures
+    return {cell: {"load_ff": load, **future.result()} for cell, (load, future) in futures.items()}
 
 
 # table
@@ -649,27 +525,24 @@ def provenance():
     return {"commit": commit, "dirty": dirty}
 
 
-SERIES = {"pc_ninv_1": ("MNA", "MNK", "MPB", "MPG"), "pc_pinv_1": ()}
-
-
 def size_text(candidate):
-    if not candidate.changes:
-        return "present sizes"
+    """The candidate's label and its sizes that differ from the chosen ones, W (and L where it is
+    not 0.13) in um."""
+    chosen = CHOSEN_SIZES[candidate.cell]
     groups = {}
     for device, (w, l) in candidate.changes.items():
-        groups.setdefault((w, l, candidate.fingers.get(device)), []).append(device)
-    parts = []
-    for (w, l, count), devices in groups.items():
-        unit = "stacks" if devices[0] in SERIES[candidate.cell] else "fingers"
-        drawn = f" ({count} {unit})" if count else ""
-        parts.append(f"{', '.join(devices)} {w:g}{drawn}" + ("" if l == N else f" / {l:g}"))
-    return "; ".join(parts)
+        if (w, l) != chosen[device]:
+            groups.setdefault((w, l), []).append(device)
+    changes = "; ".join(f"{', '.join(devices)} {w:g}" + ("" if l == N else f" / {l:g}")
+                        for (w, l), devices in groups.items())
+    return ": ".join(part for part in (candidate.label, changes) if part)
 
 
 TARGETS = {"pc_ninv_1": {"eval_small": 200, "eval_large": 260, "restore_small": 300, "restore_large": 900},
            "pc_pinv_1": {"eval_small": 250, "eval_large": 900, "restore_small": 200, "restore_large": 700}}
 ENERGY_TARGET = 160
 A_TARGET = 2 * 2.9
+EDGES = ("eval_small", "eval_sizing", "eval_large", "restore_small", "restore_sizing", "restore_large")
 
 
 def list_table(header, body):
@@ -685,25 +558,28 @@ def number(value, digits=0):
 
 
 def candidate_table(cell, results):
-    restore = "precharge" if cell == "pc_ninv_1" else "predischarge"
-    header = ["Candidate", "Changes from the present sizes (W um)", "Evaluation 25 fF", "Evaluation sizing load",
-              "Evaluation 300 fF", f"{restore.capitalize()} 25 fF", f"{restore.capitalize()} sizing load",
-              f"{restore.capitalize()} 300 fF", "Energy (fJ)", "A (fF)", "Sites"]
+    restore = "Precharge" if cell == "pc_ninv_1" else "Predischarge"
+    listed = [candidate for candidate in CANDIDATES if candidate.cell == cell]
+    failed = any("failed" in results[candidate.name] for candidate in listed)
+    header = ["Candidate", "Sizes changed from the chosen point (W um)", "Evaluation 25 fF", "Evaluation sizing load",
+              "Evaluation 300 fF", f"{restore} 25 fF", f"{restore} sizing load", f"{restore} 300 fF", "Energy (fJ)",
+              "A (fF)", "Sites"] + (["Not measured because"] if failed else [])
     targets = TARGETS[cell]
     body = [["target", "", str(targets["eval_small"]), "", str(targets["eval_large"]), str(targets["restore_small"]),
-             "", str(targets["restore_large"]), str(ENERGY_TARGET), f"{A_TARGET:.1f}", "41"]]
-    for candidate in CANDIDATES:
-        if candidate.cell != cell:
-            continue
+             "", str(targets["restore_large"]), str(ENERGY_TARGET), f"{A_TARGET:.1f}", "41"] + ([""] if failed else [])]
+    for candidate in listed:
         figures = results[candidate.name]
-        name = f"**{candidate.name}**" if CHOSEN.get(cell) == candidate.name else candidate.name
-        body.append([name, size_text(candidate)] + [number(figures[key]) for key in (
-            "eval_small", "eval_sizing", "eval_large", "restore_small", "restore_sizing", "restore_large")]
-            + [number(figures["energy"]), number(figures["a_ff"], 2), str(figures["sites"])])
+        name = f"**{candidate.name}**" if CHOSEN[cell] == candidate.name else candidate.name
+        if "failed" in figures:
+            body.append([name, size_text(candidate)] + [""] * 9 + [figures["failed"]])
+            continue
+        body.append([name, size_text(candidate)] + [number(figures[key]) for key in EDGES]
+                    + [number(figures["energy"]), number(figures["a_ff"], 2), str(figures["sites"])]
+                    + ([""] if failed else []))
     return list_table(header, body)
 
 
-def swing_table(present, chosen):
+def swing_table(before, chosen):
     names = {"swing_high": "high level (%)", "swing_low": "low level (%)", "hold": "hold drift (%)",
              "npn_reverse_vbe": "reverse VBE (V)", "static_current": "settled current (uA)"}
     digits = {"swing_high": 2, "swing_low": 3, "hold": 2, "npn_reverse_vbe": 3, "static_current": 3}
@@ -711,24 +587,23 @@ def swing_table(present, chosen):
     body = []
     for cell in GENERATORS:
         for row_name in SWING_ROWS:
-            values = []
-            for point in SWING_POINTS:
-                before, after = present[point][row_name][cell], chosen[point][row_name][cell]
-                values.append(f"{before:.{digits[row_name]}f} / {after:.{digits[row_name]}f}")
+            values = [f"{before[point][row_name][cell]:.{digits[row_name]}f} / "
+                      f"{chosen[point][row_name][cell]:.{digits[row_name]}f}" for point in SWING_POINTS]
             body.append([cell, names[row_name]] + values)
     return list_table(header, body)
 
 
-def table(results, paired, present, chosen, info, command):
+def table(results, paired, before, chosen, info, command):
     tree = "" if not info["dirty"] else " with uncommitted changes to " + ", ".join(
         f"``{path}``" for path in info["dirty"])
     minutes, seconds = divmod(round(info["seconds"]), 60)
+    measured = sum("failed" not in figures for figures in results.values())
     lines = [f".. generated by ``{command}`` at commit {info['commit']}; do not edit", "",
-             f"Run ``{command}`` at commit {info['commit']}{tree}: {len(results)} candidates drawn and "
-             f"extracted, {info['runs']} ngspice runs on {info['jobs']} parallel jobs and the swing bench of two "
-             f"pairs, in {minutes} min {seconds} s.", ""]
+             f"Run ``{command}`` at commit {info['commit']}{tree}: {len(results)} candidates drawn by the cells' "
+             f"generators, {measured} of them extracted and measured, {info['runs']} ngspice runs on {info['jobs']} "
+             f"parallel jobs and the swing bench of two pairs, in {minutes} min {seconds} s.", ""]
     for cell in GENERATORS:
-        load = results[next(c.name for c in CANDIDATES if c.cell == cell)]["sizing_ff"]
+        load = results[CHOSEN[cell]]["sizing_ff"]
         lines += [f".. rubric:: {cell}, delays in ps, sizing load {load:.1f} fF", ""]
         lines += candidate_table(cell, results) + [""]
     lines += [".. rubric:: The chosen pair, each at the sizing load of the other's extracted input", ""]
@@ -740,30 +615,11 @@ def table(results, paired, present, chosen, info, command):
     header = ["Cell", "Candidate", "Q1 (V)", "Q1 at", "Q2 (V)", "Q2 at"]
     body = [[cell, name, f"{results[name]['q1_reverse']:.3f}", results[name]["q1_reverse_at"],
              f"{results[name]['q2_reverse']:.3f}", results[name]["q2_reverse_at"]]
-            for cell in GENERATORS for name in (PRESENT_NAMES[cell], CHOSEN[cell])]
+            for cell in GENERATORS for name in (BEFORE_NAMES[cell], CHOSEN[cell])]
     lines += list_table(header, body) + [""]
-    lines += [".. rubric:: Swing rows, present pair / chosen pair, worst copy of each cell", ""]
-    lines += swing_table(present, chosen)
+    lines += [".. rubric:: Swing rows, pair before re-sizing / chosen pair, worst copy of each cell", ""]
+    lines += swing_table(before, chosen)
     return "\n".join(lines) + "\n"
-
-
-def swing_pair(names, out, jobs):
-    found = {candidate.name: candidate for candidate in CANDIDATES}
-    pair = {found[name].cell: name for name in names if name in found}
-    if sorted(pair) != sorted(GENERATORS):
-        print(f"sweep: --swing takes one candidate of each cell, not {' '.join(names)}", file=sys.stderr)
-        return 1
-    try:
-        figures = swing(Path(out) / f"swing_{'_'.join(names)}", pair, out, jobs)
-    except (SweepError, OSError) as error:
-        print(f"sweep: {error}", file=sys.stderr)
-        return 1
-    for row_name in SWING_ROWS:
-        for cell in GENERATORS:
-            values = " ".join(f"{corner}_{temp}={figures[(corner, temp)][row_name][cell]:.4g}"
-                              for corner, temp in SWING_POINTS)
-            print(f"swing {row_name} {pair[cell]} {values}")
-    return 0
 
 
 def main(argv=None):
@@ -772,16 +628,12 @@ def main(argv=None):
     parser.add_argument("--table", default=str(TABLE))
     parser.add_argument("--jobs", type=int, default=MOST_JOBS)
     parser.add_argument("--only", nargs="*", help="these candidates alone, with no swing and no table")
-    parser.add_argument("--swing", nargs=2, metavar="NAME",
-                        help="the swing bench alone, on a pair of candidates that an earlier run drew")
     args = parser.parse_args(argv)
     if not 1 <= args.jobs <= MOST_JOBS:
         parser.error(f"--jobs must lie between 1 and {MOST_JOBS}")
     unknown = sorted(set(args.only or ()) - {candidate.name for candidate in CANDIDATES})
     if unknown:
         parser.error(f"no candidate {', '.join(unknown)}")
-    if args.swing:
-        return swing_pair(args.swing, args.out, args.jobs)
     began = time.monotonic()
     try:
         pdk_root = os.environ.get("PDK_ROOT")
@@ -792,28 +644,39 @@ def main(argv=None):
                 raise SweepError(f"{tool} is not on PATH")
         info = provenance()
         candidates = [candidate for candidate in CANDIDATES if not args.only or candidate.name in args.only]
-        simulator = Simulator(args.out, args.jobs, pdk_root)
+        simulator = Simulator(args.jobs, pdk_root)
         try:
-            results = run(candidates, args.out, args.jobs, simulator)
+            results = run(candidates, args.out, simulator)
             for name, figures in results.items():
                 print(f"sweep: {name} {json.dumps(figures, sort_keys=True)}")
             if args.only:
                 return 0
+            # the pair runs need both points of each cell
+            lacking = [f"{name} {results[name]['failed']}" for name in (*CHOSEN.values(), *BEFORE_NAMES.values())
+                       if "failed" in results[name]]
+            if lacking:
+                raise SweepError("; ".join(lacking))
             paired = chosen_pair(results, args.out, simulator)
         finally:
             simulator.pool.shutdown(wait=True, cancel_futures=True)
-        present = swing(Path(args.out) / "swing_present", PRESENT_NAMES,
-                        args.out, args.jobs)
+        before = swing(Path(args.out) / "swing_before", BEFORE_NAMES, args.out, args.jobs)
         chosen = swing(Path(args.out) / "swing_chosen", CHOSEN, args.out, args.jobs)
-        info |= {"seconds": time.monotonic() - began, "jobs": args.jobs, "runs": 4 * len(results) + len(paired)}
+        for row_name in SWING_ROWS:
+            for cell in GENERATORS:
+                for label, pair, figures in (("before", BEFORE_NAMES, before), ("chosen", CHOSEN, chosen)):
+                    values = " ".join(f"{corner}_{temp}={figures[(corner, temp)][row_name][cell]:.4g}"
+                                      for corner, temp in SWING_POINTS)
+                    print(f"swing {row_name} {cell} {label} {pair[cell]} {values}")
+        info |= {"seconds": time.monotonic() - began, "jobs": args.jobs,
+                 "runs": 4 * simulator.submitted + len(paired)}
         command = "make sweep"
         Path(args.out, "results.json").write_text(json.dumps(
             {"candidates": results, "paired": paired,
              "swing": {kind: {f"{corner} {temp}": figures for (corner, temp), figures in pair.items()}
-                       for kind, pair in (("present", present), ("chosen", chosen))},
+                       for kind, pair in (("before", before), ("chosen", chosen))},
              "run": info}, indent=1, sort_keys=True) + "\n")
         with replacing(args.table) as partial:
-            Path(partial).write_text(table(results, paired, present, chosen, info, command))
+            Path(partial).write_text(table(results, paired, before, chosen, info, command))
         print(f"sweep: {args.table} written")
     except (SweepError, CharacteriseError) as error:
         print(f"sweep: {error}", file=sys.stderr)

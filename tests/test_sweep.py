@@ -1,8 +1,11 @@
+import re
+from concurrent.futures import Future
 from pathlib import Path
 
+import gdstk
 import pytest
 
-from pilot import cells, characterise, sweep
+from pilot import cellroute, cells, characterise, row, sweep, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sweep"
@@ -16,18 +19,19 @@ def schematic_of(cell):
 # schematics
 
 @pytest.mark.parametrize("cell", ["pc_ninv_1", "pc_pinv_1"])
-def test_present_sizes_give_the_schematic_back(cell):
+def test_chosen_sizes_give_the_schematic_back(cell):
     text = schematic_of(cell)
-    assert sweep.schematic(text, sweep.PRESENT[cell]) == text
+    assert sweep.schematic(text, sweep.CHOSEN_SIZES[cell]) == text
 
 
 def test_changed_size_changes_its_line_alone():
     text = schematic_of("pc_pinv_1")
-    changed = sweep.schematic(text, {**cells.PINV_SIZES, "MNC": (0.9, 0.13)})
+    w, l = cells.PINV_SIZES["MNC"]
+    changed = sweep.schematic(text, {**cells.PINV_SIZES, "MNC": (w + 0.3, l)})
+    line = next(line for line in text.splitlines() if line.startswith("XMNC "))
+    expected = re.sub(r" w=\S+u ", f" w={w + 0.3:g}u ", line)
     before, after = text.splitlines(), changed.splitlines()
-    differing = [(old, new) for old, new in zip(before, after) if old != new]
-    assert differing == [("XMNC Y CKB VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1",
-                          "XMNC Y CKB VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1")]
+    assert [(old, new) for old, new in zip(before, after) if old != new] == [(line, expected)]
 
 
 def test_device_without_size_fails():
@@ -48,64 +52,31 @@ def test_garbled_device_line_fails():
         sweep.schematic(text, cells.NINV_SIZES)
 
 
-def test_split_stacks_share_the_width_on_nodes_of_their_own():
-    sizes = {**cells.NINV_SIZES, "MPB": (2.4, 0.13), "MPG": (2.4, 0.13)}
-    lines = sweep.schematic(schematic_of("pc_ninv_1"), sizes, {"n2": 4}).splitlines()
-    assert "XMPG_3 n2_3 F VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1" in lines
-    assert "XMPB_4 B2 X n2_4 VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1" in lines
-    assert not any(line.startswith(("XMPB ", "XMPG ")) for line in lines)
-
-
-def test_split_off_the_grid_fails():
-    sizes = {**cells.NINV_SIZES, "MPB": (1.0, 0.13), "MPG": (1.0, 0.13)}
-    with pytest.raises(sweep.SweepError, match="does not split into 3 stacks"):
-        sweep.schematic(schematic_of("pc_ninv_1"), sizes, {"n2": 3})
-
-
-# strips
-
-def test_present_strips():
-    nmos, pmos = sweep.ninv_strips({})
-    assert nmos[1] == ["X", ("A", "MNA"), "~n1", ("CK", "MNK"), "VSS", ("CKB", "MNI"), "CKBn"]
-    assert pmos[0] == ["VDD", ("F", "MPK"), "X", ("CKBn", "MPX"), "VDD", ("F", "MPG"), "~n2", ("X", "MPB"), "B2"]
-    assert pmos[3] == ["Y", ("F", "MPE"), "VDD", ("CKBn", "MPU"), "Y"]
-    assert sweep.pinv_block(4, 3) == [
-        "Y", ("A", "MPY"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPY"), "Y",
-        ("A", "MPY"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("A", "MPA"), "B1"]
-
-
-@pytest.mark.parametrize("clocked, pulls", [(6, 4), (8, 6), (6, 3), (4, 6)])
-def test_block_finger_counts(clocked, pulls):
-    gates = [item[1] for item in sweep.pinv_block(clocked, pulls)[1::2]]
-    assert (gates.count("MPK"), gates.count("MPY"), gates.count("MPA")) == (clocked, pulls, 1)
-    assert gates[-1] == "MPA"
-
-
-def test_odd_clocked_fingers_fail():
-    with pytest.raises(sweep.SweepError, match="pairs of fingers"):
-        sweep.pinv_block(5, 3)
-
-
-def test_unequal_stack_counts_fail():
-    with pytest.raises(sweep.SweepError, match="must agree"):
-        sweep.ninv_strips({"MPB": 4, "MPG": 2})
-
-
-def test_four_stacks_drawn():
-    _, pmos = sweep.ninv_strips({"MPB": 4, "MPG": 4})
-    gates = [item[1] for item in pmos[0][1::2]]
-    assert (gates.count("MPB"), gates.count("MPG")) == (4, 4)
-    assert pmos[0][-1] == "VDD"
-
+# candidates
 
 def test_candidates():
     names = [candidate.name for candidate in sweep.CANDIDATES]
     assert len(names) == len(set(names))
     for candidate in sweep.CANDIDATES:
         candidate.sizes
-    assert all(name in names for name in sweep.CHOSEN.values())
+    for cell in sweep.GENERATORS:
+        chosen = next(c for c in sweep.CANDIDATES if c.name == sweep.CHOSEN[cell])
+        assert chosen.cell == cell and chosen.sizes == sweep.CHOSEN_SIZES[cell]
+        before = next(c for c in sweep.CANDIDATES if c.name == sweep.BEFORE_NAMES[cell])
+        assert before.cell == cell and sorted(before.changes) == sorted(sweep.CHOSEN_SIZES[cell])
+
+
+def test_unknown_device_fails():
     with pytest.raises(sweep.SweepError, match="has no device MPZ"):
-        sweep.n("x", "unknown device", MPZ=(0.3, 0.13)).sizes
+        sweep.n("x", MPZ=0.3).sizes
+
+
+def test_size_text_lists_what_differs_from_the_chosen_point():
+    w, l = cells.PINV_SIZES["MNC"]
+    assert sweep.size_text(sweep.Candidate("pc_pinv_1", "x", label="chosen")) == "chosen"
+    assert sweep.size_text(sweep.Candidate("pc_pinv_1", "x", {"MNC": (w, l)}, "before")) == "before"
+    changed = sweep.Candidate("pc_pinv_1", "x", {"MNC": (w + 0.3, l), "MN2": (w + 0.3, l), "MNH": (0.3, 4.0)}, "before")
+    assert sweep.size_text(changed) == f"before: MNC, MN2 {w + 0.3:g}; MNH 0.3 / 4"
 
 
 # edges and energy
@@ -197,7 +168,7 @@ def test_missing_liberty_file_fails():
 # swing
 
 def test_swing_figures_take_the_worst_of_each_cell():
-    figures = sweep.swing_figures(CASES / "swing.log")
+    figures = sweep.swing_figures(CASES / "swing.txt")
     assert figures["swing_high"]["pc_ninv_1"] == pytest.approx(99.998888889)
     assert figures["swing_high"]["pc_pinv_1"] == pytest.approx(99.99)
     assert figures["swing_low"]["pc_ninv_1"] == pytest.approx(-0.003664597222)
@@ -206,7 +177,7 @@ def test_swing_figures_take_the_worst_of_each_cell():
 
 
 def test_swing_worst_in_the_other_order(tmp_path):
-    text = (CASES / "swing.log").read_text()
+    text = (CASES / "swing.txt").read_text()
     text = text.replace("p_high_pct = 1.0000000000e+02", "p_high_pct = 9.9980000000e+01")
     text = text.replace("p_low_pct2 = 1.6869138889e-02", "p_low_pct2 = 2.0000000000e-02")
     (tmp_path / "run.log").write_text(text)
@@ -222,7 +193,7 @@ def test_swing_worst_in_the_other_order(tmp_path):
     ("p_vce = 1.2111218481e+00", "p_vce = 1.2111218481e+00\nn_static = 1.0", "n_static is printed twice"),
 ])
 def test_swing_log_faults_fail(tmp_path, old, new, message):
-    text = (CASES / "swing.log").read_text()
+    text = (CASES / "swing.txt").read_text()
     assert old in text
     (tmp_path / "run.log").write_text(text.replace(old, new))
     with pytest.raises(sweep.SweepError, match=message):
@@ -232,11 +203,6 @@ def test_swing_log_faults_fail(tmp_path, old, new, message):
 def test_missing_swing_log_fails(tmp_path):
     with pytest.raises(sweep.SweepError, match="there is no"):
         sweep.swing_figures(tmp_path / "run.log")
-
-
-def test_swing_pair_of_one_cell_fails(tmp_path, capsys):
-    assert sweep.main(["--swing", "n0", "n1", "--out", str(tmp_path)]) == 1
-    assert "one candidate of each cell" in capsys.readouterr().err
 
 
 def test_more_jobs_than_allowed_fail():
@@ -249,38 +215,145 @@ def test_unknown_candidate_fails():
         sweep.main(["--only", "n99"])
 
 
-# drawing and the table
 
-def test_drawn_candidate_and_its_schematic(tmp_path):
-    candidate = next(c for c in sweep.CANDIDATES if c.name == "p14")
-    assert sweep.draw(candidate, tmp_path) == 46
+# drawing
+
+def boundary_cell(name, sites):
+    cell = gdstk.Cell(name)
+    number, datatype = tech.layer("prBoundary")
+    cell.add(gdstk.rectangle((0, 0), (sites * row.SITE_WIDTH, row.ROW_HEIGHT), layer=number, datatype=datatype))
+    return cell
+
+
+def test_candidate_drawn_by_the_generator_with_its_sizes(tmp_path, monkeypatch):
+    given = []
+    monkeypatch.setitem(sweep.GENERATORS, "pc_pinv_1", lambda sizes: given.append(sizes) or boundary_cell("pc_pinv_1", 7))
+    w, l = cells.PINV_SIZES["MNC"]
+    candidate = sweep.Candidate("pc_pinv_1", "x", {"MNC": (w + 0.3, l)})
+    assert sweep.draw(candidate, tmp_path) == 7
+    assert given == [candidate.sizes]
     assert (tmp_path / "build" / "gds" / "pc_pinv_1.gds").stat().st_size > 0
-    text = (tmp_path / "cells" / "pc_pinv_1.spice").read_text()
-    assert "XMPK n1 CKn VDD VDD sg13_lv_pmos w=3.6u l=0.13u" in text
+    assert f"XMNC Y CKB VSS VSS sg13_lv_nmos w={w + 0.3:g}u" in (tmp_path / "cells" / "pc_pinv_1.spice").read_text()
     assert (tmp_path / "cells" / "pc_ninv_1.spice").read_text() == schematic_of("pc_ninv_1")
 
 
-def test_table_marks_the_chosen_points():
-    figures = {key: 100.0 for key in ("eval_small", "eval_sizing", "eval_large", "restore_small", "restore_sizing",
-                                      "restore_large", "energy", "a_ff", "q1_reverse", "q2_reverse")}
-    results = {c.name: {**figures, "cell": c.cell, "sites": 46, "sizing_ff": 45.0, "q1_reverse_at": "CK rise + 1 ps",
-                        "q2_reverse_at": "CK rise + 2 ps"} for c in sweep.CANDIDATES}
+def test_chosen_point_is_the_cell_as_built(tmp_path):
+    chosen = next(c for c in sweep.CANDIDATES if c.name == sweep.CHOSEN["pc_pinv_1"])
+    assert sweep.draw(chosen, tmp_path) == sweep.sites_of(cells.pinv())
+    for cell in sweep.GENERATORS:
+        assert (tmp_path / "cells" / f"{cell}.spice").read_text() == schematic_of(cell)
+
+
+def test_cell_without_one_boundary_fails():
+    with pytest.raises(sweep.SweepError, match="has 0 boundaries"):
+        sweep.sites_of(gdstk.Cell("pc_pinv_1"))
+
+
+# a failed candidate is listed, not dropped
+
+def done(value=None, error=None):
+    future = Future()
+    if error:
+        future.set_exception(error)
+    else:
+        future.set_result(value)
+    return future
+
+
+EDGE_FIGURES = {"eval_small": 150.0, "eval_sizing": 160.0, "eval_large": 200.0, "restore_small": 120.0,
+                "restore_sizing": 130.0, "restore_large": 500.0, "energy": 250.0, "clock_energy": 20.0,
+                "q1_reverse": 0.1, "q1_reverse_at": "CK rise + 1 ps", "q2_reverse": 0.2,
+                "q2_reverse_at": "CK rise + 2 ps"}
+
+
+class Simulated:
+    def __init__(self, stopped=()):
+        self.stopped = stopped
+
+    def submit(self, candidate, netlist, loads):
+        error = sweep.SweepError("Y is 0.200 V at the end of evaluation 1") if candidate.name in self.stopped else None
+        return {"edges": done(EDGE_FIGURES, error), "a_ff": done(6.0)}
+
+
+def test_run_lists_each_failure_with_its_reason(tmp_path, monkeypatch):
+    def draw(candidate, folder):
+        if candidate.name == "n2":
+            raise cellroute.Unroutable("pc_ninv_1: no track for CKBn")
+        return 44
+
+    def extract(folder, cell):
+        if Path(folder).name == "n3":
+            raise sweep.SweepError("signoff extract of pc_ninv_1 failed: mismatch")
+        return Path(folder) / "extracted" / f"{cell}.spice"
+
+    monkeypatch.setattr(sweep, "draw", draw)
+    monkeypatch.setattr(sweep, "extract", extract)
+    monkeypatch.setattr(sweep, "committed_capacitance", lambda cell: 6.0)
+    names = ["n0", "n2", "n3", "n5", "p0"]
+    candidates = [c for c in sweep.CANDIDATES if c.name in names]
+    results = sweep.run(candidates, tmp_path, Simulated(stopped=("n5",)))
+    assert list(results) == names
+    assert results["n2"] == {"cell": "pc_ninv_1", "failed": "does not route: pc_ninv_1: no track for CKBn"}
+    assert results["n3"]["failed"] == "signoff extract of pc_ninv_1 failed: mismatch"
+    assert results["n5"]["failed"] == "stopped: Y is 0.200 V at the end of evaluation 1"
+    assert results["n0"]["sites"] == 44 and results["n0"]["sizing_ff"] == pytest.approx(44.0)
+    assert "failed" not in results["p0"]
+
+
+def test_garbled_schematic_stops_the_run(tmp_path, monkeypatch):
+    def draw(candidate, folder):
+        raise sweep.SweepError("cannot read the schematic line 'XMNC'")
+
+    monkeypatch.setattr(sweep, "draw", draw)
+    monkeypatch.setattr(sweep, "committed_capacitance", lambda cell: 6.0)
+    with pytest.raises(sweep.SweepError, match="cannot read"):
+        sweep.run(sweep.CANDIDATES[:1], tmp_path, Simulated())
+
+
+@pytest.mark.parametrize("failing", ["n0", "pb"])
+def test_chosen_or_before_point_without_figures_stops_the_sweep(tmp_path, monkeypatch, capsys, failing):
+    def run(candidates, out, simulator):
+        return {c.name: {"cell": c.cell, "failed": "does not route: x"} if c.name == failing
+                else {"cell": c.cell, **EDGE_FIGURES} for c in candidates}
+
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setattr(sweep.shutil, "which", lambda tool: f"/bin/{tool}")
+    monkeypatch.setattr(sweep, "provenance", lambda: {"commit": "abc1234", "dirty": []})
+    monkeypatch.setattr(sweep, "Simulator", lambda jobs, pdk_root: type("Idle", (), {"pool": sweep.ThreadPoolExecutor(1)})())
+    monkeypatch.setattr(sweep, "run", run)
+    assert sweep.main(["--out", str(tmp_path), "--table", str(tmp_path / "table.rst")]) == 1
+    assert f"{failing} does not route: x" in capsys.readouterr().err
+    assert not (tmp_path / "table.rst").exists()
+
+
+# the table
+
+def table_of(failed=None):
+    results = {c.name: {**EDGE_FIGURES, "cell": c.cell, "sites": 46, "a_ff": 6.0, "sizing_ff": 45.0}
+               for c in sweep.CANDIDATES}
+    for name, reason in (failed or {}).items():
+        results[name] = {"cell": results[name]["cell"], "failed": reason}
     paired = {cell: {"load_ff": 40.0, "eval_sizing": 1.0, "restore_sizing": 2.0} for cell in sweep.GENERATORS}
-    point = {row: {cell: 1.0 for cell in sweep.GENERATORS} for row in sweep.SWING_ROWS}
+    point = {row_name: {cell: 1.0 for cell in sweep.GENERATORS} for row_name in sweep.SWING_ROWS}
     swing = {where: point for where in sweep.SWING_POINTS}
     info = {"commit": "abc1234", "dirty": [], "seconds": 61, "runs": 4, "jobs": 3}
-    text = sweep.table(results, paired, swing, swing, info, "make sweep")
+    return sweep.table(results, paired, swing, swing, info, "make sweep")
+
+
+def test_table_marks_the_chosen_points():
+    text = table_of()
     assert text.startswith(".. generated by ``make sweep`` at commit abc1234; do not edit")
     assert "in 1 min 1 s" in text
-    assert f"   * - **{sweep.CHOSEN['pc_ninv_1']}**" in text
-    assert "MPB, MPG 2.4 (4 stacks)" in text
+    assert f"   * - **{sweep.CHOSEN['pc_ninv_1']}**\n     - chosen\n" in text
+    assert "Not measured because" not in text
     assert not any(line != line.rstrip() for line in text.splitlines())
 
 
-def test_size_text_of_stacks_and_fingers():
-    found = {c.name: c for c in sweep.CANDIDATES}
-    assert sweep.size_text(found["n0"]) == "present sizes"
-    assert sweep.size_text(found["n15"]) == ("MNA, MNK 2.4 (2 stacks); MPB, MPG 2.4 (4 stacks); MPU 1.2 (2 fingers); "
-                                             "MNI, MN1 0.6")
-    assert sweep.size_text(found["p9"]) == "MNC 1.2 (2 fingers)"
-    assert sweep.size_text(sweep.p("x", "long MNH", MNH=(0.3, 4.0))) == "MNH 0.3 / 4"
+def test_table_lists_a_failed_candidate_with_its_reason():
+    text = table_of({"p3": "does not route: pc_pinv_1: no track for CKn"})
+    block = text[text.index("   * - p3\n"):].split("   * - ")[1].splitlines()
+    assert block[-1] == "     - does not route: pc_pinv_1: no track for CKn"
+    assert block.count("     -") == 9
+    assert text.count("Not measured because") == 1
+    count = len(sweep.CANDIDATES)
+    assert f"{count} candidates drawn by the cells' generators, {count - 1} of them extracted and measured" in text
