@@ -329,138 +329,139 @@ before).
 Sizing sweep
 ------------
 
-The switching paths of both inverters are re-sized on their extracted netlists
-against the targets of the plan (tt, 1.2 V, 25 C). ``make sweep`` runs
-``pilot/sweep.py``, which holds a fixed list of candidates. Each candidate changes
-some device sizes of the present cell, and each is drawn by the cell's generator
-in ``pilot/cells.py``, written beside a schematic with the same sizes, extracted
-by ``signoff extract`` (which compares the two) and simulated. The wiring of every
-candidate is therefore that of the present floorplan. The floorplan that is drawn
-for the chosen widths will change it, so the figures below rank the candidates
-and are not the figures of the cells that will be built.
+The switching paths of both inverters are sized on their extracted netlists against
+the targets of the plan (tt, 1.2 V, 25 C), in two runs of ``make sweep``. The first
+run, at commit 4c2bae5, drew 33 candidates on the previous floorplan, in which both
+npn13G2 sat at the left of the cell and the nMOS zone to their right. There a pMOS
+finger wider than 0.6 um left the channel too few tracks, so wider pMOS devices were
+drawn in fingers of 0.6 um and the series pairs MNA and MNK, and MPG and MPB, as
+separate stacks. That run found the devices that set each edge: MNA and MNK together
+with MPB and MPG for the evaluation of pc_ninv_1, MPU, MP1, MNI and MN1 for its
+precharge, MNI, MPK and MPY for the evaluation of pc_pinv_1, and MNC for its
+predischarge. Its table is in the history of the repository at commit 2843a5a. The
+sizes in the cells were set from those findings on the present floorplan, in which
+the nMOS zone lies between the two npn13G2 and a device in one finger routes up to
+1.8 um wide.
 
-Two limits of the present floorplan shape the candidates. A pMOS finger wider
-than 0.6 um deepens the pMOS zone, and the channel below it then has too few
-tracks to route. In trial draws outside the candidate list, pc_ninv_1 did not
-route with MPB and MPG, or with MPU, at 1.2 um in one finger, nor pc_pinv_1 with
-fingers of 0.9 um (MPK) and 0.8 um (MPY). Wider pMOS devices are therefore drawn
-in fingers of at most 0.6 um. The series pairs MPG and MPB, and MNA and MNK
-beyond 1.2 um, are drawn as separate stacks, each with an inner node of its own,
-and the candidate's schematic has one device for each stack. The generator keeps
-the first arrangement of the pMOS strips that routes, and that arrangement
-differs between candidates, so the wiring varies from one candidate to the next
-by more than the changed devices would account for. Among the candidates of
-pc_ninv_1 that keep MNA and MNK at 0.3 um, the input capacitance of A ranges from
-4.3 fF to 6.3 fF and the clock energy from 12 fJ to 29 fJ.
+The second run, at commit cb7a9ac, is the table below. Each candidate is a set of
+size changes from the chosen point, the sizes in ``pilot/cells.py``, and is drawn by
+the cell's own generator, so it has the strips and fingers of the built cell. The
+candidates of each cell are the chosen point (n0, p0), the sizes before re-sizing
+(nb, pb, those of commit 2f8eedf drawn on the present floorplan) and one-step
+neighbours of the chosen point in the devices of the switching paths. These include
+MNI, the nMOS of each local clock inverter, because CKBn gates MP1 and MPU in the
+precharge of pc_ninv_1 and CKn gates MPK in the evaluation of pc_pinv_1. The devices
+that hold the levels and end the base drive (MPE, MNE, MNH, MPK of pc_ninv_1 and the
+feedback inverters) are not swept. Each candidate is written beside a schematic with
+the same sizes, extracted by ``signoff extract`` (which compares the two) and
+simulated. The generator takes the first arrangement of the pMOS strips that routes,
+so the wiring of a candidate can differ from that of the chosen cell by more than
+its changed devices account for. A candidate that does not route, or whose
+extraction or simulation fails, is listed with the reason and has no figures.
 
-Besides the devices of each path, the nMOS of each local clock inverter (MNI) is
-swept, because it sets how soon the clocked pMOS turns on: CKBn gates MP1 and MPU
-in the precharge of pc_ninv_1, and CKn gates MPK in the evaluation of
-pc_pinv_1. The devices that hold the levels and end the base drive (MPE, MNE,
-MNH, MPK of pc_ninv_1, the feedback inverter) are kept as they are, because
-every swing row holds with them at the chosen points.
-
-Each figure is measured on two cycles of the plan's clocks: 5 ns phases, 0.2 ns
-gaps and 100 ps edges. A is set to its active level in the first precharge and
-held, so Y switches in every phase, and the edges are taken in the second cycle,
-from the clock's 50 % point to Y's. The sizing load is four inputs of the cell
-type that the inverter drives plus 20 fF of wire, with the input capacitance of
-A from the committed typical Liberty file: four pc_pinv_1 inputs of 5.90 fF for
-pc_ninv_1 (43.6 fF), and four pc_ninv_1 inputs of 6.32 fF for pc_pinv_1
-(45.3 fF). The energy of a cycle at 25 fF is VDD times the supply charge over one
-period, from the middle of the gap after an evaluation to the same point a period
-later, plus VDD times the charge that each clock source delivers from the start
-of its rising ramp to the start of its falling ramp. The input capacitance of A
-is taken as the characteriser takes it for the Liberty file (the passive edges of
-A during precharge and during hold and the data arc, at 0.1 ns slew), and for the
-present cells the sweep gives the Liberty figures back. The chosen pair is run
-once more, each cell at the sizing load that the other's extracted input makes.
-The width is that of the drawn candidate. Each copy of the cell in the deck, one a load, has its own
-supply and clock sources. A level more than 5 % of VDD short of its rail at the
-end of any phase, or an edge that does not cross within its phase, stops the
-sweep.
+Each figure is measured on two cycles of the plan's clocks: 5 ns phases, 0.2 ns gaps
+and 100 ps edges. A is set to its active level in the first precharge and held, so Y
+switches in every phase, and the edges are taken in the second cycle, from the
+clock's 50 % point to Y's. Each copy of the cell in the deck, one a load, has its
+own supply and clock sources. The sizing load is four inputs of the cell type that
+the inverter drives plus 20 fF of wire, with the input capacitance of A from the
+committed typical Liberty file, which still describes the cells before re-sizing:
+four pc_pinv_1 inputs of 5.90 fF for pc_ninv_1 (43.6 fF), and four pc_ninv_1 inputs
+of 6.32 fF for pc_pinv_1 (45.3 fF). The chosen pair is run once more, each cell at
+the sizing load that the other's extracted input makes. The energy of a cycle at
+25 fF is VDD times the supply charge over one period, from the middle of the gap
+after an evaluation to the same point a period later, plus VDD times the charge that
+each clock source delivers from the start of its rising ramp to the start of its
+falling ramp. The input capacitance of A is taken as the characteriser takes it for
+the Liberty file: the passive edges of A during precharge and during hold and the
+data arc, at 0.1 ns slew. The width is that of the drawn candidate. A level more
+than 5 % of VDD short of its rail at the end of any phase, or an edge that does not
+cross within its phase, stops the candidate. It stops the whole sweep if the
+candidate is a chosen point or a point before re-sizing, because the pair runs need
+both.
 
 .. include:: sweep_table.rst
 
-The chosen point of pc_ninv_1 is n15, the candidate with the least energy of the
-three that meet the four edge targets (n15, n16 and n17). MNA and MNK at 2.4 um in
-two stacks and MPB and MPG at 2.4 um in four stacks bring the evaluation to
-172 ps at 25 fF and 211 ps at 300 fF. MPU at 1.2 um, MNI at 0.6 um and MN1 at
-0.6 um bring the precharge to 244 ps and 709 ps. MN1 at 1.2 um (n16) costs 5 fJ
-and 10 ps more precharge. Doubling MP1 (n17) speeds the precharge at 300 fF to
-602 ps, but costs 1 fJ. The second stack of MNA and MNK widens the nMOS zone, so
-n15 is 48 sites against 46.
+The chosen point of pc_ninv_1 is n0. It meets the four edge targets, with 45 ps to
+spare in the evaluation at 25 fF, 66 ps at 300 fF, and 103 ps and 374 ps in the
+precharge. MPB and MPG at 1.8 um are the widest that route in one finger, because at
+2.4 um (n4) no arrangement of the pMOS strips routes. At 1.2 um (n3) they save
+7.2 fJ but slow the evaluation by 29 ps at 25 fF and 34 ps at 300 fF. MNA and MNK at
+2.4 um (n2) gain 2 ps of evaluation for 9.5 fJ more, and at 1.2 um (n1) save 2.9 fJ
+and 0.4 fF at A for 14 ps more. Note that n1 and n3 also meet all four edge targets,
+and n0 keeps 14 to 34 ps more evaluation margin than they do for 3 to 7 fJ more. In
+the precharge, MPU at 0.6 um (n5) slows the edge at 300 fF by 316 ps to 842 ps,
+within 58 ps of its target, and saves 0.9 fJ. MP1 at 0.3 um (n6) and 0.6 um (n7)
+slow it by 154 ps and 37 ps. MNI at 0.6 um (n8) slows the precharge by 25 to 26 ps
+at every load, and at 1.2 um (n9) speeds it by 13 ps for 1.3 fJ more. MN1 at 1.2 um
+(n10) slows the precharge by 7 to 12 ps and costs 4.5 fJ, so it stays at 0.6 um.
 
-The chosen point of pc_pinv_1 is p14. Three candidates meet its four edge
-targets: p12, p13 and p14. p14 has the least input capacitance of the three,
-7.3 fF against 10.0 fF, for 2.5 fJ more than p12, and each fF at A is 4 fF on the
-pc_ninv_1 that drives it. MNI at 0.9 um, MPK at 3.6 um in six fingers and MPY at
-2.4 um in four fingers bring the evaluation to 234 ps at 25 fF and 859 ps at
-300 fF. MNC at 0.9 um brings the predischarge to 150 ps and 668 ps. MN2, the base
-drive of Q2, moves no edge by more than 3 ps between 0.3 um and 0.6 um, because
-MNC carries most of the predischarge, and it stays at 0.6 um. Halving MPA, the base
-drive of Q1, slows the evaluation at 300 fF by 77 ps and saves no energy.
+The chosen point of pc_pinv_1 is p0. It meets the four edge targets, with 20 ps to
+spare in the evaluation at 25 fF and 45 ps at 300 fF, and its input capacitance of A
+(5.76 fF) is within its target of 5.8 fF. MPK at 2.4 um (p2) misses both evaluation
+targets, at 261 ps and 1053 ps. MPY at 2.4 um (p3) and MPA at 1.2 um (p4) speed the
+evaluation at 300 fF by 47 ps and 81 ps, but raise A past its target to 6.16 fF and
+6.43 fF, and each fF at A is 4 fF on the pc_ninv_1 that drives it. MNC at 0.6 um
+(p5) misses both predischarge targets, at 206 ps and 1018 ps. At 1.2 um (p6) it
+speeds the predischarge to 111 ps and 484 ps for 0.8 fJ more. MNI at 0.9 um (p1)
+saves 1.3 fJ but leaves 9 ps of the evaluation target at 25 fF, and MN2 at 0.9 um
+(p7) moves no edge by more than 2 ps.
 
-No candidate meets the energy target of 160 fJ. The least is 232 fJ for pc_ninv_1
-(n10) and 175 fJ for pc_pinv_1 (p8), both with edges far from their targets, and
-the chosen points take 274 fJ and 203 fJ. The wiring is a large share of it. In
-the extracted present cells (n0 and p0 of the run above), the nets that switch in
-every cycle carry 49 fF of wiring in pc_ninv_1 (Y, F, B2, CKBn, X and B1) and 50
-fF in pc_pinv_1 (Y, F, B2, CKn, B1 and n1), the sums of their C lines. At C VDD
-squared that is up to 71 fJ and 72 fJ a cycle, twice the 36 fJ of the 25 fF load,
-and the new floorplan must cut it. The rest of the energy (the devices' own
-capacitance, the base charge of the npn13G2 and the clock pins) was not split
-further. The input capacitance of A meets its target of 5.8 fF at n15 (4.9 fF). At
-p14 it does not (7.3 fF), nor at any candidate of pc_pinv_1 but p4 (5.7 fF). Both
-cells are over the 41-site budget at every candidate.
+Re-sizing brings the evaluation of pc_ninv_1 from 424 ps to 155 ps at 25 fF and its
+precharge at 300 fF from 1117 ps to 526 ps, and the evaluation of pc_pinv_1 at
+300 fF from 1140 ps to 855 ps. It costs 25 fJ a cycle in pc_ninv_1 (223 fJ against
+198 fJ) and 7 fJ in pc_pinv_1 (194 fJ against 187 fJ). No candidate meets the energy
+target of 160 fJ, and both cells are over the 41-site budget at every candidate, at
+47 and 46 sites.
 
-The swing bench was run on the extracted pairs (n0, p0) and (n15, p14) at both
-corners and three temperatures, in the same ``make sweep``. Every row holds at
-every point, but several figures are worse than with the present pair. The
-settled current of pc_ninv_1 falls from 0.45 uA to 0.06 uA at ss and rises from
-0.02 uA to 0.08 uA at tt 125 C. The drift rises to 4.93 % in pc_ninv_1 and to
-2.36 % in pc_pinv_1 (ss 125 C, from 4.88 % and 1.84 %), and the settled current
-of pc_pinv_1 to 0.18 uA (from 0.11 uA). The largest reverse VBE rises to 0.240 V
-in pc_ninv_1 (ss -40 C, from 0.070 V) and 0.152 V in pc_pinv_1 (tt -40 C, from
-0.075 V), against the limit of 0.8 V. The low levels rise by at most 0.1 % of VDD
-and stay under 0.04 %. In pc_ninv_1 the reverse bias is that of Q2. When CK rises, X falls faster
-through the wider MNA and MNK and pulls B2 below VSS through the gate-drain
-capacitance of the wider MPB before MPB turns on (CK rise + 62 ps in the table of
-reverse VBE above). In pc_pinv_1 it is Q1, whose emitter Y rises through the wider
-MPY ahead of its base. The swing figures are larger than those of the 25 fF copy
-in the sweep, since they are the worst over six points and over copies that
-include one loaded by a single pc_ninv_1 input.
+The swing bench was run on the extracted pairs (nb, pb) and (n0, p0) at both corners
+and three temperatures, in the same ``make sweep``. Every row holds at every point,
+but four rows are worse with the chosen sizes: three of pc_ninv_1 and the settled
+current of pc_pinv_1. In pc_ninv_1 the hold drift rises from 3.6 % to 4.5 % of VDD
+before re-sizing to 6.4 % to 8.9 %, the largest at tt 125 C, against the limit of
+10 %. The largest reverse VBE rises from at most 0.063 V to 0.136 V (ss -40 C),
+against the limit of 0.8 V, and on the 25 fF copy it is that of Q2, 56 ps after CK
+rises. The settled current rises at tt, from 0.029 uA to 0.056 uA at 125 C, and
+falls at ss, from 0.253 uA to 0.046 uA at 125 C. In pc_pinv_1 the low level, the
+hold drift and the reverse VBE improve slightly, and the settled current rises by
+about a quarter, to 0.142 uA at tt 125 C. The low levels of both cells stay under
+0.04 % of VDD.
 
-The chosen sizes, W and L in um, differ from the present ones in these devices
-alone. Every other device keeps its size in ``pilot/cells.py``.
+The chosen sizes, W and L in um, differ from those before re-sizing in these devices
+alone.
 
 .. list-table::
    :header-rows: 1
 
    * - Cell
      - Device
-     - Present
+     - Before (2f8eedf)
      - Chosen
-     - Drawn in the sweep as
+     - Drawn as
    * - pc_ninv_1
      - MNA, MNK
      - 0.30 / 0.13
-     - 2.40 / 0.13
-     - two stacks of 1.20
+     - 1.80 / 0.13
+     - one finger each
    * - pc_ninv_1
      - MPB, MPG
      - 0.60 / 0.13
-     - 2.40 / 0.13
-     - four stacks of 0.60
+     - 1.80 / 0.13
+     - one finger each
    * - pc_ninv_1
      - MPU
      - 0.60 / 0.13
      - 1.20 / 0.13
-     - two fingers of 0.60
+     - one finger
+   * - pc_ninv_1
+     - MP1
+     - 0.30 / 0.13
+     - 0.90 / 0.13
+     - one finger
    * - pc_ninv_1
      - MNI
      - 0.30 / 0.13
-     - 0.60 / 0.13
+     - 0.90 / 0.13
      - one finger
    * - pc_ninv_1
      - MN1
@@ -470,27 +471,21 @@ alone. Every other device keeps its size in ``pilot/cells.py``.
    * - pc_pinv_1
      - MNI
      - 0.30 / 0.13
-     - 0.90 / 0.13
+     - 1.20 / 0.13
      - one finger
    * - pc_pinv_1
      - MPK
      - 2.40 / 0.13
      - 3.60 / 0.13
-     - six fingers of 0.60
-   * - pc_pinv_1
-     - MPY
-     - 1.80 / 0.13
-     - 2.40 / 0.13
-     - four fingers of 0.60
+     - four fingers of 0.90
    * - pc_pinv_1
      - MNC
      - 0.60 / 0.13
      - 0.90 / 0.13
      - one finger
 
-The schematics in ``cells/`` and the sizes in ``pilot/cells.py`` still hold the
-present sizes. They change together with the floorplan that is drawn for these
-widths.
+MPY of pc_pinv_1 keeps 1.80 um in three fingers of 0.60 um. Every other device keeps
+the size it had before re-sizing.
 
 Sizing targets
 --------------
