@@ -23,12 +23,12 @@ swing: levels, hold drift, reverse VBE and settled supply current of the dynamic
 
 * signoff sets the temperature; a run by hand adds a .temp line
 .param vdd=1.2
-* abstol, the current tolerance of each Newton step, at 0.1 nA (the default is 1 pA):
-* with a cut feedback inverter F floats on its gates alone, and at 1 pA ngspice stopped
-* with "timestep too small" in Q2 of such a copy at tt -40 C and tt 25 C; 0.1 nA is a
-* ten-thousandth of the static_current limit; at the six points the shipped cells read
-* within 0.007 uA, 0.01 % of VDD and 0.3 mV of their figures at 1 pA
-.options reltol=1e-4 method=gear trtol=1 abstol=1e-10
+* A cut feedback inverter leaves F floating on its gates alone, and on such a copy
+* ngspice stopped with "timestep too small" in Q2 at tt -40 C and 25 C at
+* trtol=1 and the default abstol of 1 pA. ngspice's default truncation tolerance (trtol=7)
+* and a current tolerance of 0.1 nA, a ten-thousandth of the static_current limit,
+* run both faulted copies and the shipped cells at all six points.
+.options reltol=1e-4 method=gear trtol=7 abstol=1e-10
 * a path of 1 Tohm from every net to ground, so that a net left with gates alone
 * (a cut contact) still has an operating point; with the default gmin the npn13G2
 * stalled on such a netlist at ss -40 C, and 1e-11 runs it
