@@ -741,8 +741,8 @@ Area
      - Nearest kit cells
      - Their area (um2)
    * - pc_ninv_1
-     - 46
-     - 250.39
+     - 47
+     - 255.83
      - sg13g2_nand2_1 (with the clock), sg13g2_inv_1
      - 7.26, 5.44
    * - pc_pinv_1
@@ -753,8 +753,9 @@ Area
 
 The areas are the figures of ``signoff run signoff/pilot.toml``, and the kit's are
 from its LEF. The budget of the plan is 41 sites, which both cells exceed
-(``signoff/pending``). Most of the width is the two npn13G2 with their rings: the
-nMOS zone starts 12.81 um from the left edge.
+(``signoff/pending``). Most of the width is the two npn13G2 with their rings and the
+npnG2.d space to the nMOS zone, 13.94 um together (:doc:`row_template`, Dynamic
+cells).
 
 Layout
 ------
@@ -767,9 +768,11 @@ Layout
 
    pc_pinv_1.
 
-The two npn13G2 sit at the left in their substrate rings, the nMOS devices to
-their right, and the pMOS devices in the NWell above, inside the well ring (see
-:doc:`row_template`). MOS devices are drawn as strips that share diffusion, with
+The two npn13G2 sit against the cell sides in their substrate rings, Q1 at the left
+and Q2 at the right, each with its base escape facing the nMOS zone between them, so
+that the base drivers and the evaluation block sit between the two bases. The pMOS
+devices lie in the NWell above, inside the well ring (see :doc:`row_template`). MOS
+devices are drawn as strips that share diffusion, with
 straight GatPoly and a gate contact on the side facing the channel; a device named
 twice in the strips is drawn as two fingers. Every terminal that does not go to a
 rail leaves on Metal2, and Metal1 tracks in the channel join them. The bases and the
@@ -801,16 +804,22 @@ are the guarded nets, and the generator keeps the clocks away from them:
        other pin; a pin stub lies on an escape of its own net or a Metal2 pitch
        from it, so that the two leave no notch
    * - npn13G2
-     - the base escape may face either side; in pc_ninv_1 Q1 sits beside the nMOS
-       zone with its base facing MN1, which drives it
+     - each base escape faces the nMOS zone, its collector escape the cell side
 
 The pMOS strips are tried in every order and direction, from the given anchor edge
-first, and the first arrangement whose channel routes is kept. The order written
-in ``pilot/cells.py`` is the one of least clock share among the arrangements that
-route, each built, extracted and measured with ``make coupling``; pc_ninv_1 starts
-from the right edge. The nMOS strips keep the given order, with B1's column first in
-pc_ninv_1. The strip rule is not applied to the nMOS zone, whose width sets the cell
-width.
+first, and the first arrangement whose channel routes is kept. The nMOS strips keep
+the given order. The orders written in ``pilot/cells.py`` were chosen among the
+arrangements that route at the chosen sizes: each was built, extracted and simulated
+for its evaluation and restore at 25 fF and measured by ``pilot.coupling``, by an
+exploration script that is not part of the repository, and the one with fast edges
+and the least clock share was kept. In pc_ninv_1 the nMOS strips run, from the left,
+the evaluation block with the clock inverter, the feedback strip with MN1 at its
+right end, and MNB and MNG beside the base of Q2; the pMOS strips start from the
+right edge. In pc_pinv_1 the base drivers of Q2 (MNE, MN2) come first and those of
+Q1 (MN1, with MNC and the clock inverter) last, so both bases cross the zone; the
+arrangements with each driver beside its own base measured a larger clock share on
+every guarded net. The strip rule is not applied to the nMOS zone: drawn with it,
+the cells came out two to five sites wider in the exploration.
 
 Clock budget
 ~~~~~~~~~~~~

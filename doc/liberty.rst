@@ -16,7 +16,9 @@ under ``build/char/CORNER/CELL``, with the kit's ``.spiceinit`` and one thread, 
 as many runs go at once as the machine has cores. The device models and corner
 sections are those that signoff uses for the corner (``mos_``, ``res_``, ``cap_``,
 ``hbt_`` and ``dio_`` of the kit's corner files). Every run uses
-``method=gear reltol=1e-4 trtol=1 abstol=1e-10`` and a largest step of 20 ps. A
+``method=gear reltol=1e-4 trtol=7 abstol=1e-10`` and a largest step of 20 ps, the
+tolerances of the swing bench, at which the npn13G2 no longer stalls ngspice in the
+setup searches of the re-sized pc_ninv_1. A
 run that ngspice ends with an error, a measure that fails or reads as no number, a
 missing netlist and an output that does not reach its level each stop the
 characterisation with the run's folder in the message.

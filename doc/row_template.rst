@@ -327,14 +327,18 @@ faults check of ``make signoff`` at commit 8eca815 reports the fault caught.
 Dynamic cells
 -------------
 
-The two npn13G2 sit at the left. In pc_pinv_1 Q1 (the pull-up) comes first; in
-pc_ninv_1 Q2 comes first and Q1 sits beside the nMOS zone, with its base escape
-facing MN1. The nMOS zone lies to their right, starting 1.21 from the second TRANS
-(npnG2.d), and the pMOS zone runs above, as high as the VDD tie allows. The space
-between the two zones, and above the npn13G2 from y = 4.61, is a routing channel:
-every source, drain and gate that does not go to a rail escapes on Metal2, and
-Metal1 tracks 0.42 apart join them. The rules that keep the clock nets off the
-precharged nodes and the bases are in :doc:`cells` (Layout).
+The two npn13G2 sit against the cell sides, Q1 at the left and Q2 at the right, each
+in its own substrate ring, and the nMOS zone lies between them, 1.21 um from each
+TRANS (npnG2.d). The substrate ring of the zone has only its upper side of its own;
+its lower side is the VSS tie, and the npn13G2 rings close it at both ends. Each base
+escape faces the nMOS zone and each collector escape the cell side. The pMOS zone
+runs above, as high as the VDD tie allows. The space between the two zones is a
+routing channel: every source, drain and gate that does not go to a rail escapes on
+Metal2, and Metal1 tracks 0.42 um apart join them. Above the npn13G2 the channel
+starts at y = 4.61, clear of the collector escapes; below that, a track may run over
+an npn13G2 only between the two base escapes, and its lowest track keeps a Via1 and
+Metal2 area clear of the base escape below it. The rules that keep the clock nets off
+the precharged nodes and the bases are in :doc:`cells` (Layout).
 A Via1 on a rail sits 0.215 inside the cell, with its pads long along the rail, so
 that it keeps V1.b and Mn.b to its mirror image in the flipped row.
 
@@ -346,16 +350,16 @@ that it keeps V1.b and Mn.b to its mirror image in the flipped row.
      - Width (um)
      - Area (um2)
    * - pc_ninv_1
-     - 46
-     - 22.08
-     - 250.39
+     - 47
+     - 22.56
+     - 255.83
    * - pc_pinv_1
      - 46
      - 22.08
      - 250.39
 
-The plan's budget for an inverter is 41 sites (19.68 um, 223 um2). Both cells
-are five sites over it, and the pending list carries this.
+The plan's budget for an inverter is 41 sites (19.68 um, 223 um2). pc_ninv_1 is six
+sites over it and pc_pinv_1 five, and the pending list carries this.
 
 .. list-table:: Width against the budget
    :header-rows: 1
@@ -365,23 +369,32 @@ are five sites over it, and the pending list carries this.
      - Drawn (sites)
      - Unrounded (um)
      - Over by (um)
+     - nMOS zone (um)
    * - pc_ninv_1
      - 41
-     - 46
-     - 21.605
-     - 1.925
+     - 47
+     - 22.355
+     - 2.675
+     - 8.415
    * - pc_pinv_1
      - 41
      - 46
-     - 21.820
-     - 2.140
+     - 22.000
+     - 2.320
+     - 8.060
 
-The full-swing study added two devices to pc_ninv_1 and widened its MN1 and MPU,
-and it took two devices out of pc_pinv_1 but widened its pull-up, which brought them
-from 43 and 42 sites to 46 each. The redraw that keeps the clocks apart from the
-guarded nets left the nMOS zone as it was, so the widths did not change. Of the
-width, 12.81 um is the npn13G2 zone up to the nMOS zone (two rings and npnG2.d);
-the nMOS zone of pc_ninv_1 is about 7.8 um long in one row of strips, and would
-have to be 5.9 um for 41 sites. The widths are those that ``make cells`` draws,
-the unrounded widths are the right end of the nMOS zone plus its ring, and the areas
-are the figures of ``signoff run signoff/pilot.toml`` at commit e94e517.
+The unrounded width is the nMOS zone plus 13.94 um: two npn13G2 of 4.90 um with their
+rings (0.24 um to the ring, 0.30 um of ring and 0.32 um to TRANS at each cell side)
+and 1.21 um of npnG2.d on each side of the zone. For 41 sites the nMOS zone would have
+to be 5.74 um long. It holds one row of strips: eight devices in pc_ninv_1, one of
+them MNE with a 2 um gate, and seven in pc_pinv_1, with MNH at 2 um. Before the redraw
+the npn13G2 sat side by side at the left and shared a ring side, which took 13.73 um
+for the same nMOS zone; the zone between them costs 0.21 um of that and shortens the
+nets that set the edges (:doc:`cells`, Extracted against schematic). A second row of
+nMOS strips at the top of the zone, facing down into the channel, was tried: the
+channel router, which gives each piece of a net one track and joins the pieces at
+their terminals, found no routing for it, because the escapes of the two rows meet in
+the few tracks between them. pc_ninv_1 has three nMOS strips where it had two, so
+that MNB and MNG sit beside the base of Q2, and that costs it one site. The widths
+are those that ``make cells`` draws, and the areas are the figures of ``signoff run
+signoff/pilot.toml`` at commit FINAL.

@@ -47,9 +47,10 @@ SETTLED = 0.05              # a measured output starts and ends within 5 % of VD
 LOGIC = 0.10                # a constraint is met when the output ends within 10 % of its rail
 RESOLUTION = 0.005          # of each constraint's search, ns
 MAX_STEP = "20p"
-# a current tolerance of 0.1 nA, as in the swing bench: at the default 1 pA the npn13G2
-# stalled ngspice with "timestep too small" where a late input half-evaluates pc_ninv_1
-OPTIONS = ".options method=gear reltol=1e-4 trtol=1 abstol=1e-10"
+# the swing bench's tolerances: at trtol=1, with abstol at 1 pA or at 0.1 nA, the
+# npn13G2 stalled ngspice with "timestep too small" in setup searches where a late
+# input half-evaluates pc_ninv_1
+OPTIONS = ".options method=gear reltol=1e-4 trtol=7 abstol=1e-10"
 CAP_TAIL = 0.5              # ns after an input ramp over which its charge is counted
 LIBRARY_PREFIX = "pilot_carry"
 
