@@ -17,10 +17,10 @@ module pc_pinv_1 (A, CK, CKB, Y);
       Y = ~A;
 
   specify
-    (A => Y) = (0.1726, 0.1726);
-    (posedge CK => (Y : A)) = (0.2230, 0.2230);
-    if (~A) (posedge CKB => (Y : 1'b0)) = (0.1360, 0.1360);
-    if (A) (posedge CKB => (Y : 1'b0)) = (0.1225, 0.1225);
+    (A => Y) = (0.1716, 0.1716);
+    (posedge CK => (Y : A)) = (0.2222, 0.2222);
+    if (~A) (posedge CKB => (Y : 1'b0)) = (0.1346, 0.1346);
+    if (A) (posedge CKB => (Y : 1'b0)) = (0.1212, 0.1212);
     $setuphold (negedge CK, negedge A, 1.6489, 0.2073, notifier);
     $width (posedge CK, 1.6970, 0, notifier);
     $width (posedge CKB, 1.3261, 0, notifier);
