@@ -254,7 +254,7 @@ nMOS of each local clock inverter, which turns the clocked devices on. The devic
 that hold the levels and end the base drive keep the sizes that the full-swing study
 gave them. The levels, the hold and the settled current are judged on the extracted
 netlists at both corners and three temperatures by the swing bench (see
-:doc:`study`). The table below is ``make size`` at commit 3c7307e:
+:doc:`study`). The table below is ``make size`` at commit 43c991f:
 ``benches/size_inverters.sp`` at tt 1.2 V 25 C with 25 fF on the schematics, and the
 same deck on the netlists that ``signoff extract`` writes.
 
@@ -267,8 +267,8 @@ same deck on the netlists that ``signoff extract`` writes.
      - pc_pinv_1 schematic
      - pc_pinv_1 extracted
    * - delay, CK 50 % to Y 50 %
-     - 113 ps
-     - 154 ps
+     - 115 ps
+     - 179 ps
      - 165 ps
      - 228 ps
    * - precharge to 95 % or predischarge to 5 %, from CKB 50 %
@@ -277,8 +277,8 @@ same deck on the netlists that ``signoff extract`` writes.
      - 0.25 ns
      - 0.36 ns
    * - largest reverse VBE of Q1 and Q2
-     - 0.083 V, 0.077 V
-     - 0.048 V, 0.101 V
+     - 0.083 V, 0.072 V
+     - 0.041 V, 0.079 V
      - 0.073 V, 0.017 V
      - 0.071 V, 0.029 V
 
@@ -308,10 +308,10 @@ is that of the two runs of ``make size``, CK 50 % to Y 50 % at tt 1.2 V 25 C wit
      - 552 ps
      - 2.36
    * - pc_ninv_1
-     - nMOS zone between the npn13G2, re-sized (3c7307e)
-     - 113 ps
-     - 154 ps
-     - 1.36
+     - nMOS zone between the npn13G2, re-sized (43c991f)
+     - 115 ps
+     - 179 ps
+     - 1.56
    * - pc_pinv_1
      - first layout (0323086)
      - 215 ps
@@ -323,19 +323,24 @@ is that of the two runs of ``make size``, CK 50 % to Y 50 % at tt 1.2 V 25 C wit
      - 333 ps
      - 1.55
    * - pc_pinv_1
-     - nMOS zone between the npn13G2, re-sized (3c7307e)
+     - nMOS zone between the npn13G2, re-sized (43c991f)
      - 165 ps
      - 228 ps
      - 1.38
 
 Neither cell meets 1.3 yet, and both stand in the pending list with their ratios.
-The floorplan with the nMOS zone between the two npn13G2 shortened the nets that set
-the evaluation of pc_ninv_1 (B2 from 7.9 to 3.3 fF of wiring and X from 6.1 to
-3.9 fF, before re-sizing), which took its extracted delay from 552 to 383 ps at the
-old sizes. The re-sized devices then carry more of each node's capacitance
-themselves, so the wiring weighs less in the ratio. What remains is mostly Y and F,
-which run the width of the cell: Y joins both npn13G2, the restores and the feedback
-inverter, and F drives the keepers, whose long gates sit in the nMOS and pMOS strips.
+The floorplan with the nMOS zone between the two npn13G2 keeps B2 and X, which set
+the evaluation of pc_ninv_1, from crossing the cell: at the sizes before re-sizing it
+evaluates in 424 ps at 25 fF (candidate nb of the sweep below) against 552 ps with
+the npn13G2 side by side. The ratio of pc_ninv_1 rose from 1.36 to 1.56 when MNA went
+to 0.6 um and MNK to 2.4 um to keep the hold drift down (:doc:`study`): its schematic
+delay moved by 2 ps and its extracted one by 25 ps. With the wiring capacitance of one
+net at a time deleted from the extracted netlist of 43c991f (a script outside the
+repository, on the deck of ``make size``), the evaluation of pc_ninv_1 falls from 179
+to 126 ps without the wiring of X and to 134 ps without that of B2, and its precharge
+from 193 to 152 ps without CKBn; the evaluation of pc_pinv_1 falls from 228 to 190 ps
+without CKn and again without Y. Those nets join devices in both zones, so the next
+gain is in the floorplan of the strips rather than in the devices.
 
 Sizing sweep
 ------------
@@ -543,27 +548,27 @@ same run.
    * - Figure
      - Target
      - Before re-sizing (bcb084a)
-     - Re-sized (3c7307e)
+     - Re-sized (43c991f)
      - Kit cell
    * - pc_ninv_1 evaluation, Y falls, 25 fF
      - 200 ps
      - 553.7 ps
-     - 154.6 ps
+     - 179.4 ps
      - sg13g2_nand2_1 fall, 150.8 ps
    * - pc_ninv_1 evaluation, Y falls, 300 fF
      - 260 ps
      - 616.0 ps
-     - 194.1 ps
+     - 219.5 ps
      - sg13g2_nand2_1 fall, 1267.8 ps
    * - pc_ninv_1 precharge, Y rises, 25 fF
      - 300 ps
      - 453.9 ps
-     - 196.5 ps
+     - 193.5 ps
      - sg13g2_nand2_1 rise, 115.8 ps
    * - pc_ninv_1 precharge, Y rises, 300 fF
      - 900 ps
      - 1144.6 ps
-     - 525.8 ps
+     - 530.1 ps
      - sg13g2_nand2_1 rise, 873.1 ps
    * - pc_pinv_1 evaluation, Y rises, 25 fF
      - 250 ps
@@ -573,12 +578,12 @@ same run.
    * - pc_pinv_1 evaluation, Y rises, 300 fF
      - 900 ps
      - 1169.2 ps
-     - 856.1 ps
+     - 856.2 ps
      - sg13g2_nor2_1 rise, 1772.6 ps
    * - pc_pinv_1 predischarge, Y falls, 25 fF
      - 200 ps
      - 198.2 ps
-     - 141.1 ps
+     - 141.2 ps
      - sg13g2_nor2_1 fall, 100.2 ps
    * - pc_pinv_1 predischarge, Y falls, 300 fF
      - 700 ps
@@ -588,34 +593,34 @@ same run.
    * - pc_ninv_1 energy of a switching cycle, 25 fF
      - 160 fJ
      - 236.2 fJ (supply 208.1, clocks 28.0)
-     - 223.0 fJ (supply 202.2, clocks 20.8)
+     - 227.9 fJ (supply 206.2, clocks 21.7)
      - sg13g2_nand2_1, 46.4 fJ (supply 42.0, clock 4.5)
    * - pc_pinv_1 energy of a switching cycle, 25 fF
      - 160 fJ
      - 191.8 fJ (supply 173.8, clocks 17.9)
-     - 194.1 fJ (supply 163.5, clocks 30.6)
+     - 194.2 fJ (supply 163.6, clocks 30.6)
      - sg13g2_nor2_1, 46.2 fJ (supply 41.8, clock 4.4)
    * - pc_ninv_1 input capacitance of A
      - 6.60 fF
      - 6.12 fF
-     - 4.17 fF
+     - 2.53 fF
      - sg13g2_nand2_1, 3.30 fF
    * - pc_pinv_1 input capacitance of A
      - 6.60 fF
      - 4.90 fF
-     - 4.69 fF
+     - 4.68 fF
      - sg13g2_nand2_1, 3.30 fF
 
-Runs: ``make targets`` at commits bcb084a and 3c7307e (ngspice-45, one thread, 24 s for
+Runs: ``make targets`` at commits bcb084a and 43c991f (ngspice-45, one thread, 24 s for
 the bench). The kit cells read the same in both. The same deck with ``.tran 2p {tend}
 0 4p`` moves no figure by more than 0.3 % (at bcb084a). With ``.tran 1p {tend} 0 2p``
 ngspice stops with "timestep too small" at the first edge of A of the pc_pinv_1
 capacitance copy, and the deck reports the run as failed.
 
 The re-sized cells meet every edge target and the input capacitance of both cells.
-The energy of a switching cycle misses its target in both, by 63 fJ in pc_ninv_1 and
-34 fJ in pc_pinv_1, and stands in the pending list. Of the charge of pc_ninv_1, 62 fC
-is wiring and 66 fC the MOS gates, against 30 fC for the load (Energy by hand). The
+The energy of a switching cycle misses its target in both, by 68 fJ in pc_ninv_1 and
+34 fJ in pc_pinv_1, and stands in the pending list. Of the charge of pc_ninv_1, 61 fC
+is wiring and 68 fC the MOS gates, against 30 fC for the load (Energy by hand). The
 capacitance target rests on the bench's own figure for sg13g2_nand2_1, 3.30 fF, which
 includes the wiring of its extracted netlist. The kit's Liberty file gives 2.89 fF for
 its pin A at tt, and against twice that, 5.77 fF, both cells also pass. The Liberty
@@ -672,17 +677,17 @@ every switched net that it touches, at that net's swing. The parts are:
      - 30.00
    * - wiring
      - 75.44
-     - 61.69
+     - 60.74
      - 65.11
      - 70.07
    * - MOS gates
      - 46.63
-     - 65.53
+     - 67.63
      - 37.90
      - 46.65
    * - MOS diffusions
      - 5.06
-     - 7.96
+     - 7.50
      - 5.60
      - 6.86
    * - npn13G2 junctions
@@ -692,33 +697,33 @@ every switched net that it touches, at that net's swing. The parts are:
      - 6.90
    * - npn13G2 bases
      - 8.92
-     - 8.92
+     - 8.91
      - 8.93
      - 8.93
    * - total
      - 172.95
-     - 181.00
+     - 181.69
      - 154.45
      - 169.42
    * - times VDD
      - 207.5 fJ
-     - 217.2 fJ
+     - 218.0 fJ
      - 185.3 fJ
      - 203.3 fJ
    * - bench
      - 236.2 fJ
-     - 223.0 fJ
+     - 227.9 fJ
      - 191.8 fJ
      - 194.1 fJ
    * - hand over bench
      - 0.879
-     - 0.974
+     - 0.957
      - 0.966
      - 1.047
 
-Runs: ``make targets`` at commits bcb084a (before re-sizing) and 3c7307e (re-sized).
+Runs: ``make targets`` at commits bcb084a (before re-sizing) and 43c991f (re-sized).
 
-The hand figure lies within 3 % of the bench for pc_ninv_1 and 5 % above it for
+The hand figure lies 4 % under the bench for pc_ninv_1 and 5 % above it for
 pc_pinv_1 after re-sizing (12 % and 3 % under before), within the 25 % required, and
 ``make targets`` fails if either cell moves past it. The hand calculation leaves out
 every current that flows through two devices at once, such as that of the feedback
@@ -842,50 +847,65 @@ signoff`` runs it before it calls signoff, so CI runs it on every landing.
    * - Cell
      - Net
      - Before (ee1567b)
-     - Redrawn (4e37fd3)
+     - Clocks kept apart (4e37fd3)
+     - Zone between the npn13G2, re-sized (43c991f)
      - Largest clock now
    * - pc_ninv_1
      - X
      - 21.26
      - 2.71
-     - CKBn 0.185 fF
+     - 2.46
+     - CKBn 0.213 fF
    * - pc_ninv_1
      - Y
      - 14.37
      - 9.58
-     - CKBn 1.494 fF
+     - 5.40
+     - CKBn 0.695 fF
    * - pc_ninv_1
      - B1
      - 52.96
      - 20.86
-     - CKBn 0.904 fF
+     - 14.21
+     - CKBn 0.432 fF
    * - pc_ninv_1
      - B2
      - 1.36
      - 0.68
-     - CKBn 0.034 fF
+     - 0.59
+     - CKBn 0.025 fF
    * - pc_pinv_1
      - Y
      - 15.03
      - 7.54
-     - CKB 1.100 fF
+     - 13.94
+     - CKB 1.846 fF
    * - pc_pinv_1
      - B1
      - 33.94
      - 7.56
-     - CKB 0.219 fF
+     - 7.66
+     - CKB 0.271 fF
    * - pc_pinv_1
      - B2
      - 23.97
      - 5.70
-     - CKB 0.337 fF
+     - 13.44
+     - CKB 0.639 fF
 
-Five of the seven nodes are still over 5 % and stand in the pending list with
-their numbers. What remains is the device itself: a clock-gated device drives each
-of them (MN1 and MP1 drive B1 of pc_ninv_1 from CKBn, MPU and MN1 touch its Y, MNC,
-MN1 and MN2 of pc_pinv_1 are gated by CKB), and in a strip the gate escape rises
-beside the column of its drain. In the nMOS zone they are one Metal2 pitch apart.
-The couplings between other nets, such as F onto B1 of pc_pinv_1 (2.33 fF), are
+Runs: ``make coupling`` at commits 4e37fd3 and 43c991f; the first column is the same
+measurement on the cells of ee1567b.
+
+Five of the seven nodes are still over 5 % and stand in the pending list with their
+numbers. What remains is the device itself, as a KLayout scan of the clock and
+guarded shapes within 0.3 um of each other shows on both cells of 43c991f (a script
+outside the repository): a
+clock-gated device drives each of them (MN1 and MP1 drive B1 of pc_ninv_1 from CKBn,
+MN1 touches its Y; MN1, MNC and MN2 of pc_pinv_1 are gated by CKB), and in a strip
+the gate escape rises beside the column of its drain, one Metal2 pitch apart in the
+nMOS zone, for 1 to 2.7 um. The shares of pc_pinv_1 rose with the redraw: the
+coupling from CKB rose from 0.34 to 0.64 fF on B2 and from 1.10 to 1.85 fF on Y.
+The couplings between other nets, such as F onto B1, are
 judged by their effect in the swing, hold and static_current rows (:doc:`study`).
 
 Views

@@ -495,10 +495,14 @@ Extracted cells
 the layout generator and the schematics of commit 4f23266, run with the swing bench,
 the limits and the bench entry of commit 873873a (a worktree of 4f23266 with those
 three files copied in, ``make cells`` and ``signoff run signoff/pilot.toml --only
-spec``). The shipped cells before the redraw that keeps the clocks apart from the
-precharged nodes and the bases are ``signoff run signoff/pilot.toml --only spec``
-in a worktree of commit ee1567b, and after it the spec check of ``signoff run
-signoff/pilot.toml`` at commit 4e37fd3.
+spec``). The shipped cells are run with the swing bench as it stands now, whose
+tolerances (``trtol=7``, ``abstol=1e-10``) run a faulted copy with its feedback
+inverter cut to the end at every point: the cells of commit ee1567b, before the redraw
+that keeps the clocks apart from the guarded nets, and of commit 4e37fd3, after it, in
+worktrees with the present ``benches/swing.sp`` copied in (``make cells`` and
+``signoff sim signoff/pilot.toml swing --at temp=-40,25,125``), and the re-sized cells
+with the nMOS zone between the npn13G2 in the spec check of ``signoff run
+signoff/pilot.toml`` at commit FINAL.
 
 .. list-table:: Extracted cells, worst of both loads, % of VDD, V and uA
    :header-rows: 1
@@ -548,31 +552,45 @@ signoff/pilot.toml`` at commit 4e37fd3.
    * - pc_ninv_1, ee1567b
      - six points
      - 99.996 to 100
-     - -0.092 to -0.001
+     - -0.092 to 0.001
      - 5.31 to 5.61
      - 0.086 to 0.106
-     - 0.036 to 0.437
+     - 0.036 to 0.433
    * - pc_ninv_1, 4e37fd3
      - six points
      - 99.996 to 100
-     - -0.246 to -0.003
+     - -0.246 to 0.000
      - 3.62 to 4.88
      - 0.043 to 0.070
-     - 0.008 to 0.456
+     - 0.008 to 0.452
+   * - pc_ninv_1, re-sized
+     - six points
+     - 99.999 to 100
+     - -0.063 to 0.011
+     - 2.64 to 2.79
+     - 0.070 to 0.113
+     - 0.029 to 0.057
    * - pc_pinv_1, ee1567b
      - six points
-     - 100
-     - 0.013 to 0.039
+     - 99.999 to 100
+     - 0.012 to 0.039
      - 1.37 to 1.98
-     - 0.215 to 0.259
+     - 0.214 to 0.259
      - 0.072 to 0.119
    * - pc_pinv_1, 4e37fd3
      - six points
-     - 100
-     - 0.012 to 0.036
+     - 99.999 to 100
+     - 0.011 to 0.036
      - 1.28 to 1.84
-     - 0.067 to 0.075
+     - 0.068 to 0.075
      - 0.068 to 0.113
+   * - pc_pinv_1, re-sized
+     - six points
+     - 99.999 to 100
+     - 0.010 to 0.029
+     - 1.08 to 1.59
+     - 0.070 to 0.095
+     - 0.085 to 0.141
 
 The first cut fails swing_high at ss 1.08 V -40 C and 25 C and static_current at
 every point, and ngspice stops with "timestep too small" on an npn13G2 in all three
@@ -581,13 +599,23 @@ at every point, before and after the redraw. The low level reads up to 0.25 % of
 VDD below zero (2.7 mV at ss 125 C), which is why the bench entry lists low_pct
 under ``as_printed``.
 
-The redraw lowered the drift of both cells at every point and the reverse VBE of
-both, that of pc_pinv_1 from 0.26 to 0.08 V. The settled current of pc_ninv_1 rose
-at the three ss points, from 0.370, 0.418 and 0.437 uA to 0.383, 0.448 and
-0.456 uA at -40, 25 and 125 C, and fell at the three tt points; this is the one
-figure that is worse than before, and it stands in the pending list. Its low level
-also reads further below zero at ss 125 C (-0.246 % against -0.092 %), which the
-low row does not count against it.
+The redraw lowered the drift of both cells and the reverse VBE of pc_pinv_1 at every
+point. Re-sizing, with the nMOS zone between the npn13G2, halved the drift of
+pc_ninv_1 again and cut its settled current at ss from 0.43 to 0.05 uA. Three figures
+are worse
+than before the redraw (ee1567b), and they stand in the pending list: the reverse VBE
+of pc_ninv_1 (0.113 V against 0.106 V, at tt -40 C), where X falls faster through the
+wider MNK and pulls B2 below VSS through the gate-drain capacitance of the wider MPB
+before MPB turns on; its low level, 0.011 % of VDD above VSS against 0.001 %; and the
+settled current of pc_pinv_1 (0.141 uA against 0.119 uA, at tt 125 C). Every row
+holds with a wide margin. A pc_ninv_1 with MNA and MNK both at 1.8 um evaluated
+25 ps sooner at 25 fF (``make targets`` at commits 3c7307e and 43c991f) but
+drifted 8.9 % at tt 125 C, against 10 % allowed (``signoff sim signoff/pilot.toml
+swing --corner tt --at temp=125`` at commit 3c7307e, with the bench of that commit):
+the A input of the pc_ninv_1 that loads the hold copy evaluates
+while the copy holds its high, and its wide MNA couples the fall of its inner nodes
+back onto the held Y. MNA at 0.6 um with MNK at 2.4 um keeps the edge and the drift
+down.
 
 Cold precharge
 ~~~~~~~~~~~~~~

@@ -74,8 +74,13 @@ def plan(items, sizes, supplies, kinds=None):
         left_w = sizes[gates[k - 1][1]][0] if k > 0 else w
         right_w = sizes[gates[k + 1][1]][0] if k + 1 < len(gates) else w
         if left.startswith("~"):
-            previous_l = sizes[gates[k - 1][1]][1]
-            gate_x = xs[-2] + max(PAD_TO_PAD, max(GATE_PAD, previous_l) / 2 + tech.Gat_b + max(GATE_PAD, l) / 2)
+            previous_w, previous_l = sizes[gates[k - 1][1]]
+            gap = max(PAD_TO_PAD, max(GATE_PAD, previous_l) / 2 + tech.Gat_b + max(GATE_PAD, l) / 2)
+            if previous_w != w:
+                # the wider device's Activ runs past the series node to the narrower one's gate
+                narrow_l = previous_l if previous_w < w else l
+                gap = max(gap, 2 * (ACTIV_PAST_COLUMN + tech.Gat_d) + narrow_l)
+            gate_x = xs[-2] + gap
         else:
             gap = COLUMN_TO_GATE + l / 2
             if left_w > w:

@@ -1,6 +1,7 @@
 import pytest
 
-from pilot.strips import M2_PITCH, plan
+from pilot import tech
+from pilot.strips import ACTIV_PAST_COLUMN, M2_PITCH, PAD_TO_PAD, plan
 
 SIZES = {"M1": (0.30, 0.13)}
 KINDS = {"CK": "clock", "Y": "guarded", "B": "guarded"}
@@ -24,3 +25,14 @@ def test_guarded_column_on_the_left():
 def test_data_gate_beside_a_guarded_column_one_pitch():
     xs = plan(["VSS", ("A", "M1"), "Y"], SIZES, ("VSS",), KINDS)
     assert xs[2] - xs[1] == pytest.approx(M2_PITCH)
+
+
+@pytest.mark.parametrize("first, second", [((0.6, 0.13), (2.4, 0.13)), ((2.4, 0.13), (0.6, 0.13))])
+def test_series_pair_of_unequal_widths_keeps_gat_d(first, second):
+    xs = plan(["X", ("A", "MA"), "~n", ("CK", "MK"), "VSS"], {"MA": first, "MK": second}, ("VSS",))
+    assert xs[3] - xs[1] >= 2 * (ACTIV_PAST_COLUMN + tech.Gat_d) + 0.13 - 1e-9
+
+
+def test_series_pair_of_equal_widths_at_the_pad_pitch():
+    xs = plan(["X", ("A", "M1"), "~n", ("CK", "M1"), "VSS"], SIZES, ("VSS",))
+    assert xs[3] - xs[1] == pytest.approx(PAD_TO_PAD)
