@@ -59,6 +59,8 @@ library's cells (about half an hour on 8 cores) and writes its tables to
 study's other testbenches on the extracted cells. `make targets` prints every figure of
 the plan's sizing targets for the extracted inverters at tt, beside sg13g2_nand2_1 and
 sg13g2_nor2_1, and compares the energy with a hand calculation; `make signoff` runs it.
+`make sweep` draws, extracts and simulates the sizing candidates of both inverters and
+writes their table to `doc/sweep_table.rst`.
 `.ci/run` is what CI runs, and it calls `make test` and `make signoff`.
 
 ## Layout of the repository
