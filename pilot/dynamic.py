@@ -159,6 +159,15 @@ def bicmos_cell(name, nmos, pmos, sizes, npns, pins, clocks=(), guarded=(), prob
     raise cellroute.Unroutable(f"{name}: no arrangement of the pMOS strips routes; first: {failures[0]}")
 
 
+def strip_gaps(strip_list, kinds):
+    """Activ gaps between neighbouring strips of a row. Their end columns escape side by
+    side, so a clock column and a guarded one keep a free Metal2 track between them,
+    as inside a strip."""
+    opposed = tech.snap(max(strips.STRIP_GAP, 2 * strips.M2_PITCH - 2 * strips.ACTIV_PAST_COLUMN))
+    return [opposed if strips.opposed(kinds, left[-1], right[0]) else strips.STRIP_GAP
+            for left, right in zip(strip_list, strip_list[1:])]
+
+
 def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, shift):
     kinds = strips.kinds_of(clocks, guarded)
     # nMOS zone between the npn13G2, each base escape facing it
@@ -189,7 +198,8 @@ def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, 
     # pMOS zone as high as it goes, from the left edge or against the right one
     p_bottom = tech.snap(row.PMOS_TOP - max(sizes[g[1]][0] for s in pmos for g in s[1::2]))
     p_widths = [strips.width_of(items, sizes, SUPPLIES["pmos"], kinds) for items in pmos]
-    p_span = sum(p_widths) + strips.STRIP_GAP * (len(pmos) - 1)
+    p_gaps = strip_gaps(pmos, kinds)
+    p_span = sum(p_widths) + sum(p_gaps)
     if anchor == "left":
         x = PMOS_LEFT
     else:
@@ -198,10 +208,10 @@ def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, 
     p_activ_left, p_activ_right = p_left, p_right
     if p_left < PMOS_LEFT - 1e-9 or p_right > width - EDGE_TO_ACTIV + 1e-9:
         raise cellroute.Unroutable(f"{name}: the pMOS strips do not fit from the {anchor} edge")
-    for items in pmos:
+    for items, gap in zip(pmos, p_gaps + [0.0]):
         found, right = strips.draw(d, "pmos", x, p_bottom, items, sizes, SUPPLIES["pmos"], kinds)
         terminals += found
-        x = tech.snap(right + strips.STRIP_GAP)
+        x = tech.snap(right + gap)
 
     # VSS enters the channel from Q2's emitter only where a pMOS needs it; VDD
     # from a Metal2 drop off the rail, for Q1's collector

@@ -1,7 +1,8 @@
 import pytest
 
 from pilot import tech
-from pilot.strips import ACTIV_PAST_COLUMN, M2_PITCH, PAD_TO_PAD, plan
+from pilot.dynamic import strip_gaps
+from pilot.strips import ACTIV_PAST_COLUMN, M2_PITCH, PAD_TO_PAD, STRIP_GAP, plan
 
 SIZES = {"M1": (0.30, 0.13)}
 KINDS = {"CK": "clock", "Y": "guarded", "B": "guarded"}
@@ -36,3 +37,11 @@ def test_series_pair_of_unequal_widths_keeps_gat_d(first, second):
 def test_series_pair_of_equal_widths_at_the_pad_pitch():
     xs = plan(["X", ("A", "M1"), "~n", ("CK", "M1"), "VSS"], SIZES, ("VSS",))
     assert xs[3] - xs[1] == pytest.approx(PAD_TO_PAD)
+
+
+@pytest.mark.parametrize("first, second", [(["VDD", ("A", "M1"), "Y"], ["CK", ("B", "M1"), "VDD"]),
+                                           (["VDD", ("A", "M1"), "CK"], ["Y", ("B", "M1"), "VDD"])])
+def test_clock_and_guarded_strip_ends_keep_a_free_track(first, second):
+    gap = strip_gaps([first, second], KINDS)[0]
+    assert 2 * ACTIV_PAST_COLUMN + gap >= 2 * M2_PITCH - 1e-9
+    assert strip_gaps([first, ["VDD", ("B", "M1"), "X"]], KINDS) == [STRIP_GAP]
