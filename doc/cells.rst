@@ -803,7 +803,8 @@ are the guarded nets, and the generator keeps the clocks away from them:
        track and every other piece the lowest, so that escapes stay short
    * - pMOS strips
      - a clock gate and a guarded source/drain column keep a free Metal2 track
-       between their escapes
+       between their escapes, and so do a clock and a guarded end column of two
+       neighbouring strips
    * - pins
      - a clock pin keeps two free Metal2 tracks from a guarded pin, one from any
        other pin; a pin stub lies on an escape of its own net or a Metal2 pitch

@@ -47,10 +47,13 @@ SETTLED = 0.05              # a measured output starts and ends within 5 % of VD
 LOGIC = 0.10                # a constraint is met when the output ends within 10 % of its rail
 RESOLUTION = 0.005          # of each constraint's search, ns
 MAX_STEP = "20p"
-# the swing bench's tolerances: at trtol=1, with abstol at 1 pA or at 0.1 nA, the
-# npn13G2 stalled ngspice with "timestep too small" in setup searches where a late
-# input half-evaluates pc_ninv_1
-OPTIONS = ".options method=gear reltol=1e-4 trtol=7 abstol=1e-10"
+# The npn13G2 can stall ngspice with "timestep too small" where a late input
+# half-evaluates pc_ninv_1, at tolerances that run every other point. A run that
+# stalls is run again at the next tolerances of this list, and fails at the last.
+OPTIONS = (".options method=gear reltol=1e-4 trtol=7 abstol=1e-10",
+           ".options method=gear reltol=1e-4 trtol=1 abstol=1e-10",
+           ".options method=gear reltol=1e-4 trtol=7 abstol=1e-9")
+STALLED = re.compile(r"timestep too small", re.I)
 CAP_TAIL = 0.5              # ns after an input ramp over which its charge is counted
 LIBRARY_PREFIX = "pilot_carry"
 
@@ -205,7 +208,7 @@ def subckt_ports(netlist, cell):
     raise CharacteriseError(f"{netlist} defines no subcircuit {cell}")
 
 
-def deck(run, netlist, pdk_root, analysis=None):
+def deck(run, netlist, pdk_root, analysis=None, options=OPTIONS[0]):
     corner, vdd = run.corner, run.corner.vdd
     ports = subckt_ports(netlist, run.cell.name)
     nodes = {"VDD": "vdd", "VSS": "0", **{pin: pin.lower() for pin in INVERTER_PINS}}
@@ -219,7 +222,7 @@ def deck(run, netlist, pdk_root, analysis=None):
              f"vvdd vdd 0 {vdd:g}"]
     for pin in ("A", "CK", "CKB"):
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {run.waves[pin].pwl(vdd)}")
-    lines += [f"cload y 0 {run.load:g}p", OPTIONS]
+    lines += [f"cload y 0 {run.load:g}p", options]
     step = run.extra.get("step", MAX_STEP)
     lines += analysis or [f".tran 1p {seconds(run.stop * 1.0001 + 0.05)} 0 {step}"] + run.measures
     lines.append(".end")
@@ -303,8 +306,20 @@ class Context:
 
     def run(self, run):
         names = [line.split()[2].lower() for line in run.measures if line.startswith(".meas")]
-        text = deck(run, self.netlist(run.cell), self.pdk_root)
-        return simulate(text, names, self.folder(run), self.init)
+        return stalls_retried(lambda options: simulate(deck(run, self.netlist(run.cell), self.pdk_root,
+                                                            options=options),
+                                                       names, self.folder(run), self.init))
+
+
+def stalls_retried(attempt, options=OPTIONS):
+    """attempt(options) at each tolerance of options in turn while ngspice stalls; any
+    other failure, or a stall at the last, raises."""
+    for count, line in enumerate(options, start=1):
+        try:
+            return attempt(line)
+        except CharacteriseError as error:
+            if not STALLED.search(str(error)) or count == len(options):
+                raise
 
 
 # measure lines

@@ -270,3 +270,42 @@ def test_ramps_keep_their_order():
     wave.edge(1.0, 1, 0.2)
     with pytest.raises(ch.CharacteriseError, match="starts before"):
         wave.edge(1.1, 0, 0.2)
+
+
+# a stalled run is tried again at the next tolerances, and fails at the last
+
+def stalling(stalls, other=None):
+    tried = []
+
+    def attempt(options):
+        tried.append(options)
+        if len(tried) <= stalls:
+            raise ch.CharacteriseError("run/log: ngspice exited with 1: doAnalyses: TRAN:  Timestep too small")
+        if other:
+            raise ch.CharacteriseError(other)
+        return {"v": len(tried)}
+    return attempt, tried
+
+
+def test_stalled_run_goes_on_at_the_next_tolerances():
+    attempt, tried = stalling(1)
+    assert ch.stalls_retried(attempt, ("a", "b", "c")) == {"v": 2}
+    assert tried == ["a", "b"]
+
+
+def test_run_stalled_at_every_tolerance_fails():
+    attempt, tried = stalling(3)
+    with pytest.raises(ch.CharacteriseError, match="Timestep too small"):
+        ch.stalls_retried(attempt, ("a", "b", "c"))
+    assert tried == ["a", "b", "c"]
+
+
+def test_other_failure_is_not_tried_again():
+    attempt, tried = stalling(0, other="run/log: no value for measure delay")
+    with pytest.raises(ch.CharacteriseError, match="no value for measure delay"):
+        ch.stalls_retried(attempt, ("a", "b", "c"))
+    assert tried == ["a"]
+
+
+def test_first_tolerances_are_those_of_the_swing_bench():
+    assert ch.OPTIONS[0] == ".options method=gear reltol=1e-4 trtol=7 abstol=1e-10"
