@@ -331,10 +331,14 @@ Results
 -------
 
 The tables are generated and name the runs that made them: both parts are one
-``make study`` at commit 351bf73. 57 of its 840 runs failed, every one with "timestep
-too small" on an npn13G2 and reported as ``err``: 20 sweep points of first_cut (both
-cells of each run) and one corner and 16 sweep points of x_drive. The command
-therefore ended with an error once the tables were written.
+``python -m pilot.study all -j 6`` at commit 08a1eef, with the re-sized cells as the
+variant ``library`` and the swing bench's present tolerances (``trtol=7``,
+``abstol=1e-10``). 5 of its 840 runs failed, every one with "timestep too small" on an
+npn13G2 and reported as ``err``: the sweep points of library at tt 1.50 V 125 C, of
+first_cut at tt 1.10 V and 1.35 V -40 C, of x_drive at tt 1.25 V -40 C and of
+base_drive_end at tt 1.50 V 125 C. The command therefore ended with an error once the
+tables were written. The previous run, ``make study`` at commit 351bf73 with the
+tolerances of that time, failed 57 runs the same way.
 
 .. include:: study_tables.rst
 
@@ -395,11 +399,12 @@ where its precharge completes.
 x_drive reaches a low level of 0.75 to 0.83 % at the five corner points that ran,
 but only from the partial high that its precharge leaves, so the bench does not show
 its base drive against a full high. Its Q2, driven from VDD with full gate drive,
-stops 16 sweep runs and one corner run with "timestep too small", from 0.95 V at -40
-C.
+stopped 16 sweep runs and one corner run with "timestep too small" at the tolerances
+of commit 351bf73, and one sweep run (tt 1.25 V -40 C) at the present ones.
 
 The library's cells, as they stood at the run, meet every row at every corner
-point and work from 0.90 V at every temperature on both processes. The first cut
+point and work from 0.90 V at every temperature on both processes; at tt 125 C the
+sweep point at 1.50 V, past the rated range, stopped with "timestep too small". The first cut
 meets the levels and the hold but draws 16 to 52 uA of static current at every
 corner point, and its own stalls leave some sweep points above its lowest working
 VDD without a figure.

@@ -17,12 +17,12 @@ module pc_ninv_1 (A, CK, CKB, Y);
       Y = ~A;
 
   specify
-    (A => Y) = (0.2016, 0.2016);
-    (posedge CK => (Y : A)) = (0.1891, 0.1891);
-    if (~A) (posedge CKB => (Y : 1'b1)) = (0.1989, 0.1989);
-    if (A) (posedge CKB => (Y : 1'b1)) = (0.1998, 0.1998);
-    $setuphold (negedge CK, posedge A, 0.1190, -0.0887, notifier);
-    $width (posedge CK, 0.1535, 0, notifier);
-    $width (posedge CKB, 1.4363, 0, notifier);
+    (A => Y) = (0.1917, 0.1917);
+    (posedge CK => (Y : A)) = (0.1792, 0.1792);
+    if (~A) (posedge CKB => (Y : 1'b1)) = (0.1907, 0.1907);
+    if (A) (posedge CKB => (Y : 1'b1)) = (0.1917, 0.1917);
+    $setuphold (negedge CK, posedge A, 0.1122, -0.0838, notifier);
+    $width (posedge CK, 0.1513, 0, notifier);
+    $width (posedge CKB, 1.4305, 0, notifier);
   endspecify
 endmodule
