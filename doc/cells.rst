@@ -254,7 +254,7 @@ nMOS of each local clock inverter, which turns the clocked devices on. The devic
 that hold the levels and end the base drive keep the sizes that the full-swing study
 gave them. The levels, the hold and the settled current are judged on the extracted
 netlists at both corners and three temperatures by the swing bench (see
-:doc:`study`). The table below is ``make size`` at commit 43c991f:
+:doc:`study`). The table below is ``make size`` at commit bc3a713:
 ``benches/size_inverters.sp`` at tt 1.2 V 25 C with 25 fF on the schematics, and the
 same deck on the netlists that ``signoff extract`` writes.
 
@@ -268,7 +268,7 @@ same deck on the netlists that ``signoff extract`` writes.
      - pc_pinv_1 extracted
    * - delay, CK 50 % to Y 50 %
      - 115 ps
-     - 179 ps
+     - 180 ps
      - 165 ps
      - 228 ps
    * - precharge to 95 % or predischarge to 5 %, from CKB 50 %
@@ -278,7 +278,7 @@ same deck on the netlists that ``signoff extract`` writes.
      - 0.36 ns
    * - largest reverse VBE of Q1 and Q2
      - 0.083 V, 0.072 V
-     - 0.041 V, 0.079 V
+     - 0.041 V, 0.080 V
      - 0.073 V, 0.017 V
      - 0.071 V, 0.029 V
 
@@ -308,9 +308,9 @@ is that of the two runs of ``make size``, CK 50 % to Y 50 % at tt 1.2 V 25 C wit
      - 552 ps
      - 2.36
    * - pc_ninv_1
-     - nMOS zone between the npn13G2, re-sized (43c991f)
+     - nMOS zone between the npn13G2, re-sized (bc3a713)
      - 115 ps
-     - 179 ps
+     - 180 ps
      - 1.56
    * - pc_pinv_1
      - first layout (0323086)
@@ -323,7 +323,7 @@ is that of the two runs of ``make size``, CK 50 % to Y 50 % at tt 1.2 V 25 C wit
      - 333 ps
      - 1.55
    * - pc_pinv_1
-     - nMOS zone between the npn13G2, re-sized (43c991f)
+     - nMOS zone between the npn13G2, re-sized (bc3a713)
      - 165 ps
      - 228 ps
      - 1.38
@@ -335,11 +335,11 @@ evaluates in 424 ps at 25 fF (candidate nb of the sweep below) against 552 ps wi
 the npn13G2 side by side. The ratio of pc_ninv_1 rose from 1.36 to 1.56 when MNA went
 to 0.6 um and MNK to 2.4 um to keep the hold drift down (:doc:`study`): its schematic
 delay moved by 2 ps and its extracted one by 25 ps. With the wiring capacitance of one
-net at a time deleted from the extracted netlist of 43c991f (a script outside the
+net at a time deleted from the extracted netlist of bc3a713 (a script outside the
 repository, on the deck of ``make size``), the evaluation of pc_ninv_1 falls from 179
-to 126 ps without the wiring of X and to 134 ps without that of B2, and its precharge
+to 127 ps without the wiring of X and to 135 ps without that of B2, and its precharge
 from 193 to 152 ps without CKBn; the evaluation of pc_pinv_1 falls from 228 to 190 ps
-without CKn and again without Y. Those nets join devices in both zones, so the next
+without CKn and to 189 ps without Y. Those nets join devices in both zones, so the next
 gain is in the floorplan of the strips rather than in the devices.
 
 Sizing sweep
@@ -359,7 +359,7 @@ sizes in the cells were set from those findings on the present floorplan, in whi
 the nMOS zone lies between the two npn13G2 and a device in one finger routes up to
 1.8 um wide.
 
-The second run, at commit cb7a9ac, is the table below. Each candidate is a set of
+The second run, at commit bc3a713, is the table below. Each candidate is a set of
 size changes from the chosen point, the sizes in ``pilot/cells.py``, and is drawn by
 the cell's own generator, so it has the strips and fingers of the built cell. The
 candidates of each cell are the chosen point (n0, p0), the sizes before re-sizing
@@ -398,50 +398,53 @@ both.
 
 .. include:: sweep_table.rst
 
-The chosen point of pc_ninv_1 is n0. It meets the four edge targets, with 45 ps to
-spare in the evaluation at 25 fF, 66 ps at 300 fF, and 103 ps and 374 ps in the
-precharge. MPB and MPG at 1.8 um are the widest that route in one finger, because at
-2.4 um (n4) no arrangement of the pMOS strips routes. At 1.2 um (n3) they save
-7.2 fJ but slow the evaluation by 29 ps at 25 fF and 34 ps at 300 fF. MNA and MNK at
-2.4 um (n2) gain 2 ps of evaluation for 9.5 fJ more, and at 1.2 um (n1) save 2.9 fJ
-and 0.4 fF at A for 14 ps more. Note that n1 and n3 also meet all four edge targets,
-and n0 keeps 14 to 34 ps more evaluation margin than they do for 3 to 7 fJ more. In
-the precharge, MPU at 0.6 um (n5) slows the edge at 300 fF by 316 ps to 842 ps,
-within 58 ps of its target, and saves 0.9 fJ. MP1 at 0.3 um (n6) and 0.6 um (n7)
-slow it by 154 ps and 37 ps. MNI at 0.6 um (n8) slows the precharge by 25 to 26 ps
-at every load, and at 1.2 um (n9) speeds it by 13 ps for 1.3 fJ more. MN1 at 1.2 um
-(n10) slows the precharge by 7 to 12 ps and costs 4.5 fJ, so it stays at 0.6 um.
+The chosen point of pc_ninv_1 is n0. It meets the four edge targets, with 20 ps to
+spare in the evaluation at 25 fF, 40 ps at 300 fF, and 106 ps and 371 ps in the
+precharge. Its evaluation stack is unequal: MNA at 0.6 um and its clocked foot MNK at
+2.4 um. With both at 1.8 um (n1) the evaluation is 26 ps faster, but the hold drift
+of pc_ninv_1 rose to 8.9 % of VDD at tt 125 C (:doc:`study`), because the A input of a
+pc_ninv_1 that evaluates under a held high couples its inner nodes back onto that
+high through the wide MNA; at n0 the drift is 2.4 % and A takes 2.71 fF against
+4.86 fF. MNA at 1.2 um (n2) is 22 ps faster at 1 fJ more and 0.6 fF more at A. MNK
+at 1.8 um (n3) saves 14 fJ and 4 ps, but its strips route only in another
+arrangement: in a worktree of bc3a713 with MNK at 1.8 um, ``signoff sim
+signoff/pilot.toml swing --at temp=-40,25,125`` gave a hold drift of 4.97 % (ss
+125 C) and ``pilot.coupling`` clock shares of 8.45 % on Y and 18.77 % on B1, against
+2.42 %, 5.40 % and 14.18 % at n0, so n0 is kept. MPB and
+MPG at 1.8 um are the widest that route in one finger: at 2.4 um (n5) no arrangement
+of the pMOS strips routes, and at 1.2 um (n4) the evaluation misses its target at
+25 fF (202 ps). In the precharge, MPU at 0.6 um (n6) slows the edge at 300 fF by
+321 ps, MP1 at 0.3 um (n7) by 171 ps and at 0.6 um (n8) by 42 ps, and MNI at 0.6 um
+(n9) slows it by 24 ps at 25 fF; MNI at 1.2 um (n10) speeds it by 13 ps for 1 fJ, and
+MN1 at 1.2 um (n11) slows it by 7 ps and costs 4 fJ, so it stays at 0.6 um.
 
 The chosen point of pc_pinv_1 is p0. It meets the four edge targets, with 20 ps to
-spare in the evaluation at 25 fF and 45 ps at 300 fF, and its input capacitance of A
+spare in the evaluation at 25 fF and 44 ps at 300 fF, and its input capacitance of A
 (5.76 fF) is within its target of 5.8 fF. MPK at 2.4 um (p2) misses both evaluation
 targets, at 261 ps and 1053 ps. MPY at 2.4 um (p3) and MPA at 1.2 um (p4) speed the
-evaluation at 300 fF by 47 ps and 81 ps, but raise A past its target to 6.16 fF and
-6.43 fF, and each fF at A is 4 fF on the pc_ninv_1 that drives it. MNC at 0.6 um
+evaluation at 300 fF by 47 ps and 82 ps, but raise A past its target to 6.16 fF and
+6.42 fF, and each fF at A is 4 fF on the pc_ninv_1 that drives it. MNC at 0.6 um
 (p5) misses both predischarge targets, at 206 ps and 1018 ps. At 1.2 um (p6) it
-speeds the predischarge to 111 ps and 484 ps for 0.8 fJ more. MNI at 0.9 um (p1)
-saves 1.3 fJ but leaves 9 ps of the evaluation target at 25 fF, and MN2 at 0.9 um
+speeds the predischarge to 111 ps and 484 ps at the same energy. MNI at 0.9 um (p1)
+saves 1 fJ but leaves 9 ps of the evaluation target at 25 fF, and MN2 at 0.9 um
 (p7) moves no edge by more than 2 ps.
 
-Re-sizing brings the evaluation of pc_ninv_1 from 424 ps to 155 ps at 25 fF and its
-precharge at 300 fF from 1117 ps to 526 ps, and the evaluation of pc_pinv_1 at
-300 fF from 1140 ps to 855 ps. It costs 25 fJ a cycle in pc_ninv_1 (223 fJ against
+Re-sizing brings the evaluation of pc_ninv_1 from 424 ps to 180 ps at 25 fF and its
+precharge at 300 fF from 1117 ps to 529 ps, and the evaluation of pc_pinv_1 at
+300 fF from 1140 ps to 856 ps. It costs 30 fJ a cycle in pc_ninv_1 (228 fJ against
 198 fJ) and 7 fJ in pc_pinv_1 (194 fJ against 187 fJ). No candidate meets the energy
 target of 160 fJ, and both cells are over the 41-site budget at every candidate, at
 47 and 46 sites.
 
 The swing bench was run on the extracted pairs (nb, pb) and (n0, p0) at both corners
-and three temperatures, in the same ``make sweep``. Every row holds at every point,
-but four rows are worse with the chosen sizes: three of pc_ninv_1 and the settled
-current of pc_pinv_1. In pc_ninv_1 the hold drift rises from 3.6 % to 4.5 % of VDD
-before re-sizing to 6.4 % to 8.9 %, the largest at tt 125 C, against the limit of
-10 %. The largest reverse VBE rises from at most 0.063 V to 0.136 V (ss -40 C),
-against the limit of 0.8 V, and on the 25 fF copy it is that of Q2, 56 ps after CK
-rises. The settled current rises at tt, from 0.029 uA to 0.056 uA at 125 C, and
-falls at ss, from 0.253 uA to 0.046 uA at 125 C. In pc_pinv_1 the low level, the
-hold drift and the reverse VBE improve slightly, and the settled current rises by
-about a quarter, to 0.142 uA at tt 125 C. The low levels of both cells stay under
-0.04 % of VDD.
+and three temperatures, in the same ``make sweep``. Every row holds at every point.
+In pc_ninv_1 the hold drift falls from 3.6 to 4.4 % of VDD to 2.3 to 2.4 %, and the
+settled current at ss from 0.18 to 0.25 uA to 0.03 to 0.05 uA; at tt it rises from
+0.005 to 0.028 uA to 0.032 to 0.059 uA, and the largest reverse VBE rises from
+0.063 V to 0.113 V (tt -40 C), which on the 25 fF copy is that of Q2, 59 ps after CK
+rises. In pc_pinv_1 the drift falls slightly, the settled current rises by about a
+fifth, to 0.141 uA at tt 125 C, and the largest reverse VBE from 0.081 V to 0.095 V.
+The low levels of both cells stay under 0.04 % of VDD.
 
 The chosen sizes, W and L in um, differ from those before re-sizing in these devices
 alone.
@@ -457,7 +460,7 @@ alone.
    * - pc_ninv_1
      - MNA, MNK
      - 0.30 / 0.13
-     - 1.80 / 0.13
+     - 0.60 / 0.13, 2.40 / 0.13
      - one finger each
    * - pc_ninv_1
      - MPB, MPG
@@ -548,27 +551,27 @@ same run.
    * - Figure
      - Target
      - Before re-sizing (bcb084a)
-     - Re-sized (43c991f)
+     - Re-sized (bc3a713)
      - Kit cell
    * - pc_ninv_1 evaluation, Y falls, 25 fF
      - 200 ps
      - 553.7 ps
-     - 179.4 ps
+     - 179.8 ps
      - sg13g2_nand2_1 fall, 150.8 ps
    * - pc_ninv_1 evaluation, Y falls, 300 fF
      - 260 ps
      - 616.0 ps
-     - 219.5 ps
+     - 219.9 ps
      - sg13g2_nand2_1 fall, 1267.8 ps
    * - pc_ninv_1 precharge, Y rises, 25 fF
      - 300 ps
      - 453.9 ps
-     - 193.5 ps
+     - 193.6 ps
      - sg13g2_nand2_1 rise, 115.8 ps
    * - pc_ninv_1 precharge, Y rises, 300 fF
      - 900 ps
      - 1144.6 ps
-     - 530.1 ps
+     - 530.3 ps
      - sg13g2_nand2_1 rise, 873.1 ps
    * - pc_pinv_1 evaluation, Y rises, 25 fF
      - 250 ps
@@ -588,12 +591,12 @@ same run.
    * - pc_pinv_1 predischarge, Y falls, 300 fF
      - 700 ps
      - 1011.4 ps
-     - 656.3 ps
+     - 656.4 ps
      - sg13g2_nor2_1 fall, 701.1 ps
    * - pc_ninv_1 energy of a switching cycle, 25 fF
      - 160 fJ
      - 236.2 fJ (supply 208.1, clocks 28.0)
-     - 227.9 fJ (supply 206.2, clocks 21.7)
+     - 228.0 fJ (supply 206.4, clocks 21.7)
      - sg13g2_nand2_1, 46.4 fJ (supply 42.0, clock 4.5)
    * - pc_pinv_1 energy of a switching cycle, 25 fF
      - 160 fJ
@@ -603,15 +606,15 @@ same run.
    * - pc_ninv_1 input capacitance of A
      - 6.60 fF
      - 6.12 fF
-     - 2.53 fF
+     - 2.45 fF
      - sg13g2_nand2_1, 3.30 fF
    * - pc_pinv_1 input capacitance of A
      - 6.60 fF
      - 4.90 fF
-     - 4.68 fF
+     - 4.69 fF
      - sg13g2_nand2_1, 3.30 fF
 
-Runs: ``make targets`` at commits bcb084a and 43c991f (ngspice-45, one thread, 24 s for
+Runs: ``make targets`` at commits bcb084a and bc3a713 (ngspice-45, one thread, 24 s for
 the bench). The kit cells read the same in both. The same deck with ``.tran 2p {tend}
 0 4p`` moves no figure by more than 0.3 % (at bcb084a). With ``.tran 1p {tend} 0 2p``
 ngspice stops with "timestep too small" at the first edge of A of the pc_pinv_1
@@ -677,7 +680,7 @@ every switched net that it touches, at that net's swing. The parts are:
      - 30.00
    * - wiring
      - 75.44
-     - 60.74
+     - 60.80
      - 65.11
      - 70.07
    * - MOS gates
@@ -687,7 +690,7 @@ every switched net that it touches, at that net's swing. The parts are:
      - 46.65
    * - MOS diffusions
      - 5.06
-     - 7.50
+     - 7.63
      - 5.60
      - 6.86
    * - npn13G2 junctions
@@ -702,17 +705,17 @@ every switched net that it touches, at that net's swing. The parts are:
      - 8.93
    * - total
      - 172.95
-     - 181.69
+     - 181.88
      - 154.45
      - 169.42
    * - times VDD
      - 207.5 fJ
-     - 218.0 fJ
+     - 218.3 fJ
      - 185.3 fJ
      - 203.3 fJ
    * - bench
      - 236.2 fJ
-     - 227.9 fJ
+     - 228.0 fJ
      - 191.8 fJ
      - 194.1 fJ
    * - hand over bench
@@ -721,7 +724,7 @@ every switched net that it touches, at that net's swing. The parts are:
      - 0.966
      - 1.047
 
-Runs: ``make targets`` at commits bcb084a (before re-sizing) and 43c991f (re-sized).
+Runs: ``make targets`` at commits bcb084a (before re-sizing) and bc3a713 (re-sized).
 
 The hand figure lies 4 % under the bench for pc_ninv_1 and 5 % above it for
 pc_pinv_1 after re-sizing (12 % and 3 % under before), within the 25 % required, and
@@ -849,14 +852,14 @@ signoff`` runs it before it calls signoff, so CI runs it on every landing.
      - Net
      - Before (ee1567b)
      - Clocks kept apart (4e37fd3)
-     - Zone between the npn13G2, re-sized (43c991f)
+     - Zone between the npn13G2, re-sized (bc3a713)
      - Largest clock now
    * - pc_ninv_1
      - X
      - 21.26
      - 2.71
-     - 2.46
-     - CKBn 0.213 fF
+     - 2.38
+     - CKBn 0.212 fF
    * - pc_ninv_1
      - Y
      - 14.37
@@ -867,7 +870,7 @@ signoff`` runs it before it calls signoff, so CI runs it on every landing.
      - B1
      - 52.96
      - 20.86
-     - 14.21
+     - 14.18
      - CKBn 0.432 fF
    * - pc_ninv_1
      - B2
@@ -894,12 +897,12 @@ signoff`` runs it before it calls signoff, so CI runs it on every landing.
      - 13.44
      - CKB 0.639 fF
 
-Runs: ``make coupling`` at commits 4e37fd3 and 43c991f; the first column is the same
+Runs: ``make coupling`` at commits 4e37fd3 and bc3a713; the first column is the same
 measurement on the cells of ee1567b.
 
 Five of the seven nodes are still over 5 % and stand in the pending list with their
 numbers. What remains is the device itself, as a KLayout scan of the clock and
-guarded shapes within 0.3 um of each other shows on both cells of 43c991f (a script
+guarded shapes within 0.3 um of each other shows on both cells of bc3a713 (a script
 outside the repository): a
 clock-gated device drives each of them (MN1 and MP1 drive B1 of pc_ninv_1 from CKBn,
 MN1 touches its Y; MN1, MNC and MN2 of pc_pinv_1 are gated by CKB), and in a strip

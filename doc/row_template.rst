@@ -373,9 +373,9 @@ sites over it and pc_pinv_1 five, and the pending list carries this.
    * - pc_ninv_1
      - 41
      - 47
-     - 22.355
-     - 2.675
-     - 8.415
+     - 22.445
+     - 2.765
+     - 8.505
    * - pc_pinv_1
      - 41
      - 46
@@ -397,4 +397,4 @@ their terminals, found no routing for it, because the escapes of the two rows me
 the few tracks between them. pc_ninv_1 has three nMOS strips where it had two, so
 that MNB and MNG sit beside the base of Q2, and that costs it one site. The widths
 are those that ``make cells`` draws, and the areas are the figures of ``signoff run
-signoff/pilot.toml`` at commit FINAL.
+signoff/pilot.toml`` at commit bc3a713.

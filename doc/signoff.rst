@@ -69,9 +69,12 @@ missing, open, of the wrong kind or closer than stated. It then runs the clock
 budget, ``make coupling`` (:doc:`cells`, Clock budget), on the extracted dynamic
 cells, and stops if the clock nets couple more than 5 % onto a precharged node or
 a base that the pending list does not carry, or if a coupling row of the pending
-list has nothing failing under it. Last, it runs the second simulation of the
-Liberty figures that signoff does not simulate, ``make liberty-check``
-(:doc:`liberty`, Checks), and stops on a figure beyond its tolerance.
+list has nothing failing under it. It runs the sizing targets, ``make targets``
+(:doc:`cells`, Sizing targets), which stops on a figure it cannot measure or an energy
+more than 25 % from its hand calculation, and prints a missed target without stopping.
+Last, it runs the second simulation of the Liberty figures that signoff does not
+simulate, ``make liberty-check`` (:doc:`liberty`, Checks), and stops on a figure
+beyond its tolerance.
 
 ``.ci/run`` on a clean clone of main at commit d18c55a took 8 min 27 s on 8 cores on
 2026-12-20 and ended SIGNOFF OPEN with 13 checks passed and spec open (the chain

@@ -507,7 +507,7 @@ that keeps the clocks apart from the guarded nets, and of commit 4e37fd3, after 
 worktrees with the present ``benches/swing.sp`` copied in (``make cells`` and
 ``signoff sim signoff/pilot.toml swing --at temp=-40,25,125``), and the re-sized cells
 with the nMOS zone between the npn13G2 in the spec check of ``signoff run
-signoff/pilot.toml`` at commit FINAL.
+signoff/pilot.toml`` at commit bc3a713.
 
 .. list-table:: Extracted cells, worst of both loads, % of VDD, V and uA
    :header-rows: 1
@@ -572,9 +572,9 @@ signoff/pilot.toml`` at commit FINAL.
      - six points
      - 99.999 to 100
      - -0.063 to 0.011
-     - 2.64 to 2.79
-     - 0.070 to 0.113
-     - 0.029 to 0.057
+     - 2.29 to 2.42
+     - 0.071 to 0.113
+     - 0.031 to 0.059
    * - pc_pinv_1, ee1567b
      - six points
      - 99.999 to 100
@@ -593,7 +593,7 @@ signoff/pilot.toml`` at commit FINAL.
      - six points
      - 99.999 to 100
      - 0.010 to 0.029
-     - 1.08 to 1.59
+     - 0.99 to 1.46
      - 0.070 to 0.095
      - 0.085 to 0.141
 
@@ -614,7 +614,7 @@ wider MNK and pulls B2 below VSS through the gate-drain capacitance of the wider
 before MPB turns on; its low level, 0.011 % of VDD above VSS against 0.001 %; and the
 settled current of pc_pinv_1 (0.141 uA against 0.119 uA, at tt 125 C). Every row
 holds with a wide margin. A pc_ninv_1 with MNA and MNK both at 1.8 um evaluated
-25 ps sooner at 25 fF (``make targets`` at commits 3c7307e and 43c991f) but
+25 ps sooner at 25 fF (``make targets`` at commits 3c7307e and bc3a713) but
 drifted 8.9 % at tt 125 C, against 10 % allowed (``signoff sim signoff/pilot.toml
 swing --corner tt --at temp=125`` at commit 3c7307e, with the bench of that commit):
 the A input of the pc_ninv_1 that loads the hold copy evaluates
