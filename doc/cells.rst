@@ -425,7 +425,8 @@ targets, at 261 ps and 1053 ps. MPY at 2.4 um (p3) and MPA at 1.2 um (p4) speed 
 evaluation at 300 fF by 47 ps and 82 ps, but raise A past its target to 6.16 fF and
 6.42 fF, and each fF at A is 4 fF on the pc_ninv_1 that drives it. MNC at 0.6 um
 (p5) misses both predischarge targets, at 206 ps and 1018 ps. At 1.2 um (p6) it
-speeds the predischarge to 111 ps and 484 ps at the same energy. MNI at 0.9 um (p1)
+speeds the predischarge to 111 ps and 484 ps at the same energy; its swing rows were
+not run, and it is the first candidate of the next re-size. MNI at 0.9 um (p1)
 saves 1 fJ but leaves 9 ps of the evaluation target at 25 fF, and MN2 at 0.9 um
 (p7) moves no edge by more than 2 ps.
 
