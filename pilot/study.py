@@ -18,6 +18,7 @@ from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from . import checkout
 from .atomic import replacing
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -410,11 +411,8 @@ def read_results(part, out=OUT):
 
 
 def provenance(command):
-    def git(*args):
-        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout
     try:
-        commit = git("rev-parse", "--short=7", "HEAD").strip()
-        dirty = sorted(line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines())
+        commit, dirty = checkout.head(ROOT)
     except (OSError, subprocess.CalledProcessError) as error:
         raise StudyError(f"cannot read the commit of HEAD: {error}") from None
     return {"command": command, "commit": commit, "dirty": dirty}

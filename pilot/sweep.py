@@ -18,7 +18,7 @@ from pathlib import Path
 
 import gdstk
 
-from . import cellroute, cells, characterise, liberty, row, tech
+from . import cellroute, cells, characterise, checkout, liberty, row, tech
 from .atomic import replacing
 from .characterise import CharacteriseError
 
@@ -516,11 +516,8 @@ def chosen_pair(results, out, simulator):
 # table
 
 def provenance():
-    def git(*args):
-        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True, check=True).stdout
     try:
-        commit = git("rev-parse", "--short=7", "HEAD").strip()
-        dirty = sorted(line[3:] for line in git("status", "--porcelain", "--untracked-files=no").splitlines())
+        commit, dirty = checkout.head(ROOT)
     except (OSError, subprocess.CalledProcessError) as error:
         raise SweepError(f"cannot read the commit of HEAD: {error}") from None
     return {"commit": commit, "dirty": dirty}
