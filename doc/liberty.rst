@@ -343,20 +343,25 @@ cell at all. The run, with ``make extract`` before it, took 26 s.
 
 Hand calculations:
 
-- Pin capacitance of A of pc_ninv_1. The C lines of the extracted netlist that touch
-  A sum to 2.42 fF (0.99 fF to CK and 0.93 fF to X the largest); the gate of MNA,
-  0.30 um by 0.13 um at the kit's nMOS oxide of 2.24 nm (15.4 fF/um2), adds at most
-  0.60 fF. The estimate, 3.02 fF, lies 7 % above the tt table's 2.82 fF, which
-  signoff's charge over swing (2.62 to 2.68 fF) also accepts.
-- CK to Y of pc_pinv_1 at 300 fF. The hand estimate of Edges against load (Hand
-  estimate), C dV / I through MPK and MPY plus the local clock inverter, is 1046 ps;
-  the tt table gives 1239 ps at a slew of 75 ps, 16 % more. The estimate leaves out
-  the capacitance of Y inside the cell and MNH, which works against the edge.
+- Pin capacitance of A of pc_ninv_1. The C lines of the extracted netlist of commit
+  bc3a713 that touch A sum to 2.00 fF (0.46 fF to CK and 0.45 fF to X the largest);
+  the gate of MNA, 0.60 um by 0.13 um with its overlaps at the kit's nMOS oxide of
+  2.24 nm (15.4 fF/um2), adds at most 1.75 fF. The estimate, 3.75 fF, lies 38 %
+  above the tt table's 2.71 fF, because it counts the full oxide where the channel of
+  MNA is off in most of the states that the table averages; ``make targets``, a second
+  simulation, reads 2.45 fF with A switching while CKB is high (:doc:`cells`, Sizing
+  targets).
+- CK to Y of pc_pinv_1 at 300 fF, for the cells before re-sizing (commit d18c55a) and
+  not redone since. The hand estimate of Edges against load (Hand estimate), C dV / I
+  through MPK and MPY plus the local clock inverter, is 1046 ps; the tt table of that
+  commit gives 1239 ps at a slew of 75 ps, 16 % more. The estimate leaves out the
+  capacitance of Y inside the cell and MNH, which works against the edge.
 
 The sizing table of Cells (Sizing) is a second simulation of the CK to Y delays at
-25 fF: 553 ps (pc_ninv_1) and 381 ps (pc_pinv_1) extracted, against 533 ps and 379 ps
-in the tt tables at 75 ps. The sizing bench leaves about 0.3 ns between the ramps of
-CKB and CK, which accounts for most of pc_ninv_1's 4 % (Timing exceptions).
+25 fF: 180 ps (pc_ninv_1) and 228 ps (pc_pinv_1) extracted at commit bc3a713. The tt
+tables of that commit hold two CK arcs of each cell; at 25 fF and the slews of 50 and
+100 ps, which bracket the bench's 75 ps, they give 176 to 203 ps for pc_ninv_1 and
+162 to 233 ps for pc_pinv_1.
 
 Tests
 -----

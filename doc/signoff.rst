@@ -76,7 +76,6 @@ Last, it runs the second simulation of the Liberty figures that signoff does not
 simulate, ``make liberty-check`` (:doc:`liberty`, Checks), and stops on a figure
 beyond its tolerance.
 
-``.ci/run`` on a clean clone of main at commit d18c55a took 8 min 27 s on 8 cores on
+``.ci/run`` on a clean clone of main at commit 4374840 took 10 min 32 s on 8 cores on
 2026-12-20 and ended SIGNOFF OPEN with 13 checks passed and spec open (the chain
-rows). Its longest step, ``make lib``, took 300 s; of the checks, faults took 81 s,
-arcs 52 s and spec 34 s.
+rows). Of the checks, faults took 151 s, arcs 50 s and spec 32 s.
