@@ -28,25 +28,25 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 cells: venv
-	$(PYTHON) -m pilot.build --out build/gds $(CELLS)
+	$(PYTHON) -m pilot.layout.build --out build/gds $(CELLS)
 
 # every npn13G2 and every precharged diffusion in a closed guard ring, no closer than stated
 rings: cells
-	$(PYTHON) -m pilot.rings build/gds $(CELLS)
+	$(PYTHON) -m pilot.measure.rings build/gds $(CELLS)
 
 lef: cells
-	$(PYTHON) -m pilot.lef build/gds build/lef/pilot_carry.lef
+	$(PYTHON) -m pilot.layout.lef build/gds build/lef/pilot_carry.lef
 
 # Liberty at every corner of the locked limits, from the extracted netlists, and the
 # Verilog models from the typical one
 LIBS := pilot_carry_tt_1p20V_25C pilot_carry_ss_1p08V_125C
 
 lib: extract lef
-	$(PYTHON) -m pilot.characterise --netlists build/extracted --lef build/lef/pilot_carry.lef \
+	$(PYTHON) -m pilot.timing.characterise --netlists build/extracted --lef build/lef/pilot_carry.lef \
 	    --out build/lib --runs build/char
 
 verilog: lib
-	$(PYTHON) -m pilot.verilog build/lib/pilot_carry_tt_1p20V_25C.lib build/verilog
+	$(PYTHON) -m pilot.timing.verilog build/lib/pilot_carry_tt_1p20V_25C.lib build/verilog
 
 # copy the rebuilt views over the committed ones
 views: lef lib verilog
@@ -56,15 +56,15 @@ views: lef lib verilog
 
 # layout pictures for the manual, committed under doc/images
 pictures: cells block
-	$(PYTHON) -m pilot.picture build/gds doc/images pc_ninv_1 pc_pinv_1
-	$(PYTHON) -m pilot.picture build/block doc/images $(BLOCK)
+	$(PYTHON) -m pilot.layout.picture build/gds doc/images pc_ninv_1 pc_pinv_1
+	$(PYTHON) -m pilot.layout.picture build/block doc/images $(BLOCK)
 
 extract: cells
 	signoff extract signoff/pilot.toml $(DYNAMIC)
 
 # the clock budget of every precharged node and npn13G2 base, on the extracted cells
 coupling: extract
-	$(PYTHON) -m pilot.coupling --netlists build/extracted --schematics cells $(DYNAMIC)
+	$(PYTHON) -m pilot.measure.coupling --netlists build/extracted --schematics cells $(DYNAMIC)
 
 # an ngspice run folder: the kit's .spiceinit with one thread, HOME for ngspice
 define run_folder
@@ -84,15 +84,15 @@ size: extract
 	@echo "schematics"; grep -E "^(n|p)_" build/size/size_inverters.log
 	@echo "extracted"; grep -E "^(n|p)_" build/size/size_extracted.log
 
-# the sizing sweep: every candidate of pilot/sweep.py drawn by the cell generators, extracted and
+# the sizing sweep: every candidate of pilot/study/sweep.py drawn by the cell generators, extracted and
 # simulated at tt, the chosen pair and the pair before re-sizing through the swing bench; writes
 # doc/sweep_table.rst
 sweep: venv
-	$(PYTHON) -m pilot.sweep --out build/sweep --table doc/sweep_table.rst --jobs 3
+	$(PYTHON) -m pilot.study.sweep --out build/sweep --table doc/sweep_table.rst --jobs 3
 
 # the full-swing study on the schematics, tables written to doc/study_tables.rst
 study: venv
-	$(PYTHON) -m pilot.study all
+	$(PYTHON) -m pilot.study.study all
 
 # edges and restore of the extracted dynamic cells against load, beside the kit
 # cells extracted the same way, at tt
@@ -114,8 +114,8 @@ targets: extract
 	signoff extract signoff/pilot.toml sg13g2_nand2_1 sg13g2_nor2_1 --to build/targets/kit --out build/targets/extract
 	$(call NGSPICE,build/targets/run) benches/targets.sp > build/targets/run/targets.log 2>&1 || \
 	    { tail -n 20 build/targets/run/targets.log; exit 1; }
-	$(PYTHON) -m pilot.targets build/targets/run/targets.log
-	$(PYTHON) -m pilot.energy --netlists build/extracted --log build/targets/run/targets.log $(DYNAMIC)
+	$(PYTHON) -m pilot.measure.targets build/targets/run/targets.log
+	$(PYTHON) -m pilot.measure.energy --netlists build/extracted --log build/targets/run/targets.log $(DYNAMIC)
 
 # excursions past the rails, and the held output's step at the CK edge, extracted cells
 rails: extract
@@ -134,10 +134,10 @@ hold-step: extract
 # against the committed typical file with its tolerance
 liberty-check: extract
 	$(call run_folder,build/liberty_check)
-	$(PYTHON) -m pilot.liberty_check place lib/pilot_carry_tt_1p20V_25C.lib build/liberty_check/figures.inc
+	$(PYTHON) -m pilot.timing.liberty_check place lib/pilot_carry_tt_1p20V_25C.lib build/liberty_check/figures.inc
 	$(call NGSPICE,build/liberty_check) benches/liberty_check.sp > build/liberty_check/liberty_check.log 2>&1 || \
 	    { tail -n 20 build/liberty_check/liberty_check.log; echo "make: ngspice failed on benches/liberty_check.sp" >&2; exit 1; }
-	$(PYTHON) -m pilot.liberty_check judge lib/pilot_carry_tt_1p20V_25C.lib build/liberty_check/liberty_check.log
+	$(PYTHON) -m pilot.timing.liberty_check judge lib/pilot_carry_tt_1p20V_25C.lib build/liberty_check/liberty_check.log
 
 # OpenROAD places and routes the block, KLayout streams it out with the cells' GDS
 block: lef
@@ -147,9 +147,9 @@ block: lef
 	    LIB=lib/pilot_carry_tt_1p20V_25C.lib OUT=build/block \
 	    openroad -exit -no_init block/flow.tcl > build/block/flow.log 2>&1 || \
 	    { tail -n 20 build/block/flow.log; exit 1; }
-	$(PYTHON) -m pilot.stream build/block/$(BLOCK).def build/gds build/block/$(BLOCK).gds \
+	$(PYTHON) -m pilot.block.stream build/block/$(BLOCK).def build/gds build/block/$(BLOCK).gds \
 	    --lef $(TECH_LEF) --lef build/lef/pilot_carry.lef
-	$(PYTHON) -m pilot.blockreport build/block/$(BLOCK).def build/lef/pilot_carry.lef \
+	$(PYTHON) -m pilot.block.blockreport build/block/$(BLOCK).def build/lef/pilot_carry.lef \
 	    build/block/flow.log build/block/$(BLOCK).drc.rpt --out build/block/$(BLOCK).rpt
 
 signoff: all rings coupling targets block lib verilog liberty-check

@@ -1,8 +1,8 @@
 liberty_check: a second simulation of the Liberty figures that signoff does not simulate, pc_ninv_1 at tt, extracted
 
 * signoff's arcs check simulates no setup, hold or pulse width of the dynamic cells, and
-* no A to Y arc. This deck, written apart from pilot.characterise, places the figures of
-* lib/pilot_carry_tt_1p20V_25C.lib at one grid point each. pilot.liberty_check reads them
+* no A to Y arc. This deck, written apart from pilot.timing.characterise, places the figures of
+* lib/pilot_carry_tt_1p20V_25C.lib at one grid point each. pilot.timing.liberty_check reads them
 * from the Liberty file into build/liberty_check/figures.inc (times in ns, loads in pF)
 * and judges the figures that the deck prints:
 *

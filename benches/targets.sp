@@ -1,6 +1,6 @@
 targets: the sizing figures of the extracted pc_ninv_1 and pc_pinv_1 at tt, beside sg13g2_nand2_1 and sg13g2_nor2_1
 
-* Lines read by pilot.targets, times in ps, energies in fJ, capacitances in fF:
+* Lines read by pilot.measure.targets, times in ps, energies in fJ, capacitances in fF:
 *   figure delay CELL EDGE load_ff=L start_pct=S ps=D
 *       clock 50 % to Y 50 % in the measured cycle, S the level of Y 0.1 ns before that
 *       clock edge in % of VDD. EDGE is evaluation, precharge or predischarge for the dynamic

@@ -54,10 +54,10 @@ Flow
      - OpenROAD, ``block/flow.tcl``
      - ``inv4.odb``, ``inv4.def``, the router's report ``inv4.drc.rpt``, ``flow.log``
    * - stream-out
-     - KLayout, ``python3 -m pilot.stream``
+     - KLayout, ``python3 -m pilot.block.stream``
      - ``inv4.gds``
    * - run report
-     - ``python3 -m pilot.blockreport``
+     - ``python3 -m pilot.block.blockreport``
      - ``inv4.rpt``
 
 The script reads the kit's technology LEF from ``$PDK_ROOT`` and the library's

@@ -11,7 +11,7 @@ them, and are compared with the rebuilt ones by the ``[[rebuilt]]`` entries of t
 sign-off configuration. ``make views`` copies the rebuilt files over the committed
 ones.
 
-The characteriser is ``pilot/characterise.py``. Each ngspice run has its own folder
+The characteriser is ``pilot/timing/characterise.py``. Each ngspice run has its own folder
 under ``build/char/CORNER/CELL``, with the kit's ``.spiceinit`` and one thread, and
 as many runs go at once as the machine has cores. The device models and corner
 sections are those that signoff uses for the corner (``mos_``, ``res_``, ``cap_``,
@@ -160,7 +160,7 @@ Capacitance, energy and leakage
 Verilog models
 --------------
 
-``python3 -m pilot.verilog LIB OUTDIR`` writes one module a cell from a Liberty file.
+``python3 -m pilot.timing.verilog LIB OUTDIR`` writes one module a cell from a Liberty file.
 A dynamic cell becomes the latch of its Liberty group, and its ``specify`` block
 holds the tables read at an input slew of 75 ps (the clock edge of the plan, 100 ps
 from 10 to 90 %) and a load of 25 fF, by bilinear interpolation. A point outside a
@@ -219,9 +219,9 @@ Checks
 
 The second simulation is ``benches/liberty_check.sp`` (``make liberty-check``), a deck
 written apart from the characteriser, on the extracted pc_ninv_1 at tt.
-``python -m pilot.liberty_check place`` reads its figures from the committed
+``python -m pilot.timing.liberty_check place`` reads its figures from the committed
 ``lib/pilot_carry_tt_1p20V_25C.lib`` into an include that the deck reads, and
-``python -m pilot.liberty_check judge`` compares what the deck prints with the same
+``python -m pilot.timing.liberty_check judge`` compares what the deck prints with the same
 file. ``make signoff`` runs the check, so CI repeats it on every landing and on every
 rebuilt Liberty file. The deck uses the characteriser's options, ``abstol=1e-10``
 included, because at the default of 1 pA the npn13G2 stalls ngspice where a late
@@ -277,7 +277,7 @@ the least margin to 5 ps and to 2.5 ps. At commit 70703b1 these were runs of
 ``make liberty-check``: at 5 ps every copy behaved as the Liberty file says, and at
 2.5 ps the copy on the failing side of every constraint still worked. At commit
 f96404e, on the re-sized cells, they were runs of the deck outside make, with includes
-that ``pilot.liberty_check`` wrote with those settings: at both margins every copy
+that ``pilot.timing.liberty_check`` wrote with those settings: at both margins every copy
 behaved as the Liberty file says, the CK width at 20 ps included. The Liberty figure
 is the passing bound of a search with steps of 2.9 to 3.9 ps, so it lies up to one
 step above the characteriser's own threshold. The deck's threshold lay 2.5 to 5 ps

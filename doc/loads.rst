@@ -204,7 +204,7 @@ Runs, at commit 873873a:
    make extract
    mkdir -p build/loads/first_cut
    git archive 4f23266 | tar -x -C build/loads/first_cut
-   (cd build/loads/first_cut && ../../../.venv/bin/python -m pilot.build --out build/gds pc_ninv_1 \
+   (cd build/loads/first_cut && ../../../.venv/bin/python -m pilot.layout.build --out build/gds pc_ninv_1 \
        && signoff extract signoff/pilot.toml pc_ninv_1 --to extracted)
    sed -e 's/^\.subckt pc_ninv_1 /.subckt first_cut_ninv /' -e 's/^\.ends pc_ninv_1/.ends first_cut_ninv/' \
        build/loads/first_cut/extracted/pc_ninv_1.spice > build/loads/first_cut/first_cut_ninv.spice

@@ -4,7 +4,7 @@ Row template
 Every pilot-carry cell is drawn in one row template, ``pc_site``. The row is three
 kit rows tall, because an npn13G2 with its substrate ring has to fit between the
 VSS rail and the NWell, together with the 1.21 um that rule npnG2.d keeps between
-TRANS and the NWell. The numbers below are the ones in ``pilot/row.py``; the
+TRANS and the NWell. The numbers below are the ones in ``pilot/layout/row.py``; the
 generators take them from there. Coordinates are in um, from the lower left
 corner of the cell. Rules are cited by their name in "SG13G2 Layout Rules"
 (Rev. 0.4).
@@ -115,7 +115,7 @@ npn13G2 and of the nMOS zone form one Activ polygon with the VSS tie. The well r
 is Activ in NWell without pSD, tied to VDD, and forms one polygon with the VDD tie.
 One spacing is stated for each ring kind. It is the least distance from the ring's
 inner Activ edge to what it guards (TRANS of an npn13G2, the Activ of a MOS
-device), and the generators take it from ``pilot/row.py``.
+device), and the generators take it from ``pilot/layout/row.py``.
 
 .. list-table::
    :header-rows: 1
@@ -229,10 +229,10 @@ tie within 0.20 of TRANS.
 Ring measurement
 ~~~~~~~~~~~~~~~~
 
-``make rings`` runs ``python3 -m pilot.rings build/gds CELL ...`` on every built
+``make rings`` runs ``python3 -m pilot.measure.rings build/gds CELL ...`` on every built
 cell, and ``make signoff``, which CI calls, runs it before sign-off. It reads each
 cell's GDS with KLayout. Every npn13G2 is found by its TRANS, and the count must be the one
-that ``pilot/cells.py`` states for the cell (``GUARDED``, beside the generators,
+that ``pilot/layout/cells.py`` states for the cell (``GUARDED``, beside the generators,
 with the precharged nets). The diffusion of a precharged net is its Activ outside
 GatPoly and outside TRANS, traced from the net's label through Cont, Metal1, Via1
 and Metal2. The ring of a shape is the innermost hole of a merged Activ polygon that

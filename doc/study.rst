@@ -149,7 +149,7 @@ Variants
 
 Each variant applies one candidate change to the paper's circuit and keeps every
 other device. Its files are ``benches/study/NAME_ninv.sp`` and
-``benches/study/NAME_pinv.sp``, and ``pilot/study.py`` lists them in one table. The
+``benches/study/NAME_pinv.sp``, and ``pilot/study/study.py`` lists them in one table. The
 variant ``library`` runs the library's ``cells/pc_ninv_1.spice`` and
 ``cells/pc_pinv_1.spice`` as they stand when the study runs, and ``first_cut`` the
 library's first cells (``benches/first_cut_ninv.spice`` and
@@ -283,7 +283,7 @@ supply above 1.32 V.
 Runs
 ~~~~
 
-``make study`` runs ``python -m pilot.study all``. The parts ``corners`` and
+``make study`` runs ``python -m pilot.study.study all``. The parts ``corners`` and
 ``sweep`` can also be run alone, ``tables`` writes the tables again from the last
 results, and ``-j`` sets the number of parallel runs (default: the number of
 cores). The study writes each deck, its ``.spiceinit`` and its log to a folder of
@@ -331,7 +331,7 @@ Results
 -------
 
 The tables are generated and name the runs that made them: both parts are one
-``python -m pilot.study all -j 6`` at commit 08a1eef, with the re-sized cells as the
+``python -m pilot.study.study all -j 6`` at commit 08a1eef, with the re-sized cells as the
 variant ``library`` and the swing bench's present tolerances (``trtol=7``,
 ``abstol=1e-10``). 5 of its 840 runs failed, every one with "timestep too small" on an
 npn13G2 and reported as ``err``: the sweep points of library at tt 1.50 V 125 C, of

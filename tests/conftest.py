@@ -6,7 +6,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from pilot import build, cells  # noqa: E402
+from pilot.layout import build, cells  # noqa: E402
 
 
 @pytest.fixture(scope="session")

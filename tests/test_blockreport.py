@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from pilot import blockreport
+from pilot.block import blockreport
 
 CASES = Path(__file__).resolve().parent / "cases" / "block"
 CLEAN = [CASES / name for name in ("small.def", "small.lef", "flow_clean.txt", "route_clean.drc.rpt")]

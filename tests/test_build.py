@@ -5,7 +5,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pilot import build, cells, row, tech
+from pilot.layout import build, cells, row, tech
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -17,7 +17,7 @@ def off_grid_sizes():
 
 
 def test_unknown_cell(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "pilot.build", "--out", str(tmp_path), "unknown_cell"],
+    result = subprocess.run([sys.executable, "-m", "pilot.layout.build", "--out", str(tmp_path), "unknown_cell"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode != 0
     assert "unknown_cell" in result.stderr

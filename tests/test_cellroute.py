@@ -1,9 +1,9 @@
 import pytest
 
-from pilot import tech
-from pilot.cellroute import Unroutable, route
-from pilot.draw import Drawing
-from pilot.strips import Terminal, kinds_of
+from pilot.layout import tech
+from pilot.layout.cellroute import Unroutable, route
+from pilot.layout.draw import Drawing
+from pilot.layout.strips import Terminal, kinds_of
 
 TRACKS = [(2.0, 0.0, 6.0), (2.42, 0.0, 6.0)]
 

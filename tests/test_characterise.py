@@ -3,9 +3,9 @@ import shutil
 
 import pytest
 
-from pilot import characterise as ch
-from pilot import liberty
-from pilot.liberty import LibertyError
+from pilot.timing import characterise as ch
+from pilot.timing import liberty
+from pilot.timing.liberty import LibertyError
 
 from conftest import ROOT
 

@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from pilot import coupling
-from pilot.cells import ClockBudget
+from pilot.measure import coupling
+from pilot.layout.cells import ClockBudget
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "coupling"

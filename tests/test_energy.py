@@ -3,8 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from pilot import energy
-from pilot.coupling import CouplingError
+from pilot.measure import energy
+from pilot.measure.coupling import CouplingError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "energy"

@@ -4,8 +4,8 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from pilot import lef, tech
-from pilot.frame import row_cell
+from pilot.layout import lef, tech
+from pilot.layout.frame import row_cell
 
 NAMES = ["pc_fill_1", "pc_fill_2", "pc_fill_4", "pc_ninv_1"]
 

@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from pilot import liberty, liberty_check
-from pilot.liberty_check import CheckError
+from pilot.timing import liberty, liberty_check
+from pilot.timing.liberty_check import CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "liberty_check"
@@ -65,7 +65,7 @@ def test_place_writes_the_include(tmp_path):
     target = tmp_path / "figures.inc"
     assert liberty_check.main(["place", str(SMALL), str(target)]) == 0
     lines = target.read_text().splitlines()
-    assert lines[0].startswith("* written by pilot.liberty_check")
+    assert lines[0].startswith("* written by pilot.timing.liberty_check")
     assert ".param setup_pass=0.550537 setup_fail=0.450439" in lines
     assert ".param hold_pass=-0.326953 hold_fail=-0.399609" in lines
     assert ".param ck_slew=0.15 ckb_slew=0.15" in lines

@@ -4,8 +4,8 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from pilot import tech
-from pilot.primitives import NPN13G2_SHAPES, npn13g2_cell
+from pilot.layout import tech
+from pilot.layout.primitives import NPN13G2_SHAPES, npn13g2_cell
 
 DBU = 0.001
 

@@ -7,9 +7,10 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from pilot import cells, rings
-from pilot.cells import Guarded
-from pilot.draw import Drawing
+from pilot.layout import cells
+from pilot.measure import rings
+from pilot.layout.cells import Guarded
+from pilot.layout.draw import Drawing
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "rings"
@@ -167,7 +168,7 @@ def test_distance_is_symmetric_and_euclidean():
 
 
 def run(*args):
-    return subprocess.run([sys.executable, "-m", "pilot.rings", *map(str, args)], cwd=ROOT,
+    return subprocess.run([sys.executable, "-m", "pilot.measure.rings", *map(str, args)], cwd=ROOT,
                           capture_output=True, text=True, timeout=120)
 
 

@@ -3,7 +3,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from pilot import lef, stream, tech
+from pilot.block import stream
+from pilot.layout import lef, tech
 
 CASES = Path(__file__).resolve().parent / "cases" / "block"
 PLACED = ["pc_ninv_1", "pc_fill_2"]

@@ -1,8 +1,8 @@
 import pytest
 
-from pilot import tech
-from pilot.dynamic import strip_gaps
-from pilot.strips import ACTIV_PAST_COLUMN, M2_PITCH, PAD_TO_PAD, STRIP_GAP, plan
+from pilot.layout import tech
+from pilot.layout.dynamic import strip_gaps
+from pilot.layout.strips import ACTIV_PAST_COLUMN, M2_PITCH, PAD_TO_PAD, STRIP_GAP, plan
 
 SIZES = {"M1": (0.30, 0.13)}
 KINDS = {"CK": "clock", "Y": "guarded", "B": "guarded"}

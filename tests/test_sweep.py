@@ -5,7 +5,9 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from pilot import cellroute, cells, characterise, row, sweep, tech
+from pilot.layout import cellroute, cells, row, tech
+from pilot.study import sweep
+from pilot.timing import characterise
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sweep"

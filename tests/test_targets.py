@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from pilot import targets
+from pilot.measure import targets
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "cases" / "targets" / "bench.txt"

@@ -1,4 +1,4 @@
-/* A small library for the tests of pilot.liberty and pilot.verilog: one dynamic N-cell
+/* A small library for the tests of pilot.timing.liberty and pilot.timing.verilog: one dynamic N-cell
    whose tables are 2 by 2, and one filler. The figures are made up. */
 library (small_tt_1p20V_25C) {
   time_unit : "1ns";

@@ -1,4 +1,4 @@
-/* pc_ninv_1's groups that pilot.liberty_check reads, cut from lib/pilot_carry_tt_1p20V_25C.lib at commit 2f8eedf */
+/* pc_ninv_1's groups that pilot.timing.liberty_check reads, cut from lib/pilot_carry_tt_1p20V_25C.lib at commit 2f8eedf */
 library (pilot_carry_tt_1p20V_25C) {
   delay_model : table_lookup;
   time_unit : "1ns";

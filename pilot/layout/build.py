@@ -1,4 +1,4 @@
-"""Write the GDS of the library's cells: python3 -m pilot.build [--out DIR] [CELL ...]"""
+"""Write the GDS of the library's cells: python3 -m pilot.layout.build [--out DIR] [CELL ...]"""
 
 import argparse
 import sys
@@ -7,7 +7,7 @@ from pathlib import Path
 import gdstk
 
 from . import cells
-from .atomic import replacing
+from ..atomic import replacing
 
 
 def write(name, out):
@@ -15,7 +15,7 @@ def write(name, out):
     generator = cells.GENERATORS.get(name)
     if generator is None:
         known = ", ".join(sorted(cells.GENERATORS))
-        raise SystemExit(f"pilot.build: unknown cell {name!r}; the library has {known}")
+        raise SystemExit(f"pilot.layout.build: unknown cell {name!r}; the library has {known}")
     cell = generator()
     library = gdstk.Library(name="pilot_carry", unit=1e-6, precision=1e-9)
     library.add(cell, *cell.dependencies(True))
@@ -26,7 +26,7 @@ def write(name, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pilot.build")
+    parser = argparse.ArgumentParser(prog="python3 -m pilot.layout.build")
     parser.add_argument("--out", default="build/gds", type=Path)
     parser.add_argument("cells", nargs="*")
     args = parser.parse_args(argv)
@@ -35,7 +35,7 @@ def main(argv=None):
         try:
             path = write(name, args.out)
         except ValueError as error:
-            raise SystemExit(f"pilot.build: {name}: {error}")
+            raise SystemExit(f"pilot.layout.build: {name}: {error}")
         print(path)
     return 0
 

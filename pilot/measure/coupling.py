@@ -1,4 +1,4 @@
-"""Clock budget inside a cell: python3 -m pilot.coupling --netlists DIR --schematics DIR CELL [CELL ...]
+"""Clock budget inside a cell: python3 -m pilot.measure.coupling --netlists DIR --schematics DIR CELL [CELL ...]
 
 The clock nets of a dynamic cell together may couple at most 5 % of the capacitance
 of each precharged node and each npn13G2 base. The coupling and the wiring
@@ -13,7 +13,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import cells
+from ..layout import cells
 
 CLOCK_SHARE_LIMIT = 0.05
 # relative, so that a share of exactly 5 % is not failed by rounding
@@ -286,7 +286,7 @@ def table(report):
 
 
 def main(argv=None, budgets=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pilot.coupling")
+    parser = argparse.ArgumentParser(prog="python3 -m pilot.measure.coupling")
     parser.add_argument("--netlists", type=Path, required=True, help="folder of extracted CELL.spice files")
     parser.add_argument("--schematics", type=Path, required=True, help="folder of schematic CELL.spice files")
     parser.add_argument("--pending", type=Path, default=PENDING)

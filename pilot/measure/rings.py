@@ -1,4 +1,4 @@
-"""Guard ring measurement: python3 -m pilot.rings GDS_FOLDER CELL [CELL ...]
+"""Guard ring measurement: python3 -m pilot.measure.rings GDS_FOLDER CELL [CELL ...]
 
 A ring is a hole in a merged Activ polygon: a substrate ring where the polygon is
 pSD outside NWell, a well ring where it lies in NWell without pSD. Its spacing is
@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import cells, row, tech
+from ..layout import cells, row, tech
 
 SUBSTRATE = "substrate"
 WELL = "well"
@@ -265,7 +265,7 @@ def table(report):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pilot.rings")
+    parser = argparse.ArgumentParser(prog="python3 -m pilot.measure.rings")
     parser.add_argument("folder", type=Path, help="folder of CELL.gds files")
     parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)

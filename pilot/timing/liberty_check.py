@@ -1,4 +1,4 @@
-"""Second simulation of pc_ninv_1's Liberty figures: python3 -m pilot.liberty_check place|judge LIB FILE
+"""Second simulation of pc_ninv_1's Liberty figures: python3 -m pilot.timing.liberty_check place|judge LIB FILE
 
 place writes the figures of the Liberty file into the include that benches/liberty_check.sp
 reads; judge compares what the deck printed in its ngspice log with the same figures.
@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import liberty
-from .atomic import replacing
+from ..atomic import replacing
 from .liberty import LibertyError
 
 CELL = "pc_ninv_1"
@@ -243,7 +243,7 @@ def copies(figures):
 
 def include(figures, source):
     placed = copies(figures)
-    lines = [f"* written by pilot.liberty_check from {source}, cell {CELL}; do not edit",
+    lines = [f"* written by pilot.timing.liberty_check from {source}, cell {CELL}; do not edit",
              f".param a_slew={figures.a_slew:.6g} a_load={figures.a_load:.6g}",
              f".param c_slew={figures.c_slew:.6g} c_load={figures.c_load:.6g} hold_load={figures.hold_load:.6g}",
              f".param ck_slew={figures.ck_slew:.6g} ckb_slew={figures.ckb_slew:.6g}"]
@@ -380,7 +380,7 @@ def report(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pilot.liberty_check")
+    parser = argparse.ArgumentParser(prog="python3 -m pilot.timing.liberty_check")
     parser.add_argument("step", choices=("place", "judge"))
     parser.add_argument("library", help="the Liberty file")
     parser.add_argument("file", help="place: the include to write; judge: the deck's ngspice log")

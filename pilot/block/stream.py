@@ -1,4 +1,4 @@
-"""Stream a routed block out to GDS: python3 -m pilot.stream DEF GDS_DIR OUT.gds --lef LEF ...
+"""Stream a routed block out to GDS: python3 -m pilot.block.stream DEF GDS_DIR OUT.gds --lef LEF ...
 
 The DEF gives the wires, the pins and the placement; every cell instance is
 taken from the cell's own GDS in GDS_DIR, never from its LEF abstract.
@@ -10,8 +10,9 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import blockreport, tech
-from .atomic import replacing
+from ..atomic import replacing
+from ..layout import tech
+from . import blockreport
 
 # DEF layer and purpose to GDS, as the kit maps them
 LAYER_MAP = "libs.tech/klayout/tech/sg13g2.map"
@@ -78,7 +79,7 @@ def merge(def_path, gds_dir, lef_paths, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pilot.stream")
+    parser = argparse.ArgumentParser(prog="python3 -m pilot.block.stream")
     parser.add_argument("def_path", type=Path)
     parser.add_argument("gds_dir", type=Path)
     parser.add_argument("out", type=Path)
@@ -87,7 +88,7 @@ def main(argv=None):
     try:
         top, names = merge(args.def_path, args.gds_dir, args.lef, args.out)
     except (StreamError, RuntimeError) as error:
-        raise SystemExit(f"pilot.stream: {error}")
+        raise SystemExit(f"pilot.block.stream: {error}")
     print(f"{args.out}: {top} with {', '.join(names)}")
     return 0
 

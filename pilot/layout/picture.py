@@ -1,4 +1,4 @@
-"""Pictures of cell layouts for the manual: python3 -m pilot.picture GDS_DIR OUT_DIR CELL ..."""
+"""Pictures of cell layouts for the manual: python3 -m pilot.layout.picture GDS_DIR OUT_DIR CELL ..."""
 
 import argparse
 import sys
@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.lay as lay
 
 from . import tech
-from .atomic import replacing
+from ..atomic import replacing
 
 
 def picture(gds, png, width=1400, height=800):
@@ -21,7 +21,7 @@ def picture(gds, png, width=1400, height=800):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pilot.picture")
+    parser = argparse.ArgumentParser(prog="python3 -m pilot.layout.picture")
     parser.add_argument("gds_dir", type=Path)
     parser.add_argument("out_dir", type=Path)
     parser.add_argument("cells", nargs="+")
@@ -30,7 +30,7 @@ def main(argv=None):
     for name in args.cells:
         gds = args.gds_dir / f"{name}.gds"
         if not gds.is_file():
-            raise SystemExit(f"pilot.picture: there is no layout {gds}; run make cells first")
+            raise SystemExit(f"pilot.layout.picture: there is no layout {gds}; run make cells first")
         png = args.out_dir / f"{name}.png"
         with replacing(png) as partial:
             picture(gds, partial)

@@ -1,4 +1,4 @@
-"""Sizing targets of the dynamic inverters: python3 -m pilot.targets LOG
+"""Sizing targets of the dynamic inverters: python3 -m pilot.measure.targets LOG
 
 Reads the log of benches/targets.sp and prints every figure of the plan's targets table
 beside its target and the kit cell that it is compared with. A figure past its target is
@@ -211,7 +211,7 @@ def table(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pilot.targets")
+    parser = argparse.ArgumentParser(prog="python3 -m pilot.measure.targets")
     parser.add_argument("log", type=Path, help="output of ngspice on benches/targets.sp")
     args = parser.parse_args(argv)
     if not args.log.is_file():

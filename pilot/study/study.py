@@ -1,4 +1,4 @@
-"""Full-swing study of the paper's cells and the candidate changes: python3 -m pilot.study corners|sweep|all|tables [-j N]
+"""Full-swing study of the paper's cells and the candidate changes: python3 -m pilot.study.study corners|sweep|all|tables [-j N]
 
 Every run is benches/swing.sp with its own corner, supply and temperature, and with
 the cells under test (instances XD*) swapped for the subcircuits of a variant.
@@ -18,10 +18,10 @@ from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from . import checkout
-from .atomic import replacing
+from .. import checkout
+from ..atomic import replacing
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "swing.sp"
 LOAD = "cells/pc_ninv_1.spice"
 OUT = ROOT / "build" / "study"
@@ -372,7 +372,7 @@ def execute(part, jobs, out=OUT):
                 failures.append(str(result))
             rows += rows_of(run, result, out)
             state = "failed" if isinstance(result, StudyError) else "ok"
-            print(f"pilot.study: {part} {count}/{len(runs)} {folder(run, out).name} {state}", flush=True)
+            print(f"pilot.study.study: {part} {count}/{len(runs)} {folder(run, out).name} {state}", flush=True)
     return runs, rows, failures
 
 
@@ -555,12 +555,12 @@ def tables(corners, sweep):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pilot.study")
+    parser = argparse.ArgumentParser(prog="python3 -m pilot.study.study")
     parser.add_argument("part", choices=("corners", "sweep", "all", "tables"),
                         help="tables writes the tables again from the results of the last runs")
     parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
-    command = f"python -m pilot.study {args.part} -j {args.jobs}"
+    command = f"python -m pilot.study.study {args.part} -j {args.jobs}"
     parts = {"all": ("corners", "sweep"), "tables": ()}.get(args.part, (args.part,))
 
     failures = []
@@ -571,16 +571,16 @@ def main(argv=None):
             runs, rows, failed = execute(part, args.jobs)
             write_results(part, rows, dict(info, runs=len(runs), jobs=args.jobs,
                                            seconds=time.monotonic() - started, date=time.strftime("%Y-%m-%d")))
-            print(f"pilot.study: {part}: {len(runs)} runs in {time.monotonic() - started:.0f} s, {len(failed)} failed")
+            print(f"pilot.study.study: {part}: {len(runs)} runs in {time.monotonic() - started:.0f} s, {len(failed)} failed")
             failures += failed
         text = tables(read_results("corners"), read_results("sweep"))
     except StudyError as error:
-        raise SystemExit(f"pilot.study: {error}")
+        raise SystemExit(f"pilot.study.study: {error}")
     with replacing(TABLES) as partial:
         Path(partial).write_text(text)
     print(TABLES.relative_to(ROOT))
     if failures:
-        raise SystemExit("pilot.study: runs failed:\n" + "\n".join(failures))
+        raise SystemExit("pilot.study.study: runs failed:\n" + "\n".join(failures))
     return 0
 
 

@@ -1,5 +1,5 @@
 """Hand calculation of a dynamic cell's switching energy:
-python3 -m pilot.energy --netlists DIR --log LOG CELL [CELL ...]
+python3 -m pilot.measure.energy --netlists DIR --log LOG CELL [CELL ...]
 
 The charge that one cycle of both phases draws, from the extracted netlist: every net of
 the cell except the supplies and A switches, by VDD, except the base of an npn13G2 whose
@@ -210,7 +210,7 @@ def report(comparison):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pilot.energy")
+    parser = argparse.ArgumentParser(prog="python3 -m pilot.measure.energy")
     parser.add_argument("--netlists", type=Path, required=True, help="folder of extracted CELL.spice files")
     parser.add_argument("--log", type=Path, required=True, help="output of ngspice on benches/targets.sp")
     parser.add_argument("cells", nargs="+")

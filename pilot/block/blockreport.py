@@ -1,4 +1,4 @@
-"""Run report of a routed block: python3 -m pilot.blockreport DEF LEF LOG DRC [--out FILE]
+"""Run report of a routed block: python3 -m pilot.block.blockreport DEF LEF LOG DRC [--out FILE]
 
 DRC is the report that detailed_route -output_drc writes. The report fails
 unless the router ends with no violation.
@@ -170,7 +170,7 @@ def text(name, figures):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m pilot.blockreport")
+    parser = argparse.ArgumentParser(prog="python3 -m pilot.block.blockreport")
     parser.add_argument("def_path", type=Path)
     parser.add_argument("lef", type=Path)
     parser.add_argument("log", type=Path)
@@ -181,13 +181,13 @@ def main(argv=None):
         figures = summary(_read(args.def_path, "DEF"), _read(args.lef, "LEF"),
                           _read(args.log, "flow log"), _read(args.drc, "router report"))
     except ReportError as error:
-        raise SystemExit(f"pilot.blockreport: {error}")
+        raise SystemExit(f"pilot.block.blockreport: {error}")
     report = text(args.def_path.stem, figures)
     print(report, end="")
     if args.out:
         args.out.write_text(report)
     if figures["violations"]:
-        raise SystemExit(f"pilot.blockreport: {figures['violations']} router violations; the block must route clean")
+        raise SystemExit(f"pilot.block.blockreport: {figures['violations']} router violations; the block must route clean")
     return 0
 
 

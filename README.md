@@ -67,7 +67,12 @@ writes their table to `doc/sweep_table.rst`.
 
 | Folder | Content |
 | --- | --- |
-| `pilot` | Python package: kit layers and rules, row template, device primitives, cell generators, in-cell router, LEF writer, characteriser, Liberty reader and check, Verilog writer, block stream-out and run report, study runner |
+| `pilot/layout` | kit layers and rules, row template, device primitives, strips, in-cell router, cell generators, LEF writer, pictures |
+| `pilot/timing` | characteriser, Liberty reader and check, Verilog writer |
+| `pilot/measure` | guard ring, coupling and energy measurements, sizing targets |
+| `pilot/study` | the full-swing study and the sizing sweep |
+| `pilot/block` | block stream-out and run report |
+| `pilot` | file replacement and the commit of a run, shared by every stage |
 | `cells` | schematics, one SPICE file a cell |
 | `lef`, `lib`, `verilog` | committed views: LEF, Liberty at tt and ss, Verilog models |
 | `block` | the test block: structural Verilog and the OpenROAD script |
