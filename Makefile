@@ -13,7 +13,7 @@ BLOCK := inv4
 
 DYNAMIC := pc_ninv_1 pc_pinv_1
 
-.PHONY: all venv cells rings coupling lef lib verilog views pictures extract size sweep study loads targets rails hold-step liberty-check block signoff test pending clean
+.PHONY: all venv cells rings coupling lef lib lib-diff verilog views pictures extract size sweep study loads targets rails hold-step liberty-check block signoff test pending clean
 
 all: cells lef
 
@@ -44,6 +44,10 @@ LIBS := pilot_carry_tt_1p20V_25C pilot_carry_ss_1p08V_125C
 lib: extract lef
 	$(PYTHON) -m pilot.timing.characterise --netlists build/extracted --lef build/lef/pilot_carry.lef \
 	    --out build/lib --runs build/char
+
+# every figure of the rebuilt Liberty files against the committed ones
+lib-diff: lib
+	$(foreach name,$(LIBS),$(PYTHON) -m pilot.timing.libdiff lib/$(name).lib build/lib/$(name).lib &&) true
 
 verilog: lib
 	$(PYTHON) -m pilot.timing.verilog build/lib/pilot_carry_tt_1p20V_25C.lib build/verilog

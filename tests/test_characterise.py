@@ -1,3 +1,4 @@
+import math
 import os
 import shutil
 
@@ -188,20 +189,132 @@ def test_capacitance_without_an_edge_fails():
 
 # constraints: the search between a failing and a passing bound
 
-@pytest.mark.parametrize("threshold", [0.1234, -0.4321])
-def test_search_finds_the_least_passing_value(threshold):
-    found = ch.search(lambda value: value >= threshold, -1.0, 3.0)
+def bisection(passes, failing, passing, resolution=ch.RESOLUTION):
+    """The search that the characteriser made before its steps took margins."""
+    count = math.ceil(math.log2(abs(passing - failing) / resolution))
+    for _ in range(count):
+        middle = (failing + passing) / 2
+        if passes(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing
+
+
+def counted(margin):
+    calls = []
+
+    def counting(value):
+        calls.append(value)
+        return margin(value)
+    return counting, calls
+
+
+@pytest.mark.parametrize("threshold", [0.1234, -0.4321, 2.9991, -0.9992])
+@pytest.mark.parametrize("shape", ["linear", "step", "cubic"])
+@pytest.mark.parametrize("guess", [None, 0.3, 2.5, -0.99])
+def test_search_lands_where_a_bisection_does(threshold, shape, guess):
+    margins = {"linear": lambda value: value - threshold,
+               "step": lambda value: 1.0 if value >= threshold else -1.0,
+               "cubic": lambda value: (value - threshold) ** 3}
+    found = ch.search(margins[shape], -1.0, 3.0, guess=guess).result
+    assert found == pytest.approx(bisection(lambda value: value >= threshold, -1.0, 3.0), abs=1e-12)
     assert threshold <= found < threshold + ch.RESOLUTION
+
+
+@pytest.mark.parametrize("shape", ["linear", "step", "cubic"])
+def test_search_takes_at_most_one_step_past_a_bisection(shape):
+    margins = {"linear": lambda value: value - 0.1234,
+               "step": lambda value: 1.0 if value >= 0.1234 else -1.0,
+               "cubic": lambda value: (value - 0.1234) ** 3}
+    margin, calls = counted(margins[shape])
+    ch.search(margin, -1.0, 3.0)
+    assert len(calls) <= 2 + 10 + 1
+
+
+def test_search_on_a_straight_margin_ends_in_few_trials():
+    margin, calls = counted(lambda value: value - 0.1234)
+    ch.search(margin, -1.0, 3.0)
+    assert len(calls) <= 2 + 5
+
+
+def test_search_from_a_close_guess_takes_fewer_trials():
+    margin, calls = counted(lambda value: 1.0 if value >= 0.1234 else -1.0)
+    ch.search(margin, -1.0, 3.0, guess=0.13)
+    assert len(calls) == 2 + 7
 
 
 def test_search_with_a_passing_failing_bound_fails():
     with pytest.raises(ch.CharacteriseError, match="already holds at -1 ns"):
-        ch.search(lambda value: True, -1.0, 3.0)
+        ch.search(lambda value: 1.0, -1.0, 3.0)
 
 
 def test_search_with_a_failing_passing_bound_fails():
     with pytest.raises(ch.CharacteriseError, match="does not hold at 3 ns"):
-        ch.search(lambda value: False, -1.0, 3.0)
+        ch.search(lambda value: -1.0, -1.0, 3.0)
+
+
+def test_search_tries_both_bounds_first():
+    search = ch.Search(0.0, 8.0, resolution=1.0)
+    assert search.trials() == [0.0, 8.0]
+    search.update([-4.0, 4.0])
+    assert search.trials() == [4.0]
+
+
+def test_search_from_a_guess_tries_the_ends_of_its_block():
+    search = ch.Search(0.0, 1024.0, resolution=1.0, guess=300.0)
+    assert search.trials() == [256.0, 384.0]
+
+
+def test_block_whose_ends_both_pass_widens_toward_the_failing_bound():
+    search = ch.Search(0.0, 1024.0, resolution=1.0, guess=300.0)
+    search.update([0.5, 1.0])
+    assert (search.low, search.high) == (128, 256)
+    assert search.trials() == [128.0]
+    search.update([0.2])
+    assert (search.low, search.high) == (0, 128)
+    assert search.trials() == [0.0]
+
+
+def test_block_whose_ends_both_fail_widens_toward_the_passing_bound():
+    search = ch.Search(0.0, 1024.0, resolution=1.0, guess=300.0)
+    search.update([-1.0, -0.5])
+    assert (search.low, search.high) == (384, 512)
+    assert search.trials() == [512.0]
+
+
+def test_block_grown_to_a_passing_failing_bound_ends_the_search():
+    search = ch.Search(0.0, 1024.0, resolution=1.0, guess=200.0)
+    search.update([0.5, 1.0])
+    assert search.trials() == [0.0]
+    with pytest.raises(ch.CharacteriseError, match="already holds at 0 ns"):
+        search.update([0.1])
+
+
+def test_block_grown_to_a_failing_passing_bound_ends_the_search():
+    search = ch.Search(0.0, 1024.0, resolution=1.0, guess=1000.0)
+    assert search.trials() == [896.0, 1024.0]
+    with pytest.raises(ch.CharacteriseError, match="does not hold at 1024 ns"):
+        search.update([-1.0, -0.5])
+
+
+def test_block_that_passes_low_and_fails_high_is_not_monotonic():
+    search = ch.Search(0.0, 1024.0, resolution=1.0, guess=300.0)
+    with pytest.raises(ch.CharacteriseError, match="holds at 256 ns and not at 384 ns"):
+        search.update([0.5, -0.5])
+
+
+def test_width_that_works_at_its_failing_bound_ends_the_search():
+    search = ch.Search(0.0, 8.0, failing_may_pass=True)
+    search.update([0.1, 0.2])
+    assert search.done and search.shortest
+    assert search.trials() == []
+
+
+def test_search_given_too_few_results_fails():
+    search = ch.Search(0.0, 8.0)
+    with pytest.raises(ch.CharacteriseError, match="1 results for 2 trials"):
+        search.update([-1.0])
 
 
 @pytest.mark.parametrize("kind, good, bad", [
@@ -209,34 +322,47 @@ def test_search_with_a_failing_passing_bound_fails():
     ("ckb", 1.0801, 1.0799),        # N-cell: Y ends high
 ])
 def test_constraint_level_at_and_past_ten_percent(kind, good, bad):
-    run, test = ch.constraint_run(N, TT, kind, 0.3, 0.1, 0.1)
-    assert test({"y_end": good})
-    assert not test({"y_end": bad})
+    run, margin = ch.constraint_run(N, TT, kind, 0.3, 0.1, 0.1)
+    assert margin({"y_end": good}) >= 0
+    assert margin({"y_end": bad}) < 0
 
 
 def test_late_arrival_fails_a_setup():
-    run, test = ch.constraint_run(N, TT, "setup", 0.3, 0.1, 0.1, due=0.5)
+    run, margin = ch.constraint_run(N, TT, "setup", 0.3, 0.1, 0.1, due=0.5)
     assert [line.split()[2] for line in run.measures] == ["y_end", "y_due"]
-    assert test({"y_end": 0.0, "y_due": 0.1199})
-    assert not test({"y_end": 0.0, "y_due": 0.1201})
+    assert margin({"y_end": 0.0, "y_due": 0.1199}) >= 0
+    assert margin({"y_end": 0.0, "y_due": 0.1201}) < 0
+
+
+def test_setup_margin_is_the_smaller_of_its_two_levels():
+    run, margin = ch.constraint_run(N, TT, "setup", 0.3, 0.1, 0.1, due=0.5)
+    assert margin({"y_end": 0.02, "y_due": 0.05}) == pytest.approx(0.12 - 0.05)
+    assert margin({"y_end": 0.05, "y_due": 0.02}) == pytest.approx(0.12 - 0.05)
+
+
+def test_setup_edge_follows_the_clock_by_the_settling_wait():
+    run, margin = ch.constraint_run(N, TT, "setup", 0.3, 0.1, 0.1)
+    clock, data = run.waves["CK"].points, run.waves["A"].points
+    assert data[1][0] == pytest.approx(clock[2][0] + ch.WAIT)
+    assert clock[3][0] + ch.ramp(0.1) / 2 == pytest.approx(run.extra["start"] + 0.3)
 
 
 def test_reference_run_measures_the_arrival():
-    run, test = ch.constraint_run(P, TT, "ck", 8.0, 0.0, 0.1)
+    run, margin = ch.constraint_run(P, TT, "ck", 8.0, 0.0, 0.1)
     assert run.measures[1].startswith(".meas tran t_cross when v(y)=1.08 rise=1 td=")
 
 
 def test_hold_fails_on_a_dip_past_ten_percent():
-    run, test = ch.constraint_run(N, TT, "hold", 0.0, 0.1, 0.1)
-    assert test({"y_low": 1.0801})
-    assert not test({"y_low": 1.0799})
+    run, margin = ch.constraint_run(N, TT, "hold", 0.0, 0.1, 0.1)
+    assert margin({"y_low": 1.0801}) >= 0
+    assert margin({"y_low": 1.0799}) < 0
 
 
 def test_hold_of_a_p_cell_judges_the_rise_only():
-    run, test = ch.constraint_run(P, TT, "hold", 0.0, 0.1, 0.1)
+    run, margin = ch.constraint_run(P, TT, "hold", 0.0, 0.1, 0.1)
     assert [line.split()[2] for line in run.measures] == ["y_high"]
-    assert test({"y_high": 0.1199})
-    assert not test({"y_high": 0.1201})
+    assert margin({"y_high": 0.1199}) >= 0
+    assert margin({"y_high": 0.1201}) < 0
 
 
 # corners come from the locked limits
@@ -309,3 +435,68 @@ def test_other_failure_is_not_tried_again():
 
 def test_first_tolerances_are_those_of_the_swing_bench():
     assert ch.OPTIONS[0] == ".options method=gear reltol=1e-4 trtol=7 abstol=1e-10"
+
+
+# copies in one deck: each read back under its own names
+
+def divider_run(name, a_level, load):
+    waves = {"A": ch.Wave(a_level), "CK": ch.Wave(0), "CKB": ch.Wave(1)}
+    measures = [ch.meas_at("y_stop", "y", 1.0), ch.meas_average("i_tail", "vvdd", 0.5, 1.0)]
+    return ch.Run(name, N, TT, waves, load, 1.0, measures)
+
+
+def test_copy_measures_are_renamed():
+    line = ch.meas_integral("q_pin", "vck", 1.0, 2.0)
+    assert ch.copy_measure(line, 3) == "meas tran q_pin_3 integ i(vck) from=1e-09 to=2e-09"
+
+
+def test_line_that_is_no_measure_is_not_renamed():
+    with pytest.raises(ch.CharacteriseError, match="not a measure line"):
+        ch.copy_measure(".tran 1p 1n", 0)
+
+
+def test_deck_gives_each_copy_its_waves_load_and_transient():
+    low = divider_run("low", 0, 0.002)
+    low.stop = 2.0
+    low.extra["step"] = ch.LEAK_STEP
+    text = ch.deck([divider_run("high", 1, 0.001), low], CASES / "pc_ninv_1.spice", "/kit")
+    control = text[text.index(".control"):]
+    assert "va a 0 pwl(0 1.2)" in text and "cload y 0 0.001p" in text
+    assert "alter @va[pwl] = [ 0 0 ]" in control and "alter cload 0.002p" in control
+    assert control.index("tran 1p 1.0501e-09 0 20p") < control.index("meas tran y_stop_0 find v(y)")
+    assert control.index("meas tran y_stop_0") < control.index("alter @va[pwl]")
+    assert control.index("alter cload 0.002p") < control.index("tran 1p 2.0502e-09 0 1m")
+    assert control.index("tran 1p 2.0502e-09 0 1m") < control.index("meas tran y_stop_1 find v(y)")
+
+
+@pytest.mark.parametrize("order", [("high", "low"), ("low", "high")])
+def test_copies_are_read_back_in_both_orders(tmp_path, init, order):
+    runs = {"high": divider_run("high", 1, 0.001), "low": divider_run("low", 0, 0.002)}
+    context = ch.Context(CASES, tmp_path, os.environ["PDK_ROOT"])
+    values = context.run_copies([runs[name] for name in order], "divider")
+    found = dict(zip(order, values))
+    assert found["high"]["y_stop"] == pytest.approx(0.6, abs=1e-6)
+    assert found["low"]["y_stop"] == pytest.approx(0.0, abs=1e-6)
+    assert found["high"]["i_tail"] == pytest.approx(0.0, abs=1e-12)
+    assert context.profile.kinds["divider"]["copies"] == 2
+
+
+def test_copy_without_its_measure_fails_the_deck():
+    runs = [divider_run("high", 1, 0.001), divider_run("low", 0, 0.002)]
+    values = {"y_stop_0": 0.6, "i_tail_0": 0.0, "y_stop_1": 0.0}
+    with pytest.raises(ch.CharacteriseError, match=r"copy 1 \(low\) has no value for measure i_tail"):
+        ch.by_copy(values, runs)
+
+
+def test_copies_of_two_cells_fail():
+    with pytest.raises(ch.CharacteriseError, match="one cell at one corner"):
+        ch.deck([divider_run("high", 1, 0.001), ch.Run("p", P, TT, {}, 0.001, 1.0, [])],
+                CASES / "pc_ninv_1.spice", "/kit")
+
+
+def test_copy_whose_measure_fails_fails_the_deck(tmp_path, init):
+    late = divider_run("late", 0, 0.002)
+    late.measures = [ch.meas_at("y_stop", "y", 5.0)]
+    context = ch.Context(CASES, tmp_path, os.environ["PDK_ROOT"])
+    with pytest.raises(ch.CharacteriseError, match="divider/log: .*y_stop_1"):
+        context.run_copies([divider_run("high", 1, 0.001), late], "divider")
