@@ -23,9 +23,10 @@ run that ngspice ends with an error, a measure that fails or reads as no number,
 missing netlist and an output that does not reach its level each stop the
 characterisation with the run's folder in the message.
 
-``make lib`` on the files of commit d18c55a took 305 s on the 8 cores of the
-project's machine, 2,249 ngspice runs, and 300 s in the clean-clone CI run of that
-commit.
+Each ngspice run is a deck of several table points of one cell at one corner,
+simulated one after the other (Runs and their cost). ``make lib-diff`` compares every
+figure of the rebuilt Liberty files with the committed ones
+(``python3 -m pilot.timing.libdiff``, below).
 
 The latch model
 ---------------
@@ -112,13 +113,16 @@ one table of the slower state.
 Constraints
 -----------
 
-Each constraint is found by a search between a failing and a passing bound, to 5 ps.
-The passing bound is also the reference: A 6 ns before CK falls for a setup, an 8 ns
-(CK) or 12 ns (CKB) pulse for a width.
+Each constraint is found by a search between a failing and a passing bound, on the
+grid of a bisection to 5 ps (steps of 2.9 to 3.9 ps). The passing bound is also the
+reference: A 6 ns before CK falls for a setup, an 8 ns (CK) or 12 ns (CKB) pulse for
+a width. The search is described under Runs and their cost.
 
 - Setup of A to the falling CK, at 300 fF: A may arrive this long before CK falls and
   still bring Y within 10 % of VDD of its evaluated level, no later than 1.1 times
   the time the reference takes from A's 50 % point.
+  A's edge comes 3 ns after CK has risen, as in the arcs, and CK falls the setup
+  after it.
 - Hold of A to the falling CK, at 1 fF: A may arrive this long after CK falls (a
   negative hold: before it) and leave the held level within 10 % of VDD of its rail.
   Only a move toward the other rail counts; A's edge couples Y of pc_pinv_1 up to
@@ -213,6 +217,206 @@ Two further limits of the tables:
 - Inputs are monotonic while CK is high (Clocking). The tables hold no arc for an
   input that returns during evaluation; the cell keeps its evaluated level, as the
   latch's enable says.
+
+Runs and their cost
+-------------------
+
+Reading the kit's model sections (the ``.lib`` sections of the corner files) takes
+about 0.3 s of every ngspice run, where the OSDI models that ``.spiceinit`` loads take
+0.01 s. A deck therefore holds several table points of one cell at one corner, and
+its control section simulates them one after the other: before each point's
+transient, ``alter`` gives the PWL sources of A, CK and CKB the point's waves and the
+load its value. Every transient starts from its own operating point, and each point's
+measures carry its index, so that delays, energies and pin charges are read back to
+the point that made them. A point whose measure is missing or fails fails the whole
+deck, with the deck's folder in the message.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Points, simulated in turn
+   * - an arc at one input slew
+     - the eight loads
+   * - the passive edges of one pin in one state
+     - the seven slews
+   * - leakage
+     - the seven states
+   * - one step of the constraint searches of a kind
+     - one trial of every table point still searching
+
+Copies of the cell side by side in one deck, each with its own sources, were tried
+first and dropped. The eight loads of pc_ninv_1's A arc at tt took 3.1 to 4.9 s of
+analysis as one matrix, against 2.6 s for the eight points in runs of their own, two
+runs at a time on two cores, and their delays and transitions moved by up to 3.2 %
+where the copies shared time points. Simulated in turn, the same points give the
+figures of runs of their own to the last printed digit.
+
+Constraint searches
+~~~~~~~~~~~~~~~~~~~
+
+A trial of a constraint gives a margin: how far Y lies inside the 10 % line of its
+level, in volts, at the end of the run and, for setups and widths, when it is due.
+The trial works where the margin is zero or more. The searches of a constraint kind
+start at the table's middle point (slews of 150 ps), between the kind's bounds. The
+other points then start from its value: the first step tries the two ends of the
+block of 128 grid steps that holds it, and a block whose ends both work or both fail
+doubles toward the side that is still open until it brackets the constraint or
+reaches a bound. Inside the bracket each step tries the grid point that the ITP
+method picks from the margins of the two ends (I. F. D. Oliveira and R. H. C.
+Takahashi, "An enhancement of the bisection method average performance preserving
+minmax optimality", ACM Transactions on Mathematical Software, 2020). For a monotonic
+test the search ends on the grid point that a bisection to the same resolution ends
+on, in at most one step more than a bisection of the bracket. The margin of an
+N-cell setup or hold changes from working to failing within about 40 ps, where the
+method has little to gain, and that of pc_pinv_1's setup changes over about 300 ps,
+where it takes fewer steps.
+
+Profile
+~~~~~~~
+
+``make lib`` of both inverters at both corners, with the characteriser of commit
+deb0774 (one point a run) and of commit 0b2fccb (one deck a run), each in a clean
+clone on cores 0 and 1 (``taskset -c 0,1``, two jobs). The runs of deb0774 were
+counted by a wrapper around its ``simulate``, a script outside the repository; those
+of 0b2fccb are the profile that the characteriser prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kind
+     - deb0774 runs
+     - deb0774 s
+     - 0b2fccb runs
+     - 0b2fccb points
+     - 0b2fccb s
+   * - A arcs
+     - 225
+     - 135.6
+     - 28
+     - 224
+     - 80.3
+   * - CK arcs
+     - 224
+     - 132.1
+     - 28
+     - 224
+     - 75.7
+   * - CKB arcs
+     - 448
+     - 338.1
+     - 56
+     - 448
+     - 223.1
+   * - passive edges
+     - 112
+     - 62.5
+     - 16
+     - 112
+     - 35.8
+   * - leakage
+     - 28
+     - 11.3
+     - 4
+     - 28
+     - 4.3
+   * - setup
+     - 504
+     - 574.5
+     - 88
+     - 345
+     - 210.2
+   * - hold
+     - 432
+     - 277.7
+     - 84
+     - 347
+     - 129.8
+   * - CK width
+     - 128
+     - 105.7
+     - 61
+     - 93
+     - 63.7
+   * - CKB width
+     - 192
+     - 245.2
+     - 84
+     - 124
+     - 146.9
+   * - all
+     - 2,293
+     - 1,882.7
+     - 449
+     - 1,945
+     - 969.8
+
+Seconds are the wall time of each run, summed over both jobs. ``make lib`` took
+954 s with deb0774 and 501 s with 0b2fccb on two cores, and 303 s and 160 s on all
+eight cores of the project's machine. One of the 225 A runs of deb0774 was run again
+at the next tolerances after a stall.
+
+Within a run of deb0774, reading the models and the netlist took 0.23 to 0.37 s of
+CPU time, the transient up to the measured edge 0.04 to 0.07 s, and the measured edge
+and its settling window the rest, 0.21 s (passive edges) to 0.75 s (setups), in a
+sample of twelve runs of each kind, each run cut once at its measured edge and once
+after its netlist, by a script outside the repository. At the largest step of 20 ps
+a transient's cost grows with its simulated time: the A run at 300 fF, 19.4 ns long,
+has 1,013 time points. Now that the models are read once a deck, the settling
+windows (3 ns and 40 ns per pF) and the 3 ns waits before each edge are most of what
+remains, and they are where a further saving lies.
+
+The two inverters at both corners take 501 s on two cores against the budget of
+5 minutes, which stands in ``signoff/pending``. Each carry cell has seven output arcs
+(two CK conditions, G, P and C, two CKB conditions) against four, passive edges of
+three data pins and setup and hold searches for three pins; from the profile above
+that is about 480 s of runs for each carry cell and corner, against 242 s for an
+inverter, so the four dynamic cells of release 1 would take about 24 minutes on two
+cores, against the budget of 20.
+
+Agreement with one point a run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m pilot.timing.libdiff`` compared the Liberty files of ``make lib`` at
+commit 0b2fccb with those of commit deb0774, figure by figure. At tt every delay,
+transition, hold, width and leakage is the same to the printed digit. The figures
+that moved:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Largest difference
+     - Where
+     - Why
+   * - setup, tt
+     - 3.4 ps (0.2 %)
+     - pc_pinv_1, slews 20 ps and 150 ps
+     - A now follows CK by 3 ns where it used to wait up to 15 ns of CK high; one
+       grid step of the search
+   * - transition, ss
+     - 2.2 ps (4.6 %); seven figures past 0.5 % and 0.5 ps
+     - pc_ninv_1's A arc at a slew of 1.6 ns, loads of 5 to 300 fF
+     - a transient that follows others in a deck takes other time points; at 5 fF
+       the old run gave 43.6 ps, the new 41.6 ps, and a run at a largest step of
+       1 ps and ``trtol=1`` 41.1 ps
+   * - delay, ss
+     - 0.46 ps (0.06 %)
+     - the same arc
+     - the same
+   * - energy of a passive edge, tt and ss
+     - 0.28 fJ (5.9 %)
+     - A of pc_pinv_1, 20 ps
+     - ngspice's ``meas`` command in a control section integrates a charge other than a
+       ``.meas`` line of the netlist does: one fall of A gave -3.90e-15 C as a
+       ``.meas`` line and -4.11e-15 C as a ``meas`` command, and -4.19e-15 C at a
+       1 ps step and ``trtol=1``
+   * - pin capacitance, tt and ss
+     - 0.1 fF (1.0 %)
+     - the range of CKB of pc_pinv_1
+     - the same charges
+
+``make liberty-check`` passes on the rebuilt typical file.
 
 Checks
 ------
@@ -367,7 +571,14 @@ Tests
 -----
 
 ``tests/test_characterise.py`` and ``tests/test_liberty.py``, with inputs in
-``tests/cases/characterise``: a table point just past the slew or load grid on any
+``tests/cases/characterise``: two points in one deck, on a resistive stand-in of the
+cell, are read back to their own point in both orders, and a point whose measure
+fails or is missing fails the deck; a deck gives each point its waves, load and
+transient before its measures; the constraint search lands where a bisection lands
+for a straight, a step and a cubic margin, from no guess and from guesses on either
+side and at a bound, in at most one step more than the bisection; a block whose ends
+both work or both fail doubles toward the open side and ends at a bound that does not
+behave; a setup's margin is the smaller of its two levels; a table point just past the slew or load grid on any
 side fails and one on its edge is read; a garbled or missing measure, a deck that
 ngspice refuses, a measure past the end of its run, a missing netlist, a netlist
 without the cell, and a missing or garbled limits or Liberty file each fail with the
@@ -378,6 +589,12 @@ the least and greatest of unequal charges in both orders; the constraint search 
 a threshold on either side of zero and fails on bounds that do not behave; the
 Verilog generator reads a small library at its point, writes its conditions, refuses
 a pin that the cell lacks and a point past the grid, and its output compiles.
+
+``tests/test_libdiff.py``, with a small library in ``tests/cases/libdiff``: a delay
+0.5 ps off passes and one just past 0.5 ps and 0.5 % fails, a large delay within
+0.5 % passes, a setup that moved is printed and not judged, the largest absolute and
+relative differences are found in either order of two unequal ones, and a figure in
+one file only, an index that differs, a garbled value and a missing file fail.
 
 ``tests/test_liberty_check.py``, with inputs in ``tests/cases/liberty_check`` and
 without ngspice: a Liberty delay or energy just past its tolerance above and below
