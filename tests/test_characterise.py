@@ -11,7 +11,8 @@ from pilot.timing.liberty import LibertyError
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "characterise"
-N, P = ch.CELLS
+N, P = ch.CELLS[:2]
+NCARRY = ch.NCARRY
 TT = ch.Corner("tt", "tt", 1.2, 25)
 
 
@@ -159,7 +160,7 @@ def test_passive_conditions():
 
 
 def test_leakage_in_the_wrong_state_fails():
-    state = ch.State(1, 0, 0, 0)
+    state = ch.State((('A', 1),), 0, 0, 0)
     run = ch.leakage_run(N, TT, state)
     values = {"i_vvdd": -1e-9, "i_va": 0.0, "i_vck": 0.0, "i_vckb": 0.0}
     assert ch.leakage_figure(run, dict(values, y_end=0.12 - 1e-6)) == pytest.approx(1200.0)
@@ -168,9 +169,54 @@ def test_leakage_in_the_wrong_state_fails():
 
 
 def test_leakage_states_name_y():
-    whens = [state.when() for state in ch.leakage_states(N)]
+    whens = [state.when(N) for state in ch.leakage_states(N)]
     assert "A & CK & !CKB & !Y" in whens
     assert len(set(whens)) == len(whens)
+
+
+def test_carry_leakage_states_are_those_that_legal_sequences_reach():
+    whens = [state.when(NCARRY) for state in ch.leakage_states(NCARRY)]
+    assert len(whens) == len(set(whens)) == 8 + 8 + 8 + 5
+    assert "G & !P & !C & CK & !CKB & !CB" in whens
+    assert "!G & P & !C & CK & !CKB & CB" in whens
+    assert "!G & P & !C & !CK & !CKB & !CB" not in whens
+
+
+@pytest.mark.parametrize("levels, evaluates", [
+    ({"G": 1, "P": 0, "C": 0}, True), ({"G": 0, "P": 1, "C": 1}, True),
+    ({"G": 0, "P": 1, "C": 0}, False), ({"G": 0, "P": 0, "C": 1}, False)])
+def test_carry_function(levels, evaluates):
+    assert NCARRY.evaluating(levels) is evaluates
+
+
+def test_carry_arcs_name_their_states():
+    arcs = ch.output_arcs(NCARRY)
+    assert [(related, when) for _, related, when in arcs] == [
+        ("G", "!P & !C"), ("P", "!G & C"), ("C", "!G & P"), ("CK", "G & !P & !C"), ("CK", "!G & P & C"),
+        ("CKB", "!G & P & C"), ("CKB", "!G & !P & !C")]
+
+
+def test_carry_data_arc_moves_its_pin_with_the_others_held():
+    run = ch.arc_run(NCARRY, TT, "C", 0.1, 0.025)
+    assert run.waves["P"].points == [(0.0, 1)]
+    assert run.waves["G"].points == [(0.0, 0)]
+    assert run.waves["C"].level == 1 and len(run.waves["C"].points) == 3
+
+
+def test_carry_restore_that_leaves_the_evaluating_state_moves_g():
+    run = ch.arc_run(NCARRY, TT, "CKB", 0.1, 0.025, side=1)
+    assert run.waves["G"].points[0] == (0.0, 1) and run.waves["G"].level == 0
+
+
+def test_latch_of_the_carry_cell():
+    assert ch.latch_terms(NCARRY) == ("CK & (G | P & C)", "!(G | P & C)")
+    assert ch.latch_terms(N) == ("CK & A", "!A")
+    assert ch.latch_terms(P) == ("CK & !A", "!A")
+
+
+def test_sdf_condition_compares_each_pin():
+    assert ch.sdf_condition("!G & P & C") == "G == 1'b0 && P == 1'b1 && C == 1'b1"
+    assert ch.sdf_condition("A") == "A == 1'b1"
 
 
 # capacitance: charge over swing, with the least and greatest of unequal edges

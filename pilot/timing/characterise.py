@@ -15,6 +15,7 @@ delays run from 50 % to 50 %.
 """
 
 import argparse
+import itertools
 import json
 import math
 import os
@@ -30,7 +31,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import liberty
-from ..layout.cells import INVERTER_PINS
 
 ROOT = Path(__file__).resolve().parents[2]
 LIMITS = ROOT / "signoff" / "pilot.limits.toml"
@@ -125,18 +125,30 @@ def corners(limits=LIMITS):
 
 @dataclass(frozen=True)
 class Dynamic:
-    """One dynamic inverter: an N-cell pulls Y low while CK is high and A is high, a P-cell
-    pulls it high while CK is high and A is low."""
+    """A dynamic cell: an N-cell pulls its output low while CK is high and its function of
+    the data inputs holds, a P-cell pulls it high. Levels are tuples of (pin, level).
+
+    clock_arcs: (when, levels) of each CK arc; the last is also the state of the widths.
+    data_arcs: (pin, when, levels of the other inputs) of each data arc, the pin moving
+    to its evaluating level while CK is high.
+    restore_arcs: (when, levels while evaluating, levels held through the restore) of
+    each CKB arc."""
     name: str
     kind: str
+    inputs: tuple
+    output: str
+    function: str
+    clock_arcs: tuple
+    data_arcs: tuple
+    restore_arcs: tuple
 
     @property
     def active(self):
-        return 1 if self.kind == "N" else 0       # the level of A that evaluates
+        return 1 if self.kind == "N" else 0       # the level of a data input that evaluates
 
     @property
     def restored(self):
-        return 1 if self.kind == "N" else 0       # the level of Y while CKB is high
+        return 1 if self.kind == "N" else 0       # the output's level while CKB is high
 
     @property
     def evaluates(self):
@@ -148,10 +160,60 @@ class Dynamic:
 
     @property
     def data_edge(self):
-        return "rise" if self.kind == "N" else "fall"   # the edge of A that evaluates
+        return "rise" if self.kind == "N" else "fall"   # the edge of a data input that evaluates
+
+    @property
+    def inactive(self):
+        return tuple((pin, 1 - self.active) for pin in self.inputs)
+
+    def evaluating(self, levels):
+        """Whether the function holds at levels, a mapping of every input to 0 or 1."""
+        text = self.function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+        return bool(eval(text, {"__builtins__": {}}, {pin: bool(levels[pin]) for pin in self.inputs}))
+
+    def data_arc(self, pin):
+        found = [arc for arc in self.data_arcs if arc[0] == pin]
+        if len(found) != 1:
+            raise CharacteriseError(f"{self.name} has no data arc from {pin}")
+        return found[0]
 
 
-CELLS = (Dynamic("pc_ninv_1", "N"), Dynamic("pc_pinv_1", "P"))
+def condition(levels):
+    """A Liberty condition that holds at exactly these levels."""
+    return " & ".join(pin if level else f"!{pin}" for pin, level in levels)
+
+
+def inverter(name, kind):
+    active = 1 if kind == "N" else 0
+    return Dynamic(name, kind, ("A",), "Y", "A" if kind == "N" else "!A",
+                   clock_arcs=((None, (("A", active),)),),
+                   data_arcs=(("A", None, ()),),
+                   restore_arcs=(("!A", (("A", active),), (("A", 0),)),
+                                 ("A", (("A", active),), (("A", 1),))))
+
+
+def carry(name, kind, generate, propagate, carry_in, output):
+    """G in parallel with the series pair of P and the late carry C: an N-cell evaluates on
+    G | P & C, a P-cell on the complements."""
+    on, off = (1, 0) if kind == "N" else (0, 1)
+    pins = (generate, propagate, carry_in)
+    lit = {pin: pin if kind == "N" else f"!{pin}" for pin in pins}
+    function = f"{lit[generate]} | {lit[propagate]} & {lit[carry_in]}"
+    by_generate = ((generate, on), (propagate, off), (carry_in, off))
+    by_pair = ((generate, off), (propagate, on), (carry_in, on))
+    none = ((generate, off), (propagate, off), (carry_in, off))
+    data = ((generate, ((propagate, off), (carry_in, off))),
+            (propagate, ((generate, off), (carry_in, on))),
+            (carry_in, ((generate, off), (propagate, on))))
+    return Dynamic(name, kind, pins, output, function,
+                   clock_arcs=((condition(by_generate), by_generate), (condition(by_pair), by_pair)),
+                   data_arcs=tuple((pin, condition(sides), sides) for pin, sides in data),
+                   restore_arcs=((condition(by_pair), by_pair, by_pair),
+                                 (condition(none), by_generate, none)))
+
+
+CELLS = (inverter("pc_ninv_1", "N"), inverter("pc_pinv_1", "P"))
+NCARRY = carry("pc_ncarry_1", "N", "G", "P", "C", "CB")
 FILLS = ("pc_fill_1", "pc_fill_2", "pc_fill_4")
 
 
@@ -235,7 +297,8 @@ def deck(copies, netlist, pdk_root, options=OPTIONS[0]):
         raise CharacteriseError("the copies of one deck must be of one cell at one corner")
     vdd = corner.vdd
     ports = subckt_ports(netlist, cell.name)
-    nodes = {"VDD": "vdd", "VSS": "0", **{pin: pin.lower() for pin in INVERTER_PINS}}
+    nodes = {"VDD": "vdd", "VSS": "0", cell.output: "y", "CK": "ck", "CKB": "ckb",
+             **{pin: pin.lower() for pin in cell.inputs}}
     missing = [port for port in ports if port not in nodes]
     if missing:
         raise CharacteriseError(f"{netlist}: unknown ports {' '.join(missing)} of {cell.name}")
@@ -245,13 +308,14 @@ def deck(copies, netlist, pdk_root, options=OPTIONS[0]):
              f".include {netlist}",
              f"xdut {' '.join(nodes[port] for port in ports)} {cell.name}",
              f"vvdd vdd 0 {vdd:g}"]
-    for pin in ("A", "CK", "CKB"):
+    sources = (*cell.inputs, "CK", "CKB")
+    for pin in sources:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {first.waves[pin].pwl(vdd)}")
     lines += [f"cload y 0 {first.load:g}p", options, ".control"]
     for index, run in enumerate(copies):
         lines.append(f"* copy {index}: {run.name}")
         if index:
-            lines += [f"alter @v{pin.lower()}[pwl] = {vector(run.waves[pin], vdd)}" for pin in ("A", "CK", "CKB")]
+            lines += [f"alter @v{pin.lower()}[pwl] = {vector(run.waves[pin], vdd)}" for pin in sources]
             lines.append(f"alter cload {run.load:g}p")
         step = run.extra.get("step", MAX_STEP)
         lines.append(f"tran 1p {seconds(run.stop * 1.0001 + 0.05)} 0 {step}")
@@ -452,33 +516,39 @@ def meas_extreme(name, kind, start, stop):
 
 # arcs: one run a grid point, each giving a delay, a slew, an energy and an input charge
 
-def precharged(cell, a_level, wait=WAIT):
-    """Waves that start with CKB high and A at a level, CKB falling at 1 ns; the time after
-    which the next ramp may start."""
-    waves = {"A": Wave(a_level), "CK": Wave(0), "CKB": Wave(1)}
+def precharged(cell, levels, wait=WAIT):
+    """Waves that start with CKB high and the data inputs at levels, CKB falling at 1 ns;
+    the time after which the next ramp may start."""
+    levels = dict(levels)
+    waves = {pin: Wave(levels[pin]) for pin in cell.inputs}
+    waves.update({"CK": Wave(0), "CKB": Wave(1)})
     waves["CKB"].edge(1.0, 0, CLOCK_RAMP)
     return waves, 1.0 + CLOCK_RAMP / 2 + wait
 
 
 def arc_run(cell, corner, arc, slew, load, side=None):
-    """The run of one table point. arc: 'CK' (evaluation by the clock), 'A' (evaluation by
-    the data while CK is high) or 'CKB' (restore, from the evaluated level, A at side)."""
+    """The run of one table point. arc: 'CK' (evaluation by the clock, in the state of
+    clock arc side), a data input (evaluation by it while CK is high) or 'CKB' (restore,
+    from the evaluated level, in the state of restore arc side)."""
     vdd, whole, window = corner.vdd, ramp(slew), settle(load)
     if arc == "CK":
-        waves, free = precharged(cell, cell.active)
+        waves, free = precharged(cell, cell.clock_arcs[side or 0][1])
         start = waves["CK"].edge(free + whole / 2, 1, whole)
         pin, edge, out_edge = "ck", "rise", cell.evaluates
-    elif arc == "A":
-        waves, free = precharged(cell, 1 - cell.active, GAP)
+    elif arc in cell.inputs:
+        _, _, sides = cell.data_arc(arc)
+        waves, free = precharged(cell, (*sides, (arc, 1 - cell.active)), GAP)
         waves["CK"].edge(free + CLOCK_RAMP / 2, 1, CLOCK_RAMP)
-        start = waves["A"].edge(free + CLOCK_RAMP + WAIT + whole / 2, cell.active, whole)
-        pin, edge, out_edge = "a", cell.data_edge, cell.evaluates
+        start = waves[arc].edge(free + CLOCK_RAMP + WAIT + whole / 2, cell.active, whole)
+        pin, edge, out_edge = arc.lower(), cell.data_edge, cell.evaluates
     elif arc == "CKB":
-        waves, free = precharged(cell, cell.active, GAP)
+        _, evaluating, held = cell.restore_arcs[side]
+        waves, free = precharged(cell, evaluating, GAP)
         rise = free + CLOCK_RAMP / 2
         waves["CK"].edge(rise, 1, CLOCK_RAMP)
-        if side != cell.active:
-            waves["A"].edge(rise + 0.75 * window, side, CLOCK_RAMP)
+        for held_pin, level in held:
+            if waves[held_pin].level != level:
+                waves[held_pin].edge(rise + 0.75 * window, level, CLOCK_RAMP)
         fall = rise + window
         waves["CK"].edge(fall, 0, CLOCK_RAMP)
         start = waves["CKB"].edge(fall + CLOCK_RAMP / 2 + WAIT + whole / 2, 1, whole)
@@ -522,39 +592,50 @@ def arc_figures(run, values):
 
 PASSIVE_WAIT = WAIT         # ns before each passive edge, so that its baseline is steady
 PASSIVE_WINDOW = 1.0        # ns after each passive ramp over which its energy is counted
-PASSIVE = (("A", "precharge"), ("A", "hold"), ("CK", "inactive"), ("CKB", "inactive"))
+
+
+def passive_kinds(cell):
+    """Each data input while CKB is high (precharge) and while both clocks are low (hold),
+    and each clock with the data inputs inactive."""
+    return (*((pin, state) for pin in cell.inputs for state in ("precharge", "hold")),
+            ("CK", "inactive"), ("CKB", "inactive"))
 
 
 def passive_when(cell, pin, state):
     """The Liberty condition of a passive run's state."""
-    inactive = "!A" if cell.kind == "N" else "A"
-    return {("A", "precharge"): "!CK & CKB", ("A", "hold"): "!CK & !CKB",
-            ("CK", "inactive"): f"{inactive} & !CKB", ("CKB", "inactive"): f"{inactive} & !CK"}[(pin, state)]
+    if state == "precharge":
+        return "!CK & CKB"
+    if state == "hold":
+        return "!CK & !CKB"
+    inactive = condition(cell.inactive)
+    return f"{inactive} & !CKB" if pin == "CK" else f"{inactive} & !CK"
 
 
 def passive_run(cell, corner, pin, state, slew):
-    """Both edges of one input at one slew that leave Y where it is: A while CKB is high
-    (precharge) or while both clocks are low (hold), CK and CKB with A inactive. Each
-    edge follows 3 ns of steady state; its energy window is the ramp and 1 ns."""
+    """Both edges of one input at one slew that leave the output where it is: a data input
+    while CKB is high (precharge) or while both clocks are low (hold), the others at the
+    levels of its data arc, and CK and CKB with the data inputs inactive. Each edge
+    follows 3 ns of steady state; its energy window is the ramp and 1 ns."""
     whole = ramp(slew)
-    inactive = 1 - cell.active
-    if (pin, state) == ("A", "precharge"):
-        waves = {"A": Wave(0), "CK": Wave(0), "CKB": Wave(1)}
-        first = waves["A"].edge(1.0 + whole / 2, 1, whole)
-        second = waves["A"].edge(first + whole + PASSIVE_WAIT + whole / 2, 0, whole)
-        starts = {"rise": first, "fall": second}
-    elif (pin, state) == ("A", "hold"):
-        waves, free = precharged(cell, 0, PASSIVE_WAIT)
-        first = waves["A"].edge(free + whole / 2, 1, whole)
-        second = waves["A"].edge(first + whole + PASSIVE_WAIT + whole / 2, 0, whole)
+    if pin in cell.inputs and state in ("precharge", "hold"):
+        levels = (*cell.data_arc(pin)[2], (pin, 0))
+        if state == "precharge":
+            waves = {name: Wave(level) for name, level in levels}
+            waves.update({"CK": Wave(0), "CKB": Wave(1)})
+            free = 1.0
+        else:
+            waves, free = precharged(cell, levels, PASSIVE_WAIT)
+        first = waves[pin].edge(free + whole / 2, 1, whole)
+        second = waves[pin].edge(first + whole + PASSIVE_WAIT + whole / 2, 0, whole)
         starts = {"rise": first, "fall": second}
     elif (pin, state) == ("CK", "inactive"):
-        waves, free = precharged(cell, inactive, PASSIVE_WAIT)
+        waves, free = precharged(cell, cell.inactive, PASSIVE_WAIT)
         first = waves["CK"].edge(free + whole / 2, 1, whole)
         second = waves["CK"].edge(first + whole + PASSIVE_WAIT + whole / 2, 0, whole)
         starts = {"rise": first, "fall": second}
     elif (pin, state) == ("CKB", "inactive"):
-        waves = {"A": Wave(inactive), "CK": Wave(0), "CKB": Wave(1)}
+        waves = {name: Wave(level) for name, level in cell.inactive}
+        waves.update({"CK": Wave(0), "CKB": Wave(1)})
         first = waves["CKB"].edge(1.0 + whole / 2, 0, whole)
         rise = first + whole + PASSIVE_WAIT + CLOCK_RAMP / 2
         waves["CK"].edge(rise, 1, CLOCK_RAMP)
@@ -616,59 +697,70 @@ LEAK_STEP = "1m"
 
 @dataclass(frozen=True)
 class State:
-    a: int
+    levels: tuple           # (pin, level) of every data input
     ck: int
     ckb: int
     y: int
 
-    def when(self):
-        terms = [(self.a, "A"), (self.ck, "CK"), (self.ckb, "CKB"), (self.y, "Y")]
-        return " & ".join(name if level else f"!{name}" for level, name in terms)
+    def when(self, cell):
+        terms = [*self.levels, ("CK", self.ck), ("CKB", self.ckb), (cell.output, self.y)]
+        return condition(terms)
+
+
+def vectors(cell):
+    """Every combination of the data inputs, the first input changing slowest."""
+    return [tuple(zip(cell.inputs, bits)) for bits in itertools.product((0, 1), repeat=len(cell.inputs))]
 
 
 def leakage_states(cell):
-    """The states that legal sequences reach: precharge with either A, evaluation with either
-    A, a hold after precharge with either A, and a hold after an evaluation."""
-    act, rest = cell.active, cell.restored
-    return (State(0, 0, 1, rest), State(1, 0, 1, rest),
-            State(act, 1, 0, 1 - rest), State(1 - act, 1, 0, rest),
-            State(0, 0, 0, rest), State(1, 0, 0, rest), State(act, 0, 0, 1 - rest))
+    """The states that legal sequences reach: precharge with every input vector, evaluation
+    with every vector (those that evaluate first), a hold after precharge with every vector,
+    and a hold after each evaluation that switched the output."""
+    rest = cell.restored
+    every = vectors(cell)
+    evaluating = [levels for levels in every if cell.evaluating(dict(levels))]
+    idle = [levels for levels in every if not cell.evaluating(dict(levels))]
+    return (*(State(levels, 0, 1, rest) for levels in every),
+            *(State(levels, 1, 0, 1 - rest) for levels in evaluating),
+            *(State(levels, 1, 0, rest) for levels in idle),
+            *(State(levels, 0, 0, rest) for levels in every),
+            *(State(levels, 0, 0, 1 - rest) for levels in evaluating))
 
 
 def state_waves(cell, state):
     """Waves that reach a state within 6 ns and hold it."""
     evaluated = state.y != cell.restored
-    start_a = cell.active if evaluated else state.a
     if state.ckb:
-        return {"A": Wave(state.a), "CK": Wave(0), "CKB": Wave(1)}
-    waves, free = precharged(cell, start_a, GAP)
+        waves = {pin: Wave(level) for pin, level in state.levels}
+        waves.update({"CK": Wave(0), "CKB": Wave(1)})
+        return waves
+    waves, free = precharged(cell, state.levels, GAP)
     if state.ck or evaluated:
         waves["CK"].edge(free + CLOCK_RAMP / 2, 1, CLOCK_RAMP)
         if not state.ck:
             waves["CK"].edge(free + 2.5, 0, CLOCK_RAMP)
-    if waves["A"].level != state.a:
-        waves["A"].edge(free + 1.5, state.a, CLOCK_RAMP)
     return waves
 
 
 def leakage_run(cell, corner, state):
     stop = LEAK_HOLD
-    measures = [f".meas tran i_{source} find i({source}) at={seconds(stop)}"
-                for source in ("vvdd", "va", "vck", "vckb")]
+    sources = [f"v{pin.lower()}" for pin in (*cell.inputs, "CK", "CKB")]
+    measures = [f".meas tran i_{source} find i({source}) at={seconds(stop)}" for source in ("vvdd", *sources)]
     measures.append(meas_at("y_end", "y", stop))
-    name = f"leak_{state.a}{state.ck}{state.ckb}{state.y}"
+    bits = "".join(str(level) for _, level in state.levels)
+    name = f"leak_{bits}{state.ck}{state.ckb}{state.y}"
     return Run(name, cell, corner, state_waves(cell, state), LOADS[1], stop, measures,
                {"state": state, "step": LEAK_STEP})
 
 
 def leakage_figure(run, values):
     """Leakage power in pW: the power that all sources give at the end of the hold."""
-    corner, state = run.corner, run.extra["state"]
+    cell, corner, state = run.cell, run.corner, run.extra["state"]
     if abs(values["y_end"] - state.y * corner.vdd) > LOGIC * corner.vdd:
-        raise CharacteriseError(f"{run.name} at {corner.name}: Y ends at {values['y_end']:.3f} V, "
-                                f"not in the state {state.when()}")
-    levels = {"vvdd": corner.vdd, "va": state.a * corner.vdd, "vck": state.ck * corner.vdd,
-              "vckb": state.ckb * corner.vdd}
+        raise CharacteriseError(f"{run.name} at {corner.name}: {cell.output} ends at {values['y_end']:.3f} V, "
+                                f"not in the state {state.when(cell)}")
+    levels = {"vvdd": corner.vdd, "vck": state.ck * corner.vdd, "vckb": state.ckb * corner.vdd,
+              **{f"v{pin.lower()}": level * corner.vdd for pin, level in state.levels}}
     return -sum(level * values[f"i_{source}"] for source, level in levels.items()) * 1e12
 
 
@@ -807,10 +899,11 @@ def search(margin, failing, passing, resolution=RESOLUTION, guess=None, failing_
     return found
 
 
-def constraint_run(cell, corner, kind, value, data_slew, clock_slew, due=None):
-    """One trial of a constraint. kind: 'setup' or 'hold' of A to the falling CK, 'ck' or
-    'ckb' for the width of a clock pulse. Returns the run and the margin of its measures,
-    in volts, which is zero or more where the trial works.
+def constraint_run(cell, corner, kind, value, data_slew, clock_slew, due=None, pin=None):
+    """One trial of a constraint. kind: 'setup' or 'hold' of a data input (pin, by default
+    the first) to the falling CK, in the state of its data arc, or 'ck' or 'ckb' for the
+    width of a clock pulse, in the state of the last clock arc. Returns the run and the
+    margin of its measures, in volts, which is zero or more where the trial works.
 
     A setup or a width works when Y ends within 10 % of VDD of its new level and, given
     due (ns after the 50 % point of the edge that starts the change: A for a setup, the
@@ -826,7 +919,8 @@ def constraint_run(cell, corner, kind, value, data_slew, clock_slew, due=None):
     if kind in ("setup", "hold"):
         load = LOADS[-1] if kind == "setup" else LOADS[0]
         window = settle(load)
-        waves, free = precharged(cell, 1 - cell.active)
+        pin = pin or cell.inputs[0]
+        waves, free = precharged(cell, (*cell.data_arc(pin)[2], (pin, 1 - cell.active)))
         rise = free + whole_clock / 2
         waves["CK"].edge(rise, 1, whole_clock)
         if kind == "setup":
@@ -835,14 +929,14 @@ def constraint_run(cell, corner, kind, value, data_slew, clock_slew, due=None):
         else:
             fall = rise + whole_clock + window
             edge_at = fall + value
-        waves["A"].edge(edge_at, cell.active, whole_data)
+        waves[pin].edge(edge_at, cell.active, whole_data)
         waves["CK"].edge(fall, 0, whole_clock)
         stop = max(fall, edge_at) + window
         start, target, y_edge = edge_at, 1 - cell.restored, cell.evaluates
     elif kind == "ck":
         load = LOADS[-1]
         window = settle(load)
-        waves, free = precharged(cell, cell.active)
+        waves, free = precharged(cell, cell.clock_arcs[-1][1])
         rise = free + whole_clock / 2
         waves["CK"].edge(rise, 1, whole_clock)
         waves["CK"].edge(rise + max(value, whole_clock + 0.001), 0, whole_clock)
@@ -851,7 +945,7 @@ def constraint_run(cell, corner, kind, value, data_slew, clock_slew, due=None):
     elif kind == "ckb":
         load = LOADS[-1]
         window = settle(load)
-        waves, free = precharged(cell, cell.active)
+        waves, free = precharged(cell, cell.clock_arcs[-1][1])
         waves["CK"].edge(free + CLOCK_RAMP / 2, 1, CLOCK_RAMP)
         fall = free + CLOCK_RAMP + window
         waves["CK"].edge(fall, 0, CLOCK_RAMP)
@@ -892,7 +986,7 @@ BOUNDS = {"setup": (-1.0, 6.0), "hold": (-1.0, 3.0), "ck": (0.0, 8.0), "ckb": (0
 PUSHOUT = 1.1               # a setup or width may delay Y's arrival by 10 % of the reference
 
 
-def constraints(context, cell, corner, kind, points):
+def constraints(context, cell, corner, kind, points, pin=None):
     """Setups or holds of A to the falling CK, or widths of a clock pulse, in ns, at each
     (data slew, clock slew) of points. The first point is searched between the bounds on
     its own; the others then go in step from its value as their guess, each step one deck
@@ -903,12 +997,13 @@ def constraints(context, cell, corner, kind, points):
     its two ramps allow is given as that width."""
     failing, passing = BOUNDS[kind]
     widths = kind in ("ck", "ckb")
-    where = f"{cell.name} at {corner.name}, {kind}"
+    where = f"{cell.name} at {corner.name}, {kind}" + (f" of {pin}" if pin else "")
     label = f"width_{kind}" if widths else kind
+    folder = label if pin is None or len(cell.inputs) == 1 else f"{label}_{pin.lower()}"
     dues = {point: None for point in points}
     if kind != "hold":
-        trials = [constraint_run(cell, corner, kind, passing, *point) for point in points]
-        values = context.run_copies([run for run, _ in trials], f"{label}_reference", label)
+        trials = [constraint_run(cell, corner, kind, passing, *point, pin=pin) for point in points]
+        values = context.run_copies([run for run, _ in trials], f"{folder}_reference", label)
         for point, (run, margin), found in zip(points, trials, values):
             if margin(found) < 0:
                 raise CharacteriseError(f"{where} at slews {point[0]:g} and {point[1]:g} ns: the constraint "
@@ -921,11 +1016,11 @@ def constraints(context, cell, corner, kind, points):
     def run_in_step(searches):
         while not all(search.done for search in searches.values()):
             steps[0] += 1
-            trials = {point: [constraint_run(cell, corner, kind, value, *point, dues[point])
+            trials = {point: [constraint_run(cell, corner, kind, value, *point, dues[point], pin=pin)
                               for value in search.trials()]
                       for point, search in searches.items() if not search.done}
             copies = [run for runs in trials.values() for run, _ in runs]
-            values = iter(context.run_copies(copies, f"{label}_{steps[0]}", label))
+            values = iter(context.run_copies(copies, f"{folder}_{steps[0]}", label))
             for point, runs in trials.items():
                 try:
                     searches[point].update([margin(next(values)) for _, margin in runs])
@@ -950,17 +1045,26 @@ def constraints(context, cell, corner, kind, points):
 
 # the whole characterisation of one cell at one corner
 
+def output_arcs(cell):
+    """(key, related pin, when) of every arc to the output: the data inputs, the CK states,
+    the CKB states. A key is (arc, side) as arc_run takes them."""
+    single = len(cell.clock_arcs) == 1
+    return (*(((pin, None), pin, when) for pin, when, _ in cell.data_arcs),
+            *((("CK", None if single else side), "CK", when) for side, (when, _) in enumerate(cell.clock_arcs)),
+            *((("CKB", side), "CKB", when) for side, (when, _, _) in enumerate(cell.restore_arcs)))
+
+
 def submit(context, cell, corner, pool):
     """Puts every deck of one cell at one corner into the pool; collect() gathers them. The
     loads of one arc and slew share a deck, as do the slews of one passive state, the
     leakage states, and the slews of one constraint at each step of its searches."""
     decks = {}
     for slew in SLEWS:
-        for arc, side in (("CK", None), ("A", None), ("CKB", 0), ("CKB", 1)):
+        for (arc, side), _, _ in output_arcs(cell):
             runs = [arc_run(cell, corner, arc, slew, load, side) for load in LOADS]
             name = f"{arc.lower()}_{slew:g}" + ("" if side is None else f"_a{side}")
             decks[(arc, slew, side)] = (name, runs)
-    for pin, state in PASSIVE:
+    for pin, state in passive_kinds(cell):
         runs = [passive_run(cell, corner, pin, state, slew) for slew in SLEWS]
         decks[("passive", pin, state)] = (f"passive_{pin.lower()}_{state}", runs)
     states = leakage_states(cell)
@@ -971,10 +1075,11 @@ def submit(context, cell, corner, pool):
     pairs = sorted(((data_slew, clock_slew) for data_slew in CONSTRAINT_SLEWS for clock_slew in CONSTRAINT_SLEWS),
                    key=lambda pair: pair != (middle, middle))
     widths = sorted(((0.0, clock_slew) for clock_slew in CONSTRAINT_SLEWS), key=lambda pair: pair[1] != middle)
-    constraint_futures = {kind: pool.submit(constraints, context, cell, corner, kind,
-                                            pairs if kind in ("setup", "hold") else widths)
-                          for kind in ("setup", "hold", "ck", "ckb")}
-    return {"decks": decks, "futures": futures, "states": states, "constraints": constraint_futures}
+    constraint_futures = {(kind, pin): pool.submit(constraints, context, cell, corner, kind, pairs, pin)
+                          for pin in cell.inputs for kind in ("setup", "hold")}
+    constraint_futures.update({(kind, None): pool.submit(constraints, context, cell, corner, kind, widths)
+                               for kind in ("ck", "ckb")})
+    return {"decks": decks, "futures": futures, "constraints": constraint_futures}
 
 
 def collect(cell, corner, submitted):
@@ -985,17 +1090,17 @@ def collect(cell, corner, submitted):
         return zip(decks[key][1], futures[key].result())
 
     arcs = {}
-    for arc, side in (("CK", None), ("A", None), ("CKB", 0), ("CKB", 1)):
+    for (arc, side), _, _ in output_arcs(cell):
         points = {}
         for slew in SLEWS:
             for load, (run, values) in zip(LOADS, copies((arc, slew, side))):
                 points[(slew, load)] = arc_figures(run, values)
-        arcs[arc if side is None else (arc, side)] = points
+        arcs[(arc, side)] = points
 
     passive = {}
-    charges = {pin: {"rise": [], "fall": []} for pin in ("A", "CK", "CKB")}
+    charges = {pin: {"rise": [], "fall": []} for pin in (*cell.inputs, "CK", "CKB")}
     nominal = SLEWS[2]
-    for pin, state in PASSIVE:
+    for pin, state in passive_kinds(cell):
         passive[(pin, state)] = {}
         for slew, (run, values) in zip(SLEWS, copies(("passive", pin, state))):
             figures = passive_figures(run, values)
@@ -1003,17 +1108,17 @@ def collect(cell, corner, submitted):
             if slew == nominal:
                 for edge in ("rise", "fall"):
                     charges[pin][edge].append(figures[edge]["charge"])
-    for arc, pin, edge in (("CK", "CK", "rise"), ("A", "A", cell.data_edge), (("CKB", 0), "CKB", "rise"),
-                           (("CKB", 1), "CKB", "rise")):
-        point = arcs[arc][(nominal, LOADS[1])]
+    for (arc, side), pin, _ in output_arcs(cell):
+        edge = cell.data_edge if pin in cell.inputs else "rise"
+        point = arcs[(arc, side)][(nominal, LOADS[1])]
         charges[pin][edge].append(point["charge"] * (1 if edge == "rise" else -1))
     capacitances = {pin: capacitance(charges[pin], corner.vdd) for pin in charges}
 
-    leakage = {run.extra["state"].when(): leakage_figure(run, values) for run, values in copies(("leakage",))}
+    leakage = {run.extra["state"].when(cell): leakage_figure(run, values) for run, values in copies(("leakage",))}
     constraints = {}
-    for kind, future in submitted["constraints"].items():
+    for (kind, pin), future in submitted["constraints"].items():
         for (data_slew, clock_slew), value in future.result().items():
-            key = (kind, data_slew, clock_slew) if kind in ("setup", "hold") else (kind, clock_slew)
+            key = (kind, pin, data_slew, clock_slew) if pin else (kind, clock_slew)
             constraints[key] = value
     return {"arcs": arcs, "passive": passive, "capacitance": capacitances,
             "leakage": leakage, "constraints": constraints}
@@ -1093,11 +1198,34 @@ def write_library(corner, results, area, path):
     Path(path).write_text(w.text())
 
 
-SDF_CONDITIONS = {"A": "A == 1'b1", "!A": "A == 1'b0"}
+def sdf_condition(when):
+    """A Liberty condition as SDF writes it: each pin compared with its level."""
+    words = re.findall(r"!?[A-Za-z_][A-Za-z0-9_]*|[&|()!]", when)
+    text = []
+    for word in words:
+        if word in "&|":
+            text.append({"&": "&&", "|": "||"}[word])
+        elif word in "()!":
+            text.append(word)
+        else:
+            level = "1'b0" if word.startswith("!") else "1'b1"
+            text.append(f"{word.lstrip('!')} == {level}")
+    return " ".join(text).replace("( ", "(").replace(" )", ")").replace("! (", "!(")
 
 
 def grid(points, key):
     return [[points[(slew, load)][key] for load in LOADS] for slew in SLEWS]
+
+
+def latch_terms(cell):
+    """enable and data_in of the latch that stands for the cell: it takes the evaluated
+    level while CK is high and the function holds."""
+    simple = re.fullmatch(r"!?\w+", cell.function) is not None
+    function = cell.function if simple else f"({cell.function})"
+    if cell.kind == "P":
+        return f"CK & {function}", cell.function
+    negated = cell.function[1:] if cell.function.startswith("!") and simple else f"!{function}"
+    return f"CK & {function}", negated
 
 
 def write_dynamic(w, cell, corner, result, area):
@@ -1113,7 +1241,7 @@ def write_dynamic(w, cell, corner, result, area):
     caps = result["capacitance"]
     constraints = result["constraints"]
     data = cell.data_edge
-    for pin in ("A", "CK", "CKB"):
+    for pin in (*cell.inputs, "CK", "CKB"):
         w.open("pin", pin)
         w.attribute("direction", "input")
         if pin == "CK":
@@ -1124,12 +1252,12 @@ def write_dynamic(w, cell, corner, result, area):
             w.attribute(f"{edge}_capacitance", liberty.number(mean))
             w.line(f"{edge}_capacitance_range ({liberty.number(low)}, {liberty.number(high)});")
         w.attribute("max_transition", liberty.number(SLEWS[-1]))
-        if pin == "A":
+        if pin in cell.inputs:
             for kind in ("setup", "hold"):
                 w.open("timing")
                 w.attribute("related_pin", '"CK"')
                 w.attribute("timing_type", f"{kind}_falling")
-                values = [[constraints[(kind, data_slew, clock_slew)] for clock_slew in CONSTRAINT_SLEWS]
+                values = [[constraints[(kind, pin, data_slew, clock_slew)] for clock_slew in CONSTRAINT_SLEWS]
                           for data_slew in CONSTRAINT_SLEWS]
                 w.table(f"{data}_constraint", "constraint_template", (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS),
                         values)
@@ -1153,30 +1281,30 @@ def write_dynamic(w, cell, corner, result, area):
         w.close()
 
     arcs = result["arcs"]
-    w.open("pin", "Y")
+    w.open("pin", cell.output)
     w.attribute("direction", "output")
     w.attribute("function", '"IQ"')
     w.attribute("max_capacitance", liberty.number(LOADS[-1]))
     restore_type = "preset" if cell.kind == "N" else "clear"
     restore_sense = "positive_unate" if cell.kind == "N" else "negative_unate"
-    # the restore by CKB depends on A, which the cell holds through it: one arc for each level
-    output_arcs = (
-        ("A", "A", None, "negative_unate", "combinational", cell.evaluates),
-        ("CK", "CK", None, "non_unate", "rising_edge", cell.evaluates),
-        (("CKB", 0), "CKB", "!A", restore_sense, restore_type, cell.restores),
-        (("CKB", 1), "CKB", "A", restore_sense, restore_type, cell.restores))
-    for arc, related, when, sense, kind, edge in output_arcs:
+    # the restore by CKB depends on the inputs, which the cell holds through it: one arc
+    # for each state of its restore arcs
+    kinds = {"CK": ("non_unate", "rising_edge", cell.evaluates),
+             "CKB": (restore_sense, restore_type, cell.restores)}
+    timings = [(key, related, when, *kinds.get(related, ("negative_unate", "combinational", cell.evaluates)))
+               for key, related, when in output_arcs(cell)]
+    for arc, related, when, sense, kind, edge in timings:
         w.open("timing")
         w.attribute("related_pin", f'"{related}"')
         if when:
             w.attribute("when", f'"{when}"')
-            w.attribute("sdf_cond", f'"{SDF_CONDITIONS[when]}"')
+            w.attribute("sdf_cond", f'"{sdf_condition(when)}"')
         w.attribute("timing_sense", sense)
         w.attribute("timing_type", kind)
         w.table(f"cell_{edge}", "delay_template", (SLEWS, LOADS), grid(arcs[arc], "delay"))
         w.table(f"{edge}_transition", "delay_template", (SLEWS, LOADS), grid(arcs[arc], "slew"))
         w.close()
-    for arc, related, when, sense, kind, edge in output_arcs:
+    for arc, related, when, sense, kind, edge in timings:
         w.open("internal_power")
         w.attribute("related_pin", f'"{related}"')
         if when:
@@ -1185,9 +1313,9 @@ def write_dynamic(w, cell, corner, result, area):
         w.close()
     w.close()
     w.open("latch", "IQ, IQN")
-    enable = "CK & A" if cell.kind == "N" else "CK & !A"
+    enable, data_in = latch_terms(cell)
     w.attribute("enable", f'"{enable}"')
-    w.attribute("data_in", '"!A"')
+    w.attribute("data_in", f'"{data_in}"')
     w.attribute(restore_type, '"CKB"')
     w.close()
     w.close()
