@@ -6,12 +6,12 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-CELLS := pc_ninv_1 pc_pinv_1 pc_fill_1 pc_fill_2 pc_fill_4
+CELLS := pc_ninv_1 pc_pinv_1 pc_ncarry_1 pc_fill_1 pc_fill_2 pc_fill_4
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := inv4
 
-DYNAMIC := pc_ninv_1 pc_pinv_1
+DYNAMIC := pc_ninv_1 pc_pinv_1 pc_ncarry_1
 
 .PHONY: all venv cells rings coupling lef lib lib-diff verilog views pictures extract size sweep study loads targets rails hold-step liberty-check block signoff test pending clean
 
@@ -119,7 +119,7 @@ targets: extract
 	$(call NGSPICE,build/targets/run) benches/targets.sp > build/targets/run/targets.log 2>&1 || \
 	    { tail -n 20 build/targets/run/targets.log; exit 1; }
 	$(PYTHON) -m pilot.measure.targets build/targets/run/targets.log
-	$(PYTHON) -m pilot.measure.energy --netlists build/extracted --log build/targets/run/targets.log $(DYNAMIC)
+	$(PYTHON) -m pilot.measure.energy --netlists build/extracted --log build/targets/run/targets.log pc_ninv_1 pc_pinv_1
 
 # excursions past the rails, and the held output's step at the CK edge, extracted cells
 rails: extract

@@ -55,7 +55,7 @@ def test_boundary(built, name):
     assert box.height() == pytest.approx(11.34, abs=1e-6)
 
 
-@pytest.mark.parametrize("name", ["pc_ninv_1", "pc_pinv_1"])
+@pytest.mark.parametrize("name", ["pc_ninv_1", "pc_pinv_1", "pc_ncarry_1"])
 def test_nmos_zone_between_the_npn13g2(built, name):
     layout = db.Layout()
     layout.read(str(built / f"{name}.gds"))
@@ -78,3 +78,21 @@ def test_nmos_zone_between_the_npn13g2(built, name):
     box = gates.bbox().to_dtype(layout.dbu)
     assert box.left >= trans[0].right + tech.npnG2_d - 1e-6
     assert box.right <= trans[1].left - tech.npnG2_d + 1e-6
+
+
+def test_probes_of_pc_ncarry_1(built):
+    layout = db.Layout()
+    layout.read(str(built / "pc_ncarry_1.gds"))
+    cell = layout.cell("pc_ncarry_1")
+
+    def texts(layer):
+        index = layout.find_layer(*tech.layer(layer))
+        return {shape.text.string: shape.text for shape in cell.shapes(index).each() if shape.is_text()}
+
+    assert set(texts("Metal2.text")) >= {"B1", "B2", "X", "F"}
+    # n3 has no contact, so its label sits on the Activ between the gates of MNDC and MNDP
+    series = texts("Activ")["n3"]
+    point = db.Region(db.Box(series.x - 1, series.y - 1, series.x + 1, series.y + 1))
+    activ = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.layer("Activ"))))
+    poly = db.Region(cell.begin_shapes_rec(layout.find_layer(*tech.layer("GatPoly"))))
+    assert not (activ - poly).interacting(point).is_empty()

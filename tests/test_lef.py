@@ -53,6 +53,15 @@ def test_macros(text, built):
     assert signals == {"A", "CK", "CKB", "Y"}
 
 
+def test_directions_are_the_cells_own(built):
+    found = macros(lef.library(built, ["pc_ninv_1", "pc_ncarry_1"]))
+    directions = {name: dict(re.findall(r"^  PIN (\S+)\n    DIRECTION (\w+) ;", body, re.M))
+                  for name, (_, _, body) in found.items()}
+    assert directions["pc_ninv_1"]["Y"] == "OUTPUT"
+    assert {pin: directions["pc_ncarry_1"][pin] for pin in ("G", "P", "C", "CK", "CKB", "CB")} == {
+        "G": "INPUT", "P": "INPUT", "C": "INPUT", "CK": "INPUT", "CKB": "INPUT", "CB": "OUTPUT"}
+
+
 def test_label_on_no_metal(tmp_path):
     d = row_cell("pc_stray", 1)
     d.label("Metal2.text", "A", 0.24, 5.0)

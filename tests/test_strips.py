@@ -1,8 +1,9 @@
 import pytest
 
 from pilot.layout import tech
+from pilot.layout.draw import Drawing
 from pilot.layout.dynamic import strip_gaps
-from pilot.layout.strips import ACTIV_PAST_COLUMN, M2_PITCH, PAD_TO_PAD, STRIP_GAP, plan
+from pilot.layout.strips import ACTIV_PAST_COLUMN, M2_PITCH, PAD_TO_PAD, STRIP_GAP, draw, plan
 
 SIZES = {"M1": (0.30, 0.13)}
 KINDS = {"CK": "clock", "Y": "guarded", "B": "guarded"}
@@ -45,3 +46,15 @@ def test_clock_and_guarded_strip_ends_keep_a_free_track(first, second):
     gap = strip_gaps([first, second], KINDS)[0]
     assert 2 * ACTIV_PAST_COLUMN + gap >= 2 * M2_PITCH - 1e-9
     assert strip_gaps([first, ["VDD", ("B", "M1"), "X"]], KINDS) == [STRIP_GAP]
+
+
+@pytest.mark.parametrize("labels, expected", [(("n3",), ["n3"]), ((), [])])
+def test_series_node_labelled_on_its_activ_only_when_asked(labels, expected):
+    items = ["X", ("C", "M1"), "~n3", ("P", "M1"), "n1"]
+    d = Drawing("strip")
+    draw(d, "nmos", 1.0, 3.0, items, SIZES, ("VSS",), labels=labels)
+    found = [label for label in d.cell.labels if (label.layer, label.texttype) == tech.layer("Activ")]
+    assert [label.text for label in found] == expected
+    for label in found:
+        assert label.origin[0] == pytest.approx(1.0 + ACTIV_PAST_COLUMN + plan(items, SIZES, ("VSS",))[2])
+        assert label.origin[1] == pytest.approx(3.0 - SIZES["M1"][0] / 2)

@@ -39,10 +39,15 @@ SPACERS = ("pc_fill_1", "pc_fill_2", "pc_fill_4")
 
 GUARDED = {name: Guarded() for name in SPACERS}
 
+# the output pins of each cell; every other signal pin is an input
+OUTPUTS = {}
 
-# the npn13G2 of every inverter: Q1 pulls Y up from its base B1, Q2 pulls it down
-Q1 = {"C": "VDD", "B": "B1", "E": "Y"}
-Q2 = {"C": "Y", "B": "B2", "E": "VSS"}
+
+def npns(output):
+    """The npn13G2 of a dynamic cell: Q1 pulls the output up from its base B1, Q2 pulls it down."""
+    return {"C": "VDD", "B": "B1", "E": output}, {"C": output, "B": "B2", "E": "VSS"}
+
+
 INVERTER_PINS = ["A", "CK", "CKB", "Y"]
 
 
@@ -58,7 +63,7 @@ NINV_CLOCKS = ("CK", "CKB", "CKBn")
 NINV_PROBES = ("B1", "B2", "X", "F")
 NINV_PRECHARGED = ("X", "Y")
 NINV_BASES = ("B1", "B2")
-NINV_NPNS = (Q1, Q2)
+NINV_NPNS = npns("Y")
 
 
 def ninv(sizes=NINV_SIZES):
@@ -79,6 +84,7 @@ def ninv(sizes=NINV_SIZES):
 
 GENERATORS["pc_ninv_1"] = ninv
 GUARDED["pc_ninv_1"] = Guarded(npn=2, precharged=NINV_PRECHARGED)
+OUTPUTS["pc_ninv_1"] = ("Y",)
 CLOCK_BUDGET = {"pc_ninv_1": ClockBudget(NINV_CLOCKS, NINV_PRECHARGED, NINV_BASES)}
 
 
@@ -94,7 +100,7 @@ PINV_CLOCKS = ("CK", "CKB", "CKn")
 PINV_PROBES = ("B1", "B2", "F")
 PINV_PRECHARGED = ("Y",)
 PINV_BASES = ("B1", "B2")
-PINV_NPNS = (Q1, Q2)
+PINV_NPNS = npns("Y")
 
 
 def pinv(sizes=PINV_SIZES):
@@ -116,4 +122,45 @@ def pinv(sizes=PINV_SIZES):
 
 GENERATORS["pc_pinv_1"] = pinv
 GUARDED["pc_pinv_1"] = Guarded(npn=2, precharged=PINV_PRECHARGED)
+OUTPUTS["pc_pinv_1"] = ("Y",)
 CLOCK_BUDGET["pc_pinv_1"] = ClockBudget(PINV_CLOCKS, PINV_PRECHARGED, PINV_BASES)
+
+
+# the carry of an N stage: pc_ninv_1 with G beside the series pair of P and C
+# between X and the clocked foot, the late input C next to X
+NCARRY_PINS = ["G", "P", "C", "CK", "CKB", "CB"]
+
+NCARRY_SIZES = {
+    **{device: size for device, size in NINV_SIZES.items() if device != "MNA"},
+    "MNDG": (0.60, 0.13), "MNDC": (1.20, 0.13), "MNDP": (1.20, 0.13),
+}
+
+NCARRY_PROBES = ("B1", "B2", "X", "F", "n3")
+NCARRY_PRECHARGED = ("X", "CB")
+NCARRY_NPNS = npns("CB")
+
+
+def ncarry(sizes=NCARRY_SIZES):
+    nmos = [
+        ["n1", ("P", "MNDP"), "~n3", ("C", "MNDC"), "X", ("G", "MNDG"), "n1", ("CK", "MNK"), "VSS",
+         ("CKB", "MNI"), "CKBn"],
+        ["F", ("CB", "MNF"), "VSS", ("F", "MNE"), "CB", ("CKBn", "MN1"), "B1"],
+        ["VSS", ("X", "MNB"), "B2", ("F", "MNG"), "VSS"],
+    ]
+    pmos = [
+        ["B1", ("CKBn", "MP1"), "VDD", ("CKB", "MPI"), "CKBn"],
+        ["VDD", ("F", "MPK"), "X", ("CKBn", "MPX"), "VDD", ("F", "MPG"), "~n2", ("X", "MPB"), "B2"],
+        ["CB", ("F", "MPE"), "VDD", ("CKBn", "MPU"), "CB"],
+        ["F", ("CB", "MPF"), "VDD"],
+    ]
+    # from the right edge the channel routes only with the pMOS strips moved left; 1.0 um
+    # left, in this order, the clocks couple least onto X, CB and the bases
+    return bicmos_cell("pc_ncarry_1", nmos, pmos, sizes, NCARRY_NPNS, NCARRY_PINS, clocks=NINV_CLOCKS,
+                       guarded=NCARRY_PRECHARGED + NINV_BASES, probes=NCARRY_PROBES, anchor="right",
+                       shift=1.0).cell
+
+
+GENERATORS["pc_ncarry_1"] = ncarry
+GUARDED["pc_ncarry_1"] = Guarded(npn=2, precharged=NCARRY_PRECHARGED)
+OUTPUTS["pc_ncarry_1"] = ("CB",)
+CLOCK_BUDGET["pc_ncarry_1"] = ClockBudget(NINV_CLOCKS, NCARRY_PRECHARGED, NINV_BASES)

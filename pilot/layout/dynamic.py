@@ -118,7 +118,7 @@ def _rings(d, width, npn_xs):
             ((row.NWELL_RING_BOTTOM + row.NWELL_RING_TOP) / 2, ring)]
 
 
-def bicmos_cell(name, nmos, pmos, sizes, npns, pins, clocks=(), guarded=(), probes=(), anchor="left"):
+def bicmos_cell(name, nmos, pmos, sizes, npns, pins, clocks=(), guarded=(), probes=(), anchor="left", shift=0.0):
     """A dynamic cell.
 
     nmos and pmos are lists of strips (see strips.py), sizes maps a device to
@@ -128,13 +128,13 @@ def bicmos_cell(name, nmos, pmos, sizes, npns, pins, clocks=(), guarded=(), prob
     A pin of a net in clocks keeps one free Metal2 track from the pin of any other net,
     and the channel keeps clock nets apart from the guarded ones.
     Each net in probes is labelled on Metal2, with no pin, so that a bench can probe it
-    on any extraction of the cell.
+    on any extraction of the cell; a series node is labelled on its Activ.
     A device named in several places of the strips is drawn as that many fingers
     that share its width.
     The pMOS strips are tried in every order and direction, the given one first,
     from the left edge with the pins right of them and from the right edge with
-    the pins left of them and moved left in steps, the given anchor first, until
-    the channel routes.
+    the pins left of them and moved left in steps, the given anchor and shift first,
+    until the channel routes.
     """
     fingers = collections.Counter(g[1] for items in nmos + pmos for g in items[1::2])
     missing = set(fingers) - set(sizes)
@@ -146,8 +146,8 @@ def bicmos_cell(name, nmos, pmos, sizes, npns, pins, clocks=(), guarded=(), prob
                              f"is off the {tech.GRID} um grid")
     sizes = {device: (tech.snap(w / fingers[device]), l) for device, (w, l) in sizes.items() if device in fingers}
     failures = []
-    attempts = [("left", 0.0)] + [("right", shift) for shift in SHIFTS]
-    attempts.sort(key=lambda attempt: attempt[0] != anchor)
+    attempts = [("left", 0.0)] + [("right", step) for step in SHIFTS]
+    attempts.sort(key=lambda attempt: (attempt[0] != anchor, attempt[1] != shift))
     for anchor, shift in attempts:
         for order in itertools.permutations(range(len(pmos))):
             for flips in itertools.product((False, True), repeat=len(pmos)):
@@ -192,7 +192,7 @@ def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, 
     straps = _rings(d, width, npn_xs)
 
     for x0, items in n_placements:
-        found, _ = strips.draw(d, "nmos", x0, n_top, items, sizes, SUPPLIES["nmos"])
+        found, _ = strips.draw(d, "nmos", x0, n_top, items, sizes, SUPPLIES["nmos"], labels=probes)
         terminals += found
 
     # pMOS zone as high as it goes, from the left edge or against the right one
@@ -209,7 +209,7 @@ def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, 
     if p_left < PMOS_LEFT - 1e-9 or p_right > width - EDGE_TO_ACTIV + 1e-9:
         raise cellroute.Unroutable(f"{name}: the pMOS strips do not fit from the {anchor} edge")
     for items, gap in zip(pmos, p_gaps + [0.0]):
-        found, right = strips.draw(d, "pmos", x, p_bottom, items, sizes, SUPPLIES["pmos"], kinds)
+        found, right = strips.draw(d, "pmos", x, p_bottom, items, sizes, SUPPLIES["pmos"], kinds, labels=probes)
         terminals += found
         x = tech.snap(right + gap)
 
@@ -284,9 +284,11 @@ def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, 
         tracks.append((y, x_min, x_max))
         y = tech.snap(y + cellroute.TRACK_PITCH)
     cellroute.route(d, terminals, tracks, pins=pin_places, pin_top=PIN_TOP, kinds=kinds)
+    series = {net[1:] for items in nmos + pmos for net in items[0::2] if net.startswith("~")}
     for net in probes:
         own = [t for t in terminals if t.net == net]
-        if not own:
+        if own:
+            d.label("Metal2.text", net, own[0].x, own[0].y)
+        elif net not in series:
             raise ValueError(f"{name}: no terminal of {net} to label")
-        d.label("Metal2.text", net, own[0].x, own[0].y)
     return d

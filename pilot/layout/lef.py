@@ -9,7 +9,6 @@ import klayout.db as db
 from . import cells, row, tech
 
 POWER = {"VDD": "POWER", "VSS": "GROUND"}
-OUTPUTS = {"Y", "C", "CB"}
 ROUTING = ("Metal1", "Metal2")
 
 
@@ -85,7 +84,7 @@ def macro(name, width, height, pins, obstructions):
         if pin in POWER:
             lines += ["    DIRECTION INOUT ;", f"    USE {POWER[pin]} ;", "    SHAPE ABUTMENT ;"]
         else:
-            direction = "OUTPUT" if pin in OUTPUTS else "INPUT"
+            direction = "OUTPUT" if pin in cells.OUTPUTS.get(name, ()) else "INPUT"
             lines += [f"    DIRECTION {direction} ;", "    USE SIGNAL ;"]
         lines.append("    PORT")
         for layer_name, rects in pins[pin]:

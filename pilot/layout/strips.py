@@ -109,12 +109,13 @@ def width_of(items, sizes, supplies, kinds=None):
     return xs[-1] + 2 * ACTIV_PAST_COLUMN
 
 
-def draw(d, kind, x0, edge, items, sizes, supplies, kinds=None):
+def draw(d, kind, x0, edge, items, sizes, supplies, kinds=None, labels=()):
     """Draw a strip whose Activ starts at x0.
 
     edge is the y where every device's Activ is aligned: the top for nMOS (gate
-    contacts above), the bottom for pMOS (gate contacts below). Returns the
-    terminals and the right edge of the Activ.
+    contacts above), the bottom for pMOS (gate contacts below). A series node
+    named in labels (without its ~) gets a label on its Activ, since no metal
+    reaches it. Returns the terminals and the right edge of the Activ.
     """
     columns, gates = _split(items)
     xs = [tech.snap(x0 + ACTIV_PAST_COLUMN + x) for x in plan(items, sizes, supplies, kinds)]
@@ -148,11 +149,13 @@ def draw(d, kind, x0, edge, items, sizes, supplies, kinds=None):
 
     # source/drain columns
     for k, net in enumerate(columns):
-        if net.startswith("~"):
-            continue
         x = xs[2 * k]
         widths = [sizes[gates[j][1]][0] for j in (k - 1, k) if 0 <= j < len(gates)]
         y0, y1 = span(min(widths))
+        if net.startswith("~"):
+            if net[1:] in labels:
+                d.label("Activ", net[1:], x, (y0 + y1) / 2)
+            continue
         bottom, top = contact_column(d, x, y0, y1)
         if net in supplies:
             rail = 0.0 if net == "VSS" else row.ROW_HEIGHT
