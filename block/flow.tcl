@@ -23,7 +23,7 @@ set row_height 11.34
 set margin_x [expr {24 * $site_width}]
 set margin_y $row_height
 set core_width [expr {120 * $site_width}]
-set core_height [expr {4 * $row_height}]
+set core_height [expr {5 * $row_height}]
 initialize_floorplan -site pc_site \
     -die_area [list 0 0 [expr {2 * $margin_x + $core_width}] [expr {2 * $margin_y + $core_height}]] \
     -core_area [list $margin_x $margin_y [expr {$margin_x + $core_width}] [expr {$margin_y + $core_height}]]
