@@ -135,13 +135,22 @@ hold-step: extract
 	grep -E "^(c_node_ff|ck_fall_step_mv) " build/hold_step/hold_step.log
 
 # a second simulation of the Liberty figures that signoff does not simulate, each judged
-# against the committed typical file with its tolerance
+# against the committed typical file with its tolerance: pc_ninv_1 and pc_ncarry_1, extracted
+CHECKED_LIB := lib/pilot_carry_tt_1p20V_25C.lib
+
+define check_deck
+	$(call NGSPICE,build/liberty_check) benches/$(1).sp > build/liberty_check/$(1).log 2>&1 || \
+	    { tail -n 20 build/liberty_check/$(1).log; echo "make: ngspice failed on benches/$(1).sp" >&2; exit 1; }
+endef
+
 liberty-check: extract
+	@test -f build/extracted/pc_ncarry_1.spice || \
+	    { echo "make: there is no build/extracted/pc_ncarry_1.spice for benches/liberty_check_ncarry.sp" >&2; exit 1; }
 	$(call run_folder,build/liberty_check)
-	$(PYTHON) -m pilot.timing.liberty_check place lib/pilot_carry_tt_1p20V_25C.lib build/liberty_check/figures.inc
-	$(call NGSPICE,build/liberty_check) benches/liberty_check.sp > build/liberty_check/liberty_check.log 2>&1 || \
-	    { tail -n 20 build/liberty_check/liberty_check.log; echo "make: ngspice failed on benches/liberty_check.sp" >&2; exit 1; }
-	$(PYTHON) -m pilot.timing.liberty_check judge lib/pilot_carry_tt_1p20V_25C.lib build/liberty_check/liberty_check.log
+	$(PYTHON) -m pilot.timing.liberty_check place $(CHECKED_LIB) build/liberty_check
+	$(call check_deck,liberty_check)
+	$(call check_deck,liberty_check_ncarry)
+	$(PYTHON) -m pilot.timing.liberty_check judge $(CHECKED_LIB) build/liberty_check
 
 # OpenROAD places and routes the block, KLayout streams it out with the cells' GDS
 block: lef

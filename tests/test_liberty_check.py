@@ -5,20 +5,22 @@ from pathlib import Path
 import pytest
 
 from pilot.timing import liberty, liberty_check
-from pilot.timing.liberty_check import CheckError
+from pilot.timing.liberty_check import NCARRY, NINV, CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "liberty_check"
 SMALL = CASES / "small.lib"
 CLEAN = CASES / "clean.txt"
+CARRY = CASES / "ncarry.lib"
+CARRY_CLEAN = CASES / "clean_ncarry.txt"
 
 
 def figures():
-    return liberty_check.read_figures(SMALL)
+    return liberty_check.read_figures(SMALL, NINV)
 
 
 def values(**changes):
-    found = liberty_check.printed(CLEAN)
+    found = liberty_check.printed(CLEAN, NINV)
     found.update(changes)
     return found
 
@@ -45,26 +47,30 @@ def test_clean_run_passes():
 
 def test_figures_of_the_small_library():
     found = figures()
-    assert (found.a_slew, found.a_load, found.c_slew, found.c_load, found.hold_load) == (0.1, 0.025, 0.15, 0.3, 0.001)
+    assert (found.arc_slew, found.arc_load, found.c_slew, found.c_load, found.hold_load) == (0.1, 0.025, 0.15, 0.3, 0.001)
     assert found.delay == pytest.approx(0.562313)
     assert found.energy == pytest.approx(0.0841403)
     assert (found.setup, found.hold, found.ck, found.ckb) == pytest.approx((0.500488, -0.363281, 0.492188, 2.85938))
     assert (found.ck_slew, found.ckb_slew) == (0.15, 0.15)
 
 
+def logs(folder, ninv=None, ncarry=None):
+    (folder / NINV.log).write_text(ninv or CLEAN.read_text())
+    (folder / NCARRY.log).write_text(ncarry or CARRY_CLEAN.read_text())
+    return folder
+
+
 def test_main_passes_and_fails(tmp_path, capsys):
-    assert liberty_check.main(["judge", str(SMALL), str(CLEAN)]) == 0
+    assert liberty_check.main(["judge", str(CARRY), str(logs(tmp_path))]) == 0
     assert "CKB pulse width" in capsys.readouterr().out
-    garbled = tmp_path / "log"
-    garbled.write_text(CLEAN.read_text().replace("a_delay_ps = 562.187", "a_delay_ps = 662.187"))
+    logs(tmp_path, ninv=CLEAN.read_text().replace("a_delay_ps = 562.187", "a_delay_ps = 662.187"))
     with pytest.raises(SystemExit, match="A to Y delay: the deck gives 662.2 ps, the Liberty file 562.3 ps"):
-        liberty_check.main(["judge", str(SMALL), str(garbled)])
+        liberty_check.main(["judge", str(CARRY), str(tmp_path)])
 
 
 def test_place_writes_the_include(tmp_path):
-    target = tmp_path / "figures.inc"
-    assert liberty_check.main(["place", str(SMALL), str(target)]) == 0
-    lines = target.read_text().splitlines()
+    assert liberty_check.main(["place", str(CARRY), str(tmp_path)]) == 0
+    lines = (tmp_path / "figures.inc").read_text().splitlines()
     assert lines[0].startswith("* written by pilot.timing.liberty_check")
     assert ".param setup_pass=0.550537 setup_fail=0.450439" in lines
     assert ".param hold_pass=-0.326953 hold_fail=-0.399609" in lines
@@ -79,7 +85,7 @@ def test_deck_reads_every_parameter_and_prints_every_figure():
             or name in ("a_slew", "a_load", "c_slew", "c_load", "hold_load", "ck_slew", "ckb_slew")}
     assert used == written
     echoed = re.findall(r'^echo "(\w+) = \$&\1"$', deck, re.M)
-    assert sorted(echoed) == sorted(liberty_check.NAMES)
+    assert sorted(echoed) == sorted(liberty_check.names(NINV))
 
 
 # delay and energy: a Liberty figure just past the tolerance either way fails
@@ -95,7 +101,7 @@ def test_liberty_figure_moved_against_tolerance(tmp_path, figure, table_value, d
     deck_value = values()[deck_name] / 1000
     moved = f"{deck_value / (1 + error):.9g}"
     path = edited(tmp_path, f" {table_value},", f" {moved},")
-    found = liberty_check.judge(liberty_check.read_figures(path), values())[1]
+    found = liberty_check.judge(liberty_check.read_figures(path, NINV), values())[1]
     assert (found == []) is passes
     if not passes:
         assert len(found) == 1
@@ -150,20 +156,20 @@ def test_copies_lie_the_tolerance_either_side():
 
 def test_small_constraint_gets_the_floor(tmp_path):
     path = edited(tmp_path, '"-0.324219, -0.363281, -0.523438"', '"-0.324219, -0.1, -0.523438"')
-    hold = liberty_check.copies(liberty_check.read_figures(path))["hold"]
+    hold = liberty_check.copies(liberty_check.read_figures(path, NINV))["hold"]
     assert (hold.margin, hold.passing, hold.failing) == pytest.approx((0.015, -0.085, -0.115))
 
 
 def test_copy_past_the_reference_fails(tmp_path):
     path = edited(tmp_path, '"0.462891, 0.500488, 0.633789"', '"0.462891, 5.6, 0.633789"')
     with pytest.raises(CheckError, match="setup 5600.0 ps: its copies .* leave -1 to 6 ns"):
-        liberty_check.copies(liberty_check.read_figures(path))
+        liberty_check.copies(liberty_check.read_figures(path, NINV))
 
 
 # widths: each at the grid slew nearest the constraint slew where its failing copy is a pulse
 
 def test_width_at_its_ramps_is_checked_at_the_other_slew():
-    found = liberty_check.read_figures(CASES / "ck_at_ramps.lib")
+    found = liberty_check.read_figures(CASES / "ck_at_ramps.lib", NINV)
     assert (found.c_slew, found.ck_slew, found.ckb_slew) == (0.15, 0.02, 0.15)
     assert (found.setup, found.ck) == pytest.approx((0.500488, 0.0585938))
     ck = liberty_check.copies(found)["ck"]
@@ -180,19 +186,19 @@ def test_widths_at_their_ramps_at_every_slew_fail():
                r"ramps 33.3 ps, margin 15.0 ps; 1001.0 ps at 600 ps, ramps 1000.0 ps, margin 100.1 ps\), "
                r"so no failing copy can test it")
     with pytest.raises(CheckError, match=message):
-        liberty_check.read_figures(CASES / "ck_at_ramps_everywhere.lib")
+        liberty_check.read_figures(CASES / "ck_at_ramps_everywhere.lib", NINV)
 
 
 def test_ckb_width_at_its_ramps_at_every_slew_fails(tmp_path):
     path = edited(tmp_path, '"2.85352, 2.85938, 2.91797"', '"0.0343333, 0.251, 1.001"')
     with pytest.raises(CheckError, match="pin CKB, min_pulse_width: at no slew of the table does the ckb width exceed"):
-        liberty_check.read_figures(path)
+        liberty_check.read_figures(path, NINV)
 
 
 @pytest.mark.parametrize("width, slew", [(0.2779, 0.15), (0.2777, 0.02)])
 def test_width_just_past_its_ramps_by_its_margin(tmp_path, width, slew):
     path = edited(tmp_path, '"0.40625, 0.492188, 1.001"', f'"0.40625, {width}, 1.001"')
-    found = liberty_check.read_figures(path)
+    found = liberty_check.read_figures(path, NINV)
     assert (found.ck_slew, found.ck) == (slew, 0.40625 if slew == 0.02 else width)
 
 
@@ -230,7 +236,7 @@ def test_stale_width_slew_fails():
 
 
 def test_include_of_the_old_width_slew_is_stale():
-    found = liberty_check.judge(liberty_check.read_figures(CASES / "ck_at_ramps.lib"), values())[1]
+    found = liberty_check.judge(liberty_check.read_figures(CASES / "ck_at_ramps.lib", NINV), values())[1]
     assert "the deck placed ck_slew_ps at 150, the Liberty file gives 20; the include is stale" in found
 
 
@@ -248,12 +254,12 @@ def test_nearest_grid_point_in_either_order(index):
 
 def test_missing_figure_fails():
     with pytest.raises(CheckError, match="pin A holds no timing group with related_pin CK, timing_type hold_falling"):
-        liberty_check.read_figures(CASES / "no_hold.lib")
+        liberty_check.read_figures(CASES / "no_hold.lib", NINV)
 
 
 def test_missing_library_fails(tmp_path):
     with pytest.raises(CheckError, match="there is no Liberty file"):
-        liberty_check.read_figures(tmp_path / "none.lib")
+        liberty_check.read_figures(tmp_path / "none.lib", NINV)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -273,7 +279,7 @@ def test_missing_library_fails(tmp_path):
 ])
 def test_broken_library_fails(tmp_path, old, new, message):
     with pytest.raises(CheckError, match=message):
-        liberty_check.read_figures(edited(tmp_path, old, new))
+        liberty_check.read_figures(edited(tmp_path, old, new), NINV)
 
 
 def test_grid_point_missing_from_the_energy_table(tmp_path):
@@ -282,19 +288,19 @@ def test_grid_point_missing_from_the_energy_table(tmp_path):
     path = tmp_path / "edited.lib"
     path.write_text(text[:start] + text[start:].replace("0.001, 0.005, 0.012, 0.025,", "0.001, 0.005, 0.012, 0.026,", 1))
     with pytest.raises(CheckError, match=r"fall_power of A: \(0.1, 0.025\) is no grid point"):
-        liberty_check.read_figures(path)
+        liberty_check.read_figures(path, NINV)
 
 
 # a missing, garbled or failed log
 
 def test_garbled_line_fails():
     with pytest.raises(CheckError, match="garbled.txt line 56: garbled figure: a_energy_fj = 84.16x43"):
-        liberty_check.printed(CASES / "garbled.txt")
+        liberty_check.printed(CASES / "garbled.txt", NINV)
 
 
 def test_missing_log_fails(tmp_path):
     with pytest.raises(CheckError, match="there is no ngspice log"):
-        liberty_check.printed(tmp_path / "liberty_check.log")
+        liberty_check.printed(tmp_path / "liberty_check.log", NINV)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -313,4 +319,329 @@ def test_broken_log_fails(tmp_path, old, new, message):
     path = tmp_path / "log"
     path.write_text(text.replace(old, new, 1))
     with pytest.raises(CheckError, match=message):
-        liberty_check.printed(path)
+        liberty_check.printed(path, NINV)
+
+
+# pc_ncarry_1: the C to CB arc under when "!G & P", the setup and hold of C and the widths
+
+def carry_figures(path=CARRY):
+    return liberty_check.read_figures(path, NCARRY)
+
+
+def carry_values(**changes):
+    found = liberty_check.printed(CARRY_CLEAN, NCARRY)
+    found.update(changes)
+    return found
+
+
+def carry_failures(**changes):
+    return liberty_check.judge(carry_figures(), carry_values(**changes))[1]
+
+
+def carry_edited(tmp_path, old, new):
+    text = CARRY.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def without_group(tmp_path, kind, anchor):
+    """The carry library less the group of kind that holds anchor."""
+    text = CARRY.read_text()
+    assert text.count(anchor) == 1
+    start = text.rindex(f"{kind} () {{", 0, text.index(anchor))
+    start = text.rindex("\n", 0, start) + 1
+    depth, end = 0, start
+    for end in range(start, len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0 and text[end] == "}":
+            break
+    path = tmp_path / "edited.lib"
+    path.write_text(text[:start] + text[end + 2:])
+    return path
+
+
+C_ARC = 'related_pin : "C";\n        when : "!G & P";\n        sdf_cond'
+C_POWER = 'related_pin : "C";\n        when : "!G & P";\n        fall_power'
+C_SETUP = '"0.0732422, 0.100586, 0.151855"'
+C_HOLD = '"-0.0351562, -0.0429688, -0.0273438"'
+CK_WIDTH = '"0.05, 0.251, 1.001"'
+CKB_WIDTH = '"1.3418, 1.33887, 1.30078"'
+
+
+def test_carry_clean_run_passes():
+    rows, found = liberty_check.judge(carry_figures(), carry_values())
+    assert found == []
+    assert [row[0] for row in rows] == [
+        "pc_ncarry_1 C to CB delay, when !G & P", "pc_ncarry_1 C to CB internal energy, when !G & P",
+        "pc_ncarry_1 setup of C to the falling CK, slew 150 ps", "pc_ncarry_1 hold of C to the falling CK, slew 150 ps",
+        "pc_ncarry_1 CK pulse width, slew 20 ps", "pc_ncarry_1 CKB pulse width, slew 150 ps"]
+    assert [row[-1] for row in rows] == ["ok"] * 6
+
+
+def test_figures_of_the_carry_library():
+    found = carry_figures()
+    assert found.output == "CB"
+    assert (found.arc_slew, found.arc_load, found.c_slew, found.c_load, found.hold_load) == (0.1, 0.025, 0.15, 0.3, 0.001)
+    assert (found.delay, found.energy) == pytest.approx((0.131116, 0.0498534))
+    assert (found.setup, found.hold, found.ck, found.ckb) == pytest.approx((0.100586, -0.0429688, 0.05, 1.33887))
+    assert (found.ck_slew, found.ckb_slew) == (0.02, 0.15)
+    placed = liberty_check.copies(found)
+    assert (placed["setup"].passing, placed["setup"].failing) == pytest.approx((0.115586, 0.085586))
+    assert (placed["hold"].passing, placed["hold"].failing) == pytest.approx((-0.0279688, -0.0579688))
+    assert (placed["ck"].passing, placed["ck"].failing) == pytest.approx((0.065, 0.035))
+    assert placed["ckb"].margin == pytest.approx(0.133887)
+
+
+def test_pc_ninv_1_reads_the_same_from_either_library():
+    assert liberty_check.read_figures(CARRY, NINV) == figures()
+
+
+def test_place_writes_both_includes(tmp_path):
+    assert liberty_check.main(["place", str(CARRY), str(tmp_path)]) == 0
+    lines = (tmp_path / "ncarry_figures.inc").read_text().splitlines()
+    assert lines[0].startswith("* written by pilot.timing.liberty_check") and "cell pc_ncarry_1" in lines[0]
+    assert ".param cin_slew=0.1 cin_load=0.025" in lines
+    assert ".param ck_slew=0.02 ckb_slew=0.15" in lines
+    assert ".param ck_pass=0.065 ck_fail=0.035" in lines
+
+
+def test_main_prints_a_table_for_each_cell(tmp_path, capsys):
+    assert liberty_check.main(["judge", str(CARRY), str(logs(tmp_path))]) == 0
+    tables = capsys.readouterr().out.rstrip("\n").split("\n\n")
+    assert len(tables) == 2
+    ninv = liberty_check.report(liberty_check.judge(figures(), values())[0])
+    assert tables[0] == ninv
+    assert tables[1].splitlines()[1].startswith("pc_ncarry_1 C to CB delay, when !G & P")
+
+
+def test_main_fails_on_the_carry_alone(tmp_path):
+    logs(tmp_path, ncarry=CARRY_CLEAN.read_text().replace("cin_delay_ps = 132.048", "cin_delay_ps = 152.048"))
+    with pytest.raises(SystemExit, match=r"pc_ncarry_1 C to CB delay, when !G & P: the deck gives 152.0 ps, "
+                                         r"the Liberty file 131.1 ps, \+15.96% against a tolerance of 5%"):
+        liberty_check.main(["judge", str(CARRY), str(tmp_path)])
+
+
+def test_committed_library_without_the_carry_fails(tmp_path):
+    with pytest.raises(SystemExit, match=r"holds no cell \(pc_ncarry_1\)"):
+        liberty_check.main(["place", str(SMALL), str(tmp_path)])
+    assert not (tmp_path / "figures.inc").exists()
+
+
+def test_carry_deck_reads_every_parameter_and_prints_every_figure():
+    deck = (ROOT / "benches" / "liberty_check_ncarry.sp").read_text()
+    assert deck.startswith("liberty_check_ncarry: ")
+    text = liberty_check.include(carry_figures(), "ncarry.lib")
+    written = set(re.findall(r"(\w+)=", text))
+    used = {name for name in re.findall(r"[a-z_]+", deck) if name.endswith(("_pass", "_fail"))
+            or name in ("cin_slew", "cin_load", "c_slew", "c_load", "hold_load", "ck_slew", "ckb_slew")}
+    assert used == written
+    echoed = re.findall(r'^echo "(\w+) = \$&\1"$', deck, re.M)
+    assert sorted(echoed) == sorted(liberty_check.names(NCARRY))
+
+
+def test_carry_deck_holds_the_state_of_the_arc():
+    ports = re.search(r"^\.subckt pc_ncarry_1 (.*)$", (ROOT / "cells" / "pc_ncarry_1.spice").read_text(), re.M)
+    ports = ports.group(1).split()
+    deck = (ROOT / "benches" / "liberty_check_ncarry.sp").read_text()
+    instances = re.findall(r"^X\w+ (.*) pc_ncarry_1$", deck, re.M)
+    assert len(instances) == 12
+    high = set(re.findall(r"^V\w+ (\w+) 0 \{vdd\}$", deck, re.M))
+    levels = {pin: level for pin, level in liberty_check.state(NCARRY.when)}
+    for nodes in instances:
+        connected = dict(zip(ports, nodes.split()))
+        assert len(connected) == len(ports)
+        for pin, level in levels.items():
+            assert (connected[pin] in high) if level else connected[pin] == "0"
+
+
+@pytest.mark.parametrize("figure, table_value, deck_name", [
+    ("delay", "0.131116", "cin_delay_ps"),
+    ("energy", "0.0498534", "cin_energy_fj"),
+])
+@pytest.mark.parametrize("error, passes", [
+    (+0.0501, False), (-0.0501, False), (+0.0499, True), (-0.0499, True),
+])
+def test_carry_liberty_figure_moved_against_tolerance(tmp_path, figure, table_value, deck_name, error, passes):
+    deck_value = carry_values()[deck_name] / 1000
+    moved = f"{deck_value / (1 + error):.9g}"
+    path = carry_edited(tmp_path, f" {table_value},", f" {moved},")
+    found = liberty_check.judge(carry_figures(path), carry_values())[1]
+    assert (found == []) is passes
+    if not passes:
+        assert len(found) == 1
+        assert found[0].startswith("pc_ncarry_1 C to CB")
+        assert f"{error:+.2%}" in found[0] and "tolerance of 5%" in found[0]
+
+
+@pytest.mark.parametrize("name, factor, passes", [
+    ("cin_delay_ps", 1.0501, False), ("cin_delay_ps", 0.9499, False),
+    ("cin_delay_ps", 1.0499, True), ("cin_delay_ps", 0.9501, True),
+    ("cin_energy_fj", 1.0501, False), ("cin_energy_fj", 0.9499, False),
+    ("cin_energy_fj", 1.0499, True), ("cin_energy_fj", 0.9501, True),
+])
+def test_carry_deck_figure_against_tolerance(name, factor, passes):
+    liberty_value = {"cin_delay_ps": 131.116, "cin_energy_fj": 49.8534}[name]
+    assert (carry_failures(**{name: liberty_value * factor}) == []) is passes
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("setup_pass_due_pct", 10.01, r"pc_ncarry_1 setup of C .* copy at 115.6 ps, past it by the tolerance .* "
+                                  r"does not work: CB is at 10.0 %"),
+    ("setup_pass_end_pct", -10.01, "pc_ncarry_1 setup of C .* does not work"),
+    ("setup_fail_due_pct", 9.99, "pc_ncarry_1 setup of C .* copy at 85.6 ps, short of it by the tolerance .* "
+                                 "still works"),
+    ("hold_pass_low_pct", 89.99, "pc_ncarry_1 hold of C .* copy at -28.0 ps.* does not work: CB's lowest is 90.0 %"),
+    ("hold_fail_low_pct", 90.01, "pc_ncarry_1 hold of C .* copy at -58.0 ps.* still works"),
+    ("ck_pass_due_pct", 10.01, "pc_ncarry_1 CK pulse width, slew 20 ps: .* copy at 65.0 ps.* does not work"),
+    ("ck_fail_due_pct", 10.0, "pc_ncarry_1 CK pulse width, slew 20 ps: .* copy at 35.0 ps.* still works"),
+    ("ckb_pass_due_pct", 89.99, "pc_ncarry_1 CKB pulse width, slew 150 ps: .* does not work"),
+    ("ckb_pass_end_pct", 89.99, "pc_ncarry_1 CKB pulse width, slew 150 ps: .* does not work"),
+    ("ckb_fail_due_pct", 90.01, "pc_ncarry_1 CKB pulse width, slew 150 ps: .* still works"),
+])
+def test_carry_copy_just_past_its_level_fails(name, value, message):
+    found = carry_failures(**{name: value})
+    assert len(found) == 1
+    assert re.search(message, found[0])
+
+
+@pytest.mark.parametrize("name, value", [
+    ("setup_pass_due_pct", 9.99), ("setup_fail_due_pct", 10.01), ("hold_pass_low_pct", 90.01),
+    ("hold_fail_low_pct", 89.99), ("ck_pass_due_pct", 9.99), ("ck_fail_due_pct", 10.01),
+    ("ckb_pass_due_pct", 90.01), ("ckb_fail_end_pct", 89.99),
+])
+def test_carry_copy_just_inside_its_level_passes(name, value):
+    assert carry_failures(**{name: value}) == []
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("placed_cin_slew_ps", 50.0, "the pc_ncarry_1 deck placed cin_slew_ps at 50, the Liberty file gives 100; "
+                                 "the include is stale"),
+    ("placed_ck_fail_ps", 34.3333, "the pc_ncarry_1 deck placed ck_fail_ps at 34.3333, the Liberty file gives 35; "
+                                   "the include is stale"),
+])
+def test_stale_carry_include_fails(name, value, message):
+    assert carry_failures(**{name: value}) == [message]
+
+
+# a carry cell without its figures, or with its arc under another when
+
+@pytest.mark.parametrize("kind, anchor, message", [
+    ("timing", C_ARC, r"pin CB holds no timing group with related_pin C, timing_type combinational, when !G & P$"),
+    ("internal_power", C_POWER, r"pin CB holds no internal_power group with related_pin C, when !G & P$"),
+    ("timing", C_SETUP, r"pin C holds no timing group with related_pin CK, timing_type setup_falling$"),
+    ("timing", C_HOLD, r"pin C holds no timing group with related_pin CK, timing_type hold_falling$"),
+    ("timing", CK_WIDTH, r"pin CK holds no timing group with related_pin CK, timing_type min_pulse_width$"),
+    ("timing", CKB_WIDTH, r"pin CKB holds no timing group with related_pin CKB, timing_type min_pulse_width$"),
+])
+def test_carry_without_a_figure_fails(tmp_path, kind, anchor, message):
+    path = without_group(tmp_path, kind, anchor)
+    with pytest.raises(CheckError, match=r"cell pc_ncarry_1, " + message):
+        carry_figures(path)
+
+
+@pytest.mark.parametrize("anchor, when, message", [
+    (C_ARC, "G & P", r'pin CB holds no timing group with related_pin C, timing_type combinational, when !G & P; '
+                     r'those with related_pin C, timing_type combinational have when "G & P"'),
+    (C_ARC, "!G & P & !C", r'timing_type combinational, when !G & P; those with related_pin C, '
+                           r'timing_type combinational have when "!G & P & !C"'),
+    (C_ARC, "!G | P", r'timing_type combinational, when !G & P; those with related_pin C, '
+                      r'timing_type combinational have when "!G \| P"'),
+    (C_POWER, "!G & !P", r'pin CB holds no internal_power group with related_pin C, when !G & P; '
+                         r'those with related_pin C have when "!G & !P"'),
+])
+def test_carry_arc_under_another_when_fails(tmp_path, anchor, when, message):
+    path = carry_edited(tmp_path, anchor, anchor.replace('"!G & P"', f'"{when}"'))
+    with pytest.raises(CheckError, match=message):
+        carry_figures(path)
+
+
+def test_carry_arc_without_a_when_fails(tmp_path):
+    path = carry_edited(tmp_path, C_ARC, C_ARC.replace('when : "!G & P";\n        ', ""))
+    message = "when !G & P; those with related_pin C, timing_type combinational have no when"
+    with pytest.raises(CheckError, match=message):
+        carry_figures(path)
+
+
+def test_carry_when_in_another_order_is_the_same_arc(tmp_path):
+    path = carry_edited(tmp_path, C_ARC, C_ARC.replace('"!G & P"', '"P & !G"'))
+    assert carry_figures(path) == carry_figures()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cell (pc_ncarry_1)", "cell (pc_ncarry_2)", r"holds no cell \(pc_ncarry_1\)"),
+    ("pin (C) {", "pin (D) {", r"cell pc_ncarry_1 holds no pin \(C\)"),
+    ("pin (CB) {\n      direction : output;", "pin (CB) {\n      direction : input;", "has no output pins"),
+    (C_ARC + ' : "G == 1\'b0 && P == 1\'b1";\n        timing_sense : negative_unate;',
+     C_ARC + ' : "G == 1\'b0 && P == 1\'b1";\n        timing_sense : positive_unate;',
+     "pin CB: the arc from C is positive_unate, where the deck's rising C makes CB fall"),
+])
+def test_broken_carry_library_fails(tmp_path, old, new, message):
+    with pytest.raises(CheckError, match=message):
+        carry_figures(carry_edited(tmp_path, old, new))
+
+
+# a garbled or missing figure of the carry's deck
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cin_delay_ps = 132.048\n", "cin_delay_ps = 132.04x8\n", "garbled figure: cin_delay_ps = 132.04x8"),
+    ("cin_delay_ps = 132.048\n", "a_delay_ps = 132.048\n", "lacks cin_delay_ps$"),
+    ("cin_energy_fj = 50.1103\n", "", "lacks cin_energy_fj$"),
+    ("cin_energy_fj = 50.1103\n", "cin_energy_fj = inf\n", "garbled figure: cin_energy_fj = inf"),
+    ("setup_due_ps = 273.207\n", "setup_due_ps = nan\n", "garbled figure: setup_due_ps = nan"),
+    ("hold_fail_low_pct = 0.000524847\n", "", "lacks hold_fail_low_pct$"),
+    ("ck_due_ps = 240.938\n", "ck_due_ps =\n", "garbled figure: ck_due_ps ="),
+    ("ck_due_ps = 240.938\n", "ck_due_ps = 240.938\nck_due_ps = 240.938\n", "ck_due_ps is printed twice"),
+    ("placed_cin_load_ff = 25\n", "", "lacks placed_cin_load_ff$"),
+    ("No. of Data Rows", "Error: no such vector t_cb\nNo. of Data Rows", "Error: no such vector"),
+])
+def test_broken_carry_log_fails(tmp_path, old, new, message):
+    text = CARRY_CLEAN.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "liberty_check_ncarry.log"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(CheckError, match=message):
+        liberty_check.printed(path, NCARRY)
+
+
+# ngspice's progress lines in a log that make writes end in carriage returns, which
+# printed() counts as line ends
+@pytest.mark.xfail(strict=True, reason="known miss: the line of a garbled figure is counted with the carriage "
+                                       "returns of ngspice's progress lines, not as the file's line")
+def test_known_miss_garbled_figure_names_the_line_of_the_file(tmp_path):
+    text = CARRY_CLEAN.read_text()
+    assert text.split("\n").index("cin_delay_ps = 132.048") == 239
+    path = tmp_path / "liberty_check_ncarry.log"
+    path.write_text(text.replace("cin_delay_ps = 132.048\n", "cin_delay_ps = 132.04x8\n"))
+    with pytest.raises(CheckError, match="line 240: garbled figure"):
+        liberty_check.printed(path, NCARRY)
+
+
+def test_missing_carry_log_fails(tmp_path):
+    (tmp_path / NINV.log).write_text(CLEAN.read_text())
+    with pytest.raises(SystemExit, match="there is no ngspice log .*liberty_check_ncarry.log"):
+        liberty_check.main(["judge", str(CARRY), str(tmp_path)])
+
+
+# the CK width of the trial file, 46.9 ps at 20 ps, lies 13.5 ps above its ramps and within
+# its margin of 15 ps at every slew of its table
+
+def trial_ck_width(tmp_path):
+    return carry_edited(tmp_path, CK_WIDTH, '"0.046875, 0.251, 1.001"')
+
+
+def test_carry_ck_width_within_its_margin_of_its_ramps_fails(tmp_path):
+    message = (r"cell pc_ncarry_1, pin CK, min_pulse_width: at no slew of the table does the ck width exceed its "
+               r"ramps by more than its margin \(251.0 ps at 150 ps, ramps 250.0 ps, margin 25.1 ps; 46.9 ps at "
+               r"20 ps, ramps 33.3 ps, margin 15.0 ps; 1001.0 ps at 600 ps, ramps 1000.0 ps, margin 100.1 ps\)")
+    with pytest.raises(CheckError, match=message):
+        carry_figures(trial_ck_width(tmp_path))
+
+
+@pytest.mark.xfail(strict=True, raises=CheckError,
+                   reason="known miss: a width within its margin of its ramps at every slew has no failing copy, "
+                          "so the check cannot cover it and fails as a whole")
+def test_known_miss_carry_ck_width_of_the_trial_file_is_covered(tmp_path):
+    found = carry_figures(trial_ck_width(tmp_path))
+    assert (found.ck_slew, found.ck) == (0.02, 0.046875)

@@ -1,7 +1,8 @@
-"""Second simulation of pc_ninv_1's Liberty figures: python3 -m pilot.timing.liberty_check place|judge LIB FILE
+"""Second simulation of Liberty figures: python3 -m pilot.timing.liberty_check place|judge LIB FOLDER
 
-place writes the figures of the Liberty file into the include that benches/liberty_check.sp
-reads; judge compares what the deck printed in its ngspice log with the same figures.
+place writes the figures of each checked cell into the include that its deck reads
+(benches/liberty_check.sp for pc_ninv_1, benches/liberty_check_ncarry.sp for pc_ncarry_1);
+judge compares what each deck printed in its ngspice log with the same figures.
 """
 
 import argparse
@@ -15,14 +16,13 @@ from . import liberty
 from ..atomic import replacing
 from .liberty import LibertyError
 
-CELL = "pc_ninv_1"
 VDD = 1.2
 TEMPERATURE = 25.0
 UNITS = {"time_unit": "1ns", "voltage_unit": "1V"}
 
 # wanted grid points; the deck uses the nearest point of each table's index
-A_SLEW = 0.1
-A_LOAD = 0.025
+ARC_SLEW = 0.1
+ARC_LOAD = 0.025
 CONSTRAINT_SLEW = 0.15
 
 # Tolerances. The two simulations agree within 0.1 % on the A arc and within 5 ps, about
@@ -47,10 +47,34 @@ class CheckError(Exception):
 
 
 @dataclass(frozen=True)
+class Cell:
+    """A checked cell: its data arc is the one from pin, under when (None for an arc
+    without a condition). arc names that arc in the deck's parameters and printed figures;
+    title starts the names of the cell's rows, and include and log are the files of its
+    deck in the check's folder."""
+    name: str
+    pin: str
+    when: str | None
+    arc: str
+    title: str
+    include: str
+    log: str
+
+
+# pc_ninv_1's rows name no cell, as they did before the carry cell was checked
+NINV = Cell("pc_ninv_1", "A", None, "a", "", "figures.inc", "liberty_check.log")
+NCARRY = Cell("pc_ncarry_1", "C", "!G & P", "cin", "pc_ncarry_1 ", "ncarry_figures.inc",
+              "liberty_check_ncarry.log")
+CELLS = (NINV, NCARRY)
+
+
+@dataclass(frozen=True)
 class Figures:
-    """Liberty figures of the cell at the deck's grid points: ns, pF and pJ."""
-    a_slew: float
-    a_load: float
+    """Liberty figures of a cell at the deck's grid points: ns, pF and pJ."""
+    cell: Cell
+    output: str
+    arc_slew: float
+    arc_load: float
     delay: float
     energy: float
     c_slew: float
@@ -77,13 +101,37 @@ def find(parent, kind, name, where):
     return found[0]
 
 
+def state(when):
+    """The levels that a when of ANDed pins and their complements sets, in any order; the
+    text itself for any other condition."""
+    literals = [literal.strip() for literal in when.split("&")]
+    if not all(re.fullmatch(r"!?\w+", literal) for literal in literals):
+        return when
+    return frozenset((literal.lstrip("!"), not literal.startswith("!")) for literal in literals)
+
+
+def same(key, found, wanted):
+    if key == "when" and found is not None:
+        return state(found) == state(wanted)
+    return found == wanted
+
+
 def matching(pin, kind, where, **attributes):
     found = [group for group in pin.all(kind)
-             if all(group.attributes.get(key) == value for key, value in attributes.items())]
+             if all(same(key, group.attributes.get(key), value) for key, value in attributes.items())]
     if len(found) != 1:
         described = ", ".join(f"{key} {value}" for key, value in attributes.items())
         what = "no" if not found else f"{len(found)}"
-        raise CheckError(f"{where} holds {what} {kind} group with {described}")
+        message = f"{where} holds {what} {kind} group with {described}"
+        rest = {key: value for key, value in attributes.items() if key != "when"}
+        if not found and rest != attributes:
+            others = [group.attributes.get("when") for group in pin.all(kind)
+                      if all(same(key, group.attributes.get(key), value) for key, value in rest.items())]
+            if others:
+                conditions = ", ".join("no when" if when is None else f'when "{when}"' for when in others)
+                described = ", ".join(f"{key} {value}" for key, value in rest.items())
+                message += f"; those with {described} have {conditions}"
+        raise CheckError(message)
     return found[0]
 
 
@@ -153,7 +201,7 @@ def width_point(grid, kind, where):
                      f"than its margin ({'; '.join(tried)}), so no failing copy can test it")
 
 
-def read_figures(path):
+def read_library(path):
     path = Path(path)
     try:
         library = liberty.read(path)
@@ -168,26 +216,35 @@ def read_figures(path):
     for name, wanted in (("nom_voltage", VDD), ("nom_temperature", TEMPERATURE)):
         if number(library, name, str(path)) != wanted:
             raise CheckError(f"{path}: {name} is not {wanted:g}, where the deck runs")
+    return library
 
-    cell = find(library, "cell", CELL, str(path))
-    where = f"{path}, cell {CELL}"
-    pins = {name: find(cell, "pin", name, where) for name in ("A", "CK", "CKB", "Y")}
+
+def read_figures(path, checked):
+    library = read_library(path)
+    cell = find(library, "cell", checked.name, str(path))
+    where = f"{path}, cell {checked.name}"
+    outputs = [pin.argument for pin in cell.all("pin") if pin.attributes.get("direction") == "output"]
+    if len(outputs) != 1:
+        raise CheckError(f"{where} has {len(outputs) or 'no'} output pins, where the deck drives one")
+    data, output = checked.pin, outputs[0]
+    pins = {name: find(cell, "pin", name, where) for name in (data, "CK", "CKB", output)}
     at = {name: f"{where}, pin {name}" for name in pins}
 
-    arc = matching(pins["Y"], "timing", at["Y"], related_pin="A", timing_type="combinational")
+    condition = {} if checked.when is None else {"when": checked.when}
+    arc = matching(pins[output], "timing", at[output], related_pin=data, timing_type="combinational", **condition)
     if arc.attributes.get("timing_sense") != "negative_unate":
-        raise CheckError(f"{at['Y']}: the arc from A is {arc.attributes.get('timing_sense')}, "
-                         "where the deck's rising A makes Y fall")
-    delays = table(arc, "cell_fall", f"{at['Y']}, arc from A")
-    a_slew, a_load = nearest(delays.index_1, A_SLEW), nearest(delays.index_2, A_LOAD)
-    delay = value(delays, f"{at['Y']}, cell_fall from A", a_slew, a_load)
-    power = matching(pins["Y"], "internal_power", at["Y"], related_pin="A")
-    energy = value(table(power, "fall_power", f"{at['Y']}, internal_power of A"),
-                   f"{at['Y']}, fall_power of A", a_slew, a_load)
+        raise CheckError(f"{at[output]}: the arc from {data} is {arc.attributes.get('timing_sense')}, "
+                         f"where the deck's rising {data} makes {output} fall")
+    delays = table(arc, "cell_fall", f"{at[output]}, arc from {data}")
+    arc_slew, arc_load = nearest(delays.index_1, ARC_SLEW), nearest(delays.index_2, ARC_LOAD)
+    delay = value(delays, f"{at[output]}, cell_fall from {data}", arc_slew, arc_load)
+    power = matching(pins[output], "internal_power", at[output], related_pin=data, **condition)
+    energy = value(table(power, "fall_power", f"{at[output]}, internal_power of {data}"),
+                   f"{at[output]}, fall_power of {data}", arc_slew, arc_load)
 
     constraints = {}
-    for kind, pin, related, timing_type in (("setup", "A", "CK", "setup_falling"),
-                                            ("hold", "A", "CK", "hold_falling"),
+    for kind, pin, related, timing_type in (("setup", data, "CK", "setup_falling"),
+                                            ("hold", data, "CK", "hold_falling"),
                                             ("ck", "CK", "CK", "min_pulse_width"),
                                             ("ckb", "CKB", "CKB", "min_pulse_width")):
         group = matching(pins[pin], "timing", at[pin], related_pin=related, timing_type=timing_type)
@@ -203,9 +260,9 @@ def read_figures(path):
     if len(slews) != 1:
         raise CheckError(f"{where}: the setup and hold tables have no common slew near {CONSTRAINT_SLEW:g} ns")
 
-    return Figures(a_slew=a_slew, a_load=a_load, delay=delay, energy=energy, c_slew=slews.pop(),
-                   c_load=number(pins["Y"], "max_capacitance", at["Y"]), hold_load=delays.index_2[0],
-                   ck_slew=constraints["ck"][0], ckb_slew=constraints["ckb"][0],
+    return Figures(cell=checked, output=output, arc_slew=arc_slew, arc_load=arc_load, delay=delay,
+                   energy=energy, c_slew=slews.pop(), c_load=number(pins[output], "max_capacitance", at[output]),
+                   hold_load=delays.index_2[0], ck_slew=constraints["ck"][0], ckb_slew=constraints["ckb"][0],
                    **{kind: figure for kind, (_, figure) in constraints.items()})
 
 
@@ -225,17 +282,18 @@ CONSTRAINTS = ("setup", "hold", "ck", "ckb")
 
 def copies(figures):
     placed = {}
+    title = figures.cell.title
     for kind in CONSTRAINTS:
         figure = getattr(figures, kind)
         moved = margin(figure)
         passing, failing = figure + moved, figure - moved
         low, high = BOUNDS[kind]
         if not low < failing < passing < high:
-            raise CheckError(f"{kind} {figure * 1000:.1f} ps: its copies at {failing * 1000:.1f} and "
+            raise CheckError(f"{title}{kind} {figure * 1000:.1f} ps: its copies at {failing * 1000:.1f} and "
                              f"{passing * 1000:.1f} ps leave {low:g} to {high:g} ns")
         ramps = ramp(figures.slew(kind))
         if kind in ("ck", "ckb") and failing <= ramps:
-            raise CheckError(f"{kind} width {figure * 1000:.1f} ps: its failing copy is no longer "
+            raise CheckError(f"{title}{kind} width {figure * 1000:.1f} ps: its failing copy is no longer "
                              f"than its ramps ({ramps * 1000:.1f} ps)")
         placed[kind] = Copies(moved, passing, failing)
     return placed
@@ -243,8 +301,9 @@ def copies(figures):
 
 def include(figures, source):
     placed = copies(figures)
-    lines = [f"* written by pilot.timing.liberty_check from {source}, cell {CELL}; do not edit",
-             f".param a_slew={figures.a_slew:.6g} a_load={figures.a_load:.6g}",
+    arc = figures.cell.arc
+    lines = [f"* written by pilot.timing.liberty_check from {source}, cell {figures.cell.name}; do not edit",
+             f".param {arc}_slew={figures.arc_slew:.6g} {arc}_load={figures.arc_load:.6g}",
              f".param c_slew={figures.c_slew:.6g} c_load={figures.c_load:.6g} hold_load={figures.hold_load:.6g}",
              f".param ck_slew={figures.ck_slew:.6g} ckb_slew={figures.ckb_slew:.6g}"]
     for kind, copy in placed.items():
@@ -257,21 +316,32 @@ def include(figures, source):
 PRINTED = re.compile(r"^([a-z][a-z0-9_]*) = (.*)$")
 TROUBLE = re.compile(r"error|failed|not available|timestep too small|aborted|interrupted|stopped early", re.I)
 
-PLACED = ("a_slew_ps", "a_load_ff", "c_slew_ps", "c_load_ff", "hold_load_ff", "ck_slew_ps", "ckb_slew_ps",
-          "setup_pass_ps", "setup_fail_ps", "hold_pass_ps", "hold_fail_ps",
+# the data arc's names start with its cell's arc label (a_slew_ps, cin_slew_ps)
+PLACED = ("{arc}_slew_ps", "{arc}_load_ff", "c_slew_ps", "c_load_ff", "hold_load_ff", "ck_slew_ps",
+          "ckb_slew_ps", "setup_pass_ps", "setup_fail_ps", "hold_pass_ps", "hold_fail_ps",
           "ck_pass_ps", "ck_fail_ps", "ckb_pass_ps", "ckb_fail_ps")
-MEASURED = ("a_delay_ps", "a_energy_fj", "setup_due_ps", "ck_due_ps", "ckb_due_ps",
+MEASURED = ("{arc}_delay_ps", "{arc}_energy_fj", "setup_due_ps", "ck_due_ps", "ckb_due_ps",
             "setup_pass_end_pct", "setup_pass_due_pct", "setup_fail_end_pct", "setup_fail_due_pct",
             "hold_pass_low_pct", "hold_fail_low_pct",
             "ck_pass_end_pct", "ck_pass_due_pct", "ck_fail_end_pct", "ck_fail_due_pct",
             "ckb_pass_end_pct", "ckb_pass_due_pct", "ckb_fail_end_pct", "ckb_fail_due_pct")
-NAMES = tuple(f"placed_{name}" for name in PLACED) + MEASURED
 
 
-def printed(path):
-    """{name: value} of every figure that the deck prints; an ngspice error, a garbled,
-    repeated or missing figure raises."""
+def placed_names(cell):
+    return tuple(name.format(arc=cell.arc) for name in PLACED)
+
+
+def names(cell):
+    """Every figure that the cell's deck prints."""
+    return (tuple(f"placed_{name}" for name in placed_names(cell))
+            + tuple(name.format(arc=cell.arc) for name in MEASURED))
+
+
+def printed(path, cell):
+    """{name: value} of every figure that the cell's deck prints; an ngspice error, a
+    garbled, repeated or missing figure raises."""
     path = Path(path)
+    wanted = names(cell)
     if not path.is_file():
         raise CheckError(f"there is no ngspice log {path}")
     lines = path.read_text().splitlines()
@@ -282,7 +352,7 @@ def printed(path):
     found = {}
     for number_, line in enumerate(lines, start=1):
         words = line.split()
-        if not words or words[0] not in NAMES:
+        if not words or words[0] not in wanted:
             continue
         match = PRINTED.match(line.strip())
         try:
@@ -294,7 +364,7 @@ def printed(path):
         if words[0] in found:
             raise CheckError(f"{path} line {number_}: {words[0]} is printed twice")
         found[words[0]] = figure
-    missing = [name for name in NAMES if name not in found]
+    missing = [name for name in wanted if name not in found]
     if missing:
         raise CheckError(f"{path} lacks {', '.join(missing)}")
     return found
@@ -308,38 +378,47 @@ def close(placed, wanted):
 
 def stale(figures, values):
     """Messages for every placed figure that the Liberty file and the tolerance do not give."""
-    wanted = {"a_slew_ps": figures.a_slew * 1000, "a_load_ff": figures.a_load * 1000,
+    arc = figures.cell.arc
+    wanted = {f"{arc}_slew_ps": figures.arc_slew * 1000, f"{arc}_load_ff": figures.arc_load * 1000,
               "c_slew_ps": figures.c_slew * 1000, "c_load_ff": figures.c_load * 1000,
               "hold_load_ff": figures.hold_load * 1000, "ck_slew_ps": figures.ck_slew * 1000,
               "ckb_slew_ps": figures.ckb_slew * 1000}
     for kind, copy in copies(figures).items():
         wanted[f"{kind}_pass_ps"], wanted[f"{kind}_fail_ps"] = copy.passing * 1000, copy.failing * 1000
-    return [f"the deck placed {name} at {values['placed_' + name]:g}, the Liberty file gives {wanted[name]:g}; "
-            "the include is stale" for name in PLACED if not close(values["placed_" + name], wanted[name])]
+    return [f"the {figures.cell.title}deck placed {name} at {values['placed_' + name]:g}, the Liberty file "
+            f"gives {wanted[name]:g}; the include is stale"
+            for name in placed_names(figures.cell) if not close(values["placed_" + name], wanted[name])]
 
 
-def works(kind, side, values):
+def works(kind, side, values, output):
     """Whether one constraint copy works, with the reason as text."""
     if kind == "hold":
         low = values[f"hold_{side}_low_pct"]
-        return abs(low - 100.0) <= LOGIC_PCT, f"Y's lowest is {low:.1f} %"
+        return abs(low - 100.0) <= LOGIC_PCT, f"{output}'s lowest is {low:.1f} %"
     level = 100.0 if kind == "ckb" else 0.0
     end, due = values[f"{kind}_{side}_end_pct"], values[f"{kind}_{side}_due_pct"]
     good = abs(end - level) <= LOGIC_PCT and abs(due - level) <= LOGIC_PCT
-    return good, f"Y is at {due:.1f} % at its due time and {end:.1f} % at the end"
+    return good, f"{output} is at {due:.1f} % at its due time and {end:.1f} % at the end"
 
 
-NAMES_OF = {"setup": "setup of A to the falling CK", "hold": "hold of A to the falling CK",
-            "ck": "CK pulse width", "ckb": "CKB pulse width"}
+def row_names(figures):
+    cell = figures.cell
+    arc = f"{cell.title}{cell.pin} to {figures.output}"
+    when = "" if cell.when is None else f", when {cell.when}"
+    return {"delay": f"{arc} delay{when}", "energy": f"{arc} internal energy{when}",
+            "setup": f"{cell.title}setup of {cell.pin} to the falling CK",
+            "hold": f"{cell.title}hold of {cell.pin} to the falling CK",
+            "ck": f"{cell.title}CK pulse width", "ckb": f"{cell.title}CKB pulse width"}
 
 
 def judge(figures, values):
     """(rows of the report, failure messages)."""
     rows, failures = [], stale(figures, values)
+    named, arc = row_names(figures), figures.cell.arc
 
     for name, unit, liberty_value, deck_value, tolerance in (
-            ("A to Y delay", "ps", figures.delay * 1000, values["a_delay_ps"], DELAY_TOLERANCE),
-            ("A to Y internal energy", "fJ", figures.energy * 1000, values["a_energy_fj"], ENERGY_TOLERANCE)):
+            (named["delay"], "ps", figures.delay * 1000, values[f"{arc}_delay_ps"], DELAY_TOLERANCE),
+            (named["energy"], "fJ", figures.energy * 1000, values[f"{arc}_energy_fj"], ENERGY_TOLERANCE)):
         # the deck's figure within the tolerance of the Liberty figure, either way
         error = (deck_value - liberty_value) / abs(liberty_value) if liberty_value else math.inf
         good = abs(error) <= tolerance
@@ -351,12 +430,12 @@ def judge(figures, values):
 
     for kind, copy in copies(figures).items():
         figure, passing, failing = (time * 1000 for time in (getattr(figures, kind), copy.passing, copy.failing))
-        name = f"{NAMES_OF[kind]}, slew {figures.slew(kind) * 1000:g} ps"
+        name = f"{named[kind]}, slew {figures.slew(kind) * 1000:g} ps"
         tolerance = f"{CONSTRAINT_TOLERANCE:.0%}, {copy.margin * 1000:.1f} ps"
         # the copy on the passing side must work and the one on the failing side must not,
         # so the deck's own constraint lies within the margin of the Liberty figure
-        passes, passing_text = works(kind, "pass", values)
-        still, failing_text = works(kind, "fail", values)
+        passes, passing_text = works(kind, "pass", values, figures.output)
+        still, failing_text = works(kind, "fail", values, figures.output)
         rows.append((name, f"{figure:.1f} ps",
                      f"works at {passing:.1f} ps: {'yes' if passes else 'NO'}, "
                      f"at {failing:.1f} ps: {'YES' if still else 'no'}",
@@ -383,19 +462,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pilot.timing.liberty_check")
     parser.add_argument("step", choices=("place", "judge"))
     parser.add_argument("library", help="the Liberty file")
-    parser.add_argument("file", help="place: the include to write; judge: the deck's ngspice log")
+    parser.add_argument("folder", help="the folder of the decks' includes and ngspice logs")
     args = parser.parse_args(argv)
+    folder = Path(args.folder)
     try:
-        figures = read_figures(args.library)
+        found = [read_figures(args.library, cell) for cell in CELLS]
         if args.step == "place":
-            text = include(figures, args.library)
-            with replacing(args.file) as partial:
-                Path(partial).write_text(text)
+            texts = {cell.include: include(figures, args.library) for cell, figures in zip(CELLS, found)}
+            for name, text in texts.items():
+                with replacing(folder / name) as partial:
+                    Path(partial).write_text(text)
             return 0
-        rows, failures = judge(figures, printed(args.file))
+        judged = [judge(figures, printed(folder / cell.log, cell)) for cell, figures in zip(CELLS, found)]
     except CheckError as error:
         raise SystemExit(f"liberty_check: {error}")
-    print(report(rows))
+    # a table for each cell, so that pc_ninv_1's lines keep their widths
+    print("\n\n".join(report(rows) for rows, _ in judged))
+    failures = [failure for _, failed in judged for failure in failed]
     if failures:
         raise SystemExit("liberty_check: figures beyond their tolerance:\n" + "\n".join(failures))
     return 0

@@ -46,9 +46,9 @@ abstract to `build/lef`, `make lib` the Liberty files of both corners to `build/
 cores and 501 s on two at commit 0b2fccb), `make lib-diff` compares every figure of
 the rebuilt Liberty files with the committed ones, `make verilog` the Verilog models to `build/verilog`, and
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
-`make liberty-check` simulates once more, in a deck of its own, the Liberty figures
-that sign-off does not simulate, and fails on any that lies beyond its tolerance;
-`make signoff` runs it.
+`make liberty-check` simulates once more, in a deck of its own for each of pc_ninv_1
+and pc_ncarry_1, the Liberty figures that sign-off does not simulate, and fails on any
+that lies beyond its tolerance; `make signoff` runs it.
 `make block` places and routes the block `block/inv4.v` with OpenROAD and streams
 it out to `build/block/inv4.gds`. `make extract` writes the extracted netlists of
 the dynamic cells to `build/extracted`, and `make size` runs the sizing testbench
