@@ -1,8 +1,8 @@
 Cells
 =====
 
-The cells drawn so far are the two dynamic inverters and the fill cells. Both
-inverters share one circuit style: an npn13G2 emitter follower (Q1) pulls the
+The cells drawn so far are the two dynamic inverters, the N carry cell and the fill
+cells. The dynamic cells share one circuit style: an npn13G2 emitter follower (Q1) pulls the
 output up, an npn13G2 (Q2) pulls it down, a clocked pMOS or nMOS carries each
 level to the rail where the npn13G2 stops short of it, and a feedback inverter on Y
 ends or empties the base drive of Q2 once Y has fallen and drives a weak keeper on
@@ -28,6 +28,11 @@ release 1 are listed in ``signoff/pending``.
      - Y rises if !A
      - Y = 0
      - Y holds
+   * - pc_ncarry_1
+     - N-cell
+     - CB falls if G | P & C
+     - CB = 1
+     - CB holds
    * - pc_fill_1, pc_fill_2, pc_fill_4
      - filler, 1, 2 and 4 sites
      -
@@ -44,10 +49,11 @@ Pins
      - Direction
      - Layer
      - Function
-   * - A
+   * - A; G, P, C
      - input
      - Metal2
-     - data
+     - data of the inverters; generate, propagate and carry of pc_ncarry_1, C the
+       late input
    * - CK
      - input
      - Metal2
@@ -56,10 +62,10 @@ Pins
      - input
      - Metal2
      - precharge (N-cell) or predischarge (P-cell) clock
-   * - Y
+   * - Y; CB
      - output
      - Metal2
-     - dynamic output
+     - dynamic output of the inverters; the low-true carry of pc_ncarry_1
    * - VDD, VSS
      - supply
      - Metal1
@@ -134,7 +140,7 @@ ties the base of Q1 to Y whenever CKB is low, so Q1 is never reverse biased.
      - precharges the inner node X
    * - MNA, MNK
      - sg13_lv_nmos
-     - 1.80 / 0.13 each
+     - 0.60 / 0.13, 2.40 / 0.13
      - X, A, n1 and n1, CK, VSS
      - evaluation block with its clocked foot
    * - MPK
@@ -242,6 +248,101 @@ Q2 once Y is low, and the weak keepers MPE and MNH.
      - npn13G2, Nx = 1
      -
      - as in pc_ninv_1
+     - output pull-up and pull-down
+
+pc_ncarry_1
+-----------
+
+pc_ncarry_1 is pc_ninv_1 with its one-device evaluation block replaced by the carry
+function: MNDG (gate G) in parallel with the series pair MNDC (gate C) and MNDP (gate
+P), between X and the clocked foot MNK. CB falls while CK is high if G | P & C. G
+and P come from static gates and settle while CKB is high; C comes from the previous
+carry stage and may rise while CK is high, so MNDC sits next to X, where its source
+is the inner node n3 and not the foot. Every other device, and the way the base drive
+of each npn13G2 ends, is that of pc_ninv_1.
+
+The inner node n3 of the series pair is not precharged. An evaluation with P = C = 1
+and G = 0 discharges it, and a later evaluation with C = 1 and P = G = 0 shares the
+charge of X with it. The swing bench runs that sequence, and the hold row judges the
+drift of CB in it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - MPI, MNI
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.30 / 0.13, 0.90 / 0.13
+     - CKBn, CKB, VDD / VSS
+     - local clock inverter
+   * - MP1
+     - sg13_lv_pmos
+     - 0.90 / 0.13
+     - B1, CKBn, VDD
+     - base drive of Q1 during precharge
+   * - MN1
+     - sg13_lv_nmos
+     - 0.60 / 0.13
+     - B1, CKBn, CB
+     - empties the base of Q1 into CB outside precharge
+   * - MPU
+     - sg13_lv_pmos
+     - 1.20 / 0.13
+     - CB, CKBn, VDD
+     - carries CB to VDD during precharge
+   * - MPX
+     - sg13_lv_pmos
+     - 0.30 / 0.13
+     - X, CKBn, VDD
+     - precharges X
+   * - MNDG
+     - sg13_lv_nmos
+     - 0.60 / 0.13
+     - X, G, n1
+     - generate branch of the evaluation block
+   * - MNDC, MNDP
+     - sg13_lv_nmos
+     - 1.20 / 0.13 each
+     - X, C, n3 and n3, P, n1
+     - propagate branch, the late input C next to X
+   * - MNK
+     - sg13_lv_nmos
+     - 2.40 / 0.13
+     - n1, CK, VSS
+     - clocked foot
+   * - MPK
+     - sg13_lv_pmos
+     - 0.30 / 1.00
+     - X, F, VDD
+     - keeper on X while CB is high
+   * - MPB, MPG
+     - sg13_lv_pmos
+     - 1.80 / 0.13 each
+     - B2, X, n2 and n2, F, VDD
+     - base drive of Q2
+   * - MNB, MNG
+     - sg13_lv_nmos
+     - 0.30 / 0.13 each
+     - B2, X, VSS and B2, F, VSS
+     - empty the base of Q2
+   * - MPF, MNF
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.60 / 0.13, 1.20 / 0.13
+     - F, CB, VDD / VSS
+     - feedback inverter
+   * - MPE, MNE
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.30 / 0.50, 0.30 / 2.00
+     - CB, F, VDD / VSS
+     - weak keepers of the high and the low level
+   * - Q1, Q2
+     - npn13G2, Nx = 1
+     -
+     - Q1: VDD, B1, CB; Q2: CB, B2, VSS
      - output pull-up and pull-down
 
 Sizing

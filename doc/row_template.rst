@@ -357,9 +357,14 @@ that it keeps V1.b and Mn.b to its mirror image in the flipped row.
      - 46
      - 22.08
      - 250.39
+   * - pc_ncarry_1
+     - 50
+     - 24.00
+     - 272.16
 
-The plan's budget for an inverter is 41 sites (19.68 um, 223 um2). pc_ninv_1 is six
-sites over it and pc_pinv_1 five, and the pending list carries this.
+The plan's budget for an inverter is 41 sites (19.68 um, 223 um2) and for a carry
+cell 45 sites (21.60 um, 245 um2). pc_ninv_1 is six sites over its budget,
+pc_pinv_1 five and pc_ncarry_1 five, and the pending list carries this.
 
 .. list-table:: Width against the budget
    :header-rows: 1
@@ -382,6 +387,12 @@ sites over it and pc_pinv_1 five, and the pending list carries this.
      - 22.000
      - 2.320
      - 8.060
+   * - pc_ncarry_1
+     - 45
+     - 50
+     - 24.000
+     - 2.400
+     - 10.060
 
 The unrounded width is the nMOS zone plus 13.94 um: two npn13G2 of 4.90 um with their
 rings (0.24 um to the ring, 0.30 um of ring and 0.32 um to TRANS at each cell side)
@@ -395,6 +406,9 @@ nMOS strips at the top of the zone, facing down into the channel, was tried: the
 channel router, which gives each piece of a net one track and joins the pieces at
 their terminals, found no routing for it, because the escapes of the two rows meet in
 the few tracks between them. pc_ninv_1 has three nMOS strips where it had two, so
-that MNB and MNG sit beside the base of Q2, and that costs it one site. The widths
-are those that ``make cells`` draws, and the areas are the figures of ``signoff run
-signoff/pilot.toml`` at commit bc3a713.
+that MNB and MNG sit beside the base of Q2, and that costs it one site.
+pc_ncarry_1 has the three strips of pc_ninv_1 with the evaluation block as one strip
+(n1, P, n3, C, X, G, n1, CK, VSS, CKB, CKBn), so that C sits next to X; its nMOS zone
+would have to be 7.66 um long for 45 sites. The widths are those that ``make cells``
+draws, and the areas are the figures of ``signoff run signoff/pilot.toml`` at commit
+bc3a713 for the inverters and at commit 884ab16 for pc_ncarry_1.

@@ -11,8 +11,7 @@ from pilot.timing.liberty import LibertyError
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "characterise"
-N, P = ch.CELLS[:2]
-NCARRY = ch.NCARRY
+N, P, NCARRY = ch.CELLS
 TT = ch.Corner("tt", "tt", 1.2, 25)
 
 

@@ -212,8 +212,8 @@ def carry(name, kind, generate, propagate, carry_in, output):
                                  (condition(none), by_generate, none)))
 
 
-CELLS = (inverter("pc_ninv_1", "N"), inverter("pc_pinv_1", "P"))
-NCARRY = carry("pc_ncarry_1", "N", "G", "P", "C", "CB")
+CELLS = (inverter("pc_ninv_1", "N"), inverter("pc_pinv_1", "P"),
+         carry("pc_ncarry_1", "N", "G", "P", "C", "CB"))
 FILLS = ("pc_fill_1", "pc_fill_2", "pc_fill_4")
 
 

@@ -9,8 +9,8 @@ devices, and the two alternate in a carry chain on two-phase non-overlapping
 clocks. Layout is generated in Python with gdstk, and the cells are characterised
 with the project's own ngspice runs.
 
-Release 1 is being built. The cells drawn so far are pc_ninv_1, pc_pinv_1 and
-the fill cells pc_fill_1, pc_fill_2 and pc_fill_4. Everything of the plan that is
+Release 1 is being built. The cells drawn so far are pc_ninv_1, pc_pinv_1,
+pc_ncarry_1 and the fill cells pc_fill_1, pc_fill_2 and pc_fill_4. Everything of the plan that is
 not built or not met yet stands in [signoff/pending](signoff/pending).
 
 ## Requirements
