@@ -8,6 +8,8 @@ from pilot.measure import targets
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "tests" / "cases" / "targets" / "bench.txt"
 TEXT = BENCH.read_text()
+CARRY = targets.CARRY
+AOI = targets.AOI
 
 
 def replace(pattern, new, text=TEXT):
@@ -27,7 +29,7 @@ def line_of(key):
     elif key[0] == "energy":
         pattern = rf"^figure energy {words[0]} "
     else:
-        pattern = rf"^figure capacitance {words[0]} pin={words[1]} "
+        pattern = rf"^figure capacitance {words[0]} pin=(?i:{words[1]}) "
     (line,) = [line for line in TEXT.splitlines() if re.search(pattern, line)]
     return pattern, line
 
@@ -53,26 +55,40 @@ def run(tmp_path, text):
 def test_the_case_log_is_read():
     figures, problems = targets.parse(TEXT)
     assert problems == []
-    assert set(figures) == set(targets.expected()) and len(figures) == 23
+    assert set(figures) == set(targets.expected()) and len(figures) == 41
     assert figures[("delay", "pc_ninv_1", "evaluation", 25)].value == pytest.approx(553.7)
     assert figures[("delay", "sg13g2_nor2_1", "rise", 300)].value == pytest.approx(1772.6)
     energy = figures[("energy", "pc_ninv_1")]
     assert energy.value == pytest.approx(236.2)
     assert dict(energy.parts) == pytest.approx({"supply": 208.1, "clocks": 28.0})
     assert figures[("capacitance", targets.NAND, "A")].value == pytest.approx(3.3)
+    assert figures[("delay", CARRY, "carry", 300)].value == pytest.approx(163.9)
+    assert figures[("delay", CARRY, "evaluation", 300)].value == pytest.approx(168.0)
+    assert figures[("delay", AOI, "rise", 25)].value == pytest.approx(207.2)
+    assert dict(figures[("energy", CARRY)].parts) == pytest.approx({"supply": 139.0, "clocks": 10.8})
+    # ngspice prints the pins of a list in lower case
+    assert figures[("capacitance", CARRY, "C")].value == pytest.approx(1.16)
+    assert figures[("capacitance", AOI, "A2")].value == pytest.approx(2.94)
 
 
 def test_the_verdicts_of_the_case_log():
     rows = rows_of(TEXT)
     met = {key for key, row in rows.items() if row.verdict == "met"}
     assert met == {("delay", "pc_pinv_1", "predischarge", 25), ("capacitance", "pc_ninv_1", "A"),
-                   ("capacitance", "pc_pinv_1", "A")}
-    assert {row.verdict for row in rows.values()} == {"met", "missed"}
+                   ("capacitance", "pc_pinv_1", "A"), ("delay", CARRY, "carry", 25), ("delay", CARRY, "carry", 300),
+                   ("delay", CARRY, "precharge", 25), ("delay", CARRY, "precharge", 300), ("energy", CARRY)}
+    reported = {key for key, row in rows.items() if row.verdict == "reported"}
+    assert reported == {("delay", CARRY, "evaluation", 25), ("delay", CARRY, "evaluation", 300),
+                        ("capacitance", CARRY, "G"), ("capacitance", CARRY, "P"), ("capacitance", CARRY, "C")}
+    assert {row.verdict for row in rows.values()} == {"met", "missed", "reported"}
     assert rows[("capacitance", "pc_ninv_1", "A")].bound == pytest.approx(6.6)
     assert rows[("delay", "pc_ninv_1", "precharge", 300)].reference.value == pytest.approx(873.1)
+    assert rows[("delay", CARRY, "carry", 25)].reference.value == pytest.approx(158.5)
+    assert rows[("capacitance", CARRY, "G")].reference.value == pytest.approx(3.24)
 
 
-@pytest.mark.parametrize("target", [t for t in targets.TARGETS if not t.relative], ids=lambda t: t.label)
+@pytest.mark.parametrize("target", [t for t in targets.TARGETS if not t.relative and not t.reported],
+                         ids=lambda t: t.label)
 def test_just_past_each_target_in_both_directions(target):
     assert rows_of(with_value(target.key, target.limit - 0.1))[target.key].verdict == "met"
     assert rows_of(with_value(target.key, target.limit))[target.key].verdict == "met"
@@ -92,18 +108,53 @@ def test_input_capacitance_against_twice_the_nand2(cell):
     assert rows_of(with_value(nand, 3.05, text))[key].verdict == "missed"
 
 
+@pytest.mark.parametrize("target", [t for t in targets.TARGETS if t.reported], ids=lambda t: t.label)
+def test_a_figure_without_a_target_is_only_reported(target):
+    for value in (0.1, 1e4):
+        row = rows_of(with_value(target.key, value))[target.key]
+        assert row.verdict == "reported" and row.value.value == pytest.approx(value)
+
+
+@pytest.mark.parametrize("carry, evaluation, verdict", [(201, 150, "missed"), (150, 201, "met")])
+def test_the_carry_target_is_judged_on_the_carry_edge_alone(carry, evaluation, verdict):
+    key = ("delay", CARRY, "carry", 25)
+    text = with_value(("delay", CARRY, "evaluation", 25), evaluation, with_value(key, carry))
+    rows = rows_of(text)
+    assert rows[key].verdict == verdict
+    assert rows[("delay", CARRY, "evaluation", 25)].verdict == "reported"
+
+
 def test_misses_do_not_fail(tmp_path, capsys):
     assert run(tmp_path, TEXT) == 0
     output = capsys.readouterr().out
-    assert "12 figures measured, 3 met, 9 missed" in output
+    assert "22 figures measured, 8 met, 9 missed, 5 reported" in output
     assert re.search(r"pc_ninv_1 evaluation, Y falls, 25 fF +553\.7 ps +at most 200 ps +"
                      r"sg13g2_nand2_1 fall 150\.8 ps +missed", output)
+    assert re.search(r"pc_ncarry_1 carry, CB falls, 25 fF +124\.5 ps +at most 200 ps +"
+                     r"sg13g2_a21oi_1 fall 158\.5 ps +met", output)
+    assert re.search(r"pc_ncarry_1 input capacitance of P +1\.47 fF +- +sg13g2_a21oi_1 A1 3\.07 fF +reported", output)
 
 
-def test_a_missing_line_fails(tmp_path, capsys):
-    pattern, _ = line_of(("delay", "pc_pinv_1", "evaluation", 300))
+@pytest.mark.parametrize("key", [
+    ("delay", "pc_pinv_1", "evaluation", 300),
+    ("delay", CARRY, "carry", 25),
+    ("delay", CARRY, "evaluation", 300),
+    ("delay", AOI, "rise", 300),
+    ("energy", CARRY),
+    ("capacitance", CARRY, "C"),
+    ("capacitance", AOI, "B1"),
+])
+def test_a_missing_line_fails(tmp_path, capsys, key):
+    pattern, _ = line_of(key)
     assert run(tmp_path, replace(pattern, "")) == 1
-    assert "no line for delay pc_pinv_1 evaluation 300" in capsys.readouterr().err
+    assert f"no line for {' '.join(map(str, key))}" in capsys.readouterr().err
+
+
+def test_a_pin_of_another_cell_fails():
+    _, line = line_of(("capacitance", CARRY, "G"))
+    _, problems = targets.parse(TEXT.replace(line, line.replace("pin=g", "pin=b1")))
+    assert problems == [f"log: no line for capacitance {CARRY} G",
+                        f"log: capacitance {CARRY} B1 is no figure of the bench"]
 
 
 def test_a_missing_kit_line_fails_and_leaves_its_targets_unjudged(tmp_path, capsys):
@@ -116,17 +167,20 @@ def test_a_missing_kit_line_fails_and_leaves_its_targets_unjudged(tmp_path, caps
     assert run(tmp_path, text) == 1
 
 
-@pytest.mark.parametrize("garbled", [
-    "figure delay pc_ninv_1 evaluation load_ff=25 start_pct=101 ps=55x.7",
-    "figure delay pc_ninv_1 evaluation load_ff=25 ps=553.7",
-    "figure delay pc_ninv_1 evaluation load_ff=25 start_pct=101 ps=",
-    "figure delay pc_ninv_1 evaluation",
+@pytest.mark.parametrize("key, garbled", [
+    (("delay", "pc_ninv_1", "evaluation", 25), "figure delay pc_ninv_1 evaluation load_ff=25 start_pct=101 ps=55x.7"),
+    (("delay", "pc_ninv_1", "evaluation", 25), "figure delay pc_ninv_1 evaluation load_ff=25 ps=553.7"),
+    (("delay", "pc_ninv_1", "evaluation", 25), "figure delay pc_ninv_1 evaluation load_ff=25 start_pct=101 ps="),
+    (("delay", "pc_ninv_1", "evaluation", 25), "figure delay pc_ninv_1 evaluation"),
+    (("delay", CARRY, "carry", 300), "figure delay pc_ncarry_1 carry load_ff=300 start_pct=100.3 ps=1 63.9"),
+    (("energy", CARRY), "figure energy pc_ncarry_1 load_ff=25 supply_fj=139 fj=149.8"),
+    (("capacitance", CARRY, "P"), "figure capacitance pc_ncarry_1 pin= ff=1.47"),
 ])
-def test_a_garbled_line_fails(tmp_path, capsys, garbled):
-    pattern, _ = line_of(("delay", "pc_ninv_1", "evaluation", 25))
+def test_a_garbled_line_fails(tmp_path, capsys, key, garbled):
+    pattern, _ = line_of(key)
     assert run(tmp_path, replace(pattern, garbled)) == 1
     error = capsys.readouterr().err
-    assert "cannot read" in error and "no line for delay pc_ninv_1 evaluation 25" in error
+    assert "cannot read" in error and f"no line for {' '.join(map(str, key))}" in error
 
 
 @pytest.mark.parametrize("key, value", [
@@ -134,6 +188,10 @@ def test_a_garbled_line_fails(tmp_path, capsys, garbled):
     (("delay", targets.NOR, "fall", 25), "late"),
     (("capacitance", "pc_pinv_1", "A"), "failed"),
     (("energy", "pc_pinv_1"), "failed"),
+    (("delay", CARRY, "carry", 300), "late"),
+    (("delay", CARRY, "evaluation", 25), "failed"),
+    (("energy", CARRY), "failed"),
+    (("capacitance", AOI, "A2"), "failed"),
 ])
 def test_a_failed_measure_fails(tmp_path, capsys, key, value):
     assert run(tmp_path, with_value(key, value)) == 1

@@ -1,8 +1,10 @@
-"""Sizing targets of the dynamic inverters: python3 -m pilot.measure.targets LOG
+"""Sizing targets of the dynamic cells: python3 -m pilot.measure.targets LOG
 
 Reads the log of benches/targets.sp and prints every figure of the plan's targets table
 beside its target and the kit cell that it is compared with. A figure past its target is
 printed as missed and does not fail; a figure that cannot be measured fails the command.
+Figures that have no target (the clock edge and the input capacitances of pc_ncarry_1)
+are printed as reported.
 """
 
 import argparse
@@ -13,19 +15,30 @@ from pathlib import Path
 
 NAND = "sg13g2_nand2_1"
 NOR = "sg13g2_nor2_1"
+AOI = "sg13g2_a21oi_1"
+CARRY = "pc_ncarry_1"
 LOADS = (25, 300)
 ENERGY_LOAD = 25
 PIN = "A"
 
-# cell: (edges as the bench names them, each with the direction of Y)
+# cell: (edges as the bench names them, each with the direction of the output)
 DELAY_EDGES = {
     "pc_ninv_1": (("evaluation", "falls"), ("precharge", "rises")),
     "pc_pinv_1": (("evaluation", "rises"), ("predischarge", "falls")),
     NAND: (("fall", "falls"), ("rise", "rises")),
     NOR: (("fall", "falls"), ("rise", "rises")),
+    CARRY: (("carry", "falls"), ("evaluation", "falls"), ("precharge", "rises")),
+    AOI: (("fall", "falls"), ("rise", "rises")),
 }
-ENERGY_CELLS = ("pc_ninv_1", "pc_pinv_1", NAND, NOR)
-CAPACITANCE_CELLS = ("pc_ninv_1", "pc_pinv_1", NAND)
+OUTPUTS = {CARRY: "CB"}
+ENERGY_CELLS = ("pc_ninv_1", "pc_pinv_1", NAND, NOR, CARRY, AOI)
+CAPACITANCE_PINS = {
+    "pc_ninv_1": (PIN,),
+    "pc_pinv_1": (PIN,),
+    NAND: (PIN,),
+    CARRY: ("G", "P", "C"),
+    AOI: ("A1", "A2", "B1"),
+}
 CAPACITANCE_FACTOR = 2.0
 
 NUMBER = r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?"
@@ -55,8 +68,12 @@ class Target:
     key: tuple              # the figure, as parse() keys it
     label: str
     reference: tuple        # the kit figure printed beside it
-    limit: float = 0.0      # at most this, in the figure's unit
+    limit: float = None     # at most this, in the figure's unit; None where only reported
     relative: bool = False  # at most CAPACITANCE_FACTOR times the reference instead
+
+    @property
+    def reported(self):
+        return self.limit is None and not self.relative
 
     def bound(self, figures):
         if self.relative:
@@ -66,8 +83,13 @@ class Target:
 
 def _delay_target(cell, edge, load, limit, kit, kit_edge):
     direction = dict(DELAY_EDGES[cell])[edge]
-    return Target(("delay", cell, edge, load), f"{cell} {edge}, Y {direction}, {load} fF",
+    return Target(("delay", cell, edge, load), f"{cell} {edge}, {OUTPUTS.get(cell, 'Y')} {direction}, {load} fF",
                   ("delay", kit, kit_edge, load), limit)
+
+
+def _capacitance_target(cell, pin, kit, kit_pin, relative=False):
+    return Target(("capacitance", cell, pin), f"{cell} input capacitance of {pin}",
+                  ("capacitance", kit, kit_pin), relative=relative)
 
 
 TARGETS = (
@@ -81,10 +103,19 @@ TARGETS = (
     _delay_target("pc_pinv_1", "predischarge", 300, 700, NOR, "fall"),
     Target(("energy", "pc_ninv_1"), f"pc_ninv_1 energy of a cycle, {ENERGY_LOAD} fF", ("energy", NAND), 160),
     Target(("energy", "pc_pinv_1"), f"pc_pinv_1 energy of a cycle, {ENERGY_LOAD} fF", ("energy", NOR), 160),
-    Target(("capacitance", "pc_ninv_1", PIN), f"pc_ninv_1 input capacitance of {PIN}",
-           ("capacitance", NAND, PIN), relative=True),
-    Target(("capacitance", "pc_pinv_1", PIN), f"pc_pinv_1 input capacitance of {PIN}",
-           ("capacitance", NAND, PIN), relative=True),
+    _capacitance_target("pc_ninv_1", PIN, NAND, PIN, relative=True),
+    _capacitance_target("pc_pinv_1", PIN, NAND, PIN, relative=True),
+    # the carry cell: the inverters' N-cell targets on its C to CB edge, its restore and its cycle
+    _delay_target(CARRY, "carry", 25, 200, AOI, "fall"),
+    _delay_target(CARRY, "carry", 300, 260, AOI, "fall"),
+    _delay_target(CARRY, "evaluation", 25, None, AOI, "fall"),
+    _delay_target(CARRY, "evaluation", 300, None, AOI, "fall"),
+    _delay_target(CARRY, "precharge", 25, 300, AOI, "rise"),
+    _delay_target(CARRY, "precharge", 300, 900, AOI, "rise"),
+    Target(("energy", CARRY), f"{CARRY} energy of a cycle, {ENERGY_LOAD} fF", ("energy", AOI), 160),
+    _capacitance_target(CARRY, "G", AOI, "B1"),
+    _capacitance_target(CARRY, "P", AOI, "A1"),
+    _capacitance_target(CARRY, "C", AOI, "A2"),
 )
 
 
@@ -93,7 +124,7 @@ def expected():
     keys = [("delay", cell, edge, load) for cell, edges in DELAY_EDGES.items()
             for edge, _ in edges for load in LOADS]
     keys += [("energy", cell) for cell in ENERGY_CELLS]
-    keys += [("capacitance", cell, PIN) for cell in CAPACITANCE_CELLS]
+    keys += [("capacitance", cell, pin) for cell, pins in CAPACITANCE_PINS.items() for pin in pins]
     return keys
 
 
@@ -109,7 +140,8 @@ def _key(kind, match):
         return ("delay", cell, edge, int(load))
     if kind == "energy":
         return ("energy", match[1])
-    return ("capacitance", match[1], match[2])
+    # ngspice lowers the case of the words in a list, so the bench prints pin=a for A
+    return ("capacitance", match[1], match[2].upper())
 
 
 def _figure(kind, match, what):
@@ -168,7 +200,11 @@ class Row:
 
     @property
     def verdict(self):
-        if self.value is None or self.bound is None:
+        if self.value is None:
+            return "not measured"
+        if self.target.reported:
+            return "reported"
+        if self.bound is None:
             return "not measured"
         return "met" if self.value.value <= self.bound else "missed"
 
@@ -200,9 +236,11 @@ def table(rows):
         if target.relative:
             bound = "-" if row.bound is None else f"at most {_number(row.bound, unit)}"
             bound += f" ({CAPACITANCE_FACTOR:g} x {target.reference[1]})"
+        elif target.reported:
+            bound = "-"
         else:
             bound = f"at most {row.bound:g} {unit}"
-        kit = target.reference[1] + (f" {target.reference[2]}" if target.key[0] == "delay" else "")
+        kit = target.reference[1] + (f" {target.reference[2]}" if target.key[0] != "energy" else "")
         beside = f"{kit} " + ("-" if row.reference is None else _number(row.reference.value, unit))
         lines.append((target.label, measured, bound, beside, row.verdict))
     widths = [max(len(line[k]) for line in [head] + lines) for k in range(len(head))]
@@ -226,8 +264,9 @@ def main(argv=None):
     if problems:
         print(f"targets: FAIL, {len(problems)} figures or lines cannot be measured or read", file=sys.stderr)
         return 1
-    missed = [row for row in rows if row.verdict == "missed"]
-    print(f"targets: {len(rows)} figures measured, {len(rows) - len(missed)} met, {len(missed)} missed")
+    verdicts = [row.verdict for row in rows]
+    print(f"targets: {len(rows)} figures measured, {verdicts.count('met')} met, {verdicts.count('missed')} missed, "
+          f"{verdicts.count('reported')} reported")
     return 0
 
 

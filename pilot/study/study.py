@@ -1,7 +1,8 @@
 """Full-swing study of the paper's cells and the candidate changes: python3 -m pilot.study.study corners|sweep|all|tables [-j N]
 
 Every run is benches/swing.sp with its own corner, supply and temperature, and with
-the cells under test (instances XD*) swapped for the subcircuits of a variant.
+the cells under test (instances XD*) swapped for the subcircuits of a variant. The carry
+cells of the bench stay the library's schematic in every run.
 """
 
 import argparse
@@ -24,6 +25,8 @@ from ..atomic import replacing
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "swing.sp"
 LOAD = "cells/pc_ninv_1.spice"
+CARRY = "pc_ncarry_1"
+CARRY_FILE = "cells/pc_ncarry_1.spice"
 OUT = ROOT / "build" / "study"
 TABLES = ROOT / "doc" / "study_tables.rst"
 
@@ -131,6 +134,11 @@ def deck(bench, process, vdd, temp, n_file, n_cell, p_file, p_cell, root=ROOT):
         if not re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", source.read_text(), re.I | re.M):
             raise StudyError(f"{path} defines no subcircuit {name}")
     includes = [LOAD] + [path for path in dict.fromkeys((n_file, p_file)) if path != LOAD]
+    if re.search(rf"^\s*XD\S*\s.*\s{CARRY}\s*$", bench, re.I | re.M):
+        source = root / CARRY_FILE
+        if not source.is_file() or not re.search(rf"^\s*\.subckt\s+{CARRY}\s", source.read_text(), re.I | re.M):
+            raise StudyError(f"{CARRY_FILE} defines no subcircuit {CARRY}")
+        includes.append(CARRY_FILE)
 
     header = [f"* study run: {process}, VDD {vdd:.2f} V, {temp} C, cells {n_cell} and {p_cell}",
               f".lib cornerMOSlv.lib {corner.mos}",
@@ -156,8 +164,13 @@ def deck(bench, process, vdd, temp, n_file, n_cell, p_file, p_cell, root=ROOT):
                 raise StudyError(f"bench line {number}: a cell under test continues on the next line")
             names = [index for index, token in enumerate(tokens) if "=" not in token]
             cell = tokens[names[-1]].lower()
+            if cell == CARRY and len(names) == 10:
+                renamed.append((tokens[0].lower(), tokens[6].lower()))
+                body.append(line)
+                continue
             if len(names) < 7 or cell not in cells:
-                raise StudyError(f"bench line {number}: {tokens[0]} is not an instance of pc_ninv_1 or pc_pinv_1")
+                raise StudyError(f"bench line {number}: {tokens[0]} is not an instance of pc_ninv_1, pc_pinv_1 "
+                                 f"or {CARRY}")
             tokens[names[-1]] = cells[cell]
             line = " ".join(tokens)
             renamed.append((tokens[0].lower(), tokens[4].lower()))

@@ -28,7 +28,7 @@ ROOT = Path(__file__).resolve().parents[2]
 OUT = ROOT / "build" / "sweep"
 TABLE = ROOT / "doc" / "sweep_table.rst"
 LIBERTY = ROOT / "lib" / "pilot_carry_tt_1p20V_25C.lib"
-COPIED = ("signoff/pilot.toml", "signoff/pilot.limits.toml", "benches/swing.sp")
+COPIED = ("signoff/pilot.toml", "signoff/pilot.limits.toml", "benches/swing.sp", "cells/pc_ncarry_1.spice")
 MOST_JOBS = 3
 
 GENERATORS = {"pc_ninv_1": cells.ninv, "pc_pinv_1": cells.pinv}
