@@ -264,7 +264,76 @@ of each npn13G2 ends, is that of pc_ninv_1.
 The inner node n3 of the series pair is not precharged. An evaluation with P = C = 1
 and G = 0 discharges it, and a later evaluation with C = 1 and P = G = 0 shares the
 charge of X with it. The swing bench runs that sequence, and the hold row judges the
-drift of CB in it.
+drift of CB in it. On the extracted cell the shared charge lowers X by at most 0.51 %
+of VDD and CB by at most 2.35 %, so n3 needs no precharge device of its own.
+
+.. list-table:: pc_ncarry_1 in the swing bench, extracted
+   :header-rows: 1
+
+   * - Point
+     - high, % of VDD
+     - low, % of VDD
+     - drift, % of VDD
+     - charge sharing: CB, X, % of VDD
+     - low after a late C, % of VDD
+     - reverse VBE, V
+     - settled current, uA
+   * - tt -40 C
+     - 100.000
+     - 0.258
+     - 2.24
+     - 2.23, 0.43
+     - -0.54
+     - 0.110
+     - 0.157
+   * - tt 25 C
+     - 100.000
+     - 0.405
+     - 2.27
+     - 2.27, 0.44
+     - -0.57
+     - 0.100
+     - 0.181
+   * - tt 125 C
+     - 99.999
+     - 0.619
+     - 2.30
+     - 2.30, 0.44
+     - -0.51
+     - 0.084
+     - 0.235
+   * - ss -40 C
+     - 100.000
+     - 0.332
+     - 2.32
+     - 2.32, 0.51
+     - -0.82
+     - 0.111
+     - 0.150
+   * - ss 25 C
+     - 100.000
+     - 0.474
+     - 2.35
+     - 2.35, 0.51
+     - -0.74
+     - 0.104
+     - 0.176
+   * - ss 125 C
+     - 100.000
+     - 0.700
+     - 2.35
+     - 2.35, 0.48
+     - -0.65
+     - 0.089
+     - 0.222
+
+Run: ``signoff run signoff/pilot.toml --only spec`` on the files of commit 346039e
+(the swing bench, ``benches/swing.sp``). The levels are the worse of the copy at
+45 fF, which stands for four pc_pcarry_1 CB inputs and 20 fF of wire until that cell is
+drawn, and the copy at one pc_ninv_1 input; the drift is that of the copies at one
+pc_ninv_1 input, the charge-sharing evaluation the worst of them at every point. In the
+late sequence C rises at 70 % of CK high with P at VDD. The bench's three copies of
+each kind walk all eight input vectors between them.
 
 .. list-table::
    :header-rows: 1
@@ -731,6 +800,65 @@ includes the wiring of its extracted netlist. The kit's Liberty file gives 2.89 
 its pin A at tt, and against twice that, 5.77 fF, both cells also pass. The Liberty
 files give a higher figure than the bench (Views), because the characteriser also
 averages the hold state and the arc in which Y follows A.
+
+pc_ncarry_1 against sg13g2_a21oi_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The carry cell takes the inverters' N-cell targets on its carry edge, C to CB with
+P = 1 and G = 0, and on its restore. ``make targets`` runs it in the same deck, with
+sg13g2_a21oi_1 switched by its own CK on A2 (A1 at VDD, B1 at VSS) as the nearest
+static path. The CK to CB edge is taken with G = 0 and P = C = 1, the slower state,
+and is reported without a target. The input capacitance of each pin is taken while
+CKB is high with the other inputs at VSS, and the kit cell's with Y following the pin.
+
+.. list-table:: pc_ncarry_1, tt 1.2 V 25 C, extracted netlists
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - pc_ncarry_1
+     - sg13g2_a21oi_1
+   * - C to CB, CB falls, 25 fF
+     - 200 ps
+     - 190.7 ps
+     - A2 to Y fall, 158.6 ps
+   * - C to CB, CB falls, 300 fF
+     - 260 ps
+     - 230.6 ps
+     - A2 to Y fall, 1272.6 ps
+   * - CK to CB, CB falls, 25 fF and 300 fF
+     - 
+     - 199.3 ps, 238.9 ps
+     - 
+   * - precharge, CB rises, 25 fF
+     - 300 ps
+     - 196.1 ps
+     - A2 to Y rise, 207.2 ps
+   * - precharge, CB rises, 300 fF
+     - 900 ps
+     - 529.4 ps
+     - A2 to Y rise, 1783.9 ps
+   * - energy of a switching cycle, 25 fF
+     - 160 fJ
+     - 248.0 fJ (supply 221.5, clocks 26.5)
+     - 48.4 fJ
+   * - input capacitance of G, P, C
+     - 
+     - 3.24, 4.50, 4.10 fF
+     - B1, A1, A2: 3.23, 3.07, 2.93 fF
+   * - area
+     - 
+     - 272.16 um2 (50 sites)
+     - 9.07 um2 (5 sites)
+
+Run: ``make targets`` at commit 346039e. The sizing load of an N-cell, four
+pc_pcarry_1 CB inputs and 20 fF of wire, lies between the two loads of the table, and
+the carry edge meets its target at both. The energy of a cycle misses its target by
+88 fJ and stands in the pending list; the clock energy is 26.5 fJ of it, and the rest
+is the cell's own nodes, as in pc_ninv_1 (Energy by hand). The Liberty file gives the
+pins the mean of every state that the characteriser runs: 3.77, 4.55 and 4.64 fF for
+G, P and C at tt. C loads the previous stage with 4.6 fF, against 2.9 fF for A2 of the
+kit cell.
 
 Energy by hand
 ~~~~~~~~~~~~~~

@@ -110,6 +110,40 @@ in pc_pinv_1 (tt, 50 ps, 12 fF: 147.0 ps with A low, 128.3 ps with A high), so e
 cell has one CKB arc for each level of A, with ``when`` and ``sdf_cond``, rather than
 one table of the slower state.
 
+pc_ncarry_1 has the same runs, taken in the states below. Every arc of a carry cell is
+written with the ``when`` of the state that it was measured in, and with its
+``sdf_cond``; the setup and hold of a data input are measured in the state of its
+arc, and the widths in the state of the series pair, the slower path.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc to CB
+     - ``when``
+     - Run
+   * - G
+     - ``!P & !C``
+     - G rises 3 ns after CK
+   * - P
+     - ``!G & C``
+     - P rises 3 ns after CK
+   * - C
+     - ``!G & P``
+     - C rises 3 ns after CK, the late input of the chain
+   * - CK
+     - ``G & !P & !C`` and ``!G & P & C``
+     - CK rises with the inputs of the state held from the precharge
+   * - CKB
+     - ``!G & P & C`` and ``!G & !P & !C``
+     - after an evaluation by the series pair, held, or by G, with G back at 0
+       while CK is high
+
+The latch of pc_ncarry_1 has the enable ``CK & (G | P & C)`` and the data
+``!(G | P & C)``, with ``preset : "CKB"``. Its leakage is given in the 29 states that
+legal sequences reach: precharge and a hold after it with each of the eight input
+vectors, an evaluation with each vector, and a hold after each of the five
+evaluations that lower CB.
+
 Constraints
 -----------
 
@@ -544,6 +578,53 @@ ngspice error, failed measure or transient that stops early.
 
 Every figure lies within its tolerance. The CK copy of 43.6 ps does not evaluate the
 cell at all. The run, with ``make extract`` before it, took 26 s.
+
+pc_ncarry_1 is checked the same way by a deck of its own,
+``benches/liberty_check_ncarry.sp``, run as a second ngspice job on the extracted
+cell, with G at VSS and P at VDD, and C at VDD for the widths. It places the C to CB
+arc under ``when "!G & P"`` (delay and internal energy), the setup and hold of C and
+the two widths, chosen and judged as for pc_ninv_1; the judge prints one table for each
+cell. ``make liberty-check`` at commit 346039e, on the Liberty file of that commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of pc_ncarry_1
+     - Liberty
+     - Deck
+     - Tolerance
+   * - C to CB delay, 100 ps, 25 fF
+     - 199.8 ps
+     - 199.6 ps (-0.12 %)
+     - 5 %
+   * - C to CB internal energy, 100 ps, 25 fF
+     - 88.5 fJ
+     - 88.5 fJ (+0.06 %)
+     - 5 %
+   * - setup of C, slews 150 ps, 300 fF
+     - 145.0 ps
+     - works at 160.0 ps, not at 130.0 ps
+     - 15.0 ps
+   * - hold of C, slews 150 ps, 1 fF
+     - -89.8 ps
+     - works at -74.8 ps, not at -104.8 ps
+     - 15.0 ps
+   * - CK width, slew 20 ps, 300 fF
+     - 78.1 ps
+     - works at 93.1 ps, not at 63.1 ps
+     - 15.0 ps
+   * - CKB width, slew 150 ps, 300 fF
+     - 1444.3 ps
+     - works at 1588.8 ps, not at 1299.9 ps
+     - 144.4 ps
+
+Every figure lies within its tolerance. On the Liberty file that the characteriser
+wrote from the schematic, before the layout, the CK width at 20 ps was 46.9 ps, within
+its margin of its ramps of 33.3 ps at every slew of its table, and the check failed
+for want of a failing copy. ``tests/test_liberty_check.py`` keeps that case as a known
+miss, and a second one: a garbled figure is reported at a line number that counts
+ngspice's progress lines. Nothing compares the port order of the decks' instances
+with the extracted netlist's subcircuit line.
 
 Hand calculations:
 

@@ -17,8 +17,10 @@ def schematic(cell):
 
 
 def rows(section):
-    """The device rows of a section's table: (devices, types, sizes) as the page writes them."""
-    cells = re.findall(r"^   \* - (.*)\n     -(?: (.*))?\n     -(?: (.*))?\n", section, re.M)
+    """The rows of a section's device table: (devices, types, sizes) as the page writes them."""
+    start = section.index("   * - Device\n")
+    table = section[start:section.index("\n\n", start)] + "\n"
+    cells = re.findall(r"^   \* - (.*)\n     -(?: (.*))?\n     -(?: (.*))?\n", table, re.M)
     return [row for row in cells if row[0] != "Device"]
 
 

@@ -647,10 +647,8 @@ def test_known_miss_carry_ck_width_of_the_trial_file_is_covered(tmp_path):
     assert (found.ck_slew, found.ck) == (0.02, 0.046875)
 
 
-# make extract writes no pc_ncarry_1 before its layout lands; the rule fails on a clean
-# build, but a netlist left in build/extracted by hand is simulated as if extracted
-@pytest.mark.xfail(strict=True, reason="known miss: make extract does not write pc_ncarry_1, so the carry's deck "
-                                       "simulates whatever netlist lies in build/extracted")
-def test_known_miss_extract_writes_the_carry_netlist():
+# the carry's deck simulates the netlist in build/extracted, which make extract writes
+
+def test_extract_writes_the_carry_netlist():
     dynamic = re.search(r"^DYNAMIC := (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
     assert "pc_ncarry_1" in dynamic

@@ -58,8 +58,9 @@ precharged node and npn13G2 base of the extracted cells. `make study` runs the f
 library's cells (about half an hour on 8 cores) and writes its tables to
 `doc/study_tables.rst`. `make loads`, `make rails` and `make hold-step` run the
 study's other testbenches on the extracted cells. `make targets` prints every figure of
-the plan's sizing targets for the extracted inverters at tt, beside sg13g2_nand2_1 and
-sg13g2_nor2_1, and compares the energy with a hand calculation; `make signoff` runs it.
+the plan's sizing targets for the extracted dynamic cells at tt, beside sg13g2_nand2_1,
+sg13g2_nor2_1 and sg13g2_a21oi_1, and compares the energy of the inverters with a hand
+calculation; `make signoff` runs it.
 `make sweep` draws, extracts and simulates the sizing candidates of both inverters and
 writes their table to `doc/sweep_table.rst`.
 `.ci/run` is what CI runs, and it calls `make test` and `make signoff`.
