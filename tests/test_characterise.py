@@ -11,7 +11,8 @@ from pilot.timing.liberty import LibertyError
 from conftest import ROOT
 
 CASES = ROOT / "tests" / "cases" / "characterise"
-N, P, NCARRY = ch.CELLS
+N, P, NCARRY = ch.CELLS[:3]
+PCARRY = ch.carry("pc_pcarry_1", "P", "GB", "PB", "CB", "C")
 TT = ch.Corner("tt", "tt", 1.2, 25)
 
 
@@ -545,3 +546,21 @@ def test_copy_whose_measure_fails_fails_the_deck(tmp_path, init):
     context = ch.Context(CASES, tmp_path, os.environ["PDK_ROOT"])
     with pytest.raises(ch.CharacteriseError, match="divider/log: .*y_stop_1"):
         context.run_copies([divider_run("high", 1, 0.001), late], "divider")
+
+
+@pytest.mark.parametrize("levels, evaluates", [
+    ({"GB": 0, "PB": 1, "CB": 1}, True), ({"GB": 1, "PB": 0, "CB": 0}, True),
+    ({"GB": 1, "PB": 0, "CB": 1}, False), ({"GB": 1, "PB": 1, "CB": 0}, False)])
+def test_p_carry_function(levels, evaluates):
+    assert PCARRY.evaluating(levels) is evaluates
+
+
+def test_p_carry_arcs_and_latch():
+    arcs = ch.output_arcs(PCARRY)
+    assert [(related, when) for _, related, when in arcs] == [
+        ("GB", "PB & CB"), ("PB", "GB & !CB"), ("CB", "GB & !PB"), ("CK", "!GB & PB & CB"), ("CK", "GB & !PB & !CB"),
+        ("CKB", "GB & !PB & !CB"), ("CKB", "GB & PB & CB")]
+    assert ch.latch_terms(PCARRY) == ("CK & (!GB | !PB & !CB)", "!GB | !PB & !CB")
+    run = ch.arc_run(PCARRY, TT, "CB", 0.1, 0.025)
+    assert run.waves["CB"].points[0] == (0.0, 1) and run.waves["CB"].level == 0
+    assert run.waves["GB"].points == [(0.0, 1)] and run.waves["PB"].points == [(0.0, 0)]
