@@ -217,16 +217,19 @@ def test_deck_of_the_swing_bench():
                       library.p_file, library.p_cell)
     lines = text.splitlines()
     cells = [line.split()[-1] for line in lines if line.startswith("XD")]
-    assert cells and set(cells) == {"study_paper_ninv", "pc_pinv_1", "pc_ncarry_1"}
-    assert f".include {study.ROOT / study.CARRY_FILE}" in lines
+    assert cells and set(cells) == {"study_paper_ninv", "pc_pinv_1", "pc_ncarry_1", "pc_pcarry_1"}
+    for path in study.CARRY_FILES.values():
+        assert f".include {study.ROOT / path}" in lines
     (held,) = [line for line in lines if line.startswith(".ic ")]
     assert "v(xdca2.b2)=0" in held.split() and "v(cb_a2)=0" in held.split()
+    assert "v(xdpa2.b1)=0" in held.split() and "v(c_a2)=0" in held.split()
 
 
-def test_deck_carry_without_its_schematic_fails():
+@pytest.mark.parametrize("carry", ["pc_ncarry_1", "pc_pcarry_1"])
+def test_deck_carry_without_its_schematic_fails(carry):
     bench = case("bench.sp").replace("XDP1 a ck ckb yp vdd 0 pc_pinv_1",
-                                     "XDP1 a ck ckb yp vdd 0 pc_pinv_1\nXDC1 a a a ck ckb cb vdd 0 pc_ncarry_1")
-    with pytest.raises(study.StudyError, match="cells/pc_ncarry_1.spice defines no subcircuit pc_ncarry_1"):
+                                     f"XDP1 a ck ckb yp vdd 0 pc_pinv_1\nXDC1 a a a ck ckb cb vdd 0 {carry}")
+    with pytest.raises(study.StudyError, match=f"cells/{carry}.spice defines no subcircuit {carry}"):
         build(bench)
 
 

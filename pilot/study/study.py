@@ -25,8 +25,7 @@ from ..atomic import replacing
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "swing.sp"
 LOAD = "cells/pc_ninv_1.spice"
-CARRY = "pc_ncarry_1"
-CARRY_FILE = "cells/pc_ncarry_1.spice"
+CARRY_FILES = {"pc_ncarry_1": "cells/pc_ncarry_1.spice", "pc_pcarry_1": "cells/pc_pcarry_1.spice"}
 OUT = ROOT / "build" / "study"
 TABLES = ROOT / "doc" / "study_tables.rst"
 
@@ -134,11 +133,13 @@ def deck(bench, process, vdd, temp, n_file, n_cell, p_file, p_cell, root=ROOT):
         if not re.search(rf"^\s*\.subckt\s+{re.escape(name)}\s", source.read_text(), re.I | re.M):
             raise StudyError(f"{path} defines no subcircuit {name}")
     includes = [LOAD] + [path for path in dict.fromkeys((n_file, p_file)) if path != LOAD]
-    if re.search(rf"^\s*XD\S*\s.*\s{CARRY}\s*$", bench, re.I | re.M):
-        source = root / CARRY_FILE
-        if not source.is_file() or not re.search(rf"^\s*\.subckt\s+{CARRY}\s", source.read_text(), re.I | re.M):
-            raise StudyError(f"{CARRY_FILE} defines no subcircuit {CARRY}")
-        includes.append(CARRY_FILE)
+    for carry, path in CARRY_FILES.items():
+        if not re.search(rf"^\s*XD\S*\s.*\s{carry}\s*$", bench, re.I | re.M):
+            continue
+        source = root / path
+        if not source.is_file() or not re.search(rf"^\s*\.subckt\s+{carry}\s", source.read_text(), re.I | re.M):
+            raise StudyError(f"{path} defines no subcircuit {carry}")
+        includes.append(path)
 
     header = [f"* study run: {process}, VDD {vdd:.2f} V, {temp} C, cells {n_cell} and {p_cell}",
               f".lib cornerMOSlv.lib {corner.mos}",
@@ -164,13 +165,13 @@ def deck(bench, process, vdd, temp, n_file, n_cell, p_file, p_cell, root=ROOT):
                 raise StudyError(f"bench line {number}: a cell under test continues on the next line")
             names = [index for index, token in enumerate(tokens) if "=" not in token]
             cell = tokens[names[-1]].lower()
-            if cell == CARRY and len(names) == 10:
+            if cell in CARRY_FILES and len(names) == 10:
                 renamed.append((tokens[0].lower(), tokens[6].lower()))
                 body.append(line)
                 continue
             if len(names) < 7 or cell not in cells:
                 raise StudyError(f"bench line {number}: {tokens[0]} is not an instance of pc_ninv_1, pc_pinv_1 "
-                                 f"or {CARRY}")
+                                 f"or a carry cell")
             tokens[names[-1]] = cells[cell]
             line = " ".join(tokens)
             renamed.append((tokens[0].lower(), tokens[4].lower()))
