@@ -13,7 +13,7 @@ BLOCK := inv4
 
 DYNAMIC := pc_ninv_1 pc_pinv_1 pc_ncarry_1
 
-.PHONY: all venv cells rings coupling lef lib lib-diff verilog views pictures extract size sweep study loads targets rails hold-step liberty-check block signoff test pending clean
+.PHONY: all venv cells rings coupling lef lib lib-diff verilog views pictures extract size sweep study loads targets ripple rails hold-step liberty-check block signoff test pending clean
 
 all: cells lef
 
@@ -120,6 +120,33 @@ targets: extract
 	    { tail -n 20 build/targets/run/targets.log; exit 1; }
 	$(PYTHON) -m pilot.measure.targets build/targets/run/targets.log
 	$(PYTHON) -m pilot.measure.energy --netlists build/extracted --log build/targets/run/targets.log pc_ninv_1 pc_pinv_1
+
+# pc_ncarry_1 into pc_pcarry_1 at both corners and three temperatures, one deck a point with
+# every vector in sequence; fails on a wrong carry or on a CK high short of the stages' delays.
+# pc_pcarry_1 is simulated from its schematic until it is extracted with the other dynamic cells.
+RIPPLE_POINTS := tt_m40 tt_25 tt_125 ss_m40 ss_25 ss_125
+RIPPLE_LOGS := $(foreach point,$(RIPPLE_POINTS),build/ripple/$(point).log)
+PCARRY_NETLIST := $(if $(filter pc_pcarry_1,$(DYNAMIC)),build/extracted,cells)/pc_pcarry_1.spice
+
+ripple: $(RIPPLE_LOGS)
+	@echo "ripple: pc_pcarry_1 from $(PCARRY_NETLIST)"
+	@for point in $(RIPPLE_POINTS); do grep -E "^ripple (errors|delays|wrong)" build/ripple/$$point.log | sed "s/^ripple/$$point/"; done
+	@test $$(cat $(RIPPLE_LOGS) | grep -c "^ripple errors=0 ") -eq $(words $(RIPPLE_POINTS)) || \
+	    { echo "make: ripple has wrong carries or points without a result" >&2; exit 1; }
+	@cat $(RIPPLE_LOGS) | awk '/^ripple delays/ { for (i = 3; i <= NF; i++) { split($$i, pair, "="); value[pair[1]] = pair[2] } \
+	    if (value["ck_high_ps"] < value["rule_ps"]) short = 1 } END { exit short }' || \
+	    { echo "make: ripple's CK high is shorter than the stages' summed delays plus 20 %" >&2; exit 1; }
+
+build/ripple/%.log: benches/ripple.sp extract
+	$(call run_folder,build/ripple/$*)
+	sed -e 's/^\.lib cornerMOSlv\.lib mos_tt$$/.lib cornerMOSlv.lib mos_$(word 1,$(subst _, ,$*))/' \
+	    -e 's/^\.lib cornerHBT\.lib hbt_typ$$/.lib cornerHBT.lib hbt_$(if $(filter ss_%,$*),wcs,typ)/' \
+	    -e 's/^\.param vdd=1\.2$$/.param vdd=$(if $(filter ss_%,$*),1.08,1.2)/' \
+	    -e 's/^\.temp 25$$/.temp $(subst m,-,$(word 2,$(subst _, ,$*)))/' \
+	    -e 's#^\.include build/extracted/pc_pcarry_1\.spice$$#.include $(PCARRY_NETLIST)#' \
+	    benches/ripple.sp > build/ripple/$*/ripple.sp
+	$(call NGSPICE,build/ripple/$*) build/ripple/$*/ripple.sp > $@ 2>&1 || { tail -n 20 $@; exit 1; }
+	@! grep -i -E "timestep too small|\berror\b" $@ || { echo "make: ngspice complained on $@" >&2; exit 1; }
 
 # excursions past the rails, and the held output's step at the CK edge, extracted cells
 rails: extract
