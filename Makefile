@@ -113,11 +113,15 @@ loads: extract
 
 # the plan's sizing targets on the extracted dynamic cells at tt, beside the kit cells, and the
 # energy against a hand calculation; apart from make loads, which studies ten loads and judges none
+# pc_pcarry_1 is simulated from its schematic until it is extracted with the other dynamic cells.
 targets: extract
 	$(call run_folder,build/targets/run)
-	signoff extract signoff/pilot.toml sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 --to build/targets/kit --out build/targets/extract
-	$(call NGSPICE,build/targets/run) benches/targets.sp > build/targets/run/targets.log 2>&1 || \
+	signoff extract signoff/pilot.toml sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_a21oi_1 sg13g2_o21ai_1 \
+	    --to build/targets/kit --out build/targets/extract
+	sed 's#^\.include build/extracted/pc_pcarry_1\.spice$$#.include $(PCARRY_NETLIST)#' benches/targets.sp > build/targets/run/targets.sp
+	$(call NGSPICE,build/targets/run) build/targets/run/targets.sp > build/targets/run/targets.log 2>&1 || \
 	    { tail -n 20 build/targets/run/targets.log; exit 1; }
+	@echo "targets: pc_pcarry_1 from $(PCARRY_NETLIST)"
 	$(PYTHON) -m pilot.measure.targets build/targets/run/targets.log
 	$(PYTHON) -m pilot.measure.energy --netlists build/extracted --log build/targets/run/targets.log pc_ninv_1 pc_pinv_1
 

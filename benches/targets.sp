@@ -1,11 +1,12 @@
-targets: the sizing figures of the extracted pc_ninv_1, pc_pinv_1 and pc_ncarry_1 at tt, beside sg13g2_nand2_1, sg13g2_nor2_1 and sg13g2_a21oi_1
+targets: the sizing figures of the extracted pc_ninv_1, pc_pinv_1, pc_ncarry_1 and pc_pcarry_1 at tt, beside sg13g2_nand2_1, sg13g2_nor2_1, sg13g2_a21oi_1 and sg13g2_o21ai_1
 
 * Lines read by pilot.measure.targets, times in ps, energies in fJ, capacitances in fF:
 *   figure delay CELL EDGE load_ff=L start_pct=S ps=D
 *       clock 50 % to Y 50 % in the measured cycle, S the level of Y 0.1 ns before that
 *       clock edge in % of VDD. EDGE is evaluation, precharge or predischarge for the dynamic
 *       cells, fall or rise for the kit cells. The carry edge of pc_ncarry_1 runs from C 50 %
-*       to CB 50 %, with C rising while CK is high.
+*       to CB 50 %, with C rising while CK is high, and that of pc_pcarry_1 from CB 50 % to
+*       C 50 %, with CB falling while CK is high.
 *   figure energy CELL load_ff=25 supply_fj=E clock_fj=K fj=T
 *       E is the charge that the copy's own supply gives over one cycle of both phases,
 *       from the gap before CK rises to the same point one period later, times VDD. K is
@@ -23,9 +24,11 @@ targets: the sizing figures of the extracted pc_ninv_1, pc_pinv_1 and pc_ncarry_
 .include build/extracted/pc_ninv_1.spice
 .include build/extracted/pc_pinv_1.spice
 .include build/extracted/pc_ncarry_1.spice
+.include build/extracted/pc_pcarry_1.spice
 .include build/targets/kit/sg13g2_nand2_1.spice
 .include build/targets/kit/sg13g2_nor2_1.spice
 .include build/targets/kit/sg13g2_a21oi_1.spice
+.include build/targets/kit/sg13g2_o21ai_1.spice
 
 .param vdd=1.2
 .temp 25
@@ -41,7 +44,8 @@ targets: the sizing figures of the extracted pc_ninv_1, pc_pinv_1 and pc_ncarry_
 .param tend='t5 + phase + gap'
 * the measured pin of each capacitance copy moves in the second precharge
 .param ta1='t3 + 1.5n' ta2='t3 + 3.5n' tail=0.5n
-* C of the carry copies rises this long after CK and falls this long after CKB
+* C of the N carry copies rises, and CB of the P carry copies falls, this long after CK, and
+* each returns this long after CKB
 .param wait=2n
 .csparam vsupply=vdd phase=phase gap=gap edge=edge period=period t3=t3 t4=t4 t5=t5 tend=tend
 .csparam ta1=ta1 ta2=ta2 tail=tail wait=wait
@@ -114,6 +118,35 @@ Vc_ci300 c_ci300 0 pulse(0 {vdd} {c_td} {edge} {edge} {c_width} {period})
 XCI300 0 p_ci300 c_ci300 ck_ci300 ckb_ci300 cb_ci300 vdd_ci300 0 pc_ncarry_1
 CCI300 cb_ci300 0 300f
 
+* pc_pcarry_1 with GB = 1 and PB = CB = 0 raises C in every evaluation through the series pair
+Vdd_py25 vdd_py25 0 {vdd}
+Vck_py25 ck_py25 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+Vckb_py25 ckb_py25 0 pulse(0 {vdd} {ckb_td} {edge} {edge} {width} {period})
+XPY25 vdd_py25 0 0 ck_py25 ckb_py25 y_py25 vdd_py25 0 pc_pcarry_1
+CPY25 y_py25 0 25f
+
+Vdd_py300 vdd_py300 0 {vdd}
+Vck_py300 ck_py300 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+Vckb_py300 ckb_py300 0 pulse(0 {vdd} {ckb_td} {edge} {edge} {width} {period})
+XPY300 vdd_py300 0 0 ck_py300 ckb_py300 y_py300 vdd_py300 0 pc_pcarry_1
+CPY300 y_py300 0 300f
+
+* pc_pcarry_1 with GB = 1 and PB = 0: CB falls while CK is high and rises while CKB is high,
+* as the output of an N stage does
+Vdd_pi25 vdd_pi25 0 {vdd}
+Vck_pi25 ck_pi25 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+Vckb_pi25 ckb_pi25 0 pulse(0 {vdd} {ckb_td} {edge} {edge} {width} {period})
+Vcb_pi25 cb_pi25 0 pulse({vdd} 0 {c_td} {edge} {edge} {c_width} {period})
+XPI25 vdd_pi25 0 cb_pi25 ck_pi25 ckb_pi25 y_pi25 vdd_pi25 0 pc_pcarry_1
+CPI25 y_pi25 0 25f
+
+Vdd_pi300 vdd_pi300 0 {vdd}
+Vck_pi300 ck_pi300 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+Vckb_pi300 ckb_pi300 0 pulse(0 {vdd} {ckb_td} {edge} {edge} {width} {period})
+Vcb_pi300 cb_pi300 0 pulse({vdd} 0 {c_td} {edge} {edge} {c_width} {period})
+XPI300 vdd_pi300 0 cb_pi300 ck_pi300 ckb_pi300 y_pi300 vdd_pi300 0 pc_pcarry_1
+CPI300 y_pi300 0 300f
+
 * kit cells switched by their own CK: sg13g2_nand2_1 on B (the foot nMOS, where the
 * N-cell has its clock) with A at VDD, sg13g2_nor2_1 on A (the pMOS next to VDD) with B
 * at VSS
@@ -147,6 +180,17 @@ Vdd_aoi300 vdd_aoi300 0 {vdd}
 Vck_aoi300 ck_aoi300 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
 XAOI300 y_aoi300 vdd_aoi300 ck_aoi300 0 vdd_aoi300 0 sg13g2_a21oi_1
 CAOI300 y_aoi300 0 300f
+
+* sg13g2_o21ai_1 on A2 with A1 at VSS and B1 at VDD, the path of PB and CB in pc_pcarry_1
+Vdd_oai25 vdd_oai25 0 {vdd}
+Vck_oai25 ck_oai25 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+XOAI25 y_oai25 0 ck_oai25 vdd_oai25 vdd_oai25 0 sg13g2_o21ai_1
+COAI25 y_oai25 0 25f
+
+Vdd_oai300 vdd_oai300 0 {vdd}
+Vck_oai300 ck_oai300 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+XOAI300 y_oai300 0 ck_oai300 vdd_oai300 vdd_oai300 0 sg13g2_o21ai_1
+COAI300 y_oai300 0 300f
 
 * input capacitance of A: the dynamic cells with A moving to its active level and back
 * while CKB is high, the nand2 with B high, so that Y follows A
@@ -209,6 +253,46 @@ Va_aoib1 a_aoib1 0 pwl(0 0 {ta1 - edge/2} 0 {ta1 + edge/2} {vdd} {ta2 - edge/2} 
 XAOIB1 y_aoib1 0 0 a_aoib1 vdd_aoib1 0 sg13g2_a21oi_1
 CAOIB1 y_aoib1 0 25f
 
+* input capacitance of GB, PB and CB of pc_pcarry_1, each pin falling and rising again with
+* the other two high
+Vdd_pyg vdd_pyg 0 {vdd}
+Vck_pyg ck_pyg 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+Vckb_pyg ckb_pyg 0 pulse(0 {vdd} {ckb_td} {edge} {edge} {width} {period})
+Va_pyg a_pyg 0 pwl(0 {vdd} {ta1 - edge/2} {vdd} {ta1 + edge/2} 0 {ta2 - edge/2} 0 {ta2 + edge/2} {vdd})
+XPYG a_pyg vdd_pyg vdd_pyg ck_pyg ckb_pyg y_pyg vdd_pyg 0 pc_pcarry_1
+CPYG y_pyg 0 25f
+
+Vdd_pyp vdd_pyp 0 {vdd}
+Vck_pyp ck_pyp 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+Vckb_pyp ckb_pyp 0 pulse(0 {vdd} {ckb_td} {edge} {edge} {width} {period})
+Va_pyp a_pyp 0 pwl(0 {vdd} {ta1 - edge/2} {vdd} {ta1 + edge/2} 0 {ta2 - edge/2} 0 {ta2 + edge/2} {vdd})
+XPYP vdd_pyp a_pyp vdd_pyp ck_pyp ckb_pyp y_pyp vdd_pyp 0 pc_pcarry_1
+CPYP y_pyp 0 25f
+
+Vdd_pyc vdd_pyc 0 {vdd}
+Vck_pyc ck_pyc 0 pulse(0 {vdd} {ck_td} {edge} {edge} {width} {period})
+Vckb_pyc ckb_pyc 0 pulse(0 {vdd} {ckb_td} {edge} {edge} {width} {period})
+Va_pyc a_pyc 0 pwl(0 {vdd} {ta1 - edge/2} {vdd} {ta1 + edge/2} 0 {ta2 - edge/2} 0 {ta2 + edge/2} {vdd})
+XPYC vdd_pyc vdd_pyc a_pyc ck_pyc ckb_pyc y_pyc vdd_pyc 0 pc_pcarry_1
+CPYC y_pyc 0 25f
+
+* input capacitance of A1, A2 and B1 of sg13g2_o21ai_1: A1 and A2 each with the other at
+* VSS and B1 at VDD, B1 with A1 at VDD and A2 at VSS
+Vdd_oaia1 vdd_oaia1 0 {vdd}
+Va_oaia1 a_oaia1 0 pwl(0 0 {ta1 - edge/2} 0 {ta1 + edge/2} {vdd} {ta2 - edge/2} {vdd} {ta2 + edge/2} 0)
+XOAIA1 y_oaia1 a_oaia1 0 vdd_oaia1 vdd_oaia1 0 sg13g2_o21ai_1
+COAIA1 y_oaia1 0 25f
+
+Vdd_oaia2 vdd_oaia2 0 {vdd}
+Va_oaia2 a_oaia2 0 pwl(0 0 {ta1 - edge/2} 0 {ta1 + edge/2} {vdd} {ta2 - edge/2} {vdd} {ta2 + edge/2} 0)
+XOAIA2 y_oaia2 0 a_oaia2 vdd_oaia2 vdd_oaia2 0 sg13g2_o21ai_1
+COAIA2 y_oaia2 0 25f
+
+Vdd_oaib1 vdd_oaib1 0 {vdd}
+Va_oaib1 a_oaib1 0 pwl(0 0 {ta1 - edge/2} 0 {ta1 + edge/2} {vdd} {ta2 - edge/2} {vdd} {ta2 + edge/2} 0)
+XOAIB1 y_oaib1 vdd_oaib1 0 a_oaib1 vdd_oaib1 0 sg13g2_o21ai_1
+COAIB1 y_oaib1 0 25f
+
 .tran 5p {tend} 0 10p
 
 .control
@@ -234,23 +318,28 @@ let before = 0.1n
 let from = t4 - gap/2
 let to = from + period
 
-* delays: each from a rising CK, a rising CKB, a falling CK or a rising C (trigger 1 to 4);
-* the output is Y, or CB where cb is 1
+* delays: each from a rising CK, a rising CKB, a falling CK, a rising C or a falling CB
+* (trigger 1 to 5); the output is Y, or CB where cb is 1
 set copies = ( n25 n300 n25 n300 p25 p300 p25 p300 a25 a300 a25 a300 o25 o300 o25 o300 )
 set copies = ( $copies ci25 ci300 cy25 cy300 cy25 cy300 aoi25 aoi300 aoi25 aoi300 )
+set copies = ( $copies pi25 pi300 py25 py300 py25 py300 oai25 oai300 oai25 oai300 )
 set cells = ( pc_ninv_1 pc_ninv_1 pc_ninv_1 pc_ninv_1 pc_pinv_1 pc_pinv_1 pc_pinv_1 pc_pinv_1 )
 set cells = ( $cells sg13g2_nand2_1 sg13g2_nand2_1 sg13g2_nand2_1 sg13g2_nand2_1 )
 set cells = ( $cells sg13g2_nor2_1 sg13g2_nor2_1 sg13g2_nor2_1 sg13g2_nor2_1 )
 set cells = ( $cells pc_ncarry_1 pc_ncarry_1 pc_ncarry_1 pc_ncarry_1 pc_ncarry_1 pc_ncarry_1 )
 set cells = ( $cells sg13g2_a21oi_1 sg13g2_a21oi_1 sg13g2_a21oi_1 sg13g2_a21oi_1 )
+set cells = ( $cells pc_pcarry_1 pc_pcarry_1 pc_pcarry_1 pc_pcarry_1 pc_pcarry_1 pc_pcarry_1 )
+set cells = ( $cells sg13g2_o21ai_1 sg13g2_o21ai_1 sg13g2_o21ai_1 sg13g2_o21ai_1 )
 set edges = ( evaluation evaluation precharge precharge evaluation evaluation predischarge predischarge )
 set edges = ( $edges fall fall rise rise fall fall rise rise )
 set edges = ( $edges carry carry evaluation evaluation precharge precharge fall fall rise rise )
-set falling = ( 1 1 0 0 0 0 1 1 1 1 0 0 1 1 0 0 1 1 1 1 0 0 1 1 0 0 )
-set triggers = ( 1 1 2 2 1 1 2 2 1 1 3 3 1 1 3 3 4 4 1 1 2 2 1 1 3 3 )
-set cb = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 0 0 0 0 )
+set edges = ( $edges carry carry evaluation evaluation predischarge predischarge fall fall rise rise )
+set falling = ( 1 1 0 0 0 0 1 1 1 1 0 0 1 1 0 0 1 1 1 1 0 0 1 1 0 0 0 0 0 0 1 1 1 1 0 0 )
+set triggers = ( 1 1 2 2 1 1 2 2 1 1 3 3 1 1 3 3 4 4 1 1 2 2 1 1 3 3 5 5 1 1 2 2 1 1 3 3 )
+set cb = ( 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 0 0 0 0 )
 set loads = ( 25 300 25 300 25 300 25 300 25 300 25 300 25 300 25 300 25 300 25 300 25 300 25 300 25 300 )
-foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
+set loads = ( $loads 25 300 25 300 25 300 25 300 25 300 )
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36
   set copy = $copies[$k]
   set output = y_$copy
   if $cb[$k] = 1
@@ -270,6 +359,12 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
   end
   if $triggers[$k] = 4
     set trignode = c_$copy
+    let at = ckrise + wait
+    let window = phase - wait
+  end
+  if $triggers[$k] = 5
+    set trignode = cb_$copy
+    set trigdir = fall
     let at = ckrise + wait
     let window = phase - wait
   end
@@ -302,10 +397,10 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26
 end
 
 * energy of one cycle at 25 fF
-set copies = ( n25 p25 a25 o25 cy25 aoi25 )
-set cells = ( pc_ninv_1 pc_pinv_1 sg13g2_nand2_1 sg13g2_nor2_1 pc_ncarry_1 sg13g2_a21oi_1 )
-set clocked = ( 2 2 1 1 2 1 )
-foreach k 1 2 3 4 5 6
+set copies = ( n25 p25 a25 o25 cy25 aoi25 py25 oai25 )
+set cells = ( pc_ninv_1 pc_pinv_1 sg13g2_nand2_1 sg13g2_nor2_1 pc_ncarry_1 sg13g2_a21oi_1 pc_pcarry_1 sg13g2_o21ai_1 )
+set clocked = ( 2 2 1 1 2 1 2 1 )
+foreach k 1 2 3 4 5 6 7 8
   set copy = $copies[$k]
   let ck_from = ckrise - edge/2
   let ck_to = ckfall - edge/2
@@ -341,11 +436,12 @@ foreach k 1 2 3 4 5 6
 end
 
 * input capacitance of each pin
-set copies = ( nc pc ac cyg cyp cyc aoia1 aoia2 aoib1 )
+set copies = ( nc pc ac cyg cyp cyc aoia1 aoia2 aoib1 pyg pyp pyc oaia1 oaia2 oaib1 )
 set cells = ( pc_ninv_1 pc_pinv_1 sg13g2_nand2_1 pc_ncarry_1 pc_ncarry_1 pc_ncarry_1 )
-set cells = ( $cells sg13g2_a21oi_1 sg13g2_a21oi_1 sg13g2_a21oi_1 )
-set pins = ( A A A G P C A1 A2 B1 )
-foreach k 1 2 3 4 5 6 7 8 9
+set cells = ( $cells sg13g2_a21oi_1 sg13g2_a21oi_1 sg13g2_a21oi_1 pc_pcarry_1 pc_pcarry_1 pc_pcarry_1 )
+set cells = ( $cells sg13g2_o21ai_1 sg13g2_o21ai_1 sg13g2_o21ai_1 )
+set pins = ( A A A G P C A1 A2 B1 GB PB CB A1 A2 B1 )
+foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set copy = $copies[$k]
   let first_from = ta1 - edge/2
   let first_to = ta1 + edge/2 + tail

@@ -10,6 +10,8 @@ BENCH = ROOT / "tests" / "cases" / "targets" / "bench.txt"
 TEXT = BENCH.read_text()
 CARRY = targets.CARRY
 AOI = targets.AOI
+PCARRY = targets.PCARRY
+OAI = targets.OAI
 
 
 def replace(pattern, new, text=TEXT):
@@ -55,7 +57,7 @@ def run(tmp_path, text):
 def test_the_case_log_is_read():
     figures, problems = targets.parse(TEXT)
     assert problems == []
-    assert set(figures) == set(targets.expected()) and len(figures) == 41
+    assert set(figures) == set(targets.expected()) and len(figures) == 59
     assert figures[("delay", "pc_ninv_1", "evaluation", 25)].value == pytest.approx(553.7)
     assert figures[("delay", "sg13g2_nor2_1", "rise", 300)].value == pytest.approx(1772.6)
     energy = figures[("energy", "pc_ninv_1")]
@@ -69,6 +71,12 @@ def test_the_case_log_is_read():
     # ngspice prints the pins of a list in lower case
     assert figures[("capacitance", CARRY, "C")].value == pytest.approx(1.16)
     assert figures[("capacitance", AOI, "A2")].value == pytest.approx(2.94)
+    assert figures[("delay", PCARRY, "carry", 300)].value == pytest.approx(747.7)
+    assert figures[("delay", PCARRY, "predischarge", 25)].value == pytest.approx(137.8)
+    assert figures[("delay", OAI, "rise", 300)].value == pytest.approx(2125.7)
+    assert dict(figures[("energy", PCARRY)].parts) == pytest.approx({"supply": 120.0, "clocks": 12.0})
+    assert figures[("capacitance", PCARRY, "GB")].value == pytest.approx(1.93)
+    assert figures[("capacitance", OAI, "B1")].value == pytest.approx(3.63)
 
 
 def test_the_verdicts_of_the_case_log():
@@ -76,15 +84,22 @@ def test_the_verdicts_of_the_case_log():
     met = {key for key, row in rows.items() if row.verdict == "met"}
     assert met == {("delay", "pc_pinv_1", "predischarge", 25), ("capacitance", "pc_ninv_1", "A"),
                    ("capacitance", "pc_pinv_1", "A"), ("delay", CARRY, "carry", 25), ("delay", CARRY, "carry", 300),
-                   ("delay", CARRY, "precharge", 25), ("delay", CARRY, "precharge", 300), ("energy", CARRY)}
+                   ("delay", CARRY, "precharge", 25), ("delay", CARRY, "precharge", 300), ("energy", CARRY),
+                   ("delay", PCARRY, "carry", 25), ("delay", PCARRY, "carry", 300),
+                   ("delay", PCARRY, "predischarge", 25), ("delay", PCARRY, "predischarge", 300), ("energy", PCARRY)}
     reported = {key for key, row in rows.items() if row.verdict == "reported"}
     assert reported == {("delay", CARRY, "evaluation", 25), ("delay", CARRY, "evaluation", 300),
-                        ("capacitance", CARRY, "G"), ("capacitance", CARRY, "P"), ("capacitance", CARRY, "C")}
+                        ("capacitance", CARRY, "G"), ("capacitance", CARRY, "P"), ("capacitance", CARRY, "C"),
+                        ("delay", PCARRY, "evaluation", 25), ("delay", PCARRY, "evaluation", 300),
+                        ("capacitance", PCARRY, "GB"), ("capacitance", PCARRY, "PB"), ("capacitance", PCARRY, "CB")}
     assert {row.verdict for row in rows.values()} == {"met", "missed", "reported"}
     assert rows[("capacitance", "pc_ninv_1", "A")].bound == pytest.approx(6.6)
     assert rows[("delay", "pc_ninv_1", "precharge", 300)].reference.value == pytest.approx(873.1)
     assert rows[("delay", CARRY, "carry", 25)].reference.value == pytest.approx(158.5)
     assert rows[("capacitance", CARRY, "G")].reference.value == pytest.approx(3.24)
+    assert rows[("delay", PCARRY, "carry", 300)].reference.value == pytest.approx(2125.7)
+    assert rows[("delay", PCARRY, "predischarge", 300)].reference.value == pytest.approx(1265.5)
+    assert rows[("capacitance", PCARRY, "CB")].reference.value == pytest.approx(3.47)
 
 
 @pytest.mark.parametrize("target", [t for t in targets.TARGETS if not t.relative and not t.reported],
@@ -115,19 +130,35 @@ def test_a_figure_without_a_target_is_only_reported(target):
         assert row.verdict == "reported" and row.value.value == pytest.approx(value)
 
 
-@pytest.mark.parametrize("carry, evaluation, verdict", [(201, 150, "missed"), (150, 201, "met")])
-def test_the_carry_target_is_judged_on_the_carry_edge_alone(carry, evaluation, verdict):
-    key = ("delay", CARRY, "carry", 25)
-    text = with_value(("delay", CARRY, "evaluation", 25), evaluation, with_value(key, carry))
+@pytest.mark.parametrize("cell, carry, evaluation, verdict", [
+    (CARRY, 201, 150, "missed"), (CARRY, 150, 201, "met"),
+    (PCARRY, 251, 150, "missed"), (PCARRY, 150, 251, "met"),
+])
+def test_the_carry_target_is_judged_on_the_carry_edge_alone(cell, carry, evaluation, verdict):
+    key = ("delay", cell, "carry", 25)
+    text = with_value(("delay", cell, "evaluation", 25), evaluation, with_value(key, carry))
     rows = rows_of(text)
     assert rows[key].verdict == verdict
-    assert rows[("delay", CARRY, "evaluation", 25)].verdict == "reported"
+    assert rows[("delay", cell, "evaluation", 25)].verdict == "reported"
+
+
+@pytest.mark.parametrize("load, limit", [(25, 250), (300, 900)])
+def test_the_p_carry_edge_takes_the_p_cell_targets(load, limit):
+    key = ("delay", PCARRY, "carry", load)
+    assert rows_of(with_value(key, limit + 0.1))[key].verdict == "missed"
+    assert rows_of(with_value(key, limit))[key].verdict == "met"
+    # the o21ai beside it does not move the bound
+    text = with_value(("delay", OAI, "rise", load), 1.0, with_value(key, limit + 0.1))
+    assert rows_of(text)[key].verdict == "missed"
 
 
 def test_misses_do_not_fail(tmp_path, capsys):
     assert run(tmp_path, TEXT) == 0
     output = capsys.readouterr().out
-    assert "22 figures measured, 8 met, 9 missed, 5 reported" in output
+    assert "32 figures measured, 13 met, 9 missed, 10 reported" in output
+    assert re.search(r"pc_pcarry_1 carry, C rises, 300 fF +747\.7 ps +at most 900 ps +"
+                     r"sg13g2_o21ai_1 rise 2125\.7 ps +met", output)
+    assert re.search(r"pc_pcarry_1 input capacitance of GB +1\.93 fF +- +sg13g2_o21ai_1 B1 3\.63 fF +reported", output)
     assert re.search(r"pc_ninv_1 evaluation, Y falls, 25 fF +553\.7 ps +at most 200 ps +"
                      r"sg13g2_nand2_1 fall 150\.8 ps +missed", output)
     assert re.search(r"pc_ncarry_1 carry, CB falls, 25 fF +124\.5 ps +at most 200 ps +"
@@ -143,6 +174,13 @@ def test_misses_do_not_fail(tmp_path, capsys):
     ("energy", CARRY),
     ("capacitance", CARRY, "C"),
     ("capacitance", AOI, "B1"),
+    ("delay", PCARRY, "carry", 300),
+    ("delay", PCARRY, "predischarge", 25),
+    ("delay", OAI, "fall", 25),
+    ("energy", PCARRY),
+    ("energy", OAI),
+    ("capacitance", PCARRY, "CB"),
+    ("capacitance", OAI, "A1"),
 ])
 def test_a_missing_line_fails(tmp_path, capsys, key):
     pattern, _ = line_of(key)
@@ -155,6 +193,13 @@ def test_a_pin_of_another_cell_fails():
     _, problems = targets.parse(TEXT.replace(line, line.replace("pin=g", "pin=b1")))
     assert problems == [f"log: no line for capacitance {CARRY} G",
                         f"log: capacitance {CARRY} B1 is no figure of the bench"]
+
+
+def test_a_pin_of_the_other_carry_cell_fails():
+    _, line = line_of(("capacitance", PCARRY, "CB"))
+    _, problems = targets.parse(TEXT.replace(line, line.replace("pin=cb", "pin=c")))
+    assert problems == [f"log: no line for capacitance {PCARRY} CB",
+                        f"log: capacitance {PCARRY} C is no figure of the bench"]
 
 
 def test_a_missing_kit_line_fails_and_leaves_its_targets_unjudged(tmp_path, capsys):
@@ -175,6 +220,9 @@ def test_a_missing_kit_line_fails_and_leaves_its_targets_unjudged(tmp_path, caps
     (("delay", CARRY, "carry", 300), "figure delay pc_ncarry_1 carry load_ff=300 start_pct=100.3 ps=1 63.9"),
     (("energy", CARRY), "figure energy pc_ncarry_1 load_ff=25 supply_fj=139 fj=149.8"),
     (("capacitance", CARRY, "P"), "figure capacitance pc_ncarry_1 pin= ff=1.47"),
+    (("delay", PCARRY, "carry", 25), "figure delay pc_pcarry_1 carry load_ff=25 start_pct=-0.3 ps=149.6 ps"),
+    (("energy", PCARRY), "figure energy pc_pcarry_1 load_ff=25 supply_fj=120 clock_fj= fj=132"),
+    (("capacitance", PCARRY, "GB"), "figure capacitance pc_pcarry_1 pin=gb ff=1,93"),
 ])
 def test_a_garbled_line_fails(tmp_path, capsys, key, garbled):
     pattern, _ = line_of(key)
@@ -192,6 +240,10 @@ def test_a_garbled_line_fails(tmp_path, capsys, key, garbled):
     (("delay", CARRY, "evaluation", 25), "failed"),
     (("energy", CARRY), "failed"),
     (("capacitance", AOI, "A2"), "failed"),
+    (("delay", PCARRY, "carry", 300), "late"),
+    (("delay", PCARRY, "predischarge", 25), "failed"),
+    (("energy", PCARRY), "failed"),
+    (("capacitance", OAI, "B1"), "failed"),
 ])
 def test_a_failed_measure_fails(tmp_path, capsys, key, value):
     assert run(tmp_path, with_value(key, value)) == 1

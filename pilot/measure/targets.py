@@ -3,8 +3,8 @@
 Reads the log of benches/targets.sp and prints every figure of the plan's targets table
 beside its target and the kit cell that it is compared with. A figure past its target is
 printed as missed and does not fail; a figure that cannot be measured fails the command.
-Figures that have no target (the clock edge and the input capacitances of pc_ncarry_1)
-are printed as reported.
+Figures that have no target (the clock edges and the input capacitances of the carry
+cells) are printed as reported.
 """
 
 import argparse
@@ -16,7 +16,9 @@ from pathlib import Path
 NAND = "sg13g2_nand2_1"
 NOR = "sg13g2_nor2_1"
 AOI = "sg13g2_a21oi_1"
+OAI = "sg13g2_o21ai_1"
 CARRY = "pc_ncarry_1"
+PCARRY = "pc_pcarry_1"
 LOADS = (25, 300)
 ENERGY_LOAD = 25
 PIN = "A"
@@ -29,15 +31,19 @@ DELAY_EDGES = {
     NOR: (("fall", "falls"), ("rise", "rises")),
     CARRY: (("carry", "falls"), ("evaluation", "falls"), ("precharge", "rises")),
     AOI: (("fall", "falls"), ("rise", "rises")),
+    PCARRY: (("carry", "rises"), ("evaluation", "rises"), ("predischarge", "falls")),
+    OAI: (("fall", "falls"), ("rise", "rises")),
 }
-OUTPUTS = {CARRY: "CB"}
-ENERGY_CELLS = ("pc_ninv_1", "pc_pinv_1", NAND, NOR, CARRY, AOI)
+OUTPUTS = {CARRY: "CB", PCARRY: "C"}
+ENERGY_CELLS = ("pc_ninv_1", "pc_pinv_1", NAND, NOR, CARRY, AOI, PCARRY, OAI)
 CAPACITANCE_PINS = {
     "pc_ninv_1": (PIN,),
     "pc_pinv_1": (PIN,),
     NAND: (PIN,),
     CARRY: ("G", "P", "C"),
     AOI: ("A1", "A2", "B1"),
+    PCARRY: ("GB", "PB", "CB"),
+    OAI: ("A1", "A2", "B1"),
 }
 CAPACITANCE_FACTOR = 2.0
 
@@ -116,6 +122,17 @@ TARGETS = (
     _capacitance_target(CARRY, "G", AOI, "B1"),
     _capacitance_target(CARRY, "P", AOI, "A1"),
     _capacitance_target(CARRY, "C", AOI, "A2"),
+    # the P carry cell: the inverters' P-cell targets on its CB to C edge, its restore and its cycle
+    _delay_target(PCARRY, "carry", 25, 250, OAI, "rise"),
+    _delay_target(PCARRY, "carry", 300, 900, OAI, "rise"),
+    _delay_target(PCARRY, "evaluation", 25, None, OAI, "rise"),
+    _delay_target(PCARRY, "evaluation", 300, None, OAI, "rise"),
+    _delay_target(PCARRY, "predischarge", 25, 200, OAI, "fall"),
+    _delay_target(PCARRY, "predischarge", 300, 700, OAI, "fall"),
+    Target(("energy", PCARRY), f"{PCARRY} energy of a cycle, {ENERGY_LOAD} fF", ("energy", OAI), 160),
+    _capacitance_target(PCARRY, "GB", OAI, "B1"),
+    _capacitance_target(PCARRY, "PB", OAI, "A1"),
+    _capacitance_target(PCARRY, "CB", OAI, "A2"),
 )
 
 
