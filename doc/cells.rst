@@ -414,6 +414,94 @@ each kind walk all eight input vectors between them.
      - Q1: VDD, B1, CB; Q2: CB, B2, VSS
      - output pull-up and pull-down
 
+pc_pcarry_1, not drawn yet
+--------------------------
+
+pc_pcarry_1 is pc_pinv_1 with GB in parallel with the series pair of PB and CB
+wherever pc_pinv_1 has A: into the base of Q1 (MPAG beside MPAP and MPAC) and in the
+devices that carry C to VDD (MPYG beside MPYP and MPYC), below the clocked top MPK.
+The late input CB sits on the output side of each pair. Its schematic,
+``cells/pc_pcarry_1.spice``, gives the pairs twice the width of the device they stand
+beside. No layout of it routes yet: with MPYP and MPYC at 3.6 um in fingers, their
+middle node n4 needs a channel net of its own, and the three inputs each have gates in
+both halves of the block, so that eleven or more nets cross the channel under the
+pMOS zone, where ten tracks are free. Halving MPYP and MPYC still leaves it two tracks
+short. The benches run it from its schematic until it is drawn.
+
+On the schematic, at tt 1.2 V 25 C (``make targets`` at commit f780cc3, beside
+sg13g2_o21ai_1 extracted), CB to C takes 149.6 ps at 25 fF and 747.7 ps at 300 fF
+against the P-cell targets of 250 ps and 900 ps, the predischarge 137.8 ps and 654.7 ps
+against 200 ps and 700 ps, and a switching cycle at 25 fF 132.0 fJ against 160 fJ;
+the input capacitance of GB, PB and CB is 1.93, 4.41 and 3.85 fF. sg13g2_o21ai_1 rises
+from A2 in 242.5 ps and 2125.7 ps and falls in 154.8 ps and 1265.5 ps. In the swing
+bench every row holds at the six points on the schematic; the charge-sharing
+evaluation (PB = CB = 0 with GB = 1, then CB = 0 with PB = 1) lifts B1 by at most 66 mV
+and C by at most 6.9 % of VDD, so Q1 stays off.
+
+The characteriser, run once on the schematic outside make, stops on the hold of GB:
+GB falling 3 ns after CK has fallen, the search's passing bound, still lifts C by
+0.152 V (12.7 % of VDD) at tt with 1 fF on C. MPK leaves the node under it at VDD when
+CK falls, and GB then shares that charge with C and B1. Inputs of a P stage change
+only while CKB is high, but the Liberty model needs a hold that the cell meets.
+
+Two-stage ripple
+~~~~~~~~~~~~~~~~
+
+``make ripple`` runs ``benches/ripple.sp``, pc_ncarry_1 driving pc_pcarry_1 on one
+clock pair, at tt and ss and at -40, 25 and 125 C, one deck a point, through all 32
+combinations of C0, G0, P0, G1 and P1 in Gray-code order, which holds the
+charge-sharing pair of each stage. GB1 and PB1 are the ideal complements of G1 and
+P1; CB1 is loaded by pc_pcarry_1, a pc_pinv_1 input and 20 fF, and C2 by a pc_ninv_1
+input and 20 fF. A carry is wrong when it lies on the wrong side of half VDD as CK
+starts to fall. CK high is the two stages' delays at the slowest point plus 20 %:
+with a 3 ns CK high at ss -40 C, CK to CB1 took 365 ps and CB1 to C2 222 ps, and
+1.2 times 587 ps is 0.71 ns; CKB high is as long.
+
+.. list-table:: make ripple at commit f780cc3, pc_pcarry_1 on its schematic, CK high 0.71 ns
+   :header-rows: 1
+
+   * - Point
+     - Wrong carries
+     - C2 at CK fall, worst, from its level
+     - CB1 at CK fall, worst, from its level
+     - CK to CB1, CB1 to C2
+   * - tt -40 C
+     - 0
+     - +3.28 % of VDD
+     - +5.52 %
+     - 211 ps, 130 ps
+   * - tt 25 C
+     - 0
+     - +2.86 %
+     - +5.59 %
+     - 208 ps, 134 ps
+   * - tt 125 C
+     - 0
+     - +2.43 %
+     - +5.09 %
+     - 204 ps, 134 ps
+   * - ss -40 C
+     - 0
+     - -29.96 % (C2 at 65 % of VDD)
+     - +3.91 %
+     - 357 ps, 221 ps
+   * - ss 25 C
+     - 0
+     - -27.23 %
+     - +3.96 %
+     - 341 ps, 221 ps
+   * - ss 125 C
+     - 0
+     - -22.13 %
+     - +4.01 %
+     - 321 ps, 211 ps
+
+Every carry is right at every point. At ss, C2 has not reached 95 % of VDD when CK
+falls, because the plan's rule adds 20 % to the 50 % delays and the last 45 % of the
+swing takes longer than that; the held level is then finished by the keeper, which
+this bench does not judge. The chain bench must set CK high so that every carry
+reaches its level, or judge the held level as well.
+
 Sizing
 ------
 
