@@ -433,10 +433,17 @@ sg13g2_o21ai_1 extracted), CB to C takes 149.6 ps at 25 fF and 747.7 ps at 300 f
 against the P-cell targets of 250 ps and 900 ps, the predischarge 137.8 ps and 654.7 ps
 against 200 ps and 700 ps, and a switching cycle at 25 fF 132.0 fJ against 160 fJ;
 the input capacitance of GB, PB and CB is 1.93, 4.41 and 3.85 fF. sg13g2_o21ai_1 rises
-from A2 in 242.5 ps and 2125.7 ps and falls in 154.8 ps and 1265.5 ps. In the swing
-bench every row holds at the six points on the schematic; the charge-sharing
-evaluation (PB = CB = 0 with GB = 1, then CB = 0 with PB = 1) lifts B1 by at most 66 mV
-and C by at most 6.9 % of VDD, so Q1 stays off.
+from A2 in 242.5 ps and 2125.7 ps and falls in 154.8 ps and 1265.5 ps. The swing
+bench of commit fe0f37e held five copies of its schematic (levels at 40 fF, for four
+pc_ncarry_1 C inputs and wire, hold at one pc_ninv_1 input, the charge-sharing
+evaluation PB = CB = 0 with GB = 1 followed by CB = 0 with PB = 1, CB falling at 70 %
+of CK high, the settled current); every row held at the six points, and the shared
+charge lifted B1 by at most 66 mV and C by at most 6.9 % of VDD, so Q1 stayed off
+(``signoff sim signoff/pilot.toml swing`` at both corners and three temperatures).
+With those copies in the deck, the faulted copy of pc_ninv_1 with its feedback cut
+stopped ngspice with "timestep too small" at tt -40 C, so that signoff's faults check
+no longer saw the faults of pc_ninv_1 caught, and the copies were taken out of the
+bench again until the cell is drawn.
 
 The characteriser, run once on the schematic outside make, stops on the hold of GB:
 GB falling 3 ns after CK has fallen, the search's passing bound, still lifts C by
