@@ -12,6 +12,9 @@ Pieces whose terminals all lie above the channel take tracks from the top down,
 the others from the bottom up, so that escapes stay short. A clock piece and a
 guarded piece (a precharged node or an npn13G2 base) never share a track or sit
 on neighbouring tracks where their spans come within SEPARATION of each other.
+
+A terminal on the "strap" side is a vertical Metal1 supply strap at the cell side: a
+track reaches it on Metal1 alone, with no Via1 and no escape, at or above its y.
 """
 
 import itertools
@@ -88,7 +91,7 @@ def route(d, terminals, tracks, pins=(), pin_top=None, kinds=None):
         for lower, (net_l, _, _, ends_l) in enumerate(pieces):
             if net_u == net_l:
                 continue
-            if any(down.side != "below" and up.side == "below" and abs(up.x - down.x) < M2_PITCH - 1e-9
+            if any(down.side in ("above", "pin") and up.side == "below" and abs(up.x - down.x) < M2_PITCH - 1e-9
                    for _, down in ends_u for _, up in ends_l):
                 below[upper].add(lower)
     above = defaultdict(set)
@@ -116,9 +119,14 @@ def route(d, terminals, tracks, pins=(), pin_top=None, kinds=None):
     neighbour = 1.5 * TRACK_PITCH
 
     def fits(piece, index):
-        net, left, right, _ = pieces[piece]
+        net, left, right, ends = pieces[piece]
         y, x_min, x_max = tracks[index]
-        if left - TRACK_END < x_min - 1e-9 or right + TRACK_END > x_max + 1e-9:
+        straps = [t for _, t in ends if t.side == "strap"]
+        if any(y - TRACK_WIDTH / 2 < t.y - 1e-9 for t in straps):
+            return False
+        left_free = any(abs(t.x - left) < 1e-9 for t in straps)
+        right_free = any(abs(t.x - right) < 1e-9 for t in straps)
+        if (not left_free and left - TRACK_END < x_min - 1e-9) or (not right_free and right + TRACK_END > x_max + 1e-9):
             return False
         for p, other in placed.items():
             other_net, other_left, other_right, _ = pieces[p]
@@ -161,7 +169,7 @@ def route(d, terminals, tracks, pins=(), pin_top=None, kinds=None):
         if not single:
             d.rect("Metal1", left - TRACK_END, y - TRACK_WIDTH / 2, right + TRACK_END, y + TRACK_WIDTH / 2)
         for anchor, terminal in ends:
-            if y in reach[id(terminal)]:
+            if terminal.side == "strap" or y in reach[id(terminal)]:
                 continue
             reach[id(terminal)].append(y)
             if single:
@@ -174,6 +182,8 @@ def route(d, terminals, tracks, pins=(), pin_top=None, kinds=None):
                        max(anchor, terminal.x) + tech.Mn_a / 2, y + VIA_M2_LONG / 2)
     for members in nets.values():
         for terminal in members:
+            if terminal.side == "strap":
+                continue
             ys = reach[id(terminal)]
             x0, x1 = terminal.x - tech.Mn_a / 2, terminal.x + tech.Mn_a / 2
             if terminal.side == "pin":
@@ -188,6 +198,8 @@ def route(d, terminals, tracks, pins=(), pin_top=None, kinds=None):
     for members in nets.values():
         spans = []
         for terminal in members:
+            if terminal.side == "strap":
+                continue
             ys = reach[id(terminal)] + ([terminal.y] if terminal.side != "pin" else [pin_top])
             spans.append((terminal.x, min(ys), max(ys)))
         for (xa, bottom_a, top_a), (xb, bottom_b, top_b) in itertools.combinations(sorted(spans), 2):

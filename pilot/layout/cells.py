@@ -164,3 +164,51 @@ GENERATORS["pc_ncarry_1"] = ncarry
 GUARDED["pc_ncarry_1"] = Guarded(npn=2, precharged=NCARRY_PRECHARGED)
 OUTPUTS["pc_ncarry_1"] = ("CB",)
 CLOCK_BUDGET["pc_ncarry_1"] = ClockBudget(NINV_CLOCKS, NCARRY_PRECHARGED, NINV_BASES)
+
+
+# the carry of a P stage: pc_pinv_1 with GB beside the series pairs of PB and CB below
+# the clocked top MPK, the late input CB next to B1 and C, and MNN and MNM in series,
+# which empty n1 while CK is low and C is low. Each pair is drawn as finger stacks,
+# each with its own middle node, as the schematic has them.
+PCARRY_PINS = ["GB", "PB", "CB", "CK", "CKB", "C"]
+
+PCARRY_SIZES = {
+    **{device: size for device, size in PINV_SIZES.items() if device not in ("MPA", "MPY")},
+    "MNN": (0.30, 0.13), "MNM": (0.30, 0.13), "MPAG": (0.60, 0.13), "MPAP": (1.20, 0.13), "MPAC": (1.20, 0.13),
+    "MPYG": (1.80, 0.13), "MPYP": (3.60, 0.13), "MPYC": (3.60, 0.13),
+}
+
+PCARRY_PROBES = ("B1", "B2", "F", "n1")
+PCARRY_PRECHARGED = ("C",)
+PCARRY_NPNS = npns("C")
+
+
+def pcarry(sizes=PCARRY_SIZES):
+    nmos = [
+        ["VSS", ("F", "MNE"), "B2", ("CKB", "MN2"), "C"],
+        ["F", ("C", "MNF"), "VSS", ("F", "MNH"), "C"],
+        ["B1", ("CKB", "MN1"), "C", ("CKB", "MNC"), "VSS"],
+        ["n1", ("CKn", "MNN"), "~n5", ("F", "MNM"), "VSS", ("CK", "MNI"), "CKn", ("CK", "MNI"), "VSS"],
+    ]
+    # MPK as four fingers, MPYG as two; the pair into B1 as two stacks, the pair to C as four
+    pmos = [
+        ["VDD", ("CK", "MPI"), "CKn"],
+        ["C", ("F", "MPE"), "VDD", ("C", "MPF"), "F"],
+        ["B1", ("GB", "MPAG"), "n1", ("PB", "MPAP"), "~n3a", ("CB", "MPAC"), "B1", ("CB", "MPAC"), "~n3b",
+         ("PB", "MPAP"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"), "n1", ("CKn", "MPK"), "VDD", ("CKn", "MPK"),
+         "n1", ("PB", "MPYP"), "~n4a", ("CB", "MPYC"), "C", ("CB", "MPYC"), "~n4b", ("PB", "MPYP"), "n1",
+         ("GB", "MPYG"), "C", ("GB", "MPYG"), "n1",
+         ("PB", "MPYP"), "~n4c", ("CB", "MPYC"), "C", ("CB", "MPYC"), "~n4d", ("PB", "MPYP"), "n1"],
+    ]
+    # the channel routes only with the substrate and well rings unstrapped across the
+    # cell, Q1's collector fed from the well ring's strap at the left side, and MNI in
+    # two fingers, which lowers the nMOS zone by 0.3 um
+    return bicmos_cell("pc_pcarry_1", nmos, pmos, sizes, PCARRY_NPNS, PCARRY_PINS, clocks=PINV_CLOCKS,
+                       guarded=PCARRY_PRECHARGED + PINV_BASES, probes=PCARRY_PROBES, vdd="strap",
+                       long_straps=False).cell
+
+
+GENERATORS["pc_pcarry_1"] = pcarry
+GUARDED["pc_pcarry_1"] = Guarded(npn=2, precharged=PCARRY_PRECHARGED)
+OUTPUTS["pc_pcarry_1"] = ("C",)
+CLOCK_BUDGET["pc_pcarry_1"] = ClockBudget(PINV_CLOCKS, PCARRY_PRECHARGED, PINV_BASES)

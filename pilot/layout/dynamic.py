@@ -74,13 +74,21 @@ def _npn(d, device, x, nets, terminals, base_side):
         terminals.append(Terminal(net, tx, ty, "below"))
 
 
-def _rings(d, width, npn_xs):
+def _rings(d, width, npn_xs, long_straps=True):
     """Substrate rings of both npn13G2 and of the nMOS zone between them, well ring
     of the pMOS zone.
 
     The lower side of the substrate rings is the VSS tie and the upper side of the
     well ring is the VDD tie. The nMOS zone has only its upper side of its own.
-    Each ring is strapped on Metal1 to its rail.
+    The outer sides of the rings are strapped on Metal1 to their rail. With
+    long_straps, so are the upper side of the substrate rings and the lower side of
+    the well ring, across the cell; without, those two sides are tied through their
+    Activ to the strapped sides (and the substrate rings also through the sides of
+    each npn13G2 ring down to the VSS tie), and channel tracks may cross them; the
+    well ring's lower side then has contacts under small Metal1 pads, so that none of
+    its Activ lies further than LU.d from a contact.
+    Returns the bands of the channel that the straps take, as (centre, width), and the
+    pads, as boxes (x0, y0, x1, y1).
     """
     ring = row.RING_WIDTH
     half = row.TRANS_WIDTH / 2
@@ -100,25 +108,42 @@ def _rings(d, width, npn_xs):
     d.rect("pSD", right, 0, width, top)
 
     # straps to VSS: the upper side, and the outer sides down to the rail
-    strap(d, left, row.PWELL_RING_BOTTOM, right, row.PWELL_RING_TOP)
+    if long_straps:
+        strap(d, left, row.PWELL_RING_BOTTOM, right, row.PWELL_RING_TOP)
     for x0 in (left, right - ring):
         strap(d, x0, row.TIE_HALF + tech.M1_b, x0 + ring, row.PWELL_RING_TOP,
-              contacts_to=row.PWELL_RING_BOTTOM - tech.Cnt_b)
+              contacts_to=row.PWELL_RING_BOTTOM - tech.Cnt_b if long_straps else None)
         d.rect("Metal1", x0, 0, x0 + ring, row.PWELL_RING_TOP)
 
-    # well ring, strapped to VDD along its lower side and both sides
+    # well ring, strapped to VDD along both sides and, with long_straps, its lower side
     x0, x1 = row.SIDE_RING_LEFT, width - row.SIDE_RING_LEFT
     well_ring(d, x0 + ring, row.NWELL_RING_TOP, x1 - ring, row.ROW_HEIGHT - ring, 0,
               sides=("left", "right", "bottom"))
-    strap(d, x0, row.NWELL_RING_BOTTOM, x1, row.NWELL_RING_TOP)
+    if long_straps:
+        strap(d, x0, row.NWELL_RING_BOTTOM, x1, row.NWELL_RING_TOP)
+    side_bottom = row.NWELL_RING_TOP + tech.Cnt_b if long_straps else row.NWELL_RING_BOTTOM
     for a in (x0, x1 - ring):
-        strap(d, a, row.NWELL_RING_TOP + tech.Cnt_b, a + ring, row.ROW_HEIGHT - row.TIE_HALF - tech.Cnt_b)
+        strap(d, a, side_bottom, a + ring, row.ROW_HEIGHT - row.TIE_HALF - tech.Cnt_b)
         d.rect("Metal1", a, row.NWELL_RING_BOTTOM, a + ring, row.ROW_HEIGHT)
-    return [((row.PWELL_RING_BOTTOM + row.PWELL_RING_TOP) / 2, ring),
-            ((row.NWELL_RING_BOTTOM + row.NWELL_RING_TOP) / 2, ring)]
+    if long_straps:
+        return [((row.PWELL_RING_BOTTOM + row.PWELL_RING_TOP) / 2, ring),
+                ((row.NWELL_RING_BOTTOM + row.NWELL_RING_TOP) / 2, ring)], []
+    # the side straps' contacts are the ends; the pads split the span between them
+    # into parts no longer than twice LU.d, less a margin of 0.25 um at each end
+    first, last = x0 + ring / 2, x1 - ring / 2
+    parts = math.ceil((last - first) / (2 * (tech.LU_d - 0.25)))
+    y = (row.NWELL_RING_BOTTOM + row.NWELL_RING_TOP) / 2
+    pads = []
+    for k in range(1, parts):
+        x = tech.snap(first + k * (last - first) / parts)
+        d.box("Cont", x, y, tech.Cnt_a, tech.Cnt_a)
+        d.box("Metal1", x, y, ring, ring)
+        pads.append((x - ring / 2, y - ring / 2, x + ring / 2, y + ring / 2))
+    return [], pads
 
 
-def bicmos_cell(name, nmos, pmos, sizes, npns, pins, clocks=(), guarded=(), probes=(), anchor="left", shift=0.0):
+def bicmos_cell(name, nmos, pmos, sizes, npns, pins, clocks=(), guarded=(), probes=(), anchor="left", shift=0.0,
+                vdd="drop", long_straps=True):
     """A dynamic cell.
 
     nmos and pmos are lists of strips (see strips.py), sizes maps a device to
@@ -135,6 +160,11 @@ def bicmos_cell(name, nmos, pmos, sizes, npns, pins, clocks=(), guarded=(), prob
     from the left edge with the pins right of them and from the right edge with
     the pins left of them and moved left in steps, the given anchor and shift first,
     until the channel routes.
+    vdd says how the collector of Q1 reaches VDD: "drop", a Metal2 drop off the rail
+    beside the pMOS zone, or "strap", a channel track to the well ring's strap at the
+    left cell side, which spares a track the width of the pMOS zone. long_straps
+    says whether the substrate and well rings are strapped on Metal1 across the cell
+    (see _rings); without, the channel gains the tracks that the straps take.
     """
     fingers = collections.Counter(g[1] for items in nmos + pmos for g in items[1::2])
     missing = set(fingers) - set(sizes)
@@ -153,7 +183,8 @@ def bicmos_cell(name, nmos, pmos, sizes, npns, pins, clocks=(), guarded=(), prob
             for flips in itertools.product((False, True), repeat=len(pmos)):
                 arranged = [pmos[k][::-1] if flip else pmos[k] for k, flip in zip(order, flips)]
                 try:
-                    return _draw(name, nmos, arranged, sizes, npns, pins, clocks, guarded, probes, anchor, shift)
+                    return _draw(name, nmos, arranged, sizes, npns, pins, clocks, guarded, probes, anchor, shift,
+                                 vdd, long_straps)
                 except cellroute.Unroutable as error:
                     failures.append(str(error))
     raise cellroute.Unroutable(f"{name}: no arrangement of the pMOS strips routes; first: {failures[0]}")
@@ -168,7 +199,8 @@ def strip_gaps(strip_list, kinds):
             for left, right in zip(strip_list, strip_list[1:])]
 
 
-def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, shift):
+def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, shift, vdd="drop",
+          long_straps=True):
     kinds = strips.kinds_of(clocks, guarded)
     # nMOS zone between the npn13G2, each base escape facing it
     n_top = tech.snap(row.NMOS_BOTTOM + max(sizes[g[1]][0] for s in nmos for g in s[1::2]))
@@ -189,7 +221,7 @@ def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, 
     for x, nets, base_side in zip(npn_xs, npns, ("right", "left")):
         _npn(d, device, x, nets, terminals, base_side)
     y_collector = tech.snap(NPN_Y + NPN_COLLECTOR_Y)
-    straps = _rings(d, width, npn_xs)
+    straps, pads = _rings(d, width, npn_xs, long_straps)
 
     for x0, items in n_placements:
         found, _ = strips.draw(d, "nmos", x0, n_top, items, sizes, SUPPLIES["nmos"], labels=probes)
@@ -208,16 +240,26 @@ def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, 
     p_activ_left, p_activ_right = p_left, p_right
     if p_left < PMOS_LEFT - 1e-9 or p_right > width - EDGE_TO_ACTIV + 1e-9:
         raise cellroute.Unroutable(f"{name}: the pMOS strips do not fit from the {anchor} edge")
-    for items, gap in zip(pmos, p_gaps + [0.0]):
+    for k, (items, gap) in enumerate(zip(pmos, p_gaps + [0.0])):
         found, right = strips.draw(d, "pmos", x, p_bottom, items, sizes, SUPPLIES["pmos"], kinds, labels=probes)
         terminals += found
         x = tech.snap(right + gap)
+        # pSD of two strips whose Activ is further apart than their own enclosures but
+        # closer than pSD.b past them would leave a gap: bridge it
+        if k + 1 < len(pmos) and 2 * tech.pSD_c < gap < 2 * tech.pSD_c + tech.pSD_b:
+            shorter = min(sizes[items[-2][1]][0], sizes[pmos[k + 1][1][1]][0])
+            d.rect("pSD", right, p_bottom - tech.pSD_i, x, tech.snap(p_bottom + shorter + tech.pSD_i))
 
     # VSS enters the channel from Q2's emitter only where a pMOS needs it; VDD
-    # from a Metal2 drop off the rail, for Q1's collector
+    # from a Metal2 drop off the rail, for Q1's collector, or from the well ring's
+    # strap at the left side, which runs on Metal1 from the ring up to the rail
     if not any(t.net == "VSS" and t.side == "above" for t in terminals):
         terminals = [t for t in terminals if t.net != "VSS"]
-    if any(t.net == "VDD" for t in terminals):
+    if vdd == "strap" and any(t.net == "VDD" for t in terminals):
+        terminals.append(Terminal("VDD", row.SIDE_RING_LEFT + cellroute.TRACK_END, row.NWELL_RING_BOTTOM, "strap"))
+    elif vdd != "drop":
+        raise ValueError(f"{name}: vdd must be drop or strap, not {vdd!r}")
+    elif any(t.net == "VDD" for t in terminals):
         x = tech.snap(p_right + strips.M2_PITCH if anchor == "left" else p_left - strips.M2_PITCH)
         d.rect("Metal2", x - tech.Mn_a / 2, PIN_TOP, x + tech.Mn_a / 2, row.ROW_HEIGHT - RAIL_VIA)
         _rail_via(d, x, row.ROW_HEIGHT - RAIL_VIA)
@@ -281,7 +323,13 @@ def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, 
                 x_min = max(x_min, p_activ_right + X_CLEAR)
             else:
                 x_max = min(x_max, p_activ_left - X_CLEAR)
-        tracks.append((y, x_min, x_max))
+        # a track that passes a ring's contact pad is cut in two around it
+        ranges = [(x_min, x_max)]
+        for px0, py0, px1, py1 in pads:
+            if py0 - tech.M1_b < y + cellroute.TRACK_WIDTH / 2 and y - cellroute.TRACK_WIDTH / 2 < py1 + tech.M1_b:
+                ranges = [piece for a, b in ranges
+                          for piece in ((a, min(b, px0 - tech.M1_b)), (max(a, px1 + tech.M1_b), b)) if piece[1] > piece[0]]
+        tracks += [(y, a, b) for a, b in ranges]
         y = tech.snap(y + cellroute.TRACK_PITCH)
     cellroute.route(d, terminals, tracks, pins=pin_places, pin_top=PIN_TOP, kinds=kinds)
     series = {net[1:] for items in nmos + pmos for net in items[0::2] if net.startswith("~")}

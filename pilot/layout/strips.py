@@ -30,7 +30,7 @@ class Terminal:
     net: str
     x: float
     y: float
-    side: str      # "below" (nMOS, npn13G2) or "above" (pMOS)
+    side: str      # "below" (nMOS, npn13G2), "above" (pMOS), "pin" or "strap" (cellroute.py)
 
 
 def _split(items):

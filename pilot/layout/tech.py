@@ -111,6 +111,7 @@ npnG2_e = 0.27   # unrelated Cont space to TRANS
 # 7.2 latch-up
 LU_a = 20.0  # P+Activ to an NWell tie
 LU_b = 20.0  # N+Activ in PWell to a substrate tie
+LU_d = 6.0   # extension of an NWell tie's Activ past its Cont
 
 
 def pdk_root():
