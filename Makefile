@@ -6,12 +6,12 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-CELLS := pc_ninv_1 pc_pinv_1 pc_ncarry_1 pc_fill_1 pc_fill_2 pc_fill_4
+CELLS := pc_ninv_1 pc_pinv_1 pc_ncarry_1 pc_pcarry_1 pc_fill_1 pc_fill_2 pc_fill_4
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := inv4
 
-DYNAMIC := pc_ninv_1 pc_pinv_1 pc_ncarry_1
+DYNAMIC := pc_ninv_1 pc_pinv_1 pc_ncarry_1 pc_pcarry_1
 
 .PHONY: all venv cells rings coupling lef lib lib-diff verilog views pictures extract size sweep study loads targets ripple rails hold-step liberty-check block signoff test pending clean
 
@@ -60,7 +60,7 @@ views: lef lib verilog
 
 # layout pictures for the manual, committed under doc/images
 pictures: cells block
-	$(PYTHON) -m pilot.layout.picture build/gds doc/images pc_ninv_1 pc_pinv_1
+	$(PYTHON) -m pilot.layout.picture build/gds doc/images $(DYNAMIC)
 	$(PYTHON) -m pilot.layout.picture build/block doc/images $(BLOCK)
 
 extract: cells

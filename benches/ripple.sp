@@ -13,9 +13,9 @@ ripple: pc_ncarry_1 into pc_pcarry_1 on one clock pair, every combination of C0,
 .options rshunt=1e12 gmin=1e-11
 
 * CK high is the two stages' summed delays at the slowest point plus 20 %: at ss -40 C with a
-* 3 ns CK high, CK to CB1 took 365 ps and CB1 to C2 222 ps, and 1.2 times 587 ps is 0.71 ns.
+* 3 ns CK high, CK to CB1 took 366 ps and CB1 to C2 290 ps, and 1.2 times 656 ps is 0.79 ns.
 * CKB high is as long.
-.param ckhigh=0.71n ckbhigh=ckhigh gap=0.2n edge=0.125n t0=0.5n
+.param ckhigh=0.79n ckbhigh=ckhigh gap=0.2n edge=0.125n t0=0.5n
 .param period='ckbhigh + ckhigh + 2*gap' change='t0 + ckbhigh/2' tend='t0 + 33*period'
 .csparam vsupply=vdd ckhigh=ckhigh ckbhigh=ckbhigh gap=gap edge=edge t0=t0 period=period tend=tend
 

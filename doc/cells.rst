@@ -1,8 +1,8 @@
 Cells
 =====
 
-The cells drawn so far are the two dynamic inverters, the N carry cell and the fill
-cells. The dynamic cells share one circuit style: an npn13G2 emitter follower (Q1) pulls the
+The cells drawn so far are the two dynamic inverters, the two carry cells and the
+fill cells. The dynamic cells share one circuit style: an npn13G2 emitter follower (Q1) pulls the
 output up, an npn13G2 (Q2) pulls it down, a clocked pMOS or nMOS carries each
 level to the rail where the npn13G2 stops short of it, and a feedback inverter on Y
 ends or empties the base drive of Q2 once Y has fallen and drives a weak keeper on
@@ -33,6 +33,11 @@ release 1 are listed in ``signoff/pending``.
      - CB falls if G | P & C
      - CB = 1
      - CB holds
+   * - pc_pcarry_1
+     - P-cell
+     - C rises if !GB | !PB & !CB
+     - C = 0
+     - C holds
    * - pc_fill_1, pc_fill_2, pc_fill_4
      - filler, 1, 2 and 4 sites
      -
@@ -49,11 +54,11 @@ Pins
      - Direction
      - Layer
      - Function
-   * - A; G, P, C
+   * - A; G, P, C; GB, PB, CB
      - input
      - Metal2
      - data of the inverters; generate, propagate and carry of pc_ncarry_1, C the
-       late input
+       late input; their complements into pc_pcarry_1, CB the late input
    * - CK
      - input
      - Metal2
@@ -62,10 +67,11 @@ Pins
      - input
      - Metal2
      - precharge (N-cell) or predischarge (P-cell) clock
-   * - Y; CB
+   * - Y; CB; C
      - output
      - Metal2
-     - dynamic output of the inverters; the low-true carry of pc_ncarry_1
+     - dynamic output of the inverters; the low-true carry of pc_ncarry_1; the carry
+       of pc_pcarry_1
    * - VDD, VSS
      - supply
      - Metal1

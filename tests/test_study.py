@@ -217,11 +217,14 @@ def test_deck_of_the_swing_bench():
                       library.p_file, library.p_cell)
     lines = text.splitlines()
     cells = [line.split()[-1] for line in lines if line.startswith("XD")]
-    assert cells and set(cells) == {"study_paper_ninv", "pc_pinv_1", "pc_ncarry_1"}
-    assert f".include {study.ROOT / study.CARRY_FILES['pc_ncarry_1']}" in lines
-    assert f".include {study.ROOT / study.CARRY_FILES['pc_pcarry_1']}" not in lines
-    (held,) = [line for line in lines if line.startswith(".ic ")]
-    assert "v(xdca2.b2)=0" in held.split() and "v(cb_a2)=0" in held.split()
+    assert cells and set(cells) == {"study_paper_ninv", "pc_pinv_1", "pc_ncarry_1", "pc_pcarry_1"}
+    for path in study.CARRY_FILES.values():
+        assert f".include {study.ROOT / path}" in lines
+    # the study's own line, then the bench's for the P carry copies
+    held = [line.split() for line in lines if line.startswith(".ic ")]
+    assert len(held) == 4
+    assert "v(xdca2.b2)=0" in held[0] and "v(cb_a2)=0" in held[0]
+    assert "v(xdpa2.b1)=0" in held[0] and "v(c_pa2)=0" in held[0]
 
 
 @pytest.mark.parametrize("carry", ["pc_ncarry_1", "pc_pcarry_1"])

@@ -213,7 +213,7 @@ def carry(name, kind, generate, propagate, carry_in, output):
 
 
 CELLS = (inverter("pc_ninv_1", "N"), inverter("pc_pinv_1", "P"),
-         carry("pc_ncarry_1", "N", "G", "P", "C", "CB"))
+         carry("pc_ncarry_1", "N", "G", "P", "C", "CB"), carry("pc_pcarry_1", "P", "GB", "PB", "CB", "C"))
 FILLS = ("pc_fill_1", "pc_fill_2", "pc_fill_4")
 
 

@@ -59,8 +59,7 @@ library's cells (about half an hour on 8 cores) and writes its tables to
 `doc/study_tables.rst`. `make loads`, `make rails` and `make hold-step` run the
 study's other testbenches on the extracted cells. `make targets` prints every figure of
 the plan's sizing targets for the extracted dynamic cells at tt, beside sg13g2_nand2_1,
-sg13g2_nor2_1, sg13g2_a21oi_1 and sg13g2_o21ai_1 (pc_pcarry_1 from its schematic until it is
-drawn), and compares the energy of the inverters with a hand
+sg13g2_nor2_1, sg13g2_a21oi_1 and sg13g2_o21ai_1, and compares the energy of the inverters with a hand
 calculation; `make signoff` runs it.
 `make ripple` runs pc_ncarry_1 into pc_pcarry_1 through every combination of their
 inputs at both corners and three temperatures and fails on a wrong carry; `make signoff`
