@@ -166,7 +166,8 @@ hold-step: extract
 	grep -E "^(c_node_ff|ck_fall_step_mv) " build/hold_step/hold_step.log
 
 # a second simulation of the Liberty figures that signoff does not simulate, each judged
-# against the committed typical file with its tolerance: pc_ninv_1 and pc_ncarry_1, extracted
+# against the committed typical file with its tolerance: pc_ninv_1, pc_ncarry_1 and
+# pc_pcarry_1, extracted
 CHECKED_LIB := lib/pilot_carry_tt_1p20V_25C.lib
 
 define check_deck
@@ -177,10 +178,13 @@ endef
 liberty-check: extract
 	@test -f build/extracted/pc_ncarry_1.spice || \
 	    { echo "make: there is no build/extracted/pc_ncarry_1.spice for benches/liberty_check_ncarry.sp" >&2; exit 1; }
+	@test -f build/extracted/pc_pcarry_1.spice || \
+	    { echo "make: there is no build/extracted/pc_pcarry_1.spice for benches/liberty_check_pcarry.sp" >&2; exit 1; }
 	$(call run_folder,build/liberty_check)
 	$(PYTHON) -m pilot.timing.liberty_check place $(CHECKED_LIB) build/liberty_check
 	$(call check_deck,liberty_check)
 	$(call check_deck,liberty_check_ncarry)
+	$(call check_deck,liberty_check_pcarry)
 	$(PYTHON) -m pilot.timing.liberty_check judge $(CHECKED_LIB) build/liberty_check
 
 # OpenROAD places and routes the block, KLayout streams it out with the cells' GDS

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from pilot.timing import liberty, liberty_check
-from pilot.timing.liberty_check import NCARRY, NINV, CheckError
+from pilot.timing.liberty_check import NCARRY, NINV, PCARRY, CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "liberty_check"
@@ -13,6 +13,9 @@ SMALL = CASES / "small.lib"
 CLEAN = CASES / "clean.txt"
 CARRY = CASES / "ncarry.lib"
 CARRY_CLEAN = CASES / "clean_ncarry.txt"
+# pc_ninv_1 and pc_ncarry_1 as in ncarry.lib, with pc_pcarry_1: every checked cell
+EVERY = CASES / "pcarry.lib"
+PCARRY_CLEAN = CASES / "clean_pcarry.txt"
 
 
 def figures():
@@ -54,22 +57,23 @@ def test_figures_of_the_small_library():
     assert (found.ck_slew, found.ckb_slew) == (0.15, 0.15)
 
 
-def logs(folder, ninv=None, ncarry=None):
+def logs(folder, ninv=None, ncarry=None, pcarry=None):
     (folder / NINV.log).write_text(ninv or CLEAN.read_text())
     (folder / NCARRY.log).write_text(ncarry or CARRY_CLEAN.read_text())
+    (folder / PCARRY.log).write_text(pcarry or PCARRY_CLEAN.read_text())
     return folder
 
 
 def test_main_passes_and_fails(tmp_path, capsys):
-    assert liberty_check.main(["judge", str(CARRY), str(logs(tmp_path))]) == 0
+    assert liberty_check.main(["judge", str(EVERY), str(logs(tmp_path))]) == 0
     assert "CKB pulse width" in capsys.readouterr().out
     logs(tmp_path, ninv=CLEAN.read_text().replace("a_delay_ps = 562.187", "a_delay_ps = 662.187"))
     with pytest.raises(SystemExit, match="A to Y delay: the deck gives 662.2 ps, the Liberty file 562.3 ps"):
-        liberty_check.main(["judge", str(CARRY), str(tmp_path)])
+        liberty_check.main(["judge", str(EVERY), str(tmp_path)])
 
 
 def test_place_writes_the_include(tmp_path):
-    assert liberty_check.main(["place", str(CARRY), str(tmp_path)]) == 0
+    assert liberty_check.main(["place", str(EVERY), str(tmp_path)]) == 0
     lines = (tmp_path / "figures.inc").read_text().splitlines()
     assert lines[0].startswith("* written by pilot.timing.liberty_check")
     assert ".param setup_pass=0.550537 setup_fail=0.450439" in lines
@@ -346,9 +350,9 @@ def carry_edited(tmp_path, old, new):
     return path
 
 
-def without_group(tmp_path, kind, anchor):
-    """The carry library less the group of kind that holds anchor."""
-    text = CARRY.read_text()
+def without_group(tmp_path, kind, anchor, source=CARRY):
+    """The library less the group of kind that holds anchor."""
+    text = source.read_text()
     assert text.count(anchor) == 1
     start = text.rindex(f"{kind} () {{", 0, text.index(anchor))
     start = text.rindex("\n", 0, start) + 1
@@ -396,31 +400,38 @@ def test_figures_of_the_carry_library():
 
 def test_pc_ninv_1_reads_the_same_from_either_library():
     assert liberty_check.read_figures(CARRY, NINV) == figures()
+    assert liberty_check.read_figures(EVERY, NINV) == figures()
+    assert carry_figures(EVERY) == carry_figures()
 
 
-def test_place_writes_both_includes(tmp_path):
-    assert liberty_check.main(["place", str(CARRY), str(tmp_path)]) == 0
+def test_place_writes_every_include(tmp_path):
+    assert liberty_check.main(["place", str(EVERY), str(tmp_path)]) == 0
     lines = (tmp_path / "ncarry_figures.inc").read_text().splitlines()
     assert lines[0].startswith("* written by pilot.timing.liberty_check") and "cell pc_ncarry_1" in lines[0]
     assert ".param cin_slew=0.1 cin_load=0.025" in lines
     assert ".param ck_slew=0.02 ckb_slew=0.15" in lines
     assert ".param ck_pass=0.065 ck_fail=0.035" in lines
+    lines = (tmp_path / "pcarry_figures.inc").read_text().splitlines()
+    assert "cell pc_pcarry_1" in lines[0]
+    assert ".param cin_slew=0.1 cin_load=0.025" in lines
+    assert ".param hold_pass=0.446875 hold_fail=0.365625" in lines
 
 
 def test_main_prints_a_table_for_each_cell(tmp_path, capsys):
-    assert liberty_check.main(["judge", str(CARRY), str(logs(tmp_path))]) == 0
+    assert liberty_check.main(["judge", str(EVERY), str(logs(tmp_path))]) == 0
     tables = capsys.readouterr().out.rstrip("\n").split("\n\n")
-    assert len(tables) == 2
+    assert len(tables) == 3
     ninv = liberty_check.report(liberty_check.judge(figures(), values())[0])
     assert tables[0] == ninv
     assert tables[1].splitlines()[1].startswith("pc_ncarry_1 C to CB delay, when !G & P")
+    assert tables[2].splitlines()[1].startswith("pc_pcarry_1 CB to C delay, when GB & !PB")
 
 
 def test_main_fails_on_the_carry_alone(tmp_path):
     logs(tmp_path, ncarry=CARRY_CLEAN.read_text().replace("cin_delay_ps = 132.048", "cin_delay_ps = 152.048"))
     with pytest.raises(SystemExit, match=r"pc_ncarry_1 C to CB delay, when !G & P: the deck gives 152.0 ps, "
                                          r"the Liberty file 131.1 ps, \+15.96% against a tolerance of 5%"):
-        liberty_check.main(["judge", str(CARRY), str(tmp_path)])
+        liberty_check.main(["judge", str(EVERY), str(tmp_path)])
 
 
 def test_committed_library_without_the_carry_fails(tmp_path):
@@ -621,7 +632,7 @@ def test_known_miss_garbled_figure_names_the_line_of_the_file(tmp_path):
 def test_missing_carry_log_fails(tmp_path):
     (tmp_path / NINV.log).write_text(CLEAN.read_text())
     with pytest.raises(SystemExit, match="there is no ngspice log .*liberty_check_ncarry.log"):
-        liberty_check.main(["judge", str(CARRY), str(tmp_path)])
+        liberty_check.main(["judge", str(EVERY), str(tmp_path)])
 
 
 # the CK width of the trial file, 46.9 ps at 20 ps, lies 13.5 ps above its ramps and within
@@ -647,8 +658,277 @@ def test_known_miss_carry_ck_width_of_the_trial_file_is_covered(tmp_path):
     assert (found.ck_slew, found.ck) == (0.02, 0.046875)
 
 
-# the carry's deck simulates the netlist in build/extracted, which make extract writes
+# pc_pcarry_1: the CB to C arc under when "GB & !PB", the setup and hold of CB and the
+# widths, with a falling input, a rising output and C low while CKB is high
 
-def test_extract_writes_the_carry_netlist():
+def pcarry_figures(path=EVERY):
+    return liberty_check.read_figures(path, PCARRY)
+
+
+def pcarry_values(**changes):
+    found = liberty_check.printed(PCARRY_CLEAN, PCARRY)
+    found.update(changes)
+    return found
+
+
+def pcarry_failures(**changes):
+    return liberty_check.judge(pcarry_figures(), pcarry_values(**changes))[1]
+
+
+def pcarry_edited(tmp_path, old, new):
+    text = EVERY.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+CB_ARC = 'related_pin : "CB";\n        when : "GB & !PB";\n        sdf_cond'
+CB_POWER = 'related_pin : "CB";\n        when : "GB & !PB";\n        rise_power'
+CB_SETUP = '"1.68652, 1.64893, 1.46094"'
+CB_HOLD = '"0.367188, 0.40625, 0.609375"'
+P_CK_WIDTH = '"1.75, 1.76562, 1.69922"'
+P_CKB_WIDTH = '"1.35059, 1.45898, 1.86621"'
+
+
+def test_pcarry_clean_run_passes():
+    rows, found = liberty_check.judge(pcarry_figures(), pcarry_values())
+    assert found == []
+    assert [row[0] for row in rows] == [
+        "pc_pcarry_1 CB to C delay, when GB & !PB", "pc_pcarry_1 CB to C internal energy, when GB & !PB",
+        "pc_pcarry_1 setup of CB to the falling CK, slew 150 ps",
+        "pc_pcarry_1 hold of CB to the falling CK, slew 150 ps",
+        "pc_pcarry_1 CK pulse width, slew 150 ps", "pc_pcarry_1 CKB pulse width, slew 150 ps"]
+    assert [row[-1] for row in rows] == ["ok"] * 6
+
+
+def test_figures_of_the_pcarry_library():
+    found = pcarry_figures()
+    assert found.output == "C"
+    assert (found.arc_slew, found.arc_load, found.c_slew, found.c_load, found.hold_load) == (0.1, 0.025, 0.15, 0.3, 0.001)
+    assert (found.delay, found.energy) == pytest.approx((0.193924, 0.0638078))
+    assert (found.setup, found.hold, found.ck, found.ckb) == pytest.approx((1.64893, 0.40625, 1.76562, 1.45898))
+    assert (found.ck_slew, found.ckb_slew) == (0.15, 0.15)
+    placed = liberty_check.copies(found)
+    assert (placed["setup"].passing, placed["setup"].failing) == pytest.approx((1.813823, 1.484037))
+    assert (placed["hold"].passing, placed["hold"].failing) == pytest.approx((0.446875, 0.365625))
+    assert placed["ckb"].margin == pytest.approx(0.145898)
+
+
+def test_pcarry_deck_reads_every_parameter_and_prints_every_figure():
+    deck = (ROOT / "benches" / "liberty_check_pcarry.sp").read_text()
+    assert deck.startswith("liberty_check_pcarry: ")
+    text = liberty_check.include(pcarry_figures(), "pcarry.lib")
+    written = set(re.findall(r"(\w+)=", text))
+    used = {name for name in re.findall(r"[a-z_]+", deck) if name.endswith(("_pass", "_fail"))
+            or name in ("cin_slew", "cin_load", "c_slew", "c_load", "hold_load", "ck_slew", "ckb_slew")}
+    assert used == written
+    echoed = re.findall(r'^echo "(\w+) = \$&\1"$', deck, re.M)
+    assert sorted(echoed) == sorted(liberty_check.names(PCARRY))
+    assert "hold_pass_high_pct" in echoed and "hold_pass_low_pct" not in echoed
+
+
+def test_pcarry_deck_holds_the_state_of_the_arc():
+    ports = re.search(r"^\.subckt pc_pcarry_1 (.*)$", (ROOT / "cells" / "pc_pcarry_1.spice").read_text(), re.M)
+    ports = ports.group(1).split()
+    deck = (ROOT / "benches" / "liberty_check_pcarry.sp").read_text()
+    instances = re.findall(r"^X\w+ (.*) pc_pcarry_1$", deck, re.M)
+    assert len(instances) == 12
+    high = set(re.findall(r"^V\w+ (\w+) 0 \{vdd\}$", deck, re.M))
+    levels = {pin: level for pin, level in liberty_check.state(PCARRY.when)}
+    assert levels == {"GB": True, "PB": False}
+    for nodes in instances:
+        connected = dict(zip(ports, nodes.split()))
+        assert len(connected) == len(ports)
+        for pin, level in levels.items():
+            assert (connected[pin] in high) if level else connected[pin] == "0"
+
+
+# the Liberty energy of a rising output leaves out the load's C VDD^2, and so must the deck
+def test_only_the_pcarry_deck_takes_off_the_load_energy():
+    term = re.compile(r"^let cin_energy_fj = .*- cin_load \* 1p \* supply \* supply\)", re.M)
+    assert term.search((ROOT / "benches" / "liberty_check_pcarry.sp").read_text())
+    assert not term.search((ROOT / "benches" / "liberty_check_ncarry.sp").read_text())
+
+
+@pytest.mark.parametrize("figure, table_value, deck_name", [
+    ("delay", "0.193924", "cin_delay_ps"),
+    ("energy", "0.0638078", "cin_energy_fj"),
+])
+@pytest.mark.parametrize("error, passes", [
+    (+0.0501, False), (-0.0501, False), (+0.0499, True), (-0.0499, True),
+])
+def test_pcarry_liberty_figure_moved_against_tolerance(tmp_path, figure, table_value, deck_name, error, passes):
+    deck_value = pcarry_values()[deck_name] / 1000
+    moved = f"{deck_value / (1 + error):.9g}"
+    path = pcarry_edited(tmp_path, f" {table_value},", f" {moved},")
+    found = liberty_check.judge(pcarry_figures(path), pcarry_values())[1]
+    assert (found == []) is passes
+    if not passes:
+        assert len(found) == 1
+        assert found[0].startswith("pc_pcarry_1 CB to C")
+        assert f"{error:+.2%}" in found[0] and "tolerance of 5%" in found[0]
+
+
+@pytest.mark.parametrize("name, factor, passes", [
+    ("cin_delay_ps", 1.0501, False), ("cin_delay_ps", 0.9499, False),
+    ("cin_delay_ps", 1.0499, True), ("cin_delay_ps", 0.9501, True),
+    ("cin_energy_fj", 1.0501, False), ("cin_energy_fj", 0.9499, False),
+    ("cin_energy_fj", 1.0499, True), ("cin_energy_fj", 0.9501, True),
+])
+def test_pcarry_deck_figure_against_tolerance(name, factor, passes):
+    liberty_value = {"cin_delay_ps": 193.924, "cin_energy_fj": 63.8078}[name]
+    assert (pcarry_failures(**{name: liberty_value * factor}) == []) is passes
+
+
+# a setup or CK width works with C high, a CKB width with C low, a hold while C stays low
+
+@pytest.mark.parametrize("name, value, message", [
+    ("setup_pass_due_pct", 89.99, r"pc_pcarry_1 setup of CB .* copy at 1813.8 ps, past it by the tolerance .* "
+                                  r"does not work: C is at 90.0 % at its due time"),
+    ("setup_pass_end_pct", 89.99, "pc_pcarry_1 setup of CB .* does not work"),
+    ("setup_fail_due_pct", 90.01, "pc_pcarry_1 setup of CB .* copy at 1484.0 ps, short of it by the tolerance .* "
+                                  "still works"),
+    ("hold_pass_high_pct", 10.01, "pc_pcarry_1 hold of CB .* copy at 446.9 ps.* does not work: C's highest is 10.0 %"),
+    ("hold_fail_high_pct", 9.99, "pc_pcarry_1 hold of CB .* copy at 365.6 ps.* still works"),
+    ("ck_pass_due_pct", 89.99, "pc_pcarry_1 CK pulse width, slew 150 ps: .* copy at 1942.2 ps.* does not work"),
+    ("ck_fail_due_pct", 90.0, "pc_pcarry_1 CK pulse width, slew 150 ps: .* copy at 1589.1 ps.* still works"),
+    ("ckb_pass_due_pct", 10.01, "pc_pcarry_1 CKB pulse width, slew 150 ps: .* does not work"),
+    ("ckb_pass_end_pct", 10.01, "pc_pcarry_1 CKB pulse width, slew 150 ps: .* does not work"),
+    ("ckb_fail_due_pct", 9.99, "pc_pcarry_1 CKB pulse width, slew 150 ps: .* still works"),
+])
+def test_pcarry_copy_just_past_its_level_fails(name, value, message):
+    found = pcarry_failures(**{name: value})
+    assert len(found) == 1
+    assert re.search(message, found[0])
+
+
+@pytest.mark.parametrize("name, value", [
+    ("setup_pass_due_pct", 90.01), ("setup_fail_due_pct", 89.99), ("hold_pass_high_pct", 9.99),
+    ("hold_fail_high_pct", 10.01), ("ck_pass_due_pct", 90.01), ("ck_fail_due_pct", 89.99),
+    ("ckb_pass_due_pct", 9.99), ("ckb_fail_due_pct", 10.01),
+])
+def test_pcarry_copy_just_inside_its_level_passes(name, value):
+    assert pcarry_failures(**{name: value}) == []
+
+
+@pytest.mark.parametrize("changes", [
+    {"setup_pass_due_pct": 0.0, "setup_pass_end_pct": 0.0},
+    {"ck_pass_due_pct": 0.0, "ck_pass_end_pct": 0.0},
+    {"ckb_pass_due_pct": 100.0, "ckb_pass_end_pct": 100.0},
+    {"hold_pass_high_pct": 100.0},
+])
+def test_pcarry_copy_at_the_level_of_an_n_cell_fails(changes):
+    assert len(pcarry_failures(**changes)) == 1
+
+
+def test_stale_pcarry_include_fails():
+    assert pcarry_failures(placed_hold_fail_ps=-365.625) == [
+        "the pc_pcarry_1 deck placed hold_fail_ps at -365.625, the Liberty file gives 365.625; the include is stale"]
+
+
+# the P cell's figures are read only from the tables of a falling CB and a rising C
+
+@pytest.mark.parametrize("anchor, old, new, message", [
+    (CB_ARC, "cell_rise (delay_template)", "cell_fall (delay_template)", r"pin C, arc from CB holds no cell_rise table"),
+    (CB_POWER, "rise_power (energy_template)", "fall_power (energy_template)",
+     r"pin C, internal_power of CB holds no rise_power table"),
+    (CB_SETUP, "fall_constraint (constraint_template)", "rise_constraint (constraint_template)",
+     r"pin CB, setup_falling holds no fall_constraint table"),
+    (CB_HOLD, "fall_constraint (constraint_template)", "rise_constraint (constraint_template)",
+     r"pin CB, hold_falling holds no fall_constraint table"),
+    (P_CK_WIDTH, "rise_constraint (width_template)", "fall_constraint (width_template)",
+     r"pin CK, min_pulse_width holds no rise_constraint table"),
+])
+def test_pcarry_table_of_the_other_edge_fails(tmp_path, anchor, old, new, message):
+    text = EVERY.read_text()
+    assert text.count(anchor) == 1
+    at = text.index(anchor)
+    start = text.index(old, at) if anchor in (CB_ARC, CB_POWER) else text.rindex(old, 0, at)
+    path = tmp_path / "edited.lib"
+    path.write_text(text[:start] + new + text[start + len(old):])
+    with pytest.raises(CheckError, match=r"cell pc_pcarry_1, " + message):
+        pcarry_figures(path)
+
+
+@pytest.mark.parametrize("kind, anchor, message", [
+    ("timing", CB_ARC, r"pin C holds no timing group with related_pin CB, timing_type combinational, when GB & !PB$"),
+    ("internal_power", CB_POWER, r"pin C holds no internal_power group with related_pin CB, when GB & !PB$"),
+    ("timing", CB_SETUP, r"pin CB holds no timing group with related_pin CK, timing_type setup_falling$"),
+    ("timing", CB_HOLD, r"pin CB holds no timing group with related_pin CK, timing_type hold_falling$"),
+    ("timing", P_CK_WIDTH, r"pin CK holds no timing group with related_pin CK, timing_type min_pulse_width$"),
+    ("timing", P_CKB_WIDTH, r"pin CKB holds no timing group with related_pin CKB, timing_type min_pulse_width$"),
+])
+def test_pcarry_without_a_figure_fails(tmp_path, kind, anchor, message):
+    path = without_group(tmp_path, kind, anchor, EVERY)
+    with pytest.raises(CheckError, match=r"cell pc_pcarry_1, " + message):
+        pcarry_figures(path)
+
+
+@pytest.mark.parametrize("anchor, when, message", [
+    (CB_ARC, "!GB & !PB", r'pin C holds no timing group with related_pin CB, timing_type combinational, '
+                          r'when GB & !PB; those with related_pin CB, timing_type combinational have when "!GB & !PB"'),
+    (CB_ARC, "GB & PB", r'when GB & !PB; those with related_pin CB, timing_type combinational have when "GB & PB"'),
+    (CB_POWER, "!GB & PB", r'pin C holds no internal_power group with related_pin CB, when GB & !PB; '
+                           r'those with related_pin CB have when "!GB & PB"'),
+])
+def test_pcarry_arc_under_another_when_fails(tmp_path, anchor, when, message):
+    path = pcarry_edited(tmp_path, anchor, anchor.replace('"GB & !PB"', f'"{when}"'))
+    with pytest.raises(CheckError, match=message):
+        pcarry_figures(path)
+
+
+def test_pcarry_when_in_another_order_is_the_same_arc(tmp_path):
+    path = pcarry_edited(tmp_path, CB_ARC, CB_ARC.replace('"GB & !PB"', '"!PB & GB"'))
+    assert pcarry_figures(path) == pcarry_figures()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cell (pc_pcarry_1)", "cell (pc_pcarry_2)", r"holds no cell \(pc_pcarry_1\)"),
+    ("pin (CB) {\n      direction : input;", "pin (CI) {\n      direction : input;",
+     r"cell pc_pcarry_1 holds no pin \(CB\)"),
+    ("pin (C) {\n      direction : output;", "pin (C) {\n      direction : input;", "has no output pins"),
+    (CB_ARC + ' : "GB == 1\'b1 && PB == 1\'b0";\n        timing_sense : negative_unate;',
+     CB_ARC + ' : "GB == 1\'b1 && PB == 1\'b0";\n        timing_sense : positive_unate;',
+     "pin C: the arc from CB is positive_unate, where the deck's falling CB makes C rise"),
+])
+def test_broken_pcarry_library_fails(tmp_path, old, new, message):
+    with pytest.raises(CheckError, match=message):
+        pcarry_figures(pcarry_edited(tmp_path, old, new))
+
+
+def test_library_without_the_pcarry_fails(tmp_path):
+    with pytest.raises(SystemExit, match=r"holds no cell \(pc_pcarry_1\)"):
+        liberty_check.main(["place", str(CARRY), str(tmp_path)])
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cin_delay_ps = 194.277\n", "cin_delay_ps = 194.2x77\n", "garbled figure: cin_delay_ps = 194.2x77"),
+    ("cin_energy_fj = 63.8283\n", "", "lacks cin_energy_fj$"),
+    ("cin_energy_fj = 63.8283\n", "cin_energy_fj = nan\n", "garbled figure: cin_energy_fj = nan"),
+    ("hold_pass_high_pct = 6.24093\n", "hold_pass_low_pct = 6.24093\n", "lacks hold_pass_high_pct$"),
+    ("ck_due_ps = 2335.07\n", "ck_due_ps = 2335.07\nck_due_ps = 2335.07\n", "ck_due_ps is printed twice"),
+    ("No. of Data Rows", "Error: no such vector t_c\nNo. of Data Rows", "Error: no such vector"),
+])
+def test_broken_pcarry_log_fails(tmp_path, old, new, message):
+    text = PCARRY_CLEAN.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "liberty_check_pcarry.log"
+    path.write_text(text.replace(old, new))
+    with pytest.raises(CheckError, match=message):
+        liberty_check.printed(path, PCARRY)
+
+
+def test_missing_pcarry_log_fails(tmp_path):
+    logs(tmp_path)
+    (tmp_path / PCARRY.log).unlink()
+    with pytest.raises(SystemExit, match="there is no ngspice log .*liberty_check_pcarry.log"):
+        liberty_check.main(["judge", str(EVERY), str(tmp_path)])
+
+
+# the carry decks simulate the netlists in build/extracted, which make extract writes
+
+def test_extract_writes_the_carry_netlists():
     dynamic = re.search(r"^DYNAMIC := (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
-    assert "pc_ncarry_1" in dynamic
+    assert {"pc_ncarry_1", "pc_pcarry_1"} <= set(dynamic)

@@ -1,8 +1,11 @@
 """Second simulation of Liberty figures: python3 -m pilot.timing.liberty_check place|judge LIB FOLDER
 
 place writes the figures of each checked cell into the include that its deck reads
-(benches/liberty_check.sp for pc_ninv_1, benches/liberty_check_ncarry.sp for pc_ncarry_1);
-judge compares what each deck printed in its ngspice log with the same figures.
+(benches/liberty_check.sp for pc_ninv_1, benches/liberty_check_ncarry.sp for pc_ncarry_1,
+benches/liberty_check_pcarry.sp for pc_pcarry_1); judge compares what each deck printed in
+its ngspice log with the same figures. An N cell's data arc and its constraints are read
+from the tables of a rising input and a falling output, a P cell's from those of a falling
+input and a rising output.
 """
 
 import argparse
@@ -51,7 +54,8 @@ class Cell:
     """A checked cell: its data arc is the one from pin, under when (None for an arc
     without a condition). arc names that arc in the deck's parameters and printed figures;
     title starts the names of the cell's rows, and include and log are the files of its
-    deck in the check's folder."""
+    deck in the check's folder. kind is N for a cell that precharges its output high and
+    pulls it low while CK is high, P for one that predischarges it and raises it."""
     name: str
     pin: str
     when: str | None
@@ -59,13 +63,39 @@ class Cell:
     title: str
     include: str
     log: str
+    kind: str = "N"
+
+    @property
+    def data_edge(self):
+        return "rise" if self.kind == "N" else "fall"
+
+    @property
+    def output_edge(self):
+        return "fall" if self.kind == "N" else "rise"
+
+    @property
+    def restored(self):
+        """The output's level while CKB is high, % of VDD."""
+        return 100.0 if self.kind == "N" else 0.0
+
+    @property
+    def evaluated(self):
+        return 100.0 - self.restored
+
+    @property
+    def extreme(self):
+        """The output's extreme that a hold copy prints: the lowest of a held high level,
+        the highest of a held low one."""
+        return "low" if self.kind == "N" else "high"
 
 
 # pc_ninv_1's rows name no cell, as they did before the carry cell was checked
 NINV = Cell("pc_ninv_1", "A", None, "a", "", "figures.inc", "liberty_check.log")
 NCARRY = Cell("pc_ncarry_1", "C", "!G & P", "cin", "pc_ncarry_1 ", "ncarry_figures.inc",
               "liberty_check_ncarry.log")
-CELLS = (NINV, NCARRY)
+PCARRY = Cell("pc_pcarry_1", "CB", "GB & !PB", "cin", "pc_pcarry_1 ", "pcarry_figures.inc",
+              "liberty_check_pcarry.log", kind="P")
+CELLS = (NINV, NCARRY, PCARRY)
 
 
 @dataclass(frozen=True)
@@ -231,16 +261,17 @@ def read_figures(path, checked):
     at = {name: f"{where}, pin {name}" for name in pins}
 
     condition = {} if checked.when is None else {"when": checked.when}
+    edge, moving = checked.output_edge, {"rise": "rising", "fall": "falling"}[checked.data_edge]
     arc = matching(pins[output], "timing", at[output], related_pin=data, timing_type="combinational", **condition)
     if arc.attributes.get("timing_sense") != "negative_unate":
         raise CheckError(f"{at[output]}: the arc from {data} is {arc.attributes.get('timing_sense')}, "
-                         f"where the deck's rising {data} makes {output} fall")
-    delays = table(arc, "cell_fall", f"{at[output]}, arc from {data}")
+                         f"where the deck's {moving} {data} makes {output} {edge}")
+    delays = table(arc, f"cell_{edge}", f"{at[output]}, arc from {data}")
     arc_slew, arc_load = nearest(delays.index_1, ARC_SLEW), nearest(delays.index_2, ARC_LOAD)
-    delay = value(delays, f"{at[output]}, cell_fall from {data}", arc_slew, arc_load)
+    delay = value(delays, f"{at[output]}, cell_{edge} from {data}", arc_slew, arc_load)
     power = matching(pins[output], "internal_power", at[output], related_pin=data, **condition)
-    energy = value(table(power, "fall_power", f"{at[output]}, internal_power of {data}"),
-                   f"{at[output]}, fall_power of {data}", arc_slew, arc_load)
+    energy = value(table(power, f"{edge}_power", f"{at[output]}, internal_power of {data}"),
+                   f"{at[output]}, {edge}_power of {data}", arc_slew, arc_load)
 
     constraints = {}
     for kind, pin, related, timing_type in (("setup", data, "CK", "setup_falling"),
@@ -249,7 +280,8 @@ def read_figures(path, checked):
                                             ("ckb", "CKB", "CKB", "min_pulse_width")):
         group = matching(pins[pin], "timing", at[pin], related_pin=related, timing_type=timing_type)
         label = f"{at[pin]}, {timing_type}"
-        grid = table(group, "rise_constraint", label)
+        edge = "rise" if kind in ("ck", "ckb") else checked.data_edge
+        grid = table(group, f"{edge}_constraint", label)
         if kind in ("ck", "ckb"):
             constraints[kind] = width_point(grid, kind, label)
             continue
@@ -316,13 +348,14 @@ def include(figures, source):
 PRINTED = re.compile(r"^([a-z][a-z0-9_]*) = (.*)$")
 TROUBLE = re.compile(r"error|failed|not available|timestep too small|aborted|interrupted|stopped early", re.I)
 
-# the data arc's names start with its cell's arc label (a_slew_ps, cin_slew_ps)
+# the data arc's names start with its cell's arc label (a_slew_ps, cin_slew_ps), and a
+# hold copy prints the output's lowest (N cell) or highest (P cell)
 PLACED = ("{arc}_slew_ps", "{arc}_load_ff", "c_slew_ps", "c_load_ff", "hold_load_ff", "ck_slew_ps",
           "ckb_slew_ps", "setup_pass_ps", "setup_fail_ps", "hold_pass_ps", "hold_fail_ps",
           "ck_pass_ps", "ck_fail_ps", "ckb_pass_ps", "ckb_fail_ps")
 MEASURED = ("{arc}_delay_ps", "{arc}_energy_fj", "setup_due_ps", "ck_due_ps", "ckb_due_ps",
             "setup_pass_end_pct", "setup_pass_due_pct", "setup_fail_end_pct", "setup_fail_due_pct",
-            "hold_pass_low_pct", "hold_fail_low_pct",
+            "hold_pass_{extreme}_pct", "hold_fail_{extreme}_pct",
             "ck_pass_end_pct", "ck_pass_due_pct", "ck_fail_end_pct", "ck_fail_due_pct",
             "ckb_pass_end_pct", "ckb_pass_due_pct", "ckb_fail_end_pct", "ckb_fail_due_pct")
 
@@ -334,7 +367,7 @@ def placed_names(cell):
 def names(cell):
     """Every figure that the cell's deck prints."""
     return (tuple(f"placed_{name}" for name in placed_names(cell))
-            + tuple(name.format(arc=cell.arc) for name in MEASURED))
+            + tuple(name.format(arc=cell.arc, extreme=cell.extreme) for name in MEASURED))
 
 
 def printed(path, cell):
@@ -390,12 +423,13 @@ def stale(figures, values):
             for name in placed_names(figures.cell) if not close(values["placed_" + name], wanted[name])]
 
 
-def works(kind, side, values, output):
+def works(kind, side, values, cell, output):
     """Whether one constraint copy works, with the reason as text."""
     if kind == "hold":
-        low = values[f"hold_{side}_low_pct"]
-        return abs(low - 100.0) <= LOGIC_PCT, f"{output}'s lowest is {low:.1f} %"
-    level = 100.0 if kind == "ckb" else 0.0
+        extreme = values[f"hold_{side}_{cell.extreme}_pct"]
+        text = "lowest" if cell.extreme == "low" else "highest"
+        return abs(extreme - cell.restored) <= LOGIC_PCT, f"{output}'s {text} is {extreme:.1f} %"
+    level = cell.restored if kind == "ckb" else cell.evaluated
     end, due = values[f"{kind}_{side}_end_pct"], values[f"{kind}_{side}_due_pct"]
     good = abs(end - level) <= LOGIC_PCT and abs(due - level) <= LOGIC_PCT
     return good, f"{output} is at {due:.1f} % at its due time and {end:.1f} % at the end"
@@ -434,8 +468,8 @@ def judge(figures, values):
         tolerance = f"{CONSTRAINT_TOLERANCE:.0%}, {copy.margin * 1000:.1f} ps"
         # the copy on the passing side must work and the one on the failing side must not,
         # so the deck's own constraint lies within the margin of the Liberty figure
-        passes, passing_text = works(kind, "pass", values, figures.output)
-        still, failing_text = works(kind, "fail", values, figures.output)
+        passes, passing_text = works(kind, "pass", values, figures.cell, figures.output)
+        still, failing_text = works(kind, "fail", values, figures.cell, figures.output)
         rows.append((name, f"{figure:.1f} ps",
                      f"works at {passing:.1f} ps: {'yes' if passes else 'NO'}, "
                      f"at {failing:.1f} ps: {'YES' if still else 'no'}",
