@@ -626,6 +626,70 @@ miss, and a second one: a garbled figure is reported at a line number that count
 ngspice's progress lines. Nothing compares the port order of the decks' instances
 with the extracted netlist's subcircuit line.
 
+pc_pcarry_1 has a third deck, ``benches/liberty_check_pcarry.sp``, with the polarity
+of a P cell. C is low after the predischarge and rises while CK is high, and CB falls
+to evaluate. The deck holds GB at VDD and PB at VSS, and CB at VSS for the widths. It
+places the CB to C arc under ``when "GB & !PB"``, the setup and hold of CB and the two
+widths, chosen as for the N cells. The check reads the arc only from the ``cell_rise``
+and ``rise_power`` tables and the setup and hold only from the ``fall_constraint``
+tables, and reads the widths as for the N cells. The deck subtracts the load's C VDD²
+from the energy of the rising C, as the characteriser does (Capacitance, energy and
+leakage). A setup or CK width copy works when C ends within 10 % of VDD of VDD and is
+there when due, a CKB width copy when C does so at VSS, and a hold copy while C's
+highest stays within 10 % of VDD above VSS.
+
+The committed typical file holds no pc_pcarry_1 yet. The figures below come from the
+steps of ``make CHECKED_LIB=build/lib/pilot_carry_tt_1p20V_25C.lib liberty-check``
+after its ``extract`` prerequisite, run one by one at commit bdbe2d6: the ``place``
+step, the three decks (two ngspice jobs at a time) and the ``judge`` step. The
+netlists are those of ``make extract`` and the Liberty file is the typical file of
+``make lib``, both made from a drawing of pc_pcarry_1 other than the one at commit
+bdbe2d6. The three decks and both steps took 65 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of pc_pcarry_1
+     - Liberty
+     - Deck
+     - Tolerance
+   * - CB to C delay, 100 ps, 25 fF
+     - 193.9 ps
+     - 194.3 ps (+0.18 %)
+     - 5 %
+   * - CB to C internal energy, 100 ps, 25 fF
+     - 63.8 fJ
+     - 63.8 fJ (+0.03 %)
+     - 5 %
+   * - setup of CB, slews 150 ps, 300 fF
+     - 1648.9 ps
+     - at 1813.8 ps C is at 92.4 % of VDD when due (2202.9 ps after CB) and 99.1 %
+       at the end; at 1484.0 ps at 86.6 % and 98.1 %
+     - 164.9 ps
+   * - hold of CB, slews 150 ps, 1 fF
+     - 406.2 ps
+     - at 446.9 ps C's highest is 6.2 %; at 365.6 ps it is 13.4 %
+     - 40.6 ps
+   * - CK width, slew 150 ps, 300 fF
+     - 1765.6 ps
+     - at 1942.2 ps C is at 92.5 % when due (2335.1 ps after CK) and 99.1 % at the
+       end; at 1589.1 ps at 86.3 % and 98.1 %
+     - 176.6 ps
+   * - CKB width, slew 150 ps, 300 fF
+     - 1459.0 ps
+     - at 1604.9 ps C is at 5.8 % when due (1576.4 ps after CKB) and 0.5 % at the
+       end; at 1313.1 ps at 17.2 % and 2.1 %
+     - 145.9 ps
+
+Every figure lies within its tolerance. The hold of CB is positive, so CB must stay
+high for 406 ps after CK falls. Both failing copies of the setup and of the CK width
+end with C high, and fail only on the time C takes to get there. The deck was also
+run with the tolerance set to zero and the least margin to 5 ps and to 2.5 ps, with
+includes that ``pilot.timing.liberty_check`` wrote with those settings. At 5 ps every
+copy behaved as the Liberty file says. At 2.5 ps so did every copy but the failing
+copy of the hold, which still worked, so the deck's hold lies 2.5 to 5 ps below the
+figure and its setup and widths within 2.5 ps of theirs.
+
 Hand calculations:
 
 - Pin capacitance of A of pc_ninv_1. The C lines of the extracted netlist of commit
