@@ -103,14 +103,14 @@ VC_B c_b 0 pwl(0 0 18.3n 0 18.4n {vdd} 20.3625n {vdd} 20.4625n 0 28.3n 0 28.4n {
 VP_C p_c 0 pwl(0 0 12n 0 12.1n {vdd})
 VC_C c_c 0 pwl(0 0 22n 0 22.1n {vdd})
 
-* levels at the sizing load: four pc_pcarry_1 CB inputs and 20 fF of wire; pc_pcarry_1 is not
-* drawn yet, so 45 fF is taken, within the 40 to 47 fF estimated for it
+* levels at the sizing load: four pc_pcarry_1 CB inputs (11.25 fF each in the tt Liberty) and
+* 20 fF of wire, 65 fF
 XDCA1 0 p_a c_a ck ckb cb_a1 vdd 0 pc_ncarry_1
-CCA1 cb_a1 0 45f
+CCA1 cb_a1 0 65f
 XDCB1 g_b p_b c_b ck ckb cb_b1 vdd 0 pc_ncarry_1
-CCB1 cb_b1 0 45f
+CCB1 cb_b1 0 65f
 XDCC1 vdd p_c c_c ck ckb cb_c1 vdd 0 pc_ncarry_1
-CCC1 cb_c1 0 45f
+CCC1 cb_c1 0 65f
 
 * levels and hold at the load of one pc_ninv_1 input
 XDCA2 0 p_a c_a ck ckb cb_a2 vdd 0 pc_ncarry_1
@@ -127,7 +127,7 @@ VP_S p_s 0 pwl(0 0 10.6n 0 10.7n {vdd} 20.6n {vdd} 20.7n 0)
 VC_S c_s 0 pwl(0 0 10.6n 0 10.7n {vdd} 18.1n {vdd} 18.2n 0 25.6n 0 25.7n {vdd})
 VDDC3 vddc3 0 {vdd}
 XDC3 0 p_s c_s cks ckbs cb3 vddc3 0 pc_ncarry_1
-CC3 cb3 0 45f
+CC3 cb3 0 65f
 
 * pc_pcarry_1: three sequences of GB PB CB, one vector an evaluation (cycles 0, 1, 2), which
 * between them hold all eight

@@ -144,6 +144,13 @@ legal sequences reach: precharge and a hold after it with each of the eight inpu
 vectors, an evaluation with each vector, and a hold after each of the five
 evaluations that lower CB.
 
+pc_pcarry_1 is characterised as the mirror of pc_ncarry_1, by the same builder
+(``carry`` in ``pilot/timing/characterise.py``): its arcs to C are those of the table
+above with each input complemented (GB under ``PB & CB``, PB under ``GB & !CB``, CB
+under ``GB & !PB``), C rises while CK is high and CKB restores it low. Its latch has
+the enable ``CK & (!GB | !PB & !CB)``, the data ``!GB | !PB & !CB`` and ``clear :
+"CKB"``.
+
 Constraints
 -----------
 
@@ -638,13 +645,12 @@ leakage). A setup or CK width copy works when C ends within 10 % of VDD of VDD a
 there when due, a CKB width copy when C does so at VSS, and a hold copy while C's
 highest stays within 10 % of VDD above VSS.
 
-The committed typical file holds no pc_pcarry_1 yet. The figures below come from the
-steps of ``make CHECKED_LIB=build/lib/pilot_carry_tt_1p20V_25C.lib liberty-check``
-after its ``extract`` prerequisite, run one by one at commit bdbe2d6: the ``place``
-step, the three decks (two ngspice jobs at a time) and the ``judge`` step. The
-netlists are those of ``make extract`` and the Liberty file is the typical file of
-``make lib``, both made from a drawing of pc_pcarry_1 other than the one at commit
-bdbe2d6. The three decks and both steps took 65 s.
+The figures below are those of ``make liberty-check`` at commit 77d51ea, on the
+committed typical file; the three decks and both steps took 89 s on one ngspice job at
+a time. The setup of CB and the CK width are long because C, rising at 300 fF, takes
+about 2.2 ns to come within 10 % of VDD: the pairs carry C past VDD - VBE to the rail.
+The hold of CB is positive: CB falling sooner than 0.41 ns after CK, before MNN and
+MNM have emptied n1, still shares n1's charge with C (Cells, pc_pcarry_1).
 
 .. list-table::
    :header-rows: 1
