@@ -30,8 +30,8 @@ XMNC C CKB VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 m=1
 
 * n1 emptied while CK is low and C is low (F high), so that an input that falls after CK
 * has fallen finds no charge to share with C; with C high it is left as it is
-XMNN n1 CKn n5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMNM n5 F VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMNN n1 CKn n5 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
+XMNM n5 F VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 m=1
 
 * feedback, base of Q2 emptied once C is low, weak keepers
 XMPF F C VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1

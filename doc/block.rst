@@ -5,9 +5,10 @@ The block ``inv4`` is the library's first placed and routed block. It proves the
 row template with a real placer and router: pin access from above, Metal1 rails
 joined by followpins, NWell and ties across flipped rows, and abutment of
 dynamic cells with each other and with the fill cells. Four dynamic inverters
-alternate N and P on one clock pair, and the fill cells come from filler
-placement, so every row cell of the library is used. Once the carry cells are
-drawn, the block ``chain4`` of the plan takes its place.
+alternate N and P on one clock pair, an N carry cell takes its late input from the
+first P stage and a P carry cell its late input from the N carry cell, and the fill
+cells come from filler placement, so every row cell of the library is used. The
+block ``chain4`` of the plan will take its place.
 
 .. image:: images/inv4.png
    :alt: inv4 after routing
@@ -17,8 +18,8 @@ drawn, the block ``chain4`` of the plan takes its place.
 
    * - Instance
      - Cell
-     - A
-     - Y
+     - Inputs
+     - Output
    * - stage0
      - pc_ninv_1
      - A
@@ -35,9 +36,17 @@ drawn, the block ``chain4`` of the plan takes its place.
      - pc_pinv_1
      - y2
      - Y
+   * - carry0
+     - pc_ncarry_1
+     - G, P, C from y1
+     - CB on cb
+   * - carry1
+     - pc_pcarry_1
+     - GB, PB, CB from cb
+     - C
 
-CK and CKB go to every stage. The ports are A, CK, CKB and Y, and VDD and VSS
-are pins of the supply ring.
+CK and CKB go to every stage. The ports are A, G, P, GB, PB, CK, CKB, Y and C, and
+VDD and VSS are pins of the supply ring.
 
 Flow
 ----
@@ -78,8 +87,8 @@ Floorplan and supply
    * - Item
      - Value
    * - core
-     - four rows of 120 sites (57.60 by 45.36 um), orientations N, FS, N, FS from the
-       bottom
+     - five rows of 120 sites (57.60 by 56.70 um), orientations N, FS, N, FS, N from
+       the bottom
    * - margins
      - 24 sites on the left and right, one row height below and above
    * - tracks

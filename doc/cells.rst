@@ -420,57 +420,238 @@ each kind walk all eight input vectors between them.
      - Q1: VDD, B1, CB; Q2: CB, B2, VSS
      - output pull-up and pull-down
 
-pc_pcarry_1, not drawn yet
---------------------------
+pc_pcarry_1
+-----------
 
-pc_pcarry_1 is pc_pinv_1 with GB in parallel with the series pair of PB and CB
-wherever pc_pinv_1 has A: into the base of Q1 (MPAG beside MPAP and MPAC) and in the
-devices that carry C to VDD (MPYG beside MPYP and MPYC), below the clocked top MPK.
-The late input CB sits on the output side of each pair. Its schematic,
-``cells/pc_pcarry_1.spice``, gives the pairs twice the width of the device they stand
-beside. No layout of it routes yet: with MPYP and MPYC at 3.6 um in fingers, their
-middle node n4 needs a channel net of its own, and the three inputs each have gates in
-both halves of the block, so that eleven or more nets cross the channel under the
-pMOS zone, where ten tracks are free. Halving MPYP and MPYC still leaves it two tracks
-short. The benches run it from its schematic until it is drawn.
+pc_pcarry_1 is pc_pinv_1 with its one-input pMOS block replaced by the carry function:
+GB in parallel with the series pair of PB and CB wherever pc_pinv_1 has A, below the
+clocked top MPK, once into the base of Q1 (MPAG beside MPAP and MPAC) and once in the
+devices that carry C to VDD (MPYG beside MPYP and MPYC). C rises while CK is high if
+!GB | !PB & !CB and is predischarged low while CKB is high. GB and PB come from static
+gates and settle while CKB is high; CB comes from pc_ncarry_1 and may fall while CK is
+high, so MPAC and MPYC sit next to B1 and C. Each pair has twice the width of the
+device it stands beside, so that the pair drives as that device does. Every other
+device, and the way the base drive of each npn13G2 ends, is that of pc_pinv_1.
 
-On the schematic, at tt 1.2 V 25 C (``make targets`` at commit f780cc3, beside
-sg13g2_o21ai_1 extracted), CB to C takes 149.6 ps at 25 fF and 747.7 ps at 300 fF
-against the P-cell targets of 250 ps and 900 ps, the predischarge 137.8 ps and 654.7 ps
-against 200 ps and 700 ps, and a switching cycle at 25 fF 132.0 fJ against 160 fJ;
-the input capacitance of GB, PB and CB is 1.93, 4.41 and 3.85 fF. sg13g2_o21ai_1 rises
-from A2 in 242.5 ps and 2125.7 ps and falls in 154.8 ps and 1265.5 ps. The swing
-bench of commit fe0f37e held five copies of its schematic (levels at 40 fF, for four
-pc_ncarry_1 C inputs and wire, hold at one pc_ninv_1 input, the charge-sharing
-evaluation PB = CB = 0 with GB = 1 followed by CB = 0 with PB = 1, CB falling at 70 %
-of CK high, the settled current); every row held at the six points, and the shared
-charge lifted B1 by at most 66 mV and C by at most 6.9 % of VDD, so Q1 stayed off
-(``signoff sim signoff/pilot.toml swing`` at both corners and three temperatures).
-With those copies in the deck, the faulted copy of pc_ninv_1 with its feedback cut
-stopped ngspice with "timestep too small" at tt -40 C, so that signoff's faults check
-no longer saw the faults of pc_ninv_1 caught, and the copies were taken out of the
-bench again until the cell is drawn.
+MNN and MNM, in series and gated by CKn and F, empty the node n1 under MPK while CK is
+low and C is low. Without them n1 keeps VDD once CK has fallen, and an input that falls
+afterwards shares that charge, and the charge of the pair's inner nodes, with C: on
+the schematic, GB falling 3 ns after CK lifted C by 12.7 % of VDD and CB by 26.4 %, and
+the characteriser found no hold. With them the lift is 0.03 % (the characteriser's
+hold trial at its 3 ns bound, tt, 1 fF). MNM keeps n1 as it is while C is high: with
+CKn alone, the discharge pulled an evaluated high level down through the pair while
+both clocks were low, which the characteriser's CKB arc showed: C had fallen below
+80 % of VDD before CKB rose. n1 swings once a cycle in both kinds of evaluation, which the energy
+of a cycle pays for (below).
 
-The characteriser, run once on the schematic outside make, stops on the hold of GB:
-GB falling 3 ns after CK has fallen, the search's passing bound, still lifts C by
-0.152 V (12.7 % of VDD) at tt with 1 fF on C. MPK leaves the node under it at VDD when
-CK falls, and GB then shares that charge with C and B1. Inputs of a P stage change
-only while CKB is high, but the Liberty model needs a hold that the cell meets.
+The inner nodes of the pairs are not precharged. An evaluation with PB = CB = 0 and
+GB = 1 charges them, and a later evaluation with CB = 0, PB = 1 and GB = 1 shares
+their charge with C and B1, where Q1 must stay off. The swing bench runs that sequence
+and a second one in which CB falls at 70 % of CK high with PB = 0; the hold row judges
+the drift of C in the first, the high level the second.
+
+SWING_TABLE
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - MPI, MNI
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.30 / 0.13, 1.20 / 0.13 (two fingers)
+     - CKn, CK, VDD / VSS
+     - local clock inverter; MNI starts the evaluation
+   * - MPK
+     - sg13_lv_pmos
+     - 3.60 / 0.13, four fingers
+     - n1, CKn, VDD
+     - clocked top of the pMOS block
+   * - MPAG
+     - sg13_lv_pmos
+     - 0.60 / 0.13
+     - B1, GB, n1
+     - generate branch into the base of Q1
+   * - MPAC, MPAP
+     - sg13_lv_pmos
+     - 1.20 / 0.13 each, two stacks of 0.60
+     - B1, CB, n3 and n3, PB, n1
+     - propagate pair into the base of Q1, the late input CB next to B1
+   * - MPYG
+     - sg13_lv_pmos
+     - 1.80 / 0.13, two fingers
+     - C, GB, n1
+     - generate branch, carries C past VDD - VBE to the rail
+   * - MPYC, MPYP
+     - sg13_lv_pmos
+     - 3.60 / 0.13 each, four stacks of 0.90
+     - C, CB, n4 and n4, PB, n1
+     - propagate pair to C, the late input CB next to C
+   * - MNN, MNM
+     - sg13_lv_nmos
+     - 0.30 / 0.13 each
+     - n1, CKn, n5 and n5, F, VSS
+     - empty n1 while CK is low and C is low
+   * - MN1
+     - sg13_lv_nmos
+     - 0.60 / 0.13
+     - B1, CKB, C
+     - empties the base of Q1 into C during predischarge
+   * - MN2
+     - sg13_lv_nmos
+     - 0.60 / 0.13
+     - C, CKB, B2
+     - feeds the base of Q2 from C during predischarge
+   * - MNC
+     - sg13_lv_nmos
+     - 0.90 / 0.13
+     - C, CKB, VSS
+     - carries C to VSS during predischarge, where Q2 stops at VBE
+   * - MPF, MNF
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.60 / 0.13 each
+     - F, C, VDD / VSS
+     - feedback inverter
+   * - MNE
+     - sg13_lv_nmos
+     - 0.30 / 0.13
+     - B2, F, VSS
+     - empties the base of Q2 once C is low
+   * - MPE, MNH
+     - sg13_lv_pmos, sg13_lv_nmos
+     - 0.30 / 0.50, 0.30 / 2.00
+     - C, F, VDD / VSS
+     - weak keepers of the high and the low level
+   * - Q1, Q2
+     - npn13G2, Nx = 1
+     -
+     - Q1: VDD, B1, C; Q2: C, B2, VSS
+     - output pull-up and pull-down
+
+Each stack of a pair is drawn as one finger of each device with its own inner node, and
+the schematic lists the stacks as the layout has them (n3a and n3b, n4a to n4d), so
+that LVS compares like with like; with the fingers alike, the inner nodes of one pair
+sit at one voltage, as if they were joined.
+
+Layout of pc_pcarry_1
+~~~~~~~~~~~~~~~~~~~~~
+
+pc_pcarry_1 is 51 sites wide against the plan's 45. Its pMOS block, 19 gates in one
+strip with MPK in the middle, the pair into B1 on its left and MPYG between two halves
+of the pair to C on its right, spans most of the cell, so that only the channel tracks
+below the pMOS zone cross the cell, and eleven nets need them. Three things of the
+generator make the channel route (``pilot/layout/dynamic.py``):
+
+- The collector of Q1 takes VDD from the well ring's Metal1 strap at the left cell
+  side, over a short channel track, instead of a Metal2 drop off the rail beside the
+  pMOS zone, which took a track the width of the cell.
+- The substrate rings and the well ring are strapped on Metal1 only along their outer
+  sides. Their long sides across the cell, which took two bands of the channel, are
+  tied through their Activ: the substrate rings' upper side to the outer straps and to
+  the sides of each npn13G2 ring, which run down to the VSS tie, and the well ring's
+  lower side to its side straps and to contacts under 0.30 um Metal1 pads spaced so
+  that no part of it lies further than LU.d (6 um) from a contact. A channel track that
+  passes such a pad is cut in two around it.
+- MNI is drawn as two fingers of 0.60 um, which lowers the nMOS zone and gains a
+  channel track under it.
+
+The other three dynamic cells keep their straps and their Metal2 drop; their layouts
+are unchanged by these options (an XOR of their GDS before and after is empty).
+Where two pMOS strips lie further apart than their pSD enclosures but closer than
+pSD.b beyond them, as the clock strip and the keeper strip of pc_pcarry_1 do, the
+generator bridges the pSD between them.
+
+The strips are in the first order that the channel router completes. Its clock budget
+is not met (``make coupling`` at commit 804c70a): the clocks couple 12.69 % of C, 16.23 % of B1 and
+18.81 % of B2, each over 5 % and in the pending list. The floorplan work of the dynamic
+cells takes them up.
+
+pc_pcarry_1 against sg13g2_o21ai_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The carry cell takes the P-cell targets on its carry edge, CB to C with GB = 1 and PB =
+0, and on its predischarge. ``make targets`` runs it in the same deck as
+sg13g2_o21ai_1 switched on A2 (A1 at VSS, B1 at VDD), the kit cell's path of a series
+pair. The CK to C edge is taken with GB = 1 and PB = CB = 0 and is reported without a
+target. The input capacitance of each pin is taken while CKB is high with the other
+inputs at VSS, and the kit cell's with Y following the pin.
+
+.. list-table:: pc_pcarry_1, tt 1.2 V 25 C, extracted netlists, and its schematic in the same deck
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - pc_pcarry_1, extracted
+     - pc_pcarry_1, schematic
+     - sg13g2_o21ai_1
+   * - CB to C, C rises, 25 fF
+     - 250 ps
+     - 187.2 ps
+     - 148.0 ps
+     - A2 to Y rise, 242.5 ps
+   * - CB to C, C rises, 300 fF
+     - 900 ps
+     - 866.9 ps
+     - 741.3 ps
+     - A2 to Y rise, 2125.8 ps
+   * - CK to C, C rises, 25 fF and 300 fF
+     -
+     - 301.3 ps, 975.5 ps
+     - 209.6 ps, 797.2 ps
+     -
+   * - predischarge, C falls, 25 fF
+     - 200 ps
+     - 168.0 ps
+     - 138.0 ps
+     - A2 to Y fall, 154.8 ps
+   * - predischarge, C falls, 300 fF
+     - 700 ps
+     - 694.3 ps
+     - 654.9 ps
+     - A2 to Y fall, 1265.5 ps
+   * - energy of a switching cycle, 25 fF
+     - 160 fJ
+     - 257.9 fJ (supply 214.7, clocks 43.2)
+     - 139.5 fJ (supply 127.5, clocks 12.0)
+     - 48.3 fJ
+   * - input capacitance of GB, PB, CB
+     -
+     - 10.13, 13.01, 10.49 fF
+     - 2.30, 3.95, 3.95 fF
+     - B1, A1, A2: 3.64, 3.34, 3.48 fF
+   * - area
+     -
+     - 277.60 um2 (51 sites)
+     -
+     - 9.07 um2 (5 sites)
+
+Runs: ``make targets`` at commit 804c70a for the extracted cell, and the same with
+``PCARRY_NETLIST=cells/pc_pcarry_1.spice`` for its schematic. Every edge meets its
+target on the extracted cell, the carry edge at 300 fF by 33 ps and the predischarge
+at 300 fF by 6 ps. The extracted CK to C edge at 25 fF is 1.44 times the schematic's,
+against at most 1.3, and the energy of a cycle misses its target by 98 fJ; both stand
+in the pending list. Most of what extraction adds is wiring: the three inputs, which
+cross the pMOS strip to their gates in both halves of the block, load the previous
+stage with 10 to 13 fF against 2.3 to 4.0 fF of gates, and n1, which swings every
+cycle, carries 14.5 fF of wiring (``make coupling``).
 
 Two-stage ripple
 ~~~~~~~~~~~~~~~~
 
 ``make ripple`` runs ``benches/ripple.sp``, pc_ncarry_1 driving pc_pcarry_1 on one
-clock pair, at tt and ss and at -40, 25 and 125 C, one deck a point, through all 32
-combinations of C0, G0, P0, G1 and P1 in Gray-code order, which holds the
-charge-sharing pair of each stage. GB1 and PB1 are the ideal complements of G1 and
-P1; CB1 is loaded by pc_pcarry_1, a pc_pinv_1 input and 20 fF, and C2 by a pc_ninv_1
-input and 20 fF. A carry is wrong when it lies on the wrong side of half VDD as CK
-starts to fall. CK high is the two stages' delays at the slowest point plus 20 %:
-with a 3 ns CK high at ss -40 C, CK to CB1 took 365 ps and CB1 to C2 222 ps, and
-1.2 times 587 ps is 0.71 ns; CKB high is as long.
+clock pair, both extracted, at tt and ss and at -40, 25 and 125 C, one deck a point,
+through all 32 combinations of C0, G0, P0, G1 and P1 in Gray-code order, which holds
+the charge-sharing pair of each stage. GB1 and PB1 are the ideal complements of G1
+and P1; CB1 is loaded by pc_pcarry_1, a pc_pinv_1 input and 20 fF, and C2 by a
+pc_ninv_1 input and 20 fF. A carry is wrong when it lies on the wrong side of half VDD
+as CK starts to fall. CK high is the two stages' delays at the slowest point plus
+20 %: with a 3 ns CK high at ss -40 C, CK to CB1 took 366 ps and CB1 to C2 290 ps, and
+1.2 times 656 ps is 0.79 ns; CKB high is as long.
 
-.. list-table:: make ripple at commit f780cc3, pc_pcarry_1 on its schematic, CK high 0.71 ns
+.. list-table:: make ripple at commit 77d51ea, CK high 0.79 ns
    :header-rows: 1
 
    * - Point
@@ -480,40 +661,42 @@ with a 3 ns CK high at ss -40 C, CK to CB1 took 365 ps and CB1 to C2 222 ps, and
      - CK to CB1, CB1 to C2
    * - tt -40 C
      - 0
-     - +3.28 % of VDD
-     - +5.52 %
-     - 211 ps, 130 ps
+     - +0.51 % of VDD
+     - +5.60 %
+     - 213 ps, 169 ps
    * - tt 25 C
      - 0
-     - +2.86 %
-     - +5.59 %
-     - 208 ps, 134 ps
+     - -0.17 %
+     - +5.09 %
+     - 209 ps, 173 ps
    * - tt 125 C
      - 0
-     - +2.43 %
-     - +5.09 %
-     - 204 ps, 134 ps
+     - -0.77 %
+     - +4.55 %
+     - 205 ps, 174 ps
    * - ss -40 C
      - 0
-     - -29.96 % (C2 at 65 % of VDD)
-     - +3.91 %
-     - 357 ps, 221 ps
+     - -32.35 % (C2 at 63 % of VDD)
+     - +4.00 %
+     - 361 ps, 292 ps
    * - ss 25 C
      - 0
-     - -27.23 %
-     - +3.96 %
-     - 341 ps, 221 ps
+     - -29.87 %
+     - +4.05 %
+     - 345 ps, 291 ps
    * - ss 125 C
      - 0
-     - -22.13 %
-     - +4.01 %
-     - 321 ps, 211 ps
+     - -24.73 %
+     - +4.00 %
+     - 326 ps, 276 ps
 
 Every carry is right at every point. At ss, C2 has not reached 95 % of VDD when CK
 falls, because the plan's rule adds 20 % to the 50 % delays and the last 45 % of the
-swing takes longer than that; the held level is then finished by the keeper, which
-this bench does not judge. The chain bench must set CK high so that every carry
-reaches its level, or judge the held level as well.
+swing takes longer than that: the pairs carry C past VDD - VBE, where Q1 stops, more
+slowly than Q1 lifts it. The held level is then finished by the keeper, which this
+bench does not judge. The chain bench must set CK high so that every carry reaches its
+level, or judge the held level as well. On the schematic of pc_pcarry_1 before it was
+drawn, CK high was 0.71 ns by the same rule.
 
 Sizing
 ------
@@ -1089,9 +1272,20 @@ Area
      - 250.39
      - sg13g2_nor2_1, sg13g2_inv_1
      - 7.26, 5.44
+   * - pc_ncarry_1
+     - 50
+     - 272.16
+     - sg13g2_a21oi_1
+     - 9.07
+   * - pc_pcarry_1
+     - 51
+     - 277.60
+     - sg13g2_o21ai_1
+     - 9.07
 
 The areas are the figures of ``signoff run signoff/pilot.toml``, and the kit's are
-from its LEF. The budget of the plan is 41 sites, which both cells exceed
+from its LEF. The budget of the plan is 41 sites for the inverters and 45 for the
+carry cells, which all four exceed
 (``signoff/pending``). Most of the width is the two npn13G2 with their rings and the
 npnG2.d space to the nMOS zone, 13.94 um together (:doc:`row_template`, Dynamic
 cells).
@@ -1106,6 +1300,14 @@ Layout
 .. figure:: images/pc_pinv_1.png
 
    pc_pinv_1.
+
+.. figure:: images/pc_ncarry_1.png
+
+   pc_ncarry_1.
+
+.. figure:: images/pc_pcarry_1.png
+
+   pc_pcarry_1.
 
 The two npn13G2 sit against the cell sides in their substrate rings, Q1 at the left
 and Q2 at the right, each with its base escape facing the nMOS zone between them, so

@@ -174,7 +174,7 @@ PCARRY_PINS = ["GB", "PB", "CB", "CK", "CKB", "C"]
 
 PCARRY_SIZES = {
     **{device: size for device, size in PINV_SIZES.items() if device not in ("MPA", "MPY")},
-    "MNN": (0.30, 0.13), "MNM": (0.30, 0.13), "MPAG": (0.60, 0.13), "MPAP": (1.20, 0.13), "MPAC": (1.20, 0.13),
+    "MNN": (0.60, 0.13), "MNM": (0.60, 0.13), "MPAG": (0.60, 0.13), "MPAP": (1.20, 0.13), "MPAC": (1.20, 0.13),
     "MPYG": (1.80, 0.13), "MPYP": (3.60, 0.13), "MPYC": (3.60, 0.13),
 }
 
