@@ -286,42 +286,42 @@ of VDD and CB by at most 2.35 %, so n3 needs no precharge device of its own.
      - settled current, uA
    * - tt -40 C
      - 100.000
-     - 0.258
+     - 0.286
      - 2.24
      - 2.23, 0.43
-     - -0.54
+     - -0.52
      - 0.110
      - 0.157
    * - tt 25 C
      - 100.000
-     - 0.405
+     - 0.401
      - 2.27
      - 2.27, 0.44
-     - -0.57
+     - -0.50
      - 0.100
      - 0.181
    * - tt 125 C
-     - 99.999
-     - 0.619
+     - 100.000
+     - 0.564
      - 2.30
      - 2.30, 0.44
-     - -0.51
-     - 0.084
+     - -0.39
+     - 0.083
      - 0.235
    * - ss -40 C
      - 100.000
-     - 0.332
+     - 0.340
      - 2.32
      - 2.32, 0.51
-     - -0.82
+     - -0.68
      - 0.111
      - 0.150
    * - ss 25 C
      - 100.000
-     - 0.474
+     - 0.449
      - 2.35
      - 2.35, 0.51
-     - -0.74
+     - -0.56
      - 0.104
      - 0.176
    * - ss 125 C
@@ -329,14 +329,14 @@ of VDD and CB by at most 2.35 %, so n3 needs no precharge device of its own.
      - 0.700
      - 2.35
      - 2.35, 0.48
-     - -0.65
+     - -0.44
      - 0.089
      - 0.222
 
-Run: ``signoff run signoff/pilot.toml --only spec`` on the files of commit 346039e
-(the swing bench, ``benches/swing.sp``). The levels are the worse of the copy at
-45 fF, which stands for four pc_pcarry_1 CB inputs and 20 fF of wire until that cell is
-drawn, and the copy at one pc_ninv_1 input; the drift is that of the copies at one
+Run: ``signoff run signoff/pilot.toml --only spec`` at commit 49ab86e (the swing
+bench, ``benches/swing.sp``). The levels are the worse of the copy at 65 fF, which
+stands for four pc_pcarry_1 CB inputs (11.25 fF each in the tt Liberty) and 20 fF of
+wire, and the copy at one pc_ninv_1 input; the drift is that of the copies at one
 pc_ninv_1 input, the charge-sharing evaluation the worst of them at every point. In the
 late sequence C rises at 70 % of CK high with P at VDD. The bench's three copies of
 each kind walk all eight input vectors between them.
@@ -441,8 +441,11 @@ the characteriser found no hold. With them the lift is 0.03 % (the characteriser
 hold trial at its 3 ns bound, tt, 1 fF). MNM keeps n1 as it is while C is high: with
 CKn alone, the discharge pulled an evaluated high level down through the pair while
 both clocks were low, which the characteriser's CKB arc showed: C had fallen below
-80 % of VDD before CKB rose. n1 swings once a cycle in both kinds of evaluation, which the energy
-of a cycle pays for (below).
+80 % of VDD before CKB rose. n1 swings once a cycle in both kinds of evaluation, which
+the energy of a cycle pays for (below). MNN and MNM are 0.60 um wide so that n1 is empty
+within the predischarge at ss: at 0.30 um n1, lifted to 1.39 V by PB rising, was still
+falling at the end of a 2.5 ns predischarge at ss 125 C and pulled CKn down with it,
+and the settled current of the swing bench was 2.3 uA against at most 1 uA.
 
 The inner nodes of the pairs are not precharged. An evaluation with PB = CB = 0 and
 GB = 1 charges them, and a later evaluation with CB = 0, PB = 1 and GB = 1 shares
@@ -450,7 +453,77 @@ their charge with C and B1, where Q1 must stay off. The swing bench runs that se
 and a second one in which CB falls at 70 % of CK high with PB = 0; the hold row judges
 the drift of C in the first, the high level the second.
 
-SWING_TABLE
+.. list-table:: pc_pcarry_1 in the swing bench, extracted
+   :header-rows: 1
+
+   * - Point
+     - high, % of VDD
+     - low, % of VDD
+     - drift, % of VDD
+     - charge sharing: C, % of VDD; B1, mV
+     - high after a late CB, % of VDD
+     - reverse VBE, V
+     - settled current, uA
+   * - tt -40 C
+     - 100.000
+     - 0.000
+     - 1.51
+     - 0.031, 0.0
+     - 100.000
+     - 0.203
+     - 0.040
+   * - tt 25 C
+     - 100.000
+     - 0.000
+     - 1.59
+     - 0.040, 0.0
+     - 100.000
+     - 0.193
+     - 0.041
+   * - tt 125 C
+     - 99.997
+     - 0.000
+     - 1.67
+     - 0.065, 0.0
+     - 99.997
+     - 0.163
+     - 0.070
+   * - ss -40 C
+     - 99.994
+     - 0.000
+     - 2.04
+     - 0.037, 0.0
+     - 99.994
+     - 0.194
+     - 0.087
+   * - ss 25 C
+     - 99.989
+     - 0.000
+     - 2.15
+     - 0.047, 0.0
+     - 99.989
+     - 0.187
+     - 0.113
+   * - ss 125 C
+     - 99.983
+     - 0.000
+     - 2.25
+     - 0.055, 0.0
+     - 99.983
+     - 0.174
+     - 0.171
+
+Run: ``signoff run signoff/pilot.toml --only spec`` at commit 49ab86e (the swing bench,
+``benches/swing.sp``). The levels are the worse of the copies at 40 fF, which stands
+for four pc_ncarry_1 C inputs (4.64 fF each in the tt Liberty) and 20 fF of wire, and
+the copy at one pc_ninv_1 input; the drift is that of the copy at one pc_ninv_1 input,
+the charge-sharing evaluation the worst at every point. In the late sequence CB falls
+at 70 % of CK high with PB at VSS. The three copies at 40 fF walk all eight input
+vectors between them, and a fourth copy gives the settled current. B1 does not rise in
+the charge-sharing evaluation: the inner nodes of the pairs are emptied with n1 at the
+start of each predischarge, while PB is still low, down to about the threshold of the
+pMOS that joins them to n1, and what is left lifts C by less than 0.07 % of VDD, so
+Q1 stays off at 125 C.
 
 .. list-table::
    :header-rows: 1
@@ -492,7 +565,7 @@ SWING_TABLE
      - propagate pair to C, the late input CB next to C
    * - MNN, MNM
      - sg13_lv_nmos
-     - 0.30 / 0.13 each
+     - 0.60 / 0.13 each
      - n1, CKn, n5 and n5, F, VSS
      - empty n1 while CK is low and C is low
    * - MN1
@@ -565,8 +638,8 @@ pSD.b beyond them, as the clock strip and the keeper strip of pc_pcarry_1 do, th
 generator bridges the pSD between them.
 
 The strips are in the first order that the channel router completes. Its clock budget
-is not met (``make coupling`` at commit 804c70a): the clocks couple 12.69 % of C, 16.23 % of B1 and
-18.81 % of B2, each over 5 % and in the pending list. The floorplan work of the dynamic
+is not met (``make coupling`` at commit 49ab86e): the clocks couple 12.68 % of C, 16.23 % of B1 and
+18.77 % of B2, each over 5 % and in the pending list. The floorplan work of the dynamic
 cells takes them up.
 
 pc_pcarry_1 against sg13g2_o21ai_1
@@ -590,50 +663,50 @@ inputs at VSS, and the kit cell's with Y following the pin.
    * - CB to C, C rises, 25 fF
      - 250 ps
      - 187.2 ps
-     - 148.0 ps
+     - 147.9 ps
      - A2 to Y rise, 242.5 ps
    * - CB to C, C rises, 300 fF
      - 900 ps
-     - 866.9 ps
-     - 741.3 ps
+     - 866.8 ps
+     - 741.2 ps
      - A2 to Y rise, 2125.8 ps
    * - CK to C, C rises, 25 fF and 300 fF
      -
-     - 301.3 ps, 975.5 ps
-     - 209.6 ps, 797.2 ps
+     - 303.2 ps, 977.4 ps
+     - 212.1 ps, 799.6 ps
      -
    * - predischarge, C falls, 25 fF
      - 200 ps
-     - 168.0 ps
-     - 138.0 ps
+     - 168.3 ps
+     - 137.9 ps
      - A2 to Y fall, 154.8 ps
    * - predischarge, C falls, 300 fF
      - 700 ps
-     - 694.3 ps
-     - 654.9 ps
+     - 694.6 ps
+     - 655.0 ps
      - A2 to Y fall, 1265.5 ps
    * - energy of a switching cycle, 25 fF
      - 160 fJ
-     - 257.9 fJ (supply 214.7, clocks 43.2)
-     - 139.5 fJ (supply 127.5, clocks 12.0)
+     - 260.4 fJ (supply 217.0, clocks 43.4)
+     - 142.0 fJ (supply 130.0, clocks 12.0)
      - 48.3 fJ
    * - input capacitance of GB, PB, CB
      -
-     - 10.13, 13.01, 10.49 fF
+     - 10.10, 12.97, 10.45 fF
      - 2.30, 3.95, 3.95 fF
-     - B1, A1, A2: 3.64, 3.34, 3.48 fF
+     - B1, A1, A2: 3.63, 3.33, 3.47 fF
    * - area
      -
      - 277.60 um2 (51 sites)
      -
      - 9.07 um2 (5 sites)
 
-Runs: ``make targets`` at commit 804c70a for the extracted cell, and the same with
-``PCARRY_NETLIST=cells/pc_pcarry_1.spice`` for its schematic. Every edge meets its
-target on the extracted cell, the carry edge at 300 fF by 33 ps and the predischarge
-at 300 fF by 6 ps. The extracted CK to C edge at 25 fF is 1.44 times the schematic's,
-against at most 1.3, and the energy of a cycle misses its target by 98 fJ; both stand
-in the pending list. Most of what extraction adds is wiring: the three inputs, which
+Runs: ``make targets`` at commit 49ab86e for the extracted cell, and the same with
+``PCARRY_NETLIST=cells/pc_pcarry_1.spice`` for its schematic; the kit cell's column is
+that of the first run. Every edge meets its target on the extracted cell, the carry
+edge at 300 fF by 33 ps and the predischarge at 300 fF by 5 ps. The extracted CK to C
+edge at 25 fF is 1.43 times the schematic's, against at most 1.3, and the energy of a
+cycle misses its target by 100 fJ; both stand in the pending list. Most of what extraction adds is wiring: the three inputs, which
 cross the pMOS strip to their gates in both halves of the block, load the previous
 stage with 10 to 13 fF against 2.3 to 4.0 fF of gates, and n1, which swings every
 cycle, carries 14.5 fF of wiring (``make coupling``).

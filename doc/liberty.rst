@@ -645,12 +645,13 @@ leakage). A setup or CK width copy works when C ends within 10 % of VDD of VDD a
 there when due, a CKB width copy when C does so at VSS, and a hold copy while C's
 highest stays within 10 % of VDD above VSS.
 
-The figures below are those of ``make liberty-check`` at commit 77d51ea, on the
-committed typical file; the three decks and both steps took 89 s on one ngspice job at
-a time. The setup of CB and the CK width are long because C, rising at 300 fF, takes
-about 2.2 ns to come within 10 % of VDD: the pairs carry C past VDD - VBE to the rail.
-The hold of CB is positive: CB falling sooner than 0.41 ns after CK, before MNN and
-MNM have emptied n1, still shares n1's charge with C (Cells, pc_pcarry_1).
+The figures below are those of ``make liberty-check`` at commit 49ab86e, on the
+typical file that ``make lib`` wrote at that commit; the three decks and both steps
+took 89 s, one ngspice job at a time, at commit 77d51ea. The setup of CB and the CK
+width are long because C, rising at 300 fF, takes about 2.2 ns to come within 10 % of
+VDD: the pairs carry C past VDD - VBE, where Q1 stops, to the rail. The hold of CB is
+positive: CB falling sooner than 0.35 ns after CK, before MNN and MNM have emptied n1,
+still shares n1's charge with C (:doc:`cells`, pc_pcarry_1).
 
 .. list-table::
    :header-rows: 1
@@ -661,40 +662,37 @@ MNM have emptied n1, still shares n1's charge with C (Cells, pc_pcarry_1).
      - Tolerance
    * - CB to C delay, 100 ps, 25 fF
      - 193.9 ps
-     - 194.3 ps (+0.18 %)
+     - 194.2 ps (+0.18 %)
      - 5 %
    * - CB to C internal energy, 100 ps, 25 fF
-     - 63.8 fJ
-     - 63.8 fJ (+0.03 %)
+     - 63.9 fJ
+     - 63.9 fJ (+0.05 %)
      - 5 %
    * - setup of CB, slews 150 ps, 300 fF
      - 1648.9 ps
-     - at 1813.8 ps C is at 92.4 % of VDD when due (2202.9 ps after CB) and 99.1 %
-       at the end; at 1484.0 ps at 86.6 % and 98.1 %
+     - works at 1813.8 ps, not at 1484.0 ps
      - 164.9 ps
    * - hold of CB, slews 150 ps, 1 fF
-     - 406.2 ps
-     - at 446.9 ps C's highest is 6.2 %; at 365.6 ps it is 13.4 %
-     - 40.6 ps
+     - 347.7 ps
+     - works at 382.4 ps, not at 312.9 ps
+     - 34.8 ps
    * - CK width, slew 150 ps, 300 fF
-     - 1765.6 ps
-     - at 1942.2 ps C is at 92.5 % when due (2335.1 ps after CK) and 99.1 % at the
-       end; at 1589.1 ps at 86.3 % and 98.1 %
-     - 176.6 ps
+     - 1769.5 ps
+     - works at 1946.5 ps, not at 1592.6 ps
+     - 177.0 ps
    * - CKB width, slew 150 ps, 300 fF
-     - 1459.0 ps
-     - at 1604.9 ps C is at 5.8 % when due (1576.4 ps after CKB) and 0.5 % at the
-       end; at 1313.1 ps at 17.2 % and 2.1 %
-     - 145.9 ps
+     - 1461.9 ps
+     - works at 1608.1 ps, not at 1315.7 ps
+     - 146.2 ps
 
-Every figure lies within its tolerance. The hold of CB is positive, so CB must stay
-high for 406 ps after CK falls. Both failing copies of the setup and of the CK width
-end with C high, and fail only on the time C takes to get there. The deck was also
-run with the tolerance set to zero and the least margin to 5 ps and to 2.5 ps, with
-includes that ``pilot.timing.liberty_check`` wrote with those settings. At 5 ps every
-copy behaved as the Liberty file says. At 2.5 ps so did every copy but the failing
-copy of the hold, which still worked, so the deck's hold lies 2.5 to 5 ps below the
-figure and its setup and widths within 2.5 ps of theirs.
+Every figure lies within its tolerance. On the drawing of commit 77d51ea, with MNN and
+MNM at 0.30 um, the hold of CB was 406.2 ps, and the deck was also run with the
+tolerance set to zero and the least margin to 5 ps and to 2.5 ps, with includes that
+``pilot.timing.liberty_check`` wrote with those settings: at 5 ps every copy behaved as
+the Liberty file says, and at 2.5 ps so did every copy but the failing copy of the
+hold, which still worked, so the deck's hold lay 2.5 to 5 ps below the figure and its
+setup and widths within 2.5 ps of theirs. Those tighter runs were not repeated on the
+drawing of commit 49ab86e.
 
 Hand calculations:
 

@@ -141,6 +141,11 @@ The substrate rings are strapped to VSS on Metal1 along their upper side and the
 two outer sides, and the well ring to VDD along its lower side and both sides, with
 a contact every second site. Without the straps the lower side of the well ring
 lies more than 6 um from a contact (LU.d), and the DRC deck reports it.
+pc_pcarry_1 is drawn without the two long straps, so that channel tracks may cross the
+rings' long sides (:doc:`cells`, Layout of pc_pcarry_1). Its substrate rings are tied
+through their Activ to the outer straps and, along the sides of each npn13G2 ring, to
+the VSS tie; its well ring's lower side carries a contact under a 0.30 um Metal1 pad
+wherever LU.d needs one, one in the middle of a 51-site cell.
 
 Choice of spacings
 ~~~~~~~~~~~~~~~~~~
@@ -361,10 +366,15 @@ that it keeps V1.b and Mn.b to its mirror image in the flipped row.
      - 50
      - 24.00
      - 272.16
+   * - pc_pcarry_1
+     - 51
+     - 24.48
+     - 277.60
 
 The plan's budget for an inverter is 41 sites (19.68 um, 223 um2) and for a carry
 cell 45 sites (21.60 um, 245 um2). pc_ninv_1 is six sites over its budget,
-pc_pinv_1 five and pc_ncarry_1 five, and the pending list carries this.
+pc_pinv_1 five, pc_ncarry_1 five and pc_pcarry_1 six, and the pending list carries
+this.
 
 .. list-table:: Width against the budget
    :header-rows: 1
@@ -393,6 +403,12 @@ pc_pinv_1 five and pc_ncarry_1 five, and the pending list carries this.
      - 24.000
      - 2.400
      - 10.060
+   * - pc_pcarry_1
+     - 45
+     - 51
+     - 24.320
+     - 2.720
+     - 10.380
 
 The unrounded width is the nMOS zone plus 13.94 um: two npn13G2 of 4.90 um with their
 rings (0.24 um to the ring, 0.30 um of ring and 0.32 um to TRANS at each cell side)
@@ -409,6 +425,8 @@ the few tracks between them. pc_ninv_1 has three nMOS strips where it had two, s
 that MNB and MNG sit beside the base of Q2, and that costs it one site.
 pc_ncarry_1 has the three strips of pc_ninv_1 with the evaluation block as one strip
 (n1, P, n3, C, X, G, n1, CK, VSS, CKB, CKBn), so that C sits next to X; its nMOS zone
-would have to be 7.66 um long for 45 sites. The widths are those that ``make cells``
-draws, and the areas are the figures of ``signoff run signoff/pilot.toml`` at commit
-bc3a713 for the inverters and at commit 884ab16 for pc_ncarry_1.
+would have to be 7.66 um long for 45 sites. pc_pcarry_1 has four nMOS strips: those
+of pc_pinv_1, with MNI in two fingers and MNN and MNM, which empty n1, in the strip of
+the clock inverter. The widths are those that ``make cells`` draws, and the areas are
+the figures of ``signoff run signoff/pilot.toml`` at commit bc3a713 for the inverters,
+at commit 884ab16 for pc_ncarry_1 and at commit 49ab86e for pc_pcarry_1.

@@ -20,16 +20,16 @@ module pc_pcarry_1 (GB, PB, CB, CK, CKB, C);
 
   specify
     if (PB & CB) (GB => C) = (0.1902, 0.1902);
-    if (GB & ~CB) (PB => C) = (0.1997, 0.1997);
+    if (GB & ~CB) (PB => C) = (0.1996, 0.1996);
     if (GB & ~PB) (CB => C) = (0.1859, 0.1859);
-    if (~GB & PB & CB) (posedge CK => (C : GB | ~PB & ~CB)) = (0.2734, 0.2734);
-    if (GB & ~PB & ~CB) (posedge CK => (C : GB | ~PB & ~CB)) = (0.2930, 0.2930);
-    if (GB & ~PB & ~CB) (posedge CKB => (C : 1'b0)) = (0.1606, 0.1606);
+    if (~GB & PB & CB) (posedge CK => (C : GB | ~PB & ~CB)) = (0.2754, 0.2754);
+    if (GB & ~PB & ~CB) (posedge CK => (C : GB | ~PB & ~CB)) = (0.2951, 0.2951);
+    if (GB & ~PB & ~CB) (posedge CKB => (C : 1'b0)) = (0.1608, 0.1608);
     if (GB & PB & CB) (posedge CKB => (C : 1'b0)) = (0.1263, 0.1263);
-    $setuphold (negedge CK, negedge GB, 1.6575, 0.2834, notifier);
-    $setuphold (negedge CK, negedge PB, 1.6572, 0.2632, notifier);
-    $setuphold (negedge CK, negedge CB, 1.6470, 0.4175, notifier);
-    $width (posedge CK, 1.7566, 0, notifier);
-    $width (posedge CKB, 1.3964, 0, notifier);
+    $setuphold (negedge CK, negedge GB, 1.6567, 0.2722, notifier);
+    $setuphold (negedge CK, negedge PB, 1.6558, 0.2570, notifier);
+    $setuphold (negedge CK, negedge CB, 1.6450, 0.3544, notifier);
+    $width (posedge CK, 1.7583, 0, notifier);
+    $width (posedge CKB, 1.3994, 0, notifier);
   endspecify
 endmodule
