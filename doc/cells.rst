@@ -854,8 +854,21 @@ is that of the two runs of ``make size``, CK 50 % to Y 50 % at tt 1.2 V 25 C wit
      - 165 ps
      - 228 ps
      - 1.38
+   * - pc_ncarry_1
+     - as drawn (49ab86e), CK to CB with G = 0 and P = C = 1
+     - 129.2 ps
+     - 199.2 ps
+     - 1.54
+   * - pc_pcarry_1
+     - as drawn (49ab86e), CK to C with GB = 1 and PB = CB = 0
+     - 212.1 ps
+     - 303.2 ps
+     - 1.43
 
-Neither cell meets 1.3 yet, and both stand in the pending list with their ratios.
+The carry cells' rows are the evaluation edges of ``make targets`` (Sizing targets),
+run once on the extracted netlists and once with the carry cell's schematic in their
+place, the same deck otherwise. No cell meets 1.3 yet, and all four stand in the
+pending list with their ratios.
 The floorplan with the nMOS zone between the two npn13G2 keeps B2 and X, which set
 the evaluation of pc_ninv_1, from crossing the cell: at the sizes before re-sizing it
 evaluates in 424 ps at 25 fF (candidate nb of the sweep below) against 552 ps with

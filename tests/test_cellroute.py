@@ -1,7 +1,7 @@
 import pytest
 
 from pilot.layout import tech
-from pilot.layout.cellroute import Unroutable, route
+from pilot.layout.cellroute import TRACK_END, Unroutable, route
 from pilot.layout.draw import Drawing
 from pilot.layout.strips import Terminal, kinds_of
 
@@ -99,3 +99,40 @@ def test_clock_and_guarded_pieces_too_close_on_one_track():
 def test_net_both_clock_and_guarded():
     with pytest.raises(ValueError, match="a both clock and guarded"):
         kinds_of(("a", "ck"), ("a", "y"))
+
+
+# a supply strap at the cell side: Metal1 reaches it with no Via1 and no escape
+
+def strap(net, x, y):
+    return Terminal(net, x, y, "strap")
+
+
+def test_strap_is_reached_on_metal1_alone():
+    d = Drawing("strap")
+    tracks = route(d, [below("VDD", 3.0), strap("VDD", 0.5, 2.2)], [(2.0, 1.0, 6.0), (2.42, 1.0, 6.0)])
+    # the track below the strap's lowest y is not taken, and the side of the piece at
+    # the strap may pass the track's x_min
+    assert tracks == {"VDD": [2.42]}
+    assert count(d, "Via1") == 1
+    metal1 = [p.bounding_box() for p in d.cell.polygons if (p.layer, p.datatype) == tech.layer("Metal1")]
+    assert min(box[0][0] for box in metal1) == pytest.approx(0.5 - TRACK_END)
+
+
+def test_strap_above_every_track_is_unroutable():
+    with pytest.raises(Unroutable, match="no track for VDD"):
+        route(Drawing("strap_high"), [below("VDD", 3.0), strap("VDD", 0.5, 2.5)], [(2.0, 1.0, 6.0), (2.42, 1.0, 6.0)])
+
+
+def test_strap_makes_no_vertical_constraint():
+    # a rising escape of another net beside the strap's x leaves the strap's piece free
+    d = Drawing("strap_beside")
+    tracks = route(d, [below("VDD", 3.0), strap("VDD", 0.5, 1.9), below("a", 0.6), below("a", 5.0)],
+                   [(2.0, 0.0, 6.0), (2.42, 0.0, 6.0)])
+    assert set(tracks) == {"VDD", "a"}
+
+
+def test_split_track_keeps_pieces_in_their_part():
+    # one track cut in two around a pad: a piece that spans the cut takes the other track
+    tracks = [(2.0, 0.0, 2.5), (2.0, 3.5, 6.0), (2.42, 0.0, 6.0)]
+    found = route(Drawing("split"), [below("a", 1.0), below("a", 5.0), below("b", 0.5), below("b", 2.0)], tracks)
+    assert found == {"a": [2.42], "b": [2.0]}

@@ -199,6 +199,21 @@ def strip_gaps(strip_list, kinds):
             for left, right in zip(strip_list, strip_list[1:])]
 
 
+def pmos_strips(d, x, bottom, pmos, sizes, kinds, gaps, probes=()):
+    """Draw the pMOS strips from x, their Activ from bottom up, with gaps between them;
+    returns their terminals. pSD of two strips whose Activ lies further apart than their
+    own enclosures but closer than pSD.b past them would leave a gap: it is bridged."""
+    terminals = []
+    for k, (items, gap) in enumerate(zip(pmos, list(gaps) + [0.0])):
+        found, right = strips.draw(d, "pmos", x, bottom, items, sizes, SUPPLIES["pmos"], kinds, labels=probes)
+        terminals += found
+        x = tech.snap(right + gap)
+        if k + 1 < len(pmos) and 2 * tech.pSD_c < gap < 2 * tech.pSD_c + tech.pSD_b:
+            shorter = min(sizes[items[-2][1]][0], sizes[pmos[k + 1][1][1]][0])
+            d.rect("pSD", right, bottom - tech.pSD_i, x, tech.snap(bottom + shorter + tech.pSD_i))
+    return terminals
+
+
 def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, shift, vdd="drop",
           long_straps=True):
     kinds = strips.kinds_of(clocks, guarded)
@@ -240,15 +255,7 @@ def _draw(name, nmos, pmos, sizes, npns, pins, clocks, guarded, probes, anchor, 
     p_activ_left, p_activ_right = p_left, p_right
     if p_left < PMOS_LEFT - 1e-9 or p_right > width - EDGE_TO_ACTIV + 1e-9:
         raise cellroute.Unroutable(f"{name}: the pMOS strips do not fit from the {anchor} edge")
-    for k, (items, gap) in enumerate(zip(pmos, p_gaps + [0.0])):
-        found, right = strips.draw(d, "pmos", x, p_bottom, items, sizes, SUPPLIES["pmos"], kinds, labels=probes)
-        terminals += found
-        x = tech.snap(right + gap)
-        # pSD of two strips whose Activ is further apart than their own enclosures but
-        # closer than pSD.b past them would leave a gap: bridge it
-        if k + 1 < len(pmos) and 2 * tech.pSD_c < gap < 2 * tech.pSD_c + tech.pSD_b:
-            shorter = min(sizes[items[-2][1]][0], sizes[pmos[k + 1][1][1]][0])
-            d.rect("pSD", right, p_bottom - tech.pSD_i, x, tech.snap(p_bottom + shorter + tech.pSD_i))
+    terminals += pmos_strips(d, x, p_bottom, pmos, sizes, kinds, p_gaps, probes)
 
     # VSS enters the channel from Q2's emitter only where a pMOS needs it; VDD
     # from a Metal2 drop off the rail, for Q1's collector, or from the well ring's

@@ -42,12 +42,12 @@ Run the tests:
 
 `make cells` writes the layouts to `build/gds`, and `make rings` measures the guard
 ring of every npn13G2 and every precharged diffusion in them. `make lef` writes the
-abstract to `build/lef`, `make lib` the Liberty files of both corners to `build/lib` (367 s on 8
-cores at commit 346039e, with pc_ncarry_1), `make lib-diff` compares every figure of
+abstract to `build/lef`, `make lib` the Liberty files of both corners to `build/lib` (764 s on 8
+cores at commit 49ab86e, with both carry cells, beside other runs on the same cores), `make lib-diff` compares every figure of
 the rebuilt Liberty files with the committed ones, `make verilog` the Verilog models to `build/verilog`, and
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
-`make liberty-check` simulates once more, in a deck of its own for each of pc_ninv_1
-and pc_ncarry_1, the Liberty figures that sign-off does not simulate, and fails on any
+`make liberty-check` simulates once more, in a deck of its own for each of pc_ninv_1,
+pc_ncarry_1 and pc_pcarry_1, the Liberty figures that sign-off does not simulate, and fails on any
 that lies beyond its tolerance; `make signoff` runs it.
 `make block` places and routes the block `block/inv4.v` with OpenROAD and streams
 it out to `build/block/inv4.gds`. `make extract` writes the extracted netlists of
