@@ -596,6 +596,24 @@ signoff/pilot.toml`` at commit bc3a713.
      - 0.99 to 1.46
      - 0.070 to 0.095
      - 0.085 to 0.141
+   * - pc_ncarry_1, 49ab86e
+     - six points
+     - 100
+     - 0.286 to 0.700
+     - 2.24 to 2.35
+     - 0.083 to 0.111
+     - 0.150 to 0.235
+   * - pc_pcarry_1, 49ab86e
+     - six points
+     - 99.983 to 100
+     - 0.000
+     - 1.51 to 2.25
+     - 0.163 to 0.203
+     - 0.040 to 0.171
+
+The carry cells' rows are those of the spec check of ``signoff run
+signoff/pilot.toml --only spec`` at commit 49ab86e, pc_ncarry_1 at 65 fF and
+pc_pcarry_1 at 40 fF, each also at one pc_ninv_1 input (:doc:`cells`).
 
 The first cut fails swing_high at ss 1.08 V -40 C and 25 C and static_current at
 every point, and ngspice stops with "timestep too small" on an npn13G2 in all three
