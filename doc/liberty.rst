@@ -151,6 +151,19 @@ under ``GB & !PB``), C rises while CK is high and CKB restores it low. Its latch
 the enable ``CK & (!GB | !PB & !CB)``, the data ``!GB | !PB & !CB`` and ``clear :
 "CKB"``.
 
+Both CKB arcs are measured with the inputs held through the restore, and the vectors
+of pc_pcarry_1 in ``signoff/pilot.toml`` change the inputs only in a step after CKB
+has risen, so that signoff's arcs check simulates the same. With the inputs changed in
+the same step as CKB (the vectors before commit 4b3ce13), the check read the restore
+after an evaluation by the pair up to 20 % slower than the tables of ``GB & PB & CB``
+(163.2 ps against 138.3 ps at tt, 100 ps, 25 fF) and up to 17 % faster than those of
+``GB & !PB & !CB`` (a fall slew of 188.4 ps against 214.1 ps at tt, 400 ps, 25 fF): PB and CB rising
+with CKB turn the pairs off while C falls. In the chain, CB rises as the N stage
+before it precharges, about when CKB restores C, and the tables give such a restore
+only within the spread just stated. The arc under ``GB & PB & CB`` is not simulated by
+signoff, since no allowed sequence reaches it: C is high only after an input has
+fallen, and an input rises again only while CKB is high.
+
 Constraints
 -----------
 
