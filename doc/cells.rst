@@ -1516,8 +1516,57 @@ signoff`` runs it before it calls signoff, so CI runs it on every landing.
      - 13.44
      - CKB 0.639 fF
 
+.. list-table:: Clock share of the carry cells' guarded nets, % of wiring plus gate capacitance
+   :header-rows: 1
+
+   * - Cell
+     - Net
+     - As drawn
+     - Largest clock
+   * - pc_ncarry_1
+     - X
+     - 2.28
+     - CKBn 0.299 fF
+   * - pc_ncarry_1
+     - CB
+     - 4.31
+     - CKBn 0.559 fF
+   * - pc_ncarry_1
+     - B1
+     - 13.32
+     - CKBn 0.434 fF
+   * - pc_ncarry_1
+     - B2
+     - 0.59
+     - CKBn 0.024 fF
+   * - pc_pcarry_1
+     - C
+     - 12.68
+     - CKB 1.933 fF
+   * - pc_pcarry_1
+     - B1
+     - 16.23
+     - CKB 0.923 fF
+   * - pc_pcarry_1
+     - B2
+     - 18.77
+     - CKB 0.412 fF
+
 Runs: ``make coupling`` at commits 4e37fd3 and bc3a713; the first column is the same
-measurement on the cells of ee1567b.
+measurement on the cells of ee1567b. The carry cells' figures are ``make coupling`` at
+commit 49ab86e.
+
+A search of the carry cells' arrangements (a script outside the repository, at commit
+7765881) drew 187 arrangements of pc_pcarry_1's strips, nMOS orders among them, and
+106 of pc_ncarry_1's, extracted each of the 10 that routed and measured it: none had
+a lower share on its worst guarded net than the arrangement in ``pilot/layout/cells.py``.
+It found where the rest of the coupling lies: besides the nMOS gate escapes that rise
+beside a guarded column (MN1 and MNC beside C, MN1 beside B1, MN2 beside B2), the
+lowest channel track runs 0.18 um above the Metal1 gate pads of the clocked nMOS
+devices, and a guarded piece on it passes over them: B2 of pc_pcarry_1 over six such
+pads, B1 of pc_ncarry_1 over those of CK and CKB. The channel router keeps clock and
+guarded pieces apart only from each other, not from the gate pads under the lowest
+track; that rule, not the order of the strips, is the next lever.
 
 Five of the seven nodes are still over 5 % and stand in the pending list with their
 numbers. What remains is the device itself, as a KLayout scan of the clock and

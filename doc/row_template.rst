@@ -145,7 +145,7 @@ pc_pcarry_1 is drawn without the two long straps, so that channel tracks may cro
 rings' long sides (:doc:`cells`, Layout of pc_pcarry_1). Its substrate rings are tied
 through their Activ to the outer straps and, along the sides of each npn13G2 ring, to
 the VSS tie; its well ring's lower side carries a contact under a 0.30 um Metal1 pad
-wherever LU.d needs one, one in the middle of a 51-site cell.
+wherever LU.d needs one: two, at 8.29 and 16.19 um, in the 51-site cell.
 
 Choice of spacings
 ~~~~~~~~~~~~~~~~~~
