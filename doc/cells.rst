@@ -1557,7 +1557,7 @@ measurement on the cells of ee1567b. The carry cells' figures are ``make couplin
 commit 49ab86e.
 
 A search of the carry cells' arrangements (a script outside the repository, at commit
-7765881) drew 187 arrangements of pc_pcarry_1's strips, nMOS orders among them, and
+4b3ce13) drew 187 arrangements of pc_pcarry_1's strips, nMOS orders among them, and
 106 of pc_ncarry_1's, extracted each of the 10 that routed and measured it: none had
 a lower share on its worst guarded net than the arrangement in ``pilot/layout/cells.py``.
 It found where the rest of the coupling lies: besides the nMOS gate escapes that rise
