@@ -63,8 +63,10 @@ pictures: cells block
 	$(PYTHON) -m pilot.layout.picture build/gds doc/images $(DYNAMIC)
 	$(PYTHON) -m pilot.layout.picture build/block doc/images $(BLOCK)
 
+# signoff extract empties its --out folder first, build/signoff/pilot unless told otherwise,
+# which holds the report of signoff run; every extraction here writes its logs elsewhere
 extract: cells
-	signoff extract signoff/pilot.toml $(DYNAMIC)
+	signoff extract signoff/pilot.toml $(DYNAMIC) --out build/extract
 
 # the clock budget of every precharged node and npn13G2 base, on the extracted cells
 coupling: extract
@@ -102,7 +104,8 @@ study: venv
 # cells extracted the same way, at tt
 loads: extract
 	$(call run_folder,build/loads/run)
-	signoff extract signoff/pilot.toml sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_inv_1 --to build/loads/kit
+	signoff extract signoff/pilot.toml sg13g2_nand2_1 sg13g2_nor2_1 sg13g2_inv_1 \
+	    --to build/loads/kit --out build/loads/extract
 	$(call NGSPICE,build/loads/run) benches/loads.sp > build/loads/run/loads.log 2>&1
 	grep -E "^(load|pullup|hand) " build/loads/run/loads.log > build/loads/run/loads.txt
 	awk '{ keys = "figure cell"; values = $$1 " " $$2; \
