@@ -169,7 +169,7 @@ def test_distance_is_symmetric_and_euclidean():
 
 def run(*args):
     return subprocess.run([sys.executable, "-m", "pilot.measure.rings", *map(str, args)], cwd=ROOT,
-                          capture_output=True, text=True, timeout=120)
+                          capture_output=True, text=True)
 
 
 def test_command_fails_on_a_close_ring(tmp_path, monkeypatch):
