@@ -71,7 +71,7 @@ XI300 yi300 ck vdd 0 sg13g2_inv_1
 
 * pMOS path of pc_pinv_1 (MPK and MPY at their schematic sizes, gates at VSS) for the
 * hand estimate; held at VDD during the transient, swept after it
-XHK hn1 0 vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=1 m=1
+XHK hn1 0 vdd vdd sg13_lv_pmos w=3.6u l=0.13u ng=1 m=1
 XHY hy 0 hn1 vdd sg13_lv_pmos w=1.8u l=0.13u ng=1 m=1
 VHY hy 0 {vdd}
 
