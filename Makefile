@@ -63,8 +63,8 @@ pictures: cells block
 	$(PYTHON) -m pilot.layout.picture build/gds doc/images $(DYNAMIC)
 	$(PYTHON) -m pilot.layout.picture build/block doc/images $(BLOCK)
 
-# signoff extract empties its --out folder first, build/signoff/pilot unless told otherwise,
-# which holds the report of signoff run; every extraction here writes its logs elsewhere
+# signoff extract empties its --out folder first, by default one under build/signoff beside
+# the report of signoff run; every extraction here writes its logs outside build/signoff
 extract: cells
 	signoff extract signoff/pilot.toml $(DYNAMIC) --out build/extract
 
