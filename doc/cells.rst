@@ -7,8 +7,9 @@ output up, an npn13G2 (Q2) pulls it down, a clocked pMOS or nMOS carries each
 level to the rail where the npn13G2 stops short of it, and a feedback inverter on Y
 ends or empties the base drive of Q2 once Y has fallen and drives a weak keeper on
 each level.
-The choice of each device is set out in :doc:`study`. The remaining cells of
-release 1 are listed in ``signoff/pending``.
+The choice of each device is set out in :doc:`study`, and the runs that set their
+sizes in :doc:`sizing`. The remaining cells of release 1 are listed in
+``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -256,6 +257,119 @@ Q2 once Y is low, and the weak keepers MPE and MNH.
      - as in pc_ninv_1
      - output pull-up and pull-down
 
+Sizing targets
+--------------
+
+The plan sets targets for both edges of each inverter, for the energy of a switching
+cycle and for the input capacitance of A, on the extracted netlists at tt, 1.2 V and
+25 C. ``make targets`` measures all of them in one ngspice run of
+``benches/targets.sp``, with sg13g2_nand2_1 and sg13g2_nor2_1 in the same run, and
+``pilot/measure/targets.py`` prints each figure beside its target and beside the kit cell. The
+kit cells are extracted by ``signoff extract`` as in ``make loads``. ``make signoff``
+calls the target, so CI measures the figures on every landing. A figure past its
+target is printed as missed and does not fail the build. The plan requires it to stand
+in ``signoff/pending`` with its value. A figure that cannot be measured fails the
+target: a failed measure, an edge that crosses only after its own phase, a missing,
+repeated or unreadable line, or an ngspice error.
+
+Every copy of a cell in the deck has its own supply, clock and A sources, so that each
+charge is its own. The clocks have 100 ps edges (10 to 90 %) and 0.2 ns gaps, and
+their phases last 8 ns, so that Y settles at its rail before the next edge at 300 fF.
+A delay runs from the 50 % point of the clock to the 50 % point of Y in the second
+evaluation and the third precharge, after the cell has switched once. A delay whose Y
+starts more than 2 % of VDD short of its rail is not measured. pc_ninv_1 has A at VDD
+and pc_pinv_1 has A at VSS, so that Y switches in every evaluation. The kit cells are
+switched by their own CK: sg13g2_nand2_1 on B with A at VDD, sg13g2_nor2_1 on A with B
+at VSS.
+
+The energy of a switching cycle is the charge that the cell's supply gives over one
+period of both phases, from the gap before CK rises to the same point of the next
+period, times VDD, plus the clock energy. The clock energy is the charge that each clock
+source gives from the start of its rising edge to the start of its falling edge, times
+VDD. The net charge of a clock pin over a whole cycle is close to zero and is not used.
+A kit cell is charged the same way, with its CK source as the clock.
+
+The input capacitance of A is the charge that A's source gives over its 100 ps edge and
+the following 0.5 ns, divided by VDD, as the mean of the rising and the falling edge.
+The inverters take both edges while CKB is high, which is one of the states that the
+characteriser averages for the Liberty figure. sg13g2_nand2_1 takes them with B at
+VDD, so that Y follows A. The target is twice the figure of sg13g2_nand2_1 from the
+same run.
+
+.. list-table:: Sizing targets, tt 1.2 V 25 C, extracted netlists
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - Extracted
+     - Kit cell
+   * - pc_ninv_1 evaluation, Y falls, 25 fF
+     - 200 ps
+     - 179.8 ps
+     - sg13g2_nand2_1 fall, 150.8 ps
+   * - pc_ninv_1 evaluation, Y falls, 300 fF
+     - 260 ps
+     - 219.9 ps
+     - sg13g2_nand2_1 fall, 1267.8 ps
+   * - pc_ninv_1 precharge, Y rises, 25 fF
+     - 300 ps
+     - 193.6 ps
+     - sg13g2_nand2_1 rise, 115.8 ps
+   * - pc_ninv_1 precharge, Y rises, 300 fF
+     - 900 ps
+     - 530.3 ps
+     - sg13g2_nand2_1 rise, 873.1 ps
+   * - pc_pinv_1 evaluation, Y rises, 25 fF
+     - 250 ps
+     - 230.5 ps
+     - sg13g2_nor2_1 rise, 195.5 ps
+   * - pc_pinv_1 evaluation, Y rises, 300 fF
+     - 900 ps
+     - 856.2 ps
+     - sg13g2_nor2_1 rise, 1772.6 ps
+   * - pc_pinv_1 predischarge, Y falls, 25 fF
+     - 200 ps
+     - 141.2 ps
+     - sg13g2_nor2_1 fall, 100.2 ps
+   * - pc_pinv_1 predischarge, Y falls, 300 fF
+     - 700 ps
+     - 656.4 ps
+     - sg13g2_nor2_1 fall, 701.1 ps
+   * - pc_ninv_1 energy of a switching cycle, 25 fF
+     - 160 fJ
+     - 228.0 fJ (supply 206.4, clocks 21.7)
+     - sg13g2_nand2_1, 46.4 fJ (supply 42.0, clock 4.5)
+   * - pc_pinv_1 energy of a switching cycle, 25 fF
+     - 160 fJ
+     - 194.2 fJ (supply 163.6, clocks 30.6)
+     - sg13g2_nor2_1, 46.2 fJ (supply 41.8, clock 4.4)
+   * - pc_ninv_1 input capacitance of A
+     - 6.60 fF
+     - 2.45 fF
+     - sg13g2_nand2_1, 3.30 fF
+   * - pc_pinv_1 input capacitance of A
+     - 6.60 fF
+     - 4.69 fF
+     - sg13g2_nand2_1, 3.30 fF
+
+Run: ``make targets`` at commit bc3a713 (ngspice-45, one thread, 24 s for the bench).
+The same deck with ``.tran 2p {tend} 0 4p`` moved no figure by more than 0.3 % at
+commit bcb084a. With ``.tran 1p {tend} 0 2p`` ngspice stops with "timestep too small"
+at the first edge of A of the pc_pinv_1 capacitance copy, and the deck reports the
+run as failed.
+
+Both inverters meet every edge target and the input capacitance target. The energy
+of a switching cycle misses its target in both, by 68 fJ in pc_ninv_1 and 34 fJ in
+pc_pinv_1, and stands in the pending list. Of the charge of pc_ninv_1, 61 fC is
+wiring and 68 fC the MOS gates, against 30 fC for the load (:doc:`sizing`, Energy by
+hand). The capacitance target rests on the bench's own figure for sg13g2_nand2_1,
+3.30 fF, which includes the wiring of its extracted netlist. The kit's Liberty file
+gives 2.89 fF for its pin A at tt, and against twice that, 5.77 fF, both cells also
+pass. The Liberty files give a higher figure than the bench (Views), because the
+characteriser also averages the hold state and the arc in which Y follows A. The
+figures of the inverters before re-sizing, and the runs that chose the present sizes,
+are in :doc:`sizing`.
+
 pc_ncarry_1
 -----------
 
@@ -420,6 +534,65 @@ each kind walk all eight input vectors between them.
      - Q1: VDD, B1, CB; Q2: CB, B2, VSS
      - output pull-up and pull-down
 
+pc_ncarry_1 against sg13g2_a21oi_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The carry cell takes the inverters' N-cell targets on its carry edge, C to CB with
+P = 1 and G = 0, and on its restore. ``make targets`` runs it in the same deck, with
+sg13g2_a21oi_1 switched by its own CK on A2 (A1 at VDD, B1 at VSS) as the nearest
+static path. The CK to CB edge is taken with G = 0 and P = C = 1, the slower state,
+and is reported without a target. The input capacitance of each pin is taken while
+CKB is high with the other inputs at VSS, and the kit cell's with Y following the pin.
+
+.. list-table:: pc_ncarry_1, tt 1.2 V 25 C, extracted netlists
+   :header-rows: 1
+
+   * - Figure
+     - Target
+     - pc_ncarry_1
+     - sg13g2_a21oi_1
+   * - C to CB, CB falls, 25 fF
+     - 200 ps
+     - 190.7 ps
+     - A2 to Y fall, 158.6 ps
+   * - C to CB, CB falls, 300 fF
+     - 260 ps
+     - 230.6 ps
+     - A2 to Y fall, 1272.6 ps
+   * - CK to CB, CB falls, 25 fF and 300 fF
+     - 
+     - 199.3 ps, 238.9 ps
+     - 
+   * - precharge, CB rises, 25 fF
+     - 300 ps
+     - 196.1 ps
+     - A2 to Y rise, 207.2 ps
+   * - precharge, CB rises, 300 fF
+     - 900 ps
+     - 529.4 ps
+     - A2 to Y rise, 1783.9 ps
+   * - energy of a switching cycle, 25 fF
+     - 160 fJ
+     - 248.0 fJ (supply 221.5, clocks 26.5)
+     - 48.4 fJ
+   * - input capacitance of G, P, C
+     - 
+     - 3.24, 4.50, 4.10 fF
+     - B1, A1, A2: 3.23, 3.07, 2.93 fF
+   * - area
+     - 
+     - 272.16 um2 (50 sites)
+     - 9.07 um2 (5 sites)
+
+Run: ``make targets`` at commit 346039e. The sizing load of an N-cell, four
+pc_pcarry_1 CB inputs and 20 fF of wire, lies between the two loads of the table, and
+the carry edge meets its target at both. The energy of a cycle misses its target by
+88 fJ and stands in the pending list; the clock energy is 26.5 fJ of it, and the rest
+is the cell's own nodes, as in pc_ninv_1 (:doc:`sizing`, Energy by hand). The Liberty file gives the
+pins the mean of every state that the characteriser runs: 3.77, 4.55 and 4.64 fF for
+G, P and C at tt. C loads the previous stage with 4.6 fF, against 2.9 fF for A2 of the
+kit cell.
+
 pc_pcarry_1
 -----------
 
@@ -535,7 +708,7 @@ Q1 stays off at 125 C.
      - Role
    * - MPI, MNI
      - sg13_lv_pmos, sg13_lv_nmos
-     - 0.30 / 0.13, 1.20 / 0.13 (two fingers)
+     - 0.30 / 0.13, 1.20 / 0.13 in two fingers
      - CKn, CK, VDD / VSS
      - local clock inverter; MNI starts the evaluation
    * - MPK
@@ -771,571 +944,48 @@ bench does not judge. The chain bench must set CK high so that every carry reach
 level, or judge the held level as well. On the schematic of pc_pcarry_1 before it was
 drawn, CK high was 0.71 ns by the same rule.
 
-Sizing
-------
-
-The switching paths are sized for the targets of the plan on the extracted cells
-(Sizing sweep and Sizing targets, below): the evaluation block and the base drive of
-Q2 in pc_ninv_1, the pMOS block in pc_pinv_1, the clocked restores of both, and the
-nMOS of each local clock inverter, which turns the clocked devices on. The devices
-that hold the levels and end the base drive keep the sizes that the full-swing study
-gave them. The levels, the hold and the settled current are judged on the extracted
-netlists at both corners and three temperatures by the swing bench (see
-:doc:`study`). The table below is ``make size`` at commit bc3a713:
-``benches/size_inverters.sp`` at tt 1.2 V 25 C with 25 fF on the schematics, and the
-same deck on the netlists that ``signoff extract`` writes.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure, tt 1.2 V 25 C, 25 fF
-     - pc_ninv_1 schematic
-     - pc_ninv_1 extracted
-     - pc_pinv_1 schematic
-     - pc_pinv_1 extracted
-   * - delay, CK 50 % to Y 50 %
-     - 115 ps
-     - 180 ps
-     - 165 ps
-     - 228 ps
-   * - precharge to 95 % or predischarge to 5 %, from CKB 50 %
-     - 0.34 ns
-     - 0.46 ns
-     - 0.25 ns
-     - 0.36 ns
-   * - largest reverse VBE of Q1 and Q2
-     - 0.083 V, 0.072 V
-     - 0.041 V, 0.080 V
-     - 0.073 V, 0.017 V
-     - 0.071 V, 0.029 V
-
 Extracted against schematic
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+---------------------------
 
-The plan's target is an extracted delay within 1.3 times the schematic's. The ratio
-is that of the two runs of ``make size``, CK 50 % to Y 50 % at tt 1.2 V 25 C with
-25 fF, on the schematic and on the netlist that ``signoff extract`` writes.
+The plan's target is an extracted delay within 1.3 times the schematic's. For the
+inverters the ratio is that of the two runs of ``make size``, CK 50 % to Y 50 % at
+tt 1.2 V 25 C with 25 fF, on the schematic and on the netlist that ``signoff
+extract`` writes. For the carry cells it is that of the evaluation edges of ``make
+targets`` (Sizing targets), run once on the extracted netlists and once with the
+carry cell's schematic in their place, the same deck otherwise.
 
-.. list-table:: Delay CK to Y, tt 1.2 V 25 C, 25 fF
+.. list-table:: Delay from CK to the output, tt 1.2 V 25 C, 25 fF
    :header-rows: 1
 
    * - Cell
-     - Layout and sizes
+     - Edge and run
      - Schematic
      - Extracted
      - Ratio
    * - pc_ninv_1
-     - first layout (0323086)
-     - 234 ps
-     - 553 ps
-     - 2.36
-   * - pc_ninv_1
-     - clocks kept apart (4e37fd3)
-     - 234 ps
-     - 552 ps
-     - 2.36
-   * - pc_ninv_1
-     - nMOS zone between the npn13G2, re-sized (bc3a713)
+     - CK to Y, ``make size`` at commit bc3a713
      - 115 ps
      - 180 ps
      - 1.56
    * - pc_pinv_1
-     - first layout (0323086)
-     - 215 ps
-     - 381 ps
-     - 1.77
-   * - pc_pinv_1
-     - clocks kept apart (4e37fd3)
-     - 215 ps
-     - 333 ps
-     - 1.55
-   * - pc_pinv_1
-     - nMOS zone between the npn13G2, re-sized (bc3a713)
+     - CK to Y, ``make size`` at commit bc3a713
      - 165 ps
      - 228 ps
      - 1.38
    * - pc_ncarry_1
-     - as drawn (49ab86e), CK to CB with G = 0 and P = C = 1
+     - CK to CB with G = 0 and P = C = 1, ``make targets`` at commit 49ab86e
      - 129.2 ps
      - 199.2 ps
      - 1.54
    * - pc_pcarry_1
-     - as drawn (49ab86e), CK to C with GB = 1 and PB = CB = 0
+     - CK to C with GB = 1 and PB = CB = 0, ``make targets`` at commit 49ab86e
      - 212.1 ps
      - 303.2 ps
      - 1.43
 
-The carry cells' rows are the evaluation edges of ``make targets`` (Sizing targets),
-run once on the extracted netlists and once with the carry cell's schematic in their
-place, the same deck otherwise. No cell meets 1.3 yet, and all four stand in the
-pending list with their ratios.
-The floorplan with the nMOS zone between the two npn13G2 keeps B2 and X, which set
-the evaluation of pc_ninv_1, from crossing the cell: at the sizes before re-sizing it
-evaluates in 424 ps at 25 fF (candidate nb of the sweep below) against 552 ps with
-the npn13G2 side by side. The ratio of pc_ninv_1 rose from 1.36 to 1.56 when MNA went
-to 0.6 um and MNK to 2.4 um to keep the hold drift down (:doc:`study`): its schematic
-delay moved by 2 ps and its extracted one by 25 ps. With the wiring capacitance of one
-net at a time deleted from the extracted netlist of bc3a713 (a script outside the
-repository, on the deck of ``make size``), the evaluation of pc_ninv_1 falls from 179
-to 127 ps without the wiring of X and to 135 ps without that of B2, and its precharge
-from 193 to 152 ps without CKBn; the evaluation of pc_pinv_1 falls from 228 to 190 ps
-without CKn and to 189 ps without Y. Those nets join devices in both zones, so the next
-gain is in the floorplan of the strips rather than in the devices.
-
-Sizing sweep
-------------
-
-The switching paths of both inverters are sized on their extracted netlists against
-the targets of the plan (tt, 1.2 V, 25 C), in two runs of ``make sweep``. The first
-run, at commit 4c2bae5, drew 33 candidates on the previous floorplan, in which both
-npn13G2 sat at the left of the cell and the nMOS zone to their right. There a pMOS
-finger wider than 0.6 um left the channel too few tracks, so wider pMOS devices were
-drawn in fingers of 0.6 um and the series pairs MNA and MNK, and MPG and MPB, as
-separate stacks. That run found the devices that set each edge: MNA and MNK together
-with MPB and MPG for the evaluation of pc_ninv_1, MPU, MP1, MNI and MN1 for its
-precharge, MNI, MPK and MPY for the evaluation of pc_pinv_1, and MNC for its
-predischarge. Its table is in the history of the repository at commit 2843a5a. The
-sizes in the cells were set from those findings on the present floorplan, in which
-the nMOS zone lies between the two npn13G2 and a device in one finger routes up to
-1.8 um wide.
-
-The second run, at commit bc3a713, is the table below. Each candidate is a set of
-size changes from the chosen point, the sizes in ``pilot/layout/cells.py``, and is drawn by
-the cell's own generator, so it has the strips and fingers of the built cell. The
-candidates of each cell are the chosen point (n0, p0), the sizes before re-sizing
-(nb, pb, those of commit 2f8eedf drawn on the present floorplan) and one-step
-neighbours of the chosen point in the devices of the switching paths. These include
-MNI, the nMOS of each local clock inverter, because CKBn gates MP1 and MPU in the
-precharge of pc_ninv_1 and CKn gates MPK in the evaluation of pc_pinv_1. The devices
-that hold the levels and end the base drive (MPE, MNE, MNH, MPK of pc_ninv_1 and the
-feedback inverters) are not swept. Each candidate is written beside a schematic with
-the same sizes, extracted by ``signoff extract`` (which compares the two) and
-simulated. The generator takes the first arrangement of the pMOS strips that routes,
-so the wiring of a candidate can differ from that of the chosen cell by more than
-its changed devices account for. A candidate that does not route, or whose
-extraction or simulation fails, is listed with the reason and has no figures.
-
-Each figure is measured on two cycles of the plan's clocks: 5 ns phases, 0.2 ns gaps
-and 100 ps edges. A is set to its active level in the first precharge and held, so Y
-switches in every phase, and the edges are taken in the second cycle, from the
-clock's 50 % point to Y's. Each copy of the cell in the deck, one a load, has its
-own supply and clock sources. The sizing load is four inputs of the cell type that
-the inverter drives plus 20 fF of wire, with the input capacitance of A from the
-committed typical Liberty file, which still describes the cells before re-sizing:
-four pc_pinv_1 inputs of 5.90 fF for pc_ninv_1 (43.6 fF), and four pc_ninv_1 inputs
-of 6.32 fF for pc_pinv_1 (45.3 fF). The chosen pair is run once more, each cell at
-the sizing load that the other's extracted input makes. The energy of a cycle at
-25 fF is VDD times the supply charge over one period, from the middle of the gap
-after an evaluation to the same point a period later, plus VDD times the charge that
-each clock source delivers from the start of its rising ramp to the start of its
-falling ramp. The input capacitance of A is taken as the characteriser takes it for
-the Liberty file: the passive edges of A during precharge and during hold and the
-data arc, at 0.1 ns slew. The width is that of the drawn candidate. A level more
-than 5 % of VDD short of its rail at the end of any phase, or an edge that does not
-cross within its phase, stops the candidate. It stops the whole sweep if the
-candidate is a chosen point or a point before re-sizing, because the pair runs need
-both.
-
-.. include:: sweep_table.rst
-
-The chosen point of pc_ninv_1 is n0. It meets the four edge targets, with 20 ps to
-spare in the evaluation at 25 fF, 40 ps at 300 fF, and 106 ps and 371 ps in the
-precharge. Its evaluation stack is unequal: MNA at 0.6 um and its clocked foot MNK at
-2.4 um. With both at 1.8 um (n1) the evaluation is 26 ps faster, but the hold drift
-of pc_ninv_1 rose to 8.9 % of VDD at tt 125 C (:doc:`study`), because the A input of a
-pc_ninv_1 that evaluates under a held high couples its inner nodes back onto that
-high through the wide MNA; at n0 the drift is 2.4 % and A takes 2.71 fF against
-4.86 fF. MNA at 1.2 um (n2) is 22 ps faster at 1 fJ more and 0.6 fF more at A. MNK
-at 1.8 um (n3) saves 14 fJ and 4 ps, but its strips route only in another
-arrangement: in a worktree of bc3a713 with MNK at 1.8 um, ``signoff sim
-signoff/pilot.toml swing --at temp=-40,25,125`` gave a hold drift of 4.97 % (ss
-125 C) and ``pilot.measure.coupling`` clock shares of 8.45 % on Y and 18.77 % on B1, against
-2.42 %, 5.40 % and 14.18 % at n0, so n0 is kept. MPB and
-MPG at 1.8 um are the widest that route in one finger: at 2.4 um (n5) no arrangement
-of the pMOS strips routes, and at 1.2 um (n4) the evaluation misses its target at
-25 fF (202 ps). In the precharge, MPU at 0.6 um (n6) slows the edge at 300 fF by
-321 ps, MP1 at 0.3 um (n7) by 171 ps and at 0.6 um (n8) by 42 ps, and MNI at 0.6 um
-(n9) slows it by 24 ps at 25 fF; MNI at 1.2 um (n10) speeds it by 13 ps for 1 fJ, and
-MN1 at 1.2 um (n11) slows it by 7 ps and costs 4 fJ, so it stays at 0.6 um.
-
-The chosen point of pc_pinv_1 is p0. It meets the four edge targets, with 20 ps to
-spare in the evaluation at 25 fF and 44 ps at 300 fF, and its input capacitance of A
-(5.76 fF) is within its target of 5.8 fF. MPK at 2.4 um (p2) misses both evaluation
-targets, at 261 ps and 1053 ps. MPY at 2.4 um (p3) and MPA at 1.2 um (p4) speed the
-evaluation at 300 fF by 47 ps and 82 ps, but raise A past its target to 6.16 fF and
-6.42 fF, and each fF at A is 4 fF on the pc_ninv_1 that drives it. MNC at 0.6 um
-(p5) misses both predischarge targets, at 206 ps and 1018 ps. At 1.2 um (p6) it
-speeds the predischarge to 111 ps and 484 ps at the same energy; its swing rows were
-not run, and it is the first candidate of the next re-size. MNI at 0.9 um (p1)
-saves 1 fJ but leaves 9 ps of the evaluation target at 25 fF, and MN2 at 0.9 um
-(p7) moves no edge by more than 2 ps.
-
-Re-sizing brings the evaluation of pc_ninv_1 from 424 ps to 180 ps at 25 fF and its
-precharge at 300 fF from 1117 ps to 529 ps, and the evaluation of pc_pinv_1 at
-300 fF from 1140 ps to 856 ps. It costs 30 fJ a cycle in pc_ninv_1 (228 fJ against
-198 fJ) and 7 fJ in pc_pinv_1 (194 fJ against 187 fJ). No candidate meets the energy
-target of 160 fJ, and both cells are over the 41-site budget at every candidate, at
-47 and 46 sites.
-
-The swing bench was run on the extracted pairs (nb, pb) and (n0, p0) at both corners
-and three temperatures, in the same ``make sweep``. Every row holds at every point.
-In pc_ninv_1 the hold drift falls from 3.6 to 4.4 % of VDD to 2.3 to 2.4 %, and the
-settled current at ss from 0.18 to 0.25 uA to 0.03 to 0.05 uA; at tt it rises from
-0.005 to 0.028 uA to 0.032 to 0.059 uA, and the largest reverse VBE rises from
-0.063 V to 0.113 V (tt -40 C), which on the 25 fF copy is that of Q2, 59 ps after CK
-rises. In pc_pinv_1 the drift falls slightly, the settled current rises by about a
-fifth, to 0.141 uA at tt 125 C, and the largest reverse VBE from 0.081 V to 0.095 V.
-The low levels of both cells stay under 0.04 % of VDD.
-
-The chosen sizes, W and L in um, differ from those before re-sizing in these devices
-alone.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Cell
-     - Device
-     - Before (2f8eedf)
-     - Chosen
-     - Drawn as
-   * - pc_ninv_1
-     - MNA, MNK
-     - 0.30 / 0.13
-     - 0.60 / 0.13, 2.40 / 0.13
-     - one finger each
-   * - pc_ninv_1
-     - MPB, MPG
-     - 0.60 / 0.13
-     - 1.80 / 0.13
-     - one finger each
-   * - pc_ninv_1
-     - MPU
-     - 0.60 / 0.13
-     - 1.20 / 0.13
-     - one finger
-   * - pc_ninv_1
-     - MP1
-     - 0.30 / 0.13
-     - 0.90 / 0.13
-     - one finger
-   * - pc_ninv_1
-     - MNI
-     - 0.30 / 0.13
-     - 0.90 / 0.13
-     - one finger
-   * - pc_ninv_1
-     - MN1
-     - 1.20 / 0.13
-     - 0.60 / 0.13
-     - one finger
-   * - pc_pinv_1
-     - MNI
-     - 0.30 / 0.13
-     - 1.20 / 0.13
-     - one finger
-   * - pc_pinv_1
-     - MPK
-     - 2.40 / 0.13
-     - 3.60 / 0.13
-     - four fingers of 0.90
-   * - pc_pinv_1
-     - MNC
-     - 0.60 / 0.13
-     - 0.90 / 0.13
-     - one finger
-
-MPY of pc_pinv_1 keeps 1.80 um in three fingers of 0.60 um. Every other device keeps
-the size it had before re-sizing.
-
-Sizing targets
---------------
-
-The plan sets targets for both edges of each inverter, for the energy of a switching
-cycle and for the input capacitance of A, on the extracted netlists at tt, 1.2 V and
-25 C. ``make targets`` measures all of them in one ngspice run of
-``benches/targets.sp``, with sg13g2_nand2_1 and sg13g2_nor2_1 in the same run, and
-``pilot/measure/targets.py`` prints each figure beside its target and beside the kit cell. The
-kit cells are extracted by ``signoff extract`` as in ``make loads``. ``make signoff``
-calls the target, so CI measures the figures on every landing. A figure past its
-target is printed as missed and does not fail the build. The plan requires it to stand
-in ``signoff/pending`` with its value. A figure that cannot be measured fails the
-target: a failed measure, an edge that crosses only after its own phase, a missing,
-repeated or unreadable line, or an ngspice error.
-
-Every copy of a cell in the deck has its own supply, clock and A sources, so that each
-charge is its own. The clocks have 100 ps edges (10 to 90 %) and 0.2 ns gaps, and
-their phases last 8 ns, so that Y settles at its rail before the next edge at 300 fF.
-A delay runs from the 50 % point of the clock to the 50 % point of Y in the second
-evaluation and the third precharge, after the cell has switched once. A delay whose Y
-starts more than 2 % of VDD short of its rail is not measured. pc_ninv_1 has A at VDD
-and pc_pinv_1 has A at VSS, so that Y switches in every evaluation. The kit cells are
-switched by their own CK: sg13g2_nand2_1 on B with A at VDD, sg13g2_nor2_1 on A with B
-at VSS.
-
-The energy of a switching cycle is the charge that the cell's supply gives over one
-period of both phases, from the gap before CK rises to the same point of the next
-period, times VDD, plus the clock energy. The clock energy is the charge that each clock
-source gives from the start of its rising edge to the start of its falling edge, times
-VDD. The net charge of a clock pin over a whole cycle is close to zero and is not used.
-A kit cell is charged the same way, with its CK source as the clock.
-
-The input capacitance of A is the charge that A's source gives over its 100 ps edge and
-the following 0.5 ns, divided by VDD, as the mean of the rising and the falling edge.
-The inverters take both edges while CKB is high, which is one of the states that the
-characteriser averages for the Liberty figure. sg13g2_nand2_1 takes them with B at
-VDD, so that Y follows A. The target is twice the figure of sg13g2_nand2_1 from the
-same run.
-
-.. list-table:: Sizing targets, tt 1.2 V 25 C, extracted netlists
-   :header-rows: 1
-
-   * - Figure
-     - Target
-     - Before re-sizing (bcb084a)
-     - Re-sized (bc3a713)
-     - Kit cell
-   * - pc_ninv_1 evaluation, Y falls, 25 fF
-     - 200 ps
-     - 553.7 ps
-     - 179.8 ps
-     - sg13g2_nand2_1 fall, 150.8 ps
-   * - pc_ninv_1 evaluation, Y falls, 300 fF
-     - 260 ps
-     - 616.0 ps
-     - 219.9 ps
-     - sg13g2_nand2_1 fall, 1267.8 ps
-   * - pc_ninv_1 precharge, Y rises, 25 fF
-     - 300 ps
-     - 453.9 ps
-     - 193.6 ps
-     - sg13g2_nand2_1 rise, 115.8 ps
-   * - pc_ninv_1 precharge, Y rises, 300 fF
-     - 900 ps
-     - 1144.6 ps
-     - 530.3 ps
-     - sg13g2_nand2_1 rise, 873.1 ps
-   * - pc_pinv_1 evaluation, Y rises, 25 fF
-     - 250 ps
-     - 335.7 ps
-     - 230.5 ps
-     - sg13g2_nor2_1 rise, 195.5 ps
-   * - pc_pinv_1 evaluation, Y rises, 300 fF
-     - 900 ps
-     - 1169.2 ps
-     - 856.2 ps
-     - sg13g2_nor2_1 rise, 1772.6 ps
-   * - pc_pinv_1 predischarge, Y falls, 25 fF
-     - 200 ps
-     - 198.2 ps
-     - 141.2 ps
-     - sg13g2_nor2_1 fall, 100.2 ps
-   * - pc_pinv_1 predischarge, Y falls, 300 fF
-     - 700 ps
-     - 1011.4 ps
-     - 656.4 ps
-     - sg13g2_nor2_1 fall, 701.1 ps
-   * - pc_ninv_1 energy of a switching cycle, 25 fF
-     - 160 fJ
-     - 236.2 fJ (supply 208.1, clocks 28.0)
-     - 228.0 fJ (supply 206.4, clocks 21.7)
-     - sg13g2_nand2_1, 46.4 fJ (supply 42.0, clock 4.5)
-   * - pc_pinv_1 energy of a switching cycle, 25 fF
-     - 160 fJ
-     - 191.8 fJ (supply 173.8, clocks 17.9)
-     - 194.2 fJ (supply 163.6, clocks 30.6)
-     - sg13g2_nor2_1, 46.2 fJ (supply 41.8, clock 4.4)
-   * - pc_ninv_1 input capacitance of A
-     - 6.60 fF
-     - 6.12 fF
-     - 2.45 fF
-     - sg13g2_nand2_1, 3.30 fF
-   * - pc_pinv_1 input capacitance of A
-     - 6.60 fF
-     - 4.90 fF
-     - 4.69 fF
-     - sg13g2_nand2_1, 3.30 fF
-
-Runs: ``make targets`` at commits bcb084a and bc3a713 (ngspice-45, one thread, 24 s for
-the bench). The kit cells read the same in both. The same deck with ``.tran 2p {tend}
-0 4p`` moves no figure by more than 0.3 % (at bcb084a). With ``.tran 1p {tend} 0 2p``
-ngspice stops with "timestep too small" at the first edge of A of the pc_pinv_1
-capacitance copy, and the deck reports the run as failed.
-
-The re-sized cells meet every edge target and the input capacitance of both cells.
-The energy of a switching cycle misses its target in both, by 68 fJ in pc_ninv_1 and
-34 fJ in pc_pinv_1, and stands in the pending list. Of the charge of pc_ninv_1, 61 fC
-is wiring and 68 fC the MOS gates, against 30 fC for the load (Energy by hand). The
-capacitance target rests on the bench's own figure for sg13g2_nand2_1, 3.30 fF, which
-includes the wiring of its extracted netlist. The kit's Liberty file gives 2.89 fF for
-its pin A at tt, and against twice that, 5.77 fF, both cells also pass. The Liberty
-files give a higher figure than the bench (Views), because the characteriser also
-averages the hold state and the arc in which Y follows A.
-
-pc_ncarry_1 against sg13g2_a21oi_1
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-
-The carry cell takes the inverters' N-cell targets on its carry edge, C to CB with
-P = 1 and G = 0, and on its restore. ``make targets`` runs it in the same deck, with
-sg13g2_a21oi_1 switched by its own CK on A2 (A1 at VDD, B1 at VSS) as the nearest
-static path. The CK to CB edge is taken with G = 0 and P = C = 1, the slower state,
-and is reported without a target. The input capacitance of each pin is taken while
-CKB is high with the other inputs at VSS, and the kit cell's with Y following the pin.
-
-.. list-table:: pc_ncarry_1, tt 1.2 V 25 C, extracted netlists
-   :header-rows: 1
-
-   * - Figure
-     - Target
-     - pc_ncarry_1
-     - sg13g2_a21oi_1
-   * - C to CB, CB falls, 25 fF
-     - 200 ps
-     - 190.7 ps
-     - A2 to Y fall, 158.6 ps
-   * - C to CB, CB falls, 300 fF
-     - 260 ps
-     - 230.6 ps
-     - A2 to Y fall, 1272.6 ps
-   * - CK to CB, CB falls, 25 fF and 300 fF
-     - 
-     - 199.3 ps, 238.9 ps
-     - 
-   * - precharge, CB rises, 25 fF
-     - 300 ps
-     - 196.1 ps
-     - A2 to Y rise, 207.2 ps
-   * - precharge, CB rises, 300 fF
-     - 900 ps
-     - 529.4 ps
-     - A2 to Y rise, 1783.9 ps
-   * - energy of a switching cycle, 25 fF
-     - 160 fJ
-     - 248.0 fJ (supply 221.5, clocks 26.5)
-     - 48.4 fJ
-   * - input capacitance of G, P, C
-     - 
-     - 3.24, 4.50, 4.10 fF
-     - B1, A1, A2: 3.23, 3.07, 2.93 fF
-   * - area
-     - 
-     - 272.16 um2 (50 sites)
-     - 9.07 um2 (5 sites)
-
-Run: ``make targets`` at commit 346039e. The sizing load of an N-cell, four
-pc_pcarry_1 CB inputs and 20 fF of wire, lies between the two loads of the table, and
-the carry edge meets its target at both. The energy of a cycle misses its target by
-88 fJ and stands in the pending list; the clock energy is 26.5 fJ of it, and the rest
-is the cell's own nodes, as in pc_ninv_1 (Energy by hand). The Liberty file gives the
-pins the mean of every state that the characteriser runs: 3.77, 4.55 and 4.64 fF for
-G, P and C at tt. C loads the previous stage with 4.6 fF, against 2.9 fF for A2 of the
-kit cell.
-
-Energy by hand
-~~~~~~~~~~~~~~
-
-``pilot/measure/energy.py`` calculates the charge of one switching cycle from the extracted
-netlist, and ``make targets`` compares it with the bench's energy at 25 fF. Every net
-of the cell except VDD, VSS and A is taken to move once each way by VDD, except the
-base of an npn13G2 whose emitter is VSS, which rises to VBE. VBE is NF VT ln(IC / IS)
-at 0.5 mA, 0.820 V for Nx = 1. The inner node of a series pair, which stops a
-threshold short of a rail, is taken at the full swing. Each capacitance is counted at
-every switched net that it touches, at that net's swing. The parts are:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Part
-     - Capacitance
-   * - load
-     - 25 fF on Y
-   * - wiring
-     - the C lines of the extracted netlist at the net, supplies included
-   * - MOS gates
-     - W (L + 2 LOV) eps_ox / TOXO of every gate on the net, as in the clock budget
-   * - MOS diffusions
-     - the junction charge of every drain and source between the reverse biases at both
-       ends of the swing, from AD, PD and W with the sg13_lv bottom, STI-edge and
-       gate-edge parameters at tt (CJOR, VBIR and P of each). The STI edge is PD less
-       W, as PSP counts it with SWJUNCAP = 3.
-   * - npn13G2 junctions
-     - CJE and CBEO between base and emitter, CJC, CJEP and CBCO between base and
-       collector, CJCP between collector and substrate, at zero bias, counted at the
-       emitter and collector
-   * - npn13G2 bases
-     - the same junctions counted at the base, and for a pull-down npn13G2 the base
-       current and stored charge of its collector charge: Q IBEI / IS plus TF x 0.5 mA
-
-.. list-table:: Charge of one switching cycle at 25 fF in fC, tt 1.2 V 25 C
-   :header-rows: 1
-
-   * - Part
-     - pc_ninv_1 before re-sizing
-     - pc_ninv_1 re-sized
-     - pc_pinv_1 before re-sizing
-     - pc_pinv_1 re-sized
-   * - load
-     - 30.00
-     - 30.00
-     - 30.00
-     - 30.00
-   * - wiring
-     - 75.44
-     - 60.80
-     - 65.11
-     - 70.07
-   * - MOS gates
-     - 46.63
-     - 67.63
-     - 37.90
-     - 46.65
-   * - MOS diffusions
-     - 5.06
-     - 7.63
-     - 5.60
-     - 6.86
-   * - npn13G2 junctions
-     - 6.90
-     - 6.90
-     - 6.90
-     - 6.90
-   * - npn13G2 bases
-     - 8.92
-     - 8.91
-     - 8.93
-     - 8.93
-   * - total
-     - 172.95
-     - 181.88
-     - 154.45
-     - 169.42
-   * - times VDD
-     - 207.5 fJ
-     - 218.3 fJ
-     - 185.3 fJ
-     - 203.3 fJ
-   * - bench
-     - 236.2 fJ
-     - 228.0 fJ
-     - 191.8 fJ
-     - 194.1 fJ
-   * - hand over bench
-     - 0.879
-     - 0.957
-     - 0.966
-     - 1.047
-
-Runs: ``make targets`` at commits bcb084a (before re-sizing) and bc3a713 (re-sized).
-
-The hand figure lies 4 % under the bench for pc_ninv_1 and 5 % above it for
-pc_pinv_1 after re-sizing (12 % and 3 % under before), within the 25 % required, and
-``make targets`` fails if either cell moves past it. The hand calculation leaves out
-every current that flows through two devices at once, such as that of the feedback
-inverter while Y moves, of a keeper that an edge overrides and of the base drive of Q2
-until F turns MPG off, which makes it fall short of the bench. It counts a capacitance
-between two switched nets once at each net, which is exact when the two move at
-different times, too high when they move together and too low when they move in
-opposite directions. MOS gates are taken at their full oxide capacitance whether the
-channel is on or off.
+No cell meets 1.3 yet, and all four stand in the pending list with their ratios. The
+ratios of earlier floorplans, and the nets whose wiring sets the edges, are in
+:doc:`sizing` (Delay ratio by floorplan).
 
 Area
 ----
@@ -1464,55 +1114,39 @@ bound. A share over 5 % fails unless ``signoff/pending`` lists it as
 ``coupling:CELL:NET``; a listed row under which nothing fails fails too. ``make
 signoff`` runs it before it calls signoff, so CI runs it on every landing.
 
-.. list-table:: Clock share of the guarded nets, % of wiring plus gate capacitance
+.. list-table:: Clock share of the inverters' guarded nets, % of wiring plus gate capacitance
    :header-rows: 1
 
    * - Cell
      - Net
-     - Before (ee1567b)
-     - Clocks kept apart (4e37fd3)
-     - Zone between the npn13G2, re-sized (bc3a713)
-     - Largest clock now
+     - As drawn
+     - Largest clock
    * - pc_ninv_1
      - X
-     - 21.26
-     - 2.71
      - 2.38
      - CKBn 0.212 fF
    * - pc_ninv_1
      - Y
-     - 14.37
-     - 9.58
      - 5.40
      - CKBn 0.695 fF
    * - pc_ninv_1
      - B1
-     - 52.96
-     - 20.86
      - 14.18
      - CKBn 0.432 fF
    * - pc_ninv_1
      - B2
-     - 1.36
-     - 0.68
      - 0.59
      - CKBn 0.025 fF
    * - pc_pinv_1
      - Y
-     - 15.03
-     - 7.54
      - 13.94
      - CKB 1.846 fF
    * - pc_pinv_1
      - B1
-     - 33.94
-     - 7.56
      - 7.66
      - CKB 0.271 fF
    * - pc_pinv_1
      - B2
-     - 23.97
-     - 5.70
      - 13.44
      - CKB 0.639 fF
 
@@ -1552,33 +1186,21 @@ signoff`` runs it before it calls signoff, so CI runs it on every landing.
      - 18.77
      - CKB 0.412 fF
 
-Runs: ``make coupling`` at commits 4e37fd3 and bc3a713; the first column is the same
-measurement on the cells of ee1567b. The carry cells' figures are ``make coupling`` at
-commit 49ab86e.
+Runs: ``make coupling`` at commit bc3a713 for the inverters and at commit 49ab86e for
+the carry cells.
 
-A search of the carry cells' arrangements (a script outside the repository, at commit
-4b3ce13) drew 187 arrangements of pc_pcarry_1's strips, nMOS orders among them, and
-106 of pc_ncarry_1's, extracted each of the 10 that routed and measured it: none had
-a lower share on its worst guarded net than the arrangement in ``pilot/layout/cells.py``.
-It found where the rest of the coupling lies: besides the nMOS gate escapes that rise
-beside a guarded column (MN1 and MNC beside C, MN1 beside B1, MN2 beside B2), the
-lowest channel track runs 0.18 um above the Metal1 gate pads of the clocked nMOS
-devices, and a guarded piece on it passes over them: B2 of pc_pcarry_1 over six such
-pads, B1 of pc_ncarry_1 over those of CK and CKB. The channel router keeps clock and
-guarded pieces apart only from each other, not from the gate pads under the lowest
-track; that rule, not the order of the strips, is the next lever.
-
-Five of the seven nodes are still over 5 % and stand in the pending list with their
-numbers. What remains is the device itself, as a KLayout scan of the clock and
-guarded shapes within 0.3 um of each other shows on both cells of bc3a713 (a script
-outside the repository): a
+Five of the seven guarded nets of the inverters and four of the seven of the carry
+cells are over 5 % and stand in the pending list with their numbers. What remains is
+the device itself, as a KLayout scan of the clock and guarded shapes within 0.3 um of
+each other shows on both inverters of bc3a713 (a script outside the repository): a
 clock-gated device drives each of them (MN1 and MP1 drive B1 of pc_ninv_1 from CKBn,
 MN1 touches its Y; MN1, MNC and MN2 of pc_pinv_1 are gated by CKB), and in a strip
 the gate escape rises beside the column of its drain, one Metal2 pitch apart in the
-nMOS zone, for 1 to 2.7 um. The shares of pc_pinv_1 rose with the redraw: the
-coupling from CKB rose from 0.34 to 0.64 fF on B2 and from 1.10 to 1.85 fF on Y.
-The couplings between other nets, such as F onto B1, are
-judged by their effect in the swing, hold and static_current rows (:doc:`study`).
+nMOS zone, for 1 to 2.7 um. In the carry cells a guarded piece on the lowest channel
+track also passes over the gate pads of the clocked nMOS devices, and no arrangement
+of their strips has a lower share on its worst guarded net (:doc:`sizing`, Clock
+share by floorplan). The couplings between other nets, such as F onto B1, are judged
+by their effect in the swing, hold and static_current rows (:doc:`study`).
 
 Views
 -----
@@ -1608,3 +1230,9 @@ Views
      - ``lib/pilot_carry_tt_1p20V_25C.lib``, ``lib/pilot_carry_ss_1p08V_125C.lib``
      - generated by ``python3 -m pilot.timing.characterise`` from the netlists that
        ``signoff extract`` writes (:doc:`liberty`)
+
+``tests/test_cell_tables.py`` compares every device table of this page, and the
+chosen sizes in :doc:`sizing` (Sizing sweep), with the schematics and with what the
+cell generators draw: type, width, length and finger count of every device. It also
+compares the sizes in the generators with the schematics, and the hand-estimate path
+of the loads bench with MPK and MPY of pc_pinv_1.

@@ -723,7 +723,7 @@ Hand calculations:
   commit gives 1239 ps at a slew of 75 ps, 16 % more. The estimate leaves out the
   capacitance of Y inside the cell and MNH, which works against the edge.
 
-The sizing table of Cells (Sizing) is a second simulation of the CK to Y delays at
+The sizing table of :doc:`sizing` is a second simulation of the CK to Y delays at
 25 fF: 180 ps (pc_ninv_1) and 228 ps (pc_pinv_1) extracted at commit bc3a713. The tt
 tables of that commit hold two CK arcs of each cell; at 25 fF and the slews of 50 and
 100 ps, which bracket the bench's 75 ps, they give 176 to 203 ps for pc_ninv_1 and

@@ -417,7 +417,7 @@ to be 5.74 um long. It holds one row of strips: eight devices in pc_ninv_1, one 
 them MNE with a 2 um gate, and seven in pc_pinv_1, with MNH at 2 um. Before the redraw
 the npn13G2 sat side by side at the left and shared a ring side, which took 13.73 um
 for the same nMOS zone; the zone between them costs 0.21 um of that and shortens the
-nets that set the edges (:doc:`cells`, Extracted against schematic). A second row of
+nets that set the edges (:doc:`sizing`, Delay ratio by floorplan). A second row of
 nMOS strips at the top of the zone, facing down into the channel, was tried: the
 channel router, which gives each piece of a net one track and joins the pieces at
 their terminals, found no routing for it, because the escapes of the two rows meet in
