@@ -76,6 +76,14 @@ Last, it runs the second simulation of the Liberty figures that signoff does not
 simulate, ``make liberty-check`` (:doc:`liberty`, Checks), and stops on a figure
 beyond its tolerance.
 
+``signoff run`` writes its report to ``build/signoff/pilot``, and a signoff command
+empties the folder of its logs before it starts. Every ``signoff extract`` that make
+runs therefore names a folder of its own with ``--out`` (``build/extract`` for the
+dynamic cells, ``build/loads/extract`` and ``build/targets/extract`` for the kit
+cells), so that a bench run after sign-off leaves the report in place.
+``tests/test_extract_folders.py`` reads the commands of make and fails on an
+extraction without such a folder.
+
 ``.ci/run`` on a clean clone of main at commit 4374840 took 10 min 32 s on 8 cores on
 2026-12-20 and ended SIGNOFF OPEN with 13 checks passed and spec open (the chain
 rows). Of the checks, faults took 151 s, arcs 50 s and spec 32 s.
