@@ -717,11 +717,13 @@ Hand calculations:
   MNA is off in most of the states that the table averages; ``make targets``, a second
   simulation, reads 2.45 fF with A switching while CKB is high (:doc:`cells`, Sizing
   targets).
-- CK to Y of pc_pinv_1 at 300 fF, for the cells before re-sizing (commit d18c55a) and
-  not redone since. The hand estimate of Edges against load (Hand estimate), C dV / I
-  through MPK and MPY plus the local clock inverter, is 1046 ps; the tt table of that
-  commit gives 1239 ps at a slew of 75 ps, 16 % more. The estimate leaves out the
-  capacitance of Y inside the cell and MNH, which works against the edge.
+- CK to Y of pc_pinv_1 at 300 fF. The hand estimate of Edges against load (Hand
+  estimate), C dV / I through MPK and MPY at the sizes of the schematic plus the delay
+  of the local clock inverter, is 850 ps (``make loads`` at commit 4b6e5e5). The tt
+  table of commit 8e2d30b gives 846 ps at a slew of 50 ps and 867 ps at 100 ps, so
+  857 ps at the 75 ps of the bench's clock, and the estimate lies 0.8 % under it. The
+  estimate leaves out the capacitance of Y inside the cell and MNH, which slow the
+  edge, and the current of Q1, which speeds it.
 
 The sizing table of :doc:`sizing` is a second simulation of the CK to Y delays at
 25 fF: 180 ps (pc_ninv_1) and 228 ps (pc_pinv_1) extracted at commit bc3a713. The tt

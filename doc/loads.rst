@@ -131,13 +131,20 @@ Hand estimate
 -------------
 
 The P-cell's evaluation at 300 fF is checked against C dV / I. A DC sweep in the
-same run of MPK and MPY in series, at their schematic sizes with both gates at VSS,
-gives a mean current of 191.8 uA while Y moves from 0 V to 0.6 V, so 300 fF x 0.6 V
-/ 191.8 uA = 939 ps. The local clock inverter turns MPK on 107 ps after CK crosses
-50 %, which brings the estimate to 1046 ps against the 1234 ps simulated, 15 %
-short. The estimate leaves out the capacitance of Y inside the cell, and MNH, which
-works against the edge until F falls. It is close enough to catch a factor of 2 in
-the simulated delay.
+same run of MPK and MPY in series, at the sizes of the schematic of pc_pinv_1 (3.6 um
+and 1.8 um) with both gates at VSS, gives a mean current of 225.6 uA while Y moves
+from 0 V to 0.6 V, so 300 fF x 0.6 V / 225.6 uA = 798 ps. The local clock inverter
+turns MPK on 52 ps after CK crosses 50 %, which brings the estimate to 850 ps against
+the 856 ps that the same run simulates, 0.6 % short. The estimate leaves out the
+capacitance of Y inside the cell (15.7 fF of wiring in the extracted netlist, 5 % of
+the load) and MNH, which works against the edge until F falls, and also the current
+of Q1, which helps the edge until Y reaches 0.32 V. It is close enough to catch a
+factor of 2 in the simulated delay.
+
+Run: ``make loads`` at commit 4b6e5e5, its ``hand`` line and the pc_pinv_1 row at
+300 fF, on the re-sized cells. The table above is of the cells before re-sizing, on
+which the same estimate, with MPK at 2.4 um, gave 1046 ps against the 1234 ps
+simulated, 15 % short.
 
 Crowbar through Q1 and Q2
 -------------------------
