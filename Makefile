@@ -6,7 +6,7 @@ SYSTEM_PYTHON ?= /usr/bin/python3
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 
-CELLS := pc_ninv_1 pc_pinv_1 pc_ncarry_1 pc_pcarry_1 pc_fill_1 pc_fill_2 pc_fill_4
+CELLS := pc_ninv_1 pc_pinv_1 pc_ncarry_1 pc_pcarry_1 pc_inv_1 pc_a21oi_1 pc_o21ai_1 pc_fill_1 pc_fill_2 pc_fill_4
 SPICEINIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := inv4

@@ -1,0 +1,105 @@
+"""Static CMOS cells: nMOS above the VSS tie, pMOS in the NWell below the VDD tie.
+
+The strips (strips.py) face each other across the channel, gate contacts toward it,
+and the in-cell router (cellroute.py) joins their escapes on Metal1 tracks. A pin is
+a Metal2 stub on the routing grid that rises from its net's track to the top of the
+channel, below the pMOS gate pads, where a router reaches it from Metal3. The cells
+carry no guard ring.
+"""
+
+import math
+
+from . import cellroute, row, strips, tech
+from .frame import row_cell
+from .primitives import GATE_CONTACT_OFFSET, VIA_M1_SHORT, VIA_M2_LONG
+
+SUPPLIES = {"nmos": ("VSS",), "pmos": ("VDD",)}
+
+# every N+ Activ keeps npnG2.d from the TRANS of a dynamic cell abutted on either side,
+# whose TRANS lies this far inside that cell
+TRANS_INSIDE = row.SIDE_RING_LEFT + row.RING_WIDTH + row.NPN_RING_SPACING
+N_SIDE = tech.snap(tech.npnG2_d - TRANS_INSIDE)
+# P+ Activ keeps its pSD, and pSD.d1 beyond it, inside the cell, clear of an abutted
+# cell's N+ ties and rings
+P_SIDE = tech.snap(tech.pSD_c + tech.pSD_d1)
+TRACK_SIDE = tech.M1_b / 2                      # a track's Metal1 keeps half of M1.b from a side
+Y_CLEAR = tech.M1_b + cellroute.TRACK_WIDTH / 2  # track centre to other Metal1
+# the Metal2 pad of a pMOS gate's Via1 reaches this far below the gate contact
+P_PAD_M2 = VIA_M2_LONG / 2
+SHIFT_STEP = 0.01
+
+
+def static_cell(name, nmos, pmos, sizes, pins, sites):
+    """A static cell of the given width in sites.
+
+    nmos and pmos are single strips (see strips.py), sizes maps a device to (w, l) in
+    um, and pins lists the signal pins. Each strip is tried at every offset from its
+    side in steps of SHIFT_STEP that keeps it inside, the nMOS strip first, until the
+    pins find room and the channel routes.
+    """
+    missing = {g[1] for g in nmos[1::2] + pmos[1::2]} - set(sizes)
+    if missing:
+        raise ValueError(f"{name}: no size for {', '.join(sorted(missing))}")
+    width = row.width(sites)
+    n_width = strips.width_of(nmos, sizes, SUPPLIES["nmos"])
+    p_width = strips.width_of(pmos, sizes, SUPPLIES["pmos"])
+    n_room = tech.snap(width - 2 * N_SIDE - n_width)
+    p_room = tech.snap(width - 2 * P_SIDE - p_width)
+    if n_room < -1e-9 or p_room < -1e-9:
+        raise cellroute.Unroutable(f"{name}: the strips ({n_width:.3f} and {p_width:.3f} um) do not fit "
+                                   f"in {sites} sites")
+    failures = []
+    for n_shift in _steps(n_room):
+        for p_shift in _steps(p_room):
+            try:
+                return _draw(name, nmos, pmos, sizes, pins, sites, N_SIDE + n_shift, P_SIDE + p_shift)
+            except cellroute.Unroutable as error:
+                failures.append(str(error))
+    raise cellroute.Unroutable(f"{name}: no offset of the strips routes in {sites} sites; first: {failures[0]}")
+
+
+def _steps(room):
+    return [tech.snap(k * SHIFT_STEP) for k in range(int(math.floor(room / SHIFT_STEP + 1e-9)) + 1)]
+
+
+def _draw(name, nmos, pmos, sizes, pins, sites, n_left, p_left):
+    d = row_cell(name, sites)
+    width = d.width
+    n_top = tech.snap(row.NMOS_BOTTOM + max(sizes[g[1]][0] for g in nmos[1::2]))
+    p_bottom = tech.snap(row.PMOS_TOP - max(sizes[g[1]][0] for g in pmos[1::2]))
+    if p_bottom < row.NWELL_EDGE + tech.NW_c - 1e-9:
+        raise ValueError(f"{name}: the pMOS strip reaches below the NWell's enclosure")
+    terminals, _ = strips.draw(d, "nmos", n_left, n_top, nmos, sizes, SUPPLIES["nmos"])
+    found, _ = strips.draw(d, "pmos", p_left, p_bottom, pmos, sizes, SUPPLIES["pmos"])
+    terminals += found
+
+    n_pad_top = n_top + GATE_CONTACT_OFFSET - VIA_M1_SHORT / 2 + strips.GATE_M1_LENGTH
+    p_gate_y = p_bottom - GATE_CONTACT_OFFSET
+    p_pad_bottom = p_gate_y + VIA_M1_SHORT / 2 - strips.GATE_M1_LENGTH
+    pin_top = tech.snap(p_gate_y - P_PAD_M2 - tech.Mn_b)
+
+    # pins on the Metal2 grid, on an escape of their own net or a Metal2 pitch from
+    # every escape that comes down from the pMOS strip
+    above = [t for t in terminals if t.side == "above"]
+    pin_places = []
+    for net in pins:
+        own = [t.x for t in terminals if t.net == net]
+        centre = sum(own) / len(own)
+        free = [row.pin_x(k) for k in range(sites)
+                if row.pin_x(k) - tech.Mn_a / 2 >= tech.Mn_b / 2 - 1e-9
+                and row.pin_x(k) + tech.Mn_a / 2 <= width - tech.Mn_b / 2 + 1e-9]
+        free = [x for x in free
+                if all(abs(x - other_x) >= strips.M2_PITCH - 1e-9 for _, other_x in pin_places)
+                and all(abs(x - t) < 1e-9 or abs(x - t) >= strips.M2_PITCH - 1e-9 for t in own)
+                and all(t.net == net or abs(x - t.x) >= strips.M2_PITCH - 1e-9 for t in above)]
+        if not free:
+            raise cellroute.Unroutable(f"{name}: no room for pin {net}")
+        pin_places.append((net, min(free, key=lambda x: abs(x - centre))))
+
+    tracks = []
+    y = tech.snap(n_pad_top + Y_CLEAR)
+    while y <= min(p_pad_bottom, pin_top) - Y_CLEAR + 1e-9:
+        tracks.append((y, TRACK_SIDE, width - TRACK_SIDE))
+        y = tech.snap(y + cellroute.TRACK_PITCH)
+    cellroute.route(d, terminals, tracks, pins=pin_places, pin_top=pin_top)
+    return d
