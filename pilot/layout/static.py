@@ -70,8 +70,15 @@ def _draw(name, nmos, pmos, sizes, pins, sites, n_left, p_left):
     if p_bottom < row.NWELL_EDGE + tech.NW_c - 1e-9:
         raise ValueError(f"{name}: the pMOS strip reaches below the NWell's enclosure")
     terminals, _ = strips.draw(d, "nmos", n_left, n_top, nmos, sizes, SUPPLIES["nmos"])
-    found, _ = strips.draw(d, "pmos", p_left, p_bottom, pmos, sizes, SUPPLIES["pmos"])
+    found, p_right = strips.draw(d, "pmos", p_left, p_bottom, pmos, sizes, SUPPLIES["pmos"])
     terminals += found
+    # pSD that ends closer to a side than half of pSD.b would leave a gap to the pSD of
+    # the same cell abutted in mirror: it runs on to the side instead
+    for activ, end, side in ((p_left, pmos[1][1], 0.0), (p_right, pmos[-2][1], width)):
+        edge = activ - tech.pSD_c if side == 0.0 else activ + tech.pSD_c
+        if abs(edge - side) < tech.pSD_b / 2 - 1e-9:
+            top = tech.snap(p_bottom + sizes[end][0] + tech.pSD_i)
+            d.rect("pSD", min(edge, side), p_bottom - tech.pSD_i, max(edge, side), top)
 
     n_pad_top = n_top + GATE_CONTACT_OFFSET - VIA_M1_SHORT / 2 + strips.GATE_M1_LENGTH
     p_gate_y = p_bottom - GATE_CONTACT_OFFSET
