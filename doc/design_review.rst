@@ -273,3 +273,58 @@ pages :doc:`study` and :doc:`loads` hold the runs.
        capacitance of B1 in pc_ninv_1 and 29 % of X.
      - Still open and listed (``plan:layout:clock_budget``): the measurement comes
        with the dynamic-cell layout.
+
+Review of the static cells, the channel router and the chain
+------------------------------------------------------------
+
+After the re-sized inverters landed, the plan gained the static cells, the channel
+router's rule check and net separation, the pins of pc_chain4 and the definition of
+its energy per evaluation. One more review read them; nothing was simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 22 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - 19
+     - Static cells at the kit's site count break npnG2.d beside a dynamic cell.
+     - The TRANS of a dynamic cell lies 0.86 um inside its side, and npnG2.d asks
+       1.21 um to any N+ Activ; pc_inv_1 in 3 sites would put its nMOS 1.10 um from
+       the neighbour's TRANS.
+     - Every N+ Activ of a static cell keeps 0.35 um from both sides (Row template,
+       Static cells); static widths of 4, 6 and 7 sites, a wider cell in the pending
+       list.
+     - the abutment check of ``signoff run signoff/pilot.toml``, which places every
+       row cell beside every other, the static cells beside both dynamic inverters,
+       in every flip (run, passes).
+   * - 20
+     - The swapped-phase fault is refused before it can race.
+     - Swapping CK and CKB of one stage breaks the same-clock-pair rule, the router
+       refuses the netlist and writes no GDS, and the fault counts as no catch.
+     - The rule check is a step of its own; the router draws any netlist, and the
+       fault's build draws the swapped block without the check.
+     - the fault entries of the chain, carried by the issue of the channel router and
+       pc_chain4 (open, pending ``plan:fault:swapped_clock_phase``).
+   * - 21
+     - A free track was counted as separation.
+     - With one empty track between them, CK puts about 63 aF/um on a carry, 3.6 fF
+       over a 57 um run, 10 % of a 36 fF carry net.
+     - CK and CKB take the two tracks nearest the row beside a VSS shield along the
+       whole row; no clock vertical beside a dynamic vertical over the same span.
+     - the coupling measurement of pc_chain4 and the router's tests and fault,
+       carried by the issue of the channel router and pc_chain4 (open, pending
+       ``plan:fault:router_without_separation``).
+   * - 22
+     - The chain's energy per evaluation counted net clock charge, which is zero over
+       whole cycles.
+     - Eight dynamic cells draw about 209 fJ a cycle from the clock sources between
+       rising and falling edges, and about nothing net over the cycle.
+     - Clock charge from each rising edge to the following falling edge, as the
+       energy of a cycle of a single cell is taken (Cells, Sizing targets).
+     - the energy bench of the chain with a hand calculation at one point, carried by
+       the issue of the channel router and pc_chain4 (open, pending
+       ``plan:block:pc_chain4``).

@@ -430,3 +430,59 @@ of pc_pinv_1, with MNI in two fingers and MNN and MNM, which empty n1, in the st
 the clock inverter. The widths are those that ``make cells`` draws, and the areas are
 the figures of ``signoff run signoff/pilot.toml`` at commit bc3a713 for the inverters,
 at commit 884ab16 for pc_ncarry_1 and at commit 49ab86e for pc_pcarry_1.
+
+Static cells
+------------
+
+pc_inv_1, pc_a21oi_1 and pc_o21ai_1 are drawn by ``pilot/layout/static.py``: one nMOS
+strip above the VSS tie, one pMOS strip in the NWell below the VDD tie, each with its
+gate contacts toward the channel between them, where the in-cell router joins the
+escapes on Metal1 tracks. A pin is a Metal2 stub on the routing grid, at
+x = (k + 1/2) 0.48 um, that rises from its net's track to the top of the channel,
+below the pMOS gate pads; it lies on an escape of its own net or a Metal2 pitch from
+every escape that comes down from the pMOS strip. The cells carry no guard ring.
+
+Every N+ Activ keeps 0.35 um from both cell sides. The TRANS of a dynamic cell lies
+0.86 um inside its side (0.24 um to the ring, 0.30 um of ring and 0.32 um to TRANS),
+and npnG2.d asks 1.21 um from TRANS to any unrelated N+ Activ, so a static cell
+abutted to a dynamic one keeps npnG2.d whatever its flip. P+ Activ keeps 0.21 um,
+pSD.c and pSD.d1, from the sides; where the pSD of the pMOS strip would end closer to
+a side than half of pSD.b, it runs on to the side, so that a cell abutted to its own
+mirror image leaves no pSD gap. Each strip is tried at every offset from its side in
+steps of 0.01 um that keeps these margins, until the pins find room and the channel
+routes.
+
+.. list-table:: Static cells against their budget and the kit cells
+   :header-rows: 1
+
+   * - Cell
+     - Budget (sites)
+     - Drawn (sites)
+     - Area (um2)
+     - nMOS strip, pMOS strip (um)
+     - Kit cell (sites)
+   * - pc_inv_1
+     - 4
+     - 4
+     - 21.77
+     - 0.965, 0.965
+     - sg13g2_inv_1 (3)
+   * - pc_a21oi_1
+     - 6
+     - 9
+     - 48.99
+     - 2.110, 2.450
+     - sg13g2_a21oi_1 (5)
+   * - pc_o21ai_1
+     - 7
+     - 8
+     - 43.55
+     - 2.470, 2.130
+     - sg13g2_o21ai_1 (5)
+
+The widths are those of ``make cells`` and the areas the figures of ``signoff run
+signoff/pilot.toml --only drc,lvs,lef,original`` at commit a2aced9. The strips of
+pc_a21oi_1 and pc_o21ai_1 fit in 6 and 7 sites with their margins; the pins do not:
+every grid position within a Metal2 pitch of a pMOS gate or column escape of another
+net is taken, and with the pMOS strip across nearly the whole cell, three inputs and
+Y find room only in 9 and 8 sites. Both stand in the pending list.
