@@ -13,7 +13,7 @@ BLOCK := inv4
 
 DYNAMIC := pc_ninv_1 pc_pinv_1 pc_ncarry_1 pc_pcarry_1
 
-.PHONY: all venv cells rings coupling lef lib lib-diff verilog views pictures extract size sweep study loads targets ripple rails hold-step liberty-check block signoff test pending clean
+.PHONY: static all venv cells rings coupling lef lib lib-diff verilog views pictures extract size sweep study loads targets ripple rails hold-step liberty-check block signoff test pending clean
 
 all: cells lef
 
@@ -124,6 +124,21 @@ targets: extract
 	@echo "targets: pc_pcarry_1 from $(PCARRY_NETLIST)"
 	$(PYTHON) -m pilot.measure.targets build/targets/run/targets.log
 	$(PYTHON) -m pilot.measure.energy --netlists build/extracted --log build/targets/run/targets.log pc_ninv_1 pc_pinv_1
+
+# the static cells beside the kit cells of the same function, extracted, at tt: A to Y at
+# 25 fF and 300 fF, the energy of a cycle of A at 25 fF and each pin's capacitance
+STATIC := pc_inv_1 pc_a21oi_1 pc_o21ai_1
+
+static: cells
+	$(call run_folder,build/static/run)
+	signoff extract signoff/pilot.toml $(STATIC) --out build/static/extract
+	signoff extract signoff/pilot.toml sg13g2_inv_1 sg13g2_a21oi_1 sg13g2_o21ai_1 \
+	    --to build/static/kit --out build/static/kit_extract
+	$(call NGSPICE,build/static/run) benches/static.sp > build/static/run/static.log 2>&1 || \
+	    { tail -n 20 build/static/run/static.log; exit 1; }
+	@! grep -i -E "error|failed|not available|timestep too small" build/static/run/static.log || \
+	    { echo "make: ngspice complained on benches/static.sp" >&2; exit 1; }
+	@grep -E "^(d|e|cap)_" build/static/run/static.log
 
 # pc_ncarry_1 into pc_pcarry_1 at both corners and three temperatures, one deck a point with
 # every vector in sequence; fails on a wrong carry or on a CK high short of the stages' delays.

@@ -435,20 +435,25 @@ Static cells
 ------------
 
 pc_inv_1, pc_a21oi_1 and pc_o21ai_1 are drawn by ``pilot/layout/static.py``: one nMOS
-strip above the VSS tie, one pMOS strip in the NWell below the VDD tie, each with its
-gate contacts toward the channel between them, where the in-cell router joins the
-escapes on Metal1 tracks. A pin is a Metal2 stub on the routing grid, at
-x = (k + 1/2) 0.48 um, that rises from its net's track to the top of the channel,
-below the pMOS gate pads; it lies on an escape of its own net or a Metal2 pitch from
-every escape that comes down from the pMOS strip. The cells carry no guard ring.
+strip in the substrate zone and one pMOS strip in the NWell, each with its gate
+contacts toward the NWell edge. The pMOS strip sits as low in the NWell as NW.c
+allows (its Activ from y = 7.45 um) and the nMOS strip as high below the edge as the
+channel between them allows, so that the escapes that join the two strips are about
+2 um long rather than the 8 um of strips against the ties; the supply columns run on
+Metal1 to their rails instead. The in-cell router joins the escapes on Metal1 tracks,
+as few as the cell's nets and then one more at a time. A pin is a Metal2 stub on the
+routing grid, at x = (k + 1/2) 0.48 um, that rises from its net's track to the top of
+the channel, below the pMOS gate pads, at least 0.725 um long so that it has Mn.d
+alone; it lies on an escape of its own net or a Metal2 pitch from every escape that
+comes down from the pMOS strip. The cells carry no guard ring.
 
 Every N+ Activ keeps 0.35 um from both cell sides. The TRANS of a dynamic cell lies
 0.86 um inside its side (0.24 um to the ring, 0.30 um of ring and 0.32 um to TRANS),
 and npnG2.d asks 1.21 um from TRANS to any unrelated N+ Activ, so a static cell
 abutted to a dynamic one keeps npnG2.d whatever its flip. P+ Activ keeps 0.21 um,
 pSD.c and pSD.d1, from the sides; where the pSD of the pMOS strip would end closer to
-a side than half of pSD.b, it runs on to the side, so that a cell abutted to its own
-mirror image leaves no pSD gap. Each strip is tried at every offset from its side in
+a side than pSD.b, it runs on to the side, so that it leaves no gap to the pSD of an
+abutted cell that does the same. Each strip is tried at every offset from its side in
 steps of 0.01 um that keeps these margins, until the pins find room and the channel
 routes.
 
@@ -475,14 +480,15 @@ routes.
      - sg13g2_a21oi_1 (5)
    * - pc_o21ai_1
      - 7
-     - 8
-     - 43.55
+     - 9
+     - 48.99
      - 2.470, 2.130
      - sg13g2_o21ai_1 (5)
 
 The widths are those of ``make cells`` and the areas the figures of ``signoff run
-signoff/pilot.toml --only drc,lvs,lef,original`` at commit a2aced9. The strips of
-pc_a21oi_1 and pc_o21ai_1 fit in 6 and 7 sites with their margins; the pins do not:
-every grid position within a Metal2 pitch of a pMOS gate or column escape of another
-net is taken, and with the pMOS strip across nearly the whole cell, three inputs and
-Y find room only in 9 and 8 sites. Both stand in the pending list.
+signoff/pilot.toml --only drc,lvs,lef,original,abutment`` on branch i25 at the
+commit that lands the static cells. The strips of pc_a21oi_1 and pc_o21ai_1 fit in
+6 and 7 sites with their margins; the pins do not: every grid position within a
+Metal2 pitch of a pMOS gate or column escape of another net is taken, the pMOS strip
+spans nearly the whole cell, and three inputs and Y find room with stubs of Mn.d
+only in 9 sites. Both stand in the pending list.

@@ -63,13 +63,14 @@ def _apart(kinds, net_a, span_a, net_b, span_b):
     return span_a[0] - span_b[1] >= SEPARATION - 1e-9 or span_b[0] - span_a[1] >= SEPARATION - 1e-9
 
 
-def route(d, terminals, tracks, pins=(), pin_top=None, kinds=None):
+def route(d, terminals, tracks, pins=(), pin_top=None, kinds=None, pin_length=0.0):
     """Route every net of terminals.
 
     tracks is a list of (y, x_min, x_max), from the bottom up: the part of the channel
     that a track at y may use. pins is a list of (net, x): a stub from the net's track
     up to pin_top. kinds maps a net to "clock" or "guarded" (strips.kinds_of); the
-    two kinds are kept apart in the channel.
+    two kinds are kept apart in the channel. A piece with a pin takes a track at least
+    pin_length below pin_top, so that the stub has the Metal2 area it needs.
     Returns {net: [track y of each piece]}.
     """
     kinds = kinds or {}
@@ -123,6 +124,8 @@ def route(d, terminals, tracks, pins=(), pin_top=None, kinds=None):
         y, x_min, x_max = tracks[index]
         straps = [t for _, t in ends if t.side == "strap"]
         if any(y - TRACK_WIDTH / 2 < t.y - 1e-9 for t in straps):
+            return False
+        if pin_top is not None and any(t.side == "pin" for _, t in ends) and pin_top - y < pin_length - 1e-9:
             return False
         left_free = any(abs(t.x - left) < 1e-9 for t in straps)
         right_free = any(abs(t.x - right) < 1e-9 for t in straps)

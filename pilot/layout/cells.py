@@ -238,7 +238,7 @@ def o21ai():
     sizes = {"MN0": n, "MN1": n, "MN2": n, "MP0": p, "MP1": p, "MP2": p}
     return static_cell("pc_o21ai_1", ["net1", ("A1", "MN2"), "VSS", ("A2", "MN0"), "net1", ("B1", "MN1"), "Y"],
                        ["Y", ("A2", "MP1"), "~net14", ("A1", "MP0"), "VDD", ("B1", "MP2"), "Y"],
-                       sizes, ["A1", "A2", "B1", "Y"], sites=8).cell
+                       sizes, ["A1", "A2", "B1", "Y"], sites=9).cell
 
 
 for _name, _generator in (("pc_inv_1", inv), ("pc_a21oi_1", a21oi), ("pc_o21ai_1", o21ai)):
