@@ -215,21 +215,22 @@ OUTPUTS["pc_pcarry_1"] = ("C",)
 CLOCK_BUDGET["pc_pcarry_1"] = ClockBudget(PINV_CLOCKS, PCARRY_PRECHARGED, PINV_BASES)
 
 
-# static CMOS cells with the devices of the kit cells of the same function
+# static CMOS cells with the devices of the kit cells of the same function; first is
+# the channel's track count and the strips' offsets that the search found, tried first
 STATIC_N = (0.74, 0.13)
 STATIC_P = (1.12, 0.13)
 
 
 def inv():
     return static_cell("pc_inv_1", ["VSS", ("A", "MN0"), "Y"], ["VDD", ("A", "MP0"), "Y"],
-                       {"MN0": STATIC_N, "MP0": STATIC_P}, ["A", "Y"], sites=4).cell
+                       {"MN0": STATIC_N, "MP0": STATIC_P}, ["A", "Y"], sites=4, first=(4, 0.0, 0.14)).cell
 
 
 def a21oi():
     sizes = {"MN0": STATIC_N, "MN1": STATIC_N, "MN2": STATIC_N, "MP0": STATIC_P, "MP1": STATIC_P, "MP2": STATIC_P}
     return static_cell("pc_a21oi_1", ["Y", ("A1", "MN1"), "~net1", ("A2", "MN2"), "VSS", ("B1", "MN0"), "Y"],
                        ["Y", ("B1", "MP2"), "net2", ("A2", "MP1"), "VDD", ("A1", "MP0"), "net2"],
-                       sizes, ["A1", "A2", "B1", "Y"], sites=9).cell
+                       sizes, ["A1", "A2", "B1", "Y"], sites=9, first=(6, 1.48, 0.36)).cell
 
 
 def o21ai():
@@ -238,7 +239,7 @@ def o21ai():
     sizes = {"MN0": n, "MN1": n, "MN2": n, "MP0": p, "MP1": p, "MP2": p}
     return static_cell("pc_o21ai_1", ["net1", ("A1", "MN2"), "VSS", ("A2", "MN0"), "net1", ("B1", "MN1"), "Y"],
                        ["Y", ("A2", "MP1"), "~net14", ("A1", "MP0"), "VDD", ("B1", "MP2"), "Y"],
-                       sizes, ["A1", "A2", "B1", "Y"], sites=9).cell
+                       sizes, ["A1", "A2", "B1", "Y"], sites=9, first=(8, 0.77, 0.43)).cell
 
 
 for _name, _generator in (("pc_inv_1", inv), ("pc_a21oi_1", a21oi), ("pc_o21ai_1", o21ai)):

@@ -35,13 +35,15 @@ MAX_TRACKS = 8
 N_PAD = GATE_CONTACT_OFFSET - VIA_M1_SHORT / 2 + strips.GATE_M1_LENGTH
 
 
-def static_cell(name, nmos, pmos, sizes, pins, sites):
+def static_cell(name, nmos, pmos, sizes, pins, sites, first=None):
     """A static cell of the given width in sites.
 
     nmos and pmos are single strips (see strips.py), sizes maps a device to (w, l) in
     um, and pins lists the signal pins. Each strip is tried at every offset from its
-    side in steps of SHIFT_STEP that keeps it inside, the nMOS strip first, until the
-    pins find room and the channel routes.
+    side in steps of SHIFT_STEP that keeps it inside, the nMOS strip first, with as few
+    channel tracks as the cell has nets and then one more at a time, until the pins
+    find room and the channel routes. first, a (tracks, nMOS offset, pMOS offset)
+    that routed before, is tried ahead of the search.
     """
     missing = {g[1] for g in nmos[1::2] + pmos[1::2]} - set(sizes)
     if missing:
@@ -57,6 +59,13 @@ def static_cell(name, nmos, pmos, sizes, pins, sites):
     nets = {net for net in nmos[0::2] + pmos[0::2] + [g[0] for g in nmos[1::2] + pmos[1::2]]
             if not net.startswith("~") and net not in ("VDD", "VSS")}
     failures = []
+    if first is not None:
+        count, n_shift, p_shift = first
+        if 0 <= n_shift <= n_room + 1e-9 and 0 <= p_shift <= p_room + 1e-9:
+            try:
+                return _draw(name, nmos, pmos, sizes, pins, sites, N_SIDE + n_shift, P_SIDE + p_shift, count)
+            except cellroute.Unroutable as error:
+                failures.append(str(error))
     for count in range(len(nets), MAX_TRACKS + 1):
         for n_shift in _steps(n_room):
             for p_shift in _steps(p_room):
