@@ -66,8 +66,13 @@ def drawn(cell, sizes=None):
         seen["sizes"] = given
         return types.SimpleNamespace(cell=None)
 
+    def record_static(name, nmos, pmos, given, *args, **kwargs):
+        # a static cell has one strip of each kind
+        return record(name, [nmos], [pmos], given)
+
     with pytest.MonkeyPatch.context() as patch:
         patch.setattr(cells, "bicmos_cell", record)
+        patch.setattr(cells, "static_cell", record_static)
         cells.GENERATORS[cell](sizes) if sizes else cells.GENERATORS[cell]()
     return {name: Device("", width, length, seen["fingers"][name]) for name, (width, length) in seen["sizes"].items()}
 

@@ -222,24 +222,27 @@ STATIC_P = (1.12, 0.13)
 
 
 def inv():
-    return static_cell("pc_inv_1", ["VSS", ("A", "MN0"), "Y"], ["VDD", ("A", "MP0"), "Y"],
-                       {"MN0": STATIC_N, "MP0": STATIC_P}, ["A", "Y"], sites=4, first=(4, 0.0, 0.14)).cell
+    return static_cell("pc_inv_1", ["VSS", ("A", "MNA"), "Y"], ["VDD", ("A", "MPA"), "Y"],
+                       {"MNA": STATIC_N, "MPA": STATIC_P}, ["A", "Y"], sites=4, first=(4, 0.0, 0.14)).cell
+
+
+def static_sizes(n, p):
+    return {"MNA1": n, "MNA2": n, "MNB1": n, "MPA1": p, "MPA2": p, "MPB1": p}
 
 
 def a21oi():
-    sizes = {"MN0": STATIC_N, "MN1": STATIC_N, "MN2": STATIC_N, "MP0": STATIC_P, "MP1": STATIC_P, "MP2": STATIC_P}
-    return static_cell("pc_a21oi_1", ["Y", ("A1", "MN1"), "~net1", ("A2", "MN2"), "VSS", ("B1", "MN0"), "Y"],
-                       ["Y", ("B1", "MP2"), "net2", ("A2", "MP1"), "VDD", ("A1", "MP0"), "net2"],
-                       sizes, ["A1", "A2", "B1", "Y"], sites=9, first=(6, 1.48, 0.36)).cell
+    return static_cell("pc_a21oi_1", ["Y", ("A1", "MNA1"), "~net1", ("A2", "MNA2"), "VSS", ("B1", "MNB1"), "Y"],
+                       ["Y", ("B1", "MPB1"), "net2", ("A2", "MPA2"), "VDD", ("A1", "MPA1"), "net2"],
+                       static_sizes(STATIC_N, STATIC_P), ["A1", "A2", "B1", "Y"], sites=9,
+                       first=(6, 1.48, 0.36)).cell
 
 
 def o21ai():
     # the kit's o21ai has 0.15 um gates
-    n, p = (STATIC_N[0], 0.15), (STATIC_P[0], 0.15)
-    sizes = {"MN0": n, "MN1": n, "MN2": n, "MP0": p, "MP1": p, "MP2": p}
-    return static_cell("pc_o21ai_1", ["net1", ("A1", "MN2"), "VSS", ("A2", "MN0"), "net1", ("B1", "MN1"), "Y"],
-                       ["Y", ("A2", "MP1"), "~net14", ("A1", "MP0"), "VDD", ("B1", "MP2"), "Y"],
-                       sizes, ["A1", "A2", "B1", "Y"], sites=9, first=(8, 0.77, 0.43)).cell
+    return static_cell("pc_o21ai_1", ["net1", ("A1", "MNA1"), "VSS", ("A2", "MNA2"), "net1", ("B1", "MNB1"), "Y"],
+                       ["Y", ("A2", "MPA2"), "~net14", ("A1", "MPA1"), "VDD", ("B1", "MPB1"), "Y"],
+                       static_sizes((STATIC_N[0], 0.15), (STATIC_P[0], 0.15)), ["A1", "A2", "B1", "Y"], sites=9,
+                       first=(8, 0.77, 0.43)).cell
 
 
 for _name, _generator in (("pc_inv_1", inv), ("pc_a21oi_1", a21oi), ("pc_o21ai_1", o21ai)):
