@@ -944,6 +944,194 @@ bench does not judge. The chain bench must set CK high so that every carry reach
 level, or judge the held level as well. On the schematic of pc_pcarry_1 before it was
 drawn, CK high was 0.71 ns by the same rule.
 
+pc_inv_1
+--------
+
+pc_inv_1 is the static inverter, Y = !A, with the devices of sg13g2_inv_1; the chain
+takes GB and PB of every P stage from it. Its pins are A and Y, on Metal2, and it
+uses no clock. It and the two static carry gates below are drawn by
+``pilot/layout/static.py`` (:doc:`row_template`, Static cells).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - MNA
+     - sg13_lv_nmos
+     - 0.74 / 0.13
+     - Y, A, VSS
+     - pull-down
+   * - MPA
+     - sg13_lv_pmos
+     - 1.12 / 0.13
+     - Y, A, VDD
+     - pull-up
+
+pc_a21oi_1
+----------
+
+pc_a21oi_1 is Y = !(A1 & A2 | B1), with the devices of sg13g2_a21oi_1; alternating
+with pc_o21ai_1 it forms the static CMOS carry chain that the study compares the
+dynamic chain with. Its pins are A1, A2, B1 and Y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - MNA1, MNA2
+     - sg13_lv_nmos
+     - 0.74 / 0.13 each
+     - Y, A1, net1 and net1, A2, VSS
+     - series pull-down of A1 & A2
+   * - MNB1
+     - sg13_lv_nmos
+     - 0.74 / 0.13
+     - Y, B1, VSS
+     - pull-down of B1
+   * - MPA1, MPA2
+     - sg13_lv_pmos
+     - 1.12 / 0.13 each
+     - net2, A1, VDD and net2, A2, VDD
+     - parallel pull-up of A1 and A2
+   * - MPB1
+     - sg13_lv_pmos
+     - 1.12 / 0.13
+     - Y, B1, net2
+     - series pull-up of B1
+
+pc_o21ai_1
+----------
+
+pc_o21ai_1 is Y = !((A1 | A2) & B1), with the devices of sg13g2_o21ai_1, whose gates
+are 0.15 um long. Its pins are A1, A2, B1 and Y.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W / L (um)
+     - Drain, gate, source
+     - Role
+   * - MNA1, MNA2
+     - sg13_lv_nmos
+     - 0.74 / 0.15 each
+     - net1, A1, VSS and net1, A2, VSS
+     - parallel pull-down of A1 and A2
+   * - MNB1
+     - sg13_lv_nmos
+     - 0.74 / 0.15
+     - Y, B1, net1
+     - series pull-down of B1
+   * - MPA1, MPA2
+     - sg13_lv_pmos
+     - 1.12 / 0.15 each
+     - net14, A1, VDD and Y, A2, net14
+     - series pull-up of A1 and A2
+   * - MPB1
+     - sg13_lv_pmos
+     - 1.12 / 0.15
+     - Y, B1, VDD
+     - pull-up of B1
+
+Static cells against the kit cells
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make static`` runs ``benches/static.sp``: each static cell and the kit cell of the
+same function, both extracted by ``signoff extract``, in one deck at tt 1.2 V 25 C,
+100 ps input edges. The delays are from A of the inverters and A1 of the others, with
+A2 = 1 and B1 = 0 (a21oi) and A2 = 0 and B1 = 1 (o21ai); the energy is that which the
+copy's own supply gives over one rise and one fall of the input at 25 fF, the load's
+C VDD^2 included; each pin's capacitance is the mean charge of its two edges over VDD,
+the other inputs at values that make Y follow it.
+
+.. list-table:: Static cells and kit cells, tt 1.2 V 25 C, extracted
+   :header-rows: 1
+
+   * - Figure
+     - pc_inv_1
+     - sg13g2_inv_1
+     - pc_a21oi_1
+     - sg13g2_a21oi_1
+     - pc_o21ai_1
+     - sg13g2_o21ai_1
+   * - area (um2)
+     - 21.77
+     - 5.44
+     - 48.99
+     - 9.07
+     - 48.99
+     - 9.07
+   * - Y falls, 25 fF (ps)
+     - 100.2
+     - 96.2
+     - 174.3
+     - 156.5
+     - 179.7
+     - 161.5
+   * - Y rises, 25 fF (ps)
+     - 115.0
+     - 110.1
+     - 225.0
+     - 201.1
+     - 276.3
+     - 246.9
+   * - Y falls, 300 fF (ps)
+     - 703.2
+     - 698.9
+     - 1293.3
+     - 1274.4
+     - 1303.0
+     - 1284.9
+   * - Y rises, 300 fF (ps)
+     - 872.7
+     - 867.4
+     - 1794.5
+     - 1771.3
+     - 2147.9
+     - 2118.9
+   * - energy of a cycle, 25 fF (fJ)
+     - 41.3
+     - 39.4
+     - 48.5
+     - 42.9
+     - 50.4
+     - 44.8
+   * - input capacitance (fF)
+     - A 4.43
+     - A 3.09
+     - A1 5.33, A2 5.56, B1 7.27
+     - A1 3.09, A2 2.96, B1 3.24
+     - A1 4.95, A2 5.44, B1 7.68
+     - A1 3.35, A2 3.49, B1 3.64
+
+Run: ``make static`` at commit 6fe3151; the kit cells' areas are from their LEF. The
+static cells switch within 5 % (inverter) and 12 % (the others) of the kit cells at
+25 fF and within 2 % at 300 fF, where the load sets the edge. What they lose is wiring:
+the row is three times as tall as the kit's, the strips face each other across the
+NWell edge with a channel of four to eight tracks between them, and every input's
+escapes and its pin stub run about 2 um on Metal2, so that the inputs load their
+drivers with 1.4 to 2.3 times the kit cells' capacitance and a cycle costs 5 to 13 %
+more energy.
+
+By hand, the energy of a cycle of pc_inv_1 is (25 fF + C_Y) VDD^2, C_Y being what Y
+charges besides the load: its wiring in the extracted netlist, 0.53 fF to the
+supplies and 0.63 fF to A, counted twice since A moves the other way; the drain
+junctions, whose areas and perimeters the extraction gives (0.37 um2 and 2.47 um for
+MNA, 0.55 um2 and 3.23 um for MPA), at about 1 fF/um2 and 0.1 fF/um, 1.5 fF; and the
+gate overlap of both devices, 1.86 um at about 0.35 fF/um, counted twice, 1.3 fF. The
+junction and overlap densities are round figures for a 0.13 um process, not read from
+the kit's models. With C_Y = 4.6 fF the cycle costs 42.6 fJ against the 41.3 fJ that
+``make static`` measures, 3 % apart.
+
 Extracted against schematic
 ---------------------------
 
