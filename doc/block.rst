@@ -4,10 +4,11 @@ Test block
 The block ``inv4`` is the library's first placed and routed block. It proves the
 row template with a real placer and router: pin access from above, Metal1 rails
 joined by followpins, NWell and ties across flipped rows, and abutment of
-dynamic cells with each other and with the fill cells. Four dynamic inverters
-alternate N and P on one clock pair, an N carry cell takes its late input from the
-first P stage and a P carry cell its late input from the N carry cell, and the fill
-cells come from filler placement, so every row cell of the library is used. The
+dynamic and static cells with each other and with the fill cells. Four dynamic
+inverters alternate N and P on one clock pair, an N carry cell takes its late input
+from the first P stage and a P carry cell its late input from the N carry cell and its
+GB from a static inverter, the two static carry gates feed one into the other, and the
+fill cells come from filler placement, so every row cell of the library is used. The
 block ``chain4`` of the plan will take its place.
 
 .. image:: images/inv4.png
@@ -40,13 +41,25 @@ block ``chain4`` of the plan will take its place.
      - pc_ncarry_1
      - G, P, C from y1
      - CB on cb
+   * - invert
+     - pc_inv_1
+     - G1
+     - gb1
    * - carry1
      - pc_pcarry_1
-     - GB, PB, CB from cb
+     - GB from gb1, PB, CB from cb
      - C
+   * - static0
+     - pc_a21oi_1
+     - A1 from A, A2 from G, B1 from P
+     - s0
+   * - static1
+     - pc_o21ai_1
+     - A1 from s0, A2 from P, B1 from G
+     - S
 
-CK and CKB go to every stage. The ports are A, G, P, GB, PB, CK, CKB, Y and C, and
-VDD and VSS are pins of the supply ring.
+CK and CKB go to every dynamic stage. The ports are A, G, P, G1, PB, CK, CKB, Y, C and
+S, and VDD and VSS are pins of the supply ring.
 
 Flow
 ----
