@@ -132,9 +132,9 @@ do, so that the utilisation and the placer count them as free space.
 Run report
 ----------
 
-The figures below are those of ``build/block/inv4.rpt`` and of the routed check
-of ``signoff run signoff/pilot.toml``, from ``.ci/run`` on a clean clone of main at
-commit d961ffb, on 2026-12-19, on a machine with 8 cores.
+The figures below are those of ``build/block/inv4.rpt`` from ``make block`` at commit
+818726c; the routed check of ``signoff run signoff/pilot.toml`` passes on the same block
+(12 items) on the branch that lands it.
 
 .. list-table::
    :header-rows: 1
@@ -142,26 +142,24 @@ commit d961ffb, on 2026-12-19, on a machine with 8 cores.
    * - Figure
      - Value
    * - die
-     - 80.64 by 68.04 um
+     - 80.64 by 79.38 um
    * - core
-     - 57.60 by 45.36 um
+     - 57.60 by 56.70 um
    * - instances
-     - 82: pc_ninv_1 2, pc_pinv_1 2, pc_fill_4 72, pc_fill_2 2, pc_fill_1 4
+     - 84: pc_ninv_1 2, pc_pinv_1 2, pc_ncarry_1 1, pc_pcarry_1 1, pc_inv_1 1,
+       pc_a21oi_1 1, pc_o21ai_1 1, pc_fill_4 71, pc_fill_2 3, pc_fill_1 1
    * - cell area, without fill cells
-     - 1001.55 um2
+     - 1681.95 um2
    * - utilisation
-     - 38.3 %
+     - 51.5 %
    * - violations after detailed routing
      - 0
    * - OpenROAD run time
-     - 37.6 s, of 2 min 51 s for the whole of ``.ci/run``
-   * - signoff routed
-     - pass: every row cell used as now drawn, KLayout DRC with no violation,
-       LVS with 68 devices matching
+     - 20.4 s
 
-Placement puts each stage in a row of its own, near the middle of the core: stage1
-in the bottom row, then stage0, stage2 and stage3. stage1 and stage0 share a VDD
-rail, stage0 and stage2 a VSS rail, and stage2 and stage3 a VDD rail.
+The placement is that of ``build/block/inv4.def``, pictured above by ``make
+pictures``; flipped rows share their rails, so cells in neighbouring rows meet at a
+VDD or a VSS rail.
 
 The routed check does not judge the block's timing, antennas or density, and
 no simulation of the block is run.
