@@ -194,7 +194,10 @@ def test_command_fails_on_a_missing_layout(tmp_path):
 def test_built_cells_pass(built):
     result = run(built, *cells.GENERATORS)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert result.stdout.count("nothing to guard") == len(cells.SPACERS)
+    # the fill cells and the static cells have no npn13G2 and no precharged net
+    unguarded = [name for name in cells.GENERATORS if cells.GUARDED[name] == cells.Guarded()]
+    assert len(unguarded) == len(cells.SPACERS) + 3
+    assert result.stdout.count("nothing to guard") == len(unguarded)
 
 
 def test_left_npn13g2_of_pc_ninv_1_against_its_drawn_coordinates(built):
