@@ -9,8 +9,9 @@ devices, and the two alternate in a carry chain on two-phase non-overlapping
 clocks. Layout is generated in Python with gdstk, and the cells are characterised
 with the project's own ngspice runs.
 
-Release 1 is being built. The cells drawn so far are pc_ninv_1, pc_pinv_1,
-pc_ncarry_1 and the fill cells pc_fill_1, pc_fill_2 and pc_fill_4. Everything of the plan that is
+Release 1 is being built. The cells drawn so far are the dynamic cells pc_ninv_1,
+pc_pinv_1, pc_ncarry_1 and pc_pcarry_1, the static cells pc_inv_1, pc_a21oi_1 and
+pc_o21ai_1, and the fill cells pc_fill_1, pc_fill_2 and pc_fill_4. Everything of the plan that is
 not built or not met yet stands in [signoff/pending](signoff/pending).
 
 ## Requirements
@@ -61,6 +62,9 @@ study's other testbenches on the extracted cells. `make targets` prints every fi
 the plan's sizing targets for the extracted dynamic cells at tt, beside sg13g2_nand2_1,
 sg13g2_nor2_1, sg13g2_a21oi_1 and sg13g2_o21ai_1, and compares the energy of the inverters with a hand
 calculation; `make signoff` runs it.
+`make static` runs the static cells beside the kit cells of the same function, both
+extracted, at tt, and prints their edges, the energy of a cycle and each pin's
+capacitance.
 `make ripple` runs pc_ncarry_1 into pc_pcarry_1 through every combination of their
 inputs at both corners and three temperatures and fails on a wrong carry; `make signoff`
 runs it.
