@@ -1,8 +1,8 @@
 Cells
 =====
 
-The cells drawn so far are the two dynamic inverters, the two carry cells and the
-fill cells. The dynamic cells share one circuit style: an npn13G2 emitter follower (Q1) pulls the
+The cells drawn so far are the two dynamic inverters, the two carry cells, three
+static CMOS cells and the fill cells. The dynamic cells share one circuit style: an npn13G2 emitter follower (Q1) pulls the
 output up, an npn13G2 (Q2) pulls it down, a clocked pMOS or nMOS carries each
 level to the rail where the npn13G2 stops short of it, and a feedback inverter on Y
 ends or empties the base drive of Q2 once Y has fallen and drives a weak keeper on
@@ -39,6 +39,11 @@ sizes in :doc:`sizing`. The remaining cells of release 1 are listed in
      - C rises if !GB | !PB & !CB
      - C = 0
      - C holds
+   * - pc_inv_1, pc_a21oi_1, pc_o21ai_1
+     - static
+     - Y = !A, !(A1 & A2 | B1), !((A1 | A2) & B1) at any time
+     -
+     -
    * - pc_fill_1, pc_fill_2, pc_fill_4
      - filler, 1, 2 and 4 sites
      -
@@ -55,11 +60,12 @@ Pins
      - Direction
      - Layer
      - Function
-   * - A; G, P, C; GB, PB, CB
+   * - A; G, P, C; GB, PB, CB; A1, A2, B1
      - input
      - Metal2
      - data of the inverters; generate, propagate and carry of pc_ncarry_1, C the
-       late input; their complements into pc_pcarry_1, CB the late input
+       late input; their complements into pc_pcarry_1, CB the late input; inputs of
+       the static carry gates
    * - CK
      - input
      - Metal2
@@ -71,8 +77,8 @@ Pins
    * - Y; CB; C
      - output
      - Metal2
-     - dynamic output of the inverters; the low-true carry of pc_ncarry_1; the carry
-       of pc_pcarry_1
+     - output of the inverters and the static cells, dynamic in pc_ninv_1 and
+       pc_pinv_1; the low-true carry of pc_ncarry_1; the carry of pc_pcarry_1
    * - VDD, VSS
      - supply
      - Metal1
