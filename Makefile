@@ -12,6 +12,7 @@ TECH_LEF := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
 BLOCK := inv4
 
 DYNAMIC := pc_ninv_1 pc_pinv_1 pc_ncarry_1 pc_pcarry_1
+STATIC := pc_inv_1 pc_a21oi_1 pc_o21ai_1
 
 .PHONY: static all venv cells rings coupling lef lib lib-diff verilog views pictures extract size sweep study loads targets ripple rails hold-step liberty-check block signoff test pending clean
 
@@ -66,7 +67,7 @@ pictures: cells block
 # signoff extract empties its --out folder first, by default one under build/signoff beside
 # the report of signoff run; every extraction here writes its logs outside build/signoff
 extract: cells
-	signoff extract signoff/pilot.toml $(DYNAMIC) --out build/extract
+	signoff extract signoff/pilot.toml $(DYNAMIC) $(STATIC) --out build/extract
 
 # the clock budget of every precharged node and npn13G2 base, on the extracted cells
 coupling: extract
@@ -130,11 +131,8 @@ targets: extract
 
 # the static cells beside the kit cells of the same function, extracted, at tt: A to Y at
 # 25 fF and 300 fF, the energy of a cycle of A at 25 fF and each pin's capacitance
-STATIC := pc_inv_1 pc_a21oi_1 pc_o21ai_1
-
-static: cells
+static: extract
 	$(call run_folder,build/static/run)
-	signoff extract signoff/pilot.toml $(STATIC) --out build/static/extract
 	signoff extract signoff/pilot.toml sg13g2_inv_1 sg13g2_a21oi_1 sg13g2_o21ai_1 \
 	    --to build/static/kit --out build/static/kit_extract
 	$(call NGSPICE,build/static/run) benches/static.sp > build/static/run/static.log 2>&1 || \
@@ -184,8 +182,8 @@ hold-step: extract
 	grep -E "^(c_node_ff|ck_fall_step_mv) " build/hold_step/hold_step.log
 
 # a second simulation of the Liberty figures that signoff does not simulate, each judged
-# against the committed typical file with its tolerance: pc_ninv_1, pc_ncarry_1 and
-# pc_pcarry_1, extracted
+# against the committed typical file with its tolerance: pc_ninv_1, pc_ncarry_1,
+# pc_pcarry_1 and the internal energy of an arc of pc_a21oi_1, extracted
 CHECKED_LIB := lib/pilot_carry_tt_1p20V_25C.lib
 
 define check_deck
@@ -198,11 +196,14 @@ liberty-check: extract
 	    { echo "make: there is no build/extracted/pc_ncarry_1.spice for benches/liberty_check_ncarry.sp" >&2; exit 1; }
 	@test -f build/extracted/pc_pcarry_1.spice || \
 	    { echo "make: there is no build/extracted/pc_pcarry_1.spice for benches/liberty_check_pcarry.sp" >&2; exit 1; }
+	@test -f build/extracted/pc_a21oi_1.spice || \
+	    { echo "make: there is no build/extracted/pc_a21oi_1.spice for benches/liberty_check_static.sp" >&2; exit 1; }
 	$(call run_folder,build/liberty_check)
 	$(PYTHON) -m pilot.timing.liberty_check place $(CHECKED_LIB) build/liberty_check
 	$(call check_deck,liberty_check)
 	$(call check_deck,liberty_check_ncarry)
 	$(call check_deck,liberty_check_pcarry)
+	$(call check_deck,liberty_check_static)
 	$(PYTHON) -m pilot.timing.liberty_check judge $(CHECKED_LIB) build/liberty_check
 
 # OpenROAD places and routes the block, KLayout streams it out with the cells' GDS

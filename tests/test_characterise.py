@@ -1,6 +1,8 @@
 import math
 import os
 import shutil
+from concurrent.futures import Future
+from types import SimpleNamespace
 
 import pytest
 
@@ -564,3 +566,231 @@ def test_p_carry_arcs_and_latch():
     run = ch.arc_run(PCARRY, TT, "CB", 0.1, 0.025)
     assert run.waves["CB"].points[0] == (0.0, 1) and run.waves["CB"].level == 0
     assert run.waves["GB"].points == [(0.0, 1)] and run.waves["PB"].points == [(0.0, 0)]
+
+
+# static cells: an arc for each input in each state of the others that it is followed in
+
+INV, AOI, OAI = ch.STATIC
+
+
+def whens(cell, pin):
+    return [ch.condition(sides) for sides in cell.states(pin)]
+
+
+def test_static_arcs_and_their_states():
+    assert whens(INV, "A") == [""]
+    assert whens(AOI, "A1") == ["A2 & !B1"]
+    assert whens(AOI, "A2") == ["A1 & !B1"]
+    assert whens(AOI, "B1") == ["!A1 & !A2", "!A1 & A2", "A1 & !A2"]
+    assert whens(OAI, "A1") == ["!A2 & B1"]
+    assert whens(OAI, "B1") == ["!A1 & A2", "A1 & !A2", "A1 & A2"]
+    assert len(AOI.arcs()) == len(OAI.arcs()) == 5
+
+
+@pytest.mark.parametrize("levels, value", [
+    ({"A1": 1, "A2": 1, "B1": 0}, 0), ({"A1": 1, "A2": 0, "B1": 0}, 1), ({"A1": 0, "A2": 0, "B1": 1}, 0)])
+def test_static_function(levels, value):
+    assert AOI.value(levels) == value
+
+
+def test_static_cell_that_does_not_invert_fails():
+    with pytest.raises(ch.CharacteriseError, match="buf: Y rises with A, and only inverting"):
+        ch.Static("buf", ("A",), "Y", "A").states("A")
+    with pytest.raises(ch.CharacteriseError, match="ao: Y rises with B at A, and only inverting"):
+        ch.Static("ao", ("A", "B"), "Y", "A & B").states("B")
+
+
+def test_static_input_that_the_output_never_follows_fails():
+    with pytest.raises(ch.CharacteriseError, match="Y does not follow B in any state"):
+        ch.Static("odd", ("A", "B"), "Y", "!A").states("B")
+
+
+def test_static_run_moves_its_pin_with_the_others_held():
+    fall = ch.static_run(AOI, TT, "B1", (("A1", 1), ("A2", 0)), "fall", 0.1, 0.025)
+    assert fall.waves["A1"].points == [(0.0, 1)] and fall.waves["A2"].points == [(0.0, 0)]
+    times, levels = zip(*fall.waves["B1"].points)
+    assert times == pytest.approx((0.0, 1.0, 1.0 + ch.ramp(0.1))) and levels == (0, 0, 1)
+    assert fall.measures[0].startswith(".meas tran delay trig v(b1) val=0.6 rise=1 td=1e-09 targ v(y) val=0.6 fall=1")
+    rise = ch.static_run(AOI, TT, "B1", (("A1", 1), ("A2", 0)), "rise", 0.1, 0.025)
+    assert rise.waves["B1"].points[0] == (0.0, 1) and rise.waves["B1"].level == 0
+    assert rise.stop == pytest.approx(1.0 + ch.ramp(0.1) + ch.settle(0.025))
+    assert (rise.name, rise.extra["step"]) == ("b1_10_0.1_rise_0.025", ch.STATIC_STEP)
+
+
+def test_static_deck_drives_the_inputs_alone(tmp_path):
+    netlist = tmp_path / "pc_a21oi_1.spice"
+    netlist.write_text(".subckt pc_a21oi_1 A1 A2 B1 Y VDD VSS\n.ends\n")
+    runs = [ch.static_run(AOI, TT, "A1", (("A2", 1), ("B1", 0)), edge, 0.1, 0.001) for edge in ch.EDGES]
+    text = ch.deck(runs, netlist, "/kit")
+    assert "xdut a1 a2 b1 y vdd 0 pc_a21oi_1" in text
+    assert "vck " not in text and "vckb " not in text
+    assert "alter @va1[pwl] = [ 0 1.2 1e-09 1.2 1.16666666667e-09 0 ]" in text
+    assert text.count("tran 1p 4.25708733333e-09 0 5p") == 2
+
+
+def static_values(y_start, y_stop, delay=1e-10):
+    return {"delay": delay, "slew": 1e-10, "y_start": y_start, "y_stop": y_stop,
+            "q_vdd": -2e-14, "i_tail": 0.0, "q_pin": 3e-15}
+
+
+@pytest.mark.parametrize("edge, y_start, y_stop", [
+    ("fall", 1.2 - 0.06 + 1e-9, 0.06 - 1e-9), ("rise", 0.06 - 1e-9, 1.2 - 0.06 + 1e-9)])
+def test_static_output_at_the_settling_limit_passes(edge, y_start, y_stop):
+    run = ch.static_run(AOI, TT, "A1", (("A2", 1), ("B1", 0)), edge, 0.1, 0.025)
+    assert ch.arc_figures(run, static_values(y_start, y_stop))["delay"] == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("edge, y_start, y_stop", [
+    ("fall", 1.2 - 0.0601, 0.0), ("fall", 1.2, 0.0601), ("rise", 0.0601, 1.2), ("rise", 0.0, 1.2 - 0.0601)])
+def test_static_output_just_past_the_settling_limit_fails(edge, y_start, y_stop):
+    run = ch.static_run(AOI, TT, "A1", (("A2", 1), ("B1", 0)), edge, 0.1, 0.025)
+    with pytest.raises(ch.CharacteriseError, match=r"a1_10_0.1_(fall|rise)_0.025 at tt: y_st.* more than 5% of VDD"):
+        ch.arc_figures(run, static_values(y_start, y_stop))
+
+
+def test_static_rising_output_leaves_out_the_load():
+    rise = ch.static_run(INV, TT, "A", (), "rise", 0.1, 0.025)
+    fall = ch.static_run(INV, TT, "A", (), "fall", 0.1, 0.025)
+    values = static_values(0.0, 1.2)
+    assert ch.arc_figures(rise, values)["energy"] == pytest.approx(2e-14 * 1.2 * 1e12 - 0.025 * 1.44)
+    assert ch.arc_figures(fall, static_values(1.2, 0.0))["energy"] == pytest.approx(2e-14 * 1.2 * 1e12)
+
+
+# the arc of a pin without a state: the slowest state at each point, its transition with it
+
+def figures(fall, rise, slew=0.05):
+    return {"fall": {"delay": fall, "slew": slew}, "rise": {"delay": rise, "slew": slew}}
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slowest_state_in_both_orders(order):
+    tables = [{(0.1, 0.001): figures(0.12, 0.30, slew=0.07)}, {(0.1, 0.001): figures(0.13, 0.25, slew=0.09)}]
+    found = ch.slowest({f"state{index}": tables[index] for index in order})[(0.1, 0.001)]
+    assert found["fall"] == {"delay": 0.13, "slew": 0.09}
+    assert found["rise"] == {"delay": 0.30, "slew": 0.07}
+
+
+def test_slowest_state_at_each_point_on_its_own():
+    first = {(0.1, 0.001): figures(0.1, 0.1), (0.1, 0.3): figures(0.5, 0.5)}
+    second = {(0.1, 0.001): figures(0.2, 0.2), (0.1, 0.3): figures(0.4, 0.4)}
+    found = ch.slowest({"first": first, "second": second})
+    assert found[(0.1, 0.001)]["fall"]["delay"] == 0.2 and found[(0.1, 0.3)]["fall"]["delay"] == 0.5
+
+
+# leakage of every input vector
+
+def test_static_leakage_states_and_the_output_level():
+    runs = [ch.static_leakage_run(AOI, TT, levels) for levels in ch.vectors(AOI)]
+    assert [run.name for run in runs] == [f"leak_{bits:03b}" for bits in range(8)]
+    run = runs[6]                           # A1 & A2 & !B1: Y low
+    values = {"i_vvdd": -1e-10, "i_va1": -1e-11, "i_va2": 0.0, "i_vb1": 0.0}
+    assert ch.static_leakage_figure(run, dict(values, y_end=0.12 - 1e-6)) == pytest.approx(132.0)
+    with pytest.raises(ch.CharacteriseError, match="leak_110 at tt: Y ends at 0.120 V, where A1 & A2 & !B1 gives 0 V"):
+        ch.static_leakage_figure(run, dict(values, y_end=0.12 + 1e-4))
+
+
+# a whole static cell on made-up measures, through the Liberty writer and the Verilog generator
+
+NO_CONTEXT = SimpleNamespace(run_copies=None)
+
+
+class Done:
+    """A pool that runs nothing: each deck's future holds made-up measures."""
+
+    def __init__(self, measures):
+        self.measures = measures
+
+    def submit(self, function, runs, name, kind):
+        future = Future()
+        try:
+            future.set_result([self.measures(run) for run in runs])
+        except ch.CharacteriseError as error:
+            future.set_exception(error)
+        return future
+
+
+def made_up(run):
+    """Measures of a settled run: the delay grows with the load and, for B1 of pc_a21oi_1,
+    with the state of A1 and A2 (00 fastest on a rising output, 10 slowest)."""
+    vdd = run.corner.vdd
+    if run.name.startswith("leak"):
+        level = run.cell.value(dict(run.extra["levels"])) * vdd
+        return {"i_vvdd": -1e-10, "y_end": level, **{f"i_v{pin.lower()}": 0.0 for pin in run.cell.inputs}}
+    edge = run.extra["out_edge"]
+    bits = run.name.split("_")[1]
+    extra = {"00": 0.0, "01": 20e-12, "10": 30e-12}.get(bits, 0.0) if edge == "rise" else 0.0
+    return {"delay": 50e-12 + run.load * 1e-9 + extra, "slew": 40e-12 + extra, "y_start": vdd if edge == "fall" else 0.0,
+            "y_stop": 0.0 if edge == "fall" else vdd, "q_vdd": -1e-14, "i_tail": -1e-9,
+            "q_pin": -6e-15 if edge == "fall" else 6.6e-15}
+
+
+def static_library(tmp_path, measures=made_up):
+    submitted = ch.submit_static(NO_CONTEXT, AOI, TT, Done(measures))
+    result = ch.collect_static(AOI, TT, submitted)
+    w = liberty.Writer()
+    w.open("library", "small_tt")
+    ch.write_static(w, AOI, result, 12.5)
+    w.close()
+    path = tmp_path / "static.lib"
+    path.write_text(w.text())
+    return result, liberty.read(path).one("cell", "pc_a21oi_1")
+
+
+def test_static_cell_in_liberty(tmp_path):
+    result, cell = static_library(tmp_path)
+    assert set(result["leakage"]) == {ch.condition(levels) for levels in ch.vectors(AOI)}
+    assert cell.attributes["cell_leakage_power"] == "120"
+    y = cell.one("pin", "Y")
+    assert y.attributes["function"] == "!(A1 & A2 | B1)"
+    timings = y.all("timing")
+    assert [(timing.attributes["related_pin"], timing.attributes.get("when")) for timing in timings] == [
+        ("A1", "A2 & !B1"), ("A2", "A1 & !B1"), ("B1", "!A1 & !A2"), ("B1", "!A1 & A2"), ("B1", "A1 & !A2"), ("B1", None)]
+    assert {timing.attributes["timing_sense"] for timing in timings} == {"negative_unate"}
+    assert timings[4].attributes["sdf_cond"] == "A1 == 1'b1 && A2 == 1'b0"
+    assert "sdf_cond" not in timings[5].attributes
+    # the arc without a state is the slowest, 10
+    slowest = liberty.Table.of(timings[5].one("cell_rise"))
+    assert slowest.at(0.1, 0.025) == pytest.approx(0.05 + 0.025 + 0.03)
+    assert liberty.Table.of(timings[5].one("rise_transition")).at(0.1, 0.025) == pytest.approx(0.07)
+    assert len(y.all("internal_power")) == 5
+    a1 = cell.one("pin", "A1")
+    assert a1.attributes["rise_capacitance"] == "0.005" and a1.attributes["fall_capacitance"] == "0.0055"
+
+
+def test_static_energy_of_both_edges(tmp_path):
+    _, cell = static_library(tmp_path)
+    power = cell.one("pin", "Y").all("internal_power")[0]
+    window = ch.ramp(0.1) + ch.settle(0.025)
+    internal = 1.2 * 1e-14 * 1e12 - 1.2 * 1e-9 * window * 1e-9 * 1e12
+    assert liberty.Table.of(power.one("fall_power")).at(0.1, 0.025) == pytest.approx(internal)
+    assert liberty.Table.of(power.one("rise_power")).at(0.1, 0.025) == pytest.approx(internal - 0.025 * 1.44)
+
+
+def test_static_cell_with_a_deck_that_failed_fails():
+    def failing(run):
+        if run.name == "b1_01_0.4_fall_0.05":
+            raise ch.CharacteriseError("b1_01_0.4/log: no value for measure slew_13")
+        return made_up(run)
+    submitted = ch.submit_static(NO_CONTEXT, AOI, TT, Done(failing))
+    with pytest.raises(ch.CharacteriseError, match="b1_01_0.4/log: no value for measure slew_13"):
+        ch.collect_static(AOI, TT, submitted)
+
+
+def test_static_output_that_did_not_switch_fails():
+    def stuck(run):
+        values = made_up(run)
+        if run.name == "a2_10_1.6_rise_0.3":
+            values["y_stop"] = 0.3
+        return values
+    submitted = ch.submit_static(NO_CONTEXT, AOI, TT, Done(stuck))
+    with pytest.raises(ch.CharacteriseError, match="a2_10_1.6_rise_0.3 at tt: y_stop is 0.300 V"):
+        ch.collect_static(AOI, TT, submitted)
+
+
+def test_static_run_on_the_schematic(tmp_path, init):
+    runs = [ch.static_run(INV, TT, "A", (), edge, 0.1, 0.025) for edge in ch.EDGES]
+    context = ch.Context(ROOT / "cells", tmp_path, os.environ["PDK_ROOT"])
+    found = [ch.arc_figures(run, values) for run, values in zip(runs, context.run_copies(runs, "a_0.1"))]
+    for figures in found:
+        assert 0.02 < figures["delay"] < 0.5 and 0.02 < figures["slew"] < 0.5
+        assert 1e-15 < figures["charge"] * (1 if figures is found[0] else -1) < 2e-14

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from pilot.timing import liberty, liberty_check
-from pilot.timing.liberty_check import NCARRY, NINV, PCARRY, CheckError
+from pilot.timing.liberty_check import AOI, NCARRY, NINV, PCARRY, CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "liberty_check"
@@ -13,9 +13,10 @@ SMALL = CASES / "small.lib"
 CLEAN = CASES / "clean.txt"
 CARRY = CASES / "ncarry.lib"
 CARRY_CLEAN = CASES / "clean_ncarry.txt"
-# pc_ninv_1 and pc_ncarry_1 as in ncarry.lib, with pc_pcarry_1: every checked cell
-EVERY = CASES / "pcarry.lib"
+# pc_ninv_1 and pc_ncarry_1 as in ncarry.lib, with pc_pcarry_1 and pc_a21oi_1: every checked cell
+EVERY = CASES / "static.lib"
 PCARRY_CLEAN = CASES / "clean_pcarry.txt"
+STATIC_CLEAN = CASES / "clean_static.txt"
 
 
 def figures():
@@ -57,10 +58,11 @@ def test_figures_of_the_small_library():
     assert (found.ck_slew, found.ckb_slew) == (0.15, 0.15)
 
 
-def logs(folder, ninv=None, ncarry=None, pcarry=None):
+def logs(folder, ninv=None, ncarry=None, pcarry=None, static=None):
     (folder / NINV.log).write_text(ninv or CLEAN.read_text())
     (folder / NCARRY.log).write_text(ncarry or CARRY_CLEAN.read_text())
     (folder / PCARRY.log).write_text(pcarry or PCARRY_CLEAN.read_text())
+    (folder / AOI.log).write_text(static or STATIC_CLEAN.read_text())
     return folder
 
 
@@ -420,11 +422,12 @@ def test_place_writes_every_include(tmp_path):
 def test_main_prints_a_table_for_each_cell(tmp_path, capsys):
     assert liberty_check.main(["judge", str(EVERY), str(logs(tmp_path))]) == 0
     tables = capsys.readouterr().out.rstrip("\n").split("\n\n")
-    assert len(tables) == 3
+    assert len(tables) == 4
     ninv = liberty_check.report(liberty_check.judge(figures(), values())[0])
     assert tables[0] == ninv
     assert tables[1].splitlines()[1].startswith("pc_ncarry_1 C to CB delay, when !G & P")
     assert tables[2].splitlines()[1].startswith("pc_pcarry_1 CB to C delay, when GB & !PB")
+    assert tables[3].splitlines()[1].startswith("pc_a21oi_1 A1 to Y internal energy, Y rising, when A2 & !B1")
 
 
 def test_main_fails_on_the_carry_alone(tmp_path):
@@ -897,6 +900,12 @@ def test_broken_pcarry_library_fails(tmp_path, old, new, message):
         pcarry_figures(pcarry_edited(tmp_path, old, new))
 
 
+def test_library_without_the_static_cell_fails(tmp_path):
+    with pytest.raises(SystemExit, match=r"holds no cell \(pc_a21oi_1\)"):
+        liberty_check.main(["place", str(CASES / "pcarry.lib"), str(tmp_path)])
+    assert list(tmp_path.iterdir()) == []
+
+
 def test_library_without_the_pcarry_fails(tmp_path):
     with pytest.raises(SystemExit, match=r"holds no cell \(pc_pcarry_1\)"):
         liberty_check.main(["place", str(CARRY), str(tmp_path)])
@@ -932,3 +941,216 @@ def test_missing_pcarry_log_fails(tmp_path):
 def test_extract_writes_the_carry_netlists():
     dynamic = re.search(r"^DYNAMIC := (.*)$", (ROOT / "Makefile").read_text(), re.M).group(1).split()
     assert {"pc_ncarry_1", "pc_pcarry_1"} <= set(dynamic)
+
+
+# pc_a21oi_1: the internal energy of the arc from A1 under when "A2 & !B1", both output edges
+
+def energies(path=EVERY):
+    return liberty_check.read_energies(path, AOI)
+
+
+def static_values(**changes):
+    found = liberty_check.printed(STATIC_CLEAN, AOI)
+    found.update(changes)
+    return found
+
+
+def static_failures(**changes):
+    return liberty_check.judge_energies(energies(), static_values(**changes))[1]
+
+
+def static_edited(tmp_path, old, new):
+    text = EVERY.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+A1_ARC = 'related_pin : "A1";\n        when : "A2 & !B1";\n        sdf_cond'
+A1_POWER = 'related_pin : "A1";\n        when : "A2 & !B1";\n        rise_power'
+RISE_ENERGY = " 0.0150722,"
+FALL_ENERGY = " 0.000970059,"
+
+
+def test_static_clean_run_passes():
+    rows, found = liberty_check.judge_energies(energies(), static_values())
+    assert found == []
+    assert [row[0] for row in rows] == [
+        "pc_a21oi_1 A1 to Y internal energy, Y rising, when A2 & !B1, 100 ps, 25 fF",
+        "pc_a21oi_1 A1 to Y internal energy, Y falling, when A2 & !B1, 100 ps, 25 fF"]
+    assert [row[-1] for row in rows] == ["ok", "ok"]
+
+
+def test_energies_of_the_static_library():
+    found = energies()
+    assert (found.output, found.slew, found.load) == ("Y", 0.1, 0.025)
+    assert (found.rise, found.fall) == pytest.approx((0.0150722, 0.000970059))
+
+
+def test_place_writes_the_static_include(tmp_path):
+    assert liberty_check.main(["place", str(EVERY), str(tmp_path)]) == 0
+    lines = (tmp_path / "static_figures.inc").read_text().splitlines()
+    assert lines[0].startswith("* written by pilot.timing.liberty_check") and "cell pc_a21oi_1" in lines[0]
+    assert lines[1:] == [".param a1_slew=0.1 a1_load=0.025"]
+
+
+@pytest.mark.parametrize("anchor, deck_name", [(RISE_ENERGY, "a1_rise_energy_fj"), (FALL_ENERGY, "a1_fall_energy_fj")])
+@pytest.mark.parametrize("error, passes", [
+    (+0.0501, False), (-0.0501, False), (+0.0499, True), (-0.0499, True),
+])
+def test_static_liberty_energy_moved_against_tolerance(tmp_path, anchor, deck_name, error, passes):
+    deck_value = static_values()[deck_name] / 1000
+    path = static_edited(tmp_path, anchor, f" {deck_value / (1 + error):.9g},")
+    found = liberty_check.judge_energies(energies(path), static_values())[1]
+    assert (found == []) is passes
+    if not passes:
+        assert len(found) == 1
+        assert found[0].startswith("pc_a21oi_1 A1 to Y internal energy")
+        assert f"{error:+.2%}" in found[0] and "tolerance of 5%" in found[0]
+
+
+@pytest.mark.parametrize("name", ["a1_rise_energy_fj", "a1_fall_energy_fj"])
+@pytest.mark.parametrize("factor, passes", [(1.0501, False), (0.9499, False), (1.0499, True), (0.9501, True),
+                                            (2.0, False), (0.5, False)])
+def test_static_deck_energy_against_tolerance(name, factor, passes):
+    liberty_value = {"a1_rise_energy_fj": 15.0722, "a1_fall_energy_fj": 0.970059}[name]
+    assert (static_failures(**{name: liberty_value * factor}) == []) is passes
+
+
+@pytest.mark.parametrize("rise, fall", [(15.0722, 0.970059 * 2), (15.0722 * 2, 0.970059)])
+def test_static_energies_are_judged_each_on_its_own(rise, fall):
+    found = static_failures(a1_rise_energy_fj=rise, a1_fall_energy_fj=fall)
+    assert len(found) == 1 and "+100.00%" in found[0]
+
+
+def test_stale_static_include_fails():
+    assert static_failures(placed_a1_load_ff=12.0) == [
+        "the pc_a21oi_1 deck placed a1_load_ff at 12, the Liberty file gives 25; the include is stale"]
+    assert static_failures(placed_a1_slew_ps=200.0) == [
+        "the pc_a21oi_1 deck placed a1_slew_ps at 200, the Liberty file gives 100; the include is stale"]
+
+
+@pytest.mark.parametrize("kind, anchor, message", [
+    ("timing", A1_ARC, r"pin Y holds no timing group with related_pin A1, timing_type combinational, when A2 & !B1$"),
+    ("internal_power", A1_POWER, r"pin Y holds no internal_power group with related_pin A1, when A2 & !B1$"),
+])
+def test_static_without_the_arc_fails(tmp_path, kind, anchor, message):
+    path = without_group(tmp_path, kind, anchor, EVERY)
+    with pytest.raises(CheckError, match=r"cell pc_a21oi_1, " + message):
+        energies(path)
+
+
+@pytest.mark.parametrize("anchor, when, message", [
+    (A1_POWER, "A2 & B1", r'holds no internal_power group with related_pin A1, when A2 & !B1; '
+                          r'those with related_pin A1 have when "A2 & B1"'),
+    (A1_ARC, "!A2 & !B1", r'holds no timing group .* those with related_pin A1, timing_type combinational have '
+                          r'when "!A2 & !B1"'),
+])
+def test_static_arc_under_another_when_fails(tmp_path, anchor, when, message):
+    path = static_edited(tmp_path, anchor, anchor.replace('"A2 & !B1"', f'"{when}"'))
+    with pytest.raises(CheckError, match=message):
+        energies(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("cell (pc_a21oi_1)", "cell (pc_a21oi_2)", r"holds no cell \(pc_a21oi_1\)"),
+    ("pin (A1) {", "pin (A3) {", r"cell pc_a21oi_1 holds no pin \(A1\)"),
+    ('direction : output;\n      function : "!(A1', 'direction : input;\n      function : "!(A1', "has no output pins"),
+    (A1_ARC + ' : "A2 == 1\'b1 && B1 == 1\'b0";\n        timing_sense : negative_unate;',
+     A1_ARC + ' : "A2 == 1\'b1 && B1 == 1\'b0";\n        timing_sense : positive_unate;',
+     "pin Y: the arc from A1 is positive_unate"),
+    (A1_POWER, A1_POWER.replace("rise_power", "rise_powr"), "internal_power of A1 holds no rise_power table"),
+    (RISE_ENERGY, " 0.01507x22,", "not a list of numbers"),
+])
+def test_broken_static_library_fails(tmp_path, old, new, message):
+    with pytest.raises(CheckError, match=message):
+        energies(static_edited(tmp_path, old, new))
+
+
+# the grid point is taken from the rise_power table and must be one of both
+@pytest.mark.parametrize("table, message", [
+    ("rise_power", r"fall_power of A1: \(0.1, 0.026\) is no grid point"),
+    ("fall_power", r"fall_power of A1: \(0.1, 0.025\) is no grid point"),
+])
+def test_static_energy_table_without_the_grid_point_fails(tmp_path, table, message):
+    text = EVERY.read_text()
+    at = text.index(f"{table} (energy_template)", text.index(A1_POWER))
+    old = '"0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2, 0.3"'
+    start = text.index(old, at)
+    path = tmp_path / "edited.lib"
+    path.write_text(text[:start] + old.replace("0.025", "0.026") + text[start + len(old):])
+    with pytest.raises(CheckError, match=message):
+        energies(path)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("a1_rise_energy_fj = 15.0685\n", "", "lacks a1_rise_energy_fj$"),
+    ("a1_fall_energy_fj = 0.974659\n", "a1_fall_energy_fj = 0.97x4659\n", "garbled figure: a1_fall_energy_fj"),
+    ("a1_fall_energy_fj = 0.974659\n", "a1_fall_energy_fj = nan\n", "garbled figure: a1_fall_energy_fj = nan"),
+    ("a1_fall_energy_fj = 0.974659\n", "a1_fall_energy_fj = 0.974659\na1_fall_energy_fj = 0.974659\n",
+     "a1_fall_energy_fj is printed twice"),
+    ("placed_a1_load_ff = 25\n", "", "lacks placed_a1_load_ff$"),
+    ("t_y2 ", "meas tran t_y2 when v(y2)=0.6 rise=1 failed!\nt_y2 ", "failed!"),
+    ("No. of Data Rows", "liberty_check failed: the transient stopped early\nNo. of Data Rows", "stopped early"),
+    ("No. of Data Rows", "Error: no such vector q_2\nNo. of Data Rows", "Error: no such vector"),
+])
+def test_broken_static_log_fails(tmp_path, old, new, message):
+    text = STATIC_CLEAN.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / AOI.log
+    path.write_text(text.replace(old, new))
+    with pytest.raises(CheckError, match=message):
+        liberty_check.printed(path, AOI)
+
+
+def test_missing_static_log_fails(tmp_path):
+    logs(tmp_path)
+    (tmp_path / AOI.log).unlink()
+    with pytest.raises(SystemExit, match="there is no ngspice log .*liberty_check_static.log"):
+        liberty_check.main(["judge", str(EVERY), str(tmp_path)])
+
+
+def test_main_fails_on_the_static_energy_alone(tmp_path):
+    logs(tmp_path, static=STATIC_CLEAN.read_text().replace("a1_rise_energy_fj = 15.0685", "a1_rise_energy_fj = 30.137"))
+    with pytest.raises(SystemExit, match=r"pc_a21oi_1 A1 to Y internal energy, Y rising, when A2 & !B1, 100 ps, "
+                                         r"25 fF: the deck gives 30.14 fJ, the Liberty file 15.07 fJ, \+99.95%"):
+        liberty_check.main(["judge", str(EVERY), str(tmp_path)])
+
+
+def test_static_deck_reads_every_parameter_and_prints_every_figure():
+    deck = (ROOT / "benches" / "liberty_check_static.sp").read_text()
+    assert deck.startswith("liberty_check_static: ")
+    written = set(re.findall(r"(\w+)=", liberty_check.static_include(energies(), "static.lib")))
+    assert written == {"a1_slew", "a1_load"}
+    assert written <= set(re.findall(r"[a-z_0-9]+", deck.split(".control")[0]))
+    echoed = re.findall(r'^echo "(\w+) = \$&\1"$', deck, re.M)
+    assert sorted(echoed) == sorted(liberty_check.names(AOI))
+
+
+def test_static_deck_holds_the_state_of_the_arc():
+    ports = re.search(r"^\.subckt pc_a21oi_1 (.*)$", (ROOT / "cells" / "pc_a21oi_1.spice").read_text(), re.M)
+    ports = ports.group(1).split()
+    deck = (ROOT / "benches" / "liberty_check_static.sp").read_text()
+    instances = re.findall(r"^X\w+ (.*) pc_a21oi_1$", deck, re.M)
+    assert len(instances) == 2
+    high = set(re.findall(r"^V\w+ (\w+) 0 \{vdd\}$", deck, re.M))
+    for nodes in instances:
+        connected = dict(zip(ports, nodes.split()))
+        assert len(connected) == len(ports)
+        assert connected["A2"] in high and connected["B1"] == "0"
+        assert connected["VDD"] in high and connected["VDD"] != "h"
+
+
+# the Liberty energy of a rising output leaves out the load's C VDD^2, and so must the deck
+def test_static_deck_takes_off_the_load_energy_of_the_rise_alone():
+    deck = (ROOT / "benches" / "liberty_check_static.sp").read_text()
+    assert re.search(r"^let a1_rise_energy_fj = .*- a1_load \* 1p \* supply \* supply\)", deck, re.M)
+    assert "supply * supply" not in re.search(r"^let a1_fall_energy_fj = .*$", deck, re.M).group(0)
+
+
+def test_extract_writes_the_static_netlist():
+    makefile = (ROOT / "Makefile").read_text()
+    static = re.search(r"^STATIC := (.*)$", makefile, re.M).group(1).split()
+    assert "pc_a21oi_1" in static
+    assert re.search(r"^\tsignoff extract signoff/pilot.toml \$\(DYNAMIC\) \$\(STATIC\)$", makefile, re.M)

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from pilot.timing import characterise
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "tests" / "cases" / "tb_dynamic.v"
 MODELS = ROOT / "verilog"
@@ -97,3 +99,61 @@ def test_transparent_model_fails(tmp_path):
     outcomes = run_bench(model, "pc_ninv_1", tmp_path)
     failed = [name for name, outcome in outcomes.items() if outcome == "fail"]
     assert failed == ["one_way", "gap_after_evaluate"]
+
+
+# static cells: the output after every input vector, against the characteriser's function
+
+def static_bench(cell, folder):
+    pins = ", ".join(f".{pin}(v[{len(cell.inputs) - 1 - position}])" for position, pin in enumerate(cell.inputs))
+    text = f"""module tb_static;
+  reg [{len(cell.inputs) - 1}:0] v;
+  wire y;
+  integer i;
+  {cell.name} dut ({pins}, .{cell.output}(y));
+  initial begin
+    for (i = 0; i < {2 ** len(cell.inputs)}; i = i + 1) begin
+      v = i;
+      #5;
+      $display("vector %0d y=%b", i, y);
+    end
+    $display("done");
+  end
+endmodule
+"""
+    path = folder / "tb_static.v"
+    path.write_text(text)
+    return path
+
+
+def static_outputs(model, cell, folder):
+    binary = folder / f"{cell.name}.vvp"
+    compile_verilog([static_bench(cell, folder), model], "tb_static", binary)
+    result = subprocess.run([tool("vvp"), "-n", str(binary)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    lines = result.stdout.split()
+    assert "done" in lines, result.stdout
+    return re.findall(r"^vector (\d+) y=(\S)$", result.stdout, re.M)
+
+
+def expected(cell):
+    found = []
+    for number, levels in enumerate(characterise.vectors(cell)):
+        found.append((str(number), str(cell.value(dict(levels)))))
+    return found
+
+
+@pytest.mark.parametrize("cell", characterise.STATIC, ids=lambda cell: cell.name)
+def test_static_model(cell, tmp_path):
+    assert static_outputs(MODELS / f"{cell.name}.v", cell, tmp_path) == expected(cell)
+
+
+def test_static_model_of_another_function_fails(tmp_path):
+    cell = characterise.STATIC[1]
+    text = (MODELS / "pc_a21oi_1.v").read_text()
+    planted, count = re.subn(r"assign Y = ~\(A1 & A2 \| B1\);", "assign Y = ~(A1 | A2 | B1);", text)
+    assert count == 1, "assignment of pc_a21oi_1 not found"
+    model = tmp_path / "pc_a21oi_1.v"
+    model.write_text(planted)
+    found = static_outputs(model, cell, tmp_path)
+    wrong = [number for (number, y), (_, wanted) in zip(found, expected(cell)) if y != wanted]
+    assert wrong == ["2", "4"]          # A1 or A2 alone, B1 low

@@ -1,4 +1,4 @@
-"""Characterisation of the dynamic cells on the netlists that `signoff extract` writes.
+"""Characterisation of the dynamic and static cells on the netlists that `signoff extract` writes.
 
     python -m pilot.timing.characterise [--netlists build/extracted] [--lef build/lef/pilot_carry.lef]
                                  [--out build/lib] [--runs build/char] [--jobs N]
@@ -9,9 +9,10 @@ kit's .spiceinit and one thread; as many runs go at once as --jobs (default: the
 the process may use). A run is a deck of table points, simulated one after the other.
 
 A dynamic cell is a latch in Liberty: it evaluates while CK is high, precharges (N-cell) or
-predischarges (P-cell) while CKB is high, and holds while both are low. Times are in ns, loads
-in pF, energies in pJ and leakage in pW; slews are 20 to 80 % times of a straight ramp, and
-delays run from 50 % to 50 %.
+predischarges (P-cell) while CKB is high, and holds while both are low. A static cell is
+combinational, with one arc for each input and each state of the other inputs in which the
+output follows it. Times are in ns, loads in pF, energies in pJ and leakage in pW; slews are
+20 to 80 % times of a straight ramp, and delays run from 50 % to 50 %.
 """
 
 import argparse
@@ -166,16 +167,26 @@ class Dynamic:
     def inactive(self):
         return tuple((pin, 1 - self.active) for pin in self.inputs)
 
+    @property
+    def sources(self):
+        return (*self.inputs, "CK", "CKB")
+
     def evaluating(self, levels):
         """Whether the function holds at levels, a mapping of every input to 0 or 1."""
-        text = self.function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
-        return bool(eval(text, {"__builtins__": {}}, {pin: bool(levels[pin]) for pin in self.inputs}))
+        return logic(self.function, self.inputs, levels)
 
     def data_arc(self, pin):
         found = [arc for arc in self.data_arcs if arc[0] == pin]
         if len(found) != 1:
             raise CharacteriseError(f"{self.name} has no data arc from {pin}")
         return found[0]
+
+
+def logic(function, inputs, levels):
+    """A function of the inputs in Liberty's !, & and | at levels, a mapping of every input
+    to 0 or 1."""
+    text = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    return bool(eval(text, {"__builtins__": {}}, {pin: bool(levels[pin]) for pin in inputs}))
 
 
 def condition(levels):
@@ -212,8 +223,51 @@ def carry(name, kind, generate, propagate, carry_in, output):
                                  (condition(none), by_generate, none)))
 
 
+@dataclass(frozen=True)
+class Static:
+    """A static CMOS cell: the output is a function of its inputs, and falls when any input
+    that it follows rises."""
+    name: str
+    inputs: tuple
+    output: str
+    function: str
+
+    @property
+    def sources(self):
+        return self.inputs
+
+    def value(self, levels):
+        return int(logic(self.function, self.inputs, levels))
+
+    def states(self, pin):
+        """The levels of the other inputs, each a tuple of (pin, level), at which the output
+        follows pin."""
+        others = [name for name in self.inputs if name != pin]
+        found = []
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            sides = tuple(zip(others, bits))
+            low, high = (self.value({**dict(sides), pin: level}) for level in (0, 1))
+            if low == high:
+                continue
+            if (low, high) != (1, 0):
+                where = f" at {condition(sides)}" if sides else ""
+                raise CharacteriseError(f"{self.name}: {self.output} rises with {pin}{where}, "
+                                        "and only inverting cells are characterised")
+            found.append(sides)
+        if not found:
+            raise CharacteriseError(f"{self.name}: {self.output} does not follow {pin} in any state")
+        return tuple(found)
+
+    def arcs(self):
+        """(pin, sides) of every arc: each input in each state that it is followed in."""
+        return tuple((pin, sides) for pin in self.inputs for sides in self.states(pin))
+
+
 CELLS = (inverter("pc_ninv_1", "N"), inverter("pc_pinv_1", "P"),
          carry("pc_ncarry_1", "N", "G", "P", "C", "CB"), carry("pc_pcarry_1", "P", "GB", "PB", "CB", "C"))
+STATIC = (Static("pc_inv_1", ("A",), "Y", "!A"),
+          Static("pc_a21oi_1", ("A1", "A2", "B1"), "Y", "!(A1 & A2 | B1)"),
+          Static("pc_o21ai_1", ("A1", "A2", "B1"), "Y", "!((A1 | A2) & B1)"))
 FILLS = ("pc_fill_1", "pc_fill_2", "pc_fill_4")
 
 
@@ -308,7 +362,7 @@ def deck(copies, netlist, pdk_root, options=OPTIONS[0]):
              f".include {netlist}",
              f"xdut {' '.join(nodes[port] for port in ports)} {cell.name}",
              f"vvdd vdd 0 {vdd:g}"]
-    sources = (*cell.inputs, "CK", "CKB")
+    sources = cell.sources
     for pin in sources:
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {first.waves[pin].pwl(vdd)}")
     lines += [f"cload y 0 {first.load:g}p", options, ".control"]
@@ -1124,6 +1178,116 @@ def collect(cell, corner, submitted):
             "leakage": leakage, "constraints": constraints}
 
 
+# static cells: a deck for each arc and slew, with both output edges at every load
+
+# The static cells' edges take a few tens of ps at the smallest loads. At the 20 ps
+# step of the dynamic cells their slews at 1 fF came out up to 6.5 ps (18 %) off a run
+# at a 1 ps step and trtol=1, so they run at 5 ps, within 0.6 ps of it.
+STATIC_STEP = "5p"
+EDGES = ("fall", "rise")
+
+
+def static_run(cell, corner, pin, sides, out_edge, slew, load):
+    """One table point of one output edge of a static cell's arc: from the operating point
+    with the other inputs at sides, pin moves at 1 ns. The window runs from the start of
+    the ramp until 3 ns and 40 ns per pF after its end; arc_figures reads the run."""
+    vdd, whole = corner.vdd, ramp(slew)
+    window = whole + settle(load)
+    before = 0 if out_edge == "fall" else 1
+    in_edge = "rise" if out_edge == "fall" else "fall"
+    waves = {name: Wave(level) for name, level in sides}
+    waves[pin] = Wave(before)
+    start = waves[pin].edge(1.0 + whole / 2, 1 - before, whole)
+    stop = start + window
+    measures = [
+        meas_delay("delay", pin.lower(), in_edge, out_edge, vdd, start),
+        meas_slew("slew", out_edge, vdd, start),
+        meas_at("y_start", "y", start),
+        meas_at("y_stop", "y", stop),
+        meas_integral("q_vdd", "vvdd", start, stop),
+        meas_average("i_tail", "vvdd", stop - 0.5, stop),
+        meas_integral("q_pin", f"v{pin.lower()}", start, start + whole + CAP_TAIL),
+    ]
+    name = f"{static_deck(pin, sides, slew)}_{out_edge}_{load:g}"
+    return Run(name, cell, corner, waves, load, stop, measures,
+               {"out_edge": out_edge, "start": start, "step": STATIC_STEP})
+
+
+def static_deck(pin, sides, slew):
+    bits = "".join(str(level) for _, level in sides)
+    return f"{pin.lower()}_{bits}_{slew:g}" if bits else f"{pin.lower()}_{slew:g}"
+
+
+def slowest(tables):
+    """The tables of a pin without a state: at each point and output edge, the figures of
+    the state with the longest delay. tables: {when: {point: {edge: figures}}}."""
+    first = next(iter(tables.values()))
+    return {point: {edge: max((table[point][edge] for table in tables.values()), key=lambda found: found["delay"])
+                    for edge in first[point]}
+            for point in first}
+
+
+def static_leakage_run(cell, corner, levels):
+    """An input vector held for 100 ms, as the dynamic cells' states are."""
+    stop = LEAK_HOLD
+    sources = [f"v{pin.lower()}" for pin in cell.inputs]
+    measures = [f".meas tran i_{source} find i({source}) at={seconds(stop)}" for source in ("vvdd", *sources)]
+    measures.append(meas_at("y_end", "y", stop))
+    bits = "".join(str(level) for _, level in levels)
+    waves = {pin: Wave(level) for pin, level in levels}
+    return Run(f"leak_{bits}", cell, corner, waves, LOADS[1], stop, measures, {"levels": levels, "step": LEAK_STEP})
+
+
+def static_leakage_figure(run, values):
+    """Leakage power in pW of an input vector; an output away from the function's level raises."""
+    cell, corner, levels = run.cell, run.corner, run.extra["levels"]
+    level = cell.value(dict(levels)) * corner.vdd
+    if abs(values["y_end"] - level) > LOGIC * corner.vdd:
+        raise CharacteriseError(f"{run.name} at {corner.name}: {cell.output} ends at {values['y_end']:.3f} V, "
+                                f"where {condition(levels)} gives {level:g} V")
+    supplies = {"vvdd": corner.vdd, **{f"v{pin.lower()}": level * corner.vdd for pin, level in levels}}
+    return -sum(level * values[f"i_{source}"] for source, level in supplies.items()) * 1e12
+
+
+def submit_static(context, cell, corner, pool):
+    """Puts every deck of a static cell at one corner into the pool: the loads of one arc
+    and slew share a deck, as do the input vectors of the leakage."""
+    decks = {}
+    for pin, sides in cell.arcs():
+        for slew in SLEWS:
+            runs = [static_run(cell, corner, pin, sides, edge, slew, load) for edge in EDGES for load in LOADS]
+            decks[(pin, sides, slew)] = (static_deck(pin, sides, slew), runs, "comb")
+    decks[("leakage",)] = ("leak", [static_leakage_run(cell, corner, levels) for levels in vectors(cell)], "comb_leak")
+    futures = {key: pool.submit(context.run_copies, runs, name, kind) for key, (name, runs, kind) in decks.items()}
+    return {"decks": decks, "futures": futures}
+
+
+def collect_static(cell, corner, submitted):
+    """Every figure of a static cell at one corner: the tables of each arc by (pin, when),
+    the pins' capacitances and the leakage of every input vector."""
+    decks, futures = submitted["decks"], submitted["futures"]
+    arcs = {}
+    for pin, sides in cell.arcs():
+        points = {}
+        for slew in SLEWS:
+            for run, values in zip(decks[(pin, sides, slew)][1], futures[(pin, sides, slew)].result()):
+                points.setdefault((slew, run.load), {})[run.extra["out_edge"]] = arc_figures(run, values)
+        arcs[(pin, condition(sides))] = points
+
+    # an input rises under a falling output and falls under a rising one
+    charges = {pin: {"rise": [], "fall": []} for pin in cell.inputs}
+    for (pin, _), points in arcs.items():
+        figures = points[(SLEWS[2], LOADS[1])]
+        charges[pin]["rise"].append(figures["fall"]["charge"])
+        charges[pin]["fall"].append(-figures["rise"]["charge"])
+    capacitances = {pin: capacitance(charges[pin], corner.vdd) for pin in cell.inputs}
+
+    runs = decks[("leakage",)][1]
+    leakage = {condition(run.extra["levels"]): static_leakage_figure(run, values)
+               for run, values in zip(runs, futures[("leakage",)].result())}
+    return {"arcs": arcs, "capacitance": capacitances, "leakage": leakage}
+
+
 # Liberty
 
 def areas(lef):
@@ -1185,6 +1349,8 @@ def write_library(corner, results, area, path):
         w.close()
     for cell in CELLS:
         write_dynamic(w, cell, corner, results[cell.name], area[cell.name])
+    for cell in STATIC:
+        write_static(w, cell, results[cell.name], area[cell.name])
     for name in FILLS:
         w.open("cell", name)
         w.attribute("area", liberty.number(area[name]))
@@ -1217,6 +1383,28 @@ def grid(points, key):
     return [[points[(slew, load)][key] for load in LOADS] for slew in SLEWS]
 
 
+def edge_grid(points, edge, key):
+    return [[points[(slew, load)][edge][key] for load in LOADS] for slew in SLEWS]
+
+
+def write_leakage(w, leakage):
+    w.attribute("cell_leakage_power", liberty.number(sum(leakage.values()) / len(leakage)))
+    for when, value in leakage.items():
+        w.open("leakage_power")
+        w.attribute("when", f'"{when}"')
+        w.attribute("value", liberty.number(value))
+        w.close()
+
+
+def write_capacitance(w, caps):
+    w.attribute("capacitance", liberty.number(caps["all"]))
+    for edge in ("rise", "fall"):
+        mean, low, high = caps[edge]
+        w.attribute(f"{edge}_capacitance", liberty.number(mean))
+        w.line(f"{edge}_capacitance_range ({liberty.number(low)}, {liberty.number(high)});")
+    w.attribute("max_transition", liberty.number(SLEWS[-1]))
+
+
 def latch_terms(cell):
     """enable and data_in of the latch that stands for the cell: it takes the evaluated
     level while CK is high and the function holds."""
@@ -1229,15 +1417,9 @@ def latch_terms(cell):
 
 
 def write_dynamic(w, cell, corner, result, area):
-    leakage = result["leakage"]
     w.open("cell", cell.name)
     w.attribute("area", liberty.number(area))
-    w.attribute("cell_leakage_power", liberty.number(sum(leakage.values()) / len(leakage)))
-    for when, value in leakage.items():
-        w.open("leakage_power")
-        w.attribute("when", f'"{when}"')
-        w.attribute("value", liberty.number(value))
-        w.close()
+    write_leakage(w, result["leakage"])
     caps = result["capacitance"]
     constraints = result["constraints"]
     data = cell.data_edge
@@ -1246,12 +1428,7 @@ def write_dynamic(w, cell, corner, result, area):
         w.attribute("direction", "input")
         if pin == "CK":
             w.attribute("clock", "true")
-        w.attribute("capacitance", liberty.number(caps[pin]["all"]))
-        for edge in ("rise", "fall"):
-            mean, low, high = caps[pin][edge]
-            w.attribute(f"{edge}_capacitance", liberty.number(mean))
-            w.line(f"{edge}_capacitance_range ({liberty.number(low)}, {liberty.number(high)});")
-        w.attribute("max_transition", liberty.number(SLEWS[-1]))
+        write_capacitance(w, caps[pin])
         if pin in cell.inputs:
             for kind in ("setup", "hold"):
                 w.open("timing")
@@ -1321,6 +1498,54 @@ def write_dynamic(w, cell, corner, result, area):
     w.close()
 
 
+def write_static(w, cell, result, area):
+    w.open("cell", cell.name)
+    w.attribute("area", liberty.number(area))
+    write_leakage(w, result["leakage"])
+    caps = result["capacitance"]
+    for pin in cell.inputs:
+        w.open("pin", pin)
+        w.attribute("direction", "input")
+        write_capacitance(w, caps[pin])
+        w.close()
+
+    arcs = result["arcs"]
+    w.open("pin", cell.output)
+    w.attribute("direction", "output")
+    w.attribute("function", f'"{cell.function}"')
+    w.attribute("max_capacitance", liberty.number(LOADS[-1]))
+    # a pin followed in several states also gets an arc without a condition, for tools
+    # that read no when: the slowest state at each point
+    timings = []
+    for pin in cell.inputs:
+        own = {when: points for (related, when), points in arcs.items() if related == pin}
+        timings += [(pin, when, points) for when, points in own.items()]
+        if len(own) > 1:
+            timings.append((pin, "", slowest(own)))
+    for pin, when, points in timings:
+        w.open("timing")
+        w.attribute("related_pin", f'"{pin}"')
+        if when:
+            w.attribute("when", f'"{when}"')
+            w.attribute("sdf_cond", f'"{sdf_condition(when)}"')
+        w.attribute("timing_sense", "negative_unate")
+        w.attribute("timing_type", "combinational")
+        for edge in ("rise", "fall"):
+            w.table(f"cell_{edge}", "delay_template", (SLEWS, LOADS), edge_grid(points, edge, "delay"))
+            w.table(f"{edge}_transition", "delay_template", (SLEWS, LOADS), edge_grid(points, edge, "slew"))
+        w.close()
+    for (pin, when), points in arcs.items():
+        w.open("internal_power")
+        w.attribute("related_pin", f'"{pin}"')
+        if when:
+            w.attribute("when", f'"{when}"')
+        for edge in ("rise", "fall"):
+            w.table(f"{edge}_power", "energy_template", (SLEWS, LOADS), edge_grid(points, edge, "energy"))
+        w.close()
+    w.close()
+    w.close()
+
+
 # command line
 
 def main(argv=None):
@@ -1341,19 +1566,23 @@ def main(argv=None):
             raise CharacteriseError("ngspice is not on PATH")
         context = Context(args.netlists, args.runs, pdk_root)
         area = areas(args.lef)
-        missing = [name for name in [cell.name for cell in CELLS] + list(FILLS) if name not in area]
+        missing = [name for name in [cell.name for cell in (*CELLS, *STATIC)] + list(FILLS) if name not in area]
         if missing:
             raise CharacteriseError(f"{args.lef} has no macro {' '.join(missing)}")
-        for cell in CELLS:
+        for cell in (*CELLS, *STATIC):
             context.netlist(cell)
         chosen = [corner for corner in corners() if not args.corner or corner.name in args.corner]
         pool = ThreadPoolExecutor(max_workers=max(1, args.jobs))
         try:
             submitted = {(corner.name, cell.name): submit(context, cell, corner, pool)
                          for corner in chosen for cell in CELLS}
+            submitted.update({(corner.name, cell.name): submit_static(context, cell, corner, pool)
+                              for corner in chosen for cell in STATIC})
             for corner in chosen:
                 results = {cell.name: collect(cell, corner, submitted[(corner.name, cell.name)])
                            for cell in CELLS}
+                results.update({cell.name: collect_static(cell, corner, submitted[(corner.name, cell.name)])
+                                for cell in STATIC})
                 out = Path(args.out)
                 write_library(corner, results, area, out / f"{corner.library}.lib")
                 (out / f"{corner.library}.json").write_text(json.dumps(

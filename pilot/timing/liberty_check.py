@@ -2,10 +2,11 @@
 
 place writes the figures of each checked cell into the include that its deck reads
 (benches/liberty_check.sp for pc_ninv_1, benches/liberty_check_ncarry.sp for pc_ncarry_1,
-benches/liberty_check_pcarry.sp for pc_pcarry_1); judge compares what each deck printed in
-its ngspice log with the same figures. An N cell's data arc and its constraints are read
-from the tables of a rising input and a falling output, a P cell's from those of a falling
-input and a rising output.
+benches/liberty_check_pcarry.sp for pc_pcarry_1, benches/liberty_check_static.sp for
+pc_a21oi_1); judge compares what each deck printed in its ngspice log with the same figures.
+An N cell's data arc and its constraints are read from the tables of a rising input and a
+falling output, a P cell's from those of a falling input and a rising output. Of the static
+cell, only the internal energy of one arc is checked, for both output edges.
 """
 
 import argparse
@@ -28,10 +29,10 @@ ARC_SLEW = 0.1
 ARC_LOAD = 0.025
 CONSTRAINT_SLEW = 0.15
 
-# Tolerances. The two simulations agree within 0.1 % on the A arc and within 5 ps, about
-# one step of the characteriser's search, on every constraint (Characterisation, Checks).
-# A constraint's margin is never less than three times 5 ps, and every tolerance lies far
-# inside a factor of 2.
+# Tolerances. The two simulations agree within 0.1 % on the A arc, within 0.5 % on both
+# energies of the static arc, and within 5 ps, about one step of the characteriser's
+# search, on every constraint (Characterisation, Checks). A constraint's margin is never
+# less than three times 5 ps, and every tolerance lies far inside a factor of 2.
 DELAY_TOLERANCE = 0.05
 ENERGY_TOLERANCE = 0.05
 CONSTRAINT_TOLERANCE = 0.10
@@ -96,6 +97,22 @@ NCARRY = Cell("pc_ncarry_1", "C", "!G & P", "cin", "pc_ncarry_1 ", "ncarry_figur
 PCARRY = Cell("pc_pcarry_1", "CB", "GB & !PB", "cin", "pc_pcarry_1 ", "pcarry_figures.inc",
               "liberty_check_pcarry.log", kind="P")
 CELLS = (NINV, NCARRY, PCARRY)
+
+
+@dataclass(frozen=True)
+class Combinational:
+    """A checked arc of a static cell: from pin under when, its internal energy for both
+    output edges. arc names the arc in the deck's parameters and printed figures; include
+    and log are the files of its deck in the check's folder."""
+    name: str
+    pin: str
+    when: str
+    arc: str
+    include: str
+    log: str
+
+
+AOI = Combinational("pc_a21oi_1", "A1", "A2 & !B1", "a1", "static_figures.inc", "liberty_check_static.log")
 
 
 @dataclass(frozen=True)
@@ -298,6 +315,40 @@ def read_figures(path, checked):
                    **{kind: figure for kind, (_, figure) in constraints.items()})
 
 
+@dataclass(frozen=True)
+class Energies:
+    """Liberty internal energies of a static arc at the deck's grid point: ns, pF and pJ."""
+    arc: Combinational
+    output: str
+    slew: float
+    load: float
+    rise: float
+    fall: float
+
+
+def read_energies(path, checked):
+    library = read_library(path)
+    cell = find(library, "cell", checked.name, str(path))
+    where = f"{path}, cell {checked.name}"
+    outputs = [pin for pin in cell.all("pin") if pin.attributes.get("direction") == "output"]
+    if len(outputs) != 1:
+        raise CheckError(f"{where} has {len(outputs) or 'no'} output pins, where the deck drives one")
+    output = outputs[0]
+    find(cell, "pin", checked.pin, where)
+    at = f"{where}, pin {output.argument}"
+    arc = matching(output, "timing", at, related_pin=checked.pin, timing_type="combinational", when=checked.when)
+    if arc.attributes.get("timing_sense") != "negative_unate":
+        raise CheckError(f"{at}: the arc from {checked.pin} is {arc.attributes.get('timing_sense')}, "
+                         f"where the deck's rising {checked.pin} makes {output.argument} fall")
+    power = matching(output, "internal_power", at, related_pin=checked.pin, when=checked.when)
+    label = f"{at}, internal_power of {checked.pin}"
+    tables = {edge: table(power, f"{edge}_power", label) for edge in ("rise", "fall")}
+    slew = nearest(tables["rise"].index_1, ARC_SLEW)
+    load = nearest(tables["rise"].index_2, ARC_LOAD)
+    found = {edge: value(grid, f"{at}, {edge}_power of {checked.pin}", slew, load) for edge, grid in tables.items()}
+    return Energies(arc=checked, output=output.argument, slew=slew, load=load, **found)
+
+
 # the deck's copies
 
 @dataclass(frozen=True)
@@ -343,6 +394,12 @@ def include(figures, source):
     return "\n".join(lines) + "\n"
 
 
+def static_include(energies, source):
+    arc = energies.arc.arc
+    return (f"* written by pilot.timing.liberty_check from {source}, cell {energies.arc.name}; do not edit\n"
+            f".param {arc}_slew={energies.slew:.6g} {arc}_load={energies.load:.6g}\n")
+
+
 # reading the log
 
 PRINTED = re.compile(r"^([a-z][a-z0-9_]*) = (.*)$")
@@ -364,8 +421,15 @@ def placed_names(cell):
     return tuple(name.format(arc=cell.arc) for name in PLACED)
 
 
+STATIC_PLACED = ("{arc}_slew_ps", "{arc}_load_ff")
+STATIC_MEASURED = ("{arc}_rise_energy_fj", "{arc}_fall_energy_fj")
+
+
 def names(cell):
     """Every figure that the cell's deck prints."""
+    if isinstance(cell, Combinational):
+        return (tuple(f"placed_{name.format(arc=cell.arc)}" for name in STATIC_PLACED)
+                + tuple(name.format(arc=cell.arc) for name in STATIC_MEASURED))
     return (tuple(f"placed_{name}" for name in placed_names(cell))
             + tuple(name.format(arc=cell.arc, extreme=cell.extreme) for name in MEASURED))
 
@@ -485,6 +549,34 @@ def judge(figures, values):
     return rows, failures
 
 
+def judge_energies(energies, values):
+    """(rows of the report, failure messages) of a static arc's internal energies."""
+    checked = energies.arc
+    arc = checked.arc
+    failures = []
+    for name, wanted in ((f"{arc}_slew_ps", energies.slew * 1000), (f"{arc}_load_ff", energies.load * 1000)):
+        placed = values[f"placed_{name}"]
+        if not close(placed, wanted):
+            failures.append(f"the {checked.name} deck placed {name} at {placed:g}, the Liberty file gives "
+                            f"{wanted:g}; the include is stale")
+    rows = []
+    point = f"{energies.slew * 1000:g} ps, {energies.load * 1000:g} fF"
+    for edge in ("rise", "fall"):
+        name = (f"{checked.name} {checked.pin} to {energies.output} internal energy, {energies.output} "
+                f"{'rising' if edge == 'rise' else 'falling'}, when {checked.when}, {point}")
+        liberty_value = getattr(energies, edge) * 1000
+        deck_value = values[f"{arc}_{edge}_energy_fj"]
+        # the deck's figure within the tolerance of the Liberty figure, either way
+        error = (deck_value - liberty_value) / abs(liberty_value) if liberty_value else math.inf
+        good = abs(error) <= ENERGY_TOLERANCE
+        rows.append((name, f"{liberty_value:.2f} fJ", f"{deck_value:.2f} fJ, {error:+.2%}",
+                     f"{ENERGY_TOLERANCE:.0%}", "ok" if good else "FAILED"))
+        if not good:
+            failures.append(f"{name}: the deck gives {deck_value:.2f} fJ, the Liberty file {liberty_value:.2f} fJ, "
+                            f"{error:+.2%} against a tolerance of {ENERGY_TOLERANCE:.0%}")
+    return rows, failures
+
+
 def report(rows):
     header = ("figure", "Liberty", "deck", "tolerance", "result")
     widths = [max(len(row[column]) for row in (header, *rows)) for column in range(len(header))]
@@ -501,13 +593,16 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         found = [read_figures(args.library, cell) for cell in CELLS]
+        energies = read_energies(args.library, AOI)
         if args.step == "place":
             texts = {cell.include: include(figures, args.library) for cell, figures in zip(CELLS, found)}
+            texts[AOI.include] = static_include(energies, args.library)
             for name, text in texts.items():
                 with replacing(folder / name) as partial:
                     Path(partial).write_text(text)
             return 0
         judged = [judge(figures, printed(folder / cell.log, cell)) for cell, figures in zip(CELLS, found)]
+        judged.append(judge_energies(energies, printed(folder / AOI.log, AOI)))
     except CheckError as error:
         raise SystemExit(f"liberty_check: {error}")
     # a table for each cell, so that pc_ninv_1's lines keep their widths

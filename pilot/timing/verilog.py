@@ -2,10 +2,11 @@
 
     python -m pilot.timing.verilog LIBERTY OUTDIR
 
-Each cell with a latch group becomes a behavioural latch with its preset or clear, and a
-specify block whose delays, setups, holds and widths are the Liberty tables read at one
-point: an input slew of 75 ps (the plan's clock edge, 100 ps from 10 to 90 %, taken from 20 to
-80 %) and a load of 25 fF. Cells with no pin become empty modules.
+Each cell with a latch group becomes a behavioural latch with its preset or clear, and each
+cell whose output has a function of its inputs a continuous assignment. Both have a specify
+block whose delays, setups, holds and widths are the Liberty tables read at one point: an
+input slew of 75 ps (the plan's clock edge, 100 ps from 10 to 90 %, taken from 20 to 80 %)
+and a load of 25 fF. Cells with no pin become empty modules.
 """
 
 import argparse
@@ -54,6 +55,8 @@ def model(cell, source):
     if not pins:
         lines += [f"module {cell.argument};", "endmodule"]
         return "\n".join(lines) + "\n"
+    if not cell.all("latch"):
+        return combinational(cell, pins, lines)
     latch = cell.one("latch")
     enable = expression(latch.attributes["enable"], names)
     data = expression(latch.attributes["data_in"], names)
@@ -125,6 +128,45 @@ def model(cell, source):
             hold = checks["hold_falling"][2]
             lines.append(f"    $setuphold (negedge {related}, {edge} {pin.argument}, "
                          f"{value(setup)}, {value(hold)}, notifier);")
+    lines += ["  endspecify", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def combinational(cell, pins, lines):
+    """A cell without a latch: its output assigned from its function, and one specify path
+    for each timing group. A group without a when beside groups of the same pin with one is
+    the ifnone path."""
+    names = [pin.argument for pin in pins]
+    outputs = [pin for pin in pins if pin.attributes.get("direction") == "output"]
+    if len(outputs) != 1:
+        raise LibertyError(f"{cell.argument}: {len(outputs)} outputs, not one")
+    out = outputs[0].argument
+    if "function" not in outputs[0].attributes:
+        raise LibertyError(f"{cell.argument}: {out} has neither a function nor a latch")
+    function = outputs[0].attributes["function"]
+    lines += [f"// Combinational: {out} = {function}.",
+              f"// Delays are the Liberty tables at a slew of {SLEW} ns and a load of {LOAD} pF.",
+              f"module {cell.argument} ({', '.join(names)});"]
+    for pin in pins:
+        lines.append(f"  {pin.attributes['direction']} {pin.argument};")
+    lines += ["", f"  assign {out} = {expression(function, names)};", "", "  specify"]
+    timings = outputs[0].all("timing")
+    conditional = {timing.attributes["related_pin"] for timing in timings if "when" in timing.attributes}
+    for timing in timings:
+        related = timing.attributes["related_pin"]
+        kind = timing.attributes.get("timing_type", "combinational")
+        if kind != "combinational":
+            raise LibertyError(f"{cell.argument}: no Verilog for a {kind} arc of a cell without a latch")
+        rise = delay(timing, ("cell_rise",), (SLEW, LOAD))
+        fall = delay(timing, ("cell_fall",), (SLEW, LOAD))
+        if rise is None or fall is None:
+            raise LibertyError(f"{cell.argument}: the arc from {related} lacks a cell_rise or cell_fall table")
+        path = f"({related} => {out})"
+        if "when" in timing.attributes:
+            path = f"if ({expression(timing.attributes['when'], names)}) {path}"
+        elif related in conditional:
+            path = f"ifnone {path}"
+        lines.append(f"    {path} = ({value(rise)}, {value(fall)});")
     lines += ["  endspecify", "endmodule"]
     return "\n".join(lines) + "\n"
 

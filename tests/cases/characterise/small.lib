@@ -1,5 +1,5 @@
 /* A small library for the tests of pilot.timing.liberty and pilot.timing.verilog: one dynamic N-cell
-   whose tables are 2 by 2, and one filler. The figures are made up. */
+   and one static cell whose tables are 2 by 2, and one filler. The figures are made up. */
 library (small_tt_1p20V_25C) {
   time_unit : "1ns";
   capacitive_load_unit (1, pf);
@@ -89,6 +89,133 @@ library (small_tt_1p20V_25C) {
       enable : "CK & A";
       data_in : "!A";
       preset : "CKB";
+    }
+  }
+  cell (ao_1) {
+    area : 5;
+    pin (A) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (B) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (C) {
+      direction : input;
+      capacitance : 0.002;
+    }
+    pin (Y) {
+      direction : output;
+      function : "!(A & B | C)";
+      timing () {
+        related_pin : "A";
+        when : "B & !C";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.05, 0.1");
+          index_2 ("0.005, 0.05");
+          values ( \
+            "0.2, 0.3", \
+            "0.4, 0.5" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.05, 0.1");
+          index_2 ("0.005, 0.05");
+          values ( \
+            "0.1, 0.2", \
+            "0.3, 0.4" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        when : "!A & !B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.05, 0.1");
+          index_2 ("0.005, 0.05");
+          values ( \
+            "0.2, 0.2", \
+            "0.2, 0.2" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.05, 0.1");
+          index_2 ("0.005, 0.05");
+          values ( \
+            "0.1, 0.1", \
+            "0.1, 0.1" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        when : "A & !B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.05, 0.1");
+          index_2 ("0.005, 0.05");
+          values ( \
+            "0.3, 0.3", \
+            "0.3, 0.3" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.05, 0.1");
+          index_2 ("0.005, 0.05");
+          values ( \
+            "0.1, 0.1", \
+            "0.1, 0.1" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "C";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.05, 0.1");
+          index_2 ("0.005, 0.05");
+          values ( \
+            "0.3, 0.3", \
+            "0.3, 0.3" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.05, 0.1");
+          index_2 ("0.005, 0.05");
+          values ( \
+            "0.1, 0.1", \
+            "0.1, 0.1" \
+          );
+        }
+      }
+      timing () {
+        related_pin : "B";
+        timing_sense : negative_unate;
+        timing_type : combinational;
+        cell_rise (delay_template) {
+          index_1 ("0.05, 0.1");
+          index_2 ("0.005, 0.05");
+          values ( \
+            "0.25, 0.25", \
+            "0.25, 0.25" \
+          );
+        }
+        cell_fall (delay_template) {
+          index_1 ("0.05, 0.1");
+          index_2 ("0.005, 0.05");
+          values ( \
+            "0.15, 0.15", \
+            "0.15, 0.15" \
+          );
+        }
+      }
     }
   }
   cell (fill_1) {
