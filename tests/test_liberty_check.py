@@ -1153,4 +1153,4 @@ def test_extract_writes_the_static_netlist():
     makefile = (ROOT / "Makefile").read_text()
     static = re.search(r"^STATIC := (.*)$", makefile, re.M).group(1).split()
     assert "pc_a21oi_1" in static
-    assert re.search(r"^\tsignoff extract signoff/pilot.toml \$\(DYNAMIC\) \$\(STATIC\)$", makefile, re.M)
+    assert re.search(r"^\tsignoff extract signoff/pilot.toml \$\(DYNAMIC\) \$\(STATIC\) --out build/extract$", makefile, re.M)
