@@ -1,8 +1,9 @@
 Characterisation
 ================
 
-``make lib`` characterises the dynamic cells on the netlists that ``signoff
-extract`` writes and writes one Liberty file for each corner of the locked limits:
+``make lib`` characterises the dynamic and the static cells on the netlists that
+``signoff extract`` writes and writes one Liberty file for each corner of the locked
+limits:
 ``lib/pilot_carry_tt_1p20V_25C.lib`` (tt, 1.20 V, 25 C) and
 ``lib/pilot_carry_ss_1p08V_125C.lib`` (ss, 1.08 V, 125 C, worst-case resistors,
 capacitors and bipolars). ``make verilog`` writes the Verilog models from the
@@ -16,9 +17,10 @@ under ``build/char/CORNER/CELL``, with the kit's ``.spiceinit`` and one thread, 
 as many runs go at once as the machine has cores. The device models and corner
 sections are those that signoff uses for the corner (``mos_``, ``res_``, ``cap_``,
 ``hbt_`` and ``dio_`` of the kit's corner files). Every run uses
-``method=gear reltol=1e-4 trtol=7 abstol=1e-10`` and a largest step of 20 ps, the
-tolerances of the swing bench, at which the npn13G2 no longer stalls ngspice in the
-setup searches of the re-sized pc_ninv_1. A
+``method=gear reltol=1e-4 trtol=7 abstol=1e-10`` and, for the dynamic cells, a largest
+step of 20 ps, the tolerances of the swing bench, at which the npn13G2 no longer stalls
+ngspice in the setup searches of the re-sized pc_ninv_1. The static cells run at 5 ps
+(Static cells). A
 run that ngspice ends with an error, a measure that fails or reads as no number, a
 missing netlist and an output that does not reach its level each stop the
 characterisation with the run's folder in the message.
@@ -215,6 +217,176 @@ Capacitance, energy and leakage
   precharge with either A and a hold after an evaluation. ``cell_leakage_power`` is
   their mean.
 
+Static cells
+------------
+
+pc_inv_1, pc_a21oi_1 and pc_o21ai_1 are combinational in Liberty. Y has the cell's
+``function``, and each input has one ``combinational``, ``negative_unate`` arc for each
+state of the other inputs in which Y follows it. Every arc is measured in its state and
+written with that state as ``when`` and as ``sdf_cond``. The characteriser finds the
+states from the function (``Static`` in ``pilot/timing/characterise.py``) and refuses a
+function with an input that Y never follows or that Y rises with.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arc to Y
+     - ``when``
+   * - pc_inv_1
+     - A
+     - none
+   * - pc_a21oi_1
+     - A1
+     - ``A2 & !B1``
+   * -
+     - A2
+     - ``A1 & !B1``
+   * -
+     - B1
+     - ``!A1 & !A2``, ``!A1 & A2``, ``A1 & !A2``
+   * - pc_o21ai_1
+     - A1
+     - ``!A2 & B1``
+   * -
+     - A2
+     - ``!A1 & B1``
+   * -
+     - B1
+     - ``!A1 & A2``, ``A1 & !A2``, ``A1 & A2``
+
+Each state of B1 is characterised because the states differ in one edge or the
+other, by which of the parallel pair conducts. The delays below are those of the
+Liberty files of commit 94eff70, at 100 ps and 25 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Arc
+     - ``when``
+     - Y rise, tt
+     - Y fall, tt
+     - Y rise, ss
+     - Y fall, ss
+   * - pc_inv_1 A
+     -
+     - 134.4 ps
+     - 118.8 ps
+     - 189.5 ps
+     - 170.1 ps
+   * - pc_a21oi_1 A1
+     - ``A2 & !B1``
+     - 250.0 ps
+     - 193.7 ps
+     - 377.3 ps
+     - 297.9 ps
+   * - pc_a21oi_1 A2
+     - ``A1 & !B1``
+     - 257.8 ps
+     - 196.9 ps
+     - 389.2 ps
+     - 306.1 ps
+   * - pc_a21oi_1 B1
+     - ``!A1 & !A2``
+     - 198.2 ps
+     - 129.5 ps
+     - 294.3 ps
+     - 188.3 ps
+   * - pc_a21oi_1 B1
+     - ``!A1 & A2``
+     - 251.7 ps
+     - 129.9 ps
+     - 381.9 ps
+     - 188.8 ps
+   * - pc_a21oi_1 B1
+     - ``A1 & !A2``
+     - 259.5 ps
+     - 130.2 ps
+     - 393.6 ps
+     - 189.1 ps
+   * - pc_o21ai_1 A1
+     - ``!A2 & B1``
+     - 313.4 ps
+     - 205.9 ps
+     - 470.1 ps
+     - 323.1 ps
+   * - pc_o21ai_1 A2
+     - ``!A1 & B1``
+     - 314.9 ps
+     - 204.0 ps
+     - 470.1 ps
+     - 319.9 ps
+   * - pc_o21ai_1 B1
+     - ``!A1 & A2``
+     - 169.7 ps
+     - 193.4 ps
+     - 240.9 ps
+     - 301.7 ps
+   * - pc_o21ai_1 B1
+     - ``A1 & !A2``
+     - 170.3 ps
+     - 200.5 ps
+     - 241.7 ps
+     - 313.5 ps
+   * - pc_o21ai_1 B1
+     - ``A1 & A2``
+     - 169.1 ps
+     - 158.7 ps
+     - 240.2 ps
+     - 240.7 ps
+
+B1 of pc_a21oi_1 raises Y up to 24 % sooner with both A inputs low, when both pMOS of
+the pair conduct, and B1 of pc_o21ai_1 lowers it up to 21 % sooner with both high,
+when both nMOS of the pair conduct. B1 also has an arc without ``when``, for tools that read no
+condition: at each point and output edge it holds the delay and transition of the
+state with the longest delay. signoff's arcs check takes the delay of an arc as that
+of the slowest state that its ``when`` allows, which for this arc is every state of
+B1.
+
+Runs
+~~~~
+
+A table point is two copies, one for each output edge. Each copy starts from the
+operating point with the other inputs at the levels of its state, and the input moves
+at 1 ns, up for a falling Y and down for a rising Y. Its window runs from the start of
+the ramp until 3 ns and 40 ns per pF after the ramp's end. The delay, the transition,
+the internal energy and the input's charge are read as for the arcs of the dynamic
+cells. A deck holds one arc at one slew: both edges at the eight loads, 16 copies.
+The leakage of every input vector shares one deck.
+
+The largest step is 5 ps. At 1 fF and slews up to 100 ps the transitions at tt are
+16 to 105 ps, and at the 20 ps of the dynamic cells they came out up to 6.5 ps (18 %)
+away from a run at a 1 ps step and ``trtol=1``, where signoff's arcs check allows 5 %
+or 2 ps. At 5 ps they
+lie within 0.6 ps of it, and the delays within 0.4 ps. These figures come from
+pc_inv_1, A1 of pc_a21oi_1 and B1 of pc_o21ai_1 (state ``A1 & A2``) at tt, slews of 20,
+100 and 400 ps and every load, in a run outside the repository.
+
+``make lib`` at commit 94eff70 (its command, with ``--jobs 4``) made 160 runs of the
+static cells at both corners, 154 of arcs and 6 of leakage, with 2,500 copies and
+636.6 s of run time over the four jobs. The static cells alone take 151 s on four
+jobs, and the whole library took 1,123 s.
+
+Capacitance, energy and leakage
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Pin capacitance is charge over swing, from the input's edges in the copies at a
+  slew of 100 ps and a load of 5 fF, over every state of the pin: ``rise_capacitance``
+  from the rising input and ``fall_capacitance`` from the falling one. Y moves against
+  the input in every such copy, so the charge holds the input's coupling to Y twice.
+  B1 of pc_a21oi_1, with 2.8 fF to Y in its extracted netlist, has 11.4 fF at tt
+  against 6.1 fF for A1.
+- Internal energy is that of the dynamic cells' arcs (Capacitance, energy and
+  leakage), with ``rise_power`` and ``fall_power`` in one ``internal_power`` group for
+  each measured arc (the arc of B1 without ``when`` has none). A falling Y takes little from VDD, so ``fall_power`` lies between -2.2 fJ and
+  4.2 fJ at tt, against 9 to 18 fJ for ``rise_power`` at 100 ps and 25 fF. It is
+  negative where the input's edge couples charge back into the supply (B1 of
+  pc_a21oi_1 under ``!A1 & !A2``: -0.99 fJ at tt, 100 ps and 25 fF).
+- Leakage is given for every input vector, two for pc_inv_1 and eight for the others,
+  each held for 100 ms as the states of the dynamic cells are, and
+  ``cell_leakage_power`` is their mean: at tt 58.0 pW, 104.7 pW and 116.8 pW, at ss
+  303.5 pW, 433.8 pW and 488.0 pW.
+
 Verilog models
 --------------
 
@@ -225,6 +397,10 @@ from 10 to 90 %) and a load of 25 fF, by bilinear interpolation. A point outside
 table's grid stops the generator; no table is extrapolated. An arc with one output
 edge gives that edge's delay for both of the path's delays. The fill cells become
 empty modules.
+
+A static cell becomes a continuous assignment of its function, with one path for each
+timing group, its ``cell_rise`` and ``cell_fall`` read at the same point. An arc with a
+``when`` becomes an ``if`` path, and the arc of B1 without one its ``ifnone`` path.
 
 Timing exceptions
 -----------------
@@ -258,6 +434,10 @@ simulate:
      - the operating point does not keep the held state
      - none: the 100 ms hold is the project's own definition (Capacitance, energy and
        leakage); in the states that signoff compares, the two agree
+   * - internal energy of each arc of the static cells
+     - signoff compares each pin's rise and fall energy together, within a factor of
+       1.35 (``signoff help models``, arcs)
+     - ``make liberty-check``: both edges of A1 of pc_a21oi_1 under ``A2 & !B1``
 
 Two further limits of the tables:
 
@@ -707,6 +887,38 @@ hold, which still worked, so the deck's hold lay 2.5 to 5 ps below the figure an
 setup and widths within 2.5 ps of theirs. Those tighter runs were not repeated on the
 drawing of commit 49ab86e.
 
+The static cells have a fourth deck, ``benches/liberty_check_static.sp``, for the one
+figure of theirs that signoff does not simulate on its own: the internal energy of an
+arc. It simulates the arc from A1 of the extracted pc_a21oi_1 under ``when "A2 &
+!B1"``, with A2 at VDD and B1 at VSS, at the grid point nearest 100 ps and 25 fF. One
+copy raises A1 and one lowers it, each with its own supply and from its operating
+point, at a largest step of 5 ps and ``trtol=1``. The window and the load's C VDD² of
+the rising Y are those of the characteriser (Static cells). The check reads the point
+from the ``rise_power`` table and both figures from the ``internal_power`` group of A1
+under that ``when``, and judges each edge on its own at 5 %, so that a factor of 2 in
+either fails. It fails, as the other decks do, on a missing or garbled log, figure,
+table or group, on a stale include and on a copy in which Y does not cross VDD / 2.
+
+``make liberty-check`` at commit 94eff70, on the Liberty file of that commit:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of pc_a21oi_1
+     - Liberty
+     - Deck
+     - Tolerance
+   * - A1 to Y internal energy, Y rising, ``A2 & !B1``, 100 ps, 25 fF
+     - 15.07 fJ
+     - 15.07 fJ (-0.02 %)
+     - 5 %
+   * - A1 to Y internal energy, Y falling, ``A2 & !B1``, 100 ps, 25 fF
+     - 0.97 fJ
+     - 0.97 fJ (+0.47 %)
+     - 5 %
+
+The run, with ``make cells`` and ``make extract`` before it, took 127 s.
+
 Hand calculations:
 
 - Pin capacitance of A of pc_ninv_1. The C lines of the extracted netlist of commit
@@ -754,6 +966,23 @@ a threshold on either side of zero and fails on bounds that do not behave; the
 Verilog generator reads a small library at its point, writes its conditions, refuses
 a pin that the cell lacks and a point past the grid, and its output compiles.
 
+For the static cells the same files hold: the states of each input of the three cells,
+and a cell that does not invert or an input that Y never follows fails; a copy moves
+only its input, from the right level, at a 5 ps step, and its deck drives no clock; an
+output just past its settling limit fails on either edge and one just short of it
+passes; the energy of a rising Y leaves out the load; the arc without ``when`` takes
+the slower of two unequal states in both orders, point by point, with its
+transition; a leakage vector just past the logic limit fails; a whole cell on
+made-up measures is written with every arc, condition, ``sdf_cond``, energy,
+capacitance and leakage, and a deck that failed or an output that did not switch
+fails it; an inverter on its schematic runs through ngspice. The Verilog generator
+writes the assignment, the ``if`` and ``ifnone`` paths and a plain path, and fails
+on an output with neither a function nor a latch, a pin that the cell lacks, a
+missing delay table, a clocked arc and a cell without one output.
+``tests/test_verilog.py`` runs every input vector through the committed models of
+the static cells against the characteriser's function, and finds the two vectors
+that a model with an OR in place of the AND gets wrong.
+
 ``tests/test_libdiff.py``, with a small library in ``tests/cases/libdiff``: a delay
 0.5 ps off passes and one just past 0.5 ps and 0.5 % fails, a large delay within
 0.5 % passes, a setup that moved is printed and not judged, the largest absolute and
@@ -776,3 +1005,14 @@ nearest slew that qualifies is found in either order of the index, and of two eq
 near the shorter is taken; a CK or CKB width table at its ramps at every slew fails,
 and so does a width placed at its ramps directly; a stale CK or CKB width slew fails,
 and so does an include of the old slew.
+
+For the static deck: either energy of the Liberty file or of the deck just past 5 %
+above or below the other fails, one just inside passes, and a factor of 2 or of 1/2
+fails; each edge is judged on its own; a library without pc_a21oi_1, its arc or its
+``internal_power`` group, with the arc under another ``when``, a positive sense, no
+output, a missing or garbled table or a grid point missing from either table fails;
+a missing, garbled, not-a-number or repeated figure, a missing log, a failed
+measure, an ngspice error, a stopped transient and a stale slew or load fail; the deck
+holds A2 high and B1 low, reads every parameter that its include sets, prints every
+figure that the judge reads and takes the load's C VDD² off the rising edge alone, and
+``make extract`` writes its netlist.

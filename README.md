@@ -48,11 +48,12 @@ cores at commit 49ab86e, with both carry cells, beside other runs on the same co
 the rebuilt Liberty files with the committed ones, `make verilog` the Verilog models to `build/verilog`, and
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
 `make liberty-check` simulates once more, in a deck of its own for each of pc_ninv_1,
-pc_ncarry_1 and pc_pcarry_1, the Liberty figures that sign-off does not simulate, and fails on any
-that lies beyond its tolerance; `make signoff` runs it.
+pc_ncarry_1 and pc_pcarry_1 and for the internal energy of an arc of pc_a21oi_1, the Liberty
+figures that sign-off does not simulate, and fails on any that lies beyond its tolerance; `make
+signoff` runs it.
 `make block` places and routes the block `block/inv4.v` with OpenROAD and streams
 it out to `build/block/inv4.gds`. `make extract` writes the extracted netlists of
-the dynamic cells to `build/extracted`, and `make size` runs the sizing testbench
+the dynamic and static cells to `build/extracted`, and `make size` runs the sizing testbench
 of the inverters at the typical corner, on the schematics and on the extracted
 netlists. `make coupling` measures how much the clock nets couple onto every
 precharged node and npn13G2 base of the extracted cells. `make study` runs the full-swing study of the paper's circuits and the
