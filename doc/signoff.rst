@@ -29,10 +29,11 @@ which the output must not follow. The logic check simulates the extracted
 netlists on these vectors at tt and ss and compares them with the Verilog models.
 It does not sample other sequences.
 
-The static cells pc_inv_1, pc_a21oi_1 and pc_o21ai_1 have no ``[[cell]]`` entry. They
-are combinational, so the logic check walks every input vector of each by itself and
-the arcs check needs no sequence of its own (``signoff help models``). Their Verilog
-models are ``[[rebuilt]]`` entries like the others.
+The static cells pc_inv_1, pc_a21oi_1 and pc_o21ai_1 each have a ``[[cell]]`` entry
+whose vectors raise and lower every input once with the other inputs at each of their
+combinations, so that the logic and arcs checks see every sensitising state of every
+arc. Being combinational, they need no legal or precharge key. Their Verilog models
+are ``[[rebuilt]]`` entries like the others.
 
 Checks and their state
 ----------------------
