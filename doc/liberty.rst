@@ -257,7 +257,8 @@ function with an input that Y never follows or that Y rises with.
 
 Each state of B1 is characterised because the states differ in one edge or the
 other, by which of the parallel pair conducts. The delays below are those of the
-Liberty files of commit 94eff70, at 100 ps and 25 fF.
+Liberty files that ``make lib`` wrote on the layouts of commit 664493d, at 100 ps and
+25 fF (the committed files).
 
 .. list-table::
    :header-rows: 1
@@ -270,72 +271,72 @@ Liberty files of commit 94eff70, at 100 ps and 25 fF.
      - Y fall, ss
    * - pc_inv_1 A
      -
-     - 134.4 ps
-     - 118.8 ps
-     - 189.5 ps
-     - 170.1 ps
+     - 126.1 ps
+     - 112.0 ps
+     - 175.8 ps
+     - 158.2 ps
    * - pc_a21oi_1 A1
      - ``A2 & !B1``
-     - 250.0 ps
-     - 193.7 ps
-     - 377.3 ps
-     - 297.9 ps
+     - 237.0 ps
+     - 184.5 ps
+     - 357.0 ps
+     - 282.6 ps
    * - pc_a21oi_1 A2
      - ``A1 & !B1``
-     - 257.8 ps
-     - 196.9 ps
-     - 389.2 ps
-     - 306.1 ps
+     - 241.6 ps
+     - 185.1 ps
+     - 363.5 ps
+     - 286.4 ps
    * - pc_a21oi_1 B1
      - ``!A1 & !A2``
-     - 198.2 ps
-     - 129.5 ps
-     - 294.3 ps
-     - 188.3 ps
+     - 181.3 ps
+     - 120.4 ps
+     - 266.6 ps
+     - 172.7 ps
    * - pc_a21oi_1 B1
      - ``!A1 & A2``
-     - 251.7 ps
-     - 129.9 ps
-     - 381.9 ps
-     - 188.8 ps
+     - 228.5 ps
+     - 120.7 ps
+     - 343.9 ps
+     - 173.1 ps
    * - pc_a21oi_1 B1
      - ``A1 & !A2``
-     - 259.5 ps
-     - 130.2 ps
-     - 393.6 ps
-     - 189.1 ps
+     - 236.1 ps
+     - 120.9 ps
+     - 355.5 ps
+     - 173.4 ps
    * - pc_o21ai_1 A1
      - ``!A2 & B1``
-     - 313.4 ps
-     - 205.9 ps
-     - 470.1 ps
-     - 323.1 ps
+     - 285.7 ps
+     - 188.8 ps
+     - 426.3 ps
+     - 294.6 ps
    * - pc_o21ai_1 A2
      - ``!A1 & B1``
-     - 314.9 ps
-     - 204.0 ps
-     - 470.1 ps
-     - 319.9 ps
+     - 284.4 ps
+     - 185.3 ps
+     - 421.7 ps
+     - 288.9 ps
    * - pc_o21ai_1 B1
      - ``!A1 & A2``
-     - 169.7 ps
-     - 193.4 ps
-     - 240.9 ps
-     - 301.7 ps
+     - 160.1 ps
+     - 181.5 ps
+     - 225.9 ps
+     - 281.5 ps
    * - pc_o21ai_1 B1
      - ``A1 & !A2``
-     - 170.3 ps
-     - 200.5 ps
-     - 241.7 ps
-     - 313.5 ps
+     - 160.7 ps
+     - 188.5 ps
+     - 226.6 ps
+     - 293.1 ps
    * - pc_o21ai_1 B1
      - ``A1 & A2``
-     - 169.1 ps
-     - 158.7 ps
-     - 240.2 ps
-     - 240.7 ps
+     - 159.5 ps
+     - 149.7 ps
+     - 225.2 ps
+     - 225.5 ps
 
-B1 of pc_a21oi_1 raises Y up to 24 % sooner with both A inputs low, when both pMOS of
+B1 of pc_a21oi_1 raises Y up to 23 % sooner with both A inputs low, when both pMOS of
 the pair conduct, and B1 of pc_o21ai_1 lowers it up to 21 % sooner with both high,
 when both nMOS of the pair conduct. B1 also has an arc without ``when``, for tools that read no
 condition: at each point and output edge it holds the delay and transition of the
@@ -362,10 +363,11 @@ lie within 0.6 ps of it, and the delays within 0.4 ps. These figures come from
 pc_inv_1, A1 of pc_a21oi_1 and B1 of pc_o21ai_1 (state ``A1 & A2``) at tt, slews of 20,
 100 and 400 ps and every load, in a run outside the repository.
 
-``make lib`` at commit 94eff70 (its command, with ``--jobs 4``) made 160 runs of the
-static cells at both corners, 154 of arcs and 6 of leakage, with 2,500 copies and
-636.6 s of run time over the four jobs. The static cells alone take 151 s on four
-jobs, and the whole library took 1,123 s.
+``make lib`` on the layouts of commit 664493d made 160 runs of the static cells at
+both corners, 154 of arcs and 6 of leakage, with 2,500 copies and 678 s of run time
+over its jobs; the whole library took 598 s on 8 jobs, the machine otherwise idle.
+Earlier, on layouts with the strips against the ties, the static cells alone took
+151 s on four jobs (a run outside make at commit 94eff70).
 
 Capacitance, energy and leakage
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -374,8 +376,8 @@ Capacitance, energy and leakage
   slew of 100 ps and a load of 5 fF, over every state of the pin: ``rise_capacitance``
   from the rising input and ``fall_capacitance`` from the falling one. Y moves against
   the input in every such copy, so the charge holds the input's coupling to Y twice.
-  B1 of pc_a21oi_1, with 2.8 fF to Y in its extracted netlist, has 11.4 fF at tt
-  against 6.1 fF for A1.
+  B1 of pc_a21oi_1 has 7.28 fF at tt against 5.39 fF for A1; its coupling to Y in the
+  extracted netlist counts twice.
 - Internal energy is that of the dynamic cells' arcs (Capacitance, energy and
   leakage), with ``rise_power`` and ``fall_power`` in one ``internal_power`` group for
   each measured arc (the arc of B1 without ``when`` has none). A falling Y takes little from VDD, so ``fall_power`` lies between -2.2 fJ and
@@ -899,7 +901,8 @@ under that ``when``, and judges each edge on its own at 5 %, so that a factor of
 either fails. It fails, as the other decks do, on a missing or garbled log, figure,
 table or group, on a stale include and on a copy in which Y does not cross VDD / 2.
 
-``make liberty-check`` at commit 94eff70, on the Liberty file of that commit:
+``make liberty-check`` on the layouts of commit 664493d, on the committed typical
+file:
 
 .. list-table::
    :header-rows: 1
@@ -909,15 +912,16 @@ table or group, on a stale include and on a copy in which Y does not cross VDD /
      - Deck
      - Tolerance
    * - A1 to Y internal energy, Y rising, ``A2 & !B1``, 100 ps, 25 fF
-     - 15.07 fJ
-     - 15.07 fJ (-0.02 %)
+     - 12.02 fJ
+     - 12.01 fJ (-0.03 %)
      - 5 %
    * - A1 to Y internal energy, Y falling, ``A2 & !B1``, 100 ps, 25 fF
-     - 0.97 fJ
-     - 0.97 fJ (+0.47 %)
+     - 0.82 fJ
+     - 0.82 fJ (+0.55 %)
      - 5 %
 
-The run, with ``make cells`` and ``make extract`` before it, took 127 s.
+On the earlier layouts, with the strips against the ties, the same check read 15.07 fJ
+and 0.97 fJ (commit 94eff70): the shorter escapes took a fifth off the energy.
 
 Hand calculations:
 

@@ -8,6 +8,6 @@ module pc_inv_1 (A, Y);
   assign Y = ~A;
 
   specify
-    (A => Y) = (0.1239, 0.1077);
+    (A => Y) = (0.1153, 0.1006);
   endspecify
 endmodule
