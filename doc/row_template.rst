@@ -486,8 +486,8 @@ routes.
      - sg13g2_o21ai_1 (5)
 
 The widths are those of ``make cells`` and the areas the figures of ``signoff run
-signoff/pilot.toml --only drc,lvs,lef,original,abutment`` on branch i25 at the
-commit that lands the static cells. The strips of pc_a21oi_1 and pc_o21ai_1 fit in
+signoff/pilot.toml --only drc,lvs,lef,original,abutment`` on the layouts of commit
+664493d. The strips of pc_a21oi_1 and pc_o21ai_1 fit in
 6 and 7 sites with their margins; the pins do not: every grid position within a
 Metal2 pitch of a pMOS gate or column escape of another net is taken, the pMOS strip
 spans nearly the whole cell, and three inputs and Y find room with stubs of Mn.d
