@@ -611,7 +611,14 @@ def arc_run(cell, corner, arc, slew, load, side=None):
         raise CharacteriseError(f"no arc {arc}")
     stop = start + window
     name = f"{arc.lower()}_{slew:g}_{load:g}" + ("" if side is None else f"_a{side}")
-    measures = [
+    measures = arc_measures(pin, edge, out_edge, vdd, start, stop, whole)
+    return Run(name, cell, corner, waves, load, stop, measures, {"out_edge": out_edge, "start": start})
+
+
+def arc_measures(pin, edge, out_edge, vdd, start, stop, whole):
+    """The measures that arc_figures reads: pin's edge to Y's, Y's slew and levels at both
+    ends of the window, the supply's charge and tail current, and the pin's charge."""
+    return [
         meas_delay("delay", pin, edge, out_edge, vdd, start),
         meas_slew("slew", out_edge, vdd, start),
         meas_at("y_start", "y", start),
@@ -620,7 +627,6 @@ def arc_run(cell, corner, arc, slew, load, side=None):
         meas_average("i_tail", "vvdd", stop - 0.5, stop),
         meas_integral("q_pin", f"v{pin}", start, start + whole + CAP_TAIL),
     ]
-    return Run(name, cell, corner, waves, load, stop, measures, {"out_edge": out_edge, "start": start})
 
 
 def arc_figures(run, values):
@@ -1199,15 +1205,7 @@ def static_run(cell, corner, pin, sides, out_edge, slew, load):
     waves[pin] = Wave(before)
     start = waves[pin].edge(1.0 + whole / 2, 1 - before, whole)
     stop = start + window
-    measures = [
-        meas_delay("delay", pin.lower(), in_edge, out_edge, vdd, start),
-        meas_slew("slew", out_edge, vdd, start),
-        meas_at("y_start", "y", start),
-        meas_at("y_stop", "y", stop),
-        meas_integral("q_vdd", "vvdd", start, stop),
-        meas_average("i_tail", "vvdd", stop - 0.5, stop),
-        meas_integral("q_pin", f"v{pin.lower()}", start, start + whole + CAP_TAIL),
-    ]
+    measures = arc_measures(pin.lower(), in_edge, out_edge, vdd, start, stop, whole)
     name = f"{static_deck(pin, sides, slew)}_{out_edge}_{load:g}"
     return Run(name, cell, corner, waves, load, stop, measures,
                {"out_edge": out_edge, "start": start, "step": STATIC_STEP})

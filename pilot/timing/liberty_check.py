@@ -509,6 +509,18 @@ def row_names(figures):
             "ck": f"{cell.title}CK pulse width", "ckb": f"{cell.title}CKB pulse width"}
 
 
+def compare(rows, failures, name, unit, liberty_value, deck_value, tolerance, digits):
+    """Add the row of one figure, and its failure where the deck's figure lies beyond the
+    tolerance of the Liberty figure, either way."""
+    error = (deck_value - liberty_value) / abs(liberty_value) if liberty_value else math.inf
+    good = abs(error) <= tolerance
+    rows.append((name, f"{liberty_value:.{digits}f} {unit}", f"{deck_value:.{digits}f} {unit}, {error:+.2%}",
+                 f"{tolerance:.0%}", "ok" if good else "FAILED"))
+    if not good:
+        failures.append(f"{name}: the deck gives {deck_value:.{digits}f} {unit}, the Liberty file "
+                        f"{liberty_value:.{digits}f} {unit}, {error:+.2%} against a tolerance of {tolerance:.0%}")
+
+
 def judge(figures, values):
     """(rows of the report, failure messages)."""
     rows, failures = [], stale(figures, values)
@@ -517,14 +529,7 @@ def judge(figures, values):
     for name, unit, liberty_value, deck_value, tolerance in (
             (named["delay"], "ps", figures.delay * 1000, values[f"{arc}_delay_ps"], DELAY_TOLERANCE),
             (named["energy"], "fJ", figures.energy * 1000, values[f"{arc}_energy_fj"], ENERGY_TOLERANCE)):
-        # the deck's figure within the tolerance of the Liberty figure, either way
-        error = (deck_value - liberty_value) / abs(liberty_value) if liberty_value else math.inf
-        good = abs(error) <= tolerance
-        rows.append((name, f"{liberty_value:.1f} {unit}", f"{deck_value:.1f} {unit}, {error:+.2%}",
-                     f"{tolerance:.0%}", "ok" if good else "FAILED"))
-        if not good:
-            failures.append(f"{name}: the deck gives {deck_value:.1f} {unit}, the Liberty file "
-                            f"{liberty_value:.1f} {unit}, {error:+.2%} against a tolerance of {tolerance:.0%}")
+        compare(rows, failures, name, unit, liberty_value, deck_value, tolerance, 1)
 
     for kind, copy in copies(figures).items():
         figure, passing, failing = (time * 1000 for time in (getattr(figures, kind), copy.passing, copy.failing))
@@ -566,14 +571,7 @@ def judge_energies(energies, values):
                 f"{'rising' if edge == 'rise' else 'falling'}, when {checked.when}, {point}")
         liberty_value = getattr(energies, edge) * 1000
         deck_value = values[f"{arc}_{edge}_energy_fj"]
-        # the deck's figure within the tolerance of the Liberty figure, either way
-        error = (deck_value - liberty_value) / abs(liberty_value) if liberty_value else math.inf
-        good = abs(error) <= ENERGY_TOLERANCE
-        rows.append((name, f"{liberty_value:.2f} fJ", f"{deck_value:.2f} fJ, {error:+.2%}",
-                     f"{ENERGY_TOLERANCE:.0%}", "ok" if good else "FAILED"))
-        if not good:
-            failures.append(f"{name}: the deck gives {deck_value:.2f} fJ, the Liberty file {liberty_value:.2f} fJ, "
-                            f"{error:+.2%} against a tolerance of {ENERGY_TOLERANCE:.0%}")
+        compare(rows, failures, name, "fJ", liberty_value, deck_value, ENERGY_TOLERANCE, 2)
     return rows, failures
 
 
