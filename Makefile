@@ -14,7 +14,7 @@ BLOCK := inv4
 DYNAMIC := pc_ninv_1 pc_pinv_1 pc_ncarry_1 pc_pcarry_1
 STATIC := pc_inv_1 pc_a21oi_1 pc_o21ai_1
 
-.PHONY: static all venv cells rings coupling lef lib lib-diff verilog views pictures extract size sweep study loads targets ripple rails hold-step liberty-check block signoff test pending clean
+.PHONY: static all venv cells rings coupling lef lib lib-diff verilog views pictures extract size sweep study loads targets ripple rails hold-step liberty-check constraint-levels block signoff test pending clean
 
 all: cells lef
 
@@ -205,6 +205,24 @@ liberty-check: extract
 	$(call check_deck,liberty_check_pcarry)
 	$(call check_deck,liberty_check_static)
 	$(PYTHON) -m pilot.timing.liberty_check judge $(CHECKED_LIB) build/liberty_check
+
+# every dynamic output at the setups and pulse widths of the committed Liberty file of each
+# corner, at max_capacitance and the table point of 150 ps, judged by the swing rows where the
+# next phase starts
+LEVEL_LOGS := $(foreach name,$(LIBS),build/constraint_levels/$(name)/constraint_levels.log)
+
+constraint-levels: $(LEVEL_LOGS)
+	@status=0; for name in $(LIBS); do \
+	    $(PYTHON) -m pilot.timing.constraint_levels judge lib/$$name.lib build/constraint_levels/$$name || status=1; \
+	done; exit $$status
+
+build/constraint_levels/%/constraint_levels.log: benches/constraint_levels.sp lib/%.lib extract
+	$(call run_folder,build/constraint_levels/$*)
+	$(PYTHON) -m pilot.timing.constraint_levels place lib/$*.lib build/constraint_levels/$*
+	sed 's#^\.include build/constraint_levels/figures\.inc$$#.include build/constraint_levels/$*/figures.inc#' \
+	    benches/constraint_levels.sp > build/constraint_levels/$*/constraint_levels.sp
+	$(call NGSPICE,build/constraint_levels/$*) build/constraint_levels/$*/constraint_levels.sp > $@ 2>&1 || \
+	    { tail -n 20 $@; exit 1; }
 
 # OpenROAD places and routes the block, KLayout streams it out with the cells' GDS
 block: lef

@@ -248,7 +248,8 @@ def width_point(grid, kind, where):
                      f"than its margin ({'; '.join(tried)}), so no failing copy can test it")
 
 
-def read_library(path):
+def read_units(path):
+    """A Liberty file in ns, V and pF."""
     path = Path(path)
     try:
         library = liberty.read(path)
@@ -260,6 +261,12 @@ def read_library(path):
             raise CheckError(f"{path}: {name} is {library.attributes.get(name)!r}, not {unit!r}")
     if library.complex.get("capacitive_load_unit") != ["1", "pf"]:
         raise CheckError(f"{path}: capacitive_load_unit is not (1, pf)")
+    return library
+
+
+def read_library(path):
+    """A Liberty file in ns, V and pF at the decks' nominal point."""
+    library = read_units(path)
     for name, wanted in (("nom_voltage", VDD), ("nom_temperature", TEMPERATURE)):
         if number(library, name, str(path)) != wanted:
             raise CheckError(f"{path}: {name} is not {wanted:g}, where the deck runs")
@@ -437,8 +444,12 @@ def names(cell):
 def printed(path, cell):
     """{name: value} of every figure that the cell's deck prints; an ngspice error, a
     garbled, repeated or missing figure raises."""
+    return read_printed(path, names(cell))
+
+
+def read_printed(path, wanted):
+    """{name: value} of each figure named in wanted, from an ngspice log."""
     path = Path(path)
-    wanted = names(cell)
     if not path.is_file():
         raise CheckError(f"there is no ngspice log {path}")
     lines = path.read_text().splitlines()
