@@ -237,7 +237,7 @@ block: lef
 	$(PYTHON) -m pilot.block.blockreport build/block/$(BLOCK).def build/lef/pilot_carry.lef \
 	    build/block/flow.log build/block/$(BLOCK).drc.rpt --out build/block/$(BLOCK).rpt
 
-signoff: all rings coupling targets ripple block lib verilog liberty-check
+signoff: all rings coupling targets ripple block lib verilog liberty-check constraint-levels
 	signoff run signoff/pilot.toml
 
 test: venv

@@ -13,8 +13,10 @@ liberty_check: a second simulation of the Liberty figures that signoff does not 
 *                 times that window
 *   *_pass_*, *_fail_*  copies with the setup, hold or width placed past the Liberty
 *                 figure by the tolerance on its passing and on its failing side: Y at
-*                 the end of the copy (end) and at its due time (due), in % of VDD; the
-*                 lowest Y of the hold copies (low)
+*                 the end of the copy (end), at its due time (due) and where the next
+*                 phase starts, 0.2 ns (gap) after the 50 % point of the falling CK
+*                 (setup, CK width) or CKB (CKB width) that ends the copy's phase
+*                 (phase), in % of VDD; the lowest Y of the hold copies (low)
 *   *_due_ps      1.1 times the time that a reference copy (A 6 ns early, an 8 ns CK or a
 *                 12 ns CKB pulse) takes from the 50 % point of A (setup) or of the clock
 *                 (widths) until Y is within 10 % of VDD of its new level
@@ -49,6 +51,8 @@ liberty_check: a second simulation of the Liberty figures that signoff does not 
 .param a_win='3 + 40*a_load' c_win='3 + 40*c_load'
 * CKB falls at 1 ns; CK rises at tr and, in the setup and hold copies, falls at tf
 .param tr=4.2 tf='tr + rs + c_win'
+* the next phase starts gap after the 50 % point of a clock's fall
+.param gap=0.2
 
 VDD vdd 0 {vdd}
 VCKB ckb 0 pwl(0 {vdd} {(1 - rc/2)*1n} {vdd} {(1 + rc/2)*1n} 0)
@@ -106,7 +110,7 @@ C8 y8 0 {c_load*1p}
 C9 y9 0 {c_load*1p}
 
 .param t_stop='tb + 12 + c_win'
-.csparam supply=vdd ra=ra tr=tr tf=tf tk=tk tb=tb t_stop=t_stop a_win=a_win c_win=c_win
+.csparam supply=vdd ra=ra tr=tr tf=tf tk=tk tb=tb t_stop=t_stop a_win=a_win c_win=c_win gap=gap
 .csparam a_slew=a_slew a_load=a_load c_slew=c_slew c_load=c_load hold_load=hold_load
 .csparam ck_slew=ck_slew ckb_slew=ckb_slew
 .csparam setup_pass=setup_pass setup_fail=setup_fail hold_pass=hold_pass hold_fail=hold_fail
@@ -187,22 +191,29 @@ echo "setup_due_ps = $&setup_due_ps"
 echo "ck_due_ps = $&ck_due_ps"
 echo "ckb_due_ps = $&ckb_due_ps"
 
-* setup: Y at the end and at the due time after A
+* setup: Y at the end, at the due time after A and where the next phase starts
 let t_end = (tf + c_win) * 1n
 let t_due2 = (tf - setup_pass) * 1n + setup_due
 let t_due3 = (tf - setup_fail) * 1n + setup_due
+let t_phase = (tf + gap) * 1n
 meas tran y2_end find v(y2) at=$&t_end
 meas tran y2_due find v(y2) at=$&t_due2
+meas tran y2_phase find v(y2) at=$&t_phase
 meas tran y3_end find v(y3) at=$&t_end
 meas tran y3_due find v(y3) at=$&t_due3
+meas tran y3_phase find v(y3) at=$&t_phase
 let setup_pass_end_pct = y2_end / supply * 100
 let setup_pass_due_pct = y2_due / supply * 100
 let setup_fail_end_pct = y3_end / supply * 100
 let setup_fail_due_pct = y3_due / supply * 100
+let setup_pass_phase_pct = y2_phase / supply * 100
+let setup_fail_phase_pct = y3_phase / supply * 100
 echo "setup_pass_end_pct = $&setup_pass_end_pct"
 echo "setup_pass_due_pct = $&setup_pass_due_pct"
 echo "setup_fail_end_pct = $&setup_fail_end_pct"
 echo "setup_fail_due_pct = $&setup_fail_due_pct"
+echo "setup_pass_phase_pct = $&setup_pass_phase_pct"
+echo "setup_fail_phase_pct = $&setup_fail_phase_pct"
 
 * hold: the lowest Y from CK's rise to the end
 let t_from = tr * 1n
@@ -213,39 +224,56 @@ let hold_fail_low_pct = y5_low / supply * 100
 echo "hold_pass_low_pct = $&hold_pass_low_pct"
 echo "hold_fail_low_pct = $&hold_fail_low_pct"
 
-* CK width: Y at the end of each copy and at the due time after CK
+* CK width: Y at the end of each copy, at the due time after CK and where the next
+* phase starts
 let t_end6 = (tk + ck_pass + c_win) * 1n
 let t_end7 = (tk + ck_fail + c_win) * 1n
 let t_due = t_k + ck_due
+let t_phase6 = (tk + ck_pass + gap) * 1n
+let t_phase7 = (tk + ck_fail + gap) * 1n
 meas tran y6_end find v(y6) at=$&t_end6
 meas tran y6_due find v(y6) at=$&t_due
+meas tran y6_phase find v(y6) at=$&t_phase6
 meas tran y7_end find v(y7) at=$&t_end7
 meas tran y7_due find v(y7) at=$&t_due
+meas tran y7_phase find v(y7) at=$&t_phase7
 let ck_pass_end_pct = y6_end / supply * 100
 let ck_pass_due_pct = y6_due / supply * 100
 let ck_fail_end_pct = y7_end / supply * 100
 let ck_fail_due_pct = y7_due / supply * 100
+let ck_pass_phase_pct = y6_phase / supply * 100
+let ck_fail_phase_pct = y7_phase / supply * 100
 echo "ck_pass_end_pct = $&ck_pass_end_pct"
 echo "ck_pass_due_pct = $&ck_pass_due_pct"
 echo "ck_fail_end_pct = $&ck_fail_end_pct"
 echo "ck_fail_due_pct = $&ck_fail_due_pct"
+echo "ck_pass_phase_pct = $&ck_pass_phase_pct"
+echo "ck_fail_phase_pct = $&ck_fail_phase_pct"
 
 * CKB width: the same for the restore
 let t_end8 = (tb + ckb_pass + c_win) * 1n
 let t_end9 = (tb + ckb_fail + c_win) * 1n
 let t_due = t_b + ckb_due
+let t_phase8 = (tb + ckb_pass + gap) * 1n
+let t_phase9 = (tb + ckb_fail + gap) * 1n
 meas tran y8_end find v(y8) at=$&t_end8
 meas tran y8_due find v(y8) at=$&t_due
+meas tran y8_phase find v(y8) at=$&t_phase8
 meas tran y9_end find v(y9) at=$&t_end9
 meas tran y9_due find v(y9) at=$&t_due
+meas tran y9_phase find v(y9) at=$&t_phase9
 let ckb_pass_end_pct = y8_end / supply * 100
 let ckb_pass_due_pct = y8_due / supply * 100
 let ckb_fail_end_pct = y9_end / supply * 100
 let ckb_fail_due_pct = y9_due / supply * 100
+let ckb_pass_phase_pct = y8_phase / supply * 100
+let ckb_fail_phase_pct = y9_phase / supply * 100
 echo "ckb_pass_end_pct = $&ckb_pass_end_pct"
 echo "ckb_pass_due_pct = $&ckb_pass_due_pct"
 echo "ckb_fail_end_pct = $&ckb_fail_end_pct"
 echo "ckb_fail_due_pct = $&ckb_fail_due_pct"
+echo "ckb_pass_phase_pct = $&ckb_pass_phase_pct"
+echo "ckb_fail_phase_pct = $&ckb_fail_phase_pct"
 .endc
 
 .end

@@ -14,9 +14,10 @@ liberty_check_pcarry: a second simulation of the Liberty figures that signoff do
 *   cin_energy_fj the energy that this copy's own supply gives from the start of CB's
 *                 ramp for 3 ns and 40 ns per pF of load, less its current at the end
 *                 times that window, less the load's C VDD^2 that the rising C takes
-*   *_pass_*, *_fail_*, *_due_ps, placed_*  as in benches/liberty_check.sp, with CB for A
-*                 and C for Y; a setup or CK width works with C high, a CKB width with
-*                 C low, and the hold copies print the highest C (high)
+*   *_pass_*, *_fail_*, *_due_ps, placed_*  as in benches/liberty_check.sp (end, due and
+*                 phase), with CB for A and C for Y; a setup or CK width works with C
+*                 high, a CKB width with C low, and the hold copies print the highest C
+*                 (high)
 *
 * Copies, slews, loads and the times of every edge are those of the pc_ninv_1 deck.
 
@@ -42,6 +43,8 @@ liberty_check_pcarry: a second simulation of the Liberty figures that signoff do
 .param cin_win='3 + 40*cin_load' c_win='3 + 40*c_load'
 * CKB falls at 1 ns; CK rises at tr and, in the setup and hold copies, falls at tf
 .param tr=4.2 tf='tr + rs + c_win'
+* the next phase starts gap after the 50 % point of a clock's fall
+.param gap=0.2
 
 VDD vdd 0 {vdd}
 VGB gb 0 {vdd}
@@ -99,7 +102,7 @@ C8 c8 0 {c_load*1p}
 C9 c9 0 {c_load*1p}
 
 .param t_stop='tb + 12 + c_win'
-.csparam supply=vdd ri=ri tr=tr tf=tf tk=tk tb=tb t_stop=t_stop cin_win=cin_win c_win=c_win
+.csparam supply=vdd ri=ri tr=tr tf=tf tk=tk tb=tb t_stop=t_stop cin_win=cin_win c_win=c_win gap=gap
 .csparam cin_slew=cin_slew cin_load=cin_load c_slew=c_slew c_load=c_load hold_load=hold_load
 .csparam ck_slew=ck_slew ckb_slew=ckb_slew
 .csparam setup_pass=setup_pass setup_fail=setup_fail hold_pass=hold_pass hold_fail=hold_fail
@@ -180,22 +183,29 @@ echo "setup_due_ps = $&setup_due_ps"
 echo "ck_due_ps = $&ck_due_ps"
 echo "ckb_due_ps = $&ckb_due_ps"
 
-* setup: C at the end and at the due time after CB
+* setup: C at the end, at the due time after CB and where the next phase starts
 let t_end = (tf + c_win) * 1n
 let t_due2 = (tf - setup_pass) * 1n + setup_due
 let t_due3 = (tf - setup_fail) * 1n + setup_due
+let t_phase = (tf + gap) * 1n
 meas tran c2_end find v(c2) at=$&t_end
 meas tran c2_due find v(c2) at=$&t_due2
+meas tran c2_phase find v(c2) at=$&t_phase
 meas tran c3_end find v(c3) at=$&t_end
 meas tran c3_due find v(c3) at=$&t_due3
+meas tran c3_phase find v(c3) at=$&t_phase
 let setup_pass_end_pct = c2_end / supply * 100
 let setup_pass_due_pct = c2_due / supply * 100
 let setup_fail_end_pct = c3_end / supply * 100
 let setup_fail_due_pct = c3_due / supply * 100
+let setup_pass_phase_pct = c2_phase / supply * 100
+let setup_fail_phase_pct = c3_phase / supply * 100
 echo "setup_pass_end_pct = $&setup_pass_end_pct"
 echo "setup_pass_due_pct = $&setup_pass_due_pct"
 echo "setup_fail_end_pct = $&setup_fail_end_pct"
 echo "setup_fail_due_pct = $&setup_fail_due_pct"
+echo "setup_pass_phase_pct = $&setup_pass_phase_pct"
+echo "setup_fail_phase_pct = $&setup_fail_phase_pct"
 
 * hold: the highest C from CK's rise to the end
 let t_from = tr * 1n
@@ -206,39 +216,56 @@ let hold_fail_high_pct = c5_high / supply * 100
 echo "hold_pass_high_pct = $&hold_pass_high_pct"
 echo "hold_fail_high_pct = $&hold_fail_high_pct"
 
-* CK width: C at the end of each copy and at the due time after CK
+* CK width: C at the end of each copy, at the due time after CK and where the next
+* phase starts
 let t_end6 = (tk + ck_pass + c_win) * 1n
 let t_end7 = (tk + ck_fail + c_win) * 1n
 let t_due = t_k + ck_due
+let t_phase6 = (tk + ck_pass + gap) * 1n
+let t_phase7 = (tk + ck_fail + gap) * 1n
 meas tran c6_end find v(c6) at=$&t_end6
 meas tran c6_due find v(c6) at=$&t_due
+meas tran c6_phase find v(c6) at=$&t_phase6
 meas tran c7_end find v(c7) at=$&t_end7
 meas tran c7_due find v(c7) at=$&t_due
+meas tran c7_phase find v(c7) at=$&t_phase7
 let ck_pass_end_pct = c6_end / supply * 100
 let ck_pass_due_pct = c6_due / supply * 100
 let ck_fail_end_pct = c7_end / supply * 100
 let ck_fail_due_pct = c7_due / supply * 100
+let ck_pass_phase_pct = c6_phase / supply * 100
+let ck_fail_phase_pct = c7_phase / supply * 100
 echo "ck_pass_end_pct = $&ck_pass_end_pct"
 echo "ck_pass_due_pct = $&ck_pass_due_pct"
 echo "ck_fail_end_pct = $&ck_fail_end_pct"
 echo "ck_fail_due_pct = $&ck_fail_due_pct"
+echo "ck_pass_phase_pct = $&ck_pass_phase_pct"
+echo "ck_fail_phase_pct = $&ck_fail_phase_pct"
 
 * CKB width: the same for the predischarge
 let t_end8 = (tb + ckb_pass + c_win) * 1n
 let t_end9 = (tb + ckb_fail + c_win) * 1n
 let t_due = t_b + ckb_due
+let t_phase8 = (tb + ckb_pass + gap) * 1n
+let t_phase9 = (tb + ckb_fail + gap) * 1n
 meas tran c8_end find v(c8) at=$&t_end8
 meas tran c8_due find v(c8) at=$&t_due
+meas tran c8_phase find v(c8) at=$&t_phase8
 meas tran c9_end find v(c9) at=$&t_end9
 meas tran c9_due find v(c9) at=$&t_due
+meas tran c9_phase find v(c9) at=$&t_phase9
 let ckb_pass_end_pct = c8_end / supply * 100
 let ckb_pass_due_pct = c8_due / supply * 100
 let ckb_fail_end_pct = c9_end / supply * 100
 let ckb_fail_due_pct = c9_due / supply * 100
+let ckb_pass_phase_pct = c8_phase / supply * 100
+let ckb_fail_phase_pct = c9_phase / supply * 100
 echo "ckb_pass_end_pct = $&ckb_pass_end_pct"
 echo "ckb_pass_due_pct = $&ckb_pass_due_pct"
 echo "ckb_fail_end_pct = $&ckb_fail_end_pct"
 echo "ckb_fail_due_pct = $&ckb_fail_due_pct"
+echo "ckb_pass_phase_pct = $&ckb_pass_phase_pct"
+echo "ckb_fail_phase_pct = $&ckb_fail_phase_pct"
 .endc
 
 .end

@@ -371,21 +371,56 @@ def test_search_given_too_few_results_fails():
 ])
 def test_constraint_level_at_and_past_ten_percent(kind, good, bad):
     run, margin = ch.constraint_run(N, TT, kind, 0.3, 0.1, 0.1)
-    assert margin({"y_end": good}) >= 0
-    assert margin({"y_end": bad}) < 0
+    phase = 0.0 if kind == "setup" else 1.2
+    assert margin({"y_end": good, "y_phase": phase}) >= 0
+    assert margin({"y_end": bad, "y_phase": phase}) < 0
+
+
+# the swing rows where the next phase starts: 5 % of VDD, 0.06 V at tt
+@pytest.mark.parametrize("cell, kind, good, bad", [
+    (N, "setup", 0.0599, 0.0601),
+    (N, "ck", 0.0599, 0.0601),
+    (N, "ckb", 1.1401, 1.1399),
+    (P, "setup", 1.1401, 1.1399),
+    (P, "ck", 1.1401, 1.1399),
+    (P, "ckb", 0.0599, 0.0601),
+])
+def test_constraint_level_where_the_next_phase_starts(cell, kind, good, bad):
+    run, margin = ch.constraint_run(cell, TT, kind, 0.3, 0.1, 0.1)
+    end = 0.0 if (cell.kind == "N") == (kind != "ckb") else 1.2
+    assert margin({"y_end": end, "y_phase": good}) >= 0
+    assert margin({"y_end": end, "y_phase": bad}) < 0
+
+
+@pytest.mark.parametrize("kind, clock", [("setup", "CK"), ("ck", "CK"), ("ckb", "CKB")])
+def test_next_phase_starts_after_the_gap_from_the_ending_edge(kind, clock):
+    run, margin = ch.constraint_run(P, TT, kind, 1.5, 0.1, 0.6)
+    start, end = run.waves[clock].points[-2][0], run.waves[clock].points[-1][0]
+    phase = [line for line in run.measures if line.split()[2] == "y_phase"]
+    assert phase == [ch.meas_at("y_phase", "y", (start + end) / 2 + 0.2)]
 
 
 def test_late_arrival_fails_a_setup():
     run, margin = ch.constraint_run(N, TT, "setup", 0.3, 0.1, 0.1, due=0.5)
-    assert [line.split()[2] for line in run.measures] == ["y_end", "y_due"]
-    assert margin({"y_end": 0.0, "y_due": 0.1199}) >= 0
-    assert margin({"y_end": 0.0, "y_due": 0.1201}) < 0
+    assert [line.split()[2] for line in run.measures] == ["y_end", "y_due", "y_phase"]
+    assert margin({"y_end": 0.0, "y_due": 0.1199, "y_phase": 0.0}) >= 0
+    assert margin({"y_end": 0.0, "y_due": 0.1201, "y_phase": 0.0}) < 0
 
 
-def test_setup_margin_is_the_smaller_of_its_two_levels():
+@pytest.mark.parametrize("levels", [(0.02, 0.05, 0.01), (0.05, 0.02, 0.01), (0.01, 0.02, 0.05),
+                                    (0.01, 0.05, 0.02)])
+def test_setup_margin_is_the_smallest_of_its_three_levels(levels):
     run, margin = ch.constraint_run(N, TT, "setup", 0.3, 0.1, 0.1, due=0.5)
-    assert margin({"y_end": 0.02, "y_due": 0.05}) == pytest.approx(0.12 - 0.05)
-    assert margin({"y_end": 0.05, "y_due": 0.02}) == pytest.approx(0.12 - 0.05)
+    end, due, phase = levels
+    wanted = min(0.12 - end, 0.12 - due, 0.06 - phase)
+    assert margin({"y_end": end, "y_due": due, "y_phase": phase}) == pytest.approx(wanted)
+
+
+def test_reference_run_is_judged_where_the_next_phase_starts():
+    run, margin = ch.constraint_run(P, TT, "setup", 6.0, 0.15, 0.15)
+    assert [line.split()[2] for line in run.measures] == ["y_end", "t_cross", "y_phase"]
+    assert margin({"y_end": 1.2, "t_cross": 1e-9, "y_phase": 1.1401}) >= 0
+    assert margin({"y_end": 1.2, "t_cross": 1e-9, "y_phase": 1.1399}) < 0
 
 
 def test_setup_edge_follows_the_clock_by_the_settling_wait():

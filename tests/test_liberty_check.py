@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from pilot.timing import liberty, liberty_check
+from pilot.timing import characterise, liberty, liberty_check
 from pilot.timing.liberty_check import AOI, NCARRY, NINV, PCARRY, CheckError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -1154,3 +1154,107 @@ def test_extract_writes_the_static_netlist():
     static = re.search(r"^STATIC := (.*)$", makefile, re.M).group(1).split()
     assert "pc_a21oi_1" in static
     assert re.search(r"^\tsignoff extract signoff/pilot.toml \$\(DYNAMIC\) \$\(STATIC\) --out build/extract$", makefile, re.M)
+
+
+# where the next phase starts, a setup or width copy must be within 5 % of VDD of its level
+
+def cell_failures(cell, **changes):
+    return {"ninv": failures, "ncarry": carry_failures, "pcarry": pcarry_failures}[cell](**changes)
+
+
+def phase_limits(cell, kind):
+    """(just inside, just past) the swing level of the cell's setup or width copy, % of VDD."""
+    high = (cell == "pcarry") != (kind == "ckb")
+    return (95.01, 94.99) if high else (4.99, 5.01)
+
+
+def logic_inside(cell, kind):
+    """Just inside the 10 % level of the cell's setup or width copy, % of VDD."""
+    high = (cell == "pcarry") != (kind == "ckb")
+    return 90.01 if high else 9.99
+
+
+PHASE_CASES = [(cell, kind) for cell in ("ninv", "ncarry", "pcarry") for kind in ("setup", "ck", "ckb")]
+
+
+@pytest.mark.parametrize("cell, kind", PHASE_CASES)
+def test_passing_copy_just_past_the_phase_level_fails(cell, kind):
+    inside, past = phase_limits(cell, kind)
+    assert cell_failures(cell, **{f"{kind}_pass_phase_pct": inside}) == []
+    found = cell_failures(cell, **{f"{kind}_pass_phase_pct": past})
+    assert len(found) == 1
+    assert re.search(rf"past it by the tolerance .* does not work: .* {past:.1f} % where the next phase starts",
+                     found[0])
+
+
+@pytest.mark.parametrize("cell, kind", PHASE_CASES)
+def test_failing_copy_within_both_logic_levels_but_off_the_phase_level_does_not_work(cell, kind):
+    inside, past = phase_limits(cell, kind)
+    logic = {f"{kind}_fail_end_pct": logic_inside(cell, kind), f"{kind}_fail_due_pct": logic_inside(cell, kind)}
+    assert cell_failures(cell, **logic, **{f"{kind}_fail_phase_pct": past}) == []
+    found = cell_failures(cell, **logic, **{f"{kind}_fail_phase_pct": inside})
+    assert len(found) == 1
+    assert re.search(rf"short of it by the tolerance .* still works: .* {inside:.1f} % where the next phase starts",
+                     found[0])
+
+
+@pytest.mark.parametrize("cell", [NINV, PCARRY])
+@pytest.mark.parametrize("kind", ["setup", "ck", "ckb"])
+@pytest.mark.parametrize("missed", ["end", "due", "phase"])
+def test_copy_works_only_with_every_level(cell, kind, missed):
+    level = cell.restored if kind == "ckb" else cell.evaluated
+    toward = 1 if level == 0.0 else -1
+    limits = {"end": liberty_check.LOGIC_PCT, "due": liberty_check.LOGIC_PCT, "phase": liberty_check.SWING_PCT}
+    inside = {f"{kind}_pass_{point}_pct": level + toward * (limit - 0.01) for point, limit in limits.items()}
+    assert liberty_check.works(kind, "pass", inside, cell, "Y")[0]
+    past = dict(inside, **{f"{kind}_pass_{missed}_pct": level + toward * (limits[missed] + 0.01)})
+    assert not liberty_check.works(kind, "pass", past, cell, "Y")[0]
+
+
+def test_phase_level_is_the_characteriser_swing():
+    assert liberty_check.SWING_PCT == pytest.approx(characterise.SWING * 100)
+
+
+@pytest.mark.parametrize("log, cell", [(CLEAN, NINV), (CARRY_CLEAN, NCARRY), (PCARRY_CLEAN, PCARRY)])
+@pytest.mark.parametrize("name", ["setup_pass_phase_pct", "setup_fail_phase_pct", "ck_pass_phase_pct",
+                                  "ck_fail_phase_pct", "ckb_pass_phase_pct", "ckb_fail_phase_pct"])
+@pytest.mark.parametrize("new, message", [
+    ("", "lacks {name}$"),
+    ("{name} = 4.2x1\n", "garbled figure: {name} = 4.2x1"),
+    ("{name} = nan\n", "garbled figure: {name} = nan"),
+    ("{name} =\n", "garbled figure: {name} =$"),
+])
+def test_log_with_a_missing_or_garbled_phase_figure_fails(tmp_path, log, cell, name, new, message):
+    text = log.read_bytes().decode()
+    line = re.search(rf"^{name} = .*\n", text, re.M).group(0)
+    assert text.count(line) == 1
+    path = tmp_path / cell.log
+    path.write_bytes(text.replace(line, new.format(name=name)).encode())
+    with pytest.raises(CheckError, match=message.format(name=name)):
+        liberty_check.printed(path, cell)
+
+
+# each copy's phase is measured 0.2 ns after the 50 % point of the clock's fall that ends it
+PHASES = {2: ("setup_pass", "CK", "tf"), 3: ("setup_fail", "CK", "tf"), 6: ("ck_pass", "CK", "tk + ck_pass"),
+          7: ("ck_fail", "CK", "tk + ck_fail"), 8: ("ckb_pass", "CKB", "tb + ckb_pass"),
+          9: ("ckb_fail", "CKB", "tb + ckb_fail")}
+
+
+@pytest.mark.parametrize("deck, cell, node", [("liberty_check", "pc_ninv_1", "y"),
+                                              ("liberty_check_ncarry", "pc_ncarry_1", "cb"),
+                                              ("liberty_check_pcarry", "pc_pcarry_1", "c")])
+def test_deck_measures_the_phase_where_the_next_phase_starts(deck, cell, node):
+    text = (ROOT / "benches" / f"{deck}.sp").read_text()
+    ports = re.search(rf"^\.subckt {cell} (.*)$", (ROOT / "cells" / f"{cell}.spice").read_text(), re.M)
+    ports = ports.group(1).split()
+    assert float(re.search(r"^\.param gap=(\S+)$", text, re.M).group(1)) == characterise.NEXT_PHASE
+    times = dict(re.findall(r"^let (t_phase\d*) = \((.*)\) \* 1n$", text, re.M))
+    for number, (copy, clock, fall) in PHASES.items():
+        connected = dict(zip(ports, re.search(rf"^XD{number} (.*) {cell}$", text, re.M).group(1).split()))
+        source = re.search(rf"^V\w+ {connected[clock]} 0 pwl\((.*)\)$", text, re.M).group(1)
+        ramp = re.search(r"\{\(([^{}]*) \+ (\w+)/2\)\*1n\} 0$", source)
+        assert ramp and ramp.group(1) == fall and source.endswith(
+            f"{{({fall} - {ramp.group(2)}/2)*1n}} {{vdd}} {{({fall} + {ramp.group(2)}/2)*1n}} 0")
+        at = re.findall(rf"^meas tran {node}{number}_phase find v\({connected[ports[-3]]}\) at=\$&(\w+)$", text, re.M)
+        assert len(at) == 1 and times[at[0]] == f"{fall} + gap"
+        assert re.search(rf"^let {copy}_phase_pct = {node}{number}_phase / supply \* 100$", text, re.M)

@@ -26,10 +26,10 @@ module pc_ncarry_1 (G, P, C, CK, CKB, CB);
     if (~G & P & C) (posedge CK => (CB : (G | P & C))) = (0.2006, 0.2006);
     if (~G & P & C) (posedge CKB => (CB : 1'b1)) = (0.1943, 0.1943);
     if (~G & ~P & ~C) (posedge CKB => (CB : 1'b1)) = (0.1920, 0.1920);
-    $setuphold (negedge CK, posedge G, 0.1117, -0.0714, notifier);
-    $setuphold (negedge CK, posedge P, 0.1039, -0.0633, notifier);
-    $setuphold (negedge CK, posedge C, 0.1005, -0.0560, notifier);
-    $width (posedge CK, 0.1513, 0, notifier);
-    $width (posedge CKB, 1.4393, 0, notifier);
+    $setuphold (negedge CK, posedge G, 0.1446, -0.0714, notifier);
+    $setuphold (negedge CK, posedge P, 0.1354, -0.0633, notifier);
+    $setuphold (negedge CK, posedge C, 0.1335, -0.0560, notifier);
+    $width (posedge CK, 0.1761, 0, notifier);
+    $width (posedge CKB, 1.7970, 0, notifier);
   endspecify
 endmodule

@@ -21,8 +21,8 @@ module pc_ninv_1 (A, CK, CKB, Y);
     (posedge CK => (Y : A)) = (0.1792, 0.1792);
     if (~A) (posedge CKB => (Y : 1'b1)) = (0.1907, 0.1907);
     if (A) (posedge CKB => (Y : 1'b1)) = (0.1917, 0.1917);
-    $setuphold (negedge CK, posedge A, 0.1122, -0.0838, notifier);
-    $width (posedge CK, 0.1513, 0, notifier);
-    $width (posedge CKB, 1.4305, 0, notifier);
+    $setuphold (negedge CK, posedge A, 0.1372, -0.0838, notifier);
+    $width (posedge CK, 0.1693, 0, notifier);
+    $width (posedge CKB, 1.7865, 0, notifier);
   endspecify
 endmodule

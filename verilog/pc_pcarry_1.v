@@ -26,10 +26,10 @@ module pc_pcarry_1 (GB, PB, CB, CK, CKB, C);
     if (GB & ~PB & ~CB) (posedge CK => (C : GB | ~PB & ~CB)) = (0.2951, 0.2951);
     if (GB & ~PB & ~CB) (posedge CKB => (C : 1'b0)) = (0.1608, 0.1608);
     if (GB & PB & CB) (posedge CKB => (C : 1'b0)) = (0.1263, 0.1263);
-    $setuphold (negedge CK, negedge GB, 1.6567, 0.2722, notifier);
-    $setuphold (negedge CK, negedge PB, 1.6558, 0.2570, notifier);
-    $setuphold (negedge CK, negedge CB, 1.6450, 0.3544, notifier);
-    $width (posedge CK, 1.7583, 0, notifier);
-    $width (posedge CKB, 1.3994, 0, notifier);
+    $setuphold (negedge CK, negedge GB, 2.1403, 0.2722, notifier);
+    $setuphold (negedge CK, negedge PB, 2.1462, 0.2570, notifier);
+    $setuphold (negedge CK, negedge CB, 2.1348, 0.3544, notifier);
+    $width (posedge CK, 2.2491, 0, notifier);
+    $width (posedge CKB, 1.5417, 0, notifier);
   endspecify
 endmodule

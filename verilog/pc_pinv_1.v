@@ -21,8 +21,8 @@ module pc_pinv_1 (A, CK, CKB, Y);
     (posedge CK => (Y : A)) = (0.2222, 0.2222);
     if (~A) (posedge CKB => (Y : 1'b0)) = (0.1346, 0.1346);
     if (A) (posedge CKB => (Y : 1'b0)) = (0.1212, 0.1212);
-    $setuphold (negedge CK, negedge A, 1.6498, 0.2073, notifier);
-    $width (posedge CK, 1.6970, 0, notifier);
-    $width (posedge CKB, 1.3261, 0, notifier);
+    $setuphold (negedge CK, negedge A, 2.0423, 0.2073, notifier);
+    $width (posedge CK, 2.0885, 0, notifier);
+    $width (posedge CKB, 1.4626, 0, notifier);
   endspecify
 endmodule

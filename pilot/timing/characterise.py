@@ -45,9 +45,11 @@ CONSTRAINT_SLEWS = (0.02, 0.15, 0.6)
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 CLOCK_RAMP = 0.125          # the plan's clock edge, 100 ps from 10 to 90 %, as a whole ramp
 GAP = 0.2                   # between one clock's ramp and the other's, where no edge is measured
+NEXT_PHASE = 0.2            # the plan's gap, from the 50 % point of one clock's fall to the next phase
 WAIT = 3.0                  # before a measured edge, after the last clock ramp: a settled start
 SETTLED = 0.05              # a measured output starts and ends within 5 % of VDD of its rails
 LOGIC = 0.10                # a constraint is met when the output ends within 10 % of its rail
+SWING = 0.05                # and is within 5 % of it where the next phase starts (swing rows)
 RESOLUTION = 0.005          # of each constraint's search, ns
 MAX_STEP = "20p"
 # The npn13G2 can stall ngspice with "timestep too small" where a late input
@@ -965,11 +967,13 @@ def constraint_run(cell, corner, kind, value, data_slew, clock_slew, due=None, p
     width of a clock pulse, in the state of the last clock arc. Returns the run and the
     margin of its measures, in volts, which is zero or more where the trial works.
 
-    A setup or a width works when Y ends within 10 % of VDD of its new level and, given
-    due (ns after the 50 % point of the edge that starts the change: A for a setup, the
-    clock for a width), is there by then; without due, the run measures when Y gets
-    there (t_cross), for the reference run at the passing bound. A hold works when the
-    held level never moves more than 10 % of VDD toward the other rail.
+    A setup or a width works when Y is within 5 % of VDD of its new level (the swing rows)
+    where the next phase starts, 0.2 ns after the 50 % point of the clock edge that ends
+    this one, and ends within 10 % of it. Given due (ns after the 50 % point of the edge
+    that starts the change: A for a setup, the clock for a width), Y must also be within
+    10 % by then; without due, the run measures when Y gets there (t_cross), for the
+    reference run at the passing bound. A hold works when the held level never moves
+    more than 10 % of VDD toward the other rail.
 
     A setup's A edge comes 3 ns after CK has risen, as in the arcs, and CK falls the
     setup later; a hold's CK stays high for the settling time of its load before it
@@ -999,7 +1003,8 @@ def constraint_run(cell, corner, kind, value, data_slew, clock_slew, due=None, p
         waves, free = precharged(cell, cell.clock_arcs[-1][1])
         rise = free + whole_clock / 2
         waves["CK"].edge(rise, 1, whole_clock)
-        waves["CK"].edge(rise + max(value, whole_clock + 0.001), 0, whole_clock)
+        fall = rise + max(value, whole_clock + 0.001)
+        waves["CK"].edge(fall, 0, whole_clock)
         stop = rise + value + window
         start, target, y_edge = rise, 1 - cell.restored, cell.evaluates
     elif kind == "ckb":
@@ -1007,11 +1012,12 @@ def constraint_run(cell, corner, kind, value, data_slew, clock_slew, due=None, p
         window = settle(load)
         waves, free = precharged(cell, cell.clock_arcs[-1][1])
         waves["CK"].edge(free + CLOCK_RAMP / 2, 1, CLOCK_RAMP)
-        fall = free + CLOCK_RAMP + window
-        waves["CK"].edge(fall, 0, CLOCK_RAMP)
-        rise = fall + CLOCK_RAMP / 2 + WAIT + whole_clock / 2
+        evaluated = free + CLOCK_RAMP + window
+        waves["CK"].edge(evaluated, 0, CLOCK_RAMP)
+        rise = evaluated + CLOCK_RAMP / 2 + WAIT + whole_clock / 2
         waves["CKB"].edge(rise, 1, whole_clock)
-        waves["CKB"].edge(rise + max(value, whole_clock + 0.001), 0, whole_clock)
+        fall = rise + max(value, whole_clock + 0.001)
+        waves["CKB"].edge(fall, 0, whole_clock)
         stop = rise + value + window
         start, target, y_edge = rise, cell.restored, cell.restores
     else:
@@ -1035,10 +1041,11 @@ def constraint_run(cell, corner, kind, value, data_slew, clock_slew, due=None, p
                         f"td={seconds(start - whole_data - whole_clock)}")
     else:
         measures.append(meas_at("y_due", "y", start + due))
+    measures.append(meas_at("y_phase", "y", fall + NEXT_PHASE))
 
     def margin(values):
-        keys = ("y_end",) if due is None else ("y_end", "y_due")
-        return min(LOGIC * vdd - abs(values[key] - level) for key in keys)
+        limits = {"y_end": LOGIC, "y_phase": SWING, **({} if due is None else {"y_due": LOGIC})}
+        return min(limit * vdd - abs(values[key] - level) for key, limit in limits.items())
     return Run(name, cell, corner, waves, load, stop, measures, {"start": start}), margin
 
 
@@ -1053,8 +1060,9 @@ def constraints(context, cell, corner, kind, points, pin=None):
     with a copy for every trial of every point.
 
     The passing bound is the reference: a setup or width must bring Y within 10 % of VDD of
-    its level no later than 1.1 times the reference takes. A pulse that works as short as
-    its two ramps allow is given as that width."""
+    its level no later than 1.1 times the reference takes, and within 5 % where the next
+    phase starts. A pulse that works as short as its two ramps allow is given as that
+    width."""
     failing, passing = BOUNDS[kind]
     widths = kind in ("ck", "ckb")
     where = f"{cell.name} at {corner.name}, {kind}" + (f" of {pin}" if pin else "")

@@ -4,6 +4,8 @@ place writes the figures of each checked cell into the include that its deck rea
 (benches/liberty_check.sp for pc_ninv_1, benches/liberty_check_ncarry.sp for pc_ncarry_1,
 benches/liberty_check_pcarry.sp for pc_pcarry_1, benches/liberty_check_static.sp for
 pc_a21oi_1); judge compares what each deck printed in its ngspice log with the same figures.
+A setup or width copy is judged by the characteriser's own test: the output within 10 % of
+VDD of its level at the end and at its due time, and within 5 % where the next phase starts.
 An N cell's data arc and its constraints are read from the tables of a rising input and a
 falling output, a P cell's from those of a falling input and a rising output. Of the static
 cell, only the internal energy of one arc is checked, for both output edges.
@@ -38,8 +40,10 @@ ENERGY_TOLERANCE = 0.05
 CONSTRAINT_TOLERANCE = 0.10
 CONSTRAINT_FLOOR = 0.015
 
-# a copy works when Y ends, and is at its due time, within 10 % of VDD of its level
+# a copy works when Y ends, and is at its due time, within 10 % of VDD of its level, and
+# is within 5 % where the next phase starts (the swing rows)
 LOGIC_PCT = 10.0
+SWING_PCT = 5.0
 
 # the characteriser's search bounds, ns: the deck's reference copies sit at the passing
 # ones, and no copy may lie outside them
@@ -412,8 +416,9 @@ def static_include(energies, source):
 PRINTED = re.compile(r"^([a-z][a-z0-9_]*) = (.*)$")
 TROUBLE = re.compile(r"error|failed|not available|timestep too small|aborted|interrupted|stopped early", re.I)
 
-# the data arc's names start with its cell's arc label (a_slew_ps, cin_slew_ps), and a
-# hold copy prints the output's lowest (N cell) or highest (P cell)
+# the data arc's names start with its cell's arc label (a_slew_ps, cin_slew_ps), a hold
+# copy prints the output's lowest (N cell) or highest (P cell), and phase is the output
+# 0.2 ns after the 50 % point of the falling clock that ends a copy's phase
 PLACED = ("{arc}_slew_ps", "{arc}_load_ff", "c_slew_ps", "c_load_ff", "hold_load_ff", "ck_slew_ps",
           "ckb_slew_ps", "setup_pass_ps", "setup_fail_ps", "hold_pass_ps", "hold_fail_ps",
           "ck_pass_ps", "ck_fail_ps", "ckb_pass_ps", "ckb_fail_ps")
@@ -421,7 +426,9 @@ MEASURED = ("{arc}_delay_ps", "{arc}_energy_fj", "setup_due_ps", "ck_due_ps", "c
             "setup_pass_end_pct", "setup_pass_due_pct", "setup_fail_end_pct", "setup_fail_due_pct",
             "hold_pass_{extreme}_pct", "hold_fail_{extreme}_pct",
             "ck_pass_end_pct", "ck_pass_due_pct", "ck_fail_end_pct", "ck_fail_due_pct",
-            "ckb_pass_end_pct", "ckb_pass_due_pct", "ckb_fail_end_pct", "ckb_fail_due_pct")
+            "ckb_pass_end_pct", "ckb_pass_due_pct", "ckb_fail_end_pct", "ckb_fail_due_pct",
+            "setup_pass_phase_pct", "setup_fail_phase_pct", "ck_pass_phase_pct", "ck_fail_phase_pct",
+            "ckb_pass_phase_pct", "ckb_fail_phase_pct")
 
 
 def placed_names(cell):
@@ -499,15 +506,20 @@ def stale(figures, values):
 
 
 def works(kind, side, values, cell, output):
-    """Whether one constraint copy works, with the reason as text."""
+    """Whether one constraint copy works, with the reason as text. A hold copy works while
+    the held level moves no more than 10 % of VDD; a setup or width copy works when the
+    output is within 10 % of VDD of its new level at its due time and at the end, and
+    within 5 % where the next phase starts."""
     if kind == "hold":
         extreme = values[f"hold_{side}_{cell.extreme}_pct"]
         text = "lowest" if cell.extreme == "low" else "highest"
         return abs(extreme - cell.restored) <= LOGIC_PCT, f"{output}'s {text} is {extreme:.1f} %"
     level = cell.restored if kind == "ckb" else cell.evaluated
-    end, due = values[f"{kind}_{side}_end_pct"], values[f"{kind}_{side}_due_pct"]
-    good = abs(end - level) <= LOGIC_PCT and abs(due - level) <= LOGIC_PCT
-    return good, f"{output} is at {due:.1f} % at its due time and {end:.1f} % at the end"
+    end, due, phase = (values[f"{kind}_{side}_{point}_pct"] for point in ("end", "due", "phase"))
+    good = (abs(end - level) <= LOGIC_PCT and abs(due - level) <= LOGIC_PCT
+            and abs(phase - level) <= SWING_PCT)
+    return good, (f"{output} is at {due:.1f} % at its due time, {phase:.1f} % where the next phase "
+                  f"starts and {end:.1f} % at the end")
 
 
 def row_names(figures):
