@@ -328,3 +328,23 @@ its energy per evaluation. One more review read them; nothing was simulated.
      - the energy bench of the chain with a hand calculation at one point, carried by
        the issue of the channel router and pc_chain4 (open, pending
        ``plan:block:pc_chain4``).
+
+Cases from the landed views
+---------------------------
+
+These cases came from runs on the extracted cells and the committed views.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 30 22 20
+
+   * - No.
+     - Finding
+     - Failing case
+     - Fix
+     - Covered by
+   * - 23
+     - Liberty setups and widths left outputs short of full swing at 300 fF.
+     - 87.2 to 89.8 % high, 7.7 to 11.8 % low where the next phase starts.
+     - Constraints found by the swing rows.
+     - ``make constraint-levels`` (run, passes).

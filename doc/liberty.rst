@@ -174,26 +174,71 @@ grid of a bisection to 5 ps (steps of 2.9 to 3.9 ps). The passing bound is also 
 reference: A 6 ns before CK falls for a setup, an 8 ns (CK) or 12 ns (CKB) pulse for
 a width. The search is described under Runs and their cost.
 
-- Setup of A to the falling CK, at 300 fF: A may arrive this long before CK falls and
-  still bring Y within 10 % of VDD of its evaluated level, no later than 1.1 times
-  the time the reference takes from A's 50 % point.
+A setup or a width holds when Y is within the swing rows of its new level where the
+next phase starts: at least 95 % of VDD for a high level and at most 5 % for a low
+one, 0.2 ns after the 50 % point of the clock edge that ends the phase (the plan's
+gap, between the 50 % points of the two clocks). Y must also come within 10 % of VDD
+of that level no later than 1.1 times the time that the reference takes, and stay
+there to the end of the run.
+
+- Setup of A to the falling CK, at 300 fF: A may arrive this long before CK falls.
   A's edge comes 3 ns after CK has risen, as in the arcs, and CK falls the setup
   after it.
 - Hold of A to the falling CK, at 1 fF: A may arrive this long after CK falls (a
   negative hold: before it) and leave the held level within 10 % of VDD of its rail.
   Only a move toward the other rail counts; A's edge couples Y of pc_pinv_1 up to
   0.14 V below VSS, which is no loss of the level.
-- Width of CK high, at 300 fF: the shortest pulse after which Y reaches its evaluated
-  level by 1.1 times the reference's time from CK's 50 % point.
+- Width of CK high, at 300 fF: the shortest pulse that evaluates the cell. The
+  reference's time runs from CK's 50 % point.
 - Width of CKB high, at 300 fF, from the evaluated level: the same for the restore.
 
 A width that already works at the failing bound is given as the shortest pulse that
 its two ramps allow, the whole ramp (slew / 0.6) and 1 ps. Setups and widths are
 taken at the largest load and holds at the smallest, so that each holds at every load
-of the tables. The arrival limit matters most for the widths: a CKB pulse 10 %
-shorter than the table's still ends at 98.6 % of VDD, because the keeper finishes the
-restore, but stands at 87.1 % when it is due (Checks). Tables run over constrained
-and related slews of 0.02, 0.15 and 0.6 ns.
+of the tables. Tables run over constrained and related slews of 0.02, 0.15 and 0.6 ns.
+
+At 300 fF the clock edge that ends a phase also ends the strong drive of Y: MPK of a
+P-cell's evaluation, and the restore of every cell. The keepers (MPE toward VDD, MNH
+of the P-cells toward VSS) then move Y over nanoseconds, so the level where the next
+phase starts, not the arrival, sets most constraints. In ``make liberty-check`` at commit
+1edb2ab the copies 10 % short of the setups and widths of pc_ninv_1, pc_ncarry_1 and
+pc_pcarry_1 met both 10 % levels in eight of nine cases and failed on this level
+alone (Checks). The figures at the table point of 150 ps, from ``make lib`` at commit
+1edb2ab:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Setups, tt
+     - CK, CKB width, tt
+     - Setups, ss
+     - CK, CKB width, ss
+   * - pc_ninv_1
+     - A 175.8 ps
+     - 251.0 ps, 1801.8 ps
+     - A 322.8 ps
+     - 293.0 ps, 2742.2 ps
+   * - pc_pinv_1
+     - A 2065.9 ps
+     - 2113.3 ps, 1523.4 ps
+     - A 3166.5 ps
+     - 3250.0 ps, 2452.2 ps
+   * - pc_ncarry_1
+     - G 186.0 ps, P 168.9 ps, C 168.9 ps
+     - 251.0 ps, 1810.6 ps
+     - G 339.8 ps, P 322.8 ps, C 315.9 ps
+     - 332.0 ps, 2759.8 ps
+   * - pc_pcarry_1
+     - GB 2171.9 ps, PB 2171.9 ps, CB 2161.6 ps
+     - 2285.2 ps, 1602.5 ps
+     - GB 3327.2 ps, PB 3330.6 ps, CB 3316.9 ps
+     - 3507.8 ps, 2578.1 ps
+
+The CK widths of the N-cells at tt are the floor of their ramps (251 ps). The P-cells'
+setups and CK widths, about 2.1 ns at tt and 3.3 ns at ss, are the time that their
+evaluation takes to lift 300 fF to 95 % of VDD; a smaller load needs less, which the
+tables do not give, since they are indexed by slew alone.
 
 Capacitance, energy and leakage
 -------------------------------
@@ -674,9 +719,11 @@ largest load (``max_capacitance``) and holds at the smallest. The deck simulates
 delay and the internal energy of the A to Y arc directly. A constraint is placed
 twice, moved by its tolerance toward its passing side (a longer setup or pulse, a
 later hold) and toward its failing side. The first copy must work and the second must
-not, by the tests of Constraints: Y within 10 % of VDD of its level at the end and,
-for setups and widths, by 1.1 times the time of a reference copy. The deck's own
-constraint then lies within the tolerance of the Liberty figure.
+not, by the tests of Constraints: a held level within 10 % of VDD of its rail, and for
+a setup or width, Y within 5 % of VDD of its level 0.2 ns after the 50 % point of the
+clock edge that ends the phase, and within 10 % by 1.1 times the time of a reference
+copy and at the end. The deck's own constraint then lies within the tolerance of the
+Liberty figure.
 
 A width can only be tested where its failing copy is a real pulse, longer than its
 two ramps. A width at the characteriser's floor (Constraints) has no such copy: the
@@ -689,8 +736,9 @@ taken. Both clock edges of the width's copies and of their reference run at that
 slew, and the deck prints it with the other placed figures, so that a stale include
 still fails. When no slew of a width's table qualifies, the check fails and gives the
 width, its ramps and its margin at every slew.
-On the Liberty file of commit 3c7307e the CK width is taken at 20 ps, where it is
-58.6 ps, a result of the search, and the CKB width at 150 ps.
+On the Liberty file of commit 1edb2ab the CK widths of pc_ninv_1 and pc_ncarry_1 are
+taken at 20 ps, where they are 109.4 ps and 121.1 ps, results of the search, and every
+other width at 150 ps.
 
 .. list-table::
    :header-rows: 1
@@ -741,7 +789,8 @@ figure missing, garbled or printed twice in the log, on a placed figure that the
 Liberty file does not give (a stale include, the width slews included), and on any
 ngspice error, failed measure or transient that stops early.
 
-``make liberty-check`` at commit f96404e, on the Liberty file of commit 3c7307e:
+``make liberty-check`` at commit 1edb2ab, on the committed typical file. Levels are
+given where the next phase starts and when due:
 
 .. list-table::
    :header-rows: 1
@@ -751,42 +800,42 @@ ngspice error, failed measure or transient that stops early.
      - Deck
      - Tolerance
    * - A to Y delay, 100 ps, 25 fF
-     - 162.1 ps
-     - 162.1 ps (-0.01 %)
+     - 203.4 ps
+     - 202.6 ps (-0.39 %)
      - 5 %
    * - A to Y internal energy, 100 ps, 25 fF
-     - 78.5 fJ
-     - 78.5 fJ (+0.01 %)
+     - 88.0 fJ
+     - 88.1 fJ (+0.05 %)
      - 5 %
    * - setup, slews 150 ps, 300 fF
-     - 141.6 ps
-     - at 156.6 ps Y is at 6.8 % of VDD when due (309.9 ps after A) and 0.04 % at
-       the end; at 126.6 ps at 33.7 % and 0.07 %
-     - 15.0 ps
+     - 175.8 ps
+     - at 193.4 ps Y is at 3.3 % and 5.4 % (366.1 ps after A); at 158.2 ps at 11.7 %
+       and 9.7 %
+     - 17.6 ps
    * - hold, slews 150 ps, 1 fF
-     - -109.4 ps
-     - at -94.4 ps Y's lowest is 100.0 %; at -124.4 ps it is -1.4 %
+     - -128.9 ps
+     - at -113.9 ps Y's lowest is 96.5 %; at -143.9 ps it is -2.8 %
      - 15.0 ps
    * - CK width, slew 20 ps, 300 fF
-     - 58.6 ps
-     - at 73.6 ps Y is at 6.1 % when due (265.3 ps after CK) and 0.05 % at the end;
-       at 43.6 ps at 93.0 % and 93.6 %
+     - 109.4 ps
+     - at 124.4 ps Y is at 3.5 % and 5.3 % (302.9 ps after CK); at 94.4 ps at 7.1 %
+       and 5.9 %
      - 15.0 ps
    * - CKB width, slew 150 ps, 300 fF
-     - 1426.8 ps
-     - at 1569.4 ps Y is at 92.2 % when due (1797.1 ps after CKB) and 99.3 % at the
-       end; at 1284.1 ps at 87.1 % and 98.6 %
-     - 142.7 ps
+     - 1801.8 ps
+     - at 1981.9 ps Y is at 96.6 % and 92.7 % (1802.8 ps after CKB); at 1621.6 ps at
+       92.6 % and 92.5 %
+     - 180.2 ps
 
-Every figure lies within its tolerance. The CK copy of 43.6 ps does not evaluate the
-cell at all. The run, with ``make extract`` before it, took 26 s.
+Every figure lies within its tolerance. Y ends within 0.7 % of its rail in every
+copy; each failing copy above fails on the level where the next phase starts.
 
 pc_ncarry_1 is checked the same way by a deck of its own,
 ``benches/liberty_check_ncarry.sp``, run as a second ngspice job on the extracted
 cell, with G at VSS and P at VDD, and C at VDD for the widths. It places the C to CB
 arc under ``when "!G & P"`` (delay and internal energy), the setup and hold of C and
 the two widths, chosen and judged as for pc_ninv_1; the judge prints one table for each
-cell. ``make liberty-check`` at commit 346039e, on the Liberty file of that commit:
+cell. ``make liberty-check`` at commit 1edb2ab, on the committed typical file:
 
 .. list-table::
    :header-rows: 1
@@ -797,28 +846,28 @@ cell. ``make liberty-check`` at commit 346039e, on the Liberty file of that comm
      - Tolerance
    * - C to CB delay, 100 ps, 25 fF
      - 199.8 ps
-     - 199.6 ps (-0.12 %)
+     - 199.5 ps (-0.17 %)
      - 5 %
    * - C to CB internal energy, 100 ps, 25 fF
      - 88.5 fJ
-     - 88.5 fJ (+0.06 %)
+     - 88.5 fJ (-0.02 %)
      - 5 %
    * - setup of C, slews 150 ps, 300 fF
-     - 145.0 ps
-     - works at 160.0 ps, not at 130.0 ps
-     - 15.0 ps
+     - 168.9 ps
+     - works at 185.8 ps, not at 152.1 ps
+     - 16.9 ps
    * - hold of C, slews 150 ps, 1 fF
      - -89.8 ps
      - works at -74.8 ps, not at -104.8 ps
      - 15.0 ps
    * - CK width, slew 20 ps, 300 fF
-     - 78.1 ps
-     - works at 93.1 ps, not at 63.1 ps
+     - 121.1 ps
+     - works at 136.1 ps, not at 106.1 ps
      - 15.0 ps
    * - CKB width, slew 150 ps, 300 fF
-     - 1444.3 ps
-     - works at 1588.8 ps, not at 1299.9 ps
-     - 144.4 ps
+     - 1810.6 ps
+     - works at 1991.6 ps, not at 1629.5 ps
+     - 181.1 ps
 
 Every figure lies within its tolerance. On the Liberty file that the characteriser
 wrote from the schematic, before the layout, the CK width at 20 ps was 46.9 ps, within
@@ -840,11 +889,10 @@ leakage). A setup or CK width copy works when C ends within 10 % of VDD of VDD a
 there when due, a CKB width copy when C does so at VSS, and a hold copy while C's
 highest stays within 10 % of VDD above VSS.
 
-The figures below are those of ``make liberty-check`` at commit 49ab86e, on the
-typical file that ``make lib`` wrote at that commit; the three decks and both steps
-took 89 s, one ngspice job at a time, at commit 77d51ea. The setup of CB and the CK
-width are long because C, rising at 300 fF, takes about 2.2 ns to come within 10 % of
-VDD: the pairs carry C past VDD - VBE, where Q1 stops, to the rail. The hold of CB is
+The figures below are those of ``make liberty-check`` at commit 1edb2ab, on the
+committed typical file. The setup of CB and the CK width are long because C, rising
+at 300 fF, must be within 5 % of VDD 0.2 ns after CK falls, about 2.4 ns after CB's
+edge: the pairs carry C past VDD - VBE, where Q1 stops, to the rail. The hold of CB is
 positive: CB falling sooner than 0.35 ns after CK, before MNN and MNM have emptied n1,
 still shares n1's charge with C (:doc:`cells`, pc_pcarry_1).
 
@@ -857,28 +905,28 @@ still shares n1's charge with C (:doc:`cells`, pc_pcarry_1).
      - Tolerance
    * - CB to C delay, 100 ps, 25 fF
      - 193.9 ps
-     - 194.2 ps (+0.18 %)
+     - 194.1 ps (+0.13 %)
      - 5 %
    * - CB to C internal energy, 100 ps, 25 fF
      - 63.9 fJ
-     - 63.9 fJ (+0.05 %)
+     - 63.9 fJ (+0.02 %)
      - 5 %
    * - setup of CB, slews 150 ps, 300 fF
-     - 1648.9 ps
-     - works at 1813.8 ps, not at 1484.0 ps
-     - 164.9 ps
+     - 2161.6 ps
+     - works at 2377.8 ps, not at 1945.5 ps
+     - 216.2 ps
    * - hold of CB, slews 150 ps, 1 fF
      - 347.7 ps
      - works at 382.4 ps, not at 312.9 ps
      - 34.8 ps
    * - CK width, slew 150 ps, 300 fF
-     - 1769.5 ps
-     - works at 1946.5 ps, not at 1592.6 ps
-     - 177.0 ps
+     - 2285.2 ps
+     - works at 2513.7 ps, not at 2056.6 ps
+     - 228.5 ps
    * - CKB width, slew 150 ps, 300 fF
-     - 1461.9 ps
-     - works at 1608.1 ps, not at 1315.7 ps
-     - 146.2 ps
+     - 1602.5 ps
+     - works at 1762.8 ps, not at 1442.3 ps
+     - 160.3 ps
 
 Every figure lies within its tolerance. On the drawing of commit 77d51ea, with MNN and
 MNM at 0.30 um, the hold of CB was 406.2 ps, and the deck was also run with the
@@ -947,6 +995,145 @@ tables of that commit hold two CK arcs of each cell; at 25 fF and the slews of 5
 100 ps, which bracket the bench's 75 ps, they give 176 to 203 ps for pc_ninv_1 and
 162 to 233 ps for pc_pinv_1.
 
+Constraint levels
+~~~~~~~~~~~~~~~~~
+
+``make constraint-levels`` holds the setups and widths of both committed Liberty files
+to the swing rows, each file at its own corner (tt 1.20 V 25 C, and ss 1.08 V 125 C
+with worst-case resistors, capacitors and bipolars), on the extracted cells.
+``python -m pilot.timing.constraint_levels place`` writes the corner's model sections,
+temperature and VDD, each cell's ``max_capacitance`` and its setups and widths at the
+table point of 150 ps on data and clocks into the include of
+``benches/constraint_levels.sp``. The deck holds one copy for the setup of every data
+pin of the four dynamic cells and one for each CK and CKB width, placed exactly at the
+Liberty figure, from straight ramps, with the other inputs in the state of the figure's
+arc and 300 fF on the output. It reads each output 0.2 ns after the end of the falling
+ramp of the clock that ends its phase, where the next clock's ramp starts when the gap
+runs from ramp to ramp, and ``judge`` holds the level to swing_high (at least 95 % of
+VDD) or swing_low (at most 5 %). That point lies half a clock ramp, 125 ps, after the
+characteriser's (Constraints). The deck uses the characteriser's tolerances at a
+largest step of 10 ps, with the 16 copies in one transient. ``make signoff`` runs the
+check.
+
+The check fails on a level outside its row, on a stale include, on a Liberty file at
+no corner of the limits or off its corner's voltage or temperature, on a missing or
+garbled file, cell, pin, table or figure, on a width no longer than its ramps, on a
+setup or width outside the characteriser's bounds, and on any ngspice error or
+transient that stops early.
+
+``make constraint-levels`` at commit 1edb2ab, on the committed files:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Figure
+     - tt
+     - Level
+     - ss
+     - Level
+   * - pc_ninv_1
+     - setup of A
+     - 175.8 ps
+     - 1.09 %
+     - 322.8 ps
+     - 1.40 %
+   * - pc_ninv_1
+     - CK width
+     - 251.0 ps
+     - 0.60 %
+     - 293.0 ps
+     - 1.40 %
+   * - pc_ninv_1
+     - CKB width
+     - 1801.8 ps
+     - 95.31 %
+     - 2742.2 ps
+     - 95.43 %
+   * - pc_pinv_1
+     - setup of A
+     - 2065.9 ps
+     - 95.82 %
+     - 3166.5 ps
+     - 95.79 %
+   * - pc_pinv_1
+     - CK width
+     - 2113.3 ps
+     - 95.80 %
+     - 3250.0 ps
+     - 95.80 %
+   * - pc_pinv_1
+     - CKB width
+     - 1523.4 ps
+     - 4.94 %
+     - 2452.2 ps
+     - 4.97 %
+   * - pc_ncarry_1
+     - setup of G
+     - 186.0 ps
+     - 1.07 %
+     - 339.8 ps
+     - 1.37 %
+   * - pc_ncarry_1
+     - setup of P
+     - 168.9 ps
+     - 1.08 %
+     - 322.8 ps
+     - 1.35 %
+   * - pc_ncarry_1
+     - setup of C
+     - 168.9 ps
+     - 1.07 %
+     - 315.9 ps
+     - 1.38 %
+   * - pc_ncarry_1
+     - CK width
+     - 251.0 ps
+     - 0.71 %
+     - 332.0 ps
+     - 1.35 %
+   * - pc_ncarry_1
+     - CKB width
+     - 1810.6 ps
+     - 95.27 %
+     - 2759.8 ps
+     - 95.42 %
+   * - pc_pcarry_1
+     - setup of GB
+     - 2171.9 ps
+     - 96.11 %
+     - 3327.2 ps
+     - 95.87 %
+   * - pc_pcarry_1
+     - setup of PB
+     - 2171.9 ps
+     - 96.11 %
+     - 3330.6 ps
+     - 95.87 %
+   * - pc_pcarry_1
+     - setup of CB
+     - 2161.6 ps
+     - 96.10 %
+     - 3316.9 ps
+     - 95.88 %
+   * - pc_pcarry_1
+     - CK width
+     - 2285.2 ps
+     - 96.11 %
+     - 3507.8 ps
+     - 95.88 %
+   * - pc_pcarry_1
+     - CKB width
+     - 1602.5 ps
+     - 4.89 %
+     - 2578.1 ps
+     - 4.97 %
+
+The P-cells' CKB widths clear swing_low by only 0.03 to 0.11 % of VDD. Once CKB has
+fallen the level hardly moves, so the half ramp gains little, and each figure lies
+within one step of its search (2.9 to 3.9 ps) of the characteriser's threshold. The
+N-cells' CKB widths clear swing_high by 0.27 to 0.43 %.
+
 Tests
 -----
 
@@ -958,13 +1145,16 @@ transient before its measures; the constraint search lands where a bisection lan
 for a straight, a step and a cubic margin, from no guess and from guesses on either
 side and at a bound, in at most one step more than the bisection; a block whose ends
 both work or both fail doubles toward the open side and ends at a bound that does not
-behave; a setup's margin is the smaller of its two levels; a table point just past the slew or load grid on any
-side fails and one on its edge is read; a garbled or missing measure, a deck that
+behave; a setup's margin is the smallest of its three levels, in every order of
+unequal ones; a table point just past the slew or load grid on any side fails and one on its edge is read; a garbled or missing measure, a deck that
 ngspice refuses, a measure past the end of its run, a missing netlist, a netlist
 without the cell, and a missing or garbled limits or Liberty file each fail with the
 file or run in the message; outputs just past their settling, logic and half-rail
 limits fail and just short of them pass, for arcs, passive edges, leakage states and
-every kind of constraint; a late arrival fails a setup; the capacitance range takes
+every kind of constraint; a setup or width of either kind of cell just past the
+swing level where the next phase starts fails, the reference run included, and
+that level is read 0.2 ns after the 50 % point of the clock edge that ends the
+phase; a late arrival fails a setup; the capacitance range takes
 the least and greatest of unequal charges in both orders; the constraint search finds
 a threshold on either side of zero and fails on bounds that do not behave; the
 Verilog generator reads a small library at its point, writes its conditions, refuses
@@ -987,6 +1177,19 @@ missing delay table, a clocked arc and a cell without one output.
 the static cells against the characteriser's function, and finds the two vectors
 that a model with an OR in place of the AND gets wrong.
 
+``tests/test_constraint_levels.py``, with a small library and a log in
+``tests/cases/constraint_levels`` and without ngspice: every table is read at its
+point of 150 ps; each copy's level at its swing row passes and 0.01 % past it
+fails, and every copy ends at the level of its kind; a stale VDD, slew, load,
+setup or width fails; a missing, garbled or repeated figure, a missing log, an
+ngspice error and a stopped transient fail; a missing or garbled library, one at
+no corner of the limits or off its corner's voltage, a missing cell, pin, timing
+group, edge, ``max_capacitance`` or grid point fails; a width at its ramps fails
+and one just past them is placed; a setup at zero or at the characteriser's
+bound fails; the slow corner's include carries its models, temperature and VDD;
+and the deck reads every parameter of the include and prints every figure that
+the judge reads.
+
 ``tests/test_libdiff.py``, with a small library in ``tests/cases/libdiff``: a delay
 0.5 ps off passes and one just past 0.5 ps and 0.5 % fails, a large delay within
 0.5 % passes, a setup that moved is printed and not judged, the largest absolute and
@@ -997,7 +1200,10 @@ one file only, an index that differs, a garbled value and a missing file fail.
 without ngspice: a Liberty delay or energy just past its tolerance above and below
 the deck's fails and one just inside passes, and so does the deck's figure against
 the Liberty one; a constraint copy just past its level fails on either side and one
-just inside passes; the copies lie the tolerance either side, with the least margin
+just inside passes; a setup or width copy within both 10 % levels but just past
+the 5 % level where the next phase starts does not work, for each checked cell and
+kind, and each deck reads that level 0.2 ns after the 50 % point of the copy's
+own falling clock; a log with that level missing or garbled fails; the copies lie the tolerance either side, with the least margin
 below 150 ps; a Liberty file without the hold, without the file, cell, pin, table or
 value, with a swapped sense, edge or unit, and a garbled one each fail; a garbled,
 missing, repeated or not-a-number figure, a missing log, an ngspice error, a failed

@@ -79,8 +79,10 @@ list has nothing failing under it. It runs the sizing targets, ``make targets``
 (:doc:`cells`, Sizing targets), which stops on a figure it cannot measure or an energy
 more than 25 % from its hand calculation, and prints a missed target without stopping.
 Last, it runs the second simulation of the Liberty figures that signoff does not
-simulate, ``make liberty-check`` (:doc:`liberty`, Checks), and stops on a figure
-beyond its tolerance.
+simulate, ``make liberty-check`` (:doc:`liberty`, Checks), which stops on a figure
+beyond its tolerance, and ``make constraint-levels`` (:doc:`liberty`, Constraint
+levels), which stops where a setup or pulse width of either Liberty file leaves a
+dynamic output outside the swing rows at 300 fF.
 
 ``signoff run`` writes its report to ``build/signoff/pilot``, and a signoff command
 empties the folder of its logs before it starts. Every ``signoff extract`` that make

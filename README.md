@@ -50,7 +50,10 @@ the rebuilt Liberty files with the committed ones, `make verilog` the Verilog mo
 `make liberty-check` simulates once more, in a deck of its own for each of pc_ninv_1,
 pc_ncarry_1 and pc_pcarry_1 and for the internal energy of an arc of pc_a21oi_1, the Liberty
 figures that sign-off does not simulate, and fails on any that lies beyond its tolerance; `make
-signoff` runs it.
+signoff` runs it. `make constraint-levels` simulates the extracted dynamic cells at the setups and
+pulse widths of both committed Liberty files, each at its own corner and at `max_capacitance`, and
+fails where an output stands outside the swing rows when the next phase starts; `make signoff` runs
+it.
 `make block` places and routes the block `block/inv4.v` with OpenROAD and streams
 it out to `build/block/inv4.gds`. `make extract` writes the extracted netlists of
 the dynamic and static cells to `build/extracted`, and `make size` runs the sizing testbench
