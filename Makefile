@@ -204,6 +204,7 @@ liberty-check: extract
 	$(call check_deck,liberty_check_ncarry)
 	$(call check_deck,liberty_check_pcarry)
 	$(call check_deck,liberty_check_static)
+	$(call check_deck,liberty_check_edge)
 	$(PYTHON) -m pilot.timing.liberty_check judge $(CHECKED_LIB) build/liberty_check
 
 # every dynamic output at the setups and pulse widths of the committed Liberty file of each

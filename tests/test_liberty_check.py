@@ -63,6 +63,7 @@ def logs(folder, ninv=None, ncarry=None, pcarry=None, static=None):
     (folder / NCARRY.log).write_text(ncarry or CARRY_CLEAN.read_text())
     (folder / PCARRY.log).write_text(pcarry or PCARRY_CLEAN.read_text())
     (folder / AOI.log).write_text(static or STATIC_CLEAN.read_text())
+    (folder / liberty_check.EDGE.log).write_text((CASES / "clean_edge.txt").read_text())
     return folder
 
 
@@ -422,12 +423,13 @@ def test_place_writes_every_include(tmp_path):
 def test_main_prints_a_table_for_each_cell(tmp_path, capsys):
     assert liberty_check.main(["judge", str(EVERY), str(logs(tmp_path))]) == 0
     tables = capsys.readouterr().out.rstrip("\n").split("\n\n")
-    assert len(tables) == 4
+    assert len(tables) == 5
     ninv = liberty_check.report(liberty_check.judge(figures(), values())[0])
     assert tables[0] == ninv
     assert tables[1].splitlines()[1].startswith("pc_ncarry_1 C to CB delay, when !G & P")
     assert tables[2].splitlines()[1].startswith("pc_pcarry_1 CB to C delay, when GB & !PB")
     assert tables[3].splitlines()[1].startswith("pc_a21oi_1 A1 to Y internal energy, Y rising, when A2 & !B1")
+    assert tables[4].splitlines()[1].startswith("pc_ninv_1 A to Y delay, 20 ps, 1 fF")
 
 
 def test_main_fails_on_the_carry_alone(tmp_path):
@@ -1258,3 +1260,129 @@ def test_deck_measures_the_phase_where_the_next_phase_starts(deck, cell, node):
         at = re.findall(rf"^meas tran {node}{number}_phase find v\({connected[ports[-3]]}\) at=\$&(\w+)$", text, re.M)
         assert len(at) == 1 and times[at[0]] == f"{fall} + gap"
         assert re.search(rf"^let {copy}_phase_pct = {node}{number}_phase / supply \* 100$", text, re.M)
+
+
+# the fastest falling edge of pc_ninv_1, at the first grid point of its A arc
+
+EDGE_CLEAN = CASES / "clean_edge.txt"
+
+
+def edge_values(**changes):
+    found = liberty_check.printed(EDGE_CLEAN, liberty_check.EDGE)
+    found.update(changes)
+    return found
+
+
+def test_edge_of_the_small_library_is_its_first_grid_point():
+    found = liberty_check.read_transition(SMALL, liberty_check.EDGE)
+    assert (found.output, found.slew, found.load) == ("Y", 0.02, 0.001)
+    assert (found.delay, found.transition) == pytest.approx((0.519517, 0.0874036))
+    assert liberty_check.read_transition(EVERY, liberty_check.EDGE) == found
+
+
+def test_clean_edge_passes():
+    rows, found = liberty_check.judge_edge(liberty_check.read_transition(SMALL, liberty_check.EDGE), edge_values())
+    assert found == [] and [row[-1] for row in rows] == ["ok", "ok"]
+    assert [row[3] for row in rows] == ["5% or 2 ps"] * 2
+
+
+# a fall transition of 23.45 ps, where 2 ps is more than 5 %, and a delay of 160 ps, where it is less
+FAST = liberty_check.Transition(liberty_check.EDGE, "Y", 0.02, 0.001, delay=0.160, transition=0.02345)
+
+
+@pytest.mark.parametrize("name, deck_value, passes", [
+    ("edge_fall_ps", 23.45 - 2.01, False), ("edge_fall_ps", 23.45 + 2.01, False),
+    ("edge_fall_ps", 23.45 - 1.99, True), ("edge_fall_ps", 23.45 + 1.99, True),
+    ("edge_delay_ps", 160 * 0.9499, False), ("edge_delay_ps", 160 * 1.0501, False),
+    ("edge_delay_ps", 160 * 0.9501, True), ("edge_delay_ps", 160 * 1.0499, True),
+])
+def test_edge_just_past_and_inside_its_tolerance(name, deck_value, passes):
+    values = edge_values(placed_edge_slew_ps=20.0, placed_edge_load_ff=1.0, edge_delay_ps=160.0, edge_fall_ps=23.45)
+    values[name] = deck_value
+    found = liberty_check.judge_edge(FAST, values)[1]
+    assert (found == []) is passes
+    if not passes:
+        assert len(found) == 1 and "tolerance of 5% or 2 ps" in found[0]
+
+
+def test_edge_transition_of_the_characteriser_at_20_ps_fails():
+    values = edge_values(placed_edge_slew_ps=20.0, placed_edge_load_ff=1.0, edge_delay_ps=160.45, edge_fall_ps=21.32)
+    assert liberty_check.judge_edge(FAST, values)[1] == [
+        "pc_ninv_1 A to Y fall transition, 20 ps, 1 fF: the deck gives 21.32 ps, the Liberty file 23.45 ps, "
+        "-9.08% against a tolerance of 5% or 2 ps"]
+
+
+@pytest.mark.parametrize("liberty_value, deck_value", [(100.0, 102.01), (102.01, 100.0)])
+def test_compare_floor_in_both_orders(liberty_value, deck_value):
+    rows, failures = [], []
+    liberty_check.compare(rows, failures, "figure", "ps", liberty_value, deck_value, 0.01, 2, floor=2.0)
+    assert len(failures) == 1
+    rows, failures = [], []
+    liberty_check.compare(rows, failures, "figure", "ps", liberty_value, deck_value, 0.01, 2, floor=2.02)
+    assert failures == []
+
+
+@pytest.mark.parametrize("name, value", [("placed_edge_slew_ps", 50.0), ("placed_edge_load_ff", 5.0)])
+def test_stale_edge_include_fails(name, value):
+    found = liberty_check.judge_edge(liberty_check.read_transition(SMALL, liberty_check.EDGE),
+                                     edge_values(**{name: value}))[1]
+    assert len(found) == 1 and "the include is stale" in found[0]
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("edge_fall_ps = 88.1\n", "", "lacks edge_fall_ps$"),
+    ("edge_fall_ps = 88.1\n", "edge_fall_ps = 8x8.1\n", "garbled figure: edge_fall_ps = 8x8.1"),
+    ("edge_delay_ps = 519.8\n", "edge_delay_ps = 519.8\nedge_delay_ps = 519.8\n", "edge_delay_ps is printed twice"),
+    ("No. of Data Rows", "liberty_check failed: the transient stopped early\nNo. of Data Rows", "stopped early"),
+    ("No. of Data Rows", "Error: no such vector t_lower\nNo. of Data Rows", "Error: no such vector"),
+])
+def test_broken_edge_log_fails(tmp_path, old, new, message):
+    text = EDGE_CLEAN.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / liberty_check.EDGE.log
+    path.write_text(text.replace(old, new))
+    with pytest.raises(CheckError, match=message):
+        liberty_check.printed(path, liberty_check.EDGE)
+
+
+def test_missing_edge_log_fails(tmp_path):
+    logs(tmp_path)
+    (tmp_path / liberty_check.EDGE.log).unlink()
+    with pytest.raises(SystemExit, match="there is no ngspice log .*liberty_check_edge.log"):
+        liberty_check.main(["judge", str(EVERY), str(tmp_path)])
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("fall_transition (delay_template)", "fall_transitions (delay_template)", "no fall_transition table"),
+    ("timing_sense : negative_unate;", "timing_sense : positive_unate;", "is positive_unate"),
+])
+def test_edge_library_without_its_table_or_sense_fails(tmp_path, old, new, message):
+    text = SMALL.read_text()
+    assert old in text
+    path = tmp_path / "edited.lib"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(CheckError, match=message):
+        liberty_check.read_transition(path, liberty_check.EDGE)
+
+
+def test_place_writes_the_edge_include(tmp_path):
+    assert liberty_check.main(["place", str(EVERY), str(tmp_path)]) == 0
+    lines = (tmp_path / "edge_figures.inc").read_text().splitlines()
+    assert lines[0].startswith("* written by pilot.timing.liberty_check") and "cell pc_ninv_1" in lines[0]
+    assert lines[1:] == [".param edge_slew=0.02 edge_load=0.001"]
+
+
+def test_edge_deck_reads_every_parameter_and_prints_every_figure():
+    deck = (ROOT / "benches" / "liberty_check_edge.sp").read_text()
+    assert deck.startswith("liberty_check_edge: ")
+    written = set(re.findall(r"(\w+)=", liberty_check.edge_include(FAST, "small.lib")))
+    assert written == {"edge_slew", "edge_load"}
+    assert written <= set(re.findall(r"[a-z_0-9]+", deck.split(".control")[0]))
+    echoed = re.findall(r'^echo "(\w+) = \$&\1"$', deck, re.M)
+    assert sorted(echoed) == sorted(liberty_check.names(liberty_check.EDGE))
+    assert re.search(r"^\.tran 1p \{t_stop\*1n\} 0 1p$", deck, re.M)
+
+
+def test_make_runs_the_edge_deck():
+    makefile = (ROOT / "Makefile").read_text()
+    assert "\t$(call check_deck,liberty_check_edge)\n" in makefile

@@ -3,12 +3,14 @@
 place writes the figures of each checked cell into the include that its deck reads
 (benches/liberty_check.sp for pc_ninv_1, benches/liberty_check_ncarry.sp for pc_ncarry_1,
 benches/liberty_check_pcarry.sp for pc_pcarry_1, benches/liberty_check_static.sp for
-pc_a21oi_1); judge compares what each deck printed in its ngspice log with the same figures.
+pc_a21oi_1, benches/liberty_check_edge.sp for the fastest falling edge of pc_ninv_1); judge
+compares what each deck printed in its ngspice log with the same figures.
 A setup or width copy is judged by the characteriser's own test: the output within 10 % of
 VDD of its level at the end and at its due time, and within 5 % where the next phase starts.
 An N cell's data arc and its constraints are read from the tables of a rising input and a
 falling output, a P cell's from those of a falling input and a rising output. Of the static
-cell, only the internal energy of one arc is checked, for both output edges.
+cell, only the internal energy of one arc is checked, for both output edges. The edge is
+the delay and fall transition of pc_ninv_1's A arc at the smallest slew and load.
 """
 
 import argparse
@@ -37,6 +39,9 @@ CONSTRAINT_SLEW = 0.15
 # less than three times 5 ps, and every tolerance lies far inside a factor of 2.
 DELAY_TOLERANCE = 0.05
 ENERGY_TOLERANCE = 0.05
+# the fast edge at the first grid point is held to signoff's arcs tolerance, 5 % or 2 ps
+EDGE_TOLERANCE = 0.05
+EDGE_FLOOR_PS = 2.0
 CONSTRAINT_TOLERANCE = 0.10
 CONSTRAINT_FLOOR = 0.015
 
@@ -117,6 +122,21 @@ class Combinational:
 
 
 AOI = Combinational("pc_a21oi_1", "A1", "A2 & !B1", "a1", "static_figures.inc", "liberty_check_static.log")
+
+
+@dataclass(frozen=True)
+class Edge:
+    """A checked falling edge of an N cell: Y falling on pin at the first grid point of its
+    arc, the smallest slew and load. arc names it in the deck's parameters and printed
+    figures; include and log are the files of its deck in the check's folder."""
+    name: str
+    pin: str
+    arc: str
+    include: str
+    log: str
+
+
+EDGE = Edge("pc_ninv_1", "A", "edge", "edge_figures.inc", "liberty_check_edge.log")
 
 
 @dataclass(frozen=True)
@@ -360,6 +380,39 @@ def read_energies(path, checked):
     return Energies(arc=checked, output=output.argument, slew=slew, load=load, **found)
 
 
+@dataclass(frozen=True)
+class Transition:
+    """Liberty delay and transition of a checked edge at its grid point: ns and pF."""
+    edge: Edge
+    output: str
+    slew: float
+    load: float
+    delay: float
+    transition: float
+
+
+def read_transition(path, checked):
+    library = read_library(path)
+    cell = find(library, "cell", checked.name, str(path))
+    where = f"{path}, cell {checked.name}"
+    outputs = [pin for pin in cell.all("pin") if pin.attributes.get("direction") == "output"]
+    if len(outputs) != 1:
+        raise CheckError(f"{where} has {len(outputs) or 'no'} output pins, where the deck drives one")
+    output = outputs[0]
+    find(cell, "pin", checked.pin, where)
+    at = f"{where}, pin {output.argument}"
+    arc = matching(output, "timing", at, related_pin=checked.pin, timing_type="combinational")
+    if arc.attributes.get("timing_sense") != "negative_unate":
+        raise CheckError(f"{at}: the arc from {checked.pin} is {arc.attributes.get('timing_sense')}, "
+                         f"where the deck's rising {checked.pin} makes {output.argument} fall")
+    label = f"{at}, arc from {checked.pin}"
+    delays, transitions = table(arc, "cell_fall", label), table(arc, "fall_transition", label)
+    slew, load = delays.index_1[0], delays.index_2[0]
+    return Transition(edge=checked, output=output.argument, slew=slew, load=load,
+                      delay=value(delays, f"{label}, cell_fall", slew, load),
+                      transition=value(transitions, f"{label}, fall_transition", slew, load))
+
+
 # the deck's copies
 
 @dataclass(frozen=True)
@@ -405,6 +458,12 @@ def include(figures, source):
     return "\n".join(lines) + "\n"
 
 
+def edge_include(transition, source):
+    arc = transition.edge.arc
+    return (f"* written by pilot.timing.liberty_check from {source}, cell {transition.edge.name}; do not edit\n"
+            f".param {arc}_slew={transition.slew:.6g} {arc}_load={transition.load:.6g}\n")
+
+
 def static_include(energies, source):
     arc = energies.arc.arc
     return (f"* written by pilot.timing.liberty_check from {source}, cell {energies.arc.name}; do not edit\n"
@@ -439,8 +498,15 @@ STATIC_PLACED = ("{arc}_slew_ps", "{arc}_load_ff")
 STATIC_MEASURED = ("{arc}_rise_energy_fj", "{arc}_fall_energy_fj")
 
 
+EDGE_PLACED = ("{arc}_slew_ps", "{arc}_load_ff")
+EDGE_MEASURED = ("{arc}_delay_ps", "{arc}_fall_ps")
+
+
 def names(cell):
     """Every figure that the cell's deck prints."""
+    if isinstance(cell, Edge):
+        return (tuple(f"placed_{name.format(arc=cell.arc)}" for name in EDGE_PLACED)
+                + tuple(name.format(arc=cell.arc) for name in EDGE_MEASURED))
     if isinstance(cell, Combinational):
         return (tuple(f"placed_{name.format(arc=cell.arc)}" for name in STATIC_PLACED)
                 + tuple(name.format(arc=cell.arc) for name in STATIC_MEASURED))
@@ -532,16 +598,18 @@ def row_names(figures):
             "ck": f"{cell.title}CK pulse width", "ckb": f"{cell.title}CKB pulse width"}
 
 
-def compare(rows, failures, name, unit, liberty_value, deck_value, tolerance, digits):
+def compare(rows, failures, name, unit, liberty_value, deck_value, tolerance, digits, floor=None):
     """Add the row of one figure, and its failure where the deck's figure lies beyond the
-    tolerance of the Liberty figure, either way."""
+    tolerance of the Liberty figure, either way; given a floor, a difference of no more
+    than the floor, in the figure's unit, also passes."""
     error = (deck_value - liberty_value) / abs(liberty_value) if liberty_value else math.inf
-    good = abs(error) <= tolerance
+    good = abs(error) <= tolerance or (floor is not None and abs(deck_value - liberty_value) <= floor)
+    allowed = f"{tolerance:.0%}" + ("" if floor is None else f" or {floor:g} {unit}")
     rows.append((name, f"{liberty_value:.{digits}f} {unit}", f"{deck_value:.{digits}f} {unit}, {error:+.2%}",
-                 f"{tolerance:.0%}", "ok" if good else "FAILED"))
+                 allowed, "ok" if good else "FAILED"))
     if not good:
         failures.append(f"{name}: the deck gives {deck_value:.{digits}f} {unit}, the Liberty file "
-                        f"{liberty_value:.{digits}f} {unit}, {error:+.2%} against a tolerance of {tolerance:.0%}")
+                        f"{liberty_value:.{digits}f} {unit}, {error:+.2%} against a tolerance of {allowed}")
 
 
 def judge(figures, values):
@@ -574,6 +642,26 @@ def judge(figures, values):
             failures.append(f"{name}: the Liberty file gives {figure:.1f} ps, and the deck's copy at "
                             f"{failing:.1f} ps, short of it by the tolerance ({tolerance}) on the failing side, "
                             f"still works: {failing_text}")
+    return rows, failures
+
+
+def judge_edge(transition, values):
+    """(rows of the report, failure messages) of a checked edge's delay and transition."""
+    checked = transition.edge
+    arc = checked.arc
+    failures = []
+    for name, wanted in ((f"{arc}_slew_ps", transition.slew * 1000), (f"{arc}_load_ff", transition.load * 1000)):
+        placed = values[f"placed_{name}"]
+        if not close(placed, wanted):
+            failures.append(f"the {checked.name} edge deck placed {name} at {placed:g}, the Liberty file gives "
+                            f"{wanted:g}; the include is stale")
+    rows = []
+    point = f"{transition.slew * 1000:g} ps, {transition.load * 1000:g} fF"
+    arc_name = f"{checked.name} {checked.pin} to {transition.output}"
+    for name, liberty_value, deck_value in (
+            (f"{arc_name} delay, {point}", transition.delay * 1000, values[f"{arc}_delay_ps"]),
+            (f"{arc_name} fall transition, {point}", transition.transition * 1000, values[f"{arc}_fall_ps"])):
+        compare(rows, failures, name, "ps", liberty_value, deck_value, EDGE_TOLERANCE, 2, floor=EDGE_FLOOR_PS)
     return rows, failures
 
 
@@ -615,15 +703,18 @@ def main(argv=None):
     try:
         found = [read_figures(args.library, cell) for cell in CELLS]
         energies = read_energies(args.library, AOI)
+        transition = read_transition(args.library, EDGE)
         if args.step == "place":
             texts = {cell.include: include(figures, args.library) for cell, figures in zip(CELLS, found)}
             texts[AOI.include] = static_include(energies, args.library)
+            texts[EDGE.include] = edge_include(transition, args.library)
             for name, text in texts.items():
                 with replacing(folder / name) as partial:
                     Path(partial).write_text(text)
             return 0
         judged = [judge(figures, printed(folder / cell.log, cell)) for cell, figures in zip(CELLS, found)]
         judged.append(judge_energies(energies, printed(folder / AOI.log, AOI)))
+        judged.append(judge_edge(transition, printed(folder / EDGE.log, EDGE)))
     except CheckError as error:
         raise SystemExit(f"liberty_check: {error}")
     # a table for each cell, so that pc_ninv_1's lines keep their widths
