@@ -423,6 +423,21 @@ def test_reference_run_is_judged_where_the_next_phase_starts():
     assert margin({"y_end": 1.2, "t_cross": 1e-9, "y_phase": 1.1399}) < 0
 
 
+@pytest.mark.parametrize("arc, side", [("A", None), ("CK", None), ("CKB", 0)])
+def test_arc_runs_take_the_fine_step(arc, side):
+    run = ch.arc_run(N, TT, arc, 0.02, 0.001, side)
+    assert run.extra["step"] == ch.ARC_STEP == "5p"
+
+
+@pytest.mark.parametrize("kind", ["setup", "hold", "ck", "ckb"])
+def test_constraint_runs_keep_the_coarse_step(tmp_path, kind):
+    run, margin = ch.constraint_run(N, TT, kind, 0.3, 0.1, 0.1)
+    netlist = tmp_path / "pc_ninv_1.spice"
+    netlist.write_text(".subckt pc_ninv_1 A CK CKB Y VDD VSS\n.ends\n")
+    assert "step" not in run.extra
+    assert f" 0 {ch.MAX_STEP}" in ch.deck([run], netlist, "/kit") and ch.MAX_STEP == "20p"
+
+
 def test_setup_edge_follows_the_clock_by_the_settling_wait():
     run, margin = ch.constraint_run(N, TT, "setup", 0.3, 0.1, 0.1)
     clock, data = run.waves["CK"].points, run.waves["A"].points
@@ -649,7 +664,7 @@ def test_static_run_moves_its_pin_with_the_others_held():
     rise = ch.static_run(AOI, TT, "B1", (("A1", 1), ("A2", 0)), "rise", 0.1, 0.025)
     assert rise.waves["B1"].points[0] == (0.0, 1) and rise.waves["B1"].level == 0
     assert rise.stop == pytest.approx(1.0 + ch.ramp(0.1) + ch.settle(0.025))
-    assert (rise.name, rise.extra["step"]) == ("b1_10_0.1_rise_0.025", ch.STATIC_STEP)
+    assert (rise.name, rise.extra["step"]) == ("b1_10_0.1_rise_0.025", ch.ARC_STEP)
 
 
 def test_static_deck_drives_the_inputs_alone(tmp_path):

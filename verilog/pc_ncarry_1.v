@@ -19,13 +19,13 @@ module pc_ncarry_1 (G, P, C, CK, CKB, CB);
       CB = ~(G | P & C);
 
   specify
-    if (~P & ~C) (G => CB) = (0.2016, 0.2016);
-    if (~G & C) (P => CB) = (0.1938, 0.1938);
-    if (~G & P) (C => CB) = (0.1902, 0.1902);
-    if (G & ~P & ~C) (posedge CK => (CB : (G | P & C))) = (0.2013, 0.2013);
-    if (~G & P & C) (posedge CK => (CB : (G | P & C))) = (0.2006, 0.2006);
-    if (~G & P & C) (posedge CKB => (CB : 1'b1)) = (0.1943, 0.1943);
-    if (~G & ~P & ~C) (posedge CKB => (CB : 1'b1)) = (0.1920, 0.1920);
+    if (~P & ~C) (G => CB) = (0.2017, 0.2017);
+    if (~G & C) (P => CB) = (0.1930, 0.1930);
+    if (~G & P) (C => CB) = (0.1903, 0.1903);
+    if (G & ~P & ~C) (posedge CK => (CB : (G | P & C))) = (0.2008, 0.2008);
+    if (~G & P & C) (posedge CK => (CB : (G | P & C))) = (0.1999, 0.1999);
+    if (~G & P & C) (posedge CKB => (CB : 1'b1)) = (0.1958, 0.1958);
+    if (~G & ~P & ~C) (posedge CKB => (CB : 1'b1)) = (0.1936, 0.1936);
     $setuphold (negedge CK, posedge G, 0.1446, -0.0714, notifier);
     $setuphold (negedge CK, posedge P, 0.1354, -0.0633, notifier);
     $setuphold (negedge CK, posedge C, 0.1335, -0.0560, notifier);

@@ -17,10 +17,10 @@ module pc_ninv_1 (A, CK, CKB, Y);
       Y = ~A;
 
   specify
-    (A => Y) = (0.1917, 0.1917);
-    (posedge CK => (Y : A)) = (0.1792, 0.1792);
-    if (~A) (posedge CKB => (Y : 1'b1)) = (0.1907, 0.1907);
-    if (A) (posedge CKB => (Y : 1'b1)) = (0.1917, 0.1917);
+    (A => Y) = (0.1918, 0.1918);
+    (posedge CK => (Y : A)) = (0.1784, 0.1784);
+    if (~A) (posedge CKB => (Y : 1'b1)) = (0.1921, 0.1921);
+    if (A) (posedge CKB => (Y : 1'b1)) = (0.1932, 0.1932);
     $setuphold (negedge CK, posedge A, 0.1372, -0.0838, notifier);
     $width (posedge CK, 0.1693, 0, notifier);
     $width (posedge CKB, 1.7865, 0, notifier);

@@ -19,13 +19,13 @@ module pc_pcarry_1 (GB, PB, CB, CK, CKB, C);
       C = ~GB | ~PB & ~CB;
 
   specify
-    if (PB & CB) (GB => C) = (0.1902, 0.1902);
-    if (GB & ~CB) (PB => C) = (0.1996, 0.1996);
-    if (GB & ~PB) (CB => C) = (0.1859, 0.1859);
-    if (~GB & PB & CB) (posedge CK => (C : GB | ~PB & ~CB)) = (0.2754, 0.2754);
-    if (GB & ~PB & ~CB) (posedge CK => (C : GB | ~PB & ~CB)) = (0.2951, 0.2951);
-    if (GB & ~PB & ~CB) (posedge CKB => (C : 1'b0)) = (0.1608, 0.1608);
-    if (GB & PB & CB) (posedge CKB => (C : 1'b0)) = (0.1263, 0.1263);
+    if (PB & CB) (GB => C) = (0.1913, 0.1913);
+    if (GB & ~CB) (PB => C) = (0.2009, 0.2009);
+    if (GB & ~PB) (CB => C) = (0.1867, 0.1867);
+    if (~GB & PB & CB) (posedge CK => (C : GB | ~PB & ~CB)) = (0.2760, 0.2760);
+    if (GB & ~PB & ~CB) (posedge CK => (C : GB | ~PB & ~CB)) = (0.2958, 0.2958);
+    if (GB & ~PB & ~CB) (posedge CKB => (C : 1'b0)) = (0.1631, 0.1631);
+    if (GB & PB & CB) (posedge CKB => (C : 1'b0)) = (0.1280, 0.1280);
     $setuphold (negedge CK, negedge GB, 2.1403, 0.2722, notifier);
     $setuphold (negedge CK, negedge PB, 2.1462, 0.2570, notifier);
     $setuphold (negedge CK, negedge CB, 2.1348, 0.3544, notifier);

@@ -17,10 +17,10 @@ module pc_pinv_1 (A, CK, CKB, Y);
       Y = ~A;
 
   specify
-    (A => Y) = (0.1716, 0.1716);
-    (posedge CK => (Y : A)) = (0.2222, 0.2222);
-    if (~A) (posedge CKB => (Y : 1'b0)) = (0.1346, 0.1346);
-    if (A) (posedge CKB => (Y : 1'b0)) = (0.1212, 0.1212);
+    (A => Y) = (0.1726, 0.1726);
+    (posedge CK => (Y : A)) = (0.2231, 0.2231);
+    if (~A) (posedge CKB => (Y : 1'b0)) = (0.1365, 0.1365);
+    if (A) (posedge CKB => (Y : 1'b0)) = (0.1229, 0.1229);
     $setuphold (negedge CK, negedge A, 2.0423, 0.2073, notifier);
     $width (posedge CK, 2.0885, 0, notifier);
     $width (posedge CKB, 1.4626, 0, notifier);

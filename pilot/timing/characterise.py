@@ -52,6 +52,11 @@ LOGIC = 0.10                # a constraint is met when the output ends within 10
 SWING = 0.05                # and is within 5 % of it where the next phase starts (swing rows)
 RESOLUTION = 0.005          # of each constraint's search, ns
 MAX_STEP = "20p"
+# Every run of a table point, of the dynamic and the static cells, takes 5 ps. At 20 ps
+# the fastest edges, a few tens of ps at 1 fF, came out up to 6.5 ps (18 %) off a run at
+# a 1 ps step and trtol=1 (the static cells) and up to 3.4 ps (8.3 %) (the N-cells'
+# falling outputs); at 5 ps they lie within 0.6 ps of it.
+ARC_STEP = "5p"
 # The npn13G2 can stall ngspice with "timestep too small" where a late input
 # half-evaluates pc_ninv_1, at tolerances that run every other point. A run that
 # stalls is run again at the next tolerances of this list, and fails at the last.
@@ -614,7 +619,8 @@ def arc_run(cell, corner, arc, slew, load, side=None):
     stop = start + window
     name = f"{arc.lower()}_{slew:g}_{load:g}" + ("" if side is None else f"_a{side}")
     measures = arc_measures(pin, edge, out_edge, vdd, start, stop, whole)
-    return Run(name, cell, corner, waves, load, stop, measures, {"out_edge": out_edge, "start": start})
+    return Run(name, cell, corner, waves, load, stop, measures,
+               {"out_edge": out_edge, "start": start, "step": ARC_STEP})
 
 
 def arc_measures(pin, edge, out_edge, vdd, start, stop, whole):
@@ -1194,10 +1200,6 @@ def collect(cell, corner, submitted):
 
 # static cells: a deck for each arc and slew, with both output edges at every load
 
-# The static cells' edges take a few tens of ps at the smallest loads. At the 20 ps
-# step of the dynamic cells their slews at 1 fF came out up to 6.5 ps (18 %) off a run
-# at a 1 ps step and trtol=1, so they run at 5 ps, within 0.6 ps of it.
-STATIC_STEP = "5p"
 EDGES = ("fall", "rise")
 
 
@@ -1216,7 +1218,7 @@ def static_run(cell, corner, pin, sides, out_edge, slew, load):
     measures = arc_measures(pin.lower(), in_edge, out_edge, vdd, start, stop, whole)
     name = f"{static_deck(pin, sides, slew)}_{out_edge}_{load:g}"
     return Run(name, cell, corner, waves, load, stop, measures,
-               {"out_edge": out_edge, "start": start, "step": STATIC_STEP})
+               {"out_edge": out_edge, "start": start, "step": ARC_STEP})
 
 
 def static_deck(pin, sides, slew):

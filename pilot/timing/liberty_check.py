@@ -357,20 +357,28 @@ class Energies:
     fall: float
 
 
-def read_energies(path, checked):
+def inverting_arc(path, name, pin, when=None):
+    """(output pin, timing group, where) of the negative_unate arc from pin of a cell with one
+    output, under when."""
     library = read_library(path)
-    cell = find(library, "cell", checked.name, str(path))
-    where = f"{path}, cell {checked.name}"
-    outputs = [pin for pin in cell.all("pin") if pin.attributes.get("direction") == "output"]
+    cell = find(library, "cell", name, str(path))
+    where = f"{path}, cell {name}"
+    outputs = [group for group in cell.all("pin") if group.attributes.get("direction") == "output"]
     if len(outputs) != 1:
         raise CheckError(f"{where} has {len(outputs) or 'no'} output pins, where the deck drives one")
     output = outputs[0]
-    find(cell, "pin", checked.pin, where)
+    find(cell, "pin", pin, where)
     at = f"{where}, pin {output.argument}"
-    arc = matching(output, "timing", at, related_pin=checked.pin, timing_type="combinational", when=checked.when)
+    condition = {} if when is None else {"when": when}
+    arc = matching(output, "timing", at, related_pin=pin, timing_type="combinational", **condition)
     if arc.attributes.get("timing_sense") != "negative_unate":
-        raise CheckError(f"{at}: the arc from {checked.pin} is {arc.attributes.get('timing_sense')}, "
-                         f"where the deck's rising {checked.pin} makes {output.argument} fall")
+        raise CheckError(f"{at}: the arc from {pin} is {arc.attributes.get('timing_sense')}, "
+                         f"where the deck's rising {pin} makes {output.argument} fall")
+    return output, arc, at
+
+
+def read_energies(path, checked):
+    output, _, at = inverting_arc(path, checked.name, checked.pin, checked.when)
     power = matching(output, "internal_power", at, related_pin=checked.pin, when=checked.when)
     label = f"{at}, internal_power of {checked.pin}"
     tables = {edge: table(power, f"{edge}_power", label) for edge in ("rise", "fall")}
@@ -392,19 +400,7 @@ class Transition:
 
 
 def read_transition(path, checked):
-    library = read_library(path)
-    cell = find(library, "cell", checked.name, str(path))
-    where = f"{path}, cell {checked.name}"
-    outputs = [pin for pin in cell.all("pin") if pin.attributes.get("direction") == "output"]
-    if len(outputs) != 1:
-        raise CheckError(f"{where} has {len(outputs) or 'no'} output pins, where the deck drives one")
-    output = outputs[0]
-    find(cell, "pin", checked.pin, where)
-    at = f"{where}, pin {output.argument}"
-    arc = matching(output, "timing", at, related_pin=checked.pin, timing_type="combinational")
-    if arc.attributes.get("timing_sense") != "negative_unate":
-        raise CheckError(f"{at}: the arc from {checked.pin} is {arc.attributes.get('timing_sense')}, "
-                         f"where the deck's rising {checked.pin} makes {output.argument} fall")
+    output, arc, at = inverting_arc(path, checked.name, checked.pin)
     label = f"{at}, arc from {checked.pin}"
     delays, transitions = table(arc, "cell_fall", label), table(arc, "fall_transition", label)
     slew, load = delays.index_1[0], delays.index_2[0]
