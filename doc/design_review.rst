@@ -348,3 +348,8 @@ These cases came from runs on the extracted cells and the committed views.
      - 87.2 to 89.8 % high, 7.7 to 11.8 % low where the next phase starts.
      - Constraints found by the swing rows.
      - ``make constraint-levels`` (run, passes).
+   * - 24
+     - The N-cells' falling transitions at 1 and 5 fF were up to 3.4 ps late.
+     - 23.45 ps in the table against 21.32 ps at a 1 ps step (tt).
+     - Table points at a largest step of 5 ps.
+     - ``make liberty-check``, the edge deck (run, passes).

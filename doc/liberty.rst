@@ -17,10 +17,11 @@ under ``build/char/CORNER/CELL``, with the kit's ``.spiceinit`` and one thread, 
 as many runs go at once as the machine has cores. The device models and corner
 sections are those that signoff uses for the corner (``mos_``, ``res_``, ``cap_``,
 ``hbt_`` and ``dio_`` of the kit's corner files). Every run uses
-``method=gear reltol=1e-4 trtol=7 abstol=1e-10`` and, for the dynamic cells, a largest
-step of 20 ps, the tolerances of the swing bench, at which the npn13G2 no longer stalls
-ngspice in the setup searches of the re-sized pc_ninv_1. The static cells run at 5 ps
-(Static cells). A
+``method=gear reltol=1e-4 trtol=7 abstol=1e-10``, the tolerances of the swing bench, at
+which the npn13G2 no longer stalls ngspice in the setup searches of the re-sized
+pc_ninv_1. The runs of delay and transition tables, of the dynamic and the static cells
+alike, take a largest step of 5 ps (Runs and their cost); the constraint searches and
+the passive edges take 20 ps, and the leakage states 1 ms. A
 run that ngspice ends with an error, a measure that fails or reads as no number, a
 missing netlist and an output that does not reach its level each stop the
 characterisation with the run's folder in the message.
@@ -107,8 +108,9 @@ loads of one to a few inputs. ``max_capacitance`` is the last load and
 edge comes 3 ns after the last clock edge, as in the runs that signoff's arcs check
 makes.
 
-The restore by CKB depends on the level at which A is held through it, by up to 14 %
-in pc_pinv_1 (tt, 50 ps, 12 fF: 147.0 ps with A low, 128.3 ps with A high), so each
+The restore by CKB depends on the level at which A is held through it, by up to 20 %
+in pc_pinv_1 at tt (99.5 ps with A low and 87.6 ps with A high at 50 ps and 12 fF,
+457.3 ps and 380.6 ps at 1.6 ns and 1 fF, in the file of commit af93adf), so each
 cell has one CKB arc for each level of A, with ``when`` and ``sdf_cond``, rather than
 one table of the slower state.
 
@@ -400,10 +402,10 @@ the internal energy and the input's charge are read as for the arcs of the dynam
 cells. A deck holds one arc at one slew: both edges at the eight loads, 16 copies.
 The leakage of every input vector shares one deck.
 
-The largest step is 5 ps. At 1 fF and slews up to 100 ps the transitions at tt are
-16 to 105 ps, and at the 20 ps of the dynamic cells they came out up to 6.5 ps (18 %)
-away from a run at a 1 ps step and ``trtol=1``, where signoff's arcs check allows 5 %
-or 2 ps. At 5 ps they
+The largest step is 5 ps, as for the dynamic cells. At 1 fF and slews up to 100 ps
+the transitions at tt are 16 to 105 ps, and at a step of 20 ps they came out up to
+6.5 ps (18 %) away from a run at a 1 ps step and ``trtol=1``, where signoff's arcs check
+allows 5 % or 2 ps. At 5 ps they
 lie within 0.6 ps of it, and the delays within 0.4 ps. These figures come from
 pc_inv_1, A1 of pc_a21oi_1 and B1 of pc_o21ai_1 (state ``A1 & A2``) at tt, slews of 20,
 100 and 400 ps and every load, in a run outside the repository.
@@ -466,10 +468,13 @@ simulate:
    * - setup, hold and the widths of CK and CKB, both cells
      - "constraints were not simulated, which takes a Liberty function that is read
        here, and no vectors": the cells carry their own logic vectors
-     - ``make liberty-check`` (below), at one grid point of pc_ninv_1 at tt
+     - ``make liberty-check`` (below), at one grid point of pc_ninv_1, pc_ncarry_1 and
+       pc_pcarry_1 at tt, and ``make constraint-levels``, every setup and width at
+       150 ps of the four dynamic cells at both corners, against the swing rows
    * - A to Y of both cells
      - no allowed input sequence shows them
-     - ``make liberty-check``: the delay and the energy of pc_ninv_1's arc at one point
+     - ``make liberty-check``: the delay and the energy of pc_ninv_1's arc at one point,
+       and its delay and fall transition at the smallest slew and load
    * - CKB to Y with A high (pc_ninv_1) and with A low (pc_pinv_1)
      - no allowed input sequence shows them (the pc_pinv_1 arc is the "1 more" of the
        note; the items that passed name every other arc)
@@ -552,6 +557,52 @@ on, in at most one step more than a bisection of the bracket. The margin of an
 N-cell setup or hold changes from working to failing within about 40 ps, where the
 method has little to gain, and that of pc_pinv_1's setup changes over about 300 ps,
 where it takes fewer steps.
+
+Largest step
+~~~~~~~~~~~~
+
+The table points take a largest step of 5 ps, the constraint searches and passive
+edges 20 ps. Every delay and transition of the four dynamic cells, 2,464 figures a
+corner, was simulated again at a largest step of 2 ps and ``trtol=1``, by a script
+outside the repository that runs the characteriser's own decks at those settings, and
+compared with the files of commit af93adf and with those of commit 1edb2ab, whose table
+points took 20 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Files
+     - Largest delay difference
+     - Largest transition difference
+     - Outside 5 % or 2 ps
+   * - af93adf, tt
+     - 1.24 ps (0.75 %)
+     - 1.17 ps (1.90 %)
+     - none
+   * - af93adf, ss
+     - 0.76 ps (0.53 %)
+     - 0.62 ps (0.76 %)
+     - none
+   * - 1edb2ab, tt
+     - 14.18 ps (3.27 %)
+     - 13.71 ps (10.97 %)
+     - 4 transitions
+   * - 1edb2ab, ss
+     - 10.40 ps (2.66 %)
+     - 8.69 ps (9.61 %)
+     - 49 transitions
+
+Every transition outside the tolerance at 20 ps is a falling output of an N-cell at 1 fF
+or 5 fF, 21 to 45 ps long, which the 20 ps step put 2.1 to 3.4 ps late (pc_ninv_1's CK to
+Y at ss, 1.6 ns and 1 fF: 40.59 ps against 37.21 ps). The largest differences in ps, up
+to 14.2 ps at 20 ps, come from the restores of pc_ncarry_1 at 300 fF, where they are
+2.8 % of the delay and 1.3 % of the transition.
+
+The step costs run time in the settled parts of each window, which the 5 ps step
+samples four times as densely. ``make lib`` at commit af93adf took 559 s on 8 jobs, the
+machine otherwise idle, with 4,450 s of run time over its jobs, of which the table
+points of the dynamic cells took 2,346 s; at commit 1edb2ab it took 381 s, with 3,036 s
+and 896 s.
 
 Profile
 ~~~~~~~
@@ -789,7 +840,7 @@ figure missing, garbled or printed twice in the log, on a placed figure that the
 Liberty file does not give (a stale include, the width slews included), and on any
 ngspice error, failed measure or transient that stops early.
 
-``make liberty-check`` at commit 1edb2ab, on the committed typical file. Levels are
+``make liberty-check`` at commit af93adf, on the committed typical file. Levels are
 given where the next phase starts and when due:
 
 .. list-table::
@@ -800,12 +851,12 @@ given where the next phase starts and when due:
      - Deck
      - Tolerance
    * - A to Y delay, 100 ps, 25 fF
-     - 203.4 ps
-     - 202.6 ps (-0.39 %)
+     - 203.1 ps
+     - 202.6 ps (-0.25 %)
      - 5 %
    * - A to Y internal energy, 100 ps, 25 fF
-     - 88.0 fJ
-     - 88.1 fJ (+0.05 %)
+     - 87.9 fJ
+     - 88.1 fJ (+0.16 %)
      - 5 %
    * - setup, slews 150 ps, 300 fF
      - 175.8 ps
@@ -835,7 +886,7 @@ pc_ncarry_1 is checked the same way by a deck of its own,
 cell, with G at VSS and P at VDD, and C at VDD for the widths. It places the C to CB
 arc under ``when "!G & P"`` (delay and internal energy), the setup and hold of C and
 the two widths, chosen and judged as for pc_ninv_1; the judge prints one table for each
-cell. ``make liberty-check`` at commit 1edb2ab, on the committed typical file:
+cell. ``make liberty-check`` at commit af93adf, on the committed typical file:
 
 .. list-table::
    :header-rows: 1
@@ -845,12 +896,12 @@ cell. ``make liberty-check`` at commit 1edb2ab, on the committed typical file:
      - Deck
      - Tolerance
    * - C to CB delay, 100 ps, 25 fF
-     - 199.8 ps
-     - 199.5 ps (-0.17 %)
+     - 199.9 ps
+     - 199.5 ps (-0.22 %)
      - 5 %
    * - C to CB internal energy, 100 ps, 25 fF
-     - 88.5 fJ
-     - 88.5 fJ (-0.02 %)
+     - 88.4 fJ
+     - 88.5 fJ (+0.05 %)
      - 5 %
    * - setup of C, slews 150 ps, 300 fF
      - 168.9 ps
@@ -889,7 +940,7 @@ leakage). A setup or CK width copy works when C ends within 10 % of VDD of VDD a
 there when due, a CKB width copy when C does so at VSS, and a hold copy while C's
 highest stays within 10 % of VDD above VSS.
 
-The figures below are those of ``make liberty-check`` at commit 1edb2ab, on the
+The figures below are those of ``make liberty-check`` at commit af93adf, on the
 committed typical file. The setup of CB and the CK width are long because C, rising
 at 300 fF, must be within 5 % of VDD 0.2 ns after CK falls, about 2.4 ns after CB's
 edge: the pairs carry C past VDD - VBE, where Q1 stops, to the rail. The hold of CB is
@@ -904,12 +955,12 @@ still shares n1's charge with C (:doc:`cells`, pc_pcarry_1).
      - Deck
      - Tolerance
    * - CB to C delay, 100 ps, 25 fF
-     - 193.9 ps
-     - 194.1 ps (+0.13 %)
+     - 194.9 ps
+     - 194.1 ps (-0.40 %)
      - 5 %
    * - CB to C internal energy, 100 ps, 25 fF
-     - 63.9 fJ
-     - 63.9 fJ (+0.02 %)
+     - 64.1 fJ
+     - 63.9 fJ (-0.38 %)
      - 5 %
    * - setup of CB, slews 150 ps, 300 fF
      - 2161.6 ps
@@ -970,6 +1021,36 @@ file:
 
 On the earlier layouts, with the strips against the ties, the same check read 15.07 fJ
 and 0.97 fJ (commit 94eff70): the shorter escapes took a fifth off the energy.
+
+The N-cells' falling edges are fastest at the first grid point of their tables, the
+smallest slew and load, a point that signoff's arcs check does not simulate. A fifth
+deck, ``benches/liberty_check_edge.sp``, simulates the A to Y arc of the extracted
+pc_ninv_1 at that point of the typical file (20 ps, 1 fF) at a largest step of 1 ps and
+``trtol=1``, and the check judges its delay and fall transition against the
+``cell_fall`` and ``fall_transition`` tables within 5 % or 2 ps, the tolerance of
+signoff's arcs check. It fails as the other decks do, and on an arc from A that is not
+``negative_unate`` or lacks either table. ``make liberty-check`` at commit af93adf, on
+the committed typical file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure of pc_ninv_1
+     - Liberty
+     - Deck
+     - Tolerance
+   * - A to Y delay, 20 ps, 1 fF
+     - 159.97 ps
+     - 160.45 ps (+0.30 %)
+     - 5 % or 2 ps
+   * - A to Y fall transition, 20 ps, 1 fF
+     - 21.71 ps
+     - 21.32 ps (-1.79 %)
+     - 5 % or 2 ps
+
+The same deck at a largest step of 2 ps gives 160.38 ps and 21.35 ps. With the
+characteriser's ``trtol=7`` it gives 21.71 ps at 5 ps, the table's figure, and
+23.45 ps at 20 ps (runs of the deck outside make at commit af93adf).
 
 Hand calculations:
 
@@ -1154,7 +1235,8 @@ limits fail and just short of them pass, for arcs, passive edges, leakage states
 every kind of constraint; a setup or width of either kind of cell just past the
 swing level where the next phase starts fails, the reference run included, and
 that level is read 0.2 ns after the 50 % point of the clock edge that ends the
-phase; a late arrival fails a setup; the capacitance range takes
+phase; every kind of arc run takes a largest step of 5 ps and every kind of
+constraint run 20 ps; a late arrival fails a setup; the capacitance range takes
 the least and greatest of unequal charges in both orders; the constraint search finds
 a threshold on either side of zero and fails on bounds that do not behave; the
 Verilog generator reads a small library at its point, writes its conditions, refuses
@@ -1203,7 +1285,11 @@ the Liberty one; a constraint copy just past its level fails on either side and 
 just inside passes; a setup or width copy within both 10 % levels but just past
 the 5 % level where the next phase starts does not work, for each checked cell and
 kind, and each deck reads that level 0.2 ns after the 50 % point of the copy's
-own falling clock; a log with that level missing or garbled fails; the copies lie the tolerance either side, with the least margin
+own falling clock; a log with that level missing or garbled fails; the edge deck's
+delay or transition just past 5 % or 2 ps, whichever is larger, fails on either
+side and one just inside passes, the floor in both orders of two unequal figures,
+and its first grid point, a stale include, a missing, garbled or repeated figure, a
+missing log, an arc of another sense or without its table fail; the copies lie the tolerance either side, with the least margin
 below 150 ps; a Liberty file without the hold, without the file, cell, pin, table or
 value, with a swapped sense, edge or unit, and a garbled one each fail; a garbled,
 missing, repeated or not-a-number figure, a missing log, an ngspice error, a failed

@@ -52,10 +52,9 @@ LOGIC = 0.10                # a constraint is met when the output ends within 10
 SWING = 0.05                # and is within 5 % of it where the next phase starts (swing rows)
 RESOLUTION = 0.005          # of each constraint's search, ns
 MAX_STEP = "20p"
-# Every run of a table point, of the dynamic and the static cells, takes 5 ps. At 20 ps
-# the fastest edges, a few tens of ps at 1 fF, came out up to 6.5 ps (18 %) off a run at
-# a 1 ps step and trtol=1 (the static cells) and up to 3.4 ps (8.3 %) (the N-cells'
-# falling outputs); at 5 ps they lie within 0.6 ps of it.
+# Table points of the dynamic and the static cells take 5 ps. At 20 ps the fastest
+# edges, a few tens of ps at 1 and 5 fF, came out up to 3.4 ps (11 %) slower than at a
+# step of 1 or 2 ps and trtol=1, past the 5 % or 2 ps that signoff's arcs check allows.
 ARC_STEP = "5p"
 # The npn13G2 can stall ngspice with "timestep too small" where a late input
 # half-evaluates pc_ninv_1, at tolerances that run every other point. A run that

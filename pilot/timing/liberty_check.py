@@ -641,16 +641,22 @@ def judge(figures, values):
     return rows, failures
 
 
+def stale_point(deck, arc, slew, load, values):
+    """Messages for a grid point that the deck placed other than the Liberty file gives it."""
+    failures = []
+    for name, wanted in ((f"{arc}_slew_ps", slew * 1000), (f"{arc}_load_ff", load * 1000)):
+        placed = values[f"placed_{name}"]
+        if not close(placed, wanted):
+            failures.append(f"the {deck} deck placed {name} at {placed:g}, the Liberty file gives {wanted:g}; "
+                            f"the include is stale")
+    return failures
+
+
 def judge_edge(transition, values):
     """(rows of the report, failure messages) of a checked edge's delay and transition."""
     checked = transition.edge
     arc = checked.arc
-    failures = []
-    for name, wanted in ((f"{arc}_slew_ps", transition.slew * 1000), (f"{arc}_load_ff", transition.load * 1000)):
-        placed = values[f"placed_{name}"]
-        if not close(placed, wanted):
-            failures.append(f"the {checked.name} edge deck placed {name} at {placed:g}, the Liberty file gives "
-                            f"{wanted:g}; the include is stale")
+    failures = stale_point(f"{checked.name} edge", arc, transition.slew, transition.load, values)
     rows = []
     point = f"{transition.slew * 1000:g} ps, {transition.load * 1000:g} fF"
     arc_name = f"{checked.name} {checked.pin} to {transition.output}"
@@ -665,12 +671,7 @@ def judge_energies(energies, values):
     """(rows of the report, failure messages) of a static arc's internal energies."""
     checked = energies.arc
     arc = checked.arc
-    failures = []
-    for name, wanted in ((f"{arc}_slew_ps", energies.slew * 1000), (f"{arc}_load_ff", energies.load * 1000)):
-        placed = values[f"placed_{name}"]
-        if not close(placed, wanted):
-            failures.append(f"the {checked.name} deck placed {name} at {placed:g}, the Liberty file gives "
-                            f"{wanted:g}; the include is stale")
+    failures = stale_point(checked.name, arc, energies.slew, energies.load, values)
     rows = []
     point = f"{energies.slew * 1000:g} ps, {energies.load * 1000:g} fF"
     for edge in ("rise", "fall"):

@@ -43,8 +43,8 @@ Run the tests:
 
 `make cells` writes the layouts to `build/gds`, and `make rings` measures the guard
 ring of every npn13G2 and every precharged diffusion in them. `make lef` writes the
-abstract to `build/lef`, `make lib` the Liberty files of both corners to `build/lib` (598 s on 8
-cores with every cell of the library, on the layouts of commit 664493d), `make lib-diff` compares every figure of
+abstract to `build/lef`, `make lib` the Liberty files of both corners to `build/lib` (559 s on 8
+cores with every cell of the library, at commit af93adf), `make lib-diff` compares every figure of
 the rebuilt Liberty files with the committed ones, `make verilog` the Verilog models to `build/verilog`, and
 `make views` copies the rebuilt LEF, Liberty and Verilog over the committed ones.
 `make liberty-check` simulates once more, in a deck of its own for each of pc_ninv_1,
