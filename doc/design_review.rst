@@ -353,3 +353,8 @@ These cases came from runs on the extracted cells and the committed views.
      - 23.45 ps in the table against 21.32 ps at a 1 ps step (tt).
      - Table points at a largest step of 5 ps.
      - ``make liberty-check``, the edge deck (run, passes).
+   * - 25
+     - The Characterisation page let the ss file pass for the slow bound.
+     - Evaluation at ss 1.08 V -40 C is slower than the ss 125 C tables give.
+     - The page says that no file bounds it yet.
+     - pending row ``plan:liberty:ss_m40``.

@@ -6,7 +6,9 @@ Characterisation
 limits:
 ``lib/pilot_carry_tt_1p20V_25C.lib`` (tt, 1.20 V, 25 C) and
 ``lib/pilot_carry_ss_1p08V_125C.lib`` (ss, 1.08 V, 125 C, worst-case resistors,
-capacitors and bipolars). ``make verilog`` writes the Verilog models from the
+capacitors and bipolars). Neither file bounds evaluation at ss 1.08 V -40 C, where the
+dynamic cells are slower (:doc:`design_review`, second review, case 2); no file is given
+there yet (``signoff/pending``). ``make verilog`` writes the Verilog models from the
 typical file. Both are committed, say in their first line which generator wrote
 them, and are compared with the rebuilt ones by the ``[[rebuilt]]`` entries of the
 sign-off configuration. ``make views`` copies the rebuilt files over the committed
