@@ -113,35 +113,17 @@ def test_missing_log_fails(tmp_path):
         read_printed(tmp_path / levels.LOG, levels.wanted())
 
 
-def test_missing_figure_fails(tmp_path):
-    path = log_with(tmp_path, "pcarry_ck_pct = 98.7\n", "")
-    with pytest.raises(CheckError, match="lacks pcarry_ck_pct"):
-        read_printed(path, levels.wanted())
-
-
-def test_garbled_figure_fails(tmp_path):
-    path = log_with(tmp_path, "ninv_ckb_pct = 99", "ninv_ckb_pct = 9x9")
-    with pytest.raises(CheckError, match="garbled"):
-        read_printed(path, levels.wanted())
-
-
-def test_repeated_figure_fails(tmp_path):
-    path = log_with(tmp_path, "pinv_ckb_pct = 1.1\n", "pinv_ckb_pct = 1.1\npinv_ckb_pct = 1.1\n")
-    with pytest.raises(CheckError, match="printed twice"):
-        read_printed(path, levels.wanted())
-
-
-def test_ngspice_error_fails(tmp_path):
-    path = log_with(tmp_path, "placed_slew_ps = 150\n", "placed_slew_ps = 150\nError: no such vector t_setup\n")
-    with pytest.raises(CheckError, match="no such vector"):
-        read_printed(path, levels.wanted())
-
-
-def test_transient_stopped_early_fails(tmp_path):
-    path = log_with(tmp_path, "placed_vdd_mv = 1200\n",
-                    "constraint_levels failed: the transient stopped early\nplaced_vdd_mv = 1200\n")
-    with pytest.raises(CheckError, match="stopped early"):
-        read_printed(path, levels.wanted())
+@pytest.mark.parametrize("old, new, message", [
+    ("pcarry_ck_pct = 98.7\n", "", "lacks pcarry_ck_pct"),
+    ("ninv_ckb_pct = 99", "ninv_ckb_pct = 9x9", "garbled"),
+    ("pinv_ckb_pct = 1.1\n", "pinv_ckb_pct = 1.1\npinv_ckb_pct = 1.1\n", "printed twice"),
+    ("placed_slew_ps = 150\n", "placed_slew_ps = 150\nError: no such vector t_setup\n", "no such vector"),
+    ("placed_vdd_mv = 1200\n", "constraint_levels failed: the transient stopped early\nplaced_vdd_mv = 1200\n",
+     "stopped early"),
+])
+def test_broken_log_fails(tmp_path, old, new, message):
+    with pytest.raises(CheckError, match=message):
+        read_printed(log_with(tmp_path, old, new), levels.wanted())
 
 
 # the Liberty file

@@ -14,7 +14,7 @@ from pathlib import Path
 
 from ..atomic import replacing
 from . import characterise
-from .liberty_check import CheckError, find, matching, number, read_printed, read_units, table, value
+from .liberty_check import CheckError, find, matching, number, read_printed, read_units, report, table, value
 
 SLEW = 0.15                 # data and clock slew of the table point, ns
 HIGH_PCT = 95.0             # swing_high
@@ -166,13 +166,6 @@ def judge(figures, values):
     return rows, failures
 
 
-def report(rows, corner):
-    header = (f"at {corner.name}", "Liberty", "level", "limit", "result")
-    widths = [max(len(row[column]) for row in (header, *rows)) for column in range(len(header))]
-    return "\n".join("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
-                     for row in (header, *rows))
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m pilot.timing.constraint_levels")
     parser.add_argument("step", choices=("place", "judge"))
@@ -192,7 +185,7 @@ def main(argv=None):
         rows, failures = judge(figures, read_printed(folder / LOG, wanted()))
     except CheckError as error:
         raise SystemExit(f"constraint_levels: {error}")
-    print(report(rows, figures.corner))
+    print(report(rows, (f"at {figures.corner.name}", "Liberty", "level", "limit", "result")))
     if failures:
         raise SystemExit("constraint_levels: levels beyond the swing rows:\n" + "\n".join(failures))
     return 0

@@ -683,8 +683,8 @@ def judge_energies(energies, values):
     return rows, failures
 
 
-def report(rows):
-    header = ("figure", "Liberty", "deck", "tolerance", "result")
+def report(rows, header=("figure", "Liberty", "deck", "tolerance", "result")):
+    """The rows as a table under header, each column as wide as its widest text."""
     widths = [max(len(row[column]) for row in (header, *rows)) for column in range(len(header))]
     return "\n".join("  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip()
                      for row in (header, *rows))
