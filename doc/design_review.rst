@@ -358,3 +358,9 @@ These cases came from runs on the extracted cells and the committed views.
      - Evaluation at ss 1.08 V -40 C is slower than the ss 125 C tables give.
      - The page says that no file bounds it yet.
      - pending row ``plan:liberty:ss_m40``.
+   * - 26
+     - Each Liberty file holds at its own temperature only.
+     - Setups and widths miss swing rows at ss 25 C and -40 C (ss file) and tt 125 C
+       (tt file).
+     - The page names these points.
+     - pending rows ``plan:liberty:ss_m40``, ``ss_25`` and ``tt_125``.

@@ -6,13 +6,16 @@ Characterisation
 limits:
 ``lib/pilot_carry_tt_1p20V_25C.lib`` (tt, 1.20 V, 25 C) and
 ``lib/pilot_carry_ss_1p08V_125C.lib`` (ss, 1.08 V, 125 C, worst-case resistors,
-capacitors and bipolars). Neither file bounds evaluation at ss 1.08 V -40 C, where the
-dynamic cells are slower (:doc:`design_review`, second review, case 2); no file is given
-there yet (``signoff/pending``). ``make verilog`` writes the Verilog models from the
-typical file. Both are committed, say in their first line which generator wrote
-them, and are compared with the rebuilt ones by the ``[[rebuilt]]`` entries of the
-sign-off configuration. ``make views`` copies the rebuilt files over the committed
-ones.
+capacitors and bipolars). Each file holds at its own corner only: the ss file does not
+bound the dynamic cells at ss 1.08 V 25 C or -40 C, where their evaluation and the
+N-cells' precharge are slower than at 125 C, and the typical file does not bound the
+P-cells' predischarge at tt 1.20 V 125 C, which is slower than at 25 C
+(:doc:`design_review`, second review, case 2, and Cases from the landed views, case 26);
+no file is given at those points yet (``signoff/pending``). ``make verilog`` writes the
+Verilog models from the typical file. Both are committed, say in their first line which
+generator wrote them, and are compared with the rebuilt ones by the ``[[rebuilt]]``
+entries of the sign-off configuration. ``make views`` copies the rebuilt files over the
+committed ones.
 
 The characteriser is ``pilot/timing/characterise.py``. Each ngspice run has its own folder
 under ``build/char/CORNER/CELL``, with the kit's ``.spiceinit`` and one thread, and
